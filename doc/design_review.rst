@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. They worked concrete cases by hand and with small difference-equation models, and nothing
+was simulated. The table below keeps each finding in our words, with the fix and the test or run
+that covers it. Where that test belongs to a part that is not built yet, the part is named, and the
+item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocking
+     - A cold start at tt and N = 24 leaves the ring 1 to 12% fast after band search. Sampling
+       DIV's level for the early/late decision reads "late" about 83% of the time, whatever the
+       sign, so the integral word runs to its end and the loop never locks.
+     - A lead/lag latch set by the first-arriving edge gives the end code. Band search ends on
+       the nearer band, a frequency-lock step follows, acquire uses gear, and loss of lock
+       restarts at band search with ``cal_fail`` after three tries.
+     - tdc bench, case with DIV 1 ns early (``early_lead``). Cold starts over corners, N and
+       start phases come with the model and the sequencer.
+   * - R2
+     - blocking
+     - A binary bank with a 12% top step spans 2.8:1, but the ring's corner ratio at fixed codes
+       is 2.3 to 5 at the crossings, so 3 GHz at ff_cold or 6 GHz at ss_hot is out of reach and
+       the ring's top overruns the prescaler.
+     - Bank sized by total ratio (at least 4.5:1, top step at most 25%), ring biased to follow
+       gm/C, prescaler good to 1.15 times the ring's top.
+     - osc bench at all 24 conditions of the band rows, with ``prescaler_errors`` at the ring's
+       top frequency. divider bench (``prescaler_max_ghz``).
+   * - R3
+     - blocking
+     - The bias devices' thermal noise, mirrored about 500 times with no filter, gives 13 to
+       18 ps of jitter.
+     - RC low-pass on the mirror gate (about 5 kohm and 100 pF), bypassed during the bias wait.
+     - ``.noise`` of bias, integral DAC and ring, with the model's jitter, comes with the model.
+   * - R4
+     - major
+     - The first bandwidth estimate assumed the DAC moves one cycle after the sample. The
+       hardware registers on the next rising edge, so the correction lands a cycle later and the
+       trimmed bandwidth reaches 5.02 MHz.
+     - Latency stated exactly: sample n reaches the DACs at REF rise n+1. G re-centred at 0.072.
+     - Logic bench counts cycles from a TDC word change to the DAC codes. The G sweep comes
+       with the model.
+   * - R5
+     - major
+     - With 8 fraction bits, Ki rounds by -19% to +56%, and Kp with 3 integer bits stops at 7.9
+       where N = 12 at ss_hot needs 10.7.
+     - Ki and the integral word get 16 fraction bits, rounded to nearest. Kp gets 4 integer and
+       4 fraction bits.
+     - Logic bench checks the word widths and rounding. The trim case against model gains
+       comes with the trim.
+   * - R6
+     - major
+     - An offset-binary proportional DAC toggles across its major carry in lock, and wire loads
+       make its local gain 1.13 to 1.48 times the trimmed one.
+     - Sign-magnitude proportional DAC. The trim steps by the loop's own code swing and fits
+       every TDC code over at least 24 cycles.
+     - pdac frequency against codes -8 to +8 in the oscillator work. The loop bench fits g_P
+       over 24 cycles. The trim's DNL case comes with the trim.
+   * - R7
+     - major
+     - The ring swings 0 to vring but drives the full-swing prescaler and buffer directly, so
+       the TSPC clock PMOS never turns off and the buffer's duty falls to about 37%.
+     - A level restorer between a ring node and each of the prescaler and buffer, with a dummy
+       on the third node.
+     - osc bench loaded by the real restorers, prescaler and buffer (``prescaler_errors``,
+       ``duty_error_pct``). divider bench.
+   * - R8
+     - major
+     - With a 1/(mu R^2) bias the ring's current rises 34 to 54% from 25 to 125 C, the integral
+       word hits its end, and loss of lock returns to the same band forever.
+     - Ring drift at fixed codes within 8% over temperature. Loss of lock restarts at band
+       search.
+     - osc bench at both temperature ends. The temperature ramp and relock cases come with the
+       model and the sequencer.
+   * - R9
+     - major
+     - In the 40-cycle run one TDC code is a fifth to a third of the step's excursion, so the
+       DAC-code agreement is decided by 2 ps of resting phase. At ff_cold 4 ps taps saturate at
+       30 ps.
+     - Agreement on the total frequency word through the fitted gains, normalised to its peak.
+       Delta at least 5 ps at ff_cold.
+     - tdc bench (``delta_ps`` at ff_cold). The agreement runs come with the model.
+   * - R10
+     - major
+     - The 40-cycle transistor run was budgeted at 30 minutes but costs 30 to 80 minutes a
+       corner.
+     - About 1,000 devices, bridge events only at REF edges, a timed 2 ns slice at each corner
+       before the full run, and a two-run fallback that still has the step and 24 cycles.
+     - The timed slices in ``doc/bringup.rst``, and the loop bench's projection at each run.
+   * - R11
+     - minor
+     - At saturation the sigma-delta outputs 1024, which a 10-bit word wraps to 0.
+     - The integer part is clamped at 1022 while a fraction is present.
+     - Logic bench drives the integral word to both ends.
+   * - R12
+     - minor
+     - More proportional load slows the ring while more integral current speeds it, so one path
+       had the wrong sign.
+     - Each DAC's sign is stated and the logic gives each its own.
+     - Logic bench checks that a positive e gives a negative p and a rising integral word. The
+       closed loop shows it on transistors.
+   * - R13
+     - minor
+     - The buffer's duty from a partial-swing node cannot hold 50 +- 3%.
+     - As R7.
+     - As R7.
+   * - R14
+     - minor
+     - Twice the minimum gate length is not available in ASAP7.
+     - Stacked fins where speed allows.
+     - The ring's noise bench with and without stacking comes with the model.
+   * - R15
+     - watch
+     - A supply of 1 nH with 100 pF resonates at 503 MHz, twice f_ref.
+     - 1 nH and 1 ohm to 200 pF (356 MHz, Q 2.2).
+     - Loop bench supply, with the spur read at f_ref and 2 f_ref.
+
+Second review
+-------------
+
+A second reading of the plan raised five more cases. Each was checked with the shortest run
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - major
+     - A 15 mV offset changes a current source's current by about 15% whatever its size, so an
+       integral LSB step can be 1 +- 2.8 LSB and an MSB carry 1 +- 5.5 LSB. A trim that steps
+       one code can read a gain several times wrong.
+     - To be settled by the idac mismatch run below.
+     - See the status table in the datasheet.
+   * - S2
+     - major
+     - The 20 uA bias core can move the 100 pF filter only about 50 mV in the 0.25 us bias wait.
+     - To be settled by the bias start-up run.
+     - See the status table in the datasheet.
+   * - S3
+     - major
+     - DIV's falling edge entering the far end of the TDC line reads as a valid code (e = +7)
+       and makes a false lock point during acquire.
+     - tdc_decode takes q as in range only when the first tap reads 1 and the last 0, and
+       otherwise takes +-8 from ``lead``.
+     - Logic bench decode cases.
+   * - S4
+     - major
+     - Ring noise alone makes a 24-cycle ramp fit wrong by 8 to 15% at one sigma.
+     - The trim averages at least six alternating up and down ramps per DAC.
+     - Comes with the trim and the model's noise seeds.
+   * - S5
+     - major
+     - In acquire the proportional DAC clips at 63, so the x16 integral gear is badly underdamped
+       and settling takes about 1,200 cycles.
+     - In gear, the part of Kp*e that p cannot hold goes to the integral DAC's output word, not
+       its accumulator.
+     - Logic bench gear case. The cold-start row from worst-case phase comes with the model.

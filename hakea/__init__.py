@@ -1,0 +1,1 @@
+"""hakea-dpll: bench scripts, measurements and the loop model."""
