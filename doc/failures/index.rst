@@ -1,0 +1,73 @@
+Design failures
+===============
+
+These are the design failures met during bring-up, one note each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 74
+
+   * - No.
+     - Block
+     - Summary
+   * - 01
+     - restore
+     - A 50 kohm feedback resistor put the high-pass corner near 9 GHz and was raised to 2 Mohm.
+   * - 02
+     - prescaler
+     - Charge sharing in the first stages made it divide by 3 and 4. The clock PMOS now sits
+       next to the output node.
+   * - 03
+     - divider bench
+     - No operating point with restore and prescaler together. Runs start from the restore's
+       bias with uic.
+   * - 04
+     - counters
+     - Logic inside the flops shared charge and dropped a count for S = 2. Static gates now sit
+       ahead of plain flops.
+   * - 05
+     - divider bench
+     - A false count of 21 for N = 22. The count now starts 2 input cycles after the change.
+   * - 06
+     - divider bench
+     - Duty read about -1.5% off while the restore settled. The initial charge now matches and
+       the reading waits 3 ns.
+   * - 07
+     - buffer
+     - A 17.8 ps edge at ss_hot against 15 ps, fixed with a 48P/40N output stage.
+   * - 08
+     - refbuf
+     - Edges of 24 to 40 ps into 12 fF, fixed by resizing to 6/4 and 24/18 fins.
+   * - 09
+     - loop logic co-simulation
+     - A 43-bit port through ivlng read as 0. The outputs are now split into 31-bit and 12-bit
+       ports.
+   * - 10
+     - loop logic synthesis
+     - The wrapper hid loop_core from Yosys and is now guarded by ```ifndef SYNTHESIS``.
+   * - 11
+     - behavioural TDC
+     - The default 1 ns delay of d_dff made the word a cycle late. Its delays are now 1 ps.
+   * - 12
+     - loop filter
+     - Ki times e was unsigned until Ki was marked signed before the multiply.
+   * - 13
+     - logic testbench
+     - ``$countones`` in Icarus 13 gave false unknowns. Each output is now tested with
+       ``$isunknown``.
+   * - 14
+     - behavioural loop bench
+     - ``linearize`` takes no step. The grid comes from the transient's step.
+   * - 15
+     - edge tests
+     - ``pytest.approx`` passed every value in seconds until ``abs=0`` was added.
+   * - 16
+     - edge measurement
+     - An extra edge shortened the fitted period and went unflagged. The check now uses the
+       median interval.
+   * - 17
+     - loop bench
+     - No operating point for the whole loop. It is now found with the divider left out.
+   * - 18
+     - loop bench
+     - The phase integrator had no DC path and is held at zero by ``.ic``.
