@@ -1,0 +1,438 @@
+"""Oscillator frequency from simulated edges, and the code sweeps that the osc and loop benches run."""
+
+from pathlib import Path
+
+import numpy as np
+
+from hakea import edges as edge_tools
+from hakea import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVEL = ROOT / "spice" / "levels" / "dco.sp"
+BANDS = 16
+CODES = 1024
+UNARY = 31
+BINARY = 5
+MAGNITUDE = 6
+EDGE = 20e-12
+SOURCE_OHMS = 50
+
+
+# Edge measurements
+
+def window_edges(edges, start, stop, least=3):
+    """Edge times inside [start, stop], at least `least` of them, evenly spaced within 1.5 periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError("edge list is empty")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and strictly increasing")
+    if not stop > start:
+        raise ValueError(f"window stop {stop!r} is not after its start {start!r}")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise ValueError(f"{inside.size} edges between {start:.4g} s and {stop:.4g} s, {least} needed")
+    interval = np.diff(inside)
+    ratio = interval / np.median(interval)
+    if np.any((ratio < 0.5) | (ratio > 1.5)):
+        raise ValueError(f"uneven edges between {start:.4g} s and {stop:.4g} s: a missing or extra edge")
+    return inside
+
+
+def frequency(edges, start, stop):
+    """Mean frequency in Hz of the rising edges inside a window: whole periods over their span."""
+    inside = window_edges(edges, start, stop)
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def ring_frequency(phases, start, stop):
+    """Frequency of a ring from the rising edges of each of its phase differences in a window.
+
+    The merged edges come three a period, so a window of 1.7 periods holds enough of them to
+    check for a missing or extra edge. The period is the least-squares slope of edge time
+    against edge count, with an intercept for each phase, so every edge counts and a phase
+    with a single edge in the window does no harm.
+    """
+    if len(phases) < 2:
+        raise ValueError("a ring frequency needs the edges of at least two phases")
+    merged = np.sort(np.concatenate([np.asarray(edges, dtype=float) for edges in phases]))
+    window_edges(merged, start, stop, least=len(phases) + 1)
+    products = squares = 0.0
+    for edges in phases:
+        edges = np.asarray(edges, dtype=float)
+        inside = edges[(edges >= start) & (edges <= stop)]
+        count = np.arange(inside.size) - (inside.size - 1) / 2
+        products += float(count @ (inside - inside.mean())) if inside.size > 1 else 0.0
+        squares += float(count @ count)
+    if squares == 0:
+        raise ValueError(f"no phase has two edges between {start:.4g} s and {stop:.4g} s")
+    return squares / products
+
+
+def duty(rising, falling, start, stop, period=None):
+    """Mean high time over period of a clock inside a window, from its rising and falling edges.
+
+    With `period` given (the ring's own, measured on more edges) one high pulse in the window is
+    enough, which a window of 1.7 periods always holds. Without it, each high time is taken
+    over the rising-edge period that holds it.
+    """
+    falls = np.asarray(falling, dtype=float)
+    if falls.ndim != 1 or falls.size == 0:
+        raise ValueError("falling edge list is empty")
+    if period is not None:
+        if not period > 0:
+            raise ValueError(f"period must be positive, got {period!r}")
+        rises = np.asarray(rising, dtype=float)
+        rises = rises[(rises >= start) & (rises <= stop)]
+        highs = []
+        for rise in rises:
+            after = falls[(falls > rise) & (falls <= stop)]
+            if after.size:
+                if after[0] - rise > period:
+                    raise ValueError(f"no falling edge within a period of the rising edge at {rise:.4g} s")
+                highs.append((after[0] - rise) / period)
+        if not highs:
+            raise ValueError(f"no whole high pulse between {start:.4g} s and {stop:.4g} s")
+        return float(np.mean(highs))
+    rises = window_edges(rising, start, stop, least=2)
+    highs = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        between = falls[(falls > first) & (falls < second)]
+        if between.size != 1:
+            raise ValueError(f"{between.size} falling edges between rising edges at {first:.4g} s and {second:.4g} s")
+        highs.append((between[0] - first) / (second - first))
+    return float(np.mean(highs))
+
+
+def divider_errors(clock, divided, ratio, start, stop):
+    """Periods of the divided clock inside a window that do not hold exactly `ratio` clock edges.
+
+    The first divided period in the window is skipped, because a modulus change takes a cycle.
+    """
+    if ratio not in (4, 5):
+        raise ValueError(f"the prescaler divides by 4 or 5, not {ratio!r}")
+    outputs = window_edges(divided, start, stop, least=3)
+    clock = np.asarray(clock, dtype=float)
+    counts = [np.count_nonzero((clock >= first) & (clock < second))
+              for first, second in zip(outputs[1:-1], outputs[2:])]
+    if not counts:
+        raise ValueError(f"too few divided edges between {start:.4g} s and {stop:.4g} s")
+    return sum(count != ratio for count in counts)
+
+
+def overlap_pct(bands):
+    """Least overlap of adjacent bands as a percentage of a band's width.
+
+    `bands` holds (slowest, fastest) in Hz for band codes 0 to 15, each measured at the integral
+    DAC's ends. For each pair of adjacent codes the overlap is the length of the two ranges'
+    intersection (negative for a gap: the faster band's bottom minus the slower band's top) and it
+    is divided by the wider of the two ranges, so a pair reads the same in either order. The least
+    pair is returned.
+    """
+    ranges = np.asarray(bands, dtype=float)
+    if ranges.ndim != 2 or ranges.shape[1] != 2 or ranges.shape[0] < 2:
+        raise ValueError("bands must be a list of at least two (slowest, fastest) pairs")
+    if not np.all(np.isfinite(ranges)) or np.any(ranges <= 0):
+        raise ValueError("band frequencies must be finite and positive")
+    if np.any(ranges[:, 1] <= ranges[:, 0]):
+        raise ValueError("each band's fastest frequency must be above its slowest")
+    shares = []
+    for (low_a, high_a), (low_b, high_b) in zip(ranges[:-1], ranges[1:]):
+        common = min(high_a, high_b) - max(low_a, low_b)
+        shares.append(100 * common / max(high_a - low_a, high_b - low_b))
+    return float(min(shares))
+
+
+# Codes to input bits
+
+def integral_bits(code):
+    """Levels of i_u30..i_u0 then i_b4..i_b0 for a 10-bit integral word."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < CODES):
+        raise ValueError(f"integral code must be a whole number 0 to {CODES - 1}, got {code!r}")
+    unary = code >> BINARY
+    bits = {f"i_u{k}": int(k < unary) for k in range(UNARY - 1, -1, -1)}
+    bits |= {f"i_b{k}": (code >> k) & 1 for k in range(BINARY - 1, -1, -1)}
+    return bits
+
+
+def proportional_bits(code):
+    """Levels of p6..p0 for a signed proportional code, -63 to 63, in sign and magnitude."""
+    if not (isinstance(code, (int, np.integer)) and -63 <= code <= 63):
+        raise ValueError(f"proportional code must be a whole number -63 to 63, got {code!r}")
+    bits = {"p6": int(code < 0)}
+    bits |= {f"p{k}": (abs(code) >> k) & 1 for k in range(MAGNITUDE - 1, -1, -1)}
+    return bits
+
+
+def band_bits(band):
+    if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
+        raise ValueError(f"band must be a whole number 0 to {BANDS - 1}, got {band!r}")
+    return {f"band{k}": (band >> k) & 1 for k in range(3, -1, -1)}
+
+
+PORTS = (["en"] + [f"band{k}" for k in range(3, -1, -1)] + [f"i_u{k}" for k in range(UNARY - 1, -1, -1)]
+         + [f"i_b{k}" for k in range(BINARY - 1, -1, -1)] + [f"p{k}" for k in range(MAGNITUDE, -1, -1)])
+
+
+# Decks
+
+class Window:
+    """One held setting of the sweep: band, integral code, proportional code and prescaler modulus."""
+
+    def __init__(self, band, code, pcode=0, mc=0, length=3e-9, settle=0.7e-9):
+        band_bits(band), integral_bits(code), proportional_bits(pcode)
+        if mc not in (0, 1):
+            raise ValueError(f"mc must be 0 or 1, got {mc!r}")
+        if not settle < length:
+            raise ValueError(f"a window of {length:.3g} s leaves no time after its {settle:.3g} s settle")
+        self.band, self.code, self.pcode, self.mc = band, code, pcode, mc
+        self.length, self.settle = length, settle
+        self.start = self.stop = None
+
+    def levels(self):
+        return {"en": 1, "mc": self.mc} | band_bits(self.band) | integral_bits(self.code) | proportional_bits(self.pcode)
+
+
+def _place(windows):
+    time = 0.0
+    for window in windows:
+        window.start, window.stop = time, time + window.length
+        time = window.stop
+    return time
+
+
+def _pwl(series, starts, vdd):
+    # each change is a 20 ps ramp at the start of its window
+    points = [f"0 {series[0] * vdd:.4g}"]
+    for k in range(1, len(series)):
+        if series[k] != series[k - 1]:
+            points.append(f"{starts[k]:.6g} {series[k - 1] * vdd:.4g}")
+            points.append(f"{starts[k] + EDGE:.6g} {series[k] * vdd:.4g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+PROBES = ["v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)", "v(clk_div)", "v(pre_out)", "v(buf_out)"]
+
+
+def sweep_deck(windows, max_step=3e-12, method="trap"):
+    """Transient deck that holds each window's codes in turn, with the ring's real loads.
+
+    Every input bit comes from its own 50 ohm source with 20 ps edges. The ring drives its
+    restorers, the prescaler (into 1 fF of counter clock gates) and the buffer into the 20 fF
+    sampling switch. Returns the deck and its stop time.
+    """
+    header, netlist, _ = spice.environment()
+    vdd = spice.parameter("vdd")
+    if not windows:
+        raise ValueError("no windows to simulate")
+    stop = _place(windows)
+    starts = [window.start for window in windows]
+    lines = [
+        "* dco sweep over band and DAC codes",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {LEVEL}",
+        # 1 Gohm from every node to ground: open bank switches and the dynamic prescaler leave
+        # nodes that the operating point cannot otherwise resolve at ff_cold
+        f".option method={method} rshunt=1e9",
+        "Vdd vdd 0 {vdd}",
+        "Xdco vdd 0 " + " ".join(PORTS) + " clk_div clk_out dco",
+        "Xpre vdd 0 clk_div mc pre_out prescaler",
+        "Ccounters pre_out 0 {1f*cap_scale}",
+        "Xbuf vdd 0 clk_out buf_out buffer",
+        "Cswitch buf_out 0 {20f*cap_scale}",
+    ]
+    sources = {}
+    for name in PORTS + ["mc"]:
+        wave = _pwl([window.levels()[name] for window in windows], starts, vdd)
+        if wave not in sources:
+            sources[wave] = f"s{len(sources)}"
+            lines.append(f"V{sources[wave]} {sources[wave]} 0 {wave}")
+        lines.append(f"R{name} {sources[wave]} {name} {SOURCE_OHMS}")
+    lines += [
+        # The bias core has a low-current state and the ring a balanced one, so the operating
+        # point starts from the running levels and the ring from n1 held low. Holding n2 at
+        # vdd/2 as well left no operating point at ss_hot and -40 C.
+        ".nodeset v(xdco.nbias)=0.55 v(xdco.xbias.pg)=0.28 v(xdco.pbias)=0.28 v(xdco.vring)=0.38",
+        ".ic v(xdco.n1)=0",
+        f".tran 1p {stop:.6g} 0 {max_step:.3g}",
+        ".control",
+        "run",
+        "wrdata sweep.txt " + " ".join(PROBES),
+        "echo sweep_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def analyse(columns, windows, vdd):
+    """Per window: ring frequency, buffer duty and, at mc's ratio, prescaler miscounts.
+
+    The ring frequency comes from rising zero crossings of n1 - n2, n2 - n3 and n3 - n1, which
+    need no threshold while vring moves with the code. Duty and the prescaler count use vdd/2 on full-swing nodes.
+    Each figure is None where its window holds too few edges for it.
+    """
+    if len(columns) != len(PROBES):
+        raise ValueError(f"expected {len(PROBES)} waveforms, got {len(columns)}")
+    time = columns[0][0]
+    # ngspice repeats a time point at some breakpoints; the later sample is kept
+    keep = np.append(np.diff(time) > 0, True)
+    time = time[keep]
+    ring1, ring2, ring3 = (columns[k][1][keep] for k in range(3))
+    if time.size < 10 or time[-1] < windows[-1].stop * 0.999:
+        raise ValueError(f"the waveforms end at {time[-1]:.4g} s, before the last window's end")
+    phases = [edge_tools.crossings(time, first - second, 0.0, 0.05)
+              for first, second in ((ring1, ring2), (ring2, ring3), (ring3, ring1))]
+    divider = edge_tools.crossings(time, columns[3][1][keep], vdd / 2, 0.1 * vdd)
+    divided = edge_tools.crossings(time, columns[4][1][keep], vdd / 2, 0.1 * vdd)
+    buffered = columns[5][1][keep]
+    rising = edge_tools.crossings(time, buffered, vdd / 2, 0.1 * vdd)
+    falling = edge_tools.crossings(time, buffered, vdd / 2, 0.1 * vdd, "falling")
+    results = []
+    for window in windows:
+        begin = window.start + window.settle
+        found = {"window": window, "hz": ring_frequency(phases, begin, window.stop)}
+        found["duty"] = duty(rising, falling, begin, window.stop, 1 / found["hz"])
+        try:
+            found["miscounts"] = divider_errors(divider, divided, 5 if window.mc else 4, begin, window.stop)
+        except ValueError:
+            found["miscounts"] = None
+        results.append(found)
+    return results
+
+
+def simulate(windows, folder, name, max_step=3e-12, method="trap"):
+    """Run a sweep in `folder` and return analyse()'s list.
+
+    A run that stops on a time step too small is repeated once at two thirds of the step: with
+    the prescaler at ff_cold, 4 ps steps hit a point where Newton fails at any step size.
+    """
+    for step in (max_step, max_step * 2 / 3):
+        deck, _ = sweep_deck(windows, step, method)
+        try:
+            log = spice.run(deck.replace("wrdata sweep.txt", f"wrdata {name}.txt"), folder, name)
+            break
+        except spice.SimulationError as problem:
+            if "Timestep too small" not in str(problem) or step < max_step:
+                raise
+    spice.need(spice.values(log), "sweep_done")
+    columns = spice.wrdata(Path(folder) / f"{name}.txt")
+    return analyse(columns, windows, spice.parameter("vdd"))
+
+
+# Bench plan
+
+# Ring frequency in GHz at tt for each band at codes 0 and 1023, from the osc bench. It only
+# sizes the windows, each long enough for 1.7 periods at 55% of it.
+NOMINAL_GHZ = [(6.60, 9.53), (5.43, 7.91), (4.59, 6.73), (3.98, 5.83), (3.50, 5.15), (3.13, 4.60),
+               (2.82, 4.15), (2.58, 3.78), (2.36, 3.48), (2.18, 3.22), (2.03, 2.99), (1.89, 2.79),
+               (1.77, 2.62), (1.67, 2.46), (1.58, 2.33), (1.49, 2.21)]
+
+
+def nominal(band, code):
+    low, high = NOMINAL_GHZ[band]
+    return 1e9 * (low + (high - low) * code / (CODES - 1))
+
+
+def window_for(band, code, mc=0, periods=1.7, slowest=0.55, settle=0.6e-9, least=0.3e-9):
+    """A window long enough for `periods` ring periods at `slowest` of the nominal frequency."""
+    span = max(least, periods / (slowest * nominal(band, code)))
+    return Window(band, code, 0, mc, settle + span, settle)
+
+
+def osc_plan():
+    """Every band at code 0 from slowest to fastest, band 0 at the top code with both moduli,
+    then every other band at the top code. The code changes once, so vring steps only once."""
+    plan = [window_for(band, 0) for band in range(BANDS - 1, -1, -1)]
+    # the restorers' 2 Mohm self-bias settles from the operating point during the first window
+    plan[0].length += 5e-9
+    plan[0].settle += 5e-9
+    top = CODES - 1
+    plan += [window_for(0, top, mc=0, periods=17), window_for(0, top, mc=1, periods=21)]
+    plan += [window_for(band, top) for band in range(1, BANDS)]
+    return plan
+
+
+def summary(results):
+    """The osc bench figures from analyse()'s list for osc_plan()."""
+    table = {}
+    for found in results:
+        window = found["window"]
+        table.setdefault((window.band, window.code), found["hz"])
+    top = CODES - 1
+    missing = [(band, code) for band in range(BANDS) for code in (0, top) if (band, code) not in table]
+    if missing:
+        raise ValueError(f"no measurement for band and code {missing[0]}")
+    bands = [(table[band, 0], table[band, top]) for band in range(BANDS)]
+    counted = [found for found in results if found["window"].band == 0 and found["window"].code == top]
+    if {found["window"].mc for found in counted} != {0, 1} or any(found["miscounts"] is None for found in counted):
+        raise ValueError("the top band at the top code needs a counted window at each modulus")
+    return {
+        "lowest_ghz": table[BANDS - 1, 0] / 1e9,
+        "highest_ghz": table[0, top] / 1e9,
+        "overlap_pct": overlap_pct(bands),
+        "prescaler_errors": sum(found["miscounts"] for found in counted),
+        "duty_error_pct": max(abs(found["duty"] - 0.5) for found in results) * 100,
+    }, bands
+
+
+# Setting search for the loop bench
+
+def find_setting(target_hz, folder, tolerance=0.002, tries=6, max_step=3e-12, measure=None):
+    """Band and integral code that put the loaded ring nearest `target_hz` at the corner in
+    $SIGNOFF_HEADER, found by short runs: two bands at mid code give the band capacitance
+    step, the code ends of the chosen band and its neighbour bracket the target (the band that
+    holds it nearer mid code wins), and secant steps refine the code.
+
+    Returns (band, code, frequency in Hz). Raises when the target is outside every band.
+    `measure` stands in for the runs in tests: it takes (band, code) pairs and returns Hz.
+    """
+    folder = Path(folder)
+    runs = iter(range(100))
+
+    def simulated(*settings):
+        windows = [Window(band, code, 0, 0, 2.7e-9, 0.7e-9) for band, code in settings]
+        # the restorers' self-bias takes about 5 ns to settle from the operating point
+        windows[0].length += 5e-9
+        windows[0].settle += 5e-9
+        return [found["hz"] for found in simulate(windows, folder, f"setting{next(runs)}", max_step)]
+
+    measure = measure or simulated
+
+    middle = CODES // 2
+    fast, slow = measure((0, middle), (BANDS - 1, middle))
+    step = (1 / slow - 1 / fast) / (BANDS - 1)
+    band = int(np.clip(round((1 / target_hz - 1 / fast) / step), 0, BANDS - 1))
+    for _ in range(BANDS):
+        low, high = measure((band, 0), (band, CODES - 1))
+        if target_hz < low and band < BANDS - 1:
+            band += 1
+        elif target_hz > high and band > 0:
+            band -= 1
+        else:
+            break
+    if not low <= target_hz <= high:
+        raise ValueError(f"{target_hz / 1e9:.3f} GHz is outside band {band} ({low / 1e9:.3f} to {high / 1e9:.3f} GHz)")
+
+    # the neighbour on the target's far side may hold it nearer mid code, where the loop has room
+    def offset(low, high):
+        return abs((target_hz - low) / (high - low) - 0.5)
+
+    neighbour = band + 1 if target_hz < (low + high) / 2 else band - 1
+    if 0 <= neighbour < BANDS:
+        other_low, other_high = measure((neighbour, 0), (neighbour, CODES - 1))
+        if other_low <= target_hz <= other_high and offset(other_low, other_high) < offset(low, high):
+            band, low, high = neighbour, other_low, other_high
+
+    bracket = [(0, low), (CODES - 1, high)]
+    code, found = None, None
+    for _ in range(tries):
+        (code_a, hz_a), (code_b, hz_b) = bracket
+        guess = code_a + (target_hz - hz_a) * (code_b - code_a) / (hz_b - hz_a)
+        code = int(np.clip(round(guess), code_a, code_b))
+        (found,) = measure((band, code))
+        if abs(found / target_hz - 1) <= tolerance or code_b - code_a <= 1:
+            break
+        bracket = [(code, found), bracket[1]] if found < target_hz else [bracket[0], (code, found)]
+    return band, code, found
