@@ -28,7 +28,7 @@ class SimulationError(RuntimeError):
 
 def standalone(folder, corner="tt", cells=None, **overrides):
     """Write header.spice and cells.spice for a run outside signoff and point the environment at them."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     setting = dict(CORNERS[corner]) | overrides
     lines = [
