@@ -32,7 +32,7 @@ TRANSISTOR_CYCLES = 28     # the step, then 26 cycles: the spur takes the last 2
 STEP = 30e-12
 SPUR_CYCLES = 24
 # Used only to aim the ramps so that they stay inside the TDC's range; the gains come from the fit.
-DELTA_GUESS = {"tt": 6.5e-12, "ss": 8.5e-12, "ff": 5.5e-12}
+DELTA_GUESS = {"tt": 6.9e-12, "ss": 10e-12, "ff": 5.2e-12}
 
 RATIO_N = 24
 

@@ -1,0 +1,262 @@
+"""TDC measurements: mismatch draws on a netlist, code reading, threshold search and statistics."""
+
+import re
+
+import numpy as np
+
+BITS = 16
+ZERO_ONES = 8
+
+
+class MeasurementError(ValueError):
+    """Input that a measurement cannot use: garbled, missing or inconsistent."""
+
+
+class NoBracket(MeasurementError):
+    """Every probe so far lies on one side of a boundary."""
+
+
+# netlist handling
+
+def _logical_lines(text):
+    """Lines with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s\$\s|\s\$$|;", raw, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def parse_subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist."""
+    cells, current = {}, None
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise MeasurementError(f"nested .subckt {words[1]} inside {current}")
+            current = words[1].lower()
+            cells[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise MeasurementError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            cells[current][1].append(line)
+        else:
+            raise MeasurementError(f"line outside any .subckt: {line[:60]}")
+    if current is not None:
+        raise MeasurementError(f".subckt {current} has no .ends")
+    if not cells:
+        raise MeasurementError("no .subckt in the netlist")
+    return cells
+
+
+def _expand(cells, name, prefix, mapping, depth=0):
+    """Body of one cell with every X instance of a known cell expanded into plain lines."""
+    if depth > 10:
+        raise MeasurementError(f"subcircuit {name} nests too deep")
+    ports, body = cells[name]
+    out = []
+
+    def net(node):
+        key = node.lower()
+        if key in mapping:
+            return mapping[key]
+        if key in ("0", "gnd"):
+            return key
+        return f"{prefix}{key}" if prefix else node
+
+    for line in body:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "X":
+            target = words[-1].lower()
+            if target not in cells:
+                out.append(" ".join([words[0]] + [net(word) for word in words[1:-1]] + [words[-1]]))
+                continue
+            inner_ports = cells[target][0]
+            nodes = words[1:-1]
+            if len(nodes) != len(inner_ports):
+                raise MeasurementError(f"{words[0]} gives {len(nodes)} nodes to {target}, which has {len(inner_ports)}")
+            inner = {port: net(node) for port, node in zip(inner_ports, nodes)}
+            out += _expand(cells, target, f"{prefix}{words[0].lower()[1:]}_", inner, depth + 1)
+        elif kind in "NCR":
+            count = 4 if kind == "N" else 2
+            nodes = [net(word) for word in words[1:1 + count]]
+            label = words[0][1:]
+            out.append(" ".join([f"{kind}{prefix}{label}" if prefix else words[0]] + nodes + words[1 + count:]))
+        else:
+            raise MeasurementError(f"cannot flatten line: {line[:60]}")
+    return out
+
+
+def flatten(text):
+    """The netlist with each subcircuit's X instances of other known subcircuits expanded.
+
+    Cells that are used inside another cell are dropped, so every device line that is left stands
+    for exactly one device when the top cells are placed once."""
+    cells = parse_subcircuits(text)
+    used = set()
+    for ports, body in cells.values():
+        for line in body:
+            if line[0].upper() == "X" and line.split()[-1].lower() in cells:
+                used.add(line.split()[-1].lower())
+    out = []
+    for name, (ports, body) in cells.items():
+        if name in used:
+            continue
+        out.append(f".subckt {name} {' '.join(ports)}")
+        out += _expand(cells, name, "", {})
+        out.append(f".ends {name}")
+    return "\n".join(out) + "\n"
+
+
+def device_lines(text):
+    """Indices of the FinFET lines (names starting with N) in a flattened netlist."""
+    lines = text.splitlines()
+    return [k for k, line in enumerate(lines) if re.match(r"\s*N\S+\s", line)]
+
+
+def with_mismatch(text, sigma, seed):
+    """Flattened netlist with delvtrand drawn from N(0, sigma) on every device, and the draws."""
+    if not sigma > 0:
+        raise MeasurementError(f"mismatch sigma must be positive, got {sigma}")
+    lines = flatten(text).splitlines()
+    rows = device_lines("\n".join(lines))
+    if not rows:
+        raise MeasurementError("the netlist has no devices")
+    draws = np.random.default_rng(seed).normal(0.0, sigma, len(rows))
+    for row, value in zip(rows, draws):
+        if "delvtrand" in lines[row].lower():
+            raise MeasurementError(f"device already has delvtrand: {lines[row][:60]}")
+        lines[row] += f" delvtrand={value:.6e}"
+    return "\n".join(lines) + "\n", draws
+
+
+# codes
+
+def read_code(levels, vdd):
+    """(q15..q0 as a string, ones) from the 16 output voltages q0..q15 at a read time.
+
+    A level between 20% and 80% of vdd is not a logic level and fails."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (BITS,) or not np.all(np.isfinite(levels)):
+        raise MeasurementError(f"need {BITS} finite output levels, got {levels.shape}")
+    low, high = 0.2 * vdd, 0.8 * vdd
+    middle = (levels > low) & (levels < high)
+    if middle.any():
+        bad = ", ".join(f"q{k}={levels[k]:.3f}" for k in np.nonzero(middle)[0])
+        raise MeasurementError(f"outputs not at a logic level: {bad}")
+    bits = levels >= high
+    return "".join("1" if bit else "0" for bit in bits[::-1]), int(bits.sum())
+
+
+def error_code(ones):
+    """The logic's error e = 8 - ones (a late DIV gives a positive e)."""
+    if not 0 <= ones <= BITS:
+        raise MeasurementError(f"ones count {ones} outside 0..{BITS}")
+    return ZERO_ONES - ones
+
+
+# threshold search
+
+def boundary(offsets, ones, level):
+    """Bracket (below, above) of the offset where the ones count first reaches `level`.
+
+    offsets are REF-minus-DIV times (DIV early is positive, so ones grow with offset). below is the
+    largest probed offset with fewer ones, above the smallest with at least `level`. A probe order
+    that disagrees (a reading of `level` or more below a reading under it) fails, as does a side
+    with no probe."""
+    offsets = np.asarray(offsets, dtype=float)
+    ones = np.asarray(ones)
+    if offsets.shape != ones.shape or offsets.ndim != 1 or offsets.size == 0:
+        raise MeasurementError("offsets and ones must be equal, non-empty lists")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasurementError("offsets must be finite")
+    under = offsets[ones < level]
+    over = offsets[ones >= level]
+    if under.size == 0 or over.size == 0:
+        raise NoBracket(f"no bracket for {level} ones: probes lie on one side")
+    below, above = under.max(), over.min()
+    if below >= above:
+        raise MeasurementError(f"readings for {level} ones are not monotonic ({below:.3g} >= {above:.3g})")
+    return below, above
+
+
+def zero_centre(offsets, ones):
+    """Centre of code zero (8 ones) from probes: the mean of its two boundaries' bracket midpoints,
+    and the half-width of the uncertainty."""
+    low = boundary(offsets, ones, ZERO_ONES)
+    high = boundary(offsets, ones, ZERO_ONES + 1)
+    centre = (sum(low) + sum(high)) / 4
+    return centre, ((low[1] - low[0]) + (high[1] - high[0])) / 4
+
+
+def step_size(offsets, ones, levels):
+    """Mean step between the thresholds of consecutive ones counts over `levels` (a slope fit)."""
+    levels = list(levels)
+    if len(levels) < 2:
+        raise MeasurementError("need at least two thresholds for a step")
+    points = [sum(boundary(offsets, ones, level)) / 2 for level in levels]
+    slope = np.polyfit(levels, points, 1)[0]
+    if not slope > 0:
+        raise MeasurementError(f"thresholds do not increase with the code (slope {slope:.3g})")
+    return slope
+
+
+def next_probes(estimate, offsets, ones, level, half_step):
+    """Up to two more probes for one boundary, or none once it is bracketed within 2 half_steps.
+
+    With no probe yet, the pair sits half_step either side of the estimate. With every probe on one
+    side, the pair moves past the outermost probe. A wider bracket is split in thirds."""
+    offsets = np.asarray(offsets, dtype=float)
+    ones = np.asarray(ones)
+    if offsets.size == 0:
+        return [estimate - half_step, estimate + half_step]
+    try:
+        below, above = boundary(offsets, ones, level)
+    except NoBracket:
+        if np.all(ones < level):
+            start = offsets.max() + half_step
+        else:
+            start = offsets.min() - 3 * half_step
+        return [start, start + 2 * half_step]
+    if above - below <= 2 * half_step * (1 + 1e-6):
+        return []
+    third = (above - below) / 3
+    return [below + third, below + 2 * third]
+
+
+# statistics
+
+def static_error(offsets):
+    """(mean, sigma, |mean| + 3 sigma) of zero-code offsets over mismatch draws."""
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError("need at least two draws")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a draw has no finite offset")
+    mean = float(values.mean())
+    sigma = float(values.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def crossing(time, value, level, after, rising=True):
+    """First time after `after` that value crosses level in the given direction, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal arrays of two or more points")
+    above = value >= level if rising else value <= level
+    index = np.nonzero((time > after) & above)[0]
+    index = index[index > 0]
+    for k in index:
+        if not above[k - 1]:
+            step = value[k] - value[k - 1]
+            return float(time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) / step)
+    raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after:.4g}")
