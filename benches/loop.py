@@ -31,6 +31,7 @@ TRANSISTOR_STEP_CYCLE = 2  # and on this one of the transistor run
 TRANSISTOR_CYCLES = 28     # the step, then 26 cycles: the spur takes the last 24
 STEP = 30e-12
 SPUR_CYCLES = 24
+PRESET_RUNS = 3
 # Used only to aim the ramps so that they stay inside the TDC's range; the gains come from the fit.
 DELTA_GUESS = {"tt": 6.9e-12, "ss": 10e-12, "ff": 5.2e-12}
 
@@ -269,16 +270,23 @@ def main():
     print(f"# preset: band {band}, integral code {word}, {found_hz / 1e9:.5f} GHz in the oscillator sweep")
     print(f"# oscillator: {oscillator['integral'] / 1e6:.4f} MHz per integral code, "
           f"{oscillator['proportional'] / 1e3:.2f} kHz per proportional code")
-    for attempt in range(2):
+    # Each prerun's ring frequency refines the code by a secant step; the sweep's slope starts it.
+    slope = oscillator["integral"]
+    tried = []
+    for attempt in range(PRESET_RUNS):
         initial = loopdeck.operating_point(folder, band, word, vdd)
         division, usage = prerun(folder, band, word, vdd, initial)
         ring_hz = RATIO_N / division[1]
         print(f"# prerun at code {word}: ring {ring_hz / 1e9:.5f} GHz, REF buffer {division[2] * 1e12:.2f} ps, "
               f"{usage['points']:.0f} points, {usage['iterations']:.0f} iterations, {usage['seconds']:.0f} s")
-        correction = round((TARGET_HZ - ring_hz) / oscillator["integral"])
-        if correction == 0 or attempt == 1:
+        if tried and word != tried[-1][0]:
+            slope = (ring_hz - tried[-1][1]) / (word - tried[-1][0])
+        tried.append((word, ring_hz))
+        correction = round((TARGET_HZ - ring_hz) / slope)
+        if correction == 0 or attempt == PRESET_RUNS - 1:
             break
         word = int(np.clip(word + correction, 0, dco.CODES - 1))
+    print(f"preset_error_ppm = {(ring_hz / TARGET_HZ - 1) * 1e6:.1f}")
 
     # open loop gains
     found, fitted = calibrate(folder, band, word, division, vdd, initial, oscillator, process)

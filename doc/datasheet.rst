@@ -1,0 +1,654 @@
+hakea-dpll datasheet
+====================
+
+hakea-dpll is a dual-path digital PLL that clocks a time-interleaved ADC. It multiplies a
+250 MHz reference by any integer N from 12 to 24, for an output of 3.0 to 6.0 GHz. It is built on
+the ASAP7 predictive FinFET models with low-threshold devices, at 0.7 V ±5% and -40 to 125 °C.
+Every analog block is a hand-written SPICE subcircuit and the design is pre-layout, so every
+figure in this datasheet comes from the schematic.
+
+Design
+------
+
+REF enters through refbuf, which clocks the TDC and the loop logic. The ring's output is
+restored to full swing and divided by the 4/5 prescaler and the swallow counters, which give DIV
+one rising edge every N ring cycles. The TDC runs DIV down 16 inverter taps of Δ (about 7 ps at
+tt), samples them with sense-amplifier flops on REF's rising edge, and retimes the thermometer
+word q15..q0 and the lead/lag bit on REF's falling edge. The logic decodes the word into a signed
+error e and runs a filter Kp + Ki/(1 - z^-1). Kp·e goes to the proportional DAC, which switches
+small loads on the ring's nodes, and the integral word goes through a first-order sigma-delta to
+the integral DAC, which sets the ring's supply current. TDC sample n sets both DAC codes at REF
+rise n+1.
+
+The oscillator is a three-stage current-starved ring fed at vring by the integral DAC. A 4-bit
+bank of switched capacitors on the ring's nodes selects the band. A constant-gm bias sets the
+integral DAC's mirror gate through an RC filter (5 kΩ and 100 pF) that keeps its noise out of
+the ring. Two AC-coupled restorers take ring nodes n1 and n2 to full swing. One clocks the
+prescaler and the other drives the buffer into the converter's 20 fF sampling switch. A third
+restorer sits on n3 as a dummy, so the three nodes see the same load.
+
+Inside the TDC's range the error is 8 minus the number of ones. Outside it, e saturates at ±8
+with its sign taken from lead, which gives the sign anywhere in the reference period, so a cycle
+slip still pulls the loop the right way.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors
+     - Capacitors
+   * - tt
+     - tt
+     - 0.700 V
+     - 25 °C
+     - ×1.0
+     - ×1.0
+   * - ss_hot
+     - ss
+     - 0.665 V
+     - 125 °C
+     - ×1.2
+     - ×1.1
+   * - ff_cold
+     - ff
+     - 0.735 V
+     - -40 °C
+     - ×0.8
+     - ×0.9
+
+Mismatch is a threshold offset of 15 mV one sigma on every device, drawn from fixed seeds. Every
+local net carries 0.15 fF of wire load. Resistors and capacitors are ideal, because ASAP7 has
+none, and are scaled as in the table. The band rows also run each corner at -40 and 125 °C, at
+0.665 and 0.735 V, and with resistors ×0.8 and ×1.2.
+
+Ports
+-----
+
+Bus bits are separate ports, MSB first. Supplies are vdd and vss, and logic-level signals swing
+from vss to vdd.
+
+bias
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - en
+     - in
+     - Low during the bias wait, high in operation
+   * - pbias
+     - out
+     - Filtered PMOS mirror gate for the integral DAC
+   * - nbias
+     - out
+     - NMOS gate of the core, not used by another block
+
+idac
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - pbias
+     - in
+     - Mirror gate from bias
+   * - i_u30 ... i_u0
+     - in
+     - Unary cells of 32 LSBs each, thermometer-decoded in the logic, 1 turns a cell on
+   * - i_b4 ... i_b0
+     - in
+     - Binary cells, i_b0 the LSB
+   * - vring
+     - out
+     - Ring supply current
+
+ring
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vring
+     - in
+     - Current-starved supply from the integral DAC
+   * - vss
+     - supply
+     - Ground
+   * - n1, n2, n3
+     - out
+     - Ring nodes, swinging from vss to vring
+
+bank
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vss
+     - supply
+     - Ground, the return of the band switches
+   * - n1, n2, n3
+     - inout
+     - Ring nodes
+   * - band3 ... band0
+     - in
+     - Band code, band0 the LSB
+
+pdac
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply for the sign rail and the load switches, and ground
+   * - n1, n2, n3
+     - inout
+     - Ring nodes. Added load sits on n1 and removed load on n2, and n3 is not connected inside
+   * - p6
+     - in
+     - Sign
+   * - p5 ... p0
+     - in
+     - Magnitude, p0 the LSB
+
+restore
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - in
+     - in
+     - Ring node, AC coupled through 2 fF
+   * - out
+     - out
+     - Full-swing clock
+
+buffer
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - in
+     - in
+     - Clock from a restorer
+   * - out
+     - out
+     - Output clock into the converter's 20 fF sampling switch
+
+refbuf
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - ref_in
+     - in
+     - 250 MHz reference from a 50 Ω line
+   * - ref
+     - out
+     - REF to the TDC and the logic clock
+
+prescaler
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - clk
+     - in
+     - Ring clock from a restorer
+   * - mc
+     - in
+     - Modulus control from the counters
+   * - out
+     - out
+     - One rising edge every 4 or 5 clk cycles, the counters' clock
+
+counters
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - clk
+     - in
+     - Prescaler output
+   * - m2, m1, m0
+     - in
+     - Program count M, 3 to 6
+   * - s1, s0
+     - in
+     - Swallow count S, 0 to 3
+   * - mc
+     - out
+     - Modulus control to the prescaler
+   * - div
+     - out
+     - DIV, one rising edge every N ring cycles
+
+tdc
+~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - ref
+     - in
+     - REF from refbuf
+   * - div
+     - in
+     - DIV from the counters
+   * - q15 ... q0
+     - out
+     - Thermometer word, retimed on REF's falling edge and held for a REF cycle
+   * - lead
+     - out
+     - Lead/lag bit, retimed with q
+
+Levels
+~~~~~~
+
+Three levels connect the blocks. Their ports repeat those of the blocks above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Level
+     - Contents
+     - Ports
+   * - dco
+     - bias, idac, ring, bank, pdac and three restorers
+     - vdd vss en band3..band0 i_u30..i_u0 i_b4..i_b0 p6..p0, and clk_div (to the prescaler) and
+       clk_out (to the buffer)
+   * - divider
+     - prescaler and counters
+     - vdd vss clk m2..m0 s1 s0 div
+   * - dpll
+     - dco, divider, buffer, refbuf and tdc
+     - vdd vss ref_in en band3..band0 m2..m0 s1 s0 and the DAC codes in, ref div q15..q0 lead
+       out to the logic, and out (the buffer's output)
+
+Codes and signs
+---------------
+
+A positive e (DIV late) speeds the ring up through both DACs. The two DACs act in opposite
+senses, so the logic gives each its own sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Signal
+     - Coding
+     - Effect
+   * - idac
+     - Word w = 32 × (unary count) + binary, 0 to 1023
+     - A larger word gives more current and a faster ring
+   * - band
+     - Bit 1 connects that bit's capacitor
+     - Band 0 is the fastest, band 15 the slowest
+   * - pdac
+     - Sign-magnitude, p6 the sign and p5..p0 the magnitude. Zero of either sign adds no load
+     - p6 = 0 adds load and slows the ring, p6 = 1 removes load and speeds it
+   * - mc
+     - 1 divides by 5, 0 by 4
+     -
+   * - m, s
+     - N = 4M + S, M from 3 to 6, S from 0 to 3
+     - div rises once every N ring cycles
+   * - q[i]
+     - 1 when DIV's rising edge had passed tap i at REF's rising edge
+     - Zero error reads 8 ones (q7..q0 = 1, q15..q8 = 0)
+   * - e
+     - 8 minus the number of ones, trusted only when q0 = 1 and q15 = 0
+     - A late DIV gives a positive e
+   * - lead
+     - 1 when DIV rose while REF was low
+     - Out of range, lead = 1 gives e = -8 and lead = 0 gives e = +8
+
+Deviations from the plan
+------------------------
+
+The built blocks differ from the ports and structure of the plan (hakea-dpll architecture,
+Blocks) in these points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Deviation
+     - Reason
+   * - pdac
+     - Has a vdd port
+     - Its sign inverter, sign rail and remove-bank switches need the supply.
+   * - logic wrapper
+     - The co-simulated wrapper has one 19-bit input vector and two output vectors, 31 bits
+       (i_u) and 12 bits (i_b and p)
+     - ngspice's Icarus bridge carries at most 32 bits a port and drives 0 on a wider one.
+   * - tdc
+     - lead comes from a sense-amplifier flop clocked by DIV, which records whether DIV rose
+       while REF was low, in place of a latch set by the first edge with a delayed reset
+     - Every DIV edge rewrites the flop, so it needs no reset.
+   * - bias
+     - Runs at 38 µA in place of 20 µA. With en low the filter resistor is opened, and a copy
+       of the core branch at 20 times its current drives the mirror gate
+     - The 20 µA core moved by 50% over temperature. Through the filter resistor the core alone
+       would take about 1 µs to pull the 100 pF capacitor down, and it sat in a low-current state
+       while doing so.
+   * - ring
+     - Single devices of 512 fins, not stacked
+     - There is no headroom for a stack at ss_hot.
+   * - idac
+     - Each cell is switched at its gate, between pbias and vdd, rather than steered
+     - A steering switch in series would take drain headroom that the cells and the shared
+       cascode need, and no current is dumped.
+
+Block results
+-------------
+
+Every figure below comes from a run outside signoff on 2026-12-20, at one corner, of the bench
+named under each heading.
+
+Oscillator
+~~~~~~~~~~
+
+From ``python3 benches/osc.py --corner X``, with the ring loaded by its restorers, the prescaler
+and the buffer. The ff_cold row was measured before the last small changes, which move the
+top-code frequencies by about 0.2%. The crossings were run with the same bench, and their
+prescaler and duty figures are not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Lowest (GHz)
+     - Highest (GHz)
+     - Band overlap
+     - Prescaler errors
+     - Duty error
+   * - tt
+     - 1.494
+     - 9.494
+     - 44.6%
+     - 0
+     - 0.87%
+   * - ss_hot
+     - 1.169
+     - 7.457
+     - 36.7%
+     - 0
+     - 1.34%
+   * - ff_cold
+     - 2.052
+     - 12.593
+     - 50.8%
+     - 0
+     - 0.87%
+   * - ss, -40 °C
+     - 0.930
+     - 6.457
+     - 42.6%
+     -
+     -
+   * - ff, 125 °C
+     - 2.557
+     - 14.281
+     - 46.5%
+     -
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Result
+   * - ff_cold over ss_hot at fixed codes
+     - 1.58 to 1.87
+   * - Drift at tt from 25 °C to -40 °C
+     - -8.2% to -5.2%
+   * - Drift at tt from 25 °C to 125 °C
+     - +9.4% to +15.7%
+   * - Band 0 over band 15 in frequency
+     - 4.41 (tt), 4.62 (ss_hot), 4.15 (ff_cold)
+   * - Top band step at tt
+     - 21.5%
+
+The drift misses the ±8% that the plan sets for the ring at fixed codes, by a little at -40 °C
+and by up to 7.7 points at 125 °C.
+
+DACs and bias
+~~~~~~~~~~~~~
+
+From DAC sweeps and a bias start-up run at tt, and at ss_hot where named. These runs have no
+command bench in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Result
+   * - pdac LSB at 6.09 GHz, codes ±1 to ±8
+     - 23 to 25 ppm
+   * - pdac LSB at 3.05 GHz
+     - 10 to 13 ppm
+   * - pdac step from -1 to +1
+     - about 2 LSB
+   * - idac frequency ratio, code 1023 over code 0
+     - 1.46 at tt (±18.8%), 1.41 at ss_hot
+   * - idac LSB
+     - 0.037% on average, 0.043 to 0.051% at the bottom of the range
+   * - idac largest step error
+     - +3.5 LSB, from code 31 to 32
+   * - idac current against vring
+     - -1.7% to -2.5% at tt, -4.7% to -6.4% at ss_hot
+   * - Bias filter settled within 1 mV
+     - 242 ns at tt
+
+The idac's current against vring was measured with an earlier cell size and has not been rerun.
+Its span of ±18.8% at tt is below the ±25% of the plan, and its LSB at the bottom of the range
+reaches 0.051% against 0.05%.
+
+Divider and buffer
+~~~~~~~~~~~~~~~~~~
+
+From ``python3 benches/divider.py --corner X``. Count errors are 0 for every N from 12 to 24
+at 6 and 3 GHz, at all three corners and at both crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Prescaler correct up to
+     - Buffer duty error
+     - Buffer 20-80% edge
+   * - tt
+     - at least 32 GHz
+     - 0.72%
+     - 8.1 ps
+   * - ss_hot
+     - 27.0 GHz
+     - 0.87%
+     - 12.9 ps
+   * - ff_cold
+     - at least 32 GHz
+     - 0.49%
+     - 5.4 ps
+
+One restorer loads its ring node with 0.29 fF.
+
+TDC
+~~~
+
+From ``python3 benches/tdc.py --corner X`` with 32 mismatch draws. The static error is the
+spread of the zero-code centre at three sigma, untrimmed, against a limit of 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Δ (ps)
+     - Nominal offset (ps)
+     - Static error, 3σ (ps)
+     - early_lead
+     - late_lead
+     - Valid after REF falls (ps)
+   * - tt
+     - 6.90
+     - -1.50
+     - 4.58
+     - 1
+     - 0
+     - 65
+   * - ss_hot
+     - 9.99
+     - -1.24
+     - 5.10
+     - 1
+     - 0
+     - 69
+   * - ff_cold
+     - 5.15
+     - -1.92
+     - 3.47
+     - 1
+     - 0
+     - 37
+
+Δ at ss_hot is above the 9 ps of the tdc_delta_high row, which stands open. Transfer runs of the
+same bench give Δ = 7.95 ps slow and cold and 6.82 ps fast and hot.
+
+Device counts
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - FinFETs
+   * - bias
+     - 17
+   * - idac
+     - 116
+   * - ring
+     - 6
+   * - bank
+     - 12
+   * - pdac
+     - 22
+   * - restore
+     - 4 each, three used
+   * - buffer
+     - 4
+   * - refbuf
+     - 4
+   * - prescaler
+     - 37
+   * - counters
+     - 81
+   * - tdc
+     - 449
+
+The loop holds 760 FinFETs in all, and the prescaler and counters together make the divider's 118.
+
+Review items
+------------
+
+Two findings of the second design review are settled by runs rather than by a design change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Item
+     - Status
+   * - S1
+     - Open. The idac mismatch run through the model's rows comes with the model.
+   * - S2
+     - The bias filter settles within 1 mV in 242 ns at tt, inside the 0.25 µs bias wait.
+
+Closed loop
+-----------
+
+The closed-loop figures are in the README's results table, which names the run behind each one.
