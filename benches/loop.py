@@ -111,22 +111,38 @@ def ramp(folder, name, band, word, division, vdd, initial, dac, step, offset):
     return [row["error"] for row in rows], rusage(log)
 
 
-def calibrate(folder, band, word, division, vdd, initial, oscillator, process):
-    """g_I and g_P in TDC LSBs per cycle per code, from an up and a down ramp of each DAC.
+def in_range(errors, first=1):
+    """(first, last) of the longest stretch of codes inside the TDC's range, from `first` on."""
+    best, start = (first, first - 1), None
+    for k in range(first, len(errors) + 1):
+        inside = k < len(errors) and abs(errors[k]) < 8
+        if inside and start is None:
+            start = k
+        elif not inside and start is not None:
+            if k - start > best[1] - best[0] + 1:
+                best = (start, k - 1)
+            start = None
+    return best
 
-    Each ramp's slope holds the preset's own drift, which the difference of the pair cancels.
-    The ramps are aimed with a guessed Delta so that they cross the TDC's range near its middle.
+
+def calibrate(folder, band, word, division, vdd, initial, oscillator, process):
+    """g_I and g_P in TDC LSBs per cycle per code, from open-loop ramps.
+
+    The integral DAC is stepped up and down: the difference of the two slopes is its gain, and
+    their mean is the preset's own drift, which is taken off the proportional ramp's slope. The
+    ramps are aimed with a guessed Delta so that they cross the TDC's range near its middle.
     """
     delta = DELTA_GUESS[process]
     drift = (division[1] - PERIOD) / delta
     runs = []
-    for dac, hz_per_code in oscillator.items():
+    for dac, signs in (("integral", (1, -1)), ("proportional", (1,))):
         # a faster ring brings DIV earlier, so e falls
-        per_code = -hz_per_code / TARGET_HZ * PERIOD / delta
+        per_code = -oscillator[dac] / TARGET_HZ * PERIOD / delta
         step = max(1, round(RAMP_TRAVEL / abs(per_code)))
         if dac == "proportional":
             step = min(step, 63)
-        for code in (step, -step):
+        for sign in signs:
+            code = sign * step
             expected = drift + per_code * code
             start_error = float(np.clip(-expected * (RAMP_CYCLES - 1) / 2, -6.5, 6.5))
             runs.append((dac, code, -start_error * delta))
@@ -134,17 +150,20 @@ def calibrate(folder, band, word, division, vdd, initial, oscillator, process):
         futures = [pool.submit(ramp, folder, f"ramp_{dac}_{'up' if code > 0 else 'down'}", band, word, division,
                                vdd, initial, dac, code, offset) for dac, code, offset in runs]
         results = [future.result() for future in futures]
-    fitted, gains = {}, {}
+    slopes, fitted = [], []
     for (dac, code, _), (errors, usage) in zip(runs, results):
-        fit = loopfit.ramp_gain(errors, 1, len(errors) - 1, code)
-        fitted.setdefault(dac, []).append((code, fit, errors, usage))
-    for dac, ((code_up, fit_up, _, _), (code_down, fit_down, _, _)) in fitted.items():
-        per_code = (fit_up.gain * code_up - fit_down.gain * code_down) / (code_up - code_down)
-        wanted = -1 if dac == "integral" else 1
-        if per_code * wanted <= 0:
-            raise spice.SimulationError(f"the {dac} DAC moves DIV the wrong way: {per_code:+.5f} LSB a cycle a code")
-        gains[dac] = abs(per_code)
-    return gains, fitted
+        first, last = in_range(errors)
+        fit = loopfit.ramp_gain(errors, first, last, code)
+        slopes.append(fit.gain * code)
+        fitted.append((dac, code, fit, errors, usage))
+    (_, up, *_), (_, down, *_), (_, proportional, *_) = fitted
+    own_drift = (slopes[0] + slopes[1]) / 2
+    gains = {"integral": (slopes[0] - slopes[1]) / (up - down),
+             "proportional": (slopes[2] - own_drift) / proportional}
+    for dac, wanted in (("integral", -1), ("proportional", 1)):
+        if gains[dac] * wanted <= 0:
+            raise spice.SimulationError(f"the {dac} DAC moves DIV the wrong way: {gains[dac]:+.5f} LSB a cycle a code")
+    return {dac: abs(gain) for dac, gain in gains.items()}, fitted, own_drift
 
 
 def transistor_loop(folder, band, word, division, vdd, initial, logic, cycles=TRANSISTOR_CYCLES, step=STEP):
@@ -289,11 +308,11 @@ def main():
     print(f"preset_error_ppm = {(ring_hz / TARGET_HZ - 1) * 1e6:.1f}")
 
     # open loop gains
-    found, fitted = calibrate(folder, band, word, division, vdd, initial, oscillator, process)
-    for dac, pairs in fitted.items():
-        for code, fit, errors, usage in pairs:
-            print(f"# ramp {dac} {code:+d}: {fit.gain * code:+.4f} LSB/cycle, residual {fit.residual:.3f}, "
-                  f"{usage['seconds']:.0f} s, codes {' '.join(f'{e:+d}' for e in errors)}")
+    found, fitted, own_drift = calibrate(folder, band, word, division, vdd, initial, oscillator, process)
+    for dac, code, fit, errors, usage in fitted:
+        print(f"# ramp {dac} {code:+d}: {fit.gain * code:+.4f} LSB/cycle, residual {fit.residual:.3f}, "
+              f"{usage['seconds']:.0f} s, codes {' '.join(f'{e:+d}' for e in errors)}")
+    print(f"# drift at the preset: {own_drift:+.4f} LSB/cycle")
     gains = loopfit.gains(found["proportional"], found["integral"], G, RATIO)
     print(f"g_i = {found['integral']:.5f}")
     print(f"g_p = {found['proportional']:.6f}")

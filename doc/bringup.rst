@@ -1,0 +1,89 @@
+Loop bring-up
+=============
+
+We closed the loop on behavioural blocks first, then brought the transistor blocks in, and kept
+the result of each step here. Every figure names the run that made it. All runs are schematic
+runs on this machine (8 cores, shared with other runs, so the times are upper bounds).
+
+Step 1: behavioural loop
+------------------------
+
+``benches/loop_behavioural.py`` closes the loop in ngspice with a behavioural ring and
+divide-by-24, a behavioural 16-tap TDC (Delta = 6.5 ps) and the loop logic co-simulated in Icarus
+through ``d_cosim``. The ring's gains are set to the plan's sizes (integral LSB 0.05% of f,
+proportional LSB 30 ppm), so Kp and Ki follow from G = 0.072 and Ki/Kp = 1/64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - settle_cycles
+     - CPU
+   * - ``loop_behavioural.py --corner tt``
+     - +30 ps
+     - 13
+     - 35 s
+   * - ``loop_behavioural.py --corner tt --step -30``
+     - -30 ps
+     - 13
+     - 35 s
+
+A 100 ps step drives the TDC to its end codes, where ``lead`` takes over, and the loop recovers.
+The deck stays in the repository as the behavioural reference for the fallback below.
+
+Step 2: timing the transistor deck
+----------------------------------
+
+Before the 40-cycle transistor run was built, ``benches/slice.py`` timed a 2 ns slice of the
+assembled closed loop (every block on transistors, 760 FinFETs, the logic co-simulated, trap with a
+1 ps maximum step) at each corner. The projection scales the slice to the 172 ns that a 40-cycle
+run takes with its two free-running cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time points
+     - Iterations
+     - Seconds
+     - Seconds per point
+     - Iterations per point
+     - Projected minutes
+   * - tt
+     - 2034
+     - 6297
+     - 38.7
+     - 0.0190
+     - 3.10
+     - 55.5
+   * - ss_hot
+     - 2034
+     - 6185
+     - 29.4
+     - 0.0145
+     - 3.04
+     - 42.2
+   * - ff_cold
+     - 2037
+     - 6478
+     - 39.1
+     - 0.0192
+     - 3.18
+     - 56.1
+
+An OSDI BSIM-CMG device costs about 8 us for each Newton iteration, and the 449-device TDC is
+more than half of the deck. Every corner projects over 30 minutes, so the loop bench uses the
+two-run fallback of the plan:
+
+* the settling run (``settle``): behavioural ring and divider fitted at the corner, with the
+  REF buffer, the TDC and the supply network on transistors and the logic co-simulated, 40
+  reference cycles with the 30 ps step at cycle 4. It gives ``settle_cycles``.
+* the transistor run (``transistor``): every block on transistors, started in lock, the 30 ps
+  step at cycle 2 and 26 cycles after it. It gives the spur over its last 24 cycles, the power,
+  the divider's count and the sign of the correction.
+
+The behavioural ring is fitted from the loop's own open-loop runs at that corner: its frequency at
+the preset codes from DIV's period, and its DAC gains from a short oscillator sweep.
+
+LOOP_RESULTS
