@@ -46,7 +46,7 @@ def synthetic(spur_cycles=0.002, step_error=-4, p_after=3, word_slope=-0.01, cur
     word = 600 + word_slope * np.maximum(time - aligned[loop.TRANSISTOR_STEP_CYCLE], 0) / PERIOD
     traces = {
         "out": (time, VDD / 2 * (1 + np.sin(2 * np.pi * phase))),
-        "div": (time, VDD / 2 * (1 + np.sin(2 * np.pi * phase / ratio))),
+        "div": (time, VDD / 2 * (1 + np.sin(2 * np.pi * (phase + 0.5) / ratio))),
         "ones": (time, 8 - error), "q0": (time, VDD + 0 * time), "q15": (time, 0 * time),
         "lead": (time, 0 * time), "word": (time, word), "signed_p": (time, p),
         "isupply": (time, current + 0 * time),
@@ -86,4 +86,4 @@ def test_transistor_figures_fail_on_a_short_run():
 
 def test_transistor_figures_count_a_wrong_ratio():
     traces, aligned = synthetic(ratio=23)
-    assert loop.transistor_figures(traces, aligned, VDD)[1]["count_errors"] > 20
+    assert loop.transistor_figures(traces, aligned, VDD)[1]["count_errors"] >= 24
