@@ -411,7 +411,7 @@ Blocks) in these points.
      - Every DIV edge rewrites the flop, so it needs no reset.
    * - bias
      - Runs at 38 µA in place of 20 µA. With en low the filter resistor is opened, and a copy
-       of the core branch at 20 times its current drives the mirror gate
+       of the core branch at 40 times its current drives the mirror gate
      - The 20 µA core moved by 50% over temperature. Through the filter resistor the core alone
        would take about 1 µs to pull the 100 pF capacitor down, and it sat in a low-current state
        while doing so.
@@ -500,8 +500,8 @@ and by up to 7.7 points at 125 °C.
 DACs and bias
 ~~~~~~~~~~~~~
 
-From DAC sweeps and a bias start-up run at tt, and at ss_hot where named. These runs have no
-command bench in the repository.
+From DAC sweeps at tt, and at ss_hot where named, which have no command bench in the
+repository, and from the bias bench (``benches/bias.py``) run by hand at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -523,8 +523,8 @@ command bench in the repository.
      - +3.5 LSB, from code 31 to 32
    * - idac current against vring
      - -1.7% to -2.5% at tt, -4.7% to -6.4% at ss_hot
-   * - Bias filter settled within 1 mV
-     - 242 ns at tt
+   * - Bias mirror gate within 1 mV of its final value, from supply-up
+     - 110 ns at tt, 164 ns at ss_hot, 65 ns at ff_cold (bias bench, by hand)
 
 The idac's current against vring was measured with an earlier cell size and has not been rerun.
 Its span of ±18.8% at tt is below the ±25% of the plan, and its LSB at the bottom of the range
@@ -635,7 +635,7 @@ The loop holds 760 FinFETs in all, and the prescaler and counters together make 
 Review items
 ------------
 
-Two findings of the second design review are settled by runs rather than by a design change.
+Two findings of the second design review were checked by their own benches.
 
 .. list-table::
    :header-rows: 1
@@ -644,9 +644,11 @@ Two findings of the second design review are settled by runs rather than by a de
    * - Item
      - Status
    * - S1
-     - Open. The idac mismatch run through the model's rows comes with the model.
+     - Open. The idac bench finds the carries non-monotonic at three sigma by about 50 LSB
+       (row ``idac_carry_monotonic``). The fix comes with the trim.
    * - S2
-     - The bias filter settles within 1 mV in 242 ns at tt, inside the 0.25 µs bias wait.
+     - Fixed. The bias bench settles the mirror gate within 1 mV in 65 to 164 ns over the
+       corners, inside the 0.25 µs bias wait (row ``bias_settle``).
 
 Closed loop
 -----------

@@ -147,13 +147,21 @@ that shows it.
      - A 15 mV offset changes a current source's current by about 15% whatever its size, so an
        integral LSB step can be 1 +- 2.8 LSB and an MSB carry 1 +- 5.5 LSB. A trim that steps
        one code can read a gain several times wrong.
-     - To be settled by the idac mismatch run below.
-     - See the status table in the datasheet.
+     - Held for the plan, and worse in the circuit: a carry's sigma is 12 to 20 LSB, because the
+       binary cells share one reference chain and the few-fin LSB devices move far more than 15%.
+       The fix (a unary LSB section overlapping one MSB, MSB changes with hysteresis, a trim on the
+       mean of several steps) comes with the trim, and the row stays open until then.
+     - idac bench, row ``idac_carry_monotonic`` (mean less three sigma of each carry over 32
+       draws). The model's rows over idac draws come with the model.
    * - S2
      - major
      - The 20 uA bias core can move the 100 pF filter only about 50 mV in the 0.25 us bias wait.
-     - To be settled by the bias start-up run.
-     - See the status table in the datasheet.
+     - Held. The first bias took 1.1 us at tt and 5.9 us at ss_hot. A 40 times copy of the core
+       branch with a leakage-tracking offset on its gate now drives the capacitor during the wait,
+       and settles it in 65 to 164 ns, with the level for ``en`` high unchanged.
+     - bias bench, row ``bias_settle`` (mirror gate within 1 mV of its final value inside the
+       0.25 us bias wait). The cold-start model's use of the simulated settling comes with the
+       model.
    * - S3
      - major
      - DIV's falling edge entering the far end of the TDC line reads as a valid code (e = +7)

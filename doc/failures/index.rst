@@ -71,3 +71,14 @@ These are the design failures met during bring-up, one note each.
    * - 18
      - loop bench
      - The phase integrator had no DC path and is held at zero by ``.ic``.
+   * - 19
+     - bias
+     - The mirror gate settled in 1.1 us, not inside the 0.25 us bias wait. A stronger copy with a
+       leakage-tracking offset now settles it in 65 to 164 ns.
+   * - 20
+     - idac
+     - Carries are non-monotonic at three sigma of mismatch. Still open, with the trim.
+   * - 21
+     - loop bench
+     - The gain ramps ran out of range from a 0.2% preset error. The preset is now refined on the
+       loop's own preruns.

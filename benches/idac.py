@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Integral DAC bench: code steps at the carries, nominal and over mismatch draws.
+
+The real bias (en high) drives the idac, whose output is held by a source at a fixed vring. Each
+draw puts delvtrand on every device of bias and idac and runs DC operating points at the codes
+below, at vring 0.35 and 0.42 V (the ring's operating range). One LSB is the nominal run's mean
+step (I(1023) - I(0)) / 1023, and every draw's steps are counted in it. Each figure is the worse
+of the two vring levels: the larger sigma or error, the least carry low, and the mean farthest
+from 1 LSB.
+"""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hakea import dco, idac, spice, tdc  # noqa: E402
+
+PAIRS = [(0, 1), (1, 2), (7, 8), (15, 16), (31, 32), (63, 64), (511, 512), (991, 992), (1022, 1023)]
+CODES = sorted({code for pair in PAIRS for code in pair})
+VRING = (0.35, 0.42)
+BITS = list(dco.integral_bits(0))
+
+
+def deck(header, netlist, vdd, name):
+    """DC operating points over CODES at each VRING, printing the vring current of each."""
+    lines = [
+        f"* idac statics {name}",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Ven en_source 0 {vdd}",
+        "Ren en_source en 50",
+        f"Vring vring 0 {VRING[0]}",
+    ]
+    for bit in BITS:
+        lines += [f"V{bit} s_{bit} 0 0", f"R{bit} s_{bit} {bit} 50"]
+    unary = " ".join(f"i_u{k}" for k in range(dco.UNARY - 1, -1, -1))
+    binary = " ".join(f"i_b{k}" for k in range(dco.BINARY - 1, -1, -1))
+    lines += [
+        "Xbias vdd 0 en pbias nbias bias",
+        f"Xidac vdd 0 pbias {unary} {binary} vring idac",
+        # 1 Gohm from every node to ground: the operating point failed at ff_cold with 1 Tohm. It
+        # takes under 1 nA from vsum, about the same at every code, against a 0.7 uA LSB.
+        ".options rshunt=1e9",
+        # the beta multiplier also has a low-current state, so start from the running levels
+        f".nodeset v(nbias)=0.55 v(xbias.pg)={vdd - 0.42:.4g} v(pbias)={vdd - 0.42:.4g}",
+        ".control",
+    ]
+    levels = {bit: 0 for bit in BITS}
+    for k, vring in enumerate(VRING):
+        lines.append(f"alter vring dc = {vring}")
+        for code in CODES:
+            for bit, level in dco.integral_bits(code).items():
+                if level != levels[bit]:
+                    lines.append(f"alter v{bit} dc = {level * vdd:.6g}")
+                    levels[bit] = level
+            lines += [
+                "op",
+                f"let i_{k}_{code} = i(vring)",
+                f"let g_{k}_{code} = v(vdd) - v(pbias)",
+                # to a file, because ngspice's notes on stderr can split a line of the log
+                f"print i_{k}_{code} g_{k}_{code} >> {name}.values",
+            ]
+    lines += [f"echo statics_done = 1 >> {name}.values", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def currents(text):
+    """[{code: current}] per vring level from a run's printed values, and the largest move of the
+    mirror gate drive across codes. A bias in its low-current state fails."""
+    found = spice.values(text)
+    spice.need(found, "statics_done")
+    result, drift = [], 0.0
+    for k in range(len(VRING)):
+        names = [f"i_{k}_{code}" for code in CODES]
+        gates = spice.need(found, *[f"g_{k}_{code}" for code in CODES])
+        # a bias that fell to its low-current state would give every code a small current
+        if min(gates) < 0.25:
+            raise spice.SimulationError(f"mirror gate drive down to {min(gates):.3f} V: the bias is not running")
+        drift = max(drift, max(gates) - min(gates))
+        result.append(dict(zip(CODES, spice.need(found, *names))))
+    return result, drift
+
+
+def simulate(header, netlist_text, folder, vdd, name, sigma=None, seed=None):
+    if sigma is None:
+        text = netlist_text
+    else:
+        text, _ = tdc.with_mismatch(netlist_text, sigma, seed)
+    path = Path(folder) / f"{name}.cells"
+    path.write_text(text)
+    output = Path(folder) / f"{name}.values"
+    output.unlink(missing_ok=True)
+    spice.run(deck(header, path, vdd, name), folder, name, minutes=10)
+    if not output.is_file():
+        raise spice.SimulationError(f"{name} wrote no {output.name}")
+    return currents(output.read_text())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
+                        help="corner for a run by hand, used only when SIGNOFF_DIR is unset")
+    parser.add_argument("--folder", default=None, help="run folder for a run by hand")
+    parser.add_argument("--draws", type=int, default=None, help="fewer draws for a quick look")
+    options = parser.parse_args()
+
+    if "SIGNOFF_DIR" not in os.environ:
+        # the draws follow the netlist's device order, so the netlist holds the same cells as under signoff
+        spice.standalone(options.folder or f"/tmp/hakea/biasidac/idac_{options.corner}", options.corner,
+                         cells=["bias", "idac"])
+    header, netlist, folder = spice.environment()
+    vdd = spice.parameter("vdd")
+    sigma = spice.parameter("vt_sigma")
+    seeds = int(spice.parameter("mismatch_seeds"))
+    if options.draws is not None:
+        seeds = min(seeds, options.draws)
+    text = netlist.read_text()
+
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        nominal, drift = simulate(header, text, folder, vdd, "idac_nominal")
+        draws = [simulate(header, text, folder, vdd, f"idac_seed{seed}", sigma, seed)[0]
+                 for seed in range(1, seeds + 1)]
+        levels = [idac.figures(nominal[k], [draw[k] for draw in draws], PAIRS) for k in range(len(VRING))]
+    except (spice.SimulationError, idac.MeasurementError, tdc.MeasurementError) as problem:
+        print(f"idac: {problem}", file=sys.stderr)
+        return 1
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+
+    print(f"idac: {seeds} draws, {seconds:.0f} s of ngspice CPU time", file=sys.stderr)
+    print(f"idac: nominal mirror gate drive moves {drift * 1e3:.2f} mV across the codes", file=sys.stderr)
+    for vring, (found, statistics, (low_pair, error_pair, error)) in zip(VRING, levels):
+        print(f"idac: vring {vring} V, lsb {found['lsb_ua']:.4f} uA, carry low at {low_pair}, "
+              f"nominal worst step {error:+.3f} LSB at {error_pair}", file=sys.stderr)
+        for pair, (mean, spread) in statistics.items():
+            print(f"  {pair[0]:4d} to {pair[1]:4d}: {mean:7.3f} +- {spread:.3f} LSB", file=sys.stderr)
+    for name, value in idac.worse(levels[0][0], levels[1][0]).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
