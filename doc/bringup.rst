@@ -86,4 +86,63 @@ two-run fallback of the plan:
 The behavioural ring is fitted from the loop's own open-loop runs at that corner: its frequency at
 the preset codes from DIV's period, and its DAC gains from a short oscillator sweep.
 
-LOOP_RESULTS
+Step 3: presets and gain ramps on transistors
+---------------------------------------------
+
+The loop bench first finds the band and integral code for 6 GHz with the oscillator sweep, then
+refines the code with up to three open-loop preruns of the whole loop, each a secant step. In the
+sign-off run of 2026-12-20 the presets were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Integral code
+     - Ring in the last prerun
+     - Prerun (points, iterations, seconds)
+   * - tt
+     - 2
+     - 665
+     - 5.99834 GHz
+     - 8567, 29529, 227
+   * - ss_hot
+     - 0
+     - 275
+     - 6.00145 GHz
+     - 8574, 28153, 193
+   * - ff_cold
+     - 4
+     - 555
+     - 6.00011 GHz
+     - 8567, 30947, 204
+
+The oscillator sweep reads about 1.3% above the whole loop at the same codes, and its code slope
+(1.62 MHz a code at tt) is 15% below the loop's own (1.90 MHz), which is why the preruns are
+needed.
+
+The three open-loop ramps (integral DAC up and down, proportional DAC up) then failed at every
+corner. Every ramp fell towards the early end code whichever way its DAC was stepped, and left the
+TDC's range after 3 (tt) to 11 (ss_hot) cycles, short of the 24-cycle fit. Reading DIV's edges
+in the tt ramp showed the cause: after the transient starts from the operating point, DIV's
+period moves from 20.6 ps long to 18.8 ps short of 4 ns with a time constant near two reference
+cycles. The preruns end inside that transient, so the preset they measure is 0.3 to 0.5% slow
+against the settled ring, and the settled drift of about 2.7 LSB a cycle swamps the 0.35 LSB a
+cycle that the ramps aim at.
+
+The next step is to let the loop run free for about seven reference cycles before the aligned
+edge, and to read the preset from the settled tail of the prerun. The closed-loop runs (steps 4
+and 5 below) have not been reached on transistors yet.
+
+Step 4: TDC on transistors (settling run)
+-----------------------------------------
+
+The settling deck (``hakea.loopdeck.settling_deck``) ran once by hand at tt for 8 reference
+cycles, with a preset 1.2% off, to check the deck: the operating point, the
+co-simulated logic and the TDC's reading all worked, at 8 seconds of CPU for each nanosecond.
+Its lock after the step has not been run.
+
+Step 5: every block on transistors (transistor run)
+---------------------------------------------------
+
+Not reached yet. The deck is the one that ``benches/slice.py`` timed in step 2.

@@ -81,7 +81,8 @@ First review
      - With a 1/(mu R^2) bias the ring's current rises 34 to 54% from 25 to 125 C, the integral
        word hits its end, and loss of lock returns to the same band forever.
      - Ring drift at fixed codes within 8% over temperature. Loss of lock restarts at band
-       search.
+       search. The ring drifts -8.2% to +15.7% at tt (hand runs of the osc bench), so the 8% is
+       not met yet.
      - osc bench at both temperature ends. The temperature ramp and relock cases come with the
        model and the sequencer.
    * - R9
@@ -98,7 +99,8 @@ First review
        corner.
      - About 1,000 devices, bridge events only at REF edges, a timed 2 ns slice at each corner
        before the full run, and a two-run fallback that still has the step and 24 cycles.
-     - The timed slices in ``doc/bringup.rst``, and the loop bench's projection at each run.
+     - The timed slices in ``doc/bringup.rst``. Every corner projects 42 to 56 minutes, so the
+       loop bench uses the two-run fallback.
    * - R11
      - minor
      - At saturation the sigma-delta outputs 1024, which a 10-bit word wraps to 0.
@@ -110,7 +112,8 @@ First review
        had the wrong sign.
      - Each DAC's sign is stated and the logic gives each its own.
      - Logic bench checks that a positive e gives a negative p and a rising integral word. The
-       closed loop shows it on transistors.
+       loop bench's ramps check each DAC's sign on transistors, and its transistor run has the
+       row ``loop_correction_sign``, which is open until the loop locks.
    * - R13
      - minor
      - The buffer's duty from a partial-swing node cannot hold 50 +- 3%.
@@ -119,13 +122,15 @@ First review
    * - R14
      - minor
      - Twice the minimum gate length is not available in ASAP7.
-     - Stacked fins where speed allows.
+     - Stacked fins where speed allows. The ring is not stacked yet, because at ss_hot there is
+       no headroom for a stack.
      - The ring's noise bench with and without stacking comes with the model.
    * - R15
      - watch
      - A supply of 1 nH with 100 pF resonates at 503 MHz, twice f_ref.
      - 1 nH and 1 ohm to 200 pF (356 MHz, Q 2.2).
-     - Loop bench supply, with the spur read at f_ref and 2 f_ref.
+     - Loop bench supply, with the spur read at f_ref and 2 f_ref in the transistor run, which is
+       not reached yet.
 
 Second review
 -------------

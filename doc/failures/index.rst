@@ -82,3 +82,7 @@ These are the design failures met during bring-up, one note each.
      - loop bench
      - The gain ramps ran out of range from a 0.2% preset error. The preset is now refined on the
        loop's own preruns.
+   * - 22
+     - loop bench
+     - The gain ramps left the TDC's range because the preset was read inside the start-up
+       transient. Still open.

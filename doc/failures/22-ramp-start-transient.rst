@@ -1,0 +1,14 @@
+Gain ramps swamped by the start-up transient
+============================================
+
+**What failed.** In the sign-off run every open-loop ramp fell towards the early end code
+whichever way its DAC was stepped, and left the TDC's range after 3 to 11 cycles, short of the
+24-cycle fit, at all three corners.
+
+**Cause.** After the transient starts from the operating point, DIV's period moves from 20.6 ps
+long to 18.8 ps short of 4 ns with a time constant near two reference cycles (tt). The preruns
+end inside that transient, so the preset they measure is 0.3 to 0.5% slow against the settled
+ring, and the settled drift of about 2.7 LSB a cycle swamps the 0.35 LSB a cycle of the ramps.
+
+**Fix.** Not made yet. ``benches/loop.py`` must let the loop run free for about seven reference
+cycles before the aligned edge and read the preset from the settled tail of the prerun.

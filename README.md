@@ -24,7 +24,38 @@ Every analog block is a hand-written SPICE subcircuit, and the design is pre-lay
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, in the sign-off run of 2026-12-20 (`signoff run
+signoff/hakea.toml`, at tt, ss_hot and ff_cold; the band rows also at both ends of temperature,
+supply and resistor spread at each corner), except the two bias and idac rows, which come from
+`signoff sim signoff/hakea.toml bias idac` on the same day. The worst value over every corner and
+condition is shown.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Lowest frequency of the band bank | ≤ 3.0 GHz | 2.556 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | osc | met |
+| Highest frequency of the band bank | ≥ 6.0 GHz | 6.457 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | osc | met |
+| Least overlap of adjacent bands | ≥ 25% | 34.4% | ss_hot, 125 °C, 0.665 V, R ×0.8 | osc | met |
+| Static phase error, 3σ of mismatch, untrimmed | ≤ 10 ps | 6.74 ps | ss_hot (32 draws) | tdc | met |
+| Settling after the 30 ps step, typical corner | ≤ 32 cycles | not measured | | loop | open |
+| Settling after the 30 ps step | ≤ 32 cycles | not measured | | loop | open |
+| Reference spur at 6 GHz | ≤ -35 dBc | not measured | | loop | open |
+| Power at 6 GHz, typical corner | ≤ 32 mW | not measured | | loop | open |
+| Bandwidth, peaking, jitter, cold start, model agreement | | not built | | model | open |
+| Logic bench, reset, slack, routing | | not built | | logic, flow | open |
+| Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | all 24 conditions | osc | met |
+| Buffer duty driven by the ring (own) | ≤ 3% | 1.34% | ss_hot, 125 °C, 0.665 V, R ×1.2 | osc | met |
+| Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | divider | met |
+| Prescaler speed (own) | ≥ 12 GHz | 27.0 GHz | ss_hot | divider | met |
+| Buffer edge into 20 fF (own) | ≤ 15 ps | 12.9 ps | ss_hot | divider | met |
+| TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | tdc | met |
+| TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | tdc | open |
+| Bias settled inside the 0.25 µs wait (own) | ≤ 240 ns | 164 ns | ss_hot | bias | met |
+| Integral DAC carries, mean less 3σ (own) | ≥ 0 LSB | -62.1 LSB | ff_cold (32 draws) | idac | open |
+
+The closed loop on transistors is built (`benches/loop.py`, `hakea/loopdeck.py`) but has not
+locked yet: its open-loop gain ramps run out of the TDC's range at every corner, for the reason
+given in `signoff/pending`. The behavioural loop with the co-simulated logic settles in 13 cycles
+after the 30 ps step (`benches/loop_behavioural.py`, behavioural model, not the schematic).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
@@ -36,7 +67,8 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off com
 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, GNU
 make and Python 3.11. Python packages come from `requirements.txt`.
 
-Run the typical-corner closed loop on transistors, which writes `doc/plots/lock_tt.png`:
+Run the typical-corner closed loop on transistors, which is meant to write
+`doc/plots/lock_tt.png` (it stops in its gain ramps for now, as the results say):
 
 ```
 make setup loop
