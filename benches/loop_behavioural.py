@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import spice  # noqa: E402
+from hakea import loopfit, spice  # noqa: E402
+from hakea.loopdeck import reference_pwl  # noqa: E402
 
 INCLUDES = ROOT / "benches" / "behavioural"
 RTL = ["rtl/loop_cosim.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/sigma_delta.sv", "rtl/loop_core.sv"]
@@ -52,30 +53,11 @@ def rising_edges(cycles, step=STEP):
     return edges
 
 
-def reference_pwl(edges, vdd):
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        fall = rise + PERIOD / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
 def decode(ones, q0, q15, lead):
     """Error e from the TDC outputs, by the logic's rules."""
     if q0 and not q15:
         return 8 - ones
     return -8 if lead else 8
-
-
-def settle_cycles(errors):
-    """Cycles from the step until |e| <= 1 holds to the end, or the run length plus one."""
-    errors = list(errors)
-    if not errors:
-        raise spice.SimulationError("no TDC samples after the step")
-    for start in range(len(errors)):
-        if all(abs(e) <= 1 for e in errors[start:]):
-            return start
-    return len(errors) + 1
 
 
 def deck(folder, header, vdd, cycles, step):
@@ -209,7 +191,7 @@ def main():
     print("# cycle  ones  e  word  p  DIV lead (ps)")
     for row in rows:
         print(f"# {row['cycle']:3d} {row['ones']:3d} {row['error']:+3d} {row['word']:8.2f} {row['p']:+6.1f} {row['advance']:+8.2f}")
-    settle = settle_cycles(row["error"] for row in rows[STEP_CYCLE:])
+    settle = loopfit.settle_cycles([row["error"] for row in rows], STEP_CYCLE)
     print(f"settle_cycles = {settle}")
     print(f"run_seconds = {seconds:.1f}")
     if options.plot:
