@@ -130,8 +130,17 @@ cycles. The preruns end inside that transient, so the preset they measure is 0.3
 against the settled ring, and the settled drift of about 2.7 LSB a cycle swamps the 0.35 LSB a
 cycle that the ramps aim at.
 
-The next step is to let the loop run free for about seven reference cycles before the aligned
-edge, and to read the preset from the settled tail of the prerun. The closed-loop runs (steps 4
+A 44 ns open-loop run at tt (band 2, code 665) traced the settling further. DIV's period went
+20.9, 6.3, -3.4, -9.5, -13.4, -16.0, -17.7, -18.9 and -19.6 ps from 4 ns, cycle by cycle, while
+the supply (697.9 mV), pbias (273.0 mV) and vring (381.0 to 381.6 mV after the first 4 ns) held
+still. The operating point puts vring at 524 mV with the ring balanced, so the nodes that move
+are most likely the floating plates of the band capacitors whose switches are off. They start at
+their operating-point levels and are pumped by the off switches' junctions once the ring swings,
+which changes those junctions' capacitance over about eight nanoseconds.
+
+The next step is to let the loop run free for about eight reference cycles before the aligned
+edge, or to start those plates from their running levels, and to read the preset from the
+settled tail of the prerun. The closed-loop runs (steps 4
 and 5 below) have not been reached on transistors yet.
 
 Step 4: TDC on transistors (settling run)

@@ -9,6 +9,9 @@ whichever way its DAC was stepped, and left the TDC's range after 3 to 11 cycles
 long to 18.8 ps short of 4 ns with a time constant near two reference cycles (tt). The preruns
 end inside that transient, so the preset they measure is 0.3 to 0.5% slow against the settled
 ring, and the settled drift of about 2.7 LSB a cycle swamps the 0.35 LSB a cycle of the ramps.
+Supply, pbias and vring hold still meanwhile, so the moving nodes are most likely the floating
+plates of the band capacitors whose switches are off, pumped by the switches' junctions.
 
-**Fix.** Not made yet. ``benches/loop.py`` must let the loop run free for about seven reference
-cycles before the aligned edge and read the preset from the settled tail of the prerun.
+**Fix.** Not made yet. ``benches/loop.py`` must let the loop run free for about eight reference
+cycles before the aligned edge (or start those plates from their running levels) and read the
+preset from the settled tail of the prerun.
