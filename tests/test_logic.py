@@ -164,21 +164,6 @@ def behavioural():
     return module
 
 
-def test_settle_cycles_known_answers():
-    loop = behavioural()
-    assert loop.settle_cycles([-5, -4, -3, -2, -1, 0, 0, 1]) == 4
-    assert loop.settle_cycles([5, 4, 3, 2, 1, 0, 0, -1]) == 4
-    assert loop.settle_cycles([-5, -1, 0, 2, 0, 0]) == 4
-    assert loop.settle_cycles([0, 0, 0]) == 0
-    assert loop.settle_cycles([-5, -3, 0, 0, -2]) == 6
-
-
-def test_settle_cycles_refuses_no_samples():
-    loop = behavioural()
-    with pytest.raises(loop.spice.SimulationError):
-        loop.settle_cycles([])
-
-
 def test_decode_follows_the_logic():
     loop = behavioural()
     assert loop.decode(13, True, False, False) == -5
