@@ -81,6 +81,9 @@ make setup test
 ```
 
 `make osc`, `make tdc` and `make divider` run one bench at one corner (`CORNER=ss_hot`).
+The plots in `doc/plots/` are generated: `tuning.png` by `make plots` (the osc bench at three
+corners, drawn by `doc/plots/tuning.py`), and `lock_behavioural.png` by
+`python3 benches/loop_behavioural.py --plot doc/plots/lock_behavioural.png`.
 
 ## Layout
 
