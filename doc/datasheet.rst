@@ -599,9 +599,9 @@ spread of the zero-code centre at three sigma, untrimmed, against a limit of 10 
 Δ at ss_hot is above the 9 ps of the tdc_delta_high row, which stands open. Transfer runs of the
 same bench give Δ = 7.95 ps slow and cold and 6.82 ps fast and hot.
 
-Run by hand, the bench draws its mismatch over the whole netlist in file order. Under
-``signoff run`` the netlist holds only tdc and refbuf, so each device gets another draw, and the
-sign-off run of 2026-12-20 read a static error of 5.93 ps at tt, 6.74 ps at ss_hot and 4.06 ps at
+The sign-off run of 2026-12-20 draws the same 32 seeds over the netlist that signoff writes,
+which orders the devices differently from a run by hand, so each device gets another draw. It
+read a static error of 5.93 ps at tt, 6.74 ps at ss_hot and 4.06 ps at
 ff_cold, with the same Δ and end codes.
 
 Device counts
