@@ -411,7 +411,7 @@ Blocks) in these points.
      - Every DIV edge rewrites the flop, so it needs no reset.
    * - bias
      - Runs at 38 µA in place of 20 µA. With en low the filter resistor is opened, and a copy
-       of the core branch at 40 times its current drives the mirror gate
+       of the core branch at 20 times its current drives the mirror gate
      - The 20 µA core moved by 50% over temperature. Through the filter resistor the core alone
        would take about 1 µs to pull the 100 pF capacitor down, and it sat in a low-current state
        while doing so.
@@ -524,7 +524,7 @@ repository, and from the bias bench (``benches/bias.py``) run by hand at each co
    * - idac current against vring
      - -1.7% to -2.5% at tt, -4.7% to -6.4% at ss_hot
    * - Bias mirror gate within 1 mV of its final value, from supply-up
-     - 110 ns at tt, 164 ns at ss_hot, 65 ns at ff_cold (bias bench, by hand)
+     - 1103 ns at tt, 5861 ns at ss_hot, 157 ns at ff_cold (bias bench, by hand)
 
 The idac's current against vring was measured with an earlier cell size and has not been rerun.
 Its span of ±18.8% at tt is below the ±25% of the plan, and its LSB at the bottom of the range
@@ -652,8 +652,9 @@ Two findings of the second design review were checked by their own benches.
      - Open. The idac bench finds the carries non-monotonic at three sigma by about 50 LSB
        (row ``idac_carry_monotonic``). The fix comes with the trim.
    * - S2
-     - Fixed. The bias bench settles the mirror gate within 1 mV in 65 to 164 ns over the
-       corners, inside the 0.25 µs bias wait (row ``bias_settle``).
+     - Open. The bias bench settles the mirror gate within 1 mV in 1103 ns at tt and 5861 ns at
+       ss_hot, outside the 0.25 µs bias wait (row ``bias_settle``). A stronger copy fixed it but
+       broke the oscillator's operating point at one crossing and was taken back.
 
 Closed loop
 -----------

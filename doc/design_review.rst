@@ -161,9 +161,10 @@ that shows it.
    * - S2
      - major
      - The 20 uA bias core can move the 100 pF filter only about 50 mV in the 0.25 us bias wait.
-     - Held. The first bias took 1.1 us at tt and 5.9 us at ss_hot. A 40 times copy of the core
-       branch with a leakage-tracking offset on its gate now drives the capacitor during the wait,
-       and settles it in 65 to 164 ns, with the level for ``en`` high unchanged.
+     - Held. The bias takes 1.1 us at tt and 5.9 us at ss_hot (157 ns at ff_cold). A 40 times
+       copy of the core branch with a leakage-tracking offset on its gate settled it in 65 to
+       164 ns, but broke the oscillator's operating point at one crossing, so it was taken back
+       and the row stays open.
      - bias bench, row ``bias_settle`` (mirror gate within 1 mV of its final value inside the
        0.25 us bias wait). The cold-start model's use of the simulated settling comes with the
        model.

@@ -20,25 +20,19 @@ Cf pbias vdd {100p*cap_scale}                   $ 100 pF, to vdd so the idac gat
 * bypass while en is low
 * The core alone would take about 1 us to pull Cf down, and while Cf discharges through Rf it
 * starves the core, which then sits in a low-current state. So en low opens Rf from pbias and a
-* copy of Np4 at 40 times the current drives pbias to the core's gate voltage instead.
+* copy of Np4 at 20 times the current drives pbias to the core's gate voltage instead.
 Npi enb en vdd vdd pmos_lvt l=20n nfin=1        $ static enable inverter
 Nni enb en vss vss nmos_lvt l=20n nfin=1        $ as Npi
 Nnf pf en pbias vss nmos_lvt l=20n nfin=2       $ closes the filter once en is high
 Npf pf enb pbias vdd pmos_lvt l=20n nfin=2      $ as Nnf, passes the 0.45 V gate level at every corner
-Npo bd pbias vdd vdd pmos_lvt l=20n nfin=160    $ 160 fins: 40 times Np4 at the same density, about 1.5 mA, so Cf settles with a 10 ns tail
-Nno bd enb pbias vss nmos_lvt l=20n nfin=32     $ 32 fins: carries the pull-down near the final level, where Npq is weak
-Npq bd en pbias vdd pmos_lvt l=20n nfin=8       $ 8 fins: starts the pull-down from vdd, kept narrow because its leakage with en high sets part of the level of pbias
-Nnk bd nk sr vss nmos_lvt l=20n nfin=320        $ 40 times Nn2: the copy repeats the core branch, drains and all
-Rk sr vss {125*res_scale}                       $ a fortieth of Rb
-Nnn nt enb nbias vss nmos_lvt l=20n nfin=2      $ passes nbias to the copy while en is low
-Npn nt en nbias vdd pmos_lvt l=20n nfin=2       $ as Nnn
-
-* At 125 C the leakage into pbias (Npq and the idac's switches) flows through the filter switch and
-* Rf once en is high, and holds pbias about 1.3 mV above the core's gate. While en is low, the leakage
-* of Nnz flows through Rn and lowers the copy's gate by about 3 mV, so pbias lands near that level.
-* Both leakages fade together when cold.
-Rn nt nk {150k*res_scale}                       $ 150 kohm: turns Nnz's leakage into the hot offset, yet follows nbias within 10 ns
-Nnz nk en vss vss nmos_lvt l=20n nfin=8         $ 8 fins: holds the copy off once en is high, and sets the leakage for Rn
+Npo bd pbias vdd vdd pmos_lvt l=20n nfin=80     $ 80 fins: 20 times Np4 at the same density, about 0.75 mA
+Nno bd enb pbias vss nmos_lvt l=20n nfin=8      $ closes the diode loop of Npo while en is low, near its final level
+Npq bd en pbias vdd pmos_lvt l=20n nfin=8       $ as Nno, and carries the 0.75 mA pull-down while pbias is still near vdd
+Nnk bd nk sr vss nmos_lvt l=20n nfin=160        $ 20 times Nn2: the copy repeats the core branch, drains and all
+Rk sr vss {250*res_scale}                       $ a twentieth of Rb
+Nnn nk enb nbias vss nmos_lvt l=20n nfin=2      $ passes nbias to the copy while en is low
+Npn nk en nbias vdd pmos_lvt l=20n nfin=2       $ as Nnn
+Nnz nk en vss vss nmos_lvt l=20n nfin=2         $ holds the copy off once en is high, with no node left floating
 
 Cw1 nbias vss {wire_cap}
 Cw2 pg vss {wire_cap}
@@ -50,5 +44,4 @@ Cw7 bd vss {wire_cap}
 Cw8 sr vss {wire_cap}
 Cw9 pf vss {wire_cap}
 Cw10 nk vss {wire_cap}
-Cw11 nt vss {wire_cap}
 .ends bias

@@ -73,8 +73,8 @@ These are the design failures met during bring-up, one note each.
      - The phase integrator had no DC path and is held at zero by ``.ic``.
    * - 19
      - bias
-     - The mirror gate settled in 1.1 us, not inside the 0.25 us bias wait. A stronger copy with a
-       leakage-tracking offset now settles it in 65 to 164 ns.
+     - The mirror gate settles in 1.1 us, not inside the 0.25 us bias wait. A stronger copy
+       fixed it but broke the oscillator's operating point at one crossing, and was taken back.
    * - 20
      - idac
      - Carries are non-monotonic at three sigma of mismatch. Still open, with the trim.

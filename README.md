@@ -26,8 +26,8 @@ Every analog block is a hand-written SPICE subcircuit, and the design is pre-lay
 
 All figures are from the schematic, in the sign-off run of 2026-12-20 (`signoff run
 signoff/hakea.toml`, at tt, ss_hot and ff_cold; the band rows also at both ends of temperature,
-supply and resistor spread at each corner), except the two bias and idac rows, which come from
-`signoff sim signoff/hakea.toml bias idac` on the same day. The worst value over every corner and
+supply and resistor spread at each corner), except the bias and idac rows, which come from the
+bias and idac benches run by hand on the same day. The worst value over every corner and
 condition is shown.
 
 | Row | Limit | Worst | Where | Bench | Status |
@@ -49,7 +49,7 @@ condition is shown.
 | Buffer edge into 20 fF (own) | ≤ 15 ps | 12.9 ps | ss_hot | divider | met |
 | TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | tdc | met |
 | TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | tdc | open |
-| Bias settled inside the 0.25 µs wait (own) | ≤ 240 ns | 164 ns | ss_hot | bias | met |
+| Bias settled inside the 0.25 µs wait (own) | ≤ 240 ns | 5861 ns | ss_hot (bench by hand) | bias | open |
 | Integral DAC carries, mean less 3σ (own) | ≥ 0 LSB | -62.1 LSB | ff_cold (32 draws) | idac | open |
 
 The closed loop on transistors is built (`benches/loop.py`, `hakea/loopdeck.py`) but has not
