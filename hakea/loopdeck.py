@@ -55,6 +55,35 @@ def code_pwl(changes, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
+def supply_and_reference(ref_edges, vdd, inductor=""):
+    """One supply source through 1 nH and 1 ohm to 200 pF on chip, and REF through 50 ohm."""
+    return [
+        "",
+        "* supply: one source through 1 nH and 1 ohm to 200 pF on chip",
+        "Vsupply supply 0 {vdd}",
+        f"Lsupply supply supply_l 1n{inductor}",
+        "Rsupply supply_l vdd 1",
+        "Cdecap vdd 0 {200p*cap_scale}",
+        "",
+        "* REF through 50 ohm",
+        f"Vref ref_source 0 pwl({reference_pwl(ref_edges, vdd)})",
+        "Rref ref_source ref_in 50",
+    ]
+
+
+def control(data, probes):
+    """Run, write the probes and the supply current, and say that the run got to its end."""
+    return [
+        ".control",
+        "run",
+        f"wrdata {data} " + " ".join(f"v({name})" for name in probes) + " i(Vsupply)",
+        "rusage everything",
+        "echo loop_run_done = 1",
+        ".endc",
+        ".end",
+    ]
+
+
 def compile_logic(folder, kp_code, ki_code, word, gear=0):
     """Icarus build of the loop logic with its gains and preset, for d_cosim."""
     output = Path(folder) / "loop.vvp"
@@ -82,16 +111,7 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
         f".include {header}",
         f".include {netlist}",
         *(f".include {path}" for path in (top or LEVELS)),
-        "",
-        "* supply: one source through 1 nH and 1 ohm to 200 pF on chip",
-        "Vsupply supply 0 {vdd}",
-        f"Lsupply supply supply_l 1n ic={initial['current'] if initial else 0:.6e}",
-        "Rsupply supply_l vdd 1",
-        "Cdecap vdd 0 {200p*cap_scale}",
-        "",
-        "* REF through 50 ohm",
-        f"Vref ref_source 0 pwl({reference_pwl(ref_edges, vdd)})",
-        "Rref ref_source ref_in 50",
+        *supply_and_reference(ref_edges, vdd, f" ic={initial['current'] if initial else 0:.6e}"),
         "",
         "* static settings: band, N = 24, bias enabled",
         *(f"R{name} {'vdd' if level else '0'} {name} 1" for name, level in band_levels.items()),
@@ -138,13 +158,7 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
         "",
         *start_lines(initial, vdd),
         f".tran 1p {stop:.7e} 0 {max_step:.3g}" + (" uic" if initial else ""),
-        ".control",
-        "run",
-        f"wrdata {data} " + " ".join(f"v({name})" for name in probes) + " i(Vsupply)",
-        "rusage everything",
-        "echo loop_run_done = 1",
-        ".endc",
-        ".end",
+        *control(data, probes),
     ]
     return "\n".join(lines) + "\n"
 
@@ -245,16 +259,7 @@ def settling_deck(title, *, vdd, ref_edges, stop, fitted, word, logic, reset_rel
         f".include {netlist}",
         f".include {BEHAVIOURAL}",
         f".include {LOGIC}",
-        "",
-        "* supply: one source through 1 nH and 1 ohm to 200 pF on chip",
-        "Vsupply supply 0 {vdd}",
-        "Lsupply supply supply_l 1n",
-        "Rsupply supply_l vdd 1",
-        "Cdecap vdd 0 {200p*cap_scale}",
-        "",
-        "* REF through 50 ohm",
-        f"Vref ref_source 0 pwl({reference_pwl(ref_edges, vdd)})",
-        "Rref ref_source ref_in 50",
+        *supply_and_reference(ref_edges, vdd),
         "Xrefbuf vdd 0 ref_in ref refbuf",
         "Xtdc vdd 0 ref div " + " ".join(Q) + " lead tdc",
         "",
@@ -275,12 +280,6 @@ def settling_deck(title, *, vdd, ref_edges, stop, fitted, word, logic, reset_rel
         "* the phase integrator has no DC path, so it is held at zero for the operating point",
         ".ic v(xdco.advance)=0",
         f".tran 1p {stop:.7e} 0 {max_step:.3g}",
-        ".control",
-        "run",
-        f"wrdata {data} " + " ".join(f"v({name})" for name in probes) + " i(Vsupply)",
-        "rusage everything",
-        "echo loop_run_done = 1",
-        ".endc",
-        ".end",
+        *control(data, probes),
     ]
     return "\n".join(lines) + "\n", probes
