@@ -86,3 +86,55 @@ These are the design failures met during bring-up, one note each.
      - loop bench
      - The gain ramps left the TDC's range because the preset was read inside the start-up
        transient. Still open.
+   * - 23
+     - dco
+     - Bias stuck in a low-current state.
+
+   * - 24
+     - dco
+     - Band switches stopped the ring.
+
+   * - 25
+     - dco
+     - Top band step too large.
+
+   * - 26
+     - dco
+     - Proportional DAC jumped at zero.
+
+   * - 27
+     - dco
+     - Integral DAC not monotonic at its binary-to-unary carry.
+
+   * - 28
+     - dco
+     - Integral DAC cascode in triode.
+
+   * - 29
+     - dco
+     - Oscillator sweep found no operating point.
+
+   * - 30
+     - tdc
+     - TDC codes came in pairs.
+
+   * - 31
+     - tdc
+     - Retiming latch collapsed and disturbed the amplifiers.
+
+   * - 32
+     - tdc
+     - Retiming pulse too short.
+
+   * - 33
+     - tdc
+     - Sense amplifier thresholds moved with REF's low time.
+
+   * - 34
+     - tdc
+     - TDC step spread over corners.
+
+   * - 35
+     - tdc
+     - TDC bench convergence and timing.
+
