@@ -214,12 +214,28 @@ def _pwl(series, starts, vdd):
 PROBES = ["v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)", "v(clk_div)", "v(pre_out)", "v(buf_out)"]
 
 
-def sweep_deck(windows, max_step=3e-12, method="trap"):
+def supply_network(source="{vdd}", current=None):
+    """The loop's supply: one source through 1 nH and 1 ohm to 200 pF on chip, onto node vdd.
+
+    `current` starts the inductor at a known current for runs that skip the operating point.
+    """
+    start = "" if current is None else f" ic={current:.6e}"
+    return [
+        "* supply: one source through 1 nH and 1 ohm to 200 pF on chip",
+        f"Vsupply supply 0 {source}",
+        f"Lsupply supply supply_l 1n{start}",
+        "Rsupply supply_l vdd 1",
+        "Cdecap vdd 0 {200p*cap_scale}",
+    ]
+
+
+def sweep_deck(windows, max_step=3e-12, method="trap", network=False):
     """Transient deck that holds each window's codes in turn, with the ring's real loads.
 
     Every input bit comes from its own 50 ohm source with 20 ps edges. The ring drives its
     restorers, the prescaler (into 1 fF of counter clock gates) and the buffer into the 20 fF
-    sampling switch. Returns the deck and its stop time.
+    sampling switch. With `network` the supply comes through the loop's supply network instead
+    of straight from the source. Returns the deck and its stop time.
     """
     header, netlist, _ = spice.environment()
     vdd = spice.parameter("vdd")
@@ -235,7 +251,7 @@ def sweep_deck(windows, max_step=3e-12, method="trap"):
         # 1 Gohm from every node to ground: open bank switches and the dynamic prescaler leave
         # nodes that the operating point cannot otherwise resolve at ff_cold
         f".option method={method} rshunt=1e9",
-        "Vdd vdd 0 {vdd}",
+        *(supply_network() if network else ["Vdd vdd 0 {vdd}"]),
         "Xdco vdd 0 " + " ".join(PORTS) + " clk_div clk_out dco",
         "Xpre vdd 0 clk_div mc pre_out prescaler",
         "Ccounters pre_out 0 {1f*cap_scale}",
@@ -302,14 +318,14 @@ def analyse(columns, windows, vdd):
     return results
 
 
-def simulate(windows, folder, name, max_step=3e-12, method="trap"):
+def simulate(windows, folder, name, max_step=3e-12, method="trap", network=False):
     """Run a sweep in `folder` and return analyse()'s list.
 
     A run that stops on a time step too small is repeated once at two thirds of the step: with
     the prescaler at ff_cold, 4 ps steps hit a point where Newton fails at any step size.
     """
     for step in (max_step, max_step * 2 / 3):
-        deck, _ = sweep_deck(windows, step, method)
+        deck, _ = sweep_deck(windows, step, method, network)
         try:
             log = spice.run(deck.replace("wrdata sweep.txt", f"wrdata {name}.txt"), folder, name)
             break
@@ -379,7 +395,7 @@ def summary(results):
 
 # Setting search for the loop bench
 
-def find_setting(target_hz, folder, tolerance=0.002, tries=6, max_step=3e-12, measure=None):
+def find_setting(target_hz, folder, tolerance=0.002, tries=6, max_step=3e-12, measure=None, network=False):
     """Band and integral code that put the loaded ring nearest `target_hz` at the corner in
     $SIGNOFF_HEADER, found by short runs: two bands at mid code give the band capacitance
     step, the code ends of the chosen band and its neighbour bracket the target (the band that
@@ -396,7 +412,7 @@ def find_setting(target_hz, folder, tolerance=0.002, tries=6, max_step=3e-12, me
         # the restorers' self-bias takes about 5 ns to settle from the operating point
         windows[0].length += 5e-9
         windows[0].settle += 5e-9
-        return [found["hz"] for found in simulate(windows, folder, f"setting{next(runs)}", max_step)]
+        return [found["hz"] for found in simulate(windows, folder, f"setting{next(runs)}", max_step, network=network)]
 
     measure = measure or simulated
 

@@ -55,15 +55,11 @@ def code_pwl(changes, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def supply_and_reference(ref_edges, vdd, inductor=""):
-    """One supply source through 1 nH and 1 ohm to 200 pF on chip, and REF through 50 ohm."""
+def supply_and_reference(ref_edges, vdd, current=None):
+    """The loop's supply network, and REF through 50 ohm."""
     return [
         "",
-        "* supply: one source through 1 nH and 1 ohm to 200 pF on chip",
-        "Vsupply supply 0 {vdd}",
-        f"Lsupply supply supply_l 1n{inductor}",
-        "Rsupply supply_l vdd 1",
-        "Cdecap vdd 0 {200p*cap_scale}",
+        *dco.supply_network(current=current),
         "",
         "* REF through 50 ohm",
         f"Vref ref_source 0 pwl({reference_pwl(ref_edges, vdd)})",
@@ -111,7 +107,7 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
         f".include {header}",
         f".include {netlist}",
         *(f".include {path}" for path in (top or LEVELS)),
-        *supply_and_reference(ref_edges, vdd, f" ic={initial['current'] if initial else 0:.6e}"),
+        *supply_and_reference(ref_edges, vdd, initial["current"] if initial else 0.0),
         "",
         "* static settings: band, N = 24, bias enabled",
         *(f"R{name} {'vdd' if level else '0'} {name} 1" for name, level in band_levels.items()),
