@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop plots slice osc tdc divider logic clean
+.PHONY: setup test pytest signoff loop ramps settle plots osc tdc divider bias idac logic clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -17,9 +17,20 @@ pytest:
 signoff:
 	signoff run signoff/hakea.toml
 
-# Typical-corner closed loop on transistors, with its lock-transient plot
+SIM = signoff sim signoff/hakea.toml
+
+# Typical-corner transistor loop, as CI runs it, and its lock-transient plot
 loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	$(SIM) loop --corner tt --out build/loop
+	cp build/loop/spec/loop/tt/lock_tt.png doc/plots/lock_tt.png
+
+# Open-loop gain ramps on transistors, against the gains that the oscillator sweep gives
+ramps:
+	$(SIM) loop --corner $(CORNER) -D loop_run=ramps --out build/ramps
+
+# Settling run with the behavioural ring and divider fitted at the corner
+settle:
+	$(SIM) loop --corner $(CORNER) -D loop_run=settle --out build/settle
 
 # Tuning curves from the osc bench at the three corners
 plots:
@@ -29,12 +40,8 @@ plots:
 	$(PYTHON) doc/plots/tuning.py build/plots/osc_tt/osc_bands.csv build/plots/osc_ss_hot/osc_bands.csv \
 		build/plots/osc_ff_cold/osc_bands.csv --output doc/plots/tuning.png
 
-# A 2 ns slice of the closed loop on transistors, timed, at each corner
-slice:
-	for corner in tt ss_hot ff_cold; do $(PYTHON) benches/slice.py --corner $$corner || exit 1; done
-
-osc tdc divider:
-	signoff sim signoff/hakea.toml $@ --corner $(CORNER)
+osc tdc divider bias idac:
+	$(SIM) $@ --corner $(CORNER) --out build/$@
 
 logic:
 	$(PYTHON) -m pytest -q tests/test_logic.py

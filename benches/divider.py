@@ -2,7 +2,6 @@
 """Divider and clock buffer at speed, each behind a restore on a ring node."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -270,16 +269,8 @@ def count_figures(clock, div, ratios, windows):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--folder", default=None)
-    options = parser.parse_args()
-    if "SIGNOFF_DIR" not in os.environ:
-        overrides = {key: value for key in ("vdd", "temp") if (value := getattr(options, key)) is not None}
-        folder = options.folder or f"/tmp/hakea/clock/bench_{options.corner}"
-        spice.standalone(folder, options.corner, cells=CELLS, **overrides)
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    spice.environment()
 
     bias, load = restore_bias()
     top = LOOP_TOP_GHZ * 1e9

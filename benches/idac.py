@@ -10,7 +10,6 @@ from 1 LSB.
 """
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -103,16 +102,9 @@ def simulate(header, netlist_text, folder, vdd, name, sigma=None, seed=None):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
-                        help="corner for a run by hand, used only when SIGNOFF_DIR is unset")
-    parser.add_argument("--folder", default=None, help="run folder for a run by hand")
     parser.add_argument("--draws", type=int, default=None, help="fewer draws for a quick look")
     options = parser.parse_args()
 
-    if "SIGNOFF_DIR" not in os.environ:
-        # the draws follow the netlist's device order, so the netlist holds the same cells as under signoff
-        spice.standalone(options.folder or f"/tmp/hakea/biasidac/idac_{options.corner}", options.corner,
-                         cells=["bias", "idac"])
     header, netlist, folder = spice.environment()
     vdd = spice.parameter("vdd")
     sigma = spice.parameter("vt_sigma")

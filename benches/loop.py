@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at N = 24: preset, open-loop gain ramps, then the 30 ps phase step."""
+"""Closed loop on transistors at N = 24: preset, gains from the oscillator sweep and the TDC, then the 30 ps phase step."""
 
 import argparse
+import importlib.util
 import os
 import re
 import sys
@@ -20,22 +21,28 @@ from hakea.loopdeck import PERIOD  # noqa: E402
 TARGET_HZ = 6e9
 G = 0.072
 RATIO = 64
+RATIO_N = 24
 START = 1e-9               # first REF edge of the free-running part
 FREE_CYCLES = 2            # REF edges before the one placed on DIV's edge
-RAMP_CYCLES = 27           # one to let the step land, 26 fitted
-RAMP_TRAVEL = 0.35         # aimed ramp in TDC LSBs a cycle
-RAMP_STEP = 2e-12          # open-loop ramps only; every closed-loop run keeps 1 ps
-LOOP_CYCLES = 40           # settling run
-STEP_CYCLE = 4             # the 30 ps step lands on this cycle of the settling run
-TRANSISTOR_STEP_CYCLE = 2  # and on this one of the transistor run
-TRANSISTOR_CYCLES = 28     # the step, then 26 cycles: the spur takes the last 24
 STEP = 30e-12
 SPUR_CYCLES = 24
-PRESET_RUNS = 3
-# Used only to aim the ramps so that they stay inside the TDC's range; the gains come from the fit.
-DELTA_GUESS = {"tt": 6.9e-12, "ss": 10e-12, "ff": 5.2e-12}
+TRANSISTOR_CYCLES = 40
+TRANSISTOR_STEP_CYCLE = 0  # the step lands on the first aligned edge
 
-RATIO_N = 24
+# prerun: the preset code, then the code SLOPE_CODES higher
+SLOPE_CODES = 16
+PRERUN_SWITCH = 17e-9
+PRERUN_FIRST = (4.5e-9, 16.8e-9)
+PRERUN_SECOND = (23e-9, 35.2e-9)
+PRERUN_STOP = 37e-9
+PROPORTIONAL_SPAN = 32
+
+# open-loop gain ramps and the settling run, outside CI
+RAMP_CYCLES = 27           # one to let the step land, 26 fitted
+RAMP_TRAVEL = 0.35         # aimed ramp in TDC LSBs a cycle
+RAMP_STEP = 2e-12          # open-loop runs only; every closed-loop run keeps 1 ps
+LOOP_CYCLES = 40
+STEP_CYCLE = 4             # the settling run's step
 
 
 def free_edges(count):
@@ -44,8 +51,7 @@ def free_edges(count):
 
 def aligned_edges(division, count, offset=0.0):
     """REF edges at the pad: DIV's predicted edges less the REF buffer's delay, plus an offset."""
-    first, period, refbuf = division
-    return [first + k * period - refbuf + offset for k in range(count)]
+    return [division["edge"] + k * division["period"] - division["refbuf"] + offset for k in range(count)]
 
 
 def rusage(log):
@@ -59,28 +65,34 @@ def rusage(log):
     return found
 
 
+def gap_pct(measured, reference):
+    """Distance of `measured` from `reference` in percent of `reference`, never negative."""
+    measured, reference = float(measured), float(reference)
+    if not (np.isfinite(measured) and np.isfinite(reference)) or reference == 0:
+        raise ValueError(f"cannot compare {measured!r} with {reference!r}")
+    return abs(measured / reference - 1) * 100
+
+
 def prerun(folder, band, word, vdd, initial):
-    """Open loop at the preset codes: DIV's first edge to align on, its period and the REF buffer's delay.
+    """Open loop at the preset code, then SLOPE_CODES higher: the ring's frequency at both from DIV's
+    period, the first DIV edge to align on and the REF buffer's delay.
 
     The free-running REF edges of this run are the same in every later run, so the ring and
     divider reach the aligned edge in the same state.
     """
-    ref = free_edges(FREE_CYCLES + 2)
-    stop = ref[-1] + PERIOD
-    text = loopdeck.deck("dpll open loop at the preset", vdd=vdd, band=band, ref_edges=ref, stop=stop,
-                         initial=initial, integral=[(0, word)], proportional=[(0, 0)],
+    ref = free_edges(int(PRERUN_STOP / PERIOD))
+    integral = [(0, word), (PRERUN_SWITCH, word + SLOPE_CODES)]
+    text = loopdeck.deck("dpll open loop at the preset, then a code step", vdd=vdd, band=band, ref_edges=ref,
+                         stop=PRERUN_STOP, initial=initial, integral=integral, proportional=[(0, 0)],
                          data="prerun.txt", max_step=RAMP_STEP)
     log = spice.run(text, folder, "prerun", minutes=30)
     spice.need(spice.values(log), "loop_run_done")
     traces = loopdeck.read(folder / "prerun.txt")
     div = edges.crossings(*traces["div"], vdd / 2, 0.1 * vdd)
-    div = div[div > PERIOD]
-    if div.size < 3:
-        raise spice.SimulationError(f"{div.size} DIV edges after {PERIOD * 1e9:.0f} ns of the open-loop run, 3 needed")
-    period = float(np.mean(np.diff(div)))
-    # a miscount by one cycle is 4% off; the preset alone leaves under 2%
-    if abs(period / PERIOD - 1) > 0.02:
-        raise spice.SimulationError(f"DIV period {period * 1e9:.4f} ns is not within 2% of 4 ns: wrong count or preset")
+    first, second = (RATIO_N * dco.frequency(div, *window) for window in (PRERUN_FIRST, PRERUN_SECOND))
+    # a miscount by one cycle is 4% off; the sweep's preset alone leaves under 2%
+    if abs(first / TARGET_HZ - 1) > 0.02:
+        raise spice.SimulationError(f"the ring runs at {first / 1e9:.4f} GHz, not within 2% of 6 GHz: wrong count or preset")
     pad = edges.crossings(*traces["ref_in"], vdd / 2, 0.1 * vdd)
     inner = edges.crossings(*traces["ref"], vdd / 2, 0.1 * vdd)
     delays = [inner[inner > t][0] - t for t in pad if np.any(inner > t)]
@@ -88,10 +100,25 @@ def prerun(folder, band, word, vdd, initial):
         raise spice.SimulationError("no REF edge crossed the REF buffer")
     refbuf = float(np.median(delays))
     # first DIV edge that leaves room after the last free-running REF edge
-    later = div[div - refbuf > ref[FREE_CYCLES - 1] + 0.75 * PERIOD]
+    later = div[(div - refbuf > ref[FREE_CYCLES - 1] + 0.75 * PERIOD) & (div < PRERUN_SWITCH)]
     if later.size == 0:
-        raise spice.SimulationError("the open-loop run ended before a DIV edge to align on")
-    return (float(later[0]), period, refbuf), rusage(log)
+        raise spice.SimulationError("no DIV edge to align on before the prerun's code step")
+    return dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES), rusage(log)
+
+
+def preset(found, word):
+    """Integral preset with its fraction, and the first DIV edge moved to the preset's whole code.
+
+    The logic holds the whole part of the preset in reset and dithers the fraction after it, so
+    the ring runs at the whole code until the release. DIV's phase grows from the ring's start,
+    so its edge times scale with the period.
+    """
+    value = word + (TARGET_HZ - found["hz"]) / found["slope"]
+    whole = int(np.floor(value))
+    if not 0 <= whole < dco.CODES - 1:
+        raise spice.SimulationError(f"the preset {value:.2f} is outside the integral DAC")
+    moved = found["hz"] / (found["hz"] + found["slope"] * (whole - word))
+    return value, dict(found, edge=found["edge"] * moved, period=PERIOD)
 
 
 def ramp(folder, name, band, word, division, vdd, initial, dac, step, offset):
@@ -125,15 +152,15 @@ def in_range(errors, first=1):
     return best
 
 
-def calibrate(folder, band, word, division, vdd, initial, oscillator, process):
+def calibrate(folder, band, word, division, vdd, initial, oscillator, delta):
     """g_I and g_P in TDC LSBs per cycle per code, from open-loop ramps.
 
     The integral DAC is stepped up and down: the difference of the two slopes is its gain, and
     their mean is the preset's own drift, which is taken off the proportional ramp's slope. The
-    ramps are aimed with a guessed Delta so that they cross the TDC's range near its middle.
+    ramps are aimed with the sweep's gains and the measured Delta so that they cross the TDC's
+    range near its middle.
     """
-    delta = DELTA_GUESS[process]
-    drift = (division[1] - PERIOD) / delta
+    drift = (division["period"] - PERIOD) / delta
     runs = []
     for dac, signs in (("integral", (1, -1)), ("proportional", (1,))):
         # a faster ring brings DIV earlier, so e falls
@@ -166,7 +193,7 @@ def calibrate(folder, band, word, division, vdd, initial, oscillator, process):
     return {dac: abs(gain) for dac, gain in gains.items()}, fitted, own_drift
 
 
-def transistor_loop(folder, band, word, division, vdd, initial, logic, cycles=TRANSISTOR_CYCLES, step=STEP):
+def transistor_loop(folder, band, division, vdd, initial, logic, cycles=TRANSISTOR_CYCLES, step=STEP):
     """Every block on transistors with the co-simulated logic, out of reset in lock, then the step."""
     aligned = aligned_edges(division, cycles + 1)
     aligned = [t + (step if k >= TRANSISTOR_STEP_CYCLE else 0.0) for k, t in enumerate(aligned)]
@@ -184,7 +211,7 @@ def transistor_loop(folder, band, word, division, vdd, initial, logic, cycles=TR
 
 def settling_loop(folder, word, division, vdd, fitted, logic, cycles=LOOP_CYCLES, step=STEP):
     """Behavioural ring and divider fitted at the corner, REF buffer and TDC on transistors."""
-    refbuf = division[2]
+    refbuf = division["refbuf"]
     aligned = [(k + 0.25) * PERIOD - refbuf + (step if k >= STEP_CYCLE else 0.0) for k in range(cycles + 1)]
     release = aligned[0] + 0.5 * PERIOD
     stop = aligned[-1] + 0.9 * PERIOD
@@ -197,15 +224,35 @@ def settling_loop(folder, word, division, vdd, fitted, logic, cycles=LOOP_CYCLES
     return loopdeck.read(folder / "settle.txt", probes), aligned, rusage(log), time.monotonic() - began
 
 
-def oscillator_gains(band, word, folder):
-    """Hz per positive code of each DAC near the preset, from one short sweep (the proportional one is negative)."""
-    span_i, span_p = 16, 32
-    low, high = max(0, word - span_i), min(dco.CODES - 1, word + span_i)
-    windows = [dco.Window(band, low, 0, 0, 2.7e-9, 0.7e-9), dco.Window(band, high, 0, 0, 2.7e-9, 0.7e-9),
-               dco.Window(band, word, -span_p, 0, 2.7e-9, 0.7e-9), dco.Window(band, word, span_p, 0, 2.7e-9, 0.7e-9)]
-    found = [result["hz"] for result in dco.simulate(windows, folder, "gains")]
-    return {"integral": (found[1] - found[0]) / (high - low),
-            "proportional": (found[3] - found[2]) / (2 * span_p)}
+def oscillator_sweep(band, word, folder):
+    """The ring at the preset, and Hz per positive code of each DAC there (the proportional one is
+    negative), from one sweep fed through the loop's supply network. The integral slope is read
+    between the codes that the prerun steps between."""
+    windows = [dco.Window(band, word, 0, 0, 2.7e-9, 0.7e-9), dco.Window(band, word + SLOPE_CODES, 0, 0, 2.7e-9, 0.7e-9),
+               dco.Window(band, word, -PROPORTIONAL_SPAN, 0, 2.7e-9, 0.7e-9),
+               dco.Window(band, word, PROPORTIONAL_SPAN, 0, 2.7e-9, 0.7e-9)]
+    # the restorers' self-bias settles from the operating point during the first window
+    windows[0].length += 5e-9
+    windows[0].settle += 5e-9
+    found = [result["hz"] for result in dco.simulate(windows, folder, "gains", network=True)]
+    return {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES,
+            "proportional": (found[3] - found[2]) / (2 * PROPORTIONAL_SPAN)}
+
+
+def tdc_step(folder):
+    """The TDC's step Delta at this corner, from the TDC bench's transfer sweep."""
+    spec = importlib.util.spec_from_file_location("tdc_bench", ROOT / "benches" / "tdc.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    header, netlist, _ = spice.environment()
+    delta, *_ = bench.transfer(header, netlist, folder)
+    return delta
+
+
+def loop_gains(oscillator, delta):
+    """g_I and g_P in TDC LSBs per reference cycle per code: each DAC's fractional frequency step
+    moves DIV by that share of the reference period, read in steps of Delta."""
+    return {dac: abs(oscillator[dac]) / TARGET_HZ * PERIOD / delta for dac in ("integral", "proportional")}
 
 
 def settling(traces, aligned, vdd, step_cycle):
@@ -239,18 +286,18 @@ def transistor_figures(traces, aligned, vdd):
     sign_errors = int(rows[TRANSISTOR_STEP_CYCLE]["error"] >= 0) + sum(row["p"] <= 0 for row in after)
     sign_errors += int(rows[-1]["word"] >= rows[TRANSISTOR_STEP_CYCLE]["word"])
     return rows, dict(spur_dbc=spur, spur_2f_dbc=spur2, power_mw=power, count_errors=count_errors,
-                      sign_errors=sign_errors, transistor_settle_cycles=settle)
+                      sign_errors=sign_errors, settle_cycles=settle)
 
 
-def plot(settle_rows, rows, path, corner):
+def plot(runs, path, corner):
+    """Lock transients, each run given as (rows, step cycle, label)."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(3, 1, figsize=(5.5, 5.2), sharex=True)
-    for series, step_cycle, label, style in ((settle_rows, STEP_CYCLE, "settling run", "-"),
-                                             (rows, TRANSISTOR_STEP_CYCLE, "transistor run", "--")):
+    for (series, step_cycle, label), style in zip(runs, ("-", "--")):
         cycles = np.arange(len(series)) - step_cycle
         axes[0].step(cycles, [row["error"] for row in series], style, where="post", label=label)
         axes[1].step(cycles, [row["p"] for row in series], style, where="post")
@@ -260,7 +307,7 @@ def plot(settle_rows, rows, path, corner):
     axes[1].set_ylabel("p (signed)")
     axes[2].set_ylabel("integral word change")
     axes[2].set_xlabel("reference cycles from the 30 ps step")
-    axes[0].set_title(f"hakea-dpll lock at {corner}, N = 24, 6 GHz", fontsize=9)
+    axes[0].set_title(f"hakea-dpll lock at {corner}, N = 24, 6 GHz, schematic", fontsize=9)
     for axis in axes:
         axis.grid(True, alpha=0.3)
         axis.axvline(0, color="grey", linewidth=0.8)
@@ -271,81 +318,92 @@ def plot(settle_rows, rows, path, corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", help="corner for runs outside signoff")
-    parser.add_argument("--folder", help="run folder outside signoff")
-    parser.add_argument("--plot", help="write the lock transients to this PNG")
+    parser.add_argument("--run", choices=["lock", "ramps", "settle"], default="lock",
+                        help="lock: the transistor run (CI); ramps: open-loop gain ramps; settle: behavioural settling run")
+    parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES, help="reference cycles of the closed-loop run")
     options = parser.parse_args()
 
-    if "SIGNOFF_DIR" not in os.environ:
-        spice.standalone(options.folder or Path("/tmp/hakea/loop") / options.corner, options.corner)
     _, _, folder = spice.environment()
     vdd = spice.parameter("vdd")
-    process = os.environ.get("SIGNOFF_PROCESS", options.corner[:2]).lower()
-    corner = os.environ.get("SIGNOFF_CORNER", options.corner)
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
-    # preset from the oscillator's own sweep, then trimmed on DIV's period in the loop itself
-    band, word, found_hz = dco.find_setting(TARGET_HZ, folder, tolerance=2e-4, tries=10)
-    oscillator = oscillator_gains(band, word, folder)
-    print(f"# preset: band {band}, integral code {word}, {found_hz / 1e9:.5f} GHz in the oscillator sweep")
+    # preset and gains from the oscillator sweep and the TDC at this corner
+    band, word, _ = dco.find_setting(TARGET_HZ, folder, tolerance=2e-4, tries=10, network=True)
+    word = min(word, dco.CODES - 1 - SLOPE_CODES)
+    with ThreadPoolExecutor(2) as pool:
+        sweep_job = pool.submit(oscillator_sweep, band, word, folder)
+        delta_job = pool.submit(tdc_step, folder)
+        oscillator, delta = sweep_job.result(), delta_job.result()
+    found = loop_gains(oscillator, delta)
+    gains = loopfit.gains(found["proportional"], found["integral"], G, RATIO)
+    print(f"# preset: band {band}, integral code {word}, {oscillator['hz'] / 1e9:.5f} GHz in the oscillator sweep")
     print(f"# oscillator: {oscillator['integral'] / 1e6:.4f} MHz per integral code, "
           f"{oscillator['proportional'] / 1e3:.2f} kHz per proportional code")
-    # Each prerun's ring frequency refines the code by a secant step; the sweep's slope starts it.
-    slope = oscillator["integral"]
-    tried = []
-    for attempt in range(PRESET_RUNS):
-        initial = loopdeck.operating_point(folder, band, word, vdd)
-        division, usage = prerun(folder, band, word, vdd, initial)
-        ring_hz = RATIO_N / division[1]
-        print(f"# prerun at code {word}: ring {ring_hz / 1e9:.5f} GHz, REF buffer {division[2] * 1e12:.2f} ps, "
-              f"{usage['points']:.0f} points, {usage['iterations']:.0f} iterations, {usage['seconds']:.0f} s")
-        if tried and word != tried[-1][0]:
-            slope = (ring_hz - tried[-1][1]) / (word - tried[-1][0])
-        tried.append((word, ring_hz))
-        correction = round((TARGET_HZ - ring_hz) / slope)
-        if correction == 0 or attempt == PRESET_RUNS - 1:
-            break
-        word = int(np.clip(word + correction, 0, dco.CODES - 1))
-    print(f"preset_error_ppm = {(ring_hz / TARGET_HZ - 1) * 1e6:.1f}")
-
-    # open loop gains
-    found, fitted, own_drift = calibrate(folder, band, word, division, vdd, initial, oscillator, process)
-    for dac, code, fit, errors, usage in fitted:
-        print(f"# ramp {dac} {code:+d}: {fit.gain * code:+.4f} LSB/cycle, residual {fit.residual:.3f}, "
-              f"{usage['seconds']:.0f} s, codes {' '.join(f'{e:+d}' for e in errors)}")
-    print(f"# drift at the preset: {own_drift:+.4f} LSB/cycle")
-    gains = loopfit.gains(found["proportional"], found["integral"], G, RATIO)
+    print(f"delta_ps = {delta * 1e12:.3f}")
     print(f"g_i = {found['integral']:.5f}")
     print(f"g_p = {found['proportional']:.6f}")
     print(f"kp = {gains.kp_held:.4f}")
     print(f"ki = {gains.ki_held:.6f}")
-    logic = loopdeck.compile_logic(folder, gains.kp_code, gains.ki_code, word)
 
-    # the two runs of the fallback, side by side
-    fitted_ring = {"f0": ring_hz, "integral_gain": oscillator["integral"] / ring_hz,
-                   "proportional_gain": -oscillator["proportional"] / ring_hz}
-    with ThreadPoolExecutor(2) as pool:
-        settle_job = pool.submit(settling_loop, folder, word, division, vdd, fitted_ring, logic)
-        transistor_job = pool.submit(transistor_loop, folder, band, word, division, vdd, initial, logic)
-        settle_traces, settle_edges, settle_usage, settle_seconds = settle_job.result()
-        traces, aligned, usage, seconds = transistor_job.result()
+    # one prerun of the whole loop: the sweep's preset checked, and its fraction
+    initial = loopdeck.operating_point(folder, band, word, vdd)
+    measured, usage = prerun(folder, band, word, vdd, initial)
+    value, division = preset(measured, word)
+    print(f"# prerun at codes {word} and {word + SLOPE_CODES}: {measured['hz'] / 1e9:.5f} GHz, "
+          f"{measured['slope'] / 1e6:.4f} MHz a code, REF buffer {measured['refbuf'] * 1e12:.2f} ps, "
+          f"{usage['points']:.0f} points, {usage['iterations']:.0f} iterations, {usage['seconds']:.0f} s")
+    print(f"preset_error_ppm = {(measured['hz'] / TARGET_HZ - 1) * 1e6:.1f}")
+    print(f"# preset with its fraction: {value:.4f}")
+    print(f"sweep_frequency_gap_pct = {gap_pct(oscillator['hz'], measured['hz']):.4f}")
+    print(f"sweep_slope_gap_pct = {gap_pct(oscillator['integral'], measured['slope']):.3f}")
 
-    settle_rows, settle = settling(settle_traces, settle_edges, vdd, STEP_CYCLE)
-    rows, figures = transistor_figures(traces, aligned, vdd)
-    print(f"# run 'settle' (behavioural ring and divider fitted at {corner}, TDC on transistors): "
-          f"{settle_usage['points']:.0f} points, {settle_seconds / 60:.1f} minutes")
-    for k, row in enumerate(settle_rows):
-        print(f"#   {k - STEP_CYCLE:+3d} e {row['error']:+3d} p {row['p']:+6.1f} word {row['word']:8.2f}")
+    if options.run == "ramps":
+        own = dict(measured, period=RATIO_N / measured["hz"])
+        ramps, fitted, own_drift = calibrate(folder, band, word, own, vdd, initial, oscillator, delta)
+        for dac, code, fit, errors, usage in fitted:
+            print(f"# ramp {dac} {code:+d}: {fit.gain * code:+.4f} LSB/cycle, residual {fit.residual:.3f}, "
+                  f"{usage['seconds']:.0f} s, codes {' '.join(f'{e:+d}' for e in errors)}")
+        print(f"# drift at the preset: {own_drift:+.4f} LSB/cycle")
+        print(f"ramp_g_i = {ramps['integral']:.5f}")
+        print(f"ramp_g_p = {ramps['proportional']:.6f}")
+        for dac in ("integral", "proportional"):
+            print(f"sweep_over_ramp_g_{dac[0]} = {found[dac] / ramps[dac]:.4f}")
+        return
+
+    logic = loopdeck.compile_logic(folder, gains.kp_code, gains.ki_code, value)
+    if options.run == "settle":
+        fitted_ring = {"f0": measured["hz"], "integral_gain": measured["slope"] / measured["hz"],
+                       "proportional_gain": -oscillator["proportional"] / measured["hz"]}
+        traces, aligned, usage, seconds = settling_loop(folder, word, division, vdd, fitted_ring,
+                                                        logic, cycles=options.cycles)
+        rows, settle = settling(traces, aligned, vdd, STEP_CYCLE)
+        print(f"# run 'settle' (behavioural ring and divider fitted at {corner}, TDC on transistors): "
+              f"{usage['points']:.0f} points, {seconds / 60:.1f} minutes")
+        for k, row in enumerate(rows):
+            print(f"#   {k - STEP_CYCLE:+3d} e {row['error']:+3d} p {row['p']:+6.1f} word {row['word']:8.2f}")
+        print(f"behavioural_settle_cycles = {settle}")
+        plot([(rows, STEP_CYCLE, "settling run, behavioural ring")], Path(folder) / f"settle_{corner}.png", corner)
+        return
+
+    traces, aligned, usage, seconds = transistor_loop(folder, band, division, vdd, initial, logic, cycles=options.cycles)
     print(f"# run 'transistor' (every block on transistors at {corner}): {usage['points']:.0f} points, "
           f"{usage['iterations']:.0f} iterations, {seconds / 60:.1f} minutes")
+    if options.cycles < TRANSISTOR_CYCLES:
+        # a short run while iterating: codes only, since the spur window needs the whole run
+        rows, settle = settling(traces, aligned, vdd, TRANSISTOR_STEP_CYCLE)
+        for k, row in enumerate(rows):
+            print(f"#   {k - TRANSISTOR_STEP_CYCLE:+3d} e {row['error']:+3d} p {row['p']:+6.1f} word {row['word']:8.2f}")
+        print(f"short_run_settle_cycles = {settle}")
+        return
+    rows, figures = transistor_figures(traces, aligned, vdd)
     for k, row in enumerate(rows):
         print(f"#   {k - TRANSISTOR_STEP_CYCLE:+3d} e {row['error']:+3d} p {row['p']:+6.1f} word {row['word']:8.2f}")
-    print(f"settle_cycles = {settle}")
+    print(f"settle_cycles = {figures.pop('settle_cycles')}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"settle_minutes = {settle_seconds / 60:.2f}")
+    print(f"transistor_points = {usage['points']:.0f}")
     print(f"transistor_minutes = {seconds / 60:.2f}")
-    if options.plot:
-        plot(settle_rows, rows, options.plot, corner)
+    plot([(rows, TRANSISTOR_STEP_CYCLE, "transistor run")], Path(folder) / f"lock_{corner}.png", corner)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Behavioural closed loop with the co-simulated loop logic: 30 ps reference phase step at 6 GHz."""
 
 import argparse
-import os
 import subprocess
 import sys
 import time
@@ -32,6 +31,7 @@ RESET_CYCLES = 2
 STEP_CYCLE = 4
 STEP = 30e-12
 EDGE = 20e-12
+VDD = 0.7
 
 Q = [f"q{i}" for i in range(15, -1, -1)]
 OUTPUTS = [f"i_u{i}" for i in range(30, -1, -1)] + [f"i_b{i}" for i in range(4, -1, -1)] + [f"p{i}" for i in range(6, -1, -1)]
@@ -60,7 +60,7 @@ def decode(ones, q0, q15, lead):
     return -8 if lead else 8
 
 
-def deck(folder, header, vdd, cycles, step):
+def deck(folder, vdd, cycles, step):
     edges = rising_edges(cycles, step)
     stop = edges[-1] + PERIOD / 2
     release = edges[RESET_CYCLES - 1] + PERIOD / 2
@@ -70,7 +70,7 @@ def deck(folder, header, vdd, cycles, step):
     tdc_ports = " ".join(Q)
     words = " ".join(f"v({name})" for name in Q)
     return f"""* hakea-dpll behavioural loop, 6 GHz, {step * 1e12:.0f} ps reference step
-.include {header}
+.param vdd={vdd}
 .include {INCLUDES / 'tdc.inc'}
 .include {INCLUDES / 'dco.inc'}
 .include {INCLUDES / 'logic.inc'}
@@ -157,19 +157,18 @@ def plot(rows, path, step=STEP):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", help="corner for runs outside signoff")
     parser.add_argument("--cycles", type=int, default=40, help="reference cycles")
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="reference phase step in ps, positive for REF later")
-    parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--folder", default="build/loop_behavioural", help="run folder")
     parser.add_argument("--plot", help="write the lock plot to this PNG")
     options = parser.parse_args()
     step = options.step * 1e-12
 
-    if "SIGNOFF_DIR" not in os.environ:
-        folder = options.folder or Path("/tmp/hakea/logic/behavioural") / options.corner
-        spice.standalone(folder, options.corner)
-    header, _, folder = spice.environment()
-    vdd = spice.parameter("vdd")
+    # Every block here is behavioural, so the deck needs no corner: only the logic's supply.
+    folder = Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    vdd = VDD
 
     kp, ki, g_p, g_i = gains()
     build = subprocess.run(
@@ -181,7 +180,7 @@ def main():
         raise spice.SimulationError(f"iverilog failed: {build.stderr}")
 
     began = time.monotonic()
-    log = spice.run(deck(folder, header, vdd, options.cycles, step), folder, "loop_behavioural", minutes=20)
+    log = spice.run(deck(folder, vdd, options.cycles, step), folder, "loop_behavioural", minutes=20)
     seconds = time.monotonic() - began
     if "loop_run_done" not in log:
         raise spice.SimulationError("the control script did not finish")

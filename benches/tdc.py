@@ -264,20 +264,12 @@ def device_count(netlist_text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", help="corner for a run by hand (ignored under signoff)")
     parser.add_argument("--draws", type=int, help="fewer mismatch draws, for a quick look")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--process", choices=["TT", "SS", "FF"])
     parser.add_argument("--transfer-only", action="store_true", help="nominal transfer and lead cases only")
     options = parser.parse_args()
     began = time.process_time()
     wall = time.time()
 
-    if "SIGNOFF_DIR" not in os.environ:
-        overrides = {key: getattr(options, key) for key in ("vdd", "temp", "process") if getattr(options, key) is not None}
-        label = options.corner + "".join(f"_{key}{value}" for key, value in overrides.items())
-        spice.standalone(Path("/tmp/hakea/tdc") / label, options.corner, **overrides)
     header, netlist, folder = spice.environment()
     netlist_text = netlist.read_text()
     draws = int(spice.parameter("mismatch_seeds"))

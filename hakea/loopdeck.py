@@ -28,7 +28,7 @@ PROBES = ["ref_in", "ref", "div", "out", "ones", "q0", "q15", "lead", "word", "s
 
 # The bias core has a low-current state and the ring a balanced one, so the operating point
 # starts from the running levels.
-NODESET = ".nodeset v(xdpll.xdco.nbias)=0.55 v(xdpll.xdco.xbias.pg)=0.28 v(xdpll.xdco.pbias)=0.28 v(xdpll.xdco.vring)=0.38"
+NODESET = ".nodeset v(xdpll.xdco.nbias)=0.55 v(xdpll.xdco.xbias.pg)=0.28 v(xdpll.xdco.pbias)=0.28 v(xdpll.xdco.vring)=0.38 v(xdpll.xdco.xidac.pc)=0.23"
 # unequal ring nodes start it oscillating
 KICK = {"xdpll.xdco.n1": 0.0, "xdpll.xdco.n2": None}
 
@@ -80,10 +80,13 @@ def control(data, probes):
     ]
 
 
-def compile_logic(folder, kp_code, ki_code, word, gear=0):
-    """Icarus build of the loop logic with its gains and preset, for d_cosim."""
+def compile_logic(folder, kp_code, ki_code, preset, gear=0):
+    """Icarus build of the loop logic with its gains and integral preset (codes, with a fraction), for d_cosim."""
     output = Path(folder) / "loop.vvp"
-    argv = ["iverilog", "-g2012", f"-DKP={kp_code}", f"-DKI={ki_code}", f"-DINTEGRAL_PRESET={word << 16}",
+    word = round(preset * 2 ** 16)
+    if not 0 <= word < 1 << 26:
+        raise spice.SimulationError(f"integral preset {preset!r} is outside the 26-bit word")
+    argv = ["iverilog", "-g2012", f"-DKP={kp_code}", f"-DKI={ki_code}", f"-DINTEGRAL_PRESET={word}",
             f"-DGEAR={gear}", "-s", "loop_cosim", "-o", str(output), *(str(ROOT / name) for name in RTL)]
     done = subprocess.run(argv, capture_output=True, text=True)
     if done.returncode != 0 or not output.is_file():

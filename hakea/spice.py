@@ -1,8 +1,4 @@
-"""ngspice runs for the command benches.
-
-Under signoff the corner arrives as $SIGNOFF_HEADER and the cells as $SIGNOFF_NETLIST. For runs by
-hand, `standalone()` writes both from the corner table below and the files in spice/.
-"""
+"""ngspice runs for the command benches, on the corner that signoff hands over."""
 
 import math
 import os
@@ -10,66 +6,11 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-# Same corners as the locked limits; used only when signoff is not driving the run.
-CORNERS = {
-    "tt": dict(process="TT", vdd=0.70, temp=25, res_scale=1.0, cap_scale=1.0),
-    "ss_hot": dict(process="SS", vdd=0.665, temp=125, res_scale=1.2, cap_scale=1.1),
-    "ff_cold": dict(process="FF", vdd=0.735, temp=-40, res_scale=0.8, cap_scale=0.9),
-}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, stopped early or left a needed measure empty."""
-
-
-def standalone(folder, corner="tt", cells=None, **overrides):
-    """Write header.spice and cells.spice for a run outside signoff and point the environment at them."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    setting = dict(CORNERS[corner]) | overrides
-    lines = [
-        f"* {corner} {overrides or ''}",
-        f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{setting['process']}.pm",
-        ".option seed=1",
-        f".temp {setting['temp']}",
-        f".param vdd={setting['vdd']}",
-        f".param res_scale={setting['res_scale']}",
-        f".param cap_scale={setting['cap_scale']}",
-        ".param wire_cap=1.5e-16",
-        ".param vt_sigma=0.015",
-        ".param mismatch_seeds=32",
-    ]
-    (folder / "header.spice").write_text("\n".join(lines) + "\n")
-    names = cells or sorted(path.stem for path in (ROOT / "spice").glob("*.sp"))
-    text = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in names)
-    (folder / "cells.spice").write_text(text)
-    init = [
-        "set num_threads=1",
-        "set ng_nomodcheck",
-        "set norefvalue",
-        "set numdgt=10",
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi",
-    ]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    os.environ.update(
-        SIGNOFF_HEADER=str(folder / "header.spice"),
-        SIGNOFF_NETLIST=str(folder / "cells.spice"),
-        SIGNOFF_DIR=str(folder),
-        SIGNOFF_CORNER=corner,
-        SIGNOFF_VDD=str(setting["vdd"]),
-        SIGNOFF_TEMP=str(setting["temp"]),
-        SIGNOFF_RES_SCALE=str(setting["res_scale"]),
-        SIGNOFF_CAP_SCALE=str(setting["cap_scale"]),
-        SIGNOFF_WIRE_CAP="1.5e-16",
-        SIGNOFF_VT_SIGMA="0.015",
-        SIGNOFF_MISMATCH_SEEDS="32",
-        SPICE_USERINIT_DIR=str(folder),
-    )
-    return folder
 
 
 def environment():
@@ -79,7 +20,7 @@ def environment():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
-        raise SimulationError(f"{missing} is not set; run under signoff or call hakea.spice.standalone first")
+        raise SimulationError(f"{missing} is not set: run the bench through signoff (signoff sim CONFIG BENCH --corner C)")
     for path in (header, netlist):
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")

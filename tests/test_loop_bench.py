@@ -87,3 +87,40 @@ def test_transistor_figures_fail_on_a_short_run():
 def test_transistor_figures_count_a_wrong_ratio():
     traces, aligned = synthetic(ratio=23)
     assert loop.transistor_figures(traces, aligned, VDD)[1]["count_errors"] >= 24
+
+
+def test_gap_is_a_distance_in_percent():
+    assert loop.gap_pct(6.06e9, 6e9) == pytest.approx(1.0)
+    assert loop.gap_pct(5.94e9, 6e9) == pytest.approx(1.0)
+    assert loop.gap_pct(1.9e6, 1.6e6) == pytest.approx(18.75)
+    assert loop.gap_pct(1.6e6, 1.9e6) == pytest.approx(15.789, abs=1e-3)
+    for bad in ((1.0, 0.0), (float("nan"), 1.0), (1.0, float("inf"))):
+        with pytest.raises(ValueError):
+            loop.gap_pct(*bad)
+
+
+def test_preset_takes_the_fraction_and_moves_the_edge():
+    # 3 MHz slow at code 600 with 2 MHz a code: the preset is 601.5, run whole at 601 until release
+    found = dict(hz=5.997e9, slope=2e6, edge=12e-9, refbuf=30e-12)
+    value, division = loop.preset(found, 600)
+    assert value == pytest.approx(601.5)
+    assert division["period"] == PERIOD
+    assert division["edge"] == pytest.approx(12e-9 * 5.997e9 / 5.999e9)
+    assert division["edge"] < found["edge"]
+    # fast by the same amount: the whole code falls by two, so DIV comes later
+    value, division = loop.preset(dict(found, hz=6.003e9), 600)
+    assert value == pytest.approx(598.5)
+    assert division["edge"] == pytest.approx(12e-9 * 6.003e9 / 5.999e9)
+
+
+def test_preset_refuses_a_code_outside_the_dac():
+    with pytest.raises(loop.spice.SimulationError):
+        loop.preset(dict(hz=5.9e9, slope=1e5, edge=12e-9, refbuf=30e-12), 1000)
+
+
+def test_loop_gains_follow_delta_and_the_slopes():
+    found = loop.loop_gains({"integral": 1.9e6, "proportional": -180e3}, 6.5e-12)
+    # 1.9 MHz of 6 GHz over 4 ns is 1.267 ps, 0.1949 of a 6.5 ps step
+    assert found["integral"] == pytest.approx(0.19487, rel=1e-4)
+    assert found["proportional"] == pytest.approx(0.018462, rel=1e-4)
+    assert loop.loop_gains({"integral": 1.9e6, "proportional": -180e3}, 13e-12)["integral"] == pytest.approx(0.09744, rel=1e-3)
