@@ -80,7 +80,9 @@ def prerun(folder, band, word, vdd, initial):
     The free-running REF edges of this run are the same in every later run, so the ring and
     divider reach the aligned edge in the same state.
     """
-    ref = free_edges(int(PRERUN_STOP / PERIOD))
+    # REF stops after the edges that the later runs share. With REF running on, its falling edge
+    # 2 ns after the code step stalled the solver at tt with 2 ps steps (time step too small).
+    ref = free_edges(FREE_CYCLES + 2)
     integral = [(0, word), (PRERUN_SWITCH, word + SLOPE_CODES)]
     text = loopdeck.deck("dpll open loop at the preset, then a code step", vdd=vdd, band=band, ref_edges=ref,
                          stop=PRERUN_STOP, initial=initial, integral=integral, proportional=[(0, 0)],

@@ -237,6 +237,11 @@ def sweep_deck(windows, max_step=3e-12, method="trap", network=False):
     sampling switch. With `network` the supply comes through the loop's supply network instead
     of straight from the source. Returns the deck and its stop time.
     """
+    supply = supply_network() if network else ["Vdd vdd 0 {vdd}"]
+    return _deck("* dco sweep over band and DAC codes", windows, supply, PROBES, max_step, method)
+
+
+def _deck(title, windows, supply, probes, max_step, method):
     header, netlist, _ = spice.environment()
     vdd = spice.parameter("vdd")
     if not windows:
@@ -244,14 +249,14 @@ def sweep_deck(windows, max_step=3e-12, method="trap", network=False):
     stop = _place(windows)
     starts = [window.start for window in windows]
     lines = [
-        "* dco sweep over band and DAC codes",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {LEVEL}",
         # 1 Gohm from every node to ground: open bank switches and the dynamic prescaler leave
         # nodes that the operating point cannot otherwise resolve at ff_cold
         f".option method={method} rshunt=1e9",
-        *(supply_network() if network else ["Vdd vdd 0 {vdd}"]),
+        *supply,
         "Xdco vdd 0 " + " ".join(PORTS) + " clk_div clk_out dco",
         "Xpre vdd 0 clk_div mc pre_out prescaler",
         "Ccounters pre_out 0 {1f*cap_scale}",
@@ -267,14 +272,15 @@ def sweep_deck(windows, max_step=3e-12, method="trap", network=False):
         lines.append(f"R{name} {sources[wave]} {name} {SOURCE_OHMS}")
     lines += [
         # The bias core has a low-current state and the ring a balanced one, so the operating
-        # point starts from the running levels and the ring from n1 held low. Holding n2 at
-        # vdd/2 as well left no operating point at ss_hot and -40 C.
-        ".nodeset v(xdco.nbias)=0.55 v(xdco.xbias.pg)=0.28 v(xdco.pbias)=0.28 v(xdco.vring)=0.38",
-        ".ic v(xdco.n1)=0",
+        # point starts from the running levels and the ring from its nodes held low. Held low,
+        # the off band and proportional DAC capacitors start with no charge, as they run. From
+        # a balanced ring they were pumped for tens of nanoseconds (0.2% of frequency).
+        ".nodeset v(xdco.nbias)=0.55 v(xdco.xbias.pg)=0.28 v(xdco.pbias)=0.28 v(xdco.vring)=0.38 v(xdco.xidac.pc)=0.23",
+        ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0",
         f".tran 1p {stop:.6g} 0 {max_step:.3g}",
         ".control",
         "run",
-        "wrdata sweep.txt " + " ".join(PROBES),
+        "wrdata sweep.txt " + " ".join(probes),
         "echo sweep_done = 1",
         ".endc",
         ".end",
@@ -391,6 +397,169 @@ def summary(results):
         "prescaler_errors": sum(found["miscounts"] for found in counted),
         "duty_error_pct": max(abs(found["duty"] - 0.5) for found in results) * 100,
     }, bands
+
+
+# Step response of the ring through the loop's supply network
+
+STEP_TARGET_HZ = 6e9
+REFERENCE_PERIOD = 4e-9
+STEP_START = 10e-9
+# Each final reading ends 32 ns after its step. The supply network's ringing decays in 2 ns, but
+# at 125 C the ring was still 0.3% of a 32-code step from its final frequency 20 ns on.
+STEP_HOLD = 32e-9
+SUPPLY_STEP = 0.01
+READ_SPAN = 1e-9
+FINAL_SPAN = 2e-9
+STEP_PROBES = PROBES[:3] + ["v(xdco.vring)", "v(xdco.xidac.pc)", "v(vdd)"]
+STEP_NAMES = ("step512", "band_step", "step32")
+
+
+def step_setting(bands, target_hz=STEP_TARGET_HZ):
+    """Band and integral code nearest `target_hz`, read from the sweep's band ends.
+
+    Among the bands that hold the target, the one that holds it nearest mid code wins, and the
+    code is interpolated linearly between the band's ends. A target beyond every band is clipped
+    to the nearest end of the bank, so the steps still run where the ring can go.
+    """
+    ranges = np.asarray(bands, dtype=float)
+    if ranges.ndim != 2 or ranges.shape != (BANDS, 2):
+        raise ValueError(f"bands must hold a (code 0, code {CODES - 1}) pair for each of {BANDS} bands")
+    if not np.all(np.isfinite(ranges)) or np.any(ranges <= 0) or np.any(ranges[:, 1] <= ranges[:, 0]):
+        raise ValueError("band frequencies must be finite, positive and rise with the code")
+    if not (np.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target must be a positive frequency, got {target_hz!r}")
+    holding = [band for band in range(BANDS) if ranges[band, 0] <= target_hz <= ranges[band, 1]]
+    if not holding:
+        if target_hz > ranges[:, 1].max():
+            band = int(np.argmax(ranges[:, 1]))
+            return band, CODES - 1
+        band = int(np.argmin(ranges[:, 0]))
+        return band, 0
+    position = {band: (target_hz - ranges[band, 0]) / (ranges[band, 1] - ranges[band, 0]) for band in holding}
+    band = min(holding, key=lambda band: abs(position[band] - 0.5))
+    return band, int(round(position[band] * (CODES - 1)))
+
+
+def step_plan(band, code):
+    """Held settings that end on (band, code): a 512-code step, a band change back towards the
+    start frequency, a 32-code step onto the setting, then a hold at the setting for the supply
+    step. Each step goes the way the codes have room for."""
+    Window(band, code)
+    before32 = code - 32 if code >= 32 else code + 32
+    first = before32 - 512 if before32 >= 512 else before32 + 512
+    # a rising code is undone by a slower band, and band codes rise as the ring slows
+    other = band - 1 if first < before32 else band + 1
+    if not 0 <= other < BANDS:
+        other = 2 * band - other
+    settings = [(other, first), (other, before32), (band, before32), (band, code), (band, code)]
+    lengths = [STEP_START] + [STEP_HOLD] * 4
+    windows = [Window(*setting, 0, 0, length, length - FINAL_SPAN) for setting, length in zip(settings, lengths)]
+    _place(windows)
+    return windows
+
+
+def step_deck(windows, max_step=3e-12, method="trap"):
+    """Deck for step_plan()'s windows, fed through the loop's supply network, with the supply
+    source stepped by SUPPLY_STEP at the start of the last window. Returns the deck and its stop time."""
+    vdd = spice.parameter("vdd")
+    if len(windows) < 2:
+        raise ValueError("the supply step needs a window to step in")
+    _place(windows)
+    at = windows[-1].start
+    source = f"pwl(0 {vdd:.6g} {at:.6g} {vdd:.6g} {at + EDGE:.6g} {vdd + SUPPLY_STEP:.6g})"
+    return _deck("* dco steps in code, band and supply", windows, supply_network(source), STEP_PROBES,
+                 max_step, method)
+
+
+def _positive(value, name):
+    if not isinstance(value, (int, float, np.number)) or isinstance(value, bool) or not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive frequency, got {value!r}")
+
+
+def step_error_pct(before, after, final):
+    """How far the frequency one reference cycle after a step (`after`) is from its final value,
+    as a percentage of the whole step from `before` to `final`."""
+    for name, value in (("before", before), ("after", after), ("final", final)):
+        _positive(value, name)
+    if final == before:
+        raise ValueError("the step moved the frequency by nothing, so its error has no scale")
+    return 100 * abs(after - final) / abs(final - before)
+
+
+def pushing_pct_per_10mv(before, after, volts):
+    """Frequency change in % for a supply step of `volts`, scaled to 10 mV. Rising frequency with
+    a rising supply is positive."""
+    for name, value in (("before", before), ("after", after)):
+        _positive(value, name)
+    if not isinstance(volts, (int, float, np.number)) or isinstance(volts, bool) or not np.isfinite(volts) or volts == 0:
+        raise ValueError(f"supply step must be a finite, non-zero voltage, got {volts!r}")
+    return 100 * (after / before - 1) * 0.01 / volts
+
+
+def reading_spread(phases, start, stop, span=READ_SPAN):
+    """Standard deviation in Hz of the ring frequency read in consecutive `span` windows that
+    tile [start, stop]. On a settled ring it is the numerical resolution of one reading."""
+    count = int((stop - start) / span + 1e-9)
+    if count < 2:
+        raise ValueError(f"{stop - start:.3g} s holds fewer than two {span:.3g} s readings")
+    readings = [ring_frequency(phases, start + k * span, start + (k + 1) * span) for k in range(count)]
+    return float(np.std(readings))
+
+
+def ring_phases(columns):
+    """Rising zero crossings of n1 - n2, n2 - n3 and n3 - n1 from the first three waveforms."""
+    if len(columns) < 3:
+        raise ValueError(f"the ring needs three phase waveforms, got {len(columns)}")
+    time = columns[0][0]
+    keep = np.append(np.diff(time) > 0, True)
+    time = time[keep]
+    ring1, ring2, ring3 = (columns[k][1][keep] for k in range(3))
+    return time, [edge_tools.crossings(time, first - second, 0.0, 0.05)
+                  for first, second in ((ring1, ring2), (ring2, ring3), (ring3, ring1))]
+
+
+def step_figures(phases, windows, after=REFERENCE_PERIOD, span=READ_SPAN, tail=FINAL_SPAN):
+    """The step and supply figures from the ring's phases over step_plan()'s windows.
+
+    Each code or band step is read three times: over the last `tail` of the hold before it, in
+    a `span` window centred `after` its start, and over the last `tail` of its own hold. The
+    supply step is read from the last `tail` of the hold before it and of its own. The spread
+    of `span` readings over the settled second half of each step's hold gives the resolution,
+    as a percentage of the smallest step.
+    """
+    if len(windows) != len(STEP_NAMES) + 2:
+        raise ValueError(f"expected {len(STEP_NAMES) + 2} windows, got {len(windows)}")
+
+    def final(window):
+        return ring_frequency(phases, window.stop - tail, window.stop)
+
+    figures, rows, spreads = {}, [], []
+    for name, previous, window in zip(STEP_NAMES, windows[:-2], windows[1:-1]):
+        middle = window.start + after
+        reading = (final(previous), ring_frequency(phases, middle - span / 2, middle + span / 2), final(window))
+        figures[f"{name}_error_pct"] = step_error_pct(*reading)
+        spreads.append(reading_spread(phases, window.start + window.length / 2, window.stop, span))
+        rows.append((name, window.band, window.code, *reading))
+    figures["step_error_pct"] = max(figures[f"{name}_error_pct"] for name in STEP_NAMES)
+    smallest = min(abs(row[-1] - row[-3]) for row in rows)
+    figures["step_resolution_pct"] = 100 * max(spreads) / smallest
+    supplied = (final(windows[-2]), final(windows[-1]))
+    figures["supply_pushing_pct_per_10mv"] = pushing_pct_per_10mv(*supplied, SUPPLY_STEP)
+    rows.append(("supply", windows[-1].band, windows[-1].code, supplied[0], supplied[1], supplied[1]))
+    return figures, rows
+
+
+def simulate_steps(band, code, folder, name, max_step=3e-12):
+    """Run step_plan(band, code) in `folder` and return step_figures()'s figures and rows."""
+    windows = step_plan(band, code)
+    deck, stop = step_deck(windows, max_step)
+    log = spice.run(deck.replace("wrdata sweep.txt", f"wrdata {name}.txt"), folder, name)
+    spice.need(spice.values(log), "sweep_done")
+    columns = spice.wrdata(Path(folder) / f"{name}.txt")
+    time, phases = ring_phases(columns)
+    if time[-1] < stop * 0.999:
+        raise ValueError(f"the waveforms end at {time[-1]:.4g} s, before the deck's end at {stop:.4g} s")
+    return step_figures(phases, windows)
 
 
 # Setting search for the loop bench

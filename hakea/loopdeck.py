@@ -29,8 +29,11 @@ PROBES = ["ref_in", "ref", "div", "out", "ones", "q0", "q15", "lead", "word", "s
 # The bias core has a low-current state and the ring a balanced one, so the operating point
 # starts from the running levels.
 NODESET = ".nodeset v(xdpll.xdco.nbias)=0.55 v(xdpll.xdco.xbias.pg)=0.28 v(xdpll.xdco.pbias)=0.28 v(xdpll.xdco.vring)=0.38 v(xdpll.xdco.xidac.pc)=0.23"
-# unequal ring nodes start it oscillating
-KICK = {"xdpll.xdco.n1": 0.0, "xdpll.xdco.n2": None}
+# The ring's nodes are held at 0 V for the operating point. The band and proportional DAC
+# capacitors whose switches are off then start with no charge, as they are when the ring runs
+# (their floating plates dip just below ground once a cycle). From a balanced ring they started
+# charged and were pumped for tens of nanoseconds, which moved the ring's frequency by 0.2%.
+RING = ["xdpll.xdco.n1", "xdpll.xdco.n2", "xdpll.xdco.n3"]
 
 
 def reference_pwl(edges, vdd):
@@ -166,7 +169,6 @@ def start_lines(initial, vdd):
     if initial is None:
         return [NODESET]
     voltages = dict(initial["nodes"])
-    voltages.update({node: (vdd / 2 if level is None else level) for node, level in KICK.items()})
     lines, row = [], []
     for node, level in voltages.items():
         row.append(f"v({node})={level:.6g}")
@@ -196,7 +198,8 @@ def operating_point(folder, band, word, vdd):
     text = deck("dpll at rest, divider left out", vdd=vdd, band=band, ref_edges=[1e-9], stop=1e-12, initial=None,
                 integral=[(0, word)], proportional=[(0, 0)], top=top)
     control = text.index(".tran")
-    text = text[:control] + ".control\nop\nprint all\necho op_done = 1\n.endc\n.end\n"
+    holds = "".join(f"Vhold{k} {node} 0 0\n" for k, node in enumerate(RING))
+    text = text[:control] + holds + ".control\nop\nprint all\necho op_done = 1\n.endc\n.end\n"
     log = spice.run(text, folder, "at_rest", minutes=10)
     found = {match[1].lower(): float(match[2]) for match in re.finditer(rf"(?m)^(\S+) = ({spice.NUMBER})\s*$", log)}
     if "op_done" not in found or "lsupply#branch" not in found:

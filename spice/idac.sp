@@ -5,10 +5,10 @@ Npr nd pbias vdd vdd pmos_lvt l=20n nfin=2          $ 2 fins: a 20 uA copy of th
 Nnd nd nd vss vss nmos_lvt l=20n nfin=4             $ 4 fins: 5 uA a fin, the density of Nnl
 Nnl pl nd vss vss nmos_lvt l=20n nfin=5             $ 5 fins: 25 uA for the binary reference
 Npl pl pl vdd vdd pmos_lvt l=20n nfin=22            $ 22 fins: the unary cells lose a fifth of their current to their low drain voltage, so the binary cells are scaled to keep the unary steps monotonic at the top code
-Nnc pc nd vss vss nmos_lvt l=20n nfin=3             $ 3 fins: 12 uA, which sets pc near 0.23 V and shares the headroom between cells and cascode
-Npc pc pc vdd vdd pmos_lvt l=20n nfin=1             $ 1 fin at 12 uA, denser than the cells, so pc sits below the cascode's own gate drive
+Nnc pc nd vss vss nmos_lvt l=20n nfin=9             $ 9 fins: 36 uA, three times the first reference at its density, so pc stays near 0.23 V and shares the headroom between cells and cascode
+Npc pc pc vdd vdd pmos_lvt l=20n nfin=3             $ 3 fins at 36 uA, denser than the cells, so pc sits below the cascode's own gate drive. With 0.1 pF it recovers from the vring steps that Npk couples onto it in well under a reference cycle. Four fins at 48 uA took 19 Newton iterations a time point at ss_hot through the supply network
 Cl pl vdd {1p*cap_scale}                            $ 1 pF: holds the binary gate while the cells switch
-Cc pc vdd {1p*cap_scale}                            $ 1 pF: holds the cascode gate against the vring ripple coupled through Npk
+Cc pc vdd {0.1p*cap_scale}                          $ 0.1 pF: still shunts the ring's ripple at 6 GHz. The first 1 pF on one fin took 8 ns to settle and dragged the ring
 Cd nd vss {0.5p*cap_scale}                          $ 0.5 pF: quiets the shared NMOS gate
 * shared cascode and base leg
 Npk vring pc vsum vdd pmos_lvt l=20n nfin=512         $ 512 fins: 5 uA a fin at the top code, so it stays near saturation up to vring = 0.45 V
