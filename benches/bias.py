@@ -22,10 +22,10 @@ the ring current's final value from the current's slope against the drive over t
 Figures: settle_ns from the supply reaching 90% of vdd, step_after_enable_mv (the signed change of
 v(pbias) - v(vdd) across en's rising edge, positive toward vdd, which slows the ring), and
 ring_current_error_pct (the idac cascode current over 240 to 250 ns against its final value).
+The log adds the drive and the core's gate at the wait's end against their final values, and the
+filter's offset (the final drive against the core's gate), which leakage into pbias sets when hot.
 """
 
-import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -48,7 +48,7 @@ FINAL_WINDOW = 20e-9
 CURRENT_WINDOW = 10e-9
 SETTLE_BAND = 1e-3
 STEP = "50p"
-PROBES = ["v(vdd)", "v(pbias)", "@n.xidac.npk[ids]", "v(vring)"]
+PROBES = ["v(vdd)", "v(pbias)", "@n.xidac.npk[ids]", "v(vring)", "v(xbias.pg)"]
 
 
 def deck(header, netlist, stop, vdd):
@@ -89,8 +89,9 @@ def deck(header, netlist, stop, vdd):
             "op",
             "let final_drive = v(vdd) - v(pbias)",
             "let final_nbias = v(nbias)",
+            "let final_core = v(vdd) - v(xbias.pg)",
             # to a file, because ngspice's notes on stderr can split a line of the log
-            "print final_drive final_nbias > bias_final.values",
+            "print final_drive final_nbias final_core > bias_final.values",
             ".endc",
         ]) + "\n"
     lines += [
@@ -112,15 +113,15 @@ def binned(time, value, start, stop):
     return edges + BIN / 2, np.array(means)
 
 
-def figures(columns, vdd, stop, final):
+def figures(columns, vdd, stop, final, final_core):
     """settle_ns, step_after_enable_mv and ring_current_error_pct from the run's waveforms and
-    the final drive, and whether the settling came from the tail fit."""
+    the final drives of pbias and the core's gate, and notes on how they were reached."""
     if len(columns) != len(PROBES):
         raise bias.MeasurementError(f"{len(columns)} vectors written, {len(PROBES)} asked")
     time = columns[0][0]
     if time[-1] < stop * 0.999:
         raise bias.MeasurementError(f"the run stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    supply, gate, cascode = (column[1] for column in columns[:3])
+    supply, gate, cascode, _, core = (column[1] for column in columns)
     drive = supply - gate
     current = -cascode
 
@@ -141,6 +142,8 @@ def figures(columns, vdd, stop, final):
     # en's edge and the ring current at the end of the wait
     jump = -bias.step(time, drive, ENABLE, 0.0, 2e-9, 5e-9)
     at_wait = bias.window_mean(time, current, ENABLE - CURRENT_WINDOW, ENABLE)
+    drive_at_wait = bias.window_mean(time, drive, ENABLE - CURRENT_WINDOW, ENABLE)
+    core_at_wait = bias.window_mean(time, supply - core, ENABLE - CURRENT_WINDOW, ENABLE)
     _, currents = binned(time, current, stop - TAIL, stop)
     end_current = bias.window_mean(time, current, stop - FINAL_WINDOW, stop)
     current_final = end_current + bias.slope(drives, currents) * (final - end_drive)
@@ -150,6 +153,9 @@ def figures(columns, vdd, stop, final):
         "ring_current_error_pct": bias.relative_error_pct(at_wait, current_final),
     }, {
         "final drive": f"{final * 1e3:.3f} mV (at the run's end {end_drive * 1e3:.3f} mV)",
+        "wait's end": f"drive {(drive_at_wait - final) * 1e3:+.3f} mV and core gate "
+                      f"{(core_at_wait - final_core) * 1e3:+.3f} mV from their final values",
+        "filter offset": f"{(final - final_core) * 1e3:+.3f} mV (final drive against the core's gate)",
         "ring current": f"{current_final * 1e6:.1f} uA final, {at_wait * 1e6:.1f} uA at the wait's end",
         "settling": f"from a tail fit (error {amplitude * 1e3:+.3f} mV at {centres[0] * 1e9:.0f} ns, tau {tau * 1e9:.0f} ns)"
         if fitted else "inside the run",
@@ -157,16 +163,12 @@ def figures(columns, vdd, stop, final):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
-                        help="corner for a run by hand, used only when SIGNOFF_DIR is unset")
-    parser.add_argument("--folder", default=None, help="run folder for a run by hand")
-    options = parser.parse_args()
-
-    if "SIGNOFF_DIR" not in os.environ:
-        spice.standalone(options.folder or f"/tmp/hakea/biasidac/bias_{options.corner}", options.corner)
-    header, netlist, folder = spice.environment()
-    vdd = spice.parameter("vdd")
+    try:
+        header, netlist, folder = spice.environment()
+        vdd = spice.parameter("vdd")
+    except spice.SimulationError as problem:
+        print(f"bias: {problem}", file=sys.stderr)
+        return 1
     stop = STOP
 
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -176,13 +178,15 @@ def main():
         spice.run(deck(header, netlist, None, vdd), folder, "bias_final", minutes=5)
         if not output.is_file():
             raise spice.SimulationError(f"the operating point wrote no {output.name}")
-        final, nbias = spice.need(spice.values(output.read_text()), "final_drive", "final_nbias")
+        final, nbias, final_core = spice.need(spice.values(output.read_text()),
+                                              "final_drive", "final_nbias", "final_core")
         if not 0.25 < final < vdd or nbias < 0.2:
             raise spice.SimulationError(f"the final operating point is not the running state "
                                         f"(drive {final:.3f} V, nbias {nbias:.3f} V)")
         log = spice.run(deck(header, netlist, stop, vdd), folder, "bias_startup", minutes=20)
         spice.need(spice.values(log), "startup_done")
-        found, notes = figures(spice.wrdata(Path(folder) / "bias_startup.txt"), vdd, stop, final)
+        found, notes = figures(spice.wrdata(Path(folder) / "bias_startup.txt"), vdd, stop, final,
+                               final_core)
     except (spice.SimulationError, bias.MeasurementError) as problem:
         print(f"bias: {problem}", file=sys.stderr)
         return 1
