@@ -31,10 +31,11 @@ TRANSISTOR_STEP_CYCLE = 0  # the step lands on the first aligned edge
 
 # prerun: the preset code, then the code SLOPE_CODES higher
 SLOPE_CODES = 16
-PRERUN_SWITCH = 17e-9
-PRERUN_FIRST = (4.5e-9, 16.8e-9)
-PRERUN_SECOND = (23e-9, 35.2e-9)
-PRERUN_STOP = 37e-9
+# DIV's first edge comes about 0.02% late while the divider's nodes settle, so it is left out
+PRERUN_SWITCH = 21.5e-9
+PRERUN_FIRST = (8e-9, 21e-9)
+PRERUN_SECOND = (25.6e-9, 40e-9)
+PRERUN_STOP = 40.5e-9
 PROPORTIONAL_SPAN = 32
 
 # open-loop gain ramps and the settling run, outside CI
@@ -226,17 +227,22 @@ def settling_loop(folder, word, division, vdd, fitted, logic, cycles=LOOP_CYCLES
     return loopdeck.read(folder / "settle.txt", probes), aligned, rusage(log), time.monotonic() - began
 
 
-def oscillator_sweep(band, word, folder):
+def oscillator_sweep(band, word, folder, rest):
     """The ring at the preset, and Hz per positive code of each DAC there (the proportional one is
     negative), from one sweep fed through the loop's supply network. The integral slope is read
-    between the codes that the prerun steps between."""
+    between the codes that the prerun steps between.
+
+    The sweep starts from the loop's rest state. pbias sits on 100 pF behind 5 kohm, so it keeps
+    its starting level through any run here, and from the sweep's own operating point it started
+    0.44 mV away, which read the ring 0.26% fast at tt.
+    """
     windows = [dco.Window(band, word, 0, 0, 2.7e-9, 0.7e-9), dco.Window(band, word + SLOPE_CODES, 0, 0, 2.7e-9, 0.7e-9),
                dco.Window(band, word, -PROPORTIONAL_SPAN, 0, 2.7e-9, 0.7e-9),
                dco.Window(band, word, PROPORTIONAL_SPAN, 0, 2.7e-9, 0.7e-9)]
     # the restorers' self-bias settles from the operating point during the first window
     windows[0].length += 5e-9
     windows[0].settle += 5e-9
-    found = [result["hz"] for result in dco.simulate(windows, folder, "gains", network=True)]
+    found = [result["hz"] for result in dco.simulate(windows, folder, "gains", network=True, rest=rest)]
     return {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES,
             "proportional": (found[3] - found[2]) / (2 * PROPORTIONAL_SPAN)}
 
@@ -332,8 +338,9 @@ def main():
     # preset and gains from the oscillator sweep and the TDC at this corner
     band, word, _ = dco.find_setting(TARGET_HZ, folder, tolerance=2e-4, tries=10, network=True)
     word = min(word, dco.CODES - 1 - SLOPE_CODES)
+    initial = loopdeck.operating_point(folder, band, word, vdd)
     with ThreadPoolExecutor(2) as pool:
-        sweep_job = pool.submit(oscillator_sweep, band, word, folder)
+        sweep_job = pool.submit(oscillator_sweep, band, word, folder, initial)
         delta_job = pool.submit(tdc_step, folder)
         oscillator, delta = sweep_job.result(), delta_job.result()
     found = loop_gains(oscillator, delta)
@@ -348,7 +355,6 @@ def main():
     print(f"ki = {gains.ki_held:.6f}")
 
     # one prerun of the whole loop: the sweep's preset checked, and its fraction
-    initial = loopdeck.operating_point(folder, band, word, vdd)
     measured, usage = prerun(folder, band, word, vdd, initial)
     value, division = preset(measured, word)
     print(f"# prerun at codes {word} and {word + SLOPE_CODES}: {measured['hz'] / 1e9:.5f} GHz, "

@@ -229,19 +229,39 @@ def supply_network(source="{vdd}", current=None):
     ]
 
 
-def sweep_deck(windows, max_step=3e-12, method="trap", network=False):
+def sweep_deck(windows, max_step=3e-12, method="trap", network=False, rest=None):
     """Transient deck that holds each window's codes in turn, with the ring's real loads.
 
     Every input bit comes from its own 50 ohm source with 20 ps edges. The ring drives its
     restorers, the prescaler (into 1 fF of counter clock gates) and the buffer into the 20 fF
     sampling switch. With `network` the supply comes through the loop's supply network instead
-    of straight from the source. Returns the deck and its stop time.
+    of straight from the source. `rest` is the whole loop's rest state (node voltages under
+    xdpll.xdco and the supply current), which the run then starts from in place of its own
+    operating point. Returns the deck and its stop time.
     """
-    supply = supply_network() if network else ["Vdd vdd 0 {vdd}"]
-    return _deck("* dco sweep over band and DAC codes", windows, supply, PROBES, max_step, method)
+    if rest is not None and not network:
+        raise ValueError("a sweep that starts from the loop's rest state needs the loop's supply network")
+    supply = supply_network(current=rest and rest["current"]) if network else ["Vdd vdd 0 {vdd}"]
+    return _deck("* dco sweep over band and DAC codes", windows, supply, PROBES, max_step, method,
+                 start=rest_lines(rest) if rest else None)
 
 
-def _deck(title, windows, supply, probes, max_step, method):
+def rest_lines(rest):
+    """.ic lines that put the oscillator's and the supply's nodes at the loop's rest state."""
+    voltages = {}
+    for name, level in rest["nodes"].items():
+        if name.startswith("xdpll.xdco."):
+            voltages[name.removeprefix("xdpll.")] = level
+        elif name in ("vdd", "supply_l"):
+            voltages[name] = level
+    if not any(name.startswith("xdco.") for name in voltages):
+        raise ValueError("the rest state holds no node of the oscillator")
+    names = sorted(voltages)
+    return [".ic " + " ".join(f"v({name})={voltages[name]:.6g}" for name in names[k:k + 8])
+            for k in range(0, len(names), 8)]
+
+
+def _deck(title, windows, supply, probes, max_step, method, start=None):
     header, netlist, _ = spice.environment()
     vdd = spice.parameter("vdd")
     if not windows:
@@ -270,14 +290,16 @@ def _deck(title, windows, supply, probes, max_step, method):
             sources[wave] = f"s{len(sources)}"
             lines.append(f"V{sources[wave]} {sources[wave]} 0 {wave}")
         lines.append(f"R{name} {sources[wave]} {name} {SOURCE_OHMS}")
-    lines += [
+    lines += start or [
         # The bias core has a low-current state and the ring a balanced one, so the operating
         # point starts from the running levels and the ring from its nodes held low. Held low,
         # the off band and proportional DAC capacitors start with no charge, as they run. From
         # a balanced ring they were pumped for tens of nanoseconds (0.2% of frequency).
         ".nodeset v(xdco.nbias)=0.55 v(xdco.xbias.pg)=0.28 v(xdco.pbias)=0.28 v(xdco.vring)=0.38 v(xdco.xidac.pc)=0.23",
         ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0",
-        f".tran 1p {stop:.6g} 0 {max_step:.3g}",
+    ]
+    lines += [
+        f".tran 1p {stop:.6g} 0 {max_step:.3g}" + (" uic" if start else ""),
         ".control",
         "run",
         "wrdata sweep.txt " + " ".join(probes),
@@ -324,14 +346,14 @@ def analyse(columns, windows, vdd):
     return results
 
 
-def simulate(windows, folder, name, max_step=3e-12, method="trap", network=False):
+def simulate(windows, folder, name, max_step=3e-12, method="trap", network=False, rest=None):
     """Run a sweep in `folder` and return analyse()'s list.
 
     A run that stops on a time step too small is repeated once at two thirds of the step: with
     the prescaler at ff_cold, 4 ps steps hit a point where Newton fails at any step size.
     """
     for step in (max_step, max_step * 2 / 3):
-        deck, _ = sweep_deck(windows, step, method, network)
+        deck, _ = sweep_deck(windows, step, method, network, rest)
         try:
             log = spice.run(deck.replace("wrdata sweep.txt", f"wrdata {name}.txt"), folder, name)
             break

@@ -166,3 +166,17 @@ def test_ring_phases_needs_three_waveforms():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(ValueError):
         dco.ring_phases([(time, np.sin(time * 1e10))] * 2)
+
+
+def test_rest_lines_take_the_oscillator_and_supply_nodes():
+    rest = {"nodes": {"xdpll.xdco.pbias": 0.27311, "xdpll.xdco.n1": 0.0, "vdd": 0.69773,
+                      "supply_l": 0.69999, "xdpll.xtdc.q3": 0.7, "ref": 0.0}, "current": 2.2e-3}
+    text = " ".join(dco.rest_lines(rest))
+    assert "v(xdco.pbias)=0.27311" in text and "v(xdco.n1)=0" in text
+    assert "v(vdd)=0.69773" in text and "v(supply_l)=0.69999" in text
+    assert "xtdc" not in text and "v(ref)" not in text
+
+
+def test_rest_lines_refuse_a_state_without_the_oscillator():
+    with pytest.raises(ValueError):
+        dco.rest_lines({"nodes": {"vdd": 0.7, "xdpll.xtdc.q3": 0.7}, "current": 2e-3})
