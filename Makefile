@@ -32,13 +32,13 @@ ramps:
 settle:
 	$(SIM) loop --corner $(CORNER) -D loop_run=settle --out build/settle
 
-# Tuning curves from the osc bench at the three corners
+# Tuning curves from the osc bench at each corner's own temperature, supply and resistors
 plots:
-	for corner in tt ss_hot ff_cold; do \
-		$(PYTHON) benches/osc.py --corner $$corner --folder build/plots/osc_$$corner || exit 1; \
-	done
-	$(PYTHON) doc/plots/tuning.py build/plots/osc_tt/osc_bands.csv build/plots/osc_ss_hot/osc_bands.csv \
-		build/plots/osc_ff_cold/osc_bands.csv --output doc/plots/tuning.png
+	$(SIM) osc --corner tt --at temp=25 --at vdd=0.7 --at res_scale=1.0 --out build/plots/tt
+	$(SIM) osc --corner ss_hot --at temp=125 --at vdd=0.665 --at res_scale=1.2 --out build/plots/ss_hot
+	$(SIM) osc --corner ff_cold --at temp=-40 --at vdd=0.735 --at res_scale=0.8 --out build/plots/ff_cold
+	$(PYTHON) doc/plots/tuning.py build/plots/tt/spec/osc/*/osc_bands.csv build/plots/ss_hot/spec/osc/*/osc_bands.csv \
+		build/plots/ff_cold/spec/osc/*/osc_bands.csv --output doc/plots/tuning.png
 
 osc tdc divider bias idac:
 	$(SIM) $@ --corner $(CORNER) --out build/$@

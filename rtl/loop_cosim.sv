@@ -44,8 +44,18 @@ module loop_cosim (
   logic signed [4:0] error;
 
   assign {clock, rst_n, lead, q} = inputs;
-  assign unary        = i_u;
-  assign binary_and_p = {i_b, p};
+
+  // The DAC registers hold the preset's whole part from time 0, as they do once reset has
+  // been clocked in. Without this a run started in lock saw integral code 0 until REF's first
+  // edge, and DIV came 240 ps late at tt.
+  localparam logic [9:0] PRESET_WORD = 10'(`INTEGRAL_PRESET >> 16);
+  localparam logic [30:0] PRESET_UNARY = 31'((32'd1 << PRESET_WORD[9:5]) - 32'd1);
+  logic clocked = 1'b0;
+
+  always @(posedge clock) clocked <= 1'b1;
+
+  assign unary        = clocked ? i_u : PRESET_UNARY;
+  assign binary_and_p = clocked ? {i_b, p} : {PRESET_WORD[4:0], 7'd0};
 
   loop_core core (
     .clock           (clock),

@@ -10,7 +10,7 @@ limited the current. At ss_hot the final level also sits 1.3 mV from the core's 
 leakage into pbias flows through Rf and the filter switch, so any copy of the core lands outside
 the band and creeps back with the filter's 1.2 us.
 
-**Fix.** Not in place. A 40 times copy, a 32-fin pull-down switch and a small offset on the
+**Fix.** The attempt recorded here did not hold, and note 37 has the fix that did. A 40 times copy, a 32-fin pull-down switch and a small offset on the
 copy's gate (Nnz's leakage through a 150 kohm resistor, which tracks the leakage with
 temperature) settled it in 110, 164 and 65 ns at tt, ss_hot and ff_cold, with the level for
 ``en`` high moved by 2 uV at most. In the sign-off run it broke the oscillator's operating point

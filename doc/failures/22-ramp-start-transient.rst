@@ -12,6 +12,6 @@ ring, and the settled drift of about 2.7 LSB a cycle swamps the 0.35 LSB a cycle
 Supply, pbias and vring hold still meanwhile, so the moving nodes are most likely the floating
 plates of the band capacitors whose switches are off, pumped by the switches' junctions.
 
-**Fix.** Not made yet. ``benches/loop.py`` must let the loop run free for about eight reference
-cycles before the aligned edge (or start those plates from their running levels) and read the
-preset from the settled tail of the prerun.
+**Fix.** Two causes were found later. The idac's cascode gate held 1 pF on a 1-fin diode (note
+36), and the off band and proportional DAC capacitors started charged from a balanced ring
+(note 39). Both are mended, and the gain ramps are no longer part of the loop bench's CI run.

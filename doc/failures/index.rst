@@ -138,3 +138,27 @@ These are the design failures met during bring-up, one note each.
      - tdc
      - TDC bench convergence and timing.
 
+
+   * - 36
+     - idac
+     - Integral DAC cascode gate tail.
+
+   * - 37
+     - bias
+     - Bias bypass too slow and offset by leakage.
+
+   * - 38
+     - loop bench
+     - Oscillator sweep lost its operating point with the stronger cascode bias.
+
+   * - 39
+     - loop bench
+     - Floating capacitor plates pumped after the start.
+
+   * - 40
+     - idac
+     - Step deck stalled at ss_hot.
+
+   * - 45
+     - bias
+     - Oscillator operating point lost with the bias copy left on.
