@@ -113,15 +113,20 @@ def preset(found, word):
     """Integral preset with its fraction, and the first DIV edge moved to the preset's whole code.
 
     The logic holds the whole part of the preset in reset and dithers the fraction after it, so
-    the ring runs at the whole code until the release. DIV's phase grows from the ring's start,
-    so its edge times scale with the period.
+    the ring runs at the whole code until the release.
     """
     value = word + (TARGET_HZ - found["hz"]) / found["slope"]
-    whole = int(np.floor(value))
-    if not 0 <= whole < dco.CODES - 1:
-        raise spice.SimulationError(f"the preset {value:.2f} is outside the integral DAC")
-    moved = found["hz"] / (found["hz"] + found["slope"] * (whole - word))
-    return value, dict(found, edge=found["edge"] * moved, period=PERIOD)
+    return value, at_code(found, word, int(np.floor(value)))
+
+
+def at_code(found, word, code):
+    """The prerun's reading moved from `word` to a run held at `code` from the start: the ring's
+    frequency by the prerun's slope, and the first DIV edge scaled with the period, because DIV's
+    phase grows from the ring's start. REF keeps its own period."""
+    if not 0 <= code < dco.CODES - 1:
+        raise spice.SimulationError(f"integral code {code} is outside the integral DAC")
+    hz = found["hz"] + found["slope"] * (code - word)
+    return dict(found, hz=hz, edge=found["edge"] * found["hz"] / hz, period=PERIOD)
 
 
 def ramp(folder, name, band, word, division, vdd, initial, dac, step, offset):
@@ -163,7 +168,7 @@ def calibrate(folder, band, word, division, vdd, initial, oscillator, delta):
     ramps are aimed with the sweep's gains and the measured Delta so that they cross the TDC's
     range near its middle.
     """
-    drift = (division["period"] - PERIOD) / delta
+    drift = (RATIO_N / division["hz"] - PERIOD) / delta
     runs = []
     for dac, signs in (("integral", (1, -1)), ("proportional", (1,))):
         # a faster ring brings DIV earlier, so e falls
@@ -366,8 +371,11 @@ def main():
     print(f"sweep_slope_gap_pct = {gap_pct(oscillator['integral'], measured['slope']):.3f}")
 
     if options.run == "ramps":
-        own = dict(measured, period=RATIO_N / measured["hz"])
-        ramps, fitted, own_drift = calibrate(folder, band, word, own, vdd, initial, oscillator, delta)
+        # at the whole code nearest the preset, so that the ring drifts by 0.1 LSB a cycle at most
+        code = int(round(value))
+        initial = loopdeck.operating_point(folder, band, code, vdd)
+        ramps, fitted, own_drift = calibrate(folder, band, code, at_code(measured, word, code), vdd, initial,
+                                             oscillator, delta)
         for dac, code, fit, errors, usage in fitted:
             print(f"# ramp {dac} {code:+d}: {fit.gain * code:+.4f} LSB/cycle, residual {fit.residual:.3f}, "
                   f"{usage['seconds']:.0f} s, codes {' '.join(f'{e:+d}' for e in errors)}")
