@@ -35,10 +35,10 @@ The deck stays in the repository as the behavioural reference for the fallback b
 Step 2: timing the transistor deck
 ----------------------------------
 
-Before the 40-cycle transistor run was built, ``benches/slice.py`` timed a 2 ns slice of the
-assembled closed loop (every block on transistors, 760 FinFETs, the logic co-simulated, trap with a
-1 ps maximum step) at each corner. The projection scales the slice to the 172 ns that a 40-cycle
-run takes with its two free-running cycles.
+Before the 40-cycle transistor run was built, a 2 ns slice of the assembled closed loop (every
+block on transistors, 760 FinFETs, the logic co-simulated, trap with a 1 ps maximum step) was
+timed at each corner. The slice script has since been retired, because the loop bench now runs
+the whole 40-cycle deck and reports its own cost.
 
 .. list-table::
    :header-rows: 1
@@ -48,110 +48,95 @@ run takes with its two free-running cycles.
      - Iterations
      - Seconds
      - Seconds per point
-     - Iterations per point
-     - Projected minutes
+     - Projected minutes for 40 cycles
    * - tt
      - 2034
      - 6297
      - 38.7
      - 0.0190
-     - 3.10
      - 55.5
    * - ss_hot
      - 2034
      - 6185
      - 29.4
      - 0.0145
-     - 3.04
      - 42.2
    * - ff_cold
      - 2037
      - 6478
      - 39.1
      - 0.0192
-     - 3.18
      - 56.1
 
 An OSDI BSIM-CMG device costs about 8 us for each Newton iteration, and the 449-device TDC is
-more than half of the deck. Every corner projects over 30 minutes, so the loop bench uses the
-two-run fallback of the plan:
+more than half of the deck.
 
-* the settling run (``settle``): behavioural ring and divider fitted at the corner, with the
-  REF buffer, the TDC and the supply network on transistors and the logic co-simulated, 40
-  reference cycles with the 30 ps step at cycle 4. It gives ``settle_cycles``.
-* the transistor run (``transistor``): every block on transistors, started in lock, the 30 ps
-  step at cycle 2 and 26 cycles after it. It gives the spur over its last 24 cycles, the power,
-  the divider's count and the sign of the correction.
+Step 3: start-up tails
+----------------------
 
-The behavioural ring is fitted from the loop's own open-loop runs at that corner: its frequency at
-the preset codes from DIV's period, and its DAC gains from a short oscillator sweep.
+The first sign-off run's gain ramps left the TDC's range at every corner. Three causes were found
+and mended, each with a note in ``doc/failures/``.
 
-Step 3: presets and gain ramps on transistors
----------------------------------------------
+* The idac's cascode gate held 1 pF on a 1-fin diode, a time constant near 8 ns, and the ring's
+  start kicked it (note 36). It is now a 3-fin diode at 36 uA with 0.1 pF.
+* The operating point was taken with the ring balanced, so the off band and proportional DAC
+  capacitors started charged and were pumped for tens of nanoseconds (note 39). Every run now
+  starts with the ring's nodes at 0 V. In a copy of the sweep deck held at band 2, code 640,
+  the ring then read 5.9970 GHz over its first 2 ns and 5.9961 GHz from 3 ns on, where it had
+  drifted from 6.0098 to 5.9973 GHz over 23 ns before.
+* The mirror gate pbias sits on 100 pF behind 5 kohm and keeps its starting level through any of
+  these runs. The sweep's own operating point put it 0.44 mV from the loop's, which read the ring
+  0.26% fast. The loop bench's sweep now starts from the loop's rest state.
 
-The loop bench first finds the band and integral code for 6 GHz with the oscillator sweep, then
-refines the code with up to three open-loop preruns of the whole loop, each a secant step. In the
-sign-off run of 2026-12-20 the presets were:
+Step 4: preset and gains
+------------------------
+
+The loop bench finds the band and integral code for 6 GHz with the oscillator sweep, takes the
+operating point of the whole loop at rest, and then runs a sweep through the loop's supply
+network from that state beside the TDC's transfer sweep. The sweep's code slopes and the TDC's
+Delta give g_I and g_P, and so Kp = 0.072/g_P and Ki = (0.072/64)/g_I. One open-loop prerun of
+the whole loop reads the ring from DIV's period at the sweep's code and 16 codes higher, and sets
+the preset's fraction. In the run by hand at tt (``signoff sim signoff/hakea.toml loop --corner
+tt -D loop_cycles=12``, 2026-12-20, schematic):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Band
-     - Integral code
-     - Ring in the last prerun
-     - Prerun (points, iterations, seconds)
-   * - tt
-     - 2
-     - 665
-     - 5.99834 GHz
-     - 8567, 29529, 227
-   * - ss_hot
-     - 0
-     - 275
-     - 6.00145 GHz
-     - 8574, 28153, 193
-   * - ff_cold
-     - 4
-     - 555
-     - 6.00011 GHz
-     - 8567, 30947, 204
+   * - Quantity
+     - tt
+   * - Band and sweep code
+     - 2, 643
+   * - Oscillator sweep at that code
+     - 5.98756 GHz, 1.8352 MHz a code, -119.9 kHz a proportional code
+   * - Delta
+     - 6.904 ps
+   * - g_I, g_P
+     - 0.1772, 0.01158
+   * - Kp, Ki as held by the logic
+     - 6.1875, 0.006348
+   * - Prerun at that code
+     - 5.98893 GHz, 1.8694 MHz a code, 20,320 points, 352 s
+   * - Gap between sweep and prerun
+     - 0.023% in frequency, 1.8% in code slope
+   * - Preset with its fraction
+     - 648.921 (the sweep's code was 1,845 ppm slow)
 
-The oscillator sweep reads about 1.3% above the whole loop at the same codes, and its code slope
-(1.62 MHz a code at tt) is 15% below the loop's own (1.90 MHz), which is why the preruns are
-needed.
+Step 5: settling run, behavioural ring (``make settle``)
+--------------------------------------------------------
 
-The three open-loop ramps (integral DAC up and down, proportional DAC up) then failed at every
-corner. Every ramp fell towards the early end code whichever way its DAC was stepped, and left the
-TDC's range after 3 (tt) to 11 (ss_hot) cycles, short of the 24-cycle fit. Reading DIV's edges
-in the tt ramp showed the cause: after the transient starts from the operating point, DIV's
-period moves from 20.6 ps long to 18.8 ps short of 4 ns with a time constant near two reference
-cycles. The preruns end inside that transient, so the preset they measure is 0.3 to 0.5% slow
-against the settled ring, and the settled drift of about 2.7 LSB a cycle swamps the 0.35 LSB a
-cycle that the ramps aim at.
+``make settle`` runs the loop bench with ``-D loop_run=settle``: the ring and divide-by-24 are
+behavioural, fitted to the prerun at the corner, and the REF buffer, the TDC and the supply
+network are on transistors with the logic co-simulated. At tt the step read -4 codes against a
+resting code of +1, and the loop settled to one code in 12 cycles (``behavioural_settle_cycles =
+12``, 165,176 points, 18.5 minutes).
 
-A 44 ns open-loop run at tt (band 2, code 665) traced the settling further. DIV's period went
-20.9, 6.3, -3.4, -9.5, -13.4, -16.0, -17.7, -18.9 and -19.6 ps from 4 ns, cycle by cycle, while
-the supply (697.9 mV), pbias (273.0 mV) and vring (381.0 to 381.6 mV after the first 4 ns) held
-still. The operating point puts vring at 524 mV with the ring balanced, so the nodes that move
-are most likely the floating plates of the band capacitors whose switches are off. They start at
-their operating-point levels and are pumped by the off switches' junctions once the ring swings,
-which changes those junctions' capacitance over about eight nanoseconds.
+Step 6: every block on transistors
+----------------------------------
 
-The next step is to let the loop run free for about eight reference cycles before the aligned
-edge, or to start those plates from their running levels, and to read the preset from the
-settled tail of the prerun. The closed-loop runs (steps 4
-and 5 below) have not been reached on transistors yet.
+The transistor run starts in lock from the loop's rest state, with two free-running REF cycles,
+and puts the 30 ps step on the first aligned REF edge. The co-simulation wrapper holds the
+preset's codes from time 0. Before it did, the integral DAC sat at code 0 until REF's first edge
+and DIV came 240 ps late, so the first full run at tt read the late end code for all 40 cycles.
+A 12-cycle run at tt (same command as step 4) then settled to one code in 10 cycles, in
+61,215 points and 16.9 minutes.
 
-Step 4: TDC on transistors (settling run)
------------------------------------------
-
-The settling deck (``hakea.loopdeck.settling_deck``) ran once by hand at tt for 8 reference
-cycles, with a preset 1.2% off, to check the deck: the operating point, the
-co-simulated logic and the TDC's reading all worked, at 8 seconds of CPU for each nanosecond.
-Its lock after the step has not been run.
-
-Step 5: every block on transistors (transistor run)
----------------------------------------------------
-
-Not reached yet. The deck is the one that ``benches/slice.py`` timed in step 2.

@@ -187,3 +187,75 @@ that shows it.
      - In gear, the part of Kp*e that p cannot hold goes to the integral DAC's output word, not
        its accumulator.
      - Logic bench gear case. The cold-start row from worst-case phase comes with the model.
+
+Review of the first loop
+------------------------
+
+The landed first loop was read block by block, with three open-loop runs of the whole loop at tt
+and the idac's inner nodes probed. A further reading of the revised plan looked for faults
+between its parts. The findings and what became of them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - blocking
+     - After the ring starts, DIV's period moves by about 42 ps with a time constant near 8 ns.
+       The idac's cascode gate ``pc`` was a 1-fin diode holding 1 pF, and vring's move kicked it
+       through the 512-fin cascode. The oscillator sweep read the ring 1.3% off and its code
+       slope 15% low, so the preruns and the gain ramps missed.
+     - ``pc`` is now a 4-fin diode at four times the current, with 0.1 pF. The loop's runs also
+       start every off band and proportional DAC capacitor uncharged, which removed a second
+       start-up tail of 0.2% (see the failure notes).
+     - osc bench rows on a 32-code step, a 512-code step and a band change. loop bench rows
+       ``sweep_frequency_gap`` and ``sweep_slope_gap``.
+   * - L2
+     - major
+     - The idac's unary cells run at about 0.125 V across them, so the ring follows vring and
+       the supply more than the plan assumed.
+     - Measured before designing around it.
+     - osc bench prints ``supply_pushing_pct_per_10mv`` at every corner. The model's supply
+       noise input comes with the model.
+   * - L3
+     - blocking
+     - A carry's sigma of 12 to 20 LSB puts the sigma-delta's dither across steps far from one
+       LSB, and a negative step is a dead zone.
+     - Unit-cell steps wherever the dither can cross, MSB changes with hysteresis, and a trim on
+       the cells around the lock word.
+     - Comes with the model. ``idac_carry_monotonic`` stays open until then.
+   * - L4
+     - major
+     - The bias settles in 1.1 us at tt and 5.9 us at ss_hot against a 0.25 us bias wait.
+     - The bypass was mended (see the failure notes), and the crossing where an earlier attempt
+       broke the ring's operating point has its own row.
+     - bias bench rows ``bias_settle`` and ``bias_settle_crossing``.
+   * - L5
+     - major
+     - With the step at cycle 2 of 28, the spur window held the step's own settling.
+     - The 40-cycle run with the step on the first aligned cycle and the spur from the last 24.
+     - loop bench prints ``settle_cycles`` beside ``spur_dbc``. The model's noiseless share of
+       the spur comes with the model.
+   * - L6
+     - minor
+     - ``hakea/spice.py`` kept a corner table and wrote corner headers of its own.
+     - Removed. Every bench reads only what signoff hands it, and runs by hand go through
+       ``signoff sim``.
+     - The Makefile's bench targets.
+   * - L7
+     - blocking
+     - Prerun, three ramps and the transistor run in a chain came to about 87 minutes a corner.
+     - The lock rows read the whole transistor run. Its gains come from the sweep and the TDC's
+       Delta measured in the same bench, with one prerun. The ramps and the behavioural settling
+       run are ``make ramps`` and ``make settle``.
+     - Each run's minutes and the whole CI's wall time in ``doc/bringup.rst``.
+   * - L8
+     - major
+     - L1's and L2's results were shown once, and a later idac change would void them silently.
+     - As L1, rows rather than a log entry.
+     - As L1.

@@ -162,3 +162,11 @@ These are the design failures met during bring-up, one note each.
    * - 45
      - bias
      - Oscillator operating point lost with the bias copy left on.
+
+   * - 41
+     - loop bench
+     - Integral DAC at code 0 until REF's first edge.
+
+   * - 42
+     - loop bench
+     - Gain ramps aimed at a drift that was not there.
