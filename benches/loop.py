@@ -293,13 +293,22 @@ def transistor_figures(traces, aligned, vdd):
         raise spice.SimulationError(f"{len(counts)} DIV periods in the transistor run, {SPUR_CYCLES} needed")
     count_errors = sum(count != 24 for count in counts)
 
-    # The step puts REF 30 ps late, so DIV reads early (e < 0). The loop must then add load (p > 0)
-    # and lower the integral word until e is back.
-    after = rows[TRANSISTOR_STEP_CYCLE + 1:TRANSISTOR_STEP_CYCLE + 4]
-    sign_errors = int(rows[TRANSISTOR_STEP_CYCLE]["error"] >= 0) + sum(row["p"] <= 0 for row in after)
-    sign_errors += int(rows[-1]["word"] >= rows[TRANSISTOR_STEP_CYCLE]["word"])
+    # The step puts REF 30 ps late, so DIV reads early (e < 0). Sample k sets p at REF rise k + 1,
+    # and p must then have the opposite sign of that sample: load added (p > 0) for e < 0. The
+    # integral word is not checked cycle by cycle, because the sigma-delta dithers it.
+    sign_errors = correction_sign_errors(rows)
     return rows, dict(spur_dbc=spur, spur_2f_dbc=spur2, power_mw=power, count_errors=count_errors,
                       sign_errors=sign_errors, settle_cycles=settle)
+
+
+def correction_sign_errors(rows, step_cycle=TRANSISTOR_STEP_CYCLE):
+    """The step's first code read with the wrong sign, and each later cycle whose proportional
+    code does not oppose the code that the TDC read one cycle before."""
+    errors = int(rows[step_cycle]["error"] >= 0)
+    for before, now in zip(rows[step_cycle:-1], rows[step_cycle + 1:]):
+        if before["error"] != 0 and now["p"] * before["error"] >= 0:
+            errors += 1
+    return errors
 
 
 def plot(runs, path, corner):

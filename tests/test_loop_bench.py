@@ -66,10 +66,27 @@ def test_transistor_figures_known_answers():
 
 
 def test_transistor_figures_catch_a_wrong_sign_and_count():
-    traces, aligned = synthetic(p_after=-3, word_slope=0.01)
-    assert loop.transistor_figures(traces, aligned, VDD)[1]["sign_errors"] == 4
-    traces, aligned = synthetic(step_error=4)
+    traces, aligned = synthetic(p_after=-3)
     assert loop.transistor_figures(traces, aligned, VDD)[1]["sign_errors"] == 1
+    # the step read late, and p answering it by removing load: both wrong for REF late
+    traces, aligned = synthetic(step_error=4)
+    assert loop.transistor_figures(traces, aligned, VDD)[1]["sign_errors"] == 2
+
+
+def rows(errors, ps):
+    return [{"error": e, "p": p, "word": 600.0} for e, p in zip(errors, ps)]
+
+
+def test_correction_sign_follows_the_code_one_cycle_before():
+    # p answers the code read one cycle before it
+    assert loop.correction_sign_errors(rows([-4, -3, -2, -1, 0, 0], [0, 25, 19, 12, 6, 0])) == 0
+    assert loop.correction_sign_errors(rows([-4, -3, -2, -1, 0, 0], [0, -25, 19, 12, 6, 0])) == 1
+    assert loop.correction_sign_errors(rows([-4, -3, -2, -1, 0, 0], [0, 25, 19, 0, 6, 0])) == 1
+    # a code of 0 asks for nothing, so its next p is not judged
+    assert loop.correction_sign_errors(rows([-4, 0, 2, 0], [0, 25, 7, -12])) == 0
+    # p lined up with the same cycle's code instead of the one before is caught
+    assert loop.correction_sign_errors(rows([-4, 2, -2, 2], [25, -12, 12, -12])) == 3
+    assert loop.correction_sign_errors(rows([4, 3], [0, -19])) == 1
 
 
 def test_transistor_figures_reject_a_source_current_of_the_wrong_sign():
