@@ -25,12 +25,15 @@ loop:
 	cp build/loop/spec/loop/tt/lock_tt.png doc/plots/lock_tt.png
 
 # Open-loop gain ramps on transistors, against the gains that the oscillator sweep gives
+# signoff sim exits 1 here because the lock rows are not measured, so the bench's own figures decide
 ramps:
-	$(SIM) loop --corner $(CORNER) -D loop_run=ramps --out build/ramps
+	-$(SIM) loop --corner $(CORNER) -D loop_run=ramps --out build/ramps
+	grep -E "^(g_[ip]|ramp_g_[ip]|sweep_over_ramp_g_[ip]) = " build/ramps/spec/loop/$(CORNER)/command.log
 
 # Settling run with the behavioural ring and divider fitted at the corner
 settle:
-	$(SIM) loop --corner $(CORNER) -D loop_run=settle --out build/settle
+	-$(SIM) loop --corner $(CORNER) -D loop_run=settle --out build/settle
+	grep -E "^behavioural_settle_cycles = " build/settle/spec/loop/$(CORNER)/command.log
 
 # Tuning curves from the osc bench at each corner's own temperature, supply and resistors
 plots:

@@ -37,6 +37,9 @@ PRERUN_FIRST = (8e-9, 21e-9)
 PRERUN_SECOND = (25.6e-9, 40e-9)
 PRERUN_STOP = 40.5e-9
 PROPORTIONAL_SPAN = 32
+SWEEP_SETTLE = 4e-9
+SWEEP_READ = 2e-9
+STEP_MAX = 1e-12           # every run of the whole loop, and the sweep that is held against them
 
 # open-loop gain ramps and the settling run, outside CI
 RAMP_CYCLES = 27           # one to let the step land, 26 fitted
@@ -87,7 +90,7 @@ def prerun(folder, band, word, vdd, initial):
     integral = [(0, word), (PRERUN_SWITCH, word + SLOPE_CODES)]
     text = loopdeck.deck("dpll open loop at the preset, then a code step", vdd=vdd, band=band, ref_edges=ref,
                          stop=PRERUN_STOP, initial=initial, integral=integral, proportional=[(0, 0)],
-                         data="prerun.txt", max_step=RAMP_STEP)
+                         data="prerun.txt", max_step=STEP_MAX)
     log = spice.run(text, folder, "prerun", minutes=30)
     spice.need(spice.values(log), "loop_run_done")
     traces = loopdeck.read(folder / "prerun.txt")
@@ -232,24 +235,27 @@ def settling_loop(folder, word, division, vdd, fitted, logic, cycles=LOOP_CYCLES
     return loopdeck.read(folder / "settle.txt", probes), aligned, rusage(log), time.monotonic() - began
 
 
-def oscillator_sweep(band, word, folder, rest):
+def oscillator_sweep(band, word, folder, rest, name="gains", proportional=True):
     """The ring at the preset, and Hz per positive code of each DAC there (the proportional one is
     negative), from one sweep fed through the loop's supply network. The integral slope is read
     between the codes that the prerun steps between.
 
     The sweep starts from the loop's rest state. pbias sits on 100 pF behind 5 kohm, so it keeps
     its starting level through any run here, and from the sweep's own operating point it started
-    0.44 mV away, which read the ring 0.26% fast at tt.
+    0.44 mV away, which read the ring 0.26% fast at tt. Each setting is read after a reference
+    cycle, because at ss_hot the ring was still 7% short of a 16-code step after 0.7 ns. The step
+    is the transistor run's 1 ps, because the ring read 370 ppm slower at 3 ps at tt.
     """
-    windows = [dco.Window(band, word, 0, 0, 2.7e-9, 0.7e-9), dco.Window(band, word + SLOPE_CODES, 0, 0, 2.7e-9, 0.7e-9),
-               dco.Window(band, word, -PROPORTIONAL_SPAN, 0, 2.7e-9, 0.7e-9),
-               dco.Window(band, word, PROPORTIONAL_SPAN, 0, 2.7e-9, 0.7e-9)]
-    # the restorers' self-bias settles from the operating point during the first window
-    windows[0].length += 5e-9
-    windows[0].settle += 5e-9
-    found = [result["hz"] for result in dco.simulate(windows, folder, "gains", network=True, rest=rest)]
-    return {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES,
-            "proportional": (found[3] - found[2]) / (2 * PROPORTIONAL_SPAN)}
+    settings = [(word, 0), (word + SLOPE_CODES, 0)]
+    if proportional:
+        settings += [(word, -PROPORTIONAL_SPAN), (word, PROPORTIONAL_SPAN)]
+    windows = [dco.Window(band, code, pcode, 0, SWEEP_SETTLE + SWEEP_READ, SWEEP_SETTLE) for code, pcode in settings]
+    found = [result["hz"] for result in dco.simulate(windows, folder, name, max_step=STEP_MAX, network=True,
+                                                     rest=rest)]
+    swept = {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES}
+    if proportional:
+        swept["proportional"] = (found[3] - found[2]) / (2 * PROPORTIONAL_SPAN)
+    return swept
 
 
 def tdc_step(folder):
@@ -352,7 +358,16 @@ def main():
     # preset and gains from the oscillator sweep and the TDC at this corner
     band, word, _ = dco.find_setting(TARGET_HZ, folder, tolerance=2e-4, tries=10, network=True)
     word = min(word, dco.CODES - 1 - SLOPE_CODES)
+    # The setting search starts from its own operating point. One sweep from the loop's rest
+    # state moves the code to the loop's own 6 GHz, so that the prerun's fraction stays small.
     initial = loopdeck.operating_point(folder, band, word, vdd)
+    first = oscillator_sweep(band, word, folder, initial, name="rest", proportional=False)
+    moved = int(np.clip(round(word + (TARGET_HZ - first["hz"]) / first["integral"]), 0, dco.CODES - 1 - SLOPE_CODES))
+    print(f"# setting search: band {band}, code {word}; from the loop's rest state "
+          f"{first['hz'] / 1e9:.5f} GHz there, so code {moved}")
+    if moved != word:
+        word = moved
+        initial = loopdeck.operating_point(folder, band, word, vdd)
     with ThreadPoolExecutor(2) as pool:
         sweep_job = pool.submit(oscillator_sweep, band, word, folder, initial)
         delta_job = pool.submit(tdc_step, folder)
