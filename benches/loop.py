@@ -368,10 +368,13 @@ def main():
     if moved != word:
         word = moved
         initial = loopdeck.operating_point(folder, band, word, vdd)
-    with ThreadPoolExecutor(2) as pool:
+    # the sweep, the TDC and one prerun of the whole loop side by side
+    with ThreadPoolExecutor(3) as pool:
         sweep_job = pool.submit(oscillator_sweep, band, word, folder, initial)
         delta_job = pool.submit(tdc_step, folder)
+        prerun_job = pool.submit(prerun, folder, band, word, vdd, initial)
         oscillator, delta = sweep_job.result(), delta_job.result()
+        measured, usage = prerun_job.result()
     found = loop_gains(oscillator, delta)
     gains = loopfit.gains(found["proportional"], found["integral"], G, RATIO)
     print(f"# preset: band {band}, integral code {word}, {oscillator['hz'] / 1e9:.5f} GHz in the oscillator sweep")
@@ -383,8 +386,7 @@ def main():
     print(f"kp = {gains.kp_held:.4f}")
     print(f"ki = {gains.ki_held:.6f}")
 
-    # one prerun of the whole loop: the sweep's preset checked, and its fraction
-    measured, usage = prerun(folder, band, word, vdd, initial)
+    # the prerun checks the sweep and gives the preset's fraction
     value, division = preset(measured, word)
     print(f"# prerun at codes {word} and {word + SLOPE_CODES}: {measured['hz'] / 1e9:.5f} GHz, "
           f"{measured['slope'] / 1e6:.4f} MHz a code, REF buffer {measured['refbuf'] * 1e12:.2f} ps, "
