@@ -432,7 +432,7 @@ named under each heading.
 Oscillator
 ~~~~~~~~~~
 
-From ``python3 benches/osc.py --corner X``, with the ring loaded by its restorers, the prescaler
+From the osc bench (``make osc CORNER=X``), with the ring loaded by its restorers, the prescaler
 and the buffer. The ff_cold row was measured before the last small changes, which move the
 top-code frequencies by about 0.2%. The crossings were run with the same bench, and their
 prescaler and duty figures are not listed.
@@ -501,7 +501,8 @@ DACs and bias
 ~~~~~~~~~~~~~
 
 From DAC sweeps at tt, and at ss_hot where named, which have no command bench in the
-repository, and from the bias bench (``benches/bias.py``) run by hand at each corner.
+repository, and from the bias bench run through ``signoff sim signoff/hakea.toml bias`` at each
+corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +525,8 @@ repository, and from the bias bench (``benches/bias.py``) run by hand at each co
    * - idac current against vring
      - -1.7% to -2.5% at tt, -4.7% to -6.4% at ss_hot
    * - Bias mirror gate within 1 mV of its final value, from supply-up
-     - 1103 ns at tt, 5861 ns at ss_hot, 157 ns at ff_cold (bias bench, by hand)
+     - 86 ns at tt, 117 ns at ss_hot, 57 ns at ff_cold. At -40 °C, 0.665 V and R ×1.2: 100 ns
+       (tt), 123 ns (ss_hot), 85 ns (ff_cold)
 
 The idac's current against vring was measured with an earlier cell size and has not been rerun.
 Its span of ±18.8% at tt is below the ±25% of the plan, and its LSB at the bottom of the range
@@ -533,7 +535,7 @@ reaches 0.051% against 0.05%.
 Divider and buffer
 ~~~~~~~~~~~~~~~~~~
 
-From ``python3 benches/divider.py --corner X``. Count errors are 0 for every N from 12 to 24
+From the divider bench (``make divider CORNER=X``). Count errors are 0 for every N from 12 to 24
 at 6 and 3 GHz, at all three corners and at both crossings.
 
 .. list-table::
@@ -561,7 +563,7 @@ One restorer loads its ring node with 0.29 fF.
 TDC
 ~~~
 
-From ``python3 benches/tdc.py --corner X`` with 32 mismatch draws. The static error is the
+From the tdc bench (``make tdc CORNER=X``) with 32 mismatch draws. The static error is the
 spread of the zero-code centre at three sigma, untrimmed, against a limit of 10 ps.
 
 .. list-table::
@@ -613,7 +615,7 @@ Device counts
    * - Block
      - FinFETs
    * - bias
-     - 17
+     - 19
    * - idac
      - 116
    * - ring
@@ -635,7 +637,7 @@ Device counts
    * - tdc
      - 449
 
-The loop holds 760 FinFETs in all, and the prescaler and counters together make the divider's 118.
+The loop holds 762 FinFETs in all, and the prescaler and counters together make the divider's 118.
 
 Review items
 ------------
@@ -652,9 +654,9 @@ Two findings of the second design review were checked by their own benches.
      - Open. The idac bench finds the carries non-monotonic at three sigma by about 50 LSB
        (row ``idac_carry_monotonic``). The fix comes with the trim.
    * - S2
-     - Open. The bias bench settles the mirror gate within 1 mV in 1103 ns at tt and 5861 ns at
-       ss_hot, outside the 0.25 µs bias wait (row ``bias_settle``). A stronger copy fixed it but
-       broke the oscillator's operating point at one crossing and was taken back.
+     - Closed. A 40 times copy of the core branch with an NMOS-only bypass switch settles the
+       mirror gate within 1 mV in 57 to 117 ns at the corners and 85 to 123 ns at -40 °C,
+       0.665 V and R ×1.2 (rows ``bias_settle`` and ``bias_settle_crossing``).
 
 Closed loop
 -----------

@@ -63,12 +63,12 @@ the specification not built yet.
 
 ## Getting started
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45
-with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, GNU
-make and Python 3.11. Python packages come from `requirements.txt`.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command, required),
+ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13,
+Yosys, GNU make and Python 3.11. Python packages come from `requirements.txt`.
 
-Run the typical-corner closed loop on transistors, which is meant to write
-`doc/plots/lock_tt.png` (it stops in its gain ramps for now, as the results say):
+Run the typical-corner loop bench on transistors, as CI runs it, and copy its lock transient to
+`doc/plots/lock_tt.png` (about 75 minutes of one core):
 
 ```
 make setup loop
@@ -80,10 +80,13 @@ Run the tests and the whole sign-off, as CI does:
 make setup test
 ```
 
-`make osc`, `make tdc` and `make divider` run one bench at one corner (`CORNER=ss_hot`).
-The plots in `doc/plots/` are generated: `tuning.png` by `make plots` (the osc bench at three
-corners, drawn by `doc/plots/tuning.py`), and `lock_behavioural.png` by
-`python3 benches/loop_behavioural.py --plot doc/plots/lock_behavioural.png`.
+Every bench runs through `signoff sim`, which hands it the corner. `make osc`, `make tdc`,
+`make divider`, `make bias` and `make idac` run one bench at one corner (`CORNER=ss_hot`).
+`make ramps` runs the open-loop gain ramps on transistors and `make settle` the settling run with
+the behavioural ring, both outside CI, with their results in `doc/bringup.rst`. The plots in
+`doc/plots/` are generated: `tuning.png` by `make plots` (the osc bench at each corner's own
+condition, drawn by `doc/plots/tuning.py`), `lock_tt.png` by the loop bench (`make loop`), and
+`lock_behavioural.png` by `python3 benches/loop_behavioural.py --plot doc/plots/lock_behavioural.png`.
 
 ## Layout
 
@@ -91,7 +94,7 @@ corners, drawn by `doc/plots/tuning.py`), and `lock_behavioural.png` by
 |---|---|
 | `spice/` | one analog block a file; `spice/levels/` holds the DCO, divider and whole-loop levels |
 | `rtl/` | loop logic in SystemVerilog |
-| `benches/` | ngspice benches and their scripts (`osc`, `tdc`, `loop`, `divider`, the behavioural loop) |
+| `benches/` | ngspice benches and their scripts (`osc`, `tdc`, `loop`, `divider`, `bias`, `idac`, the behavioural loop) |
 | `hakea/` | measurements and bench helpers in Python |
 | `tests/` | pytest tests and the Icarus logic bench |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
