@@ -130,6 +130,39 @@ network are on transistors with the logic co-simulated. At tt the step read -4 c
 resting code of +1, and the loop settled to one code in 12 cycles (``behavioural_settle_cycles =
 12``, 165,176 points, 18.5 minutes).
 
+Open-loop gain ramps (``make ramps``)
+-------------------------------------
+
+``make ramps`` runs the loop bench with ``-D loop_run=ramps``. After the same preset and gains as
+above it holds the whole loop open at the whole code nearest the preset (649 at tt), steps the
+integral DAC by +2 and -2 codes and the proportional DAC by +30 codes just after the aligned edge,
+and fits a line to 26 TDC codes of each ramp. At tt (2026-12-20, three ramps side by side, 2 ps
+steps, 1,140 to 1,175 s each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - LSB a cycle
+     - Residual (LSB)
+   * - integral +2
+     - -0.404
+     - 0.31
+   * - integral -2
+     - +0.309
+     - 0.30
+   * - proportional +30
+     - +0.378
+     - 0.30
+
+Taking off the preset's own drift (-0.047 LSB a cycle), the ramps give g_I = 0.1782 and
+g_P = 0.01418 LSB a cycle a code. The sweep of that run, which still read each setting 0.7 ns
+after its change at 3 ps steps, gave g_I = 0.1772 (0.6% below the ramps) and g_P = 0.01158
+(18% below). The sweep as it now stands gave g_I = 0.1785 and g_P = 0.01145 at tt. The sweep reads the proportional DAC from -32 to +32 codes, across both
+of its banks, while the ramp adds load with the add bank alone, whose steps are larger. The
+loop's proportional gain for positive codes is therefore about 22% above its aim of 0.072. The
+trim will read each bank around the lock word.
+
 Step 6: every block on transistors
 ----------------------------------
 
