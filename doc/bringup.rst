@@ -91,35 +91,39 @@ and mended, each with a note in ``doc/failures/``.
 Step 4: preset and gains
 ------------------------
 
-The loop bench finds the band and integral code for 6 GHz with the oscillator sweep, takes the
-operating point of the whole loop at rest, and then runs a sweep through the loop's supply
-network from that state beside the TDC's transfer sweep. The sweep's code slopes and the TDC's
-Delta give g_I and g_P, and so Kp = 0.072/g_P and Ki = (0.072/64)/g_I. One open-loop prerun of
-the whole loop reads the ring from DIV's period at the sweep's code and 16 codes higher, and sets
-the preset's fraction. In the run by hand at tt (``signoff sim signoff/hakea.toml loop --corner
-tt -D loop_cycles=12``, 2026-12-20, schematic):
+The loop bench finds the band and integral code for 6 GHz with the oscillator sweep and takes the
+operating point of the whole loop at rest. One sweep from that rest state moves the code to the
+loop's own 6 GHz. Then a sweep through the loop's supply network from the rest state, the TDC's
+transfer sweep and one open-loop prerun of the whole loop run side by side, all at 1 ps steps.
+The sweep's code slopes and the TDC's Delta give g_I and g_P, and so Kp = 0.072/g_P and
+Ki = (0.072/64)/g_I. The prerun reads the ring from DIV's period at the code and 16 codes higher
+and sets the preset's fraction. In the run by hand at tt (``signoff sim signoff/hakea.toml loop
+--corner tt -D loop_cycles=2``, 2026-12-20, schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - tt
-   * - Band and sweep code
-     - 2, 643
-   * - Oscillator sweep at that code
-     - 5.98756 GHz, 1.8352 MHz a code, -119.9 kHz a proportional code
+   * - Setting search, then from the rest state
+     - band 2, code 643, read 5.98967 GHz from the rest state, so code 649
+   * - Oscillator sweep at code 649
+     - 6.00074 GHz, 1.8483 MHz a code, -118.5 kHz a proportional code
    * - Delta
      - 6.904 ps
    * - g_I, g_P
-     - 0.1772, 0.01158
+     - 0.1785, 0.01145
    * - Kp, Ki as held by the logic
-     - 6.1875, 0.006348
-   * - Prerun at that code
-     - 5.98893 GHz, 1.8694 MHz a code, 20,320 points, 352 s
+     - 6.3125, 0.006302
+   * - Prerun at code 649
+     - 6.00083 GHz, 1.8683 MHz a code, 40,569 points, 637 s
    * - Gap between sweep and prerun
-     - 0.023% in frequency, 1.8% in code slope
+     - 0.0014% in frequency, 1.07% in code slope
    * - Preset with its fraction
-     - 648.921 (the sweep's code was 1,845 ppm slow)
+     - 648.558 (137.6 ppm above 6 GHz at code 649)
+
+Before the sweep started from the loop's rest state and read each setting a reference cycle after
+its change, it read the ring 0.26% fast and its code slope 4.7% low at tt, and 7.4% low at ss_hot.
 
 Step 5: settling run, behavioural ring (``make settle``)
 --------------------------------------------------------
