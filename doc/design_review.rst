@@ -213,8 +213,10 @@ between its parts. The findings and what became of them follow.
      - ``pc`` is now a 4-fin diode at four times the current, with 0.1 pF. The loop's runs also
        start every off band and proportional DAC capacitor uncharged, which removed a second
        start-up tail of 0.2% (see the failure notes).
-     - osc bench rows on a 32-code step, a 512-code step and a band change. loop bench rows
-       ``sweep_frequency_gap`` and ``sweep_slope_gap``.
+     - osc bench rows ``ring_step_settle`` and ``ring_step_resolution`` (a 32-code step, a
+       512-code step and a band change). loop bench rows ``sweep_frequency_gap`` and
+       ``sweep_slope_gap``. The slope row is open at ss_hot, where part of a code step settles
+       more slowly than a reference cycle.
    * - L2
      - major
      - The idac's unary cells run at about 0.125 V across them, so the ring follows vring and
