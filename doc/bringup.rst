@@ -173,7 +173,75 @@ Step 6: every block on transistors
 The transistor run starts in lock from the loop's rest state, with two free-running REF cycles,
 and puts the 30 ps step on the first aligned REF edge. The co-simulation wrapper holds the
 preset's codes from time 0. Before it did, the integral DAC sat at code 0 until REF's first edge
-and DIV came 240 ps late, so the first full run at tt read the late end code for all 40 cycles.
-A 12-cycle run at tt (same command as step 4) then settled to one code in 10 cycles, in
-61,215 points and 16.9 minutes.
+and DIV came 240 ps late, so the first full run at tt read the late end code in all 40 cycles.
 
+The sign-off run of 2026-12-20 (``.ci/run`` in a fresh clone, every bench at every corner) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band, prerun code, preset
+     - 2, 649, 648.558
+     - 0, 259, 258.680
+     - 4, 544, 542.249
+   * - Delta (ps)
+     - 6.904
+     - 9.988
+     - 5.152
+   * - Kp, Ki
+     - 6.3125, 0.006302
+     - 6.6875, 0.007507
+     - 6.5, 0.004196
+   * - Gap between sweep and prerun, frequency and slope
+     - 0.0014%, 1.07%
+     - 0.0039%, 5.11%
+     - 0.010%, 0.05%
+   * - settle_cycles
+     - 7
+     - 42 (not settled)
+     - 42 (not settled)
+   * - spur_dbc
+     - -77.2
+     - -77.4
+     - -64.0
+   * - power_mw
+     - 1.45
+     - 0.95
+     - 1.91
+   * - count_errors, sign_errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Prerun (points, seconds)
+     - 40,569, 671
+     - 40,569, 671
+     - 40,569, 711
+   * - Transistor run (points, iterations, minutes)
+     - 173,604, 538,933, 47.6
+     - 173,609, 525,966, 46.8
+     - 173,484, 551,614, 48.3
+
+At tt the step read -3 codes and the code stayed within one LSB from cycle 7, and at 0 from
+cycle 13. At ss_hot the code held -2 for 22 cycles and then -3: the ring ran fast of the preset
+by a growing amount, which matches the slow settling at 125 °C that the sweep's slope row shows
+(``doc/attempts/sweep-slope-gap.rst``). At ff_cold the preset, 542.25, lies below the unary carry
+at code 544, while the prerun's slope came from codes 544 to 560. The carry's step is larger than
+the binary codes' (finding L3), so the ring ran slow, the code rose to +7, and the integral path
+had brought it back only to +6 by the end of the run. Both corners stand open in
+``signoff/pending``.
+
+CI time
+-------
+
+The sign-off run of 2026-12-20 (``.ci/run`` in a fresh clone of main with an empty HOME, on this
+machine's 8 cores) took 5,599 s, about 93 minutes: pytest (303 tests) in under a minute, the
+spec check in 4,944 s and the planted fault in 616 s. signoff queues the runs of each row in the
+order of the rows, so the 24 osc runs (about 5.5 minutes each) and the three TDC runs go ahead of
+the loop bench, which started about 17 minutes in. Each corner then spent about 16 minutes on
+the setting search, the sweeps, the TDC's transfer and the prerun, and 47 to 48 minutes on the
+transistor run. In that run the prerun followed the sweep and the transfer, and it now runs
+beside them, which shortens each corner by the length of the sweep, a few minutes.

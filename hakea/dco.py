@@ -229,7 +229,7 @@ def supply_network(source="{vdd}", current=None):
     ]
 
 
-def sweep_deck(windows, max_step=3e-12, method="trap", network=False, rest=None):
+def sweep_deck(windows, max_step=3e-12, method="trap", network=False, rest=None, variant=0):
     """Transient deck that holds each window's codes in turn, with the ring's real loads.
 
     Every input bit comes from its own 50 ohm source with 20 ps edges. The ring drives its
@@ -243,7 +243,7 @@ def sweep_deck(windows, max_step=3e-12, method="trap", network=False, rest=None)
         raise ValueError("a sweep that starts from the loop's rest state needs the loop's supply network")
     supply = supply_network(current=rest and rest["current"]) if network else ["Vdd vdd 0 {vdd}"]
     return _deck("* dco sweep over band and DAC codes", windows, supply, PROBES, max_step, method,
-                 start=rest_lines(rest) if rest else None)
+                 start=rest_lines(rest) if rest else None, variant=variant)
 
 
 def rest_lines(rest):
@@ -261,7 +261,38 @@ def rest_lines(rest):
             for k in range(0, len(names), 8)]
 
 
-def _deck(title, windows, supply, probes, max_step, method, start=None):
+def op_starts(vdd):
+    """Operating-point starts, tried in turn until one converges.
+
+    The bias core has a low-current state and the ring a balanced one, so the operating point
+    starts from the running levels and the ring from its nodes held low. Held low, the off band
+    and proportional DAC capacitors start with no charge, as they run. From a balanced ring they
+    were pumped for tens of nanoseconds (0.2% of frequency). No single start converged at every
+    condition: the first failed at ff_cold, -40 C, 0.735 V, R x0.8, and the second, with the
+    bias copy's nodes at vdd, at ff_cold, -40 C, 0.735 V, R x1.2. The last holds n1 alone.
+    """
+    levels = ".nodeset v(xdco.nbias)=0.55 v(xdco.xbias.pg)=0.28 v(xdco.pbias)=0.28 v(xdco.vring)=0.38 v(xdco.xidac.pc)=0.23"
+    held = ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0"
+    return [
+        [levels, held],
+        [levels + f" v(xdco.xbias.po)={vdd:.4g} v(xdco.xbias.bd)={vdd:.4g}", held],
+        [levels, ".ic v(xdco.n1)=0"],
+    ]
+
+
+def run_started(make_deck, folder, name):
+    """Run the deck from each of op_starts() in turn while its operating point fails; the log."""
+    count = len(op_starts(0.7))
+    for variant in range(count):
+        deck = make_deck(variant).replace("wrdata sweep.txt", f"wrdata {name}.txt")
+        try:
+            return spice.run(deck, folder, name)
+        except spice.SimulationError as problem:
+            if "initial timepoint" not in str(problem) or variant == count - 1:
+                raise
+
+
+def _deck(title, windows, supply, probes, max_step, method, start=None, variant=0):
     header, netlist, _ = spice.environment()
     vdd = spice.parameter("vdd")
     if not windows:
@@ -290,14 +321,7 @@ def _deck(title, windows, supply, probes, max_step, method, start=None):
             sources[wave] = f"s{len(sources)}"
             lines.append(f"V{sources[wave]} {sources[wave]} 0 {wave}")
         lines.append(f"R{name} {sources[wave]} {name} {SOURCE_OHMS}")
-    lines += start or [
-        # The bias core has a low-current state and the ring a balanced one, so the operating
-        # point starts from the running levels and the ring from its nodes held low. Held low,
-        # the off band and proportional DAC capacitors start with no charge, as they run. From
-        # a balanced ring they were pumped for tens of nanoseconds (0.2% of frequency).
-        ".nodeset v(xdco.nbias)=0.55 v(xdco.xbias.pg)=0.28 v(xdco.pbias)=0.28 v(xdco.vring)=0.38 v(xdco.xidac.pc)=0.23",
-        ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0",
-    ]
+    lines += start or op_starts(vdd)[variant]
     lines += [
         f".tran 1p {stop:.6g} 0 {max_step:.3g}" + (" uic" if start else ""),
         ".control",
@@ -353,12 +377,12 @@ def simulate(windows, folder, name, max_step=3e-12, method="trap", network=False
     the prescaler at ff_cold, 4 ps steps hit a point where Newton fails at any step size.
     """
     for step in (max_step, max_step * 2 / 3):
-        deck, _ = sweep_deck(windows, step, method, network, rest)
         try:
-            log = spice.run(deck.replace("wrdata sweep.txt", f"wrdata {name}.txt"), folder, name)
+            log = run_started(lambda variant: sweep_deck(windows, step, method, network, rest, variant)[0],
+                              folder, name)
             break
         except spice.SimulationError as problem:
-            if "Timestep too small" not in str(problem) or step < max_step:
+            if "Timestep too small" not in str(problem) or "initial timepoint" in str(problem) or step < max_step:
                 raise
     spice.need(spice.values(log), "sweep_done")
     columns = spice.wrdata(Path(folder) / f"{name}.txt")
@@ -480,7 +504,7 @@ def step_plan(band, code):
     return windows
 
 
-def step_deck(windows, max_step=3e-12, method="trap"):
+def step_deck(windows, max_step=3e-12, method="trap", variant=0):
     """Deck for step_plan()'s windows, fed through the loop's supply network, with the supply
     source stepped by SUPPLY_STEP at the start of the last window. Returns the deck and its stop time."""
     vdd = spice.parameter("vdd")
@@ -490,7 +514,7 @@ def step_deck(windows, max_step=3e-12, method="trap"):
     at = windows[-1].start
     source = f"pwl(0 {vdd:.6g} {at:.6g} {vdd:.6g} {at + EDGE:.6g} {vdd + SUPPLY_STEP:.6g})"
     return _deck("* dco steps in code, band and supply", windows, supply_network(source), STEP_PROBES,
-                 max_step, method)
+                 max_step, method, variant=variant)
 
 
 def _positive(value, name):
@@ -574,8 +598,8 @@ def step_figures(phases, windows, after=REFERENCE_PERIOD, span=READ_SPAN, tail=F
 def simulate_steps(band, code, folder, name, max_step=3e-12):
     """Run step_plan(band, code) in `folder` and return step_figures()'s figures and rows."""
     windows = step_plan(band, code)
-    deck, stop = step_deck(windows, max_step)
-    log = spice.run(deck.replace("wrdata sweep.txt", f"wrdata {name}.txt"), folder, name)
+    _, stop = step_deck(windows, max_step)
+    log = run_started(lambda variant: step_deck(windows, max_step, variant=variant)[0], folder, name)
     spice.need(spice.values(log), "sweep_done")
     columns = spice.wrdata(Path(folder) / f"{name}.txt")
     time, phases = ring_phases(columns)

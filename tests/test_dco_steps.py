@@ -180,3 +180,37 @@ def test_rest_lines_take_the_oscillator_and_supply_nodes():
 def test_rest_lines_refuse_a_state_without_the_oscillator():
     with pytest.raises(ValueError):
         dco.rest_lines({"nodes": {"vdd": 0.7, "xdpll.xtdc.q3": 0.7}, "current": 2e-3})
+
+
+def test_run_started_tries_the_next_start_only_when_the_operating_point_fails(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) < 2:
+            raise dco.spice.SimulationError("x.sp: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble")
+        return "sweep_done = 1"
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    assert dco.run_started(lambda variant: f"start {variant}\nwrdata sweep.txt", tmp_path, "x") == "sweep_done = 1"
+    assert decks == ["start 0\nwrdata x.txt", "start 1\nwrdata x.txt"]
+
+
+def test_run_started_passes_other_failures_and_the_last_start_on(monkeypatch, tmp_path):
+    def late(deck, folder, name):
+        raise dco.spice.SimulationError("x.sp: Timestep too small; time = 1e-9")
+
+    monkeypatch.setattr(dco.spice, "run", late)
+    with pytest.raises(dco.spice.SimulationError, match="time = 1e-9"):
+        dco.run_started(lambda variant: "deck", tmp_path, "x")
+
+    tried = []
+
+    def never(deck, folder, name):
+        tried.append(deck)
+        raise dco.spice.SimulationError("x.sp: initial timepoint: trouble")
+
+    monkeypatch.setattr(dco.spice, "run", never)
+    with pytest.raises(dco.spice.SimulationError):
+        dco.run_started(lambda variant: f"deck {variant}", tmp_path, "x")
+    assert len(tried) == len(dco.op_starts(0.7))

@@ -170,3 +170,7 @@ These are the design failures met during bring-up, one note each.
    * - 42
      - loop bench
      - Gain ramps aimed at a drift that was not there.
+
+   * - 43
+     - osc bench
+     - Oscillator sweep lost its operating point at ff_cold's own condition.
