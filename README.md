@@ -24,42 +24,60 @@ Every analog block is a hand-written SPICE subcircuit, and the design is pre-lay
 
 ## Results
 
-All figures are from the schematic, in the sign-off run of 2026-12-20 (`signoff run
-signoff/hakea.toml`, at tt, ss_hot and ff_cold; the band rows also at both ends of temperature,
-supply and resistor spread at each corner), except the bias and idac rows, which come from the
-bias and idac benches run by hand on the same day. The worst value over every corner and
-condition is shown.
+The figures below are from the schematic, in the sign-off run of 2026-12-20 (`.ci/run` in a
+fresh clone, `signoff run signoff/hakea.toml` at tt, ss_hot and ff_cold, the osc rows also at
+both ends of temperature, supply and resistor spread at each corner). The worst value over every
+corner and condition is shown. In that run the osc bench found no operating point at ff_cold's
+own condition (-40 °C, 0.735 V, R ×0.8), so signoff marked the osc rows not measured. Their figures
+below are the worst of the other 23 conditions. The bench now tries three operating-point starts
+(failure note 43), and a run of that condition by hand with the same netlist gave every osc
+figure. No figure comes from the model, which is not built yet.
 
-| Row | Limit | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| Lowest frequency of the band bank | ≤ 3.0 GHz | 2.556 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | osc | met |
-| Highest frequency of the band bank | ≥ 6.0 GHz | 6.457 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | osc | met |
-| Least overlap of adjacent bands | ≥ 25% | 34.4% | ss_hot, 125 °C, 0.665 V, R ×0.8 | osc | met |
-| Static phase error, 3σ of mismatch, untrimmed | ≤ 10 ps | 6.74 ps | ss_hot (32 draws) | tdc | met |
-| Settling after the 30 ps step, typical corner | ≤ 32 cycles | not measured | | loop | open |
-| Settling after the 30 ps step | ≤ 32 cycles | not measured | | loop | open |
-| Reference spur at 6 GHz | ≤ -35 dBc | not measured | | loop | open |
-| Power at 6 GHz, typical corner | ≤ 32 mW | not measured | | loop | open |
-| Bandwidth, peaking, jitter, cold start, model agreement | | not built | | model | open |
-| Logic bench, reset, slack, routing | | not built | | logic, flow | open |
-| Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | all 24 conditions | osc | met |
-| Buffer duty driven by the ring (own) | ≤ 3% | 1.34% | ss_hot, 125 °C, 0.665 V, R ×1.2 | osc | met |
-| Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | divider | met |
-| Prescaler speed (own) | ≥ 12 GHz | 27.0 GHz | ss_hot | divider | met |
-| Buffer edge into 20 fF (own) | ≤ 15 ps | 12.9 ps | ss_hot | divider | met |
-| TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | tdc | met |
-| TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | tdc | open |
-| Bias settled inside the 0.25 µs wait (own) | ≤ 240 ns | 5861 ns | ss_hot (bench by hand) | bias | open |
-| Integral DAC carries, mean less 3σ (own) | ≥ 0 LSB | -62.1 LSB | ff_cold (32 draws) | idac | open |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Lowest frequency of the band bank | at most 3 GHz | 2.564 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met at 23 of 24 conditions |
+| Highest frequency of the band bank | at least 6 GHz | 6.462 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met at 23 of 24 conditions |
+| Least overlap of adjacent bands | at least 25% | 34.5% | ss_hot, 125 °C, 0.665 V, R ×0.8 | met at 23 of 24 conditions |
+| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
+| Bandwidth, peaking, jitter, cold start | | | | model not built |
+| Settling after the 30 ps step, typical corner | at most 32 cycles | 7 cycles | tt | met |
+| Settling after the 30 ps step | at most 32 cycles | 42 cycles (not settled) | ss_hot and ff_cold | missed, pending |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -64.0 dBc | ff_cold | met |
+| Power at 6 GHz, typical corner | at most 32 mW | 1.45 mW | tt | met |
+| Model against the transistor run | at most 20% | | | model not built |
+| Logic bench, reset, slack, routing | | | | not built |
+| Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | met |
+| Prescaler speed (own) | at least 12 GHz | 27.0 GHz | ss_hot | met |
+| Buffer duty at 3 and 6 GHz (own) | at most 3% | 0.87% | ss_hot | met |
+| Buffer edge into 20 fF (own) | at most 15 ps | 12.9 ps | ss_hot | met |
+| Restorer load on a ring node (own) | at most 3 fF | 0.31 fF | ff_cold | met |
+| Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | 23 conditions | met at 23 of 24 conditions |
+| Buffer duty driven by the ring (own) | at most 3% | 2.38% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met at 23 of 24 conditions |
+| Ring one cycle after code and band steps (own) | at most 2% of the step | 1.90% | ff_cold, 125 °C, 0.665 V, R ×1.2 | met at 23 of 24 conditions |
+| Resolution of that reading (own) | at most 1% | 0.66% | tt, 125 °C, 0.665 V, R ×1.2 | met at 23 of 24 conditions |
+| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.010% | ff_cold | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 5.11% | ss_hot | missed, pending |
+| Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
+| TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
+| TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | missed, pending |
+| Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 117 ns | ss_hot | met |
+| The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 123 ns | ss_hot | met |
+| Integral DAC carries, mean less 3σ (own) | at least 0 LSB | -57.0 LSB | ff_cold (32 draws) | missed, pending |
 
-The closed loop on transistors is built (`benches/loop.py`, `hakea/loopdeck.py`) but has not
-locked yet: its open-loop gain ramps run out of the TDC's range at every corner, for the reason
-given in `signoff/pending`. The behavioural loop with the co-simulated logic settles in 13 cycles
-after the 30 ps step (`benches/loop_behavioural.py`, behavioural model, not the schematic).
+The transistor loop locks at tt: every block on transistors, the logic co-simulated, 40 reference
+cycles with the 30 ps step on the first aligned edge (`doc/plots/lock_tt.png`, drawn by the loop
+bench in that run). At ss_hot and ff_cold it does not settle within the run, for the reasons in
+`signoff/pending` and `doc/bringup.rst`. The supply pushing that the osc bench prints ranges from
+0.40 to 0.98% per 10 mV over the 23 conditions.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
 the specification not built yet.
+
+CI (`.ci/run`) took 93 minutes on 8 cores in that run, against the specification's aim of 30
+minutes. The 40-cycle transistor run takes 47 to 48 minutes of one core at each corner, and the
+loop bench starts only after the osc and tdc runs that signoff queues ahead of it, about 20 minutes
+in. The fault reruns of the TDC bench add 10 minutes at the end.
 
 ## Getting started
 
