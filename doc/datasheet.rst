@@ -497,6 +497,14 @@ prescaler and duty figures are not listed.
 The drift misses the ±8% that the plan sets for the ring at fixed codes, by a little at -40 °C
 and by up to 7.7 points at 125 °C.
 
+The osc bench also steps the ring near 6 GHz through the loop's supply network (1 nH and 1 ohm
+to 200 pF): a 512-code integral step, a band change, a 32-code step and a +10 mV supply step. In
+the sign-off run of 2026-12-20, over the 23 conditions that ran, the ring was within 1.90% of each
+step from its final frequency one reference cycle after it (at most 2% allowed, worst at ff_cold,
+125 °C, 0.665 V, R ×1.2), and its supply pushing, read 30 ns after the supply step, was 0.40 to
+0.98% per 10 mV. That reading lies above the bias filter's 0.3 MHz corner, so it is the pushing
+that the loop sees within its bandwidth. Slower supply moves also shift the bias core's gate.
+
 DACs and bias
 ~~~~~~~~~~~~~
 
