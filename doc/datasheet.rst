@@ -502,8 +502,8 @@ to 200 pF): a 512-code integral step, a band change, a 32-code step and a +10 mV
 the sign-off run of 2026-12-20, over the 23 conditions that ran, the ring was within 1.90% of each
 step from its final frequency one reference cycle after it (at most 2% allowed, worst at ff_cold,
 125 °C, 0.665 V, R ×1.2), and its supply pushing, read 30 ns after the supply step, was 0.40 to
-0.98% per 10 mV. That reading lies above the bias filter's 0.3 MHz corner, so it is the pushing
-that the loop sees within its bandwidth. Slower supply moves also shift the bias core's gate.
+0.98% per 10 mV. That reading is taken well inside the bias filter's 0.5 µs time constant, so it
+leaves out the bias core's own, slower response to the supply.
 
 DACs and bias
 ~~~~~~~~~~~~~
