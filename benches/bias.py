@@ -78,7 +78,7 @@ def deck(header, netlist, stop, vdd):
         "Xbias vdd 0 en pbias nbias bias",
         f"Xidac vdd 0 pbias {unary} {binary} vring idac",
         "Xring vring 0 n1 n2 n3 ring",
-        "Xbank 0 n1 n2 n3 band3 band2 band1 band0 bank",
+        "Xbank vdd 0 n1 n2 n3 band3 band2 band1 band0 bank",
         ".options method=trap",
     ]
     if stop is None:

@@ -36,6 +36,13 @@ PRERUN_SWITCH = 21.5e-9
 PRERUN_FIRST = (8e-9, 21e-9)
 PRERUN_SECOND = (25.6e-9, 40e-9)
 PRERUN_STOP = 40.5e-9
+# When the preset may lie within CARRY_MARGIN codes of a unary carry, the prerun reads a third
+# window at the code across that carry, so that the preset sees the carry's own step. At ff_cold
+# the ring ran about two codes slow of a preset read across the carry at 544 (L3).
+CARRY_MARGIN = 4
+PRERUN_CARRY_SWITCH = 40.5e-9
+PRERUN_THIRD = (44.6e-9, 59e-9)
+PRERUN_CARRY_STOP = 59.5e-9
 PROPORTIONAL_SPAN = 32
 SWEEP_SETTLE = 4e-9
 SWEEP_READ = 2e-9
@@ -47,6 +54,32 @@ RAMP_TRAVEL = 0.35         # aimed ramp in TDC LSBs a cycle
 RAMP_STEP = 2e-12          # open-loop runs only; every closed-loop run keeps 1 ps
 LOOP_CYCLES = 40
 STEP_CYCLE = 4             # the settling run's step
+
+
+def slope_pair(code):
+    """The lower of the two codes, SLOPE_CODES apart, that the sweep and the prerun read the
+    slope between: both between the same two unary carries as `code`, with `code` as near the
+    middle as that allows. A slope read across a carry misses the carry's own error (L3): at
+    ff_cold the preset came out below the carry at 544 that the prerun, at 544 and 560, had not
+    seen, and the ring ran two codes slow of it."""
+    code = float(code)
+    if not 0 <= code <= dco.CODES - 1:
+        raise ValueError(f"integral code {code!r} is outside the integral DAC")
+    block = int(np.floor(code)) >> dco.BINARY << dco.BINARY
+    low = int(round(code)) - SLOPE_CODES // 2
+    return int(np.clip(low, block, block + (1 << dco.BINARY) - 1 - SLOPE_CODES))
+
+
+def carry_code(estimate, word):
+    """The code just across the unary carry that the preset `estimate` lies within CARRY_MARGIN
+    codes of, on the far side from the slope codes `word` and word + SLOPE_CODES; None if the
+    preset is that far from every carry."""
+    unit = 1 << dco.BINARY
+    nearest = int(round(estimate / unit)) * unit
+    if abs(estimate - nearest) >= CARRY_MARGIN or not 0 < nearest < dco.CODES:
+        return None
+    across = nearest if word < nearest else nearest - 1
+    return None if word <= across <= word + SLOPE_CODES else across
 
 
 def free_edges(count):
@@ -77,9 +110,10 @@ def gap_pct(measured, reference):
     return abs(measured / reference - 1) * 100
 
 
-def prerun(folder, band, word, vdd, initial):
-    """Open loop at the preset code, then SLOPE_CODES higher: the ring's frequency at both from DIV's
-    period, the first DIV edge to align on and the REF buffer's delay.
+def prerun(folder, band, word, vdd, initial, carry=None):
+    """Open loop at the preset code, then SLOPE_CODES higher, and with `carry` at that code across
+    a unary carry: the ring's frequency at each from DIV's period, the first DIV edge to align on
+    and the REF buffer's delay.
 
     The free-running REF edges of this run are the same in every later run, so the ring and
     divider reach the aligned edge in the same state.
@@ -88,14 +122,20 @@ def prerun(folder, band, word, vdd, initial):
     # 2 ns after the code step stalled the solver at tt with 2 ps steps (time step too small).
     ref = free_edges(FREE_CYCLES + 2)
     integral = [(0, word), (PRERUN_SWITCH, word + SLOPE_CODES)]
-    text = loopdeck.deck("dpll open loop at the preset, then a code step", vdd=vdd, band=band, ref_edges=ref,
-                         stop=PRERUN_STOP, initial=initial, integral=integral, proportional=[(0, 0)],
+    windows = [PRERUN_FIRST, PRERUN_SECOND]
+    stop = PRERUN_STOP
+    if carry is not None:
+        integral.append((PRERUN_CARRY_SWITCH, carry))
+        windows.append(PRERUN_THIRD)
+        stop = PRERUN_CARRY_STOP
+    text = loopdeck.deck("dpll open loop at the preset, then code steps", vdd=vdd, band=band, ref_edges=ref,
+                         stop=stop, initial=initial, integral=integral, proportional=[(0, 0)],
                          data="prerun.txt", max_step=STEP_MAX)
-    log = spice.run(text, folder, "prerun", minutes=30)
+    log = spice.run(text, folder, "prerun", minutes=40)
     spice.need(spice.values(log), "loop_run_done")
     traces = loopdeck.read(folder / "prerun.txt")
     div = edges.crossings(*traces["div"], vdd / 2, 0.1 * vdd)
-    first, second = (RATIO_N * dco.frequency(div, *window) for window in (PRERUN_FIRST, PRERUN_SECOND))
+    first, second, *third = (RATIO_N * dco.frequency(div, *window) for window in windows)
     # a miscount by one cycle is 4% off; the sweep's preset alone leaves under 2%
     if abs(first / TARGET_HZ - 1) > 0.02:
         raise spice.SimulationError(f"the ring runs at {first / 1e9:.4f} GHz, not within 2% of 6 GHz: wrong count or preset")
@@ -109,26 +149,50 @@ def prerun(folder, band, word, vdd, initial):
     later = div[(div - refbuf > ref[FREE_CYCLES - 1] + 0.75 * PERIOD) & (div < PRERUN_SWITCH)]
     if later.size == 0:
         raise spice.SimulationError("no DIV edge to align on before the prerun's code step")
-    return dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES), rusage(log)
+    found = dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES)
+    if carry is not None:
+        found["carry"] = (carry, third[0])
+    return found, rusage(log)
+
+
+def frequency_at(found, word, code):
+    """The ring's frequency at a whole code from the prerun: the line through the slope codes, and
+    across a carry that the prerun read, the same slope through the code it read there."""
+    if "carry" in found:
+        across, hz = found["carry"]
+        if (code >= across) if across > word else (code <= across):
+            return hz + found["slope"] * (code - across)
+    return found["hz"] + found["slope"] * (code - word)
 
 
 def preset(found, word):
     """Integral preset with its fraction, and the first DIV edge moved to the preset's whole code.
 
-    The logic holds the whole part of the preset in reset and dithers the fraction after it, so
-    the ring runs at the whole code until the release.
+    The fraction lies between the two whole codes whose frequencies enclose the target, so a
+    preset next to a carry that the prerun read dithers across that carry's own step. The logic
+    holds the whole part of the preset in reset and dithers the fraction after it, so the ring
+    runs at the whole code until the release.
     """
-    value = word + (TARGET_HZ - found["hz"]) / found["slope"]
+    if found["slope"] <= 0:
+        raise spice.SimulationError(f"the prerun's slope is {found['slope']:.4g} Hz a code: the integral DAC must speed the ring")
+    guess = int(np.floor(word + (TARGET_HZ - found["hz"]) / found["slope"]))
+    for code in range(guess - 2 * CARRY_MARGIN, guess + 2 * CARRY_MARGIN + 1):
+        low, high = frequency_at(found, word, code), frequency_at(found, word, code + 1)
+        if low <= TARGET_HZ < high:
+            value = code + (TARGET_HZ - low) / (high - low)
+            break
+    else:
+        raise spice.SimulationError("no two neighbouring codes enclose 6 GHz in the prerun's reading")
     return value, at_code(found, word, int(np.floor(value)))
 
 
 def at_code(found, word, code):
     """The prerun's reading moved from `word` to a run held at `code` from the start: the ring's
-    frequency by the prerun's slope, and the first DIV edge scaled with the period, because DIV's
+    frequency there, and the first DIV edge scaled with the period, because DIV's
     phase grows from the ring's start. REF keeps its own period."""
     if not 0 <= code < dco.CODES - 1:
         raise spice.SimulationError(f"integral code {code} is outside the integral DAC")
-    hz = found["hz"] + found["slope"] * (code - word)
+    hz = frequency_at(found, word, code)
     return dict(found, hz=hz, edge=found["edge"] * found["hz"] / hz, period=PERIOD)
 
 
@@ -250,9 +314,9 @@ def oscillator_sweep(band, word, folder, rest, name="gains", proportional=True):
     if proportional:
         settings += [(word, -PROPORTIONAL_SPAN), (word, PROPORTIONAL_SPAN)]
     windows = [dco.Window(band, code, pcode, 0, SWEEP_SETTLE + SWEEP_READ, SWEEP_SETTLE) for code, pcode in settings]
-    found = [result["hz"] for result in dco.simulate(windows, folder, name, max_step=STEP_MAX, network=True,
-                                                     rest=rest)]
-    swept = {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES}
+    results = dco.simulate(windows, folder, name, max_step=STEP_MAX, network=True, rest=rest)
+    found = [result["hz"] for result in results]
+    swept = {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES, "level": results[0]["level"]}
     if proportional:
         swept["proportional"] = (found[3] - found[2]) / (2 * PROPORTIONAL_SPAN)
     return swept
@@ -356,23 +420,32 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
     # preset and gains from the oscillator sweep and the TDC at this corner
-    band, word, _ = dco.find_setting(TARGET_HZ, folder, tolerance=2e-4, tries=10, network=True)
-    word = min(word, dco.CODES - 1 - SLOPE_CODES)
+    band, searched, _ = dco.find_setting(TARGET_HZ, folder, tolerance=2e-4, tries=10, network=True)
     # The setting search starts from its own operating point. One sweep from the loop's rest
-    # state moves the code to the loop's own 6 GHz, so that the prerun's fraction stays small.
+    # state, between two codes with no carry between them, moves the code to the loop's own
+    # 6 GHz, so that the prerun's fraction stays small.
+    word = slope_pair(searched)
     initial = loopdeck.operating_point(folder, band, word, vdd)
     first = oscillator_sweep(band, word, folder, initial, name="rest", proportional=False)
-    moved = int(np.clip(round(word + (TARGET_HZ - first["hz"]) / first["integral"]), 0, dco.CODES - 1 - SLOPE_CODES))
-    print(f"# setting search: band {band}, code {word}; from the loop's rest state "
-          f"{first['hz'] / 1e9:.5f} GHz there, so code {moved}")
-    if moved != word:
-        word = moved
-        initial = loopdeck.operating_point(folder, band, word, vdd)
+    if first["level"] is None:
+        raise spice.SimulationError("the rest sweep gave no level of the ring's nodes")
+    estimate = float(np.clip(word + (TARGET_HZ - first["hz"]) / first["integral"], 0, dco.CODES - 1))
+    moved = slope_pair(estimate)
+    print(f"# setting search: band {band}, code {searched}; from the loop's rest state at codes {word} and "
+          f"{word + SLOPE_CODES}, 6 GHz at code {estimate:.2f}, so the slope codes {moved} and {moved + SLOPE_CODES}; "
+          f"ring nodes at {first['level']:.4f} V")
+    # From here on every run starts with the ring's nodes held at their running level, so that the
+    # off band capacitors start with their running charge.
+    word = moved
+    initial = loopdeck.operating_point(folder, band, word, vdd, level=first["level"])
+    carry = carry_code(estimate, word)
+    if carry is not None:
+        print(f"# 6 GHz lies within {CARRY_MARGIN} codes of a unary carry: the prerun reads code {carry} across it too")
     # the sweep, the TDC and one prerun of the whole loop side by side
     with ThreadPoolExecutor(3) as pool:
         sweep_job = pool.submit(oscillator_sweep, band, word, folder, initial)
         delta_job = pool.submit(tdc_step, folder)
-        prerun_job = pool.submit(prerun, folder, band, word, vdd, initial)
+        prerun_job = pool.submit(prerun, folder, band, word, vdd, initial, carry)
         oscillator, delta = sweep_job.result(), delta_job.result()
         measured, usage = prerun_job.result()
     found = loop_gains(oscillator, delta)
@@ -392,14 +465,24 @@ def main():
           f"{measured['slope'] / 1e6:.4f} MHz a code, REF buffer {measured['refbuf'] * 1e12:.2f} ps, "
           f"{usage['points']:.0f} points, {usage['iterations']:.0f} iterations, {usage['seconds']:.0f} s")
     print(f"preset_error_ppm = {(measured['hz'] / TARGET_HZ - 1) * 1e6:.1f}")
+    if carry is not None:
+        across, hz = measured["carry"]
+        line = measured["hz"] + measured["slope"] * (across - word)
+        print(f"# code {across} across the carry: {hz / 1e9:.5f} GHz, {(hz - line) / measured['slope']:+.2f} codes "
+              f"off the slope codes' line")
     print(f"# preset with its fraction: {value:.4f}")
     print(f"sweep_frequency_gap_pct = {gap_pct(oscillator['hz'], measured['hz']):.4f}")
     print(f"sweep_slope_gap_pct = {gap_pct(oscillator['integral'], measured['slope']):.3f}")
+    start = int(np.floor(value))
+    block = word >> dco.BINARY
+    if carry is None and (start >> dco.BINARY != block or (value > start and (start + 1) >> dco.BINARY != block)):
+        print(f"# the preset {value:.4f} lies across a unary carry from the slope codes {word} and "
+              f"{word + SLOPE_CODES}, which the prerun did not read: the ring there is off its line by that carry's error")
 
     if options.run == "ramps":
         # at the whole code nearest the preset, so that the ring drifts by 0.1 LSB a cycle at most
         code = int(round(value))
-        initial = loopdeck.operating_point(folder, band, code, vdd)
+        initial = loopdeck.operating_point(folder, band, code, vdd, level=first["level"])
         ramps, fitted, own_drift = calibrate(folder, band, code, at_code(measured, word, code), vdd, initial,
                                              oscillator, delta)
         for dac, code, fit, errors, usage in fitted:
@@ -427,6 +510,9 @@ def main():
         plot([(rows, STEP_CYCLE, "settling run, behavioural ring")], Path(folder) / f"settle_{corner}.png", corner)
         return
 
+    # the transistor run starts from the rest state at the preset's whole code, as at_code() assumes
+    if start != word:
+        initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"])
     traces, aligned, usage, seconds = transistor_loop(folder, band, division, vdd, initial, logic, cycles=options.cycles)
     print(f"# run 'transistor' (every block on transistors at {corner}): {usage['points']:.0f} points, "
           f"{usage['iterations']:.0f} iterations, {seconds / 60:.1f} minutes")

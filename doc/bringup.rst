@@ -231,8 +231,61 @@ by a growing amount, which matches the slow settling at 125 °C that the sweep's
 (``doc/attempts/sweep-slope-gap.rst``). At ff_cold the preset, 542.25, lies below the unary carry
 at code 544, while the prerun's slope came from codes 544 to 560. The carry's step is larger than
 the binary codes' (finding L3), so the ring ran slow, the code rose to +7, and the integral path
-had brought it back only to +6 by the end of the run. Both corners stand open in
-``signoff/pending``.
+had brought it back only to +6 by the end of the run.
+
+Both faults were mended (failure notes 46 and 47): the band capacitors' lower plates have
+keepers to ground, every run of the loop starts with the ring's nodes held at their running
+mean, and the code slopes are read between two unary carries. The loop bench run by hand at each
+corner on 2026-12-20 (``signoff sim signoff/hakea.toml loop --corner C``, 40 cycles, schematic)
+then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band, slope codes, preset
+     - 2, 623 and 639, 629.340
+     - 0, 226 and 242, 229.134
+     - 4, 527 and 543, 533.484
+   * - Kp, Ki
+     - 6.25, 0.006409
+     - 6.3125, 0.008163
+     - 6.4375, 0.004181
+   * - Gap between sweep and prerun, frequency and slope
+     - 0.0023%, 3.44%
+     - 0.036%, 8.47%
+     - 0.014%, 0.66%
+   * - settle_cycles
+     - 7
+     - 7
+     - 9
+   * - spur_dbc
+     - -69.0
+     - -74.6
+     - -73.4
+   * - power_mw
+     - 1.44
+     - 0.93
+     - 1.91
+   * - count_errors, sign_errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Prerun (points, seconds)
+     - 40,570, 647
+     - 40,573, 672
+     - 40,570, 668
+   * - Transistor run (points, iterations, minutes)
+     - 173,120, 537,326, 44.8
+     - 173,132, 524,849, 43.6
+     - 173,123, 549,435, 45.1
+
+The run's analysis stopped on a time point that ngspice wrote twice; the figures are that
+analysis run again on each run's own files after the fix, with no simulation rerun
+(``doc/attempts/lock-corners.rst``). The slope gap at ss_hot stays open in ``signoff/pending``.
 
 CI time
 -------

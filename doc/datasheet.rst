@@ -152,9 +152,12 @@ bank
    * - Port
      - Dir
      - Description
+   * - vdd
+     - supply
+     - Gate of the keepers that hold each off capacitor's lower plate near ground
    * - vss
      - supply
-     - Ground, the return of the band switches
+     - Ground, the return of the band switches and keepers
    * - n1, n2, n3
      - inout
      - Ring nodes
@@ -401,6 +404,10 @@ Blocks) in these points.
    * - pdac
      - Has a vdd port
      - Its sign inverter, sign rail and remove-bank switches need the supply.
+   * - bank
+     - Has a vdd port
+     - Its keepers' gates need the supply. Left floating, an off capacitor's lower plate drifted
+       with the switch's leakage at 125 °C and moved the ring by 870 ppm over 150 ns.
    * - logic wrapper
      - The co-simulated wrapper has one 19-bit input vector and two output vectors, 31 bits
        (i_u) and 12 bits (i_b and p)
@@ -497,12 +504,21 @@ prescaler and duty figures are not listed.
 The drift misses the ±8% that the plan sets for the ring at fixed codes, by a little at -40 °C
 and by up to 7.7 points at 125 °C.
 
+The band capacitors' keepers (failure note 46) came after the runs in the tables above. The osc
+bench run through ``signoff sim signoff/hakea.toml osc`` at all 24 conditions of the osc rows
+with the keepers in place (2026-12-20, schematic) gave a lowest frequency of at most 2.563 GHz
+(ff_cold, 125 °C, 0.735 V, R ×0.8), a highest of at least 6.495 GHz (ss_hot, -40 °C, 0.665 V,
+R ×1.2), a band overlap of at least 34.6% (ss_hot, 125 °C, 0.665 V, R ×0.8), no prescaler error
+at the top band and a duty error of at most 2.39%.
+
 The osc bench also steps the ring near 6 GHz through the loop's supply network (1 nH and 1 ohm
 to 200 pF): a 512-code integral step, a band change, a 32-code step and a +10 mV supply step. In
 the sign-off run of 2026-12-20, over the 23 conditions that ran, the ring was within 1.90% of each
 step from its final frequency one reference cycle after it (at most 2% allowed, worst at ff_cold,
 125 °C, 0.665 V, R ×1.2), and its supply pushing, read 30 ns after the supply step, was 0.40 to
-0.98% per 10 mV. That reading is taken well inside the bias filter's 0.5 µs time constant, so it
+0.98% per 10 mV. With the keepers, in the runs by hand at all 24 conditions named above, the
+ring was within 1.94% one reference cycle after each step (worst at the same condition), and the
+supply pushing was again 0.40 to 0.98% per 10 mV. That reading is taken well inside the bias filter's 0.5 µs time constant, so it
 leaves out the bias core's own, slower response to the supply.
 
 DACs and bias
@@ -629,7 +645,7 @@ Device counts
    * - ring
      - 6
    * - bank
-     - 12
+     - 24
    * - pdac
      - 22
    * - restore
@@ -645,7 +661,7 @@ Device counts
    * - tdc
      - 449
 
-The loop holds 762 FinFETs in all, and the prescaler and counters together make the divider's 118.
+The loop holds 774 FinFETs in all, and the prescaler and counters together make the divider's 118.
 
 Review items
 ------------

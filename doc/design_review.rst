@@ -210,13 +210,15 @@ between its parts. The findings and what became of them follow.
        The idac's cascode gate ``pc`` was a 1-fin diode holding 1 pF, and vring's move kicked it
        through the 512-fin cascode. The oscillator sweep read the ring 1.3% off and its code
        slope 15% low, so the preruns and the gain ramps missed.
-     - ``pc`` is now a 4-fin diode at four times the current, with 0.1 pF. The loop's runs also
-       start every off band and proportional DAC capacitor uncharged, which removed a second
-       start-up tail of 0.2% (see the failure notes).
+     - ``pc`` is now a 3-fin diode at three times the current, with 0.1 pF. A second start-up
+       tail came from the off band capacitors' floating lower plates, 0.2% at tt and 870 ppm
+       over 150 ns at ss_hot: each plate now has a keeper to ground, and the loop's runs start
+       with the ring's nodes held at their running mean (failure notes 39 and 46).
      - osc bench rows ``ring_step_settle`` and ``ring_step_resolution`` (a 32-code step, a
        512-code step and a band change). loop bench rows ``sweep_frequency_gap`` and
-       ``sweep_slope_gap``. The slope row is open at ss_hot, where part of a code step settles
-       more slowly than a reference cycle.
+       ``sweep_slope_gap``. The slope row is open at ss_hot, where the keepers' plates dip
+       below ground and part of a code step settles more slowly than a reference cycle
+       (``doc/attempts/sweep-slope-gap.rst``).
    * - L2
      - major
      - The idac's unary cells run at about 0.125 V across them, so the ring follows vring and
@@ -230,7 +232,9 @@ between its parts. The findings and what became of them follow.
        LSB, and a negative step is a dead zone.
      - Unit-cell steps wherever the dither can cross, MSB changes with hysteresis, and a trim on
        the cells around the lock word.
-     - Comes with the model. ``idac_carry_monotonic`` stays open until then.
+     - Comes with the model. ``idac_carry_monotonic`` stays open until then. Meanwhile the
+       loop bench reads its code slopes between two carries and, when the preset lies within
+       four codes of a carry, reads the code across it too (failure note 47).
    * - L4
      - major
      - The bias settles in 1.1 us at tt and 5.9 us at ss_hot against a 0.25 us bias wait.

@@ -265,9 +265,11 @@ def op_starts(vdd):
     """Operating-point starts, tried in turn until one converges.
 
     The bias core has a low-current state and the ring a balanced one, so the operating point
-    starts from the running levels and the ring from its nodes held low. Held low, the off band
-    and proportional DAC capacitors start with no charge, as they run. From a balanced ring they
-    were pumped for tens of nanoseconds (0.2% of frequency). No single start converged at every
+    starts from the running levels and the ring from its nodes held low. Held low, the
+    proportional DAC's off capacitors start with no charge, as they run, and the band capacitors'
+    keepers bring their plates to their running level within a few nanoseconds. From a balanced
+    ring the floating plates were pumped for tens of nanoseconds (0.2% of frequency) before the
+    keepers were added. No single start converged at every
     condition: the first failed at ff_cold, -40 C, 0.735 V, R x0.8, and the second, with the
     bias copy's nodes at vdd, at ff_cold, -40 C, 0.735 V, R x1.2. The last holds n1 alone.
     """
@@ -334,8 +336,19 @@ def _deck(title, windows, supply, probes, max_step, method, start=None, variant=
     return "\n".join(lines) + "\n", stop
 
 
+def mean_level(time, value, start, stop):
+    """Time-weighted mean of a waveform between start and stop (the solver's steps are uneven),
+    or None where fewer than two samples lie between them."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        return None
+    span = time[inside][-1] - time[inside][0]
+    return float(np.sum(np.diff(time[inside]) * (value[inside][1:] + value[inside][:-1]) / 2) / span)
+
+
 def analyse(columns, windows, vdd):
-    """Per window: ring frequency, buffer duty and, at mc's ratio, prescaler miscounts.
+    """Per window: ring frequency, the ring nodes' mean level, buffer duty and, at mc's ratio,
+    prescaler miscounts.
 
     The ring frequency comes from rising zero crossings of n1 - n2, n2 - n3 and n3 - n1, which
     need no threshold while vring moves with the code. Duty and the prescaler count use vdd/2 on full-swing nodes.
@@ -361,6 +374,7 @@ def analyse(columns, windows, vdd):
     for window in windows:
         begin = window.start + window.settle
         found = {"window": window, "hz": ring_frequency(phases, begin, window.stop)}
+        found["level"] = mean_level(time, (ring1 + ring2 + ring3) / 3, begin, window.stop)
         found["duty"] = duty(rising, falling, begin, window.stop, 1 / found["hz"])
         try:
             found["miscounts"] = divider_errors(divider, divided, 5 if window.mc else 4, begin, window.stop)

@@ -29,11 +29,13 @@ PROBES = ["ref_in", "ref", "div", "out", "ones", "q0", "q15", "lead", "word", "s
 # The bias core has a low-current state and the ring a balanced one, so the operating point
 # starts from the running levels.
 NODESET = ".nodeset v(xdpll.xdco.nbias)=0.55 v(xdpll.xdco.xbias.pg)=0.28 v(xdpll.xdco.pbias)=0.28 v(xdpll.xdco.vring)=0.38 v(xdpll.xdco.xidac.pc)=0.23"
-# The ring's nodes are held at 0 V for the operating point. The band and proportional DAC
-# capacitors whose switches are off then start with no charge, as they are when the ring runs
-# (their floating plates dip just below ground once a cycle). From a balanced ring they started
-# charged and were pumped for tens of nanoseconds, which moved the ring's frequency by 0.2%.
+# The ring's nodes are held for the operating point, at 0 V or at the level they run at. The
+# off band capacitors' lower plates are held near ground by their keepers, so each capacitor
+# starts with the charge it runs with when its node is held at that node's running mean. Held
+# at 0 V, those plates started over 0.1 V above their running level. The nodes are held SKEW
+# apart so that the ring leaves its balanced state at once.
 RING = ["xdpll.xdco.n1", "xdpll.xdco.n2", "xdpll.xdco.n3"]
+SKEW = 0.02
 
 
 def reference_pwl(edges, vdd):
@@ -180,25 +182,31 @@ def start_lines(initial, vdd):
     return lines
 
 
-def operating_point(folder, band, word, vdd):
+def operating_point(folder, band, word, vdd, level=None):
     """Node voltages and supply current of the loop at rest, for transient runs that start from them.
+
+    The ring's nodes are held at 0 V, or with `level` (their running mean) at level - SKEW,
+    level and level + SKEW.
 
     ngspice finds no operating point with the divider in place, because its TSPC loops have no
     stable state with the clock at mid-rail. So the point is found without the divider, DIV held
     low, and the divider's own nodes start at 0 V in the runs, where they settle within a few
     prescaler cycles.
     """
+    if level is not None and not 2 * SKEW < level < vdd - 2 * SKEW:
+        raise ValueError(f"the ring's running level {level!r} V is outside the supply")
     folder = Path(folder)
-    level = (ROOT / "spice" / "levels" / "dpll.sp").read_text()
-    cut = level.replace("\nXdivider ", "\n* Xdivider ").replace("\n.ends dpll", "\nRdiv div vss 1meg\n.ends dpll")
-    if cut == level or "* Xdivider" not in cut:
+    top_level = (ROOT / "spice" / "levels" / "dpll.sp").read_text()
+    cut = top_level.replace("\nXdivider ", "\n* Xdivider ").replace("\n.ends dpll", "\nRdiv div vss 1meg\n.ends dpll")
+    if cut == top_level or "* Xdivider" not in cut:
         raise spice.SimulationError("the dpll level has no Xdivider line to leave out")
     (folder / "dpll_at_rest.sp").write_text(cut)
     top = [LEVELS[0], LEVELS[1], folder / "dpll_at_rest.sp"]
     text = deck("dpll at rest, divider left out", vdd=vdd, band=band, ref_edges=[1e-9], stop=1e-12, initial=None,
                 integral=[(0, word)], proportional=[(0, 0)], top=top)
     control = text.index(".tran")
-    holds = "".join(f"Vhold{k} {node} 0 0\n" for k, node in enumerate(RING))
+    levels = [0.0] * 3 if level is None else [level - SKEW, level, level + SKEW]
+    holds = "".join(f"Vhold{k} {node} 0 {held:.4f}\n" for k, (node, held) in enumerate(zip(RING, levels)))
     text = text[:control] + holds + ".control\nop\nprint all\necho op_done = 1\n.endc\n.end\n"
     log = spice.run(text, folder, "at_rest", minutes=10)
     found = {match[1].lower(): float(match[2]) for match in re.finditer(rf"(?m)^(\S+) = ({spice.NUMBER})\s*$", log)}
@@ -209,12 +217,22 @@ def operating_point(folder, band, word, vdd):
 
 
 def read(path, probes=PROBES):
-    """{name: (time, value)} of the probes and the supply current from a run's wrdata file."""
+    """{name: (time, value)} of the probes and the supply current from a run's wrdata file.
+
+    ngspice writes some breakpoints twice, at the same time; the later sample is kept, as the
+    oscillator sweep does. A time that goes back is an error.
+    """
     columns = spice.wrdata(path)
     names = list(probes) + ["isupply"]
     if len(columns) != len(names):
         raise spice.SimulationError(f"{path} has {len(columns)} traces, not {len(names)}")
-    return dict(zip(names, columns))
+    traces = {}
+    for name, (time_axis, value) in zip(names, columns):
+        if np.any(np.diff(time_axis) < 0):
+            raise spice.SimulationError(f"{path}: time goes back in the trace of {name}")
+        keep = np.append(np.diff(time_axis) > 0, True)
+        traces[name] = (time_axis[keep], value[keep])
+    return traces
 
 
 def codes_at(traces, ref_edges, vdd):

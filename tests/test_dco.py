@@ -251,3 +251,22 @@ def test_duty_from_one_pulse_with_known_period():
         dco.duty(rising, falling, rising[3] + 0.1e-9, rising[3] + 0.2e-9, 1 / 4e9)
     with pytest.raises(ValueError, match="within a period"):
         dco.duty(rising, falling[::3], 0, 5e-9, 1 / 4e9)
+
+
+def test_analyse_reads_the_ring_level():
+    # three phases of a 0.2 V sine around 0.2 V: their mean is 0.2 V in every window
+    windows = [dco.Window(15, 0, length=3e-9), dco.Window(0, 1023, length=3e-9)]
+    results = dco.analyse(synthetic(windows, [2e9, 8e9]), windows, 0.7)
+    for found in results:
+        assert found["level"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_mean_level_weights_uneven_steps():
+    # 0 V for 1 ns in ten fine steps, then 1 V for 3 ns in one step: 0.75 V, not the samples' mean
+    time = np.concatenate([np.linspace(0, 1e-9, 11), [1e-9 + 1e-15, 4e-9]])
+    value = np.concatenate([np.zeros(11), [1.0, 1.0]])
+    assert dco.mean_level(time, value, 0, 4e-9) == pytest.approx(0.75, abs=1e-3)
+    assert dco.mean_level(time, -value, 0, 4e-9) == pytest.approx(-0.75, abs=1e-3)
+    # a window with no samples in it gives nothing
+    assert dco.mean_level(time, value, 5e-9, 6e-9) is None
+

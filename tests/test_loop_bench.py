@@ -141,3 +141,84 @@ def test_loop_gains_follow_delta_and_the_slopes():
     assert found["integral"] == pytest.approx(0.19487, rel=1e-4)
     assert found["proportional"] == pytest.approx(0.018462, rel=1e-4)
     assert loop.loop_gains({"integral": 1.9e6, "proportional": -180e3}, 13e-12)["integral"] == pytest.approx(0.09744, rel=1e-3)
+
+
+def test_slope_pair_stays_between_two_carries():
+    # mid-block: the code sits in the middle of the pair
+    assert loop.slope_pair(530) == 522
+    # just below a carry (544): the pair stays under it, just above: over it
+    assert loop.slope_pair(542.25) == 527
+    assert loop.slope_pair(544) == 544
+    assert loop.slope_pair(545.7) == 544
+    # both ends of the DAC
+    assert loop.slope_pair(0) == 0
+    assert loop.slope_pair(1023) == 1007
+    for code in np.arange(0, 1023, 0.37):
+        low = loop.slope_pair(code)
+        assert low >> 5 == (low + loop.SLOPE_CODES) >> 5 == int(code) >> 5
+
+
+def test_slope_pair_refuses_a_code_outside_the_dac():
+    for code in (-1, 1024, float("nan")):
+        with pytest.raises(ValueError):
+            loop.slope_pair(code)
+
+
+def test_carry_code_names_the_code_across_a_near_carry():
+    # 6 GHz estimated 1.5 codes under the carry at 544, slope codes 527 and 543: read 544
+    assert loop.carry_code(542.5, 527) == 544
+    # estimated just over it, slope codes 544 and 560: read 543
+    assert loop.carry_code(545.2, 544) == 543
+    # three codes from it, still read; four codes and more, not
+    assert loop.carry_code(541.0, 544) == 543
+    assert loop.carry_code(540.0, 544) is None
+    assert loop.carry_code(530.0, 522) is None
+    # a carry at either end of the DAC is no carry
+    assert loop.carry_code(1.0, 0) is None
+
+
+def test_preset_dithers_across_a_carry_that_the_prerun_read():
+    # line: 5.997 GHz at 527, 2 MHz a code, so 5.999 at 528 and 6.029 at 543; but take a ring
+    # whose slope codes sit at 527..543 with 6 GHz just under the carry at 544
+    found = dict(hz=5.967e9, slope=2e6, edge=12e-9, refbuf=30e-12, carry=(544, 6.004e9))
+    # f(543) = 5.999 GHz on the line, f(544) = 6.004 GHz read: 6 GHz at 543 + 1/5
+    value, division = loop.preset(found, 527)
+    assert value == pytest.approx(543.2)
+    assert division["hz"] == pytest.approx(5.999e9)
+    # beyond the carry the same slope runs through the code read there
+    assert loop.frequency_at(found, 527, 546) == pytest.approx(6.008e9)
+    # from above: slope codes 544..560, 6 GHz under the carry at 543 read across it
+    found = dict(hz=6.003e9, slope=2e6, edge=12e-9, refbuf=30e-12, carry=(543, 5.995e9))
+    value, division = loop.preset(found, 544)
+    assert value == pytest.approx(543 + 5 / 8)
+    assert division["hz"] == pytest.approx(5.995e9)
+    assert loop.frequency_at(found, 544, 541) == pytest.approx(5.991e9)
+
+
+def test_preset_refuses_a_slope_of_the_wrong_sign():
+    with pytest.raises(loop.spice.SimulationError):
+        loop.preset(dict(hz=5.997e9, slope=-2e6, edge=12e-9, refbuf=30e-12), 600)
+
+
+def test_operating_point_refuses_a_ring_level_outside_the_supply(tmp_path):
+    from hakea import loopdeck
+    for level in (0.0, 0.7, -0.2, float("nan")):
+        with pytest.raises(ValueError):
+            loopdeck.operating_point(tmp_path, 2, 600, 0.7, level=level)
+
+
+def test_read_keeps_the_later_of_a_repeated_time(tmp_path):
+    from hakea import loopdeck
+    probes = ["a", "b"]
+    time_axis = [0.0, 1e-12, 1e-12, 2e-12]
+    rows = [(t, 0.1 * k, 0.2 * k, -1e-3) for k, t in enumerate(time_axis)]
+    path = tmp_path / "run.txt"
+    path.write_text("\n".join(" ".join(f"{t:.6e} {v:.6e}" for v in values) for t, *values in rows) + "\n")
+    traces = loopdeck.read(path, probes)
+    assert list(traces["a"][0]) == [0.0, 1e-12, 2e-12]
+    assert traces["a"][1] == pytest.approx([0.0, 0.2, 0.3])
+    assert traces["b"][1] == pytest.approx([0.0, 0.4, 0.6])
+    # a time that goes back is not a repeated point
+    path.write_text("".join(f"{t:.6e} 0 {t:.6e} 0 {t:.6e} 0\n" for t in [0.0, 2e-12, 1e-12]))
+    with pytest.raises(loopdeck.spice.SimulationError):
+        loopdeck.read(path, probes)

@@ -4,7 +4,7 @@ Sweep's code slope against the prerun at ss_hot
 The row ``sweep_slope_gap`` holds the oscillator sweep's integral code slope (read from the loop's
 rest state through the loop's supply network) within 5% of the slope that the loop's own prerun
 reads from DIV's period over the same 16 codes. It is met at tt and ff_cold and missed at ss_hot,
-where the sweep reads a smaller step than the prerun. The prerun reads 4 to 18 ns after its code
+where in attempts 1, 2, 3 and 5 the sweep read a smaller step than the prerun. The prerun reads 4 to 18 ns after its code
 step and the sweep a reference cycle after each change, so part of the step at 125 °C settles
 more slowly than a reference cycle. Each attempt below is a run of the loop bench by hand at
 ss_hot on 2026-12-20 (``signoff sim signoff/hakea.toml loop --corner ss_hot -D loop_cycles=N``,
@@ -35,9 +35,33 @@ schematic).
      - 2.2241 MHz a code
      - 2.3645 MHz a code
      - 5.94%
+   * - 4
+     - Codes 239 and 255, read between two codes with no carry between them; the ring's nodes
+       held at their running mean for the operating point; a one-fin PMOS to vdd on each band
+       capacitor's lower plate while its switch is off (not kept)
+     - 2.3081 MHz a code
+     - 2.2549 MHz a code
+     - 2.36%
+   * - 5
+     - As 4, with a one-fin NMOS keeper to ground, always on, in place of each PMOS (kept);
+       codes 226 and 242
+     - 2.0654 MHz a code
+     - 2.2565 MHz a code
+     - 8.47%
 
-Attempt 3 shows that the binary reference gate is not the slow part. The osc bench found the
-ring still 0.3% of a 32-code step from its final value 20 ns after the step at 125 °C, while the
-cascode gate and vring settle within a nanosecond. The next candidate is the band capacitors
-whose switches are off: their floating plates settle to the ring's swing through junction and
-channel leakage, which is fastest at 125 °C, and a code step changes that swing.
+Attempt 3 shows that the binary reference gate is not the slow part. A copy of the sweep deck
+held at one setting for 150 ns then found the ring drifting 870 ppm while the floating lower
+plates of the off band capacitors settled through the switches' leakage (failure note 46).
+Attempts 4 and 5 give those plates a DC path. Held near vdd (attempt 4) the off switch stays
+reverse biased and the row is met, and the loop settled at ss_hot and ff_cold, but each band
+change then swung a plate by the whole supply through the PMOS, about 4 ns a time constant for
+the largest capacitor, and the osc bench read the buffer's duty 4.4% off after band changes at
+ss_hot. Held near ground (attempt 5, kept) band changes are clean and every osc row is met, but
+the plates dip 116 mV below ground once a cycle at ss_hot, the off switch conducts for part of
+it, and part of a code step settles over several nanoseconds, after the sweep's reading. The
+next candidate is a PMOS pull-up sized in proportion to each capacitor (one fin for 40 fF, four
+for 320 fF), which keeps the switch reverse biased and settles a band change within a reference
+cycle, at four times the loss of the keepers on the largest capacitor.
+
+Attempts 4 and 5 are runs of the whole loop bench by hand at ss_hot on 2026-12-20
+(``signoff sim signoff/hakea.toml loop --corner ss_hot``, 40 cycles, schematic).

@@ -18,3 +18,6 @@ moved with them.
 as it runs. The same 25 ns deck then read 5.9970 GHz over its first 2 ns and 5.9961 GHz from
 3 ns on, flat within 10 ppm. A band change in operation still leaves such a plate to settle. The
 osc bench's band-step row covers that case.
+
+**Later.** At 125 °C the plates settled far faster and to a different level, so this start did
+not hold there; the plates now have keepers (note 46).

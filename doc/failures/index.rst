@@ -174,3 +174,11 @@ These are the design failures met during bring-up, one note each.
    * - 43
      - osc bench
      - Oscillator sweep lost its operating point at ff_cold's own condition.
+
+   * - 46
+     - bank
+     - Off band capacitors' plates drifted at 125 °C. Each plate now has a keeper to ground.
+
+   * - 47
+     - loop bench
+     - Preset below a unary carry that the prerun had not read.
