@@ -290,11 +290,13 @@ analysis run again on each run's own files after the fix, with no simulation rer
 CI time
 -------
 
-The sign-off run of 2026-12-20 (``.ci/run`` in a fresh clone of main with an empty HOME, on this
-machine's 8 cores) took 5,599 s, about 93 minutes: pytest (303 tests) in under a minute, the
-spec check in 4,944 s and the planted fault in 616 s. signoff queues the runs of each row in the
-order of the rows, so the 24 osc runs (about 5.5 minutes each) and the three TDC runs go ahead of
-the loop bench, which started about 17 minutes in. Each corner then spent about 16 minutes on
-the setting search, the sweeps, the TDC's transfer and the prerun, and 47 to 48 minutes on the
-transistor run. In that run the prerun followed the sweep and the transfer, and it now runs
-beside them, which shortens each corner by the length of the sweep, a few minutes.
+The sign-off run of 2026-12-20 at commit a076050 (``.ci/run`` in a fresh clone of main with an
+empty HOME, on this machine's 8 cores) took 5,679 s, about 95 minutes, and ended with SIGNOFF
+OPEN: pytest (314 tests) in under a minute, the spec check in 4,950 s and the planted fault in
+686 s. signoff queues the runs of each row in the order of the rows, so the 24 osc runs and the
+three TDC runs go ahead of the loop bench, which started 16 minutes in. Each corner then spent
+about 15 minutes on the setting search, the rest sweep, the sweep, the TDC's transfer and the
+prerun (40,570 to 40,573 points, 688 to 721 s), and 48 to 51 minutes on the transistor run
+(173,120 to 173,132 points, 524,849 to 549,435 iterations; 48.9, 48.0 and 51.1 minutes at tt,
+ss_hot and ff_cold). The same runs by hand took 43.6 to 45.1 minutes with fewer runs beside them.
+The earlier sign-off run of the same day took 5,599 s, and the landing run of that stop 5,287 s.

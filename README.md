@@ -24,63 +24,59 @@ Every analog block is a hand-written SPICE subcircuit, and the design is pre-lay
 
 ## Results
 
-Every figure below is from the schematic; none comes from the model, which is not built yet.
-The worst value over every corner and condition is shown, with the run that gave it:
+The figures below are from the schematic, in the sign-off run of 2026-12-20 at commit a076050
+(`.ci/run` in a fresh clone of main with an empty HOME, `signoff run signoff/hakea.toml` at tt,
+ss_hot and ff_cold, the osc rows at both ends of temperature, supply and resistor spread at each
+corner, the bias crossing at its own condition). The worst value over every corner and condition
+is shown. No figure comes from the model, which is not built yet.
 
-- **sign-off run**: the sign-off run of 2026-12-20 (`.ci/run` in a fresh clone, `signoff run
-  signoff/hakea.toml` at tt, ss_hot and ff_cold), for the TDC, divider and integral DAC rows,
-  whose blocks have not changed since;
-- **by hand**: runs of the current design through `signoff sim signoff/hakea.toml BENCH
-  --corner C` on 2026-12-20, after the band capacitors' keepers and the loop bench's carry-aware
-  preset (failure notes 46 and 47): the osc bench at all 24 conditions of its rows, the bias
-  bench at every corner and crossing, and the loop bench at tt, ss_hot and ff_cold.
-
-| Row | Limit | Worst | Where | Run | Status |
-|---|---|---|---|---|---|
-| Lowest frequency of the band bank | at most 3 GHz | 2.563 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | by hand | met |
-| Highest frequency of the band bank | at least 6 GHz | 6.495 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | by hand | met |
-| Least overlap of adjacent bands | at least 25% | 34.6% | ss_hot, 125 °C, 0.665 V, R ×0.8 | by hand | met |
-| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | sign-off run | met |
-| Bandwidth, peaking, jitter, cold start | | | | | model not built |
-| Settling after the 30 ps step, typical corner | at most 32 cycles | 7 cycles | tt | by hand | met |
-| Settling after the 30 ps step | at most 32 cycles | 9 cycles | ff_cold (ss_hot 7) | by hand | met |
-| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -69.0 dBc | tt | by hand | met |
-| Power at 6 GHz, typical corner | at most 32 mW | 1.44 mW | tt | by hand | met |
-| Model against the transistor run | at most 20% | | | | model not built |
-| Logic bench, reset, slack, routing | | | | | not built |
-| Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | sign-off run | met |
-| Prescaler speed (own) | at least 12 GHz | 27.0 GHz | ss_hot | sign-off run | met |
-| Buffer duty at 3 and 6 GHz (own) | at most 3% | 0.87% | ss_hot | sign-off run | met |
-| Buffer edge into 20 fF (own) | at most 15 ps | 12.9 ps | ss_hot | sign-off run | met |
-| Restorer load on a ring node (own) | at most 3 fF | 0.31 fF | ff_cold | sign-off run | met |
-| Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | every condition | by hand | met |
-| Buffer duty driven by the ring (own) | at most 3% | 2.39% | ss_hot, -40 °C, 0.735 V, R ×1.2 | by hand | met |
-| Ring one cycle after code and band steps (own) | at most 2% of the step | 1.94% | ff_cold, 125 °C, 0.665 V, R ×1.2 | by hand | met |
-| Resolution of that reading (own) | at most 1% | 0.38% | ff_cold, 125 °C, 0.665 V, R ×1.2 | by hand | met |
-| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.036% | ss_hot | by hand | met |
-| Sweep against the loop's prerun, code slope (own) | at most 5% | 8.47% | ss_hot (tt 3.44%) | by hand | missed, pending |
-| Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | by hand | met |
-| TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | sign-off run | met |
-| TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | sign-off run | missed, pending |
-| Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 117 ns | ss_hot | by hand | met |
-| The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 123 ns | ss_hot | by hand | met |
-| Integral DAC carries, mean less 3σ (own) | at least 0 LSB | -57.0 LSB | ff_cold (32 draws) | sign-off run | missed, pending |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Lowest frequency of the band bank | at most 3 GHz | 2.563 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
+| Highest frequency of the band bank | at least 6 GHz | 6.495 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
+| Least overlap of adjacent bands | at least 25% | 34.6% | ss_hot, 125 °C, 0.665 V, R ×0.8 | met |
+| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
+| Bandwidth, peaking, jitter, cold start | | | | model not built |
+| Settling after the 30 ps step, typical corner | at most 32 cycles | 7 cycles | tt | met |
+| Settling after the 30 ps step | at most 32 cycles | 9 cycles | ff_cold (ss_hot 7) | met |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -69.0 dBc | tt | met |
+| Power at 6 GHz, typical corner | at most 32 mW | 1.44 mW | tt | met |
+| Model against the transistor run | at most 20% | | | model not built |
+| Logic bench, reset, slack, routing | | | | not built |
+| Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | met |
+| Prescaler speed (own) | at least 12 GHz | 27.0 GHz | ss_hot | met |
+| Buffer duty at 3 and 6 GHz (own) | at most 3% | 0.87% | ss_hot | met |
+| Buffer edge into 20 fF (own) | at most 15 ps | 12.9 ps | ss_hot | met |
+| Restorer load on a ring node (own) | at most 3 fF | 0.31 fF | ff_cold | met |
+| Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | every condition | met |
+| Buffer duty driven by the ring (own) | at most 3% | 2.39% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
+| Ring one cycle after code and band steps (own) | at most 2% of the step | 1.94% | ff_cold, 125 °C, 0.665 V, R ×1.2 | met |
+| Resolution of that reading (own) | at most 1% | 0.38% | ff_cold, 125 °C, 0.665 V, R ×1.2 | met |
+| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.036% | ss_hot | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 8.47% | ss_hot (tt 3.44%) | missed, pending |
+| Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
+| TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
+| TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | missed, pending |
+| Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 117 ns | ss_hot | met |
+| The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 123 ns | ss_hot | met |
+| Integral DAC carries, mean less 3σ (own) | at least 0 LSB | -57.0 LSB | ff_cold (32 draws) | missed, pending |
 
 The transistor loop settles at every corner: every block on transistors, the logic
 co-simulated, 40 reference cycles with the 30 ps step on the first aligned edge
-(`doc/plots/lock_tt.png`, drawn by the loop bench in the tt run by hand). The attempts that got
-there are in `doc/attempts/lock-corners.rst`. The supply pushing that the osc bench prints ranges
-from 0.40 to 0.98% per 10 mV over the 24 conditions.
+(`doc/plots/lock_tt.png`, drawn by the loop bench in a tt run by hand of the same design, whose
+figures the sign-off run repeated exactly). The attempts that got there are in
+`doc/attempts/lock-corners.rst`. The supply pushing that the osc bench prints ranges from 0.40 to
+0.98% per 10 mV over the 24 conditions of the sign-off run.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
 the specification not built yet.
 
-CI (`.ci/run`) took 88 minutes on 8 cores in the last landing run, against the specification's
-aim of 30 minutes (`doc/bringup.rst`, CI time). The 40-cycle transistor run takes 44 to 48
-minutes of one core at each corner, and the loop bench starts only after the osc and tdc runs
-that signoff queues ahead of it, about 17 minutes in. The fault reruns of the TDC bench add 10
-minutes at the end.
+CI (`.ci/run`) took 95 minutes on 8 cores in the sign-off run above, against the specification's
+aim of 30 minutes and under its 100-minute budget (`doc/bringup.rst`, CI time). The 40-cycle
+transistor run takes 48 to 51 minutes of one core at each corner, and the loop bench starts only
+after the osc and tdc runs that signoff queues ahead of it, 16 minutes in. The fault reruns of
+the TDC bench add 11 minutes at the end.
 
 ## Getting started
 
