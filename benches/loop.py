@@ -56,6 +56,11 @@ LOOP_CYCLES = 40
 STEP_CYCLE = 4             # the settling run's step
 
 
+def unary_block(code):
+    """The block of 32 integral codes, between two unary carries, that holds a whole code."""
+    return int(code) >> dco.BINARY
+
+
 def slope_pair(code):
     """The lower of the two codes, SLOPE_CODES apart, that the sweep and the prerun read the
     slope between: both between the same two unary carries as `code`, with `code` as near the
@@ -65,7 +70,7 @@ def slope_pair(code):
     code = float(code)
     if not 0 <= code <= dco.CODES - 1:
         raise ValueError(f"integral code {code!r} is outside the integral DAC")
-    block = int(np.floor(code)) >> dco.BINARY << dco.BINARY
+    block = unary_block(np.floor(code)) << dco.BINARY
     low = int(round(code)) - SLOPE_CODES // 2
     return int(np.clip(low, block, block + (1 << dco.BINARY) - 1 - SLOPE_CODES))
 
@@ -155,6 +160,11 @@ def prerun(folder, band, word, vdd, initial, carry=None):
     return found, rusage(log)
 
 
+def line_at(found, word, code):
+    """The ring's frequency at a code on the prerun's line through the slope codes."""
+    return found["hz"] + found["slope"] * (code - word)
+
+
 def frequency_at(found, word, code):
     """The ring's frequency at a whole code from the prerun: the line through the slope codes, and
     across a carry that the prerun read, the same slope through the code it read there."""
@@ -162,7 +172,7 @@ def frequency_at(found, word, code):
         across, hz = found["carry"]
         if (code >= across) if across > word else (code <= across):
             return hz + found["slope"] * (code - across)
-    return found["hz"] + found["slope"] * (code - word)
+    return line_at(found, word, code)
 
 
 def preset(found, word):
@@ -467,15 +477,15 @@ def main():
     print(f"preset_error_ppm = {(measured['hz'] / TARGET_HZ - 1) * 1e6:.1f}")
     if carry is not None:
         across, hz = measured["carry"]
-        line = measured["hz"] + measured["slope"] * (across - word)
+        line = line_at(measured, word, across)
         print(f"# code {across} across the carry: {hz / 1e9:.5f} GHz, {(hz - line) / measured['slope']:+.2f} codes "
               f"off the slope codes' line")
     print(f"# preset with its fraction: {value:.4f}")
     print(f"sweep_frequency_gap_pct = {gap_pct(oscillator['hz'], measured['hz']):.4f}")
     print(f"sweep_slope_gap_pct = {gap_pct(oscillator['integral'], measured['slope']):.3f}")
     start = int(np.floor(value))
-    block = word >> dco.BINARY
-    if carry is None and (start >> dco.BINARY != block or (value > start and (start + 1) >> dco.BINARY != block)):
+    dithered = [start, start + 1] if value > start else [start]
+    if carry is None and any(unary_block(code) != unary_block(word) for code in dithered):
         print(f"# the preset {value:.4f} lies across a unary carry from the slope codes {word} and "
               f"{word + SLOPE_CODES}, which the prerun did not read: the ring there is off its line by that carry's error")
 

@@ -407,7 +407,8 @@ Blocks) in these points.
    * - bank
      - Has a vdd port
      - Its keepers' gates need the supply. Left floating, an off capacitor's lower plate drifted
-       with the switch's leakage at 125 °C and moved the ring by 870 ppm over 150 ns.
+       with the switch's leakage at 125 °C and moved the ring by 870 ppm over 150 ns (failure note 46,
+       a run by hand at ss_hot, schematic).
    * - logic wrapper
      - The co-simulated wrapper has one 19-bit input vector and two output vectors, 31 bits
        (i_u) and 12 bits (i_b and p)

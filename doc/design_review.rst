@@ -212,7 +212,7 @@ between its parts. The findings and what became of them follow.
        slope 15% low, so the preruns and the gain ramps missed.
      - ``pc`` is now a 3-fin diode at three times the current, with 0.1 pF. A second start-up
        tail came from the off band capacitors' floating lower plates, 0.2% at tt and 870 ppm
-       over 150 ns at ss_hot: each plate now has a keeper to ground, and the loop's runs start
+       over 150 ns at ss_hot in runs by hand (schematic): each plate now has a keeper to ground, and the loop's runs start
        with the ring's nodes held at their running mean (failure notes 39 and 46).
      - osc bench rows ``ring_step_settle`` and ``ring_step_resolution`` (a 32-code step, a
        512-code step and a band change). loop bench rows ``sweep_frequency_gap`` and

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from hakea import edges as edge_tools
+from hakea.bias import window_mean
 from hakea import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -337,13 +338,12 @@ def _deck(title, windows, supply, probes, max_step, method, start=None, variant=
 
 
 def mean_level(time, value, start, stop):
-    """Time-weighted mean of a waveform between start and stop (the solver's steps are uneven),
-    or None where fewer than two samples lie between them."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
+    """Time-weighted mean of a waveform over its samples between start and stop (the solver's
+    steps are uneven), or None where fewer than two samples lie between them."""
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 2:
         return None
-    span = time[inside][-1] - time[inside][0]
-    return float(np.sum(np.diff(time[inside]) * (value[inside][1:] + value[inside][:-1]) / 2) / span)
+    return window_mean(time, value, inside[0], inside[-1])
 
 
 def analyse(columns, windows, vdd):
@@ -357,8 +357,7 @@ def analyse(columns, windows, vdd):
     if len(columns) != len(PROBES):
         raise ValueError(f"expected {len(PROBES)} waveforms, got {len(columns)}")
     time = columns[0][0]
-    # ngspice repeats a time point at some breakpoints; the later sample is kept
-    keep = np.append(np.diff(time) > 0, True)
+    keep = edge_tools.later_of_repeats(time)
     time = time[keep]
     ring1, ring2, ring3 = (columns[k][1][keep] for k in range(3))
     if time.size < 10 or time[-1] < windows[-1].stop * 0.999:
@@ -571,7 +570,7 @@ def ring_phases(columns):
     if len(columns) < 3:
         raise ValueError(f"the ring needs three phase waveforms, got {len(columns)}")
     time = columns[0][0]
-    keep = np.append(np.diff(time) > 0, True)
+    keep = edge_tools.later_of_repeats(time)
     time = time[keep]
     ring1, ring2, ring3 = (columns[k][1][keep] for k in range(3))
     return time, [edge_tools.crossings(time, first - second, 0.0, 0.05)

@@ -75,6 +75,13 @@ def _spacing(edges, period=None):
 
 # Threshold crossings
 
+def later_of_repeats(time):
+    """Mask that keeps the later of two samples at one time, as ngspice writes some breakpoints
+    twice. Times that go back are left for the caller to refuse."""
+    time = np.asarray(time, dtype=float)
+    return np.append(np.diff(time) > 0, True)
+
+
 def crossings(time, value, level, hysteresis=0.0, direction="rising"):
     """Times at which a sampled waveform crosses `level`, rising or falling.
 

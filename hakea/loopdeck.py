@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from hakea import dco, spice
+from hakea import edges as edge_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / "levels" / name for name in ("dco.sp", "divider.sp", "dpll.sp")]
@@ -230,7 +231,7 @@ def read(path, probes=PROBES):
     for name, (time_axis, value) in zip(names, columns):
         if np.any(np.diff(time_axis) < 0):
             raise spice.SimulationError(f"{path}: time goes back in the trace of {name}")
-        keep = np.append(np.diff(time_axis) > 0, True)
+        keep = edge_tools.later_of_repeats(time_axis)
         traces[name] = (time_axis[keep], value[keep])
     return traces
 

@@ -298,3 +298,13 @@ def test_tone_rejects_bad_bands():
         edges.tone(times, 20e6, 4e9)
     with pytest.raises(ValueError, match="empty"):
         edges.tone([], 20e6, 1e9)
+
+
+def test_later_of_repeats_keeps_the_second_sample_of_a_repeated_time():
+    time = np.array([0.0, 1e-12, 1e-12, 2e-12, 2e-12, 3e-12])
+    assert list(edges.later_of_repeats(time)) == [True, False, True, False, True, True]
+    # nothing repeated: every sample stays
+    assert edges.later_of_repeats(np.array([0.0, 1e-12, 2e-12])).all()
+    # a time that goes back drops the sample before it; the loop's reader refuses such a record
+    mask = edges.later_of_repeats(np.array([0.0, 2e-12, 1e-12]))
+    assert list(mask) == [True, False, True]

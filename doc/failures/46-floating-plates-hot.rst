@@ -1,13 +1,14 @@
 Off band capacitors' plates drifting at 125 °C
 ==============================================
 
-**What failed.** In the sign-off run of 2026-12-20 the transistor loop did not settle at ss_hot:
-the TDC code held -2 for 22 cycles and then -3, so the ring ran fast of the preset by a growing
-amount, and the oscillator sweep read 5.1% less of a 16-code step than the prerun. A copy of the
-loop bench's sweep deck at ss_hot (band 0, code 257, every band capacitor off), held at one
-setting for 150 ns, read the ring at 5.9971 GHz over 10 to 20 ns and 6.0023 GHz over 140 to
-150 ns, 870 ppm faster and still rising, while the lower plate of the 320 fF capacitor fell from
-160 mV to 121 mV mean (its dip from -14 mV to -49 mV).
+**What failed.** In the sign-off run of 2026-12-20 (schematic) the transistor loop did not settle
+at ss_hot: the TDC code held -2 for 22 cycles and then -3, so the ring ran fast of the preset by
+a growing amount, and the oscillator sweep read 5.1% less of a 16-code step than the prerun. A
+copy of the loop bench's sweep deck at ss_hot (band 0, code 257, every band capacitor off), held
+at one setting for 150 ns and run by hand on 2026-12-20 with signoff's ss_hot header (schematic),
+read the ring at 5.9971 GHz over 10 to 20 ns and 6.0023 GHz over 140 to 150 ns, 870 ppm faster
+and still rising, while the lower plate of the 320 fF capacitor fell from 160 mV to 121 mV mean
+(its dip from -14 mV to -49 mV).
 
 **Cause.** With its switch off, each band capacitor's lower plate floated. It settled through
 the switch's junction and channel leakage to where it dipped just below ground once a cycle,

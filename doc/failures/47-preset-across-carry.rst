@@ -1,8 +1,8 @@
 Preset across a unary carry
 ===========================
 
-**What failed.** In the sign-off run of 2026-12-20 the transistor loop did not settle at
-ff_cold: the TDC code rose to +7 and the integral path had brought it back only to +6 by the
+**What failed.** In the sign-off run of 2026-12-20 (schematic) the transistor loop did not settle
+at ff_cold: the TDC code rose to +7 and the integral path had brought it back only to +6 by the
 end of the 40 cycles.
 
 **Cause.** The prerun read the ring at codes 544 and 560 and put the preset at 542.25, below the

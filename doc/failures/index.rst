@@ -182,3 +182,7 @@ These are the design failures met during bring-up, one note each.
    * - 47
      - loop bench
      - Preset below a unary carry that the prerun had not read.
+
+   * - 48
+     - loop bench
+     - Analysis stopped on a time point that ngspice wrote twice.
