@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ramps settle plots osc tdc divider bias idac logic clean
+.PHONY: setup test pytest signoff loop ramps settle plots osc tdc divider bias idac logic model-speed clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -42,6 +42,12 @@ plots:
 	$(SIM) osc --corner ff_cold --at temp=-40 --at vdd=0.735 --at res_scale=0.8 --out build/plots/ff_cold
 	$(PYTHON) doc/plots/tuning.py build/plots/tt/spec/osc/*/osc_bands.csv build/plots/ss_hot/spec/osc/*/osc_bands.csv \
 		build/plots/ff_cold/spec/osc/*/osc_bands.csv --output doc/plots/tuning.png
+
+# The loop model against the behavioural settling run over the same 40 reference cycles
+# signoff sim exits 1 here because the lock rows are not measured; the ratio takes the settling deck's own minutes
+model-speed:
+	-$(SIM) loop --corner tt -D loop_run=settle --out build/model-speed
+	$(PYTHON) benches/model_speed.py --settle-log build/model-speed/spec/loop/tt/command.log
 
 osc tdc divider bias idac:
 	$(SIM) $@ --corner $(CORNER) --out build/$@

@@ -15,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import dco, edges, loopdeck, loopfit, spice  # noqa: E402
+from hakea import agreement, dco, edges, loopdeck, loopfit, model, spice  # noqa: E402
+from hakea.bias import window_mean  # noqa: E402
 from hakea.loopdeck import PERIOD  # noqa: E402
 
 TARGET_HZ = 6e9
@@ -154,7 +155,9 @@ def prerun(folder, band, word, vdd, initial, carry=None):
     later = div[(div - refbuf > ref[FREE_CYCLES - 1] + 0.75 * PERIOD) & (div < PRERUN_SWITCH)]
     if later.size == 0:
         raise spice.SimulationError("no DIV edge to align on before the prerun's code step")
-    found = dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES)
+    time_axis, current = traces["isupply"]
+    supply = -window_mean(time_axis, current, *PRERUN_FIRST)
+    found = dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES, supply=supply)
     if carry is not None:
         found["carry"] = (carry, third[0])
     return found, rusage(log)
@@ -329,17 +332,44 @@ def oscillator_sweep(band, word, folder, rest, name="gains", proportional=True):
     swept = {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES, "level": results[0]["level"]}
     if proportional:
         swept["proportional"] = (found[3] - found[2]) / (2 * PROPORTIONAL_SPAN)
+        # each bank on its own, for the model: the add bank's steps are the larger
+        swept["add"] = (found[3] - found[0]) / PROPORTIONAL_SPAN
+        swept["remove"] = (found[0] - found[2]) / PROPORTIONAL_SPAN
     return swept
 
 
-def tdc_step(folder):
-    """The TDC's step Delta at this corner, from the TDC bench's transfer sweep."""
-    spec = importlib.util.spec_from_file_location("tdc_bench", ROOT / "benches" / "tdc.py")
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def tdc_transfer(folder):
+    """The TDC's step Delta and its 16 thresholds at this corner, from the TDC bench's transfer sweep."""
+    delta, thresholds, _ = model_bench().tdc_transfer(folder)
+    return delta, np.asarray(thresholds, dtype=float)
+
+
+def dac_currents(folder, codes, vdd):
+    """The integral DAC's current at each code, from DC operating points with vring held, as the
+    model bench measures it."""
+    bench = model_bench()
     header, netlist, _ = spice.environment()
-    delta, *_ = bench.transfer(header, netlist, folder)
-    return delta
+    cells = bench.subcircuits(netlist.read_text(), ["bias", "idac"])
+    return bench.idac_run(header, cells, folder, vdd, "dac_steps", sorted(codes))
+
+
+def model_table(measured, word, currents):
+    """The model's ring at every integral code: the prerun's reading, and inside the slope codes'
+    unary block the DAC's own steps, placed by each code's current on the prerun's two readings."""
+    table = np.array([frequency_at(measured, word, code) for code in range(dco.CODES)])
+    top = word + SLOPE_CODES
+    per_amp = (line_at(measured, word, top) - measured["hz"]) / (currents[top] - currents[word])
+    for code, current in currents.items():
+        if unary_block(code) == unary_block(word):
+            table[code] = measured["hz"] + per_amp * (current - currents[word])
+    return table
 
 
 def loop_gains(oscillator, delta):
@@ -379,6 +409,69 @@ def transistor_figures(traces, aligned, vdd):
     sign_errors = correction_sign_errors(rows)
     return rows, dict(spur_dbc=spur, spur_2f_dbc=spur2, power_mw=power, count_errors=count_errors,
                       sign_errors=sign_errors, settle_cycles=settle)
+
+
+def resting_phase(traces, aligned, vdd):
+    """REF's and DIV's edges at the TDC for each aligned REF edge, and tau = REF minus DIV."""
+    ref = edges.crossings(*traces["ref"], vdd / 2, 0.1 * vdd)
+    div = edges.crossings(*traces["div"], vdd / 2, 0.1 * vdd)
+    times = []
+    for pad in aligned:
+        after = ref[ref > pad]
+        if after.size == 0 or div.size == 0:
+            break
+        nearest = div[np.argmin(np.abs(div - after[0]))]
+        times.append((after[0], nearest))
+    if len(times) < 2:
+        raise spice.SimulationError("the transistor run has no REF and DIV edges to compare")
+    ref_times, div_times = (np.array(column) for column in zip(*times))
+    return ref_times, div_times, ref_times - div_times
+
+
+def model_agreement(traces, rows, aligned, vdd, ring, thresholds, gains, value):
+    """The model run with the loop's own preset, gains and TDC, against the transistor run.
+
+    The model's ring is the prerun's line at the preset (with the sweep's proportional step), its
+    TDC the transfer's thresholds moved to where the transistor run's own readings put them, and
+    its first DIV edge and REF edges those of the transistor run. Both trajectories are the total
+    frequency word (R9); the transistor's integral word is rebuilt from its errors with the
+    logic's arithmetic, which the co-simulated RTL shares.
+    """
+    ref_times, div_times, tau = resting_phase(traces, aligned, vdd)
+    count = min(len(rows), tau.size)
+    ones = np.array([row["ones"] for row in rows[:count]])
+    spacing = thresholds - (thresholds[7] + thresholds[8]) / 2
+    shift, misreads = agreement.tdc_offset(tau[:count], ones, spacing)
+    preset_word = round(value * 2 ** 16)
+    logic = model.Logic(gains.kp_code, gains.ki_code, preset_word)
+    cycles = count
+    reference = ref_times[:cycles] - ref_times[0] - np.arange(cycles) * PERIOD
+    start = float(div_times[0] - ref_times[0])
+
+    errors = [row["error"] for row in rows[:count]]
+    integral, rebuilt_p = agreement.registers(errors, preset_word, gains.kp_code, gains.ki_code)
+    measured_p = np.array([row["p"] for row in rows[:count]])
+    p_mismatches = int(np.count_nonzero(np.round(measured_p) != rebuilt_p))
+    transistor_word = agreement.frequency_word(integral, measured_p, ring["integral"], ring["proportional"])
+
+    def figure(offset=0.0, moved=0.0, edges_out=False):
+        converter = model.Converter(spacing + shift + moved)
+        result = model.run(ring["oscillator"], converter, logic, RATIO_N, cycles, start_offset=start + offset,
+                           ref_offset=reference, out_edges=edges_out)
+        word = agreement.frequency_word(result.integral, result.p, ring["integral"], ring["proportional"])
+        return agreement.trajectory_error_pct(word, transistor_word), result
+
+    error, result = figure(edges_out=True)
+    step = model.Converter(spacing).step
+    variants = [figure(offset=sign * step / 2)[0] for sign in (-1, 1)]
+    variants += [figure(moved=sign * 2e-12)[0] for sign in (-1, 1)]
+    out = result.edges[result.edges <= result.ref[-1]]
+    return dict(trajectory_error_pct=error,
+                trajectory_sensitivity_pct=max(abs(variant - error) for variant in variants),
+                model_spur_dbc=edges.spur_dbc(out, loopdeck.F_REF, SPUR_CYCLES, loopdeck.F_REF),
+                model_settle_cycles=loopfit.settle_cycles(result.error, TRANSISTOR_STEP_CYCLE),
+                tdc_shift_ps=shift * 1e12, tdc_misreads=misreads, p_mismatches=p_mismatches,
+                model_errors=result.error)
 
 
 def correction_sign_errors(rows, step_cycle=TRANSISTOR_STEP_CYCLE):
@@ -452,11 +545,13 @@ def main():
     if carry is not None:
         print(f"# 6 GHz lies within {CARRY_MARGIN} codes of a unary carry: the prerun reads code {carry} across it too")
     # the sweep, the TDC and one prerun of the whole loop side by side
+    block = unary_block(word) << dco.BINARY
     with ThreadPoolExecutor(3) as pool:
         sweep_job = pool.submit(oscillator_sweep, band, word, folder, initial)
-        delta_job = pool.submit(tdc_step, folder)
+        delta_job = pool.submit(tdc_transfer, folder)
         prerun_job = pool.submit(prerun, folder, band, word, vdd, initial, carry)
-        oscillator, delta = sweep_job.result(), delta_job.result()
+        oscillator, (delta, thresholds) = sweep_job.result(), delta_job.result()
+        currents = dac_currents(folder, range(block, block + (1 << dco.BINARY)), vdd)
         measured, usage = prerun_job.result()
     found = loop_gains(oscillator, delta)
     gains = loopfit.gains(found["proportional"], found["integral"], G, RATIO)
@@ -520,9 +615,14 @@ def main():
         plot([(rows, STEP_CYCLE, "settling run, behavioural ring")], Path(folder) / f"settle_{corner}.png", corner)
         return
 
-    # the transistor run starts from the rest state at the preset's whole code, as at_code() assumes
-    if start != word:
-        initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"])
+    # The transistor run starts from the rest state at the preset's whole code, as at_code() assumes,
+    # with the operating point drawing the prerun's running supply current.
+    held = loopdeck.operating_point(folder, band, start, vdd, level=first["level"])
+    initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"],
+                                       load=measured["supply"] - held["current"])
+    print(f"# operating point: {held['current'] * 1e3:.4f} mA with the ring held, {measured['supply'] * 1e3:.4f} mA "
+          f"running in the prerun; pbias {held['nodes'].get('xdpll.xdco.pbias', float('nan')):.5f} V, then "
+          f"{initial['nodes'].get('xdpll.xdco.pbias', float('nan')):.5f} V")
     traces, aligned, usage, seconds = transistor_loop(folder, band, division, vdd, initial, logic, cycles=options.cycles)
     print(f"# run 'transistor' (every block on transistors at {corner}): {usage['points']:.0f} points, "
           f"{usage['iterations']:.0f} iterations, {seconds / 60:.1f} minutes")
@@ -534,10 +634,29 @@ def main():
         print(f"short_run_settle_cycles = {settle}")
         return
     rows, figures = transistor_figures(traces, aligned, vdd)
+    ring = {"oscillator": model.Oscillator(model_table(measured, word, currents), oscillator["add"], oscillator["remove"]),
+            "integral": measured["slope"], "proportional": oscillator["proportional"]}
+    # A comparison that fails leaves the model's figures out, so their rows fail, while the
+    # transistor run's own figures still print.
+    try:
+        compared = model_agreement(traces, rows, aligned, vdd, ring, thresholds, gains, value)
+    except (ValueError, spice.SimulationError) as problem:
+        print(f"loop: the model comparison failed: {problem}", file=sys.stderr)
+        compared = {"model_errors": []}
+    model_errors = compared.pop("model_errors")
+    print("# cycle, then the transistor run's e, p and DAC word, and the model's e (same preset, gains and TDC)")
     for k, row in enumerate(rows):
-        print(f"#   {k - TRANSISTOR_STEP_CYCLE:+3d} e {row['error']:+3d} p {row['p']:+6.1f} word {row['word']:8.2f}")
+        beside = f"{model_errors[k]:+3d}" if k < len(model_errors) else "  -"
+        print(f"#   {k - TRANSISTOR_STEP_CYCLE:+3d} e {row['error']:+3d} p {row['p']:+6.1f} word {row['word']:8.2f}"
+              f"   model e {beside}")
     print(f"settle_cycles = {figures.pop('settle_cycles')}")
     for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    if compared:
+        print(f"# model: the TDC's thresholds {compared.pop('tdc_shift_ps'):+.2f} ps from the transfer's centre, "
+              f"{compared.pop('tdc_misreads')} of the run's readings misread there; {compared.pop('p_mismatches')} "
+              "cycles where the rebuilt p differs from the run's")
+    for name, value in compared.items():
         print(f"{name} = {value:.4g}")
     print(f"transistor_points = {usage['points']:.0f}")
     print(f"transistor_minutes = {seconds / 60:.2f}")

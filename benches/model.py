@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+"""Model bench: tuning curves, integral DAC currents and TDC thresholds at this corner, the fit file, then the loop model."""
+
+import importlib.util
+import json
+import os
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hakea import dco, fit, idac, model, response, spice, tdc  # noqa: E402
+
+JOBS = 4
+FIT_NAME = "model_fit.json"
+
+# tuning curves, supply straight from the source
+TUNING_CODES = (0, 256, 512, 768, 1023)
+PROPORTIONAL_CODE = 512
+PROPORTIONAL_SPAN = 32
+BANDS_PER_RUN = 2
+MAX_STEP = 3e-12
+# From the operating point the ring in the fast bands was still 0.06% slow of its reading after
+# 6 ns at tt (the restorers' self-bias and the band capacitors' keepers), so the first window waits longer.
+FIRST_SETTLE = 10e-9
+# 2.5 ns after a 256-code step the ring in band 0 at tt read within 0.01% of its final frequency.
+CODE_SETTLE = 2.5e-9
+BAND_SETTLE = 3.5e-9
+PROPORTIONAL_SETTLE = 1.5e-9
+READ_LEAST = 1.5e-9
+READ_PERIODS = 3
+
+# integral DAC statics
+VRING = 0.38
+MIRROR_LEAST = 0.25
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+class Timer:
+    """Wall seconds of each job's ngspice runs, one job a thread."""
+
+    def __init__(self):
+        self.seconds = {}
+        self.lock = threading.Lock()
+
+    def run(self, name, work, *arguments):
+        began = time.monotonic()
+        try:
+            return work(*arguments)
+        finally:
+            with self.lock:
+                self.seconds[name] = time.monotonic() - began
+
+
+# Tuning curves
+
+def read_span(band, code):
+    return max(READ_LEAST, READ_PERIODS / dco.nominal(band, code))
+
+
+def tuning_plan(bands):
+    """Windows over the given bands, codes rising in one band and falling in the next, so that
+    every code step is 256 codes or less and each band change keeps its code. At the middle code
+    the proportional DAC is read at -32, +32 and -32 again after p = 0, so that the tail of the
+    last code step, still a few ppm a nanosecond, drops out of the proportional step."""
+    windows = []
+    for number, band in enumerate(bands):
+        order = TUNING_CODES if number % 2 == 0 else TUNING_CODES[::-1]
+        for code in order:
+            pcodes = (0, -PROPORTIONAL_SPAN, PROPORTIONAL_SPAN, -PROPORTIONAL_SPAN) if code == PROPORTIONAL_CODE else (0,)
+            for pcode in pcodes:
+                if not windows:
+                    settle = FIRST_SETTLE
+                elif windows[-1].band != band:
+                    settle = BAND_SETTLE
+                elif windows[-1].code != code:
+                    settle = CODE_SETTLE
+                else:
+                    settle = PROPORTIONAL_SETTLE
+                windows.append(dco.Window(band, code, pcode, 0, settle + read_span(band, code), settle))
+    return windows
+
+
+def tuning_groups(per_run=BANDS_PER_RUN):
+    return [list(range(first, min(first + per_run, dco.BANDS))) for first in range(0, dco.BANDS, per_run)]
+
+
+def drift_ppm(phases, window):
+    """Frequency of the read window's second half against its first, in ppm: a ring still
+    settling from the last step shows up here."""
+    begin = window.start + window.settle
+    middle = (begin + window.stop) / 2
+    first = dco.ring_frequency(phases, begin, middle)
+    second = dco.ring_frequency(phases, middle, window.stop)
+    return (second / first - 1) * 1e6
+
+
+def tuning_run(bands, folder, name):
+    """Run one group of bands and return its readings [(band, code, pcode, hz)] and each read
+    window's drift in ppm (None where a half window holds too few edges)."""
+    windows = tuning_plan(bands)
+    results = dco.simulate(windows, folder, name, max_step=MAX_STEP)
+    _, phases = dco.ring_phases(spice.wrdata(Path(folder) / f"{name}.txt"))
+    drifts = []
+    for window in windows:
+        try:
+            drifts.append(drift_ppm(phases, window))
+        except ValueError:
+            drifts.append(None)
+    return [(found["window"].band, found["window"].code, found["window"].pcode, found["hz"]) for found in results], drifts
+
+
+def tuning_tables(readings):
+    """The fit file's "bands" and "proportional" lists from every run's readings."""
+    table = {}
+    for band, code, pcode, hz in readings:
+        if not (np.isfinite(hz) and hz > 0):
+            raise ValueError(f"band {band}, code {code}, p {pcode} read {hz!r} Hz")
+        table.setdefault((band, code, pcode), []).append(float(hz))
+    low, high = -PROPORTIONAL_SPAN, PROPORTIONAL_SPAN
+    bands, proportional = [], []
+    for band in range(dco.BANDS):
+        wanted = {(band, code, 0): 1 for code in TUNING_CODES}
+        wanted |= {(band, PROPORTIONAL_CODE, low): 2, (band, PROPORTIONAL_CODE, high): 1}
+        for key, count in wanted.items():
+            if len(table.get(key, [])) != count:
+                raise ValueError(f"band {band} has {len(table.get(key, []))} readings at code {key[1]}, "
+                                 f"p {key[2]}, not {count}")
+        bands.append({"band": band, "codes": list(TUNING_CODES), "hz": [table[band, code, 0][0] for code in TUNING_CODES]})
+        before, after = table[band, PROPORTIONAL_CODE, low]
+        removed, rest, added = (before + after) / 2, table[band, PROPORTIONAL_CODE, 0][0], table[band, PROPORTIONAL_CODE, high][0]
+        proportional.append({"band": band, "code": PROPORTIONAL_CODE, "hz_per_code": (added - removed) / (high - low),
+                             "add_hz_per_code": (added - rest) / high, "remove_hz_per_code": (rest - removed) / high})
+    extra = set(table) - {(band, code, 0) for band in range(dco.BANDS) for code in TUNING_CODES} \
+        - {(band, PROPORTIONAL_CODE, pcode) for band in range(dco.BANDS) for pcode in (low, high)}
+    if extra:
+        raise ValueError(f"a reading at band, code and p {sorted(extra)[0]} that the plan does not hold")
+    return bands, proportional
+
+
+# Integral DAC statics
+
+def subcircuits(text, names):
+    """The .subckt blocks of the named cells, as written in the netlist. The idac bench's netlist
+    holds bias and idac alone, so drawing mismatch on these gives each seed the same draw there."""
+    blocks, current, wanted = {}, None, {name.lower() for name in names}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in wanted:
+            current = words[1].lower()
+            blocks[current] = []
+        if current is not None:
+            blocks[current].append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                current = None
+    if current is not None:
+        raise spice.SimulationError(f"the netlist's .subckt {current} has no .ends")
+    missing = [name for name in names if name.lower() not in blocks]
+    if missing:
+        raise spice.SimulationError(f"the netlist holds no .subckt {missing[0]}")
+    return "\n".join(line for name in names for line in blocks[name.lower()]) + "\n"
+
+
+def idac_deck(header, cells, vdd, name, codes, vring=VRING):
+    """DC operating points of the real bias and the integral DAC at each code, with vring held by
+    a source, printing each code's current and the mirror gate drive to a file."""
+    bits = list(dco.integral_bits(0))
+    unary = " ".join(f"i_u{k}" for k in range(dco.UNARY - 1, -1, -1))
+    binary = " ".join(f"i_b{k}" for k in range(dco.BINARY - 1, -1, -1))
+    lines = [
+        f"* idac currents {name}",
+        f".include {header}",
+        f".include {cells}",
+        "Vdd vdd 0 {vdd}",
+        "Ven en_source 0 {vdd}",
+        "Ren en_source en 50",
+        f"Vring vring 0 {vring}",
+    ]
+    for bit in bits:
+        lines += [f"V{bit} s_{bit} 0 0", f"R{bit} s_{bit} {bit} 50"]
+    lines += [
+        "Xbias vdd 0 en pbias nbias bias",
+        f"Xidac vdd 0 pbias {unary} {binary} vring idac",
+        # as in the idac bench: 1 Gohm on every node for ff_cold, and a start from the running
+        # levels because the beta multiplier also has a low-current state
+        ".options rshunt=1e9",
+        f".nodeset v(nbias)=0.55 v(xbias.pg)={vdd - 0.42:.4g} v(pbias)={vdd - 0.42:.4g}",
+        ".control",
+    ]
+    levels = {bit: 0 for bit in bits}
+    for code in codes:
+        for bit, level in dco.integral_bits(code).items():
+            if level != levels[bit]:
+                lines.append(f"alter v{bit} dc = {level * vdd:.6g}")
+                levels[bit] = level
+        lines += [
+            "op",
+            f"let i_{code} = i(vring)",
+            f"let g_{code} = v(vdd) - v(pbias)",
+            f"print i_{code} g_{code} >> {name}.values",
+        ]
+    lines += [f"echo statics_done = 1 >> {name}.values", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(text, codes):
+    """{code: current} from a run's printed values. A bias in its low-current state fails."""
+    found = spice.values(text)
+    spice.need(found, "statics_done")
+    gates = spice.need(found, *[f"g_{code}" for code in codes])
+    if min(gates) < MIRROR_LEAST:
+        raise spice.SimulationError(f"mirror gate drive down to {min(gates):.3f} V: the bias is not running")
+    return dict(zip(codes, spice.need(found, *[f"i_{code}" for code in codes])))
+
+
+def idac_run(header, cells_text, folder, vdd, name, codes, sigma=None, seed=None):
+    text = cells_text if sigma is None else tdc.with_mismatch(cells_text, sigma, seed)[0]
+    path = Path(folder) / f"{name}.cells"
+    path.write_text(text)
+    output = Path(folder) / f"{name}.values"
+    output.unlink(missing_ok=True)
+    spice.run(idac_deck(header, path, vdd, name, codes), folder, name, minutes=20)
+    if not output.is_file():
+        raise spice.SimulationError(f"{name} wrote no {output.name}")
+    return read_currents(output.read_text(), codes)
+
+
+def worst_draw(draws, pairs):
+    """(seed, least step in A per code) of the draw whose least carry step is lowest, from
+    {seed: {code: current}}. The first seed wins a tie."""
+    if not draws:
+        raise idac.MeasurementError("no mismatch draws")
+    carry_pairs = idac.carries(pairs)
+    if not carry_pairs:
+        raise idac.MeasurementError("no carry among the code pairs")
+    least = {seed: min(idac.steps(currents, carry_pairs, 1.0).values()) for seed, currents in draws.items()}
+    seed = min(sorted(least), key=least.get)
+    return seed, least[seed]
+
+
+def carry_sigma(draws, pairs, unit):
+    """Largest sigma, in LSBs, of a unary carry's step over the draws {seed: {code: current}}."""
+    unary = [(low, high) for low, high in idac.carries(pairs) if high % (1 << dco.BINARY) == 0]
+    if not unary:
+        raise idac.MeasurementError("no unary carry among the code pairs")
+    steps = [idac.steps(currents, unary, unit) for currents in draws.values()]
+    return max(idac.spread([found[pair] for found in steps])[1] for pair in unary)
+
+
+def full_table(parts):
+    """The 1024 currents from the runs' {code: current} parts, every code exactly once."""
+    merged = {}
+    for part in parts:
+        for code, current in part.items():
+            if code in merged:
+                raise idac.MeasurementError(f"code {code} was measured twice")
+            merged[code] = current
+    missing = [code for code in range(dco.CODES) if code not in merged]
+    if missing:
+        raise idac.MeasurementError(f"no current for code {missing[0]}")
+    return [float(merged[code]) for code in range(dco.CODES)]
+
+
+# TDC thresholds
+
+def tdc_thresholds(offsets, ones, delta):
+    """The 16 thresholds (REF-minus-DIV offset where the ones count first reaches 1 to 16) from a
+    sweep's probes, and how many were extrapolated. A bracketed level is its bracket's midpoint;
+    a level that the sweep does not bracket is the nearest bracketed one moved by Delta a level."""
+    if not (np.isfinite(delta) and delta > 0):
+        raise tdc.MeasurementError(f"Delta must be positive, got {delta!r}")
+    found = {}
+    for level in range(1, tdc.BITS + 1):
+        try:
+            found[level] = sum(tdc.boundary(offsets, ones, level)) / 2
+        except tdc.NoBracket:
+            pass
+    if not found:
+        raise tdc.MeasurementError("the sweep brackets no threshold")
+    thresholds = []
+    for level in range(1, tdc.BITS + 1):
+        nearest = min(found, key=lambda known: (abs(known - level), known))
+        thresholds.append(found[nearest] + (level - nearest) * delta)
+    if np.any(np.diff(thresholds) <= 0):
+        raise tdc.MeasurementError("the TDC's thresholds do not rise with the ones count")
+    return thresholds, tdc.BITS - len(found)
+
+
+def tdc_transfer(folder):
+    """Delta, the 16 thresholds and the count extrapolated, from the TDC bench's transfer sweep."""
+    bench = load_bench("tdc")
+    readings = []
+
+    # transfer() keeps its probes to itself, so its run is wrapped here to keep them as well
+    class Kept(bench.Run):
+        def probes(self):
+            found = super().probes()
+            readings.append(found)
+            return found
+
+    bench.Run = Kept
+    header, netlist, _ = spice.environment()
+    delta, *_ = bench.transfer(header, netlist, folder)
+    if len(readings) != 1:
+        raise tdc.MeasurementError(f"the transfer sweep read {len(readings)} runs, not one")
+    thresholds, extrapolated = tdc_thresholds(*readings[0], delta)
+    return delta, thresholds, extrapolated
+
+
+# Bench
+
+def measure(folder, header, netlist, vdd, timer):
+    """Every measurement of the fit file, over at most JOBS ngspice runs at a time."""
+    idac_bench = load_bench("idac")
+    pairs = idac_bench.PAIRS
+    draw_codes = sorted({code for pair in pairs for code in pair})
+    sigma = spice.parameter("vt_sigma")
+    seeds = int(spice.parameter("mismatch_seeds"))
+    cells = subcircuits(netlist.read_text(), ["bias", "idac"])
+    parts = [list(range(first, first + dco.CODES // JOBS)) for first in range(0, dco.CODES, dco.CODES // JOBS)]
+
+    # jobs start in the order given, the draws first since the worst draw's run waits for them
+    pool = ThreadPoolExecutor(JOBS)
+    try:
+        draws = {seed: pool.submit(timer.run, f"idac_seed{seed}", idac_run, header, cells, folder, vdd,
+                                   f"model_seed{seed}", draw_codes, sigma, seed)
+                 for seed in range(1, seeds + 1)}
+        transfer = pool.submit(timer.run, "tdc_transfer", tdc_transfer, folder)
+        nominal = [pool.submit(timer.run, f"idac_nominal_{codes[0]}", idac_run, header, cells, folder, vdd,
+                               f"model_nominal{codes[0]}", codes) for codes in parts]
+        tuning = [pool.submit(timer.run, f"tuning_bands_{group[0]}_{group[-1]}", tuning_run, group, folder,
+                              f"tuning{group[0]}") for group in tuning_groups()]
+        drawn = {seed: job.result() for seed, job in draws.items()}
+        seed, _ = worst_draw(drawn, pairs)
+        worst = [pool.submit(timer.run, f"idac_worst_{codes[0]}", idac_run, header, cells, folder, vdd,
+                             f"model_worst{codes[0]}", codes, sigma, seed) for codes in parts]
+        delta, thresholds, extrapolated = transfer.result()
+        readings, drifts = [], []
+        for job in tuning:
+            found, drift = job.result()
+            readings += found
+            drifts += drift
+        nominal_a = full_table([job.result() for job in nominal])
+        worst_a = full_table([job.result() for job in worst])
+    finally:
+        # a failed job stops the jobs that have not started, so the bench fails without waiting for them
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    bands, proportional = tuning_tables(readings)
+    unit = idac.lsb(dict(enumerate(nominal_a)))
+    worst_steps = idac.steps(dict(enumerate(worst_a)), idac.carries(pairs), unit)
+    sigma_lsb = carry_sigma(drawn, pairs, unit)
+    read = [abs(drift) for drift in drifts if drift is not None]
+    log(f"model: {len(readings)} tuning windows, largest drift within a read window "
+        f"{max(read, default=float('nan')):.0f} ppm, {len(drifts) - len(read)} windows too short to split")
+    return {
+        "bands": bands,
+        "proportional": proportional,
+        "idac": {"vring": VRING, "nominal_a": nominal_a, "worst_a": worst_a, "worst_seed": seed,
+                 "worst_carry_lsb": min(worst_steps.values()), "carry_sigma_lsb": sigma_lsb},
+        "tdc": {"delta_s": delta, "thresholds_s": thresholds, "extrapolated": extrapolated},
+    }
+
+
+def write_fit(path, corner, vdd, temp, measured):
+    record = {"made_by": fit.MADE_BY, "corner": corner, "vdd": vdd, "temp": temp} | measured
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def ring_for(found, draw):
+    """Band -> the model's ring in that band, with the integral DAC's steps of `draw`."""
+    def ring(band):
+        add, remove = fit.proportional_banks(found, band)
+        return model.Oscillator(fit.oscillator_table(found, band, draw), add, remove)
+    return ring
+
+
+def run_model(found):
+    """Bandwidth and peaking of the trimmed loop at every N, with the integral DAC's steps as
+    measured and with the worst mismatch draw's, and an MSB change at 3 sigma of a unary carry's
+    error while the loop tracks at 6 GHz.
+
+    A trim that fails leaves its N with no trimmed loop, so the rows get no figure and the bench
+    fails after printing everything else.
+    """
+    converter = model.Converter(fit.thresholds(found))
+    middle = fit.mid_code_hz(found)
+    results, failures = [], []
+    for draw in ("nominal", "worst"):
+        ring = ring_for(found, draw)
+        for ratio in model.RATIOS:
+            band = model.band_search(middle, ratio * model.F_REF)
+            try:
+                found_loop = response.trimmed_loop(ring(band), converter, ratio, band)
+            except model.TrimError as problem:
+                print(f"# {draw:7s} N {ratio:2d} band {band:2d}: the trim fails: {problem}")
+                failures.append(f"N = {ratio} with the {draw} DAC steps")
+                continue
+            trim = found_loop.trim
+            print(f"# {draw:7s} N {ratio:2d} band {band:2d} word {found_loop.word:7.2f}: "
+                  f"g_p {trim.g_p:.5f} g_i {trim.g_i:.4f} (steps {trim.steps[0]}, {trim.steps[1]}), kp {trim.kp_code} "
+                  f"ki {trim.ki_code}; {found_loop.bandwidth_hz / 1e6:.3f} MHz, {found_loop.peaking_db:.2f} dB; "
+                  f"linear {found_loop.linear_bandwidth_hz / 1e6:.3f} MHz, {found_loop.linear_peaking_db:.2f} dB"
+                  + ("; a DAC moves DIV the wrong way" if trim.wrong_way else ""))
+            results.append((draw, found_loop))
+
+    # an MSB change at 6 GHz, the unary carry nearest the lock word off by 3 sigma either way
+    locked = next((found_loop for draw, found_loop in results if draw == "nominal" and found_loop.ratio == 24), None)
+    figures = {"carry_3sigma_lsb": 3 * found.carry_sigma_lsb}
+    if locked is not None:
+        unit = 1 << dco.BINARY
+        boundary = int(np.clip(round(locked.word / unit) * unit, unit, dco.CODES - unit))
+        error = 3 * found.carry_sigma_lsb
+        peaks = [response.msb_crossing(ring_for(found, "nominal")(locked.band), converter, 24, locked.trim, boundary,
+                                       sign * error)[0] for sign in (1, -1)]
+        print(f"# MSB change at code {boundary} with the carry {error:.1f} LSB high and low (3 sigma): "
+              f"largest |e| {peaks[0]} and {peaks[1]}")
+        figures["msb_change_peak_code"] = max(peaks)
+
+    for draw in ("nominal", "worst"):
+        own = [found_loop for kind, found_loop in results if kind == draw]
+        if own:
+            low, high, peak = response.worst(own)
+            figures[f"{draw}_bandwidth_min_mhz"] = low.bandwidth_hz / 1e6
+            figures[f"{draw}_bandwidth_max_mhz"] = high.bandwidth_hz / 1e6
+            figures[f"{draw}_peaking_db"] = peak.peaking_db
+    if results:
+        figures["bandwidth_linear_gap_pct"] = response.linear_gap_pct([found_loop for _, found_loop in results])
+    if failures:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        raise model.TrimError("no trimmed loop, so no bandwidth or peaking, at " + "; ".join(failures))
+
+    low, high, peak = response.worst([found_loop for _, found_loop in results])
+    for name, chosen in (("least bandwidth", low), ("greatest bandwidth", high), ("greatest peaking", peak)):
+        draw = next(draw for draw, found_loop in results if found_loop is chosen)
+        print(f"# {name}: N = {chosen.ratio}, {draw} DAC steps")
+    figures |= {"bandwidth_min_mhz": low.bandwidth_hz / 1e6, "bandwidth_max_mhz": high.bandwidth_hz / 1e6,
+                "peaking_db": peak.peaking_db}
+    return figures
+
+
+def main():
+    wall = time.monotonic()
+    timer = Timer()
+    try:
+        header, netlist, folder = spice.environment()
+        vdd = spice.parameter("vdd")
+        temp = spice.parameter("temp")
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise spice.SimulationError("SIGNOFF_CORNER is not set")
+        measured = measure(folder, header, netlist, vdd, timer)
+        path = Path(folder) / FIT_NAME
+        write_fit(path, corner, vdd, temp, measured)
+        found = fit.load(path)
+    except (spice.SimulationError, ValueError) as problem:
+        log(f"model: {problem}")
+        return 1
+    finally:
+        draws = [seconds for name, seconds in timer.seconds.items() if name.startswith("idac_seed")]
+        for name, seconds in sorted(timer.seconds.items(), key=lambda item: -item[1]):
+            if not name.startswith("idac_seed"):
+                log(f"model: {name} {seconds:.0f} s of ngspice")
+        if draws:
+            log(f"model: idac draws, {len(draws)} runs of {min(draws):.0f} to {max(draws):.0f} s, {sum(draws):.0f} s in all")
+        log(f"model: blocks measured in {(time.monotonic() - wall) / 60:.1f} minutes")
+
+    low = fit.oscillator_table(found, dco.BANDS - 1)
+    high = fit.oscillator_table(found, 0)
+    middle = fit.mid_code_hz(found)
+    print(f"delta_ps = {found.delta_s * 1e12:.4f}")
+    print(f"tdc_extrapolated = {found.extrapolated}")
+    print(f"band0_top_ghz = {high[-1] / 1e9:.5f}")
+    print(f"band15_bottom_ghz = {low[0] / 1e9:.5f}")
+    print(f"band0_mid_ghz = {middle[0] / 1e9:.5f}")
+    print(f"band15_mid_ghz = {middle[-1] / 1e9:.5f}")
+    print(f"proportional_band0_khz = {fit.proportional_hz(found, 0) / 1e3:.4f}")
+    print(f"proportional_band15_khz = {fit.proportional_hz(found, dco.BANDS - 1) / 1e3:.4f}")
+    print(f"idac_lsb_ua = {(found.nominal_a[-1] - found.nominal_a[0]) / (dco.CODES - 1) * 1e6:.5f}")
+    print(f"idac_worst_seed = {found.worst_seed}")
+    print(f"idac_worst_carry_lsb = {found.worst_carry_lsb:.4f}")
+
+    try:
+        figures = run_model(found)
+    except (ValueError, model.TrimError) as problem:
+        log(f"model: {problem}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

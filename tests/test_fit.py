@@ -1,0 +1,323 @@
+"""The fit file's loader and tables, and the model bench's own readings."""
+
+import copy
+import importlib.util
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hakea import dco, fit, idac, tdc
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = np.arange(fit.CODES)
+MEASURED = [0, 256, 512, 768, 1023]
+BASE_A = 1.5e-3
+LSB_A = 0.75e-6
+CARRY = 544
+CARRY_A = -3 * LSB_A
+HZ_PER_A = 4e12
+BAND_HZ = [6.6e9 / (1 + 0.2 * band) for band in range(fit.BANDS)]
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def line_hz(band, current):
+    return BAND_HZ[band] + HZ_PER_A * (np.asarray(current) - BASE_A)
+
+
+def record(nominal=None, worst=None):
+    """A fit whose bands are exactly linear in the DAC current."""
+    if nominal is None:
+        nominal = BASE_A + LSB_A * CODES
+    if worst is None:
+        worst = 2 * nominal
+    return {
+        "made_by": "benches/model.py", "corner": "tt", "vdd": 0.7, "temp": 25.0,
+        "bands": [{"band": band, "codes": list(MEASURED), "hz": list(line_hz(band, np.asarray(nominal)[MEASURED]))}
+                  for band in range(fit.BANDS)],
+        "proportional": [{"band": band, "code": 512, "hz_per_code": -180e3 + 5e3 * band,
+                          "add_hz_per_code": -200e3 + 5e3 * band, "remove_hz_per_code": -160e3 + 5e3 * band}
+                         for band in range(fit.BANDS)],
+        "idac": {"vring": 0.38, "nominal_a": list(nominal), "worst_a": list(worst), "worst_seed": 7,
+                 "worst_carry_lsb": -2.5, "carry_sigma_lsb": 15.0},
+        "tdc": {"delta_s": 6.5e-12, "thresholds_s": [6.5e-12 * (level - 8.5) for level in range(1, 17)],
+                "extrapolated": 6},
+    }
+
+
+def write(tmp_path, content, name="fit.json"):
+    path = tmp_path / name
+    path.write_text(content if isinstance(content, str) else json.dumps(content))
+    return path
+
+
+# Tables
+
+def test_table_follows_the_line_and_a_planted_carry(tmp_path):
+    nominal = BASE_A + LSB_A * CODES + np.where(CODES >= CARRY, CARRY_A, 0.0)
+    found = fit.load(write(tmp_path, record(nominal)))
+    for band in (0, 9, 15):
+        table = fit.oscillator_table(found, band)
+        assert table.shape == (fit.CODES,)
+        assert np.allclose(table, line_hz(band, nominal), rtol=0, atol=1e-3)
+        step = table[CARRY] - table[CARRY - 1]
+        assert step == pytest.approx(HZ_PER_A * (LSB_A + CARRY_A), rel=1e-6)
+        assert step < 0
+
+
+def test_table_extrapolates_past_the_measured_codes(tmp_path):
+    content = record()
+    for entry in content["bands"]:
+        entry["codes"] = [256, 512, 768]
+        entry["hz"] = list(line_hz(entry["band"], BASE_A + LSB_A * np.array([256, 512, 768])))
+    found = fit.load(write(tmp_path, content))
+    table = fit.oscillator_table(found, 3)
+    assert table[0] == pytest.approx(line_hz(3, BASE_A), rel=1e-12)
+    assert table[1023] == pytest.approx(line_hz(3, BASE_A + 1023 * LSB_A), rel=1e-12)
+
+
+def test_worst_draw_meets_the_nominal_ends_and_keeps_its_step(tmp_path):
+    nominal = BASE_A + LSB_A * CODES
+    worst = 1.2e-3 + 0.9 * LSB_A * CODES + np.where(CODES >= CARRY, CARRY_A, 0.0)
+    found = fit.load(write(tmp_path, record(nominal, worst)))
+    mapped = fit.currents(found, "worst")
+    assert mapped[0] == pytest.approx(nominal[0], rel=1e-12)
+    assert mapped[-1] == pytest.approx(nominal[-1], rel=1e-12)
+    scale = (nominal[-1] - nominal[0]) / (worst[-1] - worst[0])
+    assert mapped[CARRY] - mapped[CARRY - 1] == pytest.approx((0.9 * LSB_A + CARRY_A) * scale, rel=1e-6)
+    table = fit.oscillator_table(found, 2, draw="worst")
+    assert table[CARRY] - table[CARRY - 1] == pytest.approx(HZ_PER_A * (0.9 * LSB_A + CARRY_A) * scale, rel=1e-6)
+    assert table[0] == pytest.approx(fit.oscillator_table(found, 2)[0], rel=1e-12)
+    with pytest.raises(ValueError):
+        fit.oscillator_table(found, 2, draw="best")
+
+
+def test_accessors(tmp_path):
+    found = fit.load(write(tmp_path, record()))
+    assert fit.proportional_hz(found, 0) == pytest.approx(-180e3)
+    assert fit.proportional_hz(found, 15) == pytest.approx(-105e3)
+    assert fit.proportional_banks(found, 0) == pytest.approx((-200e3, -160e3))
+    assert fit.proportional_banks(found, 15) == pytest.approx((-125e3, -85e3))
+    assert fit.thresholds(found)[0] == pytest.approx(-7.5 * 6.5e-12)
+    middle = fit.mid_code_hz(found)
+    assert middle.shape == (fit.BANDS,)
+    assert middle[4] == pytest.approx(line_hz(4, BASE_A + 512 * LSB_A), rel=1e-12)
+    with pytest.raises(ValueError):
+        fit.oscillator_table(found, 16)
+
+
+# Loader
+
+def test_missing_empty_and_garbled_files_fail(tmp_path):
+    with pytest.raises(fit.FitError, match="no such"):
+        fit.load(tmp_path / "absent.json")
+    with pytest.raises(fit.FitError, match="empty"):
+        fit.load(write(tmp_path, "  \n"))
+    with pytest.raises(fit.FitError, match="not valid JSON"):
+        fit.load(write(tmp_path, json.dumps(record())[:-40]))
+    with pytest.raises(fit.FitError, match="object"):
+        fit.load(write(tmp_path, "[1, 2]"))
+
+
+def spoilt(change):
+    content = record()
+    change(content)
+    return content
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda c: c.pop("tdc"), "tdc: missing"),
+    (lambda c: c["idac"].pop("worst_seed"), "idac.worst_seed: missing"),
+    (lambda c: c["bands"].pop(), "bands: holds 15"),
+    (lambda c: c["idac"]["nominal_a"].pop(), "idac.nominal_a: holds 1023"),
+    (lambda c: c["tdc"]["thresholds_s"].append(1e-10), "tdc.thresholds_s: holds 17"),
+    (lambda c: c["bands"][3]["hz"].pop(), r"bands\[3\].hz: holds 4"),
+    (lambda c: c["tdc"]["thresholds_s"].reverse(), "tdc.thresholds_s: does not increase"),
+    (lambda c: c["bands"][5]["hz"].reverse(), r"bands\[5\].hz: does not increase"),
+    (lambda c: c["bands"][5]["codes"].reverse(), r"bands\[5\].codes: does not increase"),
+    (lambda c: c["bands"][2].update(band=3), r"bands\[2\].band"),
+    (lambda c: c["proportional"][1].update(hz_per_code="fast"), r"proportional\[1\].hz_per_code"),
+    (lambda c: c["proportional"][1].pop("remove_hz_per_code"), r"proportional\[1\].remove_hz_per_code: missing"),
+    (lambda c: c["idac"].update(carry_sigma_lsb=-1.0), "idac.carry_sigma_lsb"),
+    (lambda c: c["idac"].update(worst_a=c["idac"]["worst_a"][::-1]), "idac.worst_a: does not rise"),
+    (lambda c: c["tdc"].update(delta_s=-6.5e-12), "tdc.delta_s"),
+    (lambda c: c.update(made_by="benches/loop.py"), "made_by"),
+    (lambda c: c.update(vdd="0.7"), "vdd"),
+])
+def test_inconsistent_files_fail(tmp_path, change, key):
+    with pytest.raises(fit.FitError, match=key):
+        fit.load(write(tmp_path, spoilt(change)))
+
+
+def test_non_finite_values_fail(tmp_path):
+    text = json.dumps(record()).replace('"delta_s": 6.5e-12', '"delta_s": NaN')
+    with pytest.raises(fit.FitError, match="tdc.delta_s"):
+        fit.load(write(tmp_path, text))
+    content = record()
+    content["idac"]["nominal_a"][100] = float("inf")
+    with pytest.raises(fit.FitError, match=r"idac.nominal_a\[100\]"):
+        fit.load(write(tmp_path, json.dumps(content)))
+
+
+def test_error_names_the_file(tmp_path):
+    path = write(tmp_path, spoilt(lambda c: c.pop("bands")), name="corner_fit.json")
+    with pytest.raises(fit.FitError, match="corner_fit.json: bands: missing"):
+        fit.load(path)
+
+
+# The bench's readings
+
+def test_thresholds_from_a_sweep_and_extrapolation():
+    model = bench()
+    delta, centre = 6.0e-12, 1.0e-12
+    true = centre + delta * (np.arange(1, 17) - 8.5)
+    offsets = np.arange(-30e-12, 30.1e-12, 2.5e-12)
+    ones = [int(np.sum(offset >= true)) for offset in offsets]
+    found, extrapolated = model.tdc_thresholds(offsets, ones, delta)
+    assert len(found) == 16
+    bracketed = [level for level in range(1, 17) if min(ones) < level <= max(ones)]
+    assert extrapolated == 16 - len(bracketed)
+    assert extrapolated > 0
+    assert np.max(np.abs(np.array(found) - true)) <= 1.25e-12 + 1e-18
+    # a level outside the sweep is the nearest bracketed one moved by Delta a level
+    assert found[0] == pytest.approx(found[bracketed[0] - 1] - (bracketed[0] - 1) * delta)
+    assert found[15] == pytest.approx(found[bracketed[-1] - 1] + (16 - bracketed[-1]) * delta)
+
+
+def test_thresholds_fail_on_bad_sweeps():
+    model = bench()
+    offsets = [-5e-12, 0.0, 5e-12]
+    with pytest.raises(tdc.MeasurementError):
+        model.tdc_thresholds(offsets, [9, 8, 7], 6e-12)
+    with pytest.raises(tdc.MeasurementError):
+        model.tdc_thresholds(offsets, [8, 8, 8], 6e-12)
+    with pytest.raises(tdc.MeasurementError):
+        model.tdc_thresholds(offsets, [7, 8, 9], -6e-12)
+    with pytest.raises(tdc.MeasurementError):
+        model.tdc_thresholds(offsets, [7, 8], 6e-12)
+
+
+def test_worst_draw_is_the_lowest_carry_in_either_order():
+    model = bench()
+    pairs = [(0, 1), (31, 32), (63, 64)]
+
+    def draw(step_31, step_63, first=1.0):
+        return {0: 0.0, 1: first, 31: 10.0, 32: 10.0 + step_31, 63: 20.0, 64: 20.0 + step_63}
+
+    low, high = draw(-4.0, 1.0, first=-9.0), draw(0.5, -2.0)
+    assert model.worst_draw({1: low, 2: high}, pairs) == (1, -4.0)
+    assert model.worst_draw({1: high, 2: low}, pairs) == (2, -4.0)
+    # (0, 1) is not a carry, so its low step does not count
+    seed, step = model.worst_draw({3: draw(1.0, 1.0, first=-50.0), 4: draw(0.9, 1.0)}, pairs)
+    assert seed == 4 and step == pytest.approx(0.9)
+    with pytest.raises(idac.MeasurementError):
+        model.worst_draw({}, pairs)
+    with pytest.raises(idac.MeasurementError):
+        model.worst_draw({1: {0: 0.0, 1: 1.0, 31: 2.0}}, pairs)
+
+
+def test_full_table_needs_every_code_once():
+    model = bench()
+    halves = [{code: float(code) for code in range(512)}, {code: float(code) for code in range(512, 1024)}]
+    assert model.full_table(halves) == [float(code) for code in range(1024)]
+    with pytest.raises(idac.MeasurementError, match="code 700"):
+        model.full_table([halves[0], {code: 1.0 for code in range(512, 1024) if code != 700}])
+    with pytest.raises(idac.MeasurementError, match="twice"):
+        model.full_table(halves + [{5: 1.0}])
+
+
+def test_idac_values_are_read_and_a_stalled_bias_fails():
+    model = bench()
+    text = "i_0 = 1.5e-03\ng_0 = 4.4e-01\ni_1 = 1.5008e-03\ng_1 = 4.4e-01\nstatics_done = 1\n"
+    assert model.read_currents(text, [0, 1]) == {0: 1.5e-3, 1: 1.5008e-3}
+    with pytest.raises(Exception, match="i_1"):
+        model.read_currents(text.replace("i_1 = 1.5008e-03\n", ""), [0, 1])
+    with pytest.raises(Exception, match="statics_done"):
+        model.read_currents(text.replace("statics_done = 1\n", ""), [0, 1])
+    with pytest.raises(Exception, match="bias is not running"):
+        model.read_currents(text.replace("g_1 = 4.4e-01", "g_1 = 0.05"), [0, 1])
+
+
+def test_tuning_tables_and_the_proportional_sign():
+    model = bench()
+    readings = []
+    for band in range(dco.BANDS):
+        for code in model.TUNING_CODES:
+            readings.append((band, code, 0, 5e9 + 1e6 * code - 1e8 * band))
+        middle = 5e9 + 512e6 - 1e8 * band
+        # the ring drifts up by 2 kHz a window while the proportional DAC is read
+        readings.append((band, 512, -32, middle + 32 * 150e3 + 2e3))
+        readings.append((band, 512, 32, middle - 32 * 150e3 + 4e3))
+        readings.append((band, 512, -32, middle + 32 * 150e3 + 6e3))
+    bands, proportional = model.tuning_tables(readings[::-1])
+    assert bands[7]["codes"] == list(model.TUNING_CODES)
+    assert bands[7]["hz"][2] == pytest.approx(5e9 + 512e6 - 7e8)
+    assert proportional[3]["hz_per_code"] == pytest.approx(-150e3, rel=1e-9)
+    # the rest reading is 4 kHz below the +32 reading's drift line, so each bank moves by 4 kHz / 32
+    assert proportional[3]["add_hz_per_code"] == pytest.approx(-150e3 + 4e3 / 32, rel=1e-9)
+    assert proportional[3]["remove_hz_per_code"] == pytest.approx(-150e3 - 4e3 / 32, rel=1e-9)
+    with pytest.raises(ValueError, match="band 4 has 0 readings at code 768"):
+        model.tuning_tables([row for row in readings if row[:3] != (4, 768, 0)])
+    with pytest.raises(ValueError, match="band 0 has 2 readings at code 0"):
+        model.tuning_tables(readings + readings[:1])
+    with pytest.raises(ValueError, match="does not hold"):
+        model.tuning_tables(readings + [(2, 300, 0, 5e9)])
+    with pytest.raises(ValueError, match="read"):
+        model.tuning_tables(readings[:-1] + [readings[-1][:3] + (float("nan"),)])
+
+
+def test_tuning_plan_keeps_steps_small():
+    model = bench()
+    windows = model.tuning_plan([4, 5])
+    settings = [(window.band, window.code, window.pcode) for window in windows]
+    assert len(settings) == 2 * (len(model.TUNING_CODES) + 3)
+    assert len(set(settings)) == 2 * (len(model.TUNING_CODES) + 2)
+    for before, after in zip(windows[:-1], windows[1:]):
+        assert abs(after.code - before.code) <= 256
+        assert after.band == before.band or after.code == before.code
+        if after.band != before.band:
+            assert after.settle == model.BAND_SETTLE
+    groups = model.tuning_groups()
+    assert sorted(band for group in groups for band in group) == list(range(dco.BANDS))
+
+
+def test_subcircuits_picks_the_named_cells():
+    model = bench()
+    text = (".subckt ring a b\nN1 a b 0 0 nmos_lvt\n.ends ring\n.subckt bias vdd vss\nN2 vdd vss 0 0 nmos_lvt\n.ends bias\n"
+            ".subckt idac vdd\nN3 vdd 0 0 0 nmos_lvt\n.ends idac\n")
+    picked = model.subcircuits(text, ["bias", "idac"])
+    assert "ring" not in picked and "N2" in picked and "N3" in picked
+    with pytest.raises(Exception, match="tdc"):
+        model.subcircuits(text, ["bias", "tdc"])
+    with pytest.raises(Exception, match="no .ends"):
+        model.subcircuits(".subckt bias a\nN1 a a 0 0 nmos_lvt\n", ["bias"])
+
+
+def test_fit_file_round_trip(tmp_path):
+    model = bench()
+    content = record()
+    measured = {key: copy.deepcopy(content[key]) for key in ("bands", "proportional", "idac", "tdc")}
+    path = tmp_path / "model_fit.json"
+    model.write_fit(path, "ss_hot", 0.665, 125.0, measured)
+    found = fit.load(path)
+    assert (found.corner, found.vdd, found.temp) == ("ss_hot", 0.665, 125.0)
+    assert found.worst_seed == 7 and found.extrapolated == 6
+
+
+def test_carry_sigma_takes_the_largest_unary_carry():
+    model = bench()
+    pairs = [(15, 16), (31, 32), (63, 64)]
+    first = {15: 0.0, 16: 1.0, 31: 0.0, 32: 1.0, 63: 0.0, 64: 1.0}
+    second = {15: 0.0, 16: 10.0, 31: 0.0, 32: 3.0, 63: 0.0, 64: 1.0}
+    # the binary carry 15 to 16 spreads most but is not a unary carry
+    assert model.carry_sigma({1: first, 2: second}, pairs, 1.0) == pytest.approx(2 ** 0.5)
+    assert model.carry_sigma({2: second, 1: first}, pairs, 0.5) == pytest.approx(2 * 2 ** 0.5)
+    with pytest.raises(Exception, match="no unary carry"):
+        model.carry_sigma({1: first, 2: second}, [(15, 16)], 1.0)
