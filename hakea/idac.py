@@ -63,6 +63,34 @@ def carry_low(statistics, pairs):
     return lows[pair], pair
 
 
+def unit_steps(statistics):
+    """(least mean - 3 sigma, its pair, largest mean + 3 sigma, its pair) over {pair: (mean, sigma)}."""
+    if not statistics:
+        raise MeasurementError("no steps to judge")
+    lows, highs = {}, {}
+    for pair, (mean, sigma) in statistics.items():
+        if not (np.isfinite(mean) and np.isfinite(sigma) and sigma >= 0):
+            raise MeasurementError(f"step {pair} has no usable mean and sigma ({mean!r}, {sigma!r})")
+        lows[pair] = mean - 3 * sigma
+        highs[pair] = mean + 3 * sigma
+    low_pair = min(lows, key=lows.get)
+    high_pair = max(highs, key=highs.get)
+    return lows[low_pair], low_pair, highs[high_pair], high_pair
+
+
+def own_statistics(draws, pairs):
+    """{pair: (mean, sigma)} of the steps with each draw counted in its own LSB, which leaves out
+    the gain that the whole draw shares."""
+    drawn = [steps(currents, pairs, lsb(currents)) for currents in draws]
+    return {pair: spread([found[pair] for found in drawn]) for pair in pairs}
+
+
+def gain_spread(nominal, draws):
+    """(mean, sigma) of the draws' LSBs over the nominal LSB."""
+    unit = lsb(nominal)
+    return spread([lsb(currents) / unit for currents in draws])
+
+
 def worst_step_error(nominal_steps):
     """(signed step - 1 of largest size, its pair) over {pair: step in LSBs}."""
     if not nominal_steps:
@@ -85,6 +113,7 @@ def figures(nominal, draws, pairs):
     drawn = [steps(currents, pairs, unit) for currents in draws]
     statistics = {pair: spread([found[pair] for found in drawn]) for pair in pairs}
     low, low_pair = carry_low(statistics, carries(pairs))
+    unit_low, _, unit_high, _ = unit_steps(statistics)
     error, error_pair = worst_step_error(nominal_steps)
     return {
         "lsb_ua": unit * 1e6,
@@ -94,13 +123,15 @@ def figures(nominal, draws, pairs):
         "step_31_32_sigma_lsb": statistics[(31, 32)][1],
         "step_511_512_sigma_lsb": statistics[(511, 512)][1],
         "carry_low_3sigma_lsb": low,
+        "unit_step_low_3sigma_lsb": unit_low,
+        "unit_step_high_3sigma_lsb": unit_high,
         "nominal_worst_step_error_lsb": abs(error),
     }, statistics, (low_pair, error_pair, error)
 
 
 def worse(first, second):
-    """Per figure, the worse of two sets: the larger sigma or error, the least carry low and
-    LSB, and the mean farther from 1 LSB."""
+    """Per figure, the worse of two sets: the larger sigma, error or highest step, the least carry,
+    lowest step and LSB, and the mean farther from 1 LSB."""
     if set(first) != set(second):
         raise MeasurementError("the two sets of figures do not match")
     result = {}
@@ -108,7 +139,7 @@ def worse(first, second):
         a, b = first[name], second[name]
         if name.endswith("_mean_lsb"):
             result[name] = a if abs(a - 1) >= abs(b - 1) else b
-        elif name in ("carry_low_3sigma_lsb", "lsb_ua"):
+        elif name in ("carry_low_3sigma_lsb", "unit_step_low_3sigma_lsb", "lsb_ua"):
             result[name] = min(a, b)
         else:
             result[name] = max(a, b)

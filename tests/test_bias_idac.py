@@ -228,6 +228,38 @@ def test_carry_low_sign():
         idac.carry_low({}, [])
 
 
+def test_unit_steps_known_answer():
+    statistics = {(0, 1): (1.0, 0.1), (31, 32): (0.9, 0.05), (511, 512): (1.1, 0.02)}
+    low, low_pair, high, high_pair = idac.unit_steps(statistics)
+    assert low == pytest.approx(0.7)
+    assert low_pair == (0, 1)
+    assert high == pytest.approx(1.3)
+    assert high_pair == (0, 1)
+
+
+def test_unit_steps_both_orders():
+    first = {(0, 1): (1.0, 0.05), (31, 32): (0.8, 0.1)}
+    second = {(31, 32): (1.0, 0.05), (0, 1): (0.8, 0.1)}
+    assert idac.unit_steps(first) == (pytest.approx(0.5), (31, 32), pytest.approx(1.15), (0, 1))
+    assert idac.unit_steps(second) == (pytest.approx(0.5), (0, 1), pytest.approx(1.15), (31, 32))
+    # a carry that is large but tight against a unit step that is loose
+    found = idac.unit_steps({(31, 32): (2.0, 0.01), (0, 1): (1.0, 0.4)})
+    assert found == (pytest.approx(-0.2), (0, 1), pytest.approx(2.2, abs=1e-3), (0, 1))
+
+
+def test_unit_steps_negative_step():
+    low, _, high, _ = idac.unit_steps({(31, 32): (-1.0, 0.5)})
+    assert low == pytest.approx(-2.5)
+    assert high == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("statistics", [{}, {(0, 1): (float("nan"), 0.1)}, {(0, 1): (1.0, float("inf"))},
+                                        {(0, 1): (1.0, -0.1)}])
+def test_unit_steps_garbled_fails(statistics):
+    with pytest.raises(idac.MeasurementError):
+        idac.unit_steps(statistics)
+
+
 def test_worst_step_error_both_orders():
     assert idac.worst_step_error({(0, 1): 1.2, (31, 32): 0.5}) == (pytest.approx(-0.5), (31, 32))
     assert idac.worst_step_error({(0, 1): 0.5, (31, 32): 1.2}) == (pytest.approx(-0.5), (0, 1))
@@ -252,8 +284,37 @@ def test_figures_of_dac_with_one_bad_carry():
     assert found["step_31_32_sigma_lsb"] == pytest.approx(math.sqrt(16 / 3))
     assert found["step_15_16_sigma_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert found["carry_low_3sigma_lsb"] == pytest.approx(1.0 - 3 * math.sqrt(16 / 3))
+    assert found["unit_step_low_3sigma_lsb"] == pytest.approx(1.0 - 3 * math.sqrt(16 / 3))
+    assert found["unit_step_high_3sigma_lsb"] == pytest.approx(1.0 + 3 * math.sqrt(16 / 3))
     assert low_pair == (31, 32)
     assert found["nominal_worst_step_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_own_statistics_leave_out_the_shared_gain():
+    pairs = [(0, 1), (31, 32)]
+    draws = []
+    for scale in (0.8, 1.3):
+        currents = linear(lsb=0.6e-6 * scale)
+        for code in range(32, 1024):
+            currents[code] += 2 * 0.6e-6 * scale  # a carry three cells tall
+        draws.append(currents)
+    statistics = idac.own_statistics(draws, pairs)
+    # the range is two cells longer, so the own LSB is 1025/1023 of a cell
+    assert statistics[(0, 1)][0] == pytest.approx(1023 / 1025)
+    assert statistics[(31, 32)][0] == pytest.approx(3 * 1023 / 1025)
+    assert statistics[(31, 32)][1] == pytest.approx(0.0, abs=1e-9)
+    mean, sigma = idac.gain_spread(linear(), draws)
+    assert mean == pytest.approx(1.05 * 1025 / 1023)
+    assert sigma == pytest.approx(0.5 / math.sqrt(2) * 1025 / 1023)
+
+
+def test_own_statistics_garbled_fails():
+    broken = linear()
+    broken[1023] = float("nan")
+    with pytest.raises(idac.MeasurementError):
+        idac.own_statistics([linear(), broken], [(0, 1)])
+    with pytest.raises(idac.MeasurementError):
+        idac.gain_spread(linear(), [linear()])
 
 
 def test_figures_need_the_named_carries():
@@ -263,11 +324,14 @@ def test_figures_need_the_named_carries():
 
 def test_worse_both_orders():
     low = {"lsb_ua": 0.76, "step_31_32_mean_lsb": 4.0, "step_31_32_sigma_lsb": 5.0,
-           "carry_low_3sigma_lsb": -11.0, "nominal_worst_step_error_lsb": 3.4}
+           "carry_low_3sigma_lsb": -11.0, "unit_step_low_3sigma_lsb": 0.8,
+           "unit_step_high_3sigma_lsb": 1.1, "nominal_worst_step_error_lsb": 3.4}
     high = {"lsb_ua": 0.79, "step_31_32_mean_lsb": -3.5, "step_31_32_sigma_lsb": 5.5,
-            "carry_low_3sigma_lsb": -10.0, "nominal_worst_step_error_lsb": 3.0}
+            "carry_low_3sigma_lsb": -10.0, "unit_step_low_3sigma_lsb": 0.9,
+            "unit_step_high_3sigma_lsb": 1.2, "nominal_worst_step_error_lsb": 3.0}
     expected = {"lsb_ua": 0.76, "step_31_32_mean_lsb": -3.5, "step_31_32_sigma_lsb": 5.5,
-                "carry_low_3sigma_lsb": -11.0, "nominal_worst_step_error_lsb": 3.4}
+                "carry_low_3sigma_lsb": -11.0, "unit_step_low_3sigma_lsb": 0.8,
+                "unit_step_high_3sigma_lsb": 1.2, "nominal_worst_step_error_lsb": 3.4}
     assert idac.worse(low, high) == expected
     assert idac.worse(high, low) == expected
     with pytest.raises(idac.MeasurementError):
