@@ -232,9 +232,10 @@ the least headroom there. The steps settle closer to their final frequency withi
 cycle than before, which we take to be the resistor cells switching without a gate to charge.
 
 The bias bench (``signoff sim signoff/hakea.toml bias --corner C``, schematic) also ran with
-attempt 3 at tt and ss_hot on 2026-12-21. The mirror gate settles in 86.3 ns at tt and 128.8 ns
-at ss_hot (123.4 ns at -40 °C, 0.665 V and R x1.2), inside the 240 ns of ``bias_settle`` and
-``bias_settle_crossing``. The sign-off run gave 117 ns at ss_hot.
+attempt 3 at all three corners on 2026-12-21. The mirror gate settles in 86.3 ns at tt, 128.8 ns
+at ss_hot and 57.1 ns at ff_cold, and in at most 123.4 ns at -40 °C, 0.665 V and R x1.2, inside
+the 240 ns of ``bias_settle`` and ``bias_settle_crossing``. The sign-off run gave 117 ns at
+ss_hot.
 
 Device count
 ------------
@@ -256,4 +257,4 @@ Open items
 - The ring's drift at the top code from -40 to 125 °C grows from 12% to 18% (tt, R x0.8,
   0.665 V), because the cells follow vdd - vsum and not the bias.
 - Not run: the idac bench at ss_hot and ff_cold for attempt 2, the osc bench at ss_hot and
-  ff_cold, the bias bench at ff_cold, and the loop bench (its sweep, settling and spur rows).
+  ff_cold, and the loop bench (its sweep, settling and spur rows).
