@@ -4,10 +4,12 @@
 The real bias (en high) drives the idac, whose output is held by a source at a fixed vring. Each
 draw puts delvtrand on every device of bias and idac and runs DC operating points at the codes
 below, at vring 0.35 and 0.42 V (the ring's operating range). One LSB is the nominal run's mean
-step (I(1023) - I(0)) / 1023, and every draw's steps are counted in it. The unit-step figures
-take the lowest mean less three sigma and the highest mean plus three sigma over every pair,
-carries included. Each figure is the worse of the two vring levels: the larger sigma, error or
-highest step, the least carry and lowest step, and the mean farthest from 1 LSB.
+step (I(1023) - I(0)) / 1023, and every draw's steps are counted in it, except in the unit-step
+figures. Those take the lowest mean less three sigma and the highest mean plus three sigma over
+every pair, carries included, with each draw's steps counted in that draw's own LSB, because the
+loop's trim reads the gain of its own DAC; the same in the nominal LSB are printed beside them.
+Each figure is the worse of the two vring levels: the larger sigma, error or highest step, the
+least carry and lowest step, and the mean farthest from 1 LSB.
 """
 
 import argparse

@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hakea import agreement, dco, edges, loopdeck, loopfit, model, spice  # noqa: E402
-from hakea.bias import window_mean  # noqa: E402
 from hakea.loopdeck import PERIOD  # noqa: E402
 
 TARGET_HZ = 6e9
@@ -155,9 +154,7 @@ def prerun(folder, band, word, vdd, initial, carry=None):
     later = div[(div - refbuf > ref[FREE_CYCLES - 1] + 0.75 * PERIOD) & (div < PRERUN_SWITCH)]
     if later.size == 0:
         raise spice.SimulationError("no DIV edge to align on before the prerun's code step")
-    time_axis, current = traces["isupply"]
-    supply = -window_mean(time_axis, current, *PRERUN_FIRST)
-    found = dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES, supply=supply)
+    found = dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES)
     if carry is not None:
         found["carry"] = (carry, third[0])
     return found, rusage(log)
@@ -226,20 +223,6 @@ def ramp(folder, name, band, word, division, vdd, initial, dac, step, offset):
     return [row["error"] for row in rows], rusage(log)
 
 
-def in_range(errors, first=1):
-    """(first, last) of the longest stretch of codes inside the TDC's range, from `first` on."""
-    best, start = (first, first - 1), None
-    for k in range(first, len(errors) + 1):
-        inside = k < len(errors) and abs(errors[k]) < 8
-        if inside and start is None:
-            start = k
-        elif not inside and start is not None:
-            if k - start > best[1] - best[0] + 1:
-                best = (start, k - 1)
-            start = None
-    return best
-
-
 def calibrate(folder, band, word, division, vdd, initial, oscillator, delta):
     """g_I and g_P in TDC LSBs per cycle per code, from open-loop ramps.
 
@@ -267,7 +250,7 @@ def calibrate(folder, band, word, division, vdd, initial, oscillator, delta):
         results = [future.result() for future in futures]
     slopes, fitted = [], []
     for (dac, code, _), (errors, usage) in zip(runs, results):
-        first, last = in_range(errors)
+        first, last = loopfit.in_range(errors, first=1)
         fit = loopfit.ramp_gain(errors, first, last, code)
         slopes.append(fit.gain * code)
         fitted.append((dac, code, fit, errors, usage))
@@ -615,14 +598,9 @@ def main():
         plot([(rows, STEP_CYCLE, "settling run, behavioural ring")], Path(folder) / f"settle_{corner}.png", corner)
         return
 
-    # The transistor run starts from the rest state at the preset's whole code, as at_code() assumes,
-    # with the operating point drawing the prerun's running supply current.
-    held = loopdeck.operating_point(folder, band, start, vdd, level=first["level"])
-    initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"],
-                                       load=measured["supply"] - held["current"])
-    print(f"# operating point: {held['current'] * 1e3:.4f} mA with the ring held, {measured['supply'] * 1e3:.4f} mA "
-          f"running in the prerun; pbias {held['nodes'].get('xdpll.xdco.pbias', float('nan')):.5f} V, then "
-          f"{initial['nodes'].get('xdpll.xdco.pbias', float('nan')):.5f} V")
+    # the transistor run starts from the rest state at the preset's whole code, as at_code() assumes
+    if start != word:
+        initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"])
     traces, aligned, usage, seconds = transistor_loop(folder, band, division, vdd, initial, logic, cycles=options.cycles)
     print(f"# run 'transistor' (every block on transistors at {corner}): {usage['points']:.0f} points, "
           f"{usage['iterations']:.0f} iterations, {seconds / 60:.1f} minutes")

@@ -287,6 +287,38 @@ The run's analysis stopped on a time point that ngspice wrote twice; the figures
 analysis run again on each run's own files after the fix, with no simulation rerun
 (``doc/attempts/lock-corners.rst``). The slope gap at ss_hot stays open in ``signoff/pending``.
 
+Step 7: the loop model
+----------------------
+
+The model bench (``signoff sim signoff/hakea.toml model --corner C``) first ran by hand at tt and
+ff_cold on 2026-12-21 with the integral DAC of current cells. It measured its blocks in 5.9 and
+9.4 minutes with four ngspice jobs at a time (the tuning runs take most of it), and the model
+itself then took 4 to 5 s. With the DAC's nominal steps the trimmed loop gave 3.82 to 3.98 MHz at
+tt and 3.52 to 3.70 MHz at ff_cold. But the trim failed wherever the lock word sat beside a carry
+far from one LSB: with the worst mismatch draw at 8 of 13 ratios at tt and at all of them at
+ff_cold, and with the nominal steps at N = 15 at ff_cold. An MSB change at 6 GHz with the unary
+carry 3σ off (50 and 57 LSB) drove the TDC to its end code.
+
+The integral DAC was then rebuilt with resistor cells (``doc/attempts/idac-carries.rst``, attempt
+3), and every bench that it touches ran by hand at each corner on the same day: the idac bench
+(least carry 0.36, 0.49 and 0.27 LSB at tt, ss_hot and ff_cold; every step 0.77 to 1.29 LSB in
+the draw's own LSB), the osc bench at all 8 conditions of each corner, the bias bench, the loop
+bench, and the model bench. The model now trims at every N with both draws, and gives 3.53 to
+4.08 MHz of bandwidth and at most 0.99 dB of peaking over the three corners (datasheet, Loop
+model).
+
+With the DAC of resistor cells the loop bench gave, at tt, ss_hot and ff_cold: settling in 9, 7
+and 14 cycles, a spur of -79.6, -78.6 and -75.2 dBc, 1.43, 1.16 and 1.88 mW, no count or sign
+error, the sweep within 0.0066, 0.026 and 0.0093% of the prerun in frequency and 1.80, 1.52 and
+0.57% in code slope, and transistor runs of 56.2, 55.8 and 57.8 minutes (173,220 to 173,274
+points) with up to nine other ngspice jobs beside them. The model beside each run agreed within
+14.5, 46.7 and 3.8% (``doc/attempts/model-agreement.rst``).
+
+``make model-speed`` times the model against the behavioural ngspice settling run over the same
+40 reference cycles. On 2026-12-21 at tt the settling run took 1,464 s (165,185 points) and the
+model 87 µs once compiled, 3.2 s with numba's compile on the first call, so the model is
+1.7 × 10\ :sup:`7` times faster (465 times with the compile).
+
 CI time
 -------
 

@@ -427,9 +427,15 @@ Blocks) in these points.
      - Single devices of 512 fins, not stacked
      - There is no headroom for a stack at ss_hot.
    * - idac
-     - Each cell is switched at its gate, between pbias and vdd, rather than steered
-     - A steering switch in series would take drain headroom that the cells and the shared
-       cascode need, and no current is dumped.
+     - Each switched cell is a resistor from vdd to the cascode's source through a PMOS switch in
+       deep triode, rather than a current cell on pbias. The base leg stays a current cell on
+       pbias. MSB changes need no hysteresis
+     - With one 15 mV threshold draw on every device, a current cell of any practical size moves
+       by a sixth to a half of its own current, and a carry's sigma was 12 to 20 LSB. Resistors
+       carry no mismatch here, and each cell scales its switch's fins with its weight and its
+       resistor with the inverse, so a switch's offset moves its cell by about 0.1%. Every step,
+       carries included, is then 0.77 to 1.29 LSB at three sigma in the draw's own LSB, so an
+       MSB change is as small as any other step.
 
 Block results
 -------------
@@ -522,6 +528,14 @@ ring was within 1.94% one reference cycle after each step (worst at the same con
 supply pushing was again 0.40 to 0.98% per 10 mV. That reading is taken well inside the bias filter's 0.5 µs time constant, so it
 leaves out the bias core's own, slower response to the supply.
 
+The integral DAC of resistor cells came after all of the above. The osc bench run by hand through
+``signoff sim signoff/hakea.toml osc`` at all 24 conditions with it (2026-12-21, schematic) gave
+a lowest frequency of at most 2.579 GHz (ff_cold, 125 °C, 0.735 V, R ×0.8), a highest of at
+least 6.638 GHz (ss_hot, -40 °C, 0.665 V, R ×1.2), a band overlap of at least 42.8%, no
+prescaler error at the top band (up to 15.1 GHz at ff_cold, 125 °C, 0.735 V, R ×0.8), a duty
+error of at most 2.50%, the ring within 0.36% of each step one reference cycle after it, and a
+supply pushing of 0.28 to 1.27% per 10 mV.
+
 DACs and bias
 ~~~~~~~~~~~~~
 
@@ -553,9 +567,15 @@ corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic).
      - 86 ns at tt, 117 ns at ss_hot, 57 ns at ff_cold. At -40 °C, 0.665 V and R ×1.2: 100 ns
        (tt), 123 ns (ss_hot), 85 ns (ff_cold)
 
-The idac's current against vring was measured with an earlier cell size and has not been rerun.
-Its span of ±18.8% at tt is below the ±25% of the plan, and its LSB at the bottom of the range
-reaches 0.051% against 0.05%.
+The idac figures in this table are of the earlier DAC of current cells. The DAC of resistor
+cells, in the idac bench run by hand at each corner on 2026-12-21 (32 draws), has an LSB of
+0.85 µA at tt, 0.73 µA at ss_hot and 0.97 µA at ff_cold, code 1023 over code 0 of 1.71, 1.81 and
+1.62 in current, a least carry of 0.36, 0.49 and 0.27 LSB at three sigma, and every measured step
+within 0.77 to 1.29 LSB at three sigma in each draw's own LSB. The draws' LSB spreads by 14 to 23%
+(one sigma), because the voltage across the cells is the difference of two gate-source voltages,
+each with its own offset. The trim measures that gain, so it does not reach the loop. The bias
+bench with this DAC settled the mirror gate in 86, 129 and 57 ns, and in at most 123 ns at
+-40 °C, 0.665 V and R ×1.2.
 
 Divider and buffer
 ~~~~~~~~~~~~~~~~~~
@@ -642,7 +662,7 @@ Device counts
    * - bias
      - 19
    * - idac
-     - 116
+     - 114 (and 36 resistors)
    * - ring
      - 6
    * - bank
@@ -662,7 +682,7 @@ Device counts
    * - tdc
      - 449
 
-The loop holds 774 FinFETs in all, and the prescaler and counters together make the divider's 118.
+The loop holds 772 FinFETs in all, and the prescaler and counters together make the divider's 118.
 
 Review items
 ------------
@@ -676,12 +696,77 @@ Two findings of the second design review were checked by their own benches.
    * - Item
      - Status
    * - S1
-     - Open. The idac bench finds the carries non-monotonic at three sigma by about 50 LSB
-       (row ``idac_carry_monotonic``). The fix comes with the trim.
+     - Closed. With the integral DAC's cells made of resistors and switches, the least carry is
+       0.27 to 0.49 LSB at three sigma (row ``idac_carry_monotonic``), every step lies within
+       0.77 to 1.29 LSB in the draw's own LSB (rows ``idac_unit_step_low`` and
+       ``idac_unit_step_high``), and the model trims at every N with the worst draw.
    * - S2
      - Closed. A 40 times copy of the core branch with an NMOS-only bypass switch settles the
        mirror gate within 1 mV in 57 to 117 ns at the corners and 85 to 123 ns at -40 °C,
        0.665 V and R ×1.2 (rows ``bias_settle`` and ``bias_settle_crossing``).
+
+Loop model
+----------
+
+The loop model (``hakea/model.py``, with the logic's arithmetic in ``hakea/loopmath.py``) runs
+the loop one reference edge at a time. Between REF rises the ring's frequency is constant: the
+band's table of frequency against integral word, plus p times the add bank's or the remove
+bank's Hz per code. DIV is every N ring cycles, integrated exactly across the REF rises where the
+codes change. The TDC reads tau = REF minus DIV against 16 measured thresholds, with the lead/lag
+end codes outside them. The logic is the RTL's arithmetic bit for bit (tdc_decode, loop_filter
+with its word widths and gear, sigma_delta with its clamp) and its latency, so sample n sets both
+DACs at REF rise n+1. A test holds the Python logic against Icarus on the same 1,006-cycle error
+sequence, gear on and off, and another against the behavioural ngspice loop cycle for cycle.
+The model has inputs for ring, REF and TDC noise, and they are zero: there is no noise estimate
+yet, and no figure here is random jitter.
+
+The model bench (``benches/model.py``) measures at its corner the tuning curves of all 16 bands
+(integral codes 0, 256, 512, 768 and 1023), both proportional banks at code 512 of each band, the
+integral DAC's current at every code (nominal, and the mismatch draw with the lowest carry of
+the idac bench's 32), and the TDC's transfer. It writes ``model_fit.json``, which
+``hakea/fit.py`` reads back with checks on every key, and builds each band's table by reading
+every code at its own DAC current, so the DAC's carries are in it. At each N it then runs band
+search on the bands' frequencies at code 512, finds the lock word, trims as the on-chip trim will
+(the integral word held, each DAC stepped up and down around the lock word, lines fitted to the
+TDC's ramps, Kp and Ki set for G = 0.072 and Ki/Kp = 1/64) and reads the closed loop's response
+to a REF phase modulation of three TDC steps from 0.5 to 20 MHz. The linear z-domain loop with
+the same gains is printed beside it.
+
+.. list-table:: Model bench run by hand at each corner on 2026-12-21 (model, on the schematic's blocks)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Bandwidth after trim, N = 12 to 24, both draws
+     - 3.82 to 3.97 MHz
+     - 3.69 to 4.08 MHz
+     - 3.53 to 3.72 MHz
+   * - Peaking after trim, both draws
+     - 0.72 dB
+     - 0.82 dB
+     - 0.99 dB
+   * - Linear loop with the same gains
+     - 3.92 to 3.94 MHz, 1.2 dB
+     - 3.92 to 3.94 MHz, 1.2 dB
+     - 3.92 to 3.94 MHz, 1.2 dB
+   * - Unary carry, 3σ of its error
+     - 0.64 LSB
+     - 0.42 LSB
+     - 0.75 LSB
+   * - Largest ``|e|`` through an MSB change at 6 GHz with that error
+     - 1
+     - 1
+     - 2
+
+Both draws means the integral DAC's nominal steps and the steps of the idac bench's draw with
+the lowest carry. The model reads a bandwidth up to 10% below the linear loop's, because its TDC
+is quantised at three steps of modulation, and less peaking for the same reason. With the
+earlier DAC of current cells (carries 27 to 38 LSB off in the worst draw, and 4 LSB off even in
+the nominal DAC at ff_cold) the trim failed wherever the lock word sat beside a carry, at 8 of 13
+ratios at tt and all 13 at ff_cold, and an MSB change drove the TDC to its end code.
 
 Closed loop
 -----------

@@ -92,7 +92,10 @@ First review
        30 ps.
      - Agreement on the total frequency word through the fitted gains, normalised to its peak.
        Delta at least 5 ps at ff_cold.
-     - tdc bench (``delta_ps`` at ff_cold). The agreement runs come with the model.
+     - tdc bench (``delta_ps`` at ff_cold). The loop bench runs the model with its own readings
+       beside the transistor run and prints ``trajectory_error_pct`` with
+       ``trajectory_sensitivity_pct``, the figure's largest move for half a TDC step of resting
+       phase or 2 ps of thresholds. Both are open (``doc/attempts/model-agreement.rst``).
    * - R10
      - major
      - The 40-cycle transistor run was budgeted at 30 minutes but costs 30 to 80 minutes a
@@ -152,12 +155,14 @@ that shows it.
      - A 15 mV offset changes a current source's current by about 15% whatever its size, so an
        integral LSB step can be 1 +- 2.8 LSB and an MSB carry 1 +- 5.5 LSB. A trim that steps
        one code can read a gain several times wrong.
-     - Held for the plan, and worse in the circuit: a carry's sigma is 12 to 20 LSB, because the
-       binary cells share one reference chain and the few-fin LSB devices move far more than 15%.
-       The fix (a unary LSB section overlapping one MSB, MSB changes with hysteresis, a trim on the
-       mean of several steps) comes with the trim, and the row stays open until then.
-     - idac bench, row ``idac_carry_monotonic`` (mean less three sigma of each carry over 32
-       draws). The model's rows over idac draws come with the model.
+     - Held for the plan, and worse in the circuit: a carry's sigma was 12 to 20 LSB, because
+       every current cell moves by a large share of its own current. The switched cells are now
+       resistors from vdd to the cascode's source through PMOS switches in deep triode, scaled by
+       weight, so a switch's offset moves its cell by about 0.1%.
+     - idac bench, rows ``idac_carry_monotonic`` (least carry 0.27 to 0.49 LSB at three sigma),
+       ``idac_unit_step_low`` and ``idac_unit_step_high`` (every step 0.77 to 1.29 LSB in the
+       draw's own LSB), runs by hand on 2026-12-21. The model bench repeats the trimmed loop at
+       every N with the worst of the 32 draws.
    * - S2
      - major
      - The 20 uA bias core can move the 100 pF filter only about 50 mV in the 0.25 us bias wait.
@@ -224,17 +229,21 @@ between its parts. The findings and what became of them follow.
      - The idac's unary cells run at about 0.125 V across them, so the ring follows vring and
        the supply more than the plan assumed.
      - Measured before designing around it.
-     - osc bench prints ``supply_pushing_pct_per_10mv`` at every corner. The model's supply
-       noise input comes with the model.
+     - osc bench prints ``supply_pushing_pct_per_10mv`` at every corner. The model has a noise
+       input for it, zero until the noise estimate exists.
    * - L3
      - blocking
      - A carry's sigma of 12 to 20 LSB puts the sigma-delta's dither across steps far from one
        LSB, and a negative step is a dead zone.
-     - Unit-cell steps wherever the dither can cross, MSB changes with hysteresis, and a trim on
-       the cells around the lock word.
-     - Comes with the model. ``idac_carry_monotonic`` stays open until then. Meanwhile the
-       loop bench reads its code slopes between two carries and, when the preset lies within
-       four codes of a carry, reads the code across it too (failure note 47).
+     - Every step that the dither can cross is within 0.7 to 1.3 LSB at three sigma, carries
+       included, because the cells are resistors scaled by weight (see S1). MSB changes then
+       need no hysteresis: their error at three sigma is under 0.7 LSB.
+     - idac bench rows ``idac_unit_step_low`` and ``idac_unit_step_high``. The model bench runs an
+       MSB change at 6 GHz with the unary carry three sigma off either way and prints the largest
+       ``|e|`` (``msb_change_peak_code``, 1 at tt and ss_hot by hand on 2026-12-21, against 8 with
+       the old cells), and its bandwidth and peaking rows repeat every N with the worst draw.
+       The loop bench still reads its code slopes between two carries and, when the preset lies
+       within four codes of a carry, reads the code across it too (failure note 47).
    * - L4
      - major
      - The bias settles in 1.1 us at tt and 5.9 us at ss_hot against a 0.25 us bias wait.
@@ -245,8 +254,8 @@ between its parts. The findings and what became of them follow.
      - major
      - With the step at cycle 2 of 28, the spur window held the step's own settling.
      - The 40-cycle run with the step on the first aligned cycle and the spur from the last 24.
-     - loop bench prints ``settle_cycles`` beside ``spur_dbc``. The model's noiseless share of
-       the spur comes with the model.
+     - loop bench prints ``settle_cycles`` beside ``spur_dbc``, and the model's noiseless run over
+       the same window beside them (``model_spur_dbc``, the step's own share).
    * - L6
      - minor
      - ``hakea/spice.py`` kept a corner table and wrote corner headers of its own.

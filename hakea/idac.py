@@ -113,7 +113,8 @@ def figures(nominal, draws, pairs):
     drawn = [steps(currents, pairs, unit) for currents in draws]
     statistics = {pair: spread([found[pair] for found in drawn]) for pair in pairs}
     low, low_pair = carry_low(statistics, carries(pairs))
-    unit_low, _, unit_high, _ = unit_steps(statistics)
+    nominal_low, _, nominal_high, _ = unit_steps(statistics)
+    unit_low, _, unit_high, _ = unit_steps(own_statistics(draws, pairs))
     error, error_pair = worst_step_error(nominal_steps)
     return {
         "lsb_ua": unit * 1e6,
@@ -125,6 +126,8 @@ def figures(nominal, draws, pairs):
         "carry_low_3sigma_lsb": low,
         "unit_step_low_3sigma_lsb": unit_low,
         "unit_step_high_3sigma_lsb": unit_high,
+        "nominal_lsb_step_low_3sigma": nominal_low,
+        "nominal_lsb_step_high_3sigma": nominal_high,
         "nominal_worst_step_error_lsb": abs(error),
     }, statistics, (low_pair, error_pair, error)
 
@@ -139,7 +142,7 @@ def worse(first, second):
         a, b = first[name], second[name]
         if name.endswith("_mean_lsb"):
             result[name] = a if abs(a - 1) >= abs(b - 1) else b
-        elif name in ("carry_low_3sigma_lsb", "unit_step_low_3sigma_lsb", "lsb_ua"):
+        elif name in ("carry_low_3sigma_lsb", "unit_step_low_3sigma_lsb", "nominal_lsb_step_low_3sigma", "lsb_ua"):
             result[name] = min(a, b)
         else:
             result[name] = max(a, b)

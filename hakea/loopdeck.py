@@ -183,14 +183,11 @@ def start_lines(initial, vdd):
     return lines
 
 
-def operating_point(folder, band, word, vdd, level=None, load=0.0):
+def operating_point(folder, band, word, vdd, level=None):
     """Node voltages and supply current of the loop at rest, for transient runs that start from them.
 
     The ring's nodes are held at 0 V, or with `level` (their running mean) at level - SKEW,
-    level and level + SKEW. `load` (A) is drawn from vdd in the operating point alone, so that the
-    supply network, vdd and the bias filter start where the running ring's mean current puts
-    them; the held ring draws a different current, and pbias, on 100 pF behind 5 kohm, would
-    otherwise relax for microseconds after the start.
+    level and level + SKEW.
 
     ngspice finds no operating point with the divider in place, because its TSPC loops have no
     stable state with the clock at mid-rail. So the point is found without the divider, DIV held
@@ -211,7 +208,6 @@ def operating_point(folder, band, word, vdd, level=None, load=0.0):
     control = text.index(".tran")
     levels = [0.0] * 3 if level is None else [level - SKEW, level, level + SKEW]
     holds = "".join(f"Vhold{k} {node} 0 {held:.4f}\n" for k, (node, held) in enumerate(zip(RING, levels)))
-    holds += f"Iload vdd 0 {load:.6e}\n"
     text = text[:control] + holds + ".control\nop\nprint all\necho op_done = 1\n.endc\n.end\n"
     log = spice.run(text, folder, "at_rest", minutes=10)
     found = {match[1].lower(): float(match[2]) for match in re.finditer(rf"(?m)^(\S+) = ({spice.NUMBER})\s*$", log)}

@@ -103,6 +103,21 @@ def settle_cycles(codes, step_cycle):
     return int(settled)
 
 
+def in_range(codes, first=0):
+    """(first, last) of the longest stretch of codes inside the TDC's range, from `first` on;
+    (first, first - 1) when there is none."""
+    best, start = (first, first - 1), None
+    for k in range(first, len(codes) + 1):
+        inside = k < len(codes) and abs(codes[k]) < END_CODE
+        if inside and start is None:
+            start = k
+        elif not inside and start is not None:
+            if k - start > best[1] - best[0] + 1:
+                best = (start, k - 1)
+            start = None
+    return best
+
+
 def ramp_gain(codes, first, last, code_step):
     """Open-loop DAC gain in TDC LSB per reference cycle per DAC code, with the fit's residual.
 

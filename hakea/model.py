@@ -385,19 +385,6 @@ class Trim:
     wrong_way: bool
 
 
-def _in_range(error):
-    best, start = (0, -1), None
-    for k in range(len(error) + 1):
-        inside = k < len(error) and abs(error[k]) < 8
-        if inside and start is None:
-            start = k
-        elif not inside and start is not None:
-            if k - start > best[1] - best[0] + 1:
-                best = (start, k - 1)
-            start = None
-    return best
-
-
 def _ramp(oscillator, converter, ratio, hold):
     """Slope of one open-loop ramp in TDC codes per cycle, or None when under 24 usable cycles."""
     logic = Logic(0, 0, 0)
@@ -413,7 +400,7 @@ def _ramp(oscillator, converter, ratio, hold):
     start = float(np.clip(-rough * (TRIM_CYCLES - 1) / 2, -6.5, 6.5))
     ramp = run(oscillator, converter, logic, ratio, TRIM_CYCLES, start_offset=converter.offset_for(start), hold=hold)
 
-    first, last = _in_range(ramp.error)
+    first, last = loopfit.in_range(ramp.error)
     if last - first + 1 < loopfit.LEAST_RAMP_CYCLES:
         return None
     try:

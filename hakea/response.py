@@ -95,8 +95,12 @@ def msb_crossing(ring, converter, ratio, trim, boundary, error_lsb, cycles=CROSS
     lsb = (ring.hz[boundary + 15] - ring.hz[boundary - 16]) / 31
     rate = CROSSING_CODES * lsb / ring.hz[boundary] / cycles
     index = np.arange(cycles)
-    ramp = -model.PERIOD * rate * index ** 2 / 2
-    # the target itself moves with the ramp, so the preset sits where the ring runs at REF's first rate
+
+    # REF starts where the ring runs at the preset, then its frequency rises slowly
+    whole = int(np.floor(start))
+    start_hz = ring.hz[whole] + (start - whole) * (ring.hz[whole + 1] - ring.hz[whole])
+    period = ratio / start_hz
+    ramp = (period - model.PERIOD) * index - period * rate * index ** 2 / 2
     logic = model.Logic(trim.kp_code, trim.ki_code, int(round(start * 65536)))
     result = model.run(faulty, converter, logic, ratio, cycles, start_offset=converter.offset_for(0), ref_offset=ramp)
     crossed = np.flatnonzero(result.word >= boundary)

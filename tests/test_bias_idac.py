@@ -284,8 +284,13 @@ def test_figures_of_dac_with_one_bad_carry():
     assert found["step_31_32_sigma_lsb"] == pytest.approx(math.sqrt(16 / 3))
     assert found["step_15_16_sigma_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert found["carry_low_3sigma_lsb"] == pytest.approx(1.0 - 3 * math.sqrt(16 / 3))
-    assert found["unit_step_low_3sigma_lsb"] == pytest.approx(1.0 - 3 * math.sqrt(16 / 3))
-    assert found["unit_step_high_3sigma_lsb"] == pytest.approx(1.0 + 3 * math.sqrt(16 / 3))
+    assert found["nominal_lsb_step_low_3sigma"] == pytest.approx(1.0 - 3 * math.sqrt(16 / 3))
+    assert found["nominal_lsb_step_high_3sigma"] == pytest.approx(1.0 + 3 * math.sqrt(16 / 3))
+    # in each draw's own LSB: 3 cells over 1025/1023 of a cell, and -1 cell over 1021/1023
+    up, down = 3 * 1023 / 1025, -1023 / 1021
+    mean, sigma = (up + down) / 2, abs(up - down) / 2 * math.sqrt(4 / 3)
+    assert found["unit_step_low_3sigma_lsb"] == pytest.approx(mean - 3 * sigma)
+    assert found["unit_step_high_3sigma_lsb"] == pytest.approx(mean + 3 * sigma)
     assert low_pair == (31, 32)
     assert found["nominal_worst_step_error_lsb"] == pytest.approx(0.0, abs=1e-9)
 
@@ -325,13 +330,16 @@ def test_figures_need_the_named_carries():
 def test_worse_both_orders():
     low = {"lsb_ua": 0.76, "step_31_32_mean_lsb": 4.0, "step_31_32_sigma_lsb": 5.0,
            "carry_low_3sigma_lsb": -11.0, "unit_step_low_3sigma_lsb": 0.8,
-           "unit_step_high_3sigma_lsb": 1.1, "nominal_worst_step_error_lsb": 3.4}
+           "unit_step_high_3sigma_lsb": 1.1, "nominal_worst_step_error_lsb": 3.4,
+           "nominal_lsb_step_low_3sigma": 0.3, "nominal_lsb_step_high_3sigma": 1.9}
     high = {"lsb_ua": 0.79, "step_31_32_mean_lsb": -3.5, "step_31_32_sigma_lsb": 5.5,
             "carry_low_3sigma_lsb": -10.0, "unit_step_low_3sigma_lsb": 0.9,
-            "unit_step_high_3sigma_lsb": 1.2, "nominal_worst_step_error_lsb": 3.0}
+            "unit_step_high_3sigma_lsb": 1.2, "nominal_worst_step_error_lsb": 3.0,
+            "nominal_lsb_step_low_3sigma": 0.4, "nominal_lsb_step_high_3sigma": 1.7}
     expected = {"lsb_ua": 0.76, "step_31_32_mean_lsb": -3.5, "step_31_32_sigma_lsb": 5.5,
                 "carry_low_3sigma_lsb": -11.0, "unit_step_low_3sigma_lsb": 0.8,
-                "unit_step_high_3sigma_lsb": 1.2, "nominal_worst_step_error_lsb": 3.4}
+                "unit_step_high_3sigma_lsb": 1.2, "nominal_worst_step_error_lsb": 3.4,
+                "nominal_lsb_step_low_3sigma": 0.3, "nominal_lsb_step_high_3sigma": 1.9}
     assert idac.worse(low, high) == expected
     assert idac.worse(high, low) == expected
     with pytest.raises(idac.MeasurementError):

@@ -321,3 +321,33 @@ def test_carry_sigma_takes_the_largest_unary_carry():
     assert model.carry_sigma({2: second, 1: first}, pairs, 0.5) == pytest.approx(2 * 2 ** 0.5)
     with pytest.raises(Exception, match="no unary carry"):
         model.carry_sigma({1: first, 2: second}, [(15, 16)], 1.0)
+
+
+def realistic(content, hz_per_code=0.9e6):
+    """The record's bands with the ring's own step, about 0.03% a code at 3 GHz."""
+    nominal = np.asarray(content["idac"]["nominal_a"])
+    for entry in content["bands"]:
+        band = entry["band"]
+        entry["hz"] = list(BAND_HZ[band] + hz_per_code / LSB_A * (nominal[MEASURED] - BASE_A))
+    return content
+
+
+def test_run_model_on_a_clean_fit(tmp_path):
+    from hakea import model
+    figures = bench().run_model(fit.load(write(tmp_path, realistic(record()))))
+    assert 3.5 < figures["bandwidth_min_mhz"] <= figures["bandwidth_max_mhz"] < 4.5
+    assert figures["peaking_db"] < 2
+    assert figures["msb_change_peak_code"] == 8
+    assert figures["carry_3sigma_lsb"] == pytest.approx(45.0)
+    assert isinstance(model.RATIOS, range)
+
+
+def test_run_model_fails_where_the_steps_break_the_trim(tmp_path):
+    from hakea import model
+    nominal = BASE_A + LSB_A * CODES
+    # steps of +7 and -5 LSB in turn: a one-code step ramps too fast for the TDC at any word
+    steps = np.where(CODES[:-1] % 2 == 0, 7.0, -5.0) * LSB_A
+    content = realistic(record(nominal=nominal))
+    content["idac"]["worst_a"] = list(nominal[0] + np.concatenate([[0.0], np.cumsum(steps)]))
+    with pytest.raises(model.TrimError, match="N = 12 with the worst DAC steps"):
+        bench().run_model(fit.load(write(tmp_path, content)))

@@ -9,20 +9,22 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
+from hakea import loopfit  # noqa: E402
 from hakea.loopdeck import PERIOD  # noqa: E402
 
 VDD = 0.7
 
 
 def test_in_range_takes_the_longest_stretch():
-    assert loop.in_range([6, 5, 3, 0, -2, -6, -8, -8]) == (1, 5)
-    assert loop.in_range([0, 1, 2, 8, 1, 2, 3, 4, -8]) == (4, 7)
-    assert loop.in_range([0, 1, 2, 3, 8, 1, 2, -8]) == (1, 3)
+    assert loopfit.in_range([6, 5, 3, 0, -2, -6, -8, -8], first=1) == (1, 5)
+    assert loopfit.in_range([0, 1, 2, 8, 1, 2, 3, 4, -8], first=1) == (4, 7)
+    assert loopfit.in_range([0, 1, 2, 3, 8, 1, 2, -8], first=1) == (1, 3)
 
 
 def test_in_range_skips_the_landing_cycle_and_end_codes():
-    assert loop.in_range([8, 7, 7]) == (1, 2)
-    assert loop.in_range([0, -8, 8]) == (1, 0)
+    assert loopfit.in_range([8, 7, 7], first=1) == (1, 2)
+    assert loopfit.in_range([0, -8, 8], first=1) == (1, 0)
+    assert loopfit.in_range([3, 2, 8, 1]) == (0, 1)
 
 
 def synthetic(spur_cycles=0.002, step_error=-4, p_after=3, word_slope=-0.01, current=-2e-3, ratio=24):

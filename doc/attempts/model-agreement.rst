@@ -14,10 +14,11 @@ arithmetic, and its p is read from the run. Before the comparison the bench move
 resting phase by half a TDC step either way and its thresholds by 2 ps either way, and prints the
 largest change of the figure as ``trajectory_sensitivity_pct``.
 
-Every attempt below was run on the files of the sign-off run of a076050 (2026-12-20) at tt,
-ss_hot and ff_cold, with the loop bench's analysis run again and no transistor simulation rerun.
+Attempts 1 to 3 were run on the files of the sign-off run of a076050 (2026-12-20) at tt, ss_hot
+and ff_cold, with the loop bench's analysis run again and no transistor simulation rerun.
 Attempt 3 also ran the integral DAC's DC operating points at the 32 codes of the preset's unary
-block, as the bench does now.
+block, as the bench does now. Attempts 4 and 5 ran the loop bench whole at each corner by hand
+on 2026-12-21 (``signoff sim signoff/hakea.toml loop --corner C``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -47,6 +48,20 @@ block, as the bench does now.
      - 9.0%
      - 53.2%
      - 17.6 to 23.0%
+   * - 4
+     - As 3, with the transistor run's operating point drawing the prerun's running supply
+       current, so that vdd and pbias start at their running levels (not kept)
+     - 35.2%
+     - 45.5%
+     - 58.0%
+     - 3.5 to 19.6%
+   * - 5
+     - As 3 (attempt 4 taken back), with the integral DAC of resistor cells and its 2048-fin
+       cascode in the circuit (kept)
+     - 14.5%
+     - 46.7%
+     - 3.8%
+     - 11.1 to 32.0%
 
 The sensitivity check fails at every corner (at most 5% is needed), so the comparison itself is
 not yet robust. In these 40 cycles one TDC code carries a large share of the step, and the running
@@ -59,6 +74,19 @@ about 90 to 100 ppm slower than the prerun's reading at the preset. The DAC's ow
 the cause (attempt 3: the nominal DAC is linear to 0.003 LSB across codes 623 to 639). The tail
 matches the slow relaxation of pbias after the run starts from the operating point, whose supply
 current differs from the running one: about 30 uV of pbias over 130 ns at ss_hot, which moves the
-ring about 0.75 ppm a nanosecond (loop runs by hand on 2026-12-20). Next candidates: start
-the transistor run with the bias filter at its running level, and read the add bank at the
-codes the loop uses in the step (p from 6 to 19) rather than at +32.
+ring about 0.75 ppm a nanosecond (loop runs by hand on 2026-12-20).
+
+Attempt 4 started the transistor run from an operating point that draws the prerun's running
+current (a source of 0.10 to 0.21 mA on vdd in the operating point alone), which moved pbias by
+60 to 160 uV. At tt the figure fell to 35.2% and its sensitivity to 6.8%, and the first code
+read the whole step (-4 at tt, against -3 before). But the prerun, which gives the preset, still
+started from the old operating point, so the ring ran off its preset by about 13 proportional
+codes at ff_cold, and the transistor loop took 42 cycles to settle there (against the
+specification's 32). The change was taken back. A preset and a transistor run that both start
+from the running state, for example a prerun from the corrected operating point, is the next
+candidate, with the add bank read at the codes the loop uses in the step (p from 6 to 19).
+
+Attempt 5 is the loop with the integral DAC of resistor cells (``doc/attempts/idac-carries.rst``),
+whose sweep and prerun now agree in code slope within 1.8% at every corner. The figure meets
+the row at tt and ff_cold but not at ss_hot, and the sensitivity check still fails at every
+corner, so the row stays open.

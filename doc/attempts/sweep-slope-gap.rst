@@ -65,3 +65,8 @@ cycle, at four times the loss of the keepers on the largest capacitor.
 
 Attempts 4 and 5 are runs of the whole loop bench by hand at ss_hot on 2026-12-20
 (``signoff sim signoff/hakea.toml loop --corner ss_hot``, 40 cycles, schematic).
+
+A sixth run met the row at every corner. With the integral DAC of resistor cells and its
+2048-fin cascode (``doc/attempts/idac-carries.rst``, attempt 3), the loop bench run by hand at
+each corner on 2026-12-21 read gaps of 1.80% at tt, 1.52% at ss_hot (codes 616 and 632) and
+0.57% at ff_cold, with the band capacitors' NMOS keepers of attempt 5 unchanged.

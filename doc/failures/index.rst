@@ -186,3 +186,11 @@ These are the design failures met during bring-up, one note each.
    * - 48
      - loop bench
      - Analysis stopped on a time point that ngspice wrote twice.
+
+   * - 49
+     - loop bench
+     - Transistor run started at the running current while the preset was read at the held one.
+
+   * - 50
+     - model bench
+     - MSB-change run started with REF off the ring's frequency.

@@ -24,24 +24,31 @@ Every analog block is a hand-written SPICE subcircuit, and the design is pre-lay
 
 ## Results
 
-The figures below are from the schematic, in the sign-off run of 2026-12-20 at commit a076050
-(`.ci/run` in a fresh clone of main with an empty HOME, `signoff run signoff/hakea.toml` at tt,
-ss_hot and ff_cold, the osc rows at both ends of temperature, supply and resistor spread at each
-corner, the bias crossing at its own condition). The worst value over every corner and condition
-is shown. No figure comes from the model, which is not built yet.
+Every figure below is from the schematic. The osc, idac, bias, loop and model figures come from
+each bench run by hand through `signoff sim signoff/hakea.toml BENCH --corner C` at tt, ss_hot
+and ff_cold on 2026-12-21 (the osc rows at all 8 conditions of each corner, the bias row also at
+its crossing), with the integral DAC of resistor cells. The divider and TDC figures come from the
+sign-off run of 2026-12-20 at commit a076050 (`.ci/run` in a fresh clone), whose blocks are the
+same. The bandwidth and peaking rows come from the loop model, fitted at each corner to the model
+bench's own block simulations. The worst value over every corner and condition is shown.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lowest frequency of the band bank | at most 3 GHz | 2.563 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
-| Highest frequency of the band bank | at least 6 GHz | 6.495 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
-| Least overlap of adjacent bands | at least 25% | 34.6% | ss_hot, 125 °C, 0.665 V, R ×0.8 | met |
+| Lowest frequency of the band bank | at most 3 GHz | 2.579 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
+| Highest frequency of the band bank | at least 6 GHz | 6.638 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
+| Least overlap of adjacent bands | at least 25% | 42.8% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
-| Bandwidth, peaking, jitter, cold start | | | | model not built |
-| Settling after the 30 ps step, typical corner | at most 32 cycles | 7 cycles | tt | met |
-| Settling after the 30 ps step | at most 32 cycles | 9 cycles | ff_cold (ss_hot 7) | met |
-| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -69.0 dBc | tt | met |
-| Power at 6 GHz, typical corner | at most 32 mW | 1.44 mW | tt | met |
-| Model against the transistor run | at most 20% | | | model not built |
+| Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.53 and 4.08 MHz | ff_cold and ss_hot | met |
+| Peaking after trim (model) | at most 2 dB | 0.99 dB | ff_cold | met |
+| Jitter and cold start (model) | 5 ps, 10 µs | | | noise estimate and sequencer not built |
+| Settling after the 30 ps step, typical corner | at most 32 cycles | 9 cycles | tt | met |
+| Settling after the 30 ps step | at most 32 cycles | 14 cycles | ff_cold (ss_hot 7) | met |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -75.2 dBc | ff_cold | met |
+| Power at 6 GHz, typical corner | at most 32 mW | 1.43 mW | tt | met |
+| Model against the transistor run | at most 20% | 46.7% | ss_hot (tt 14.5%, ff_cold 3.8%) | missed, pending |
+| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.026% | ss_hot | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 1.80% | tt | met |
+| Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench, reset, slack, routing | | | | not built |
 | Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | met |
 | Prescaler speed (own) | at least 12 GHz | 27.0 GHz | ss_hot | met |
@@ -49,34 +56,42 @@ is shown. No figure comes from the model, which is not built yet.
 | Buffer edge into 20 fF (own) | at most 15 ps | 12.9 ps | ss_hot | met |
 | Restorer load on a ring node (own) | at most 3 fF | 0.31 fF | ff_cold | met |
 | Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | every condition | met |
-| Buffer duty driven by the ring (own) | at most 3% | 2.39% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
-| Ring one cycle after code and band steps (own) | at most 2% of the step | 1.94% | ff_cold, 125 °C, 0.665 V, R ×1.2 | met |
-| Resolution of that reading (own) | at most 1% | 0.38% | ff_cold, 125 °C, 0.665 V, R ×1.2 | met |
-| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.036% | ss_hot | met |
-| Sweep against the loop's prerun, code slope (own) | at most 5% | 8.47% | ss_hot (tt 3.44%) | missed, pending |
-| Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
+| Buffer duty driven by the ring (own) | at most 3% | 2.50% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
+| Ring one cycle after code and band steps (own) | at most 2% of the step | 0.36% | ss_hot, 125 °C, 0.735 V, R ×0.8 | met |
+| Resolution of that reading (own) | at most 1% | 0.16% | ss_hot, -40 °C, 0.665 V, R ×0.8 | met |
 | TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
 | TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | missed, pending |
-| Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 117 ns | ss_hot | met |
+| Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 129 ns | ss_hot | met |
 | The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 123 ns | ss_hot | met |
-| Integral DAC carries, mean less 3σ (own) | at least 0 LSB | -57.0 LSB | ff_cold (32 draws) | missed, pending |
+| Integral DAC carries, mean less 3σ (own) | at least 0 LSB | 0.27 LSB | ff_cold (32 draws) | met |
+| Integral DAC steps in the draw's own LSB, 3σ (own) | 0.7 to 1.3 LSB | 0.77 to 1.29 LSB | ss_hot (32 draws) | met |
 
 The transistor loop settles at every corner: every block on transistors, the logic
 co-simulated, 40 reference cycles with the 30 ps step on the first aligned edge
-(`doc/plots/lock_tt.png`, drawn by the loop bench in a tt run by hand of the same design, whose
-figures the sign-off run repeated exactly). The attempts that got there are in
-`doc/attempts/lock-corners.rst`. The supply pushing that the osc bench prints ranges from 0.40 to
-0.98% per 10 mV over the 24 conditions of the sign-off run.
+(`doc/plots/lock_tt.png`, drawn by the loop bench in the tt run above). The attempts that got
+there are in `doc/attempts/lock-corners.rst`. The loop bench also runs the model with its own
+readings beside the transistor run. The model's noiseless run puts the step's own share of the
+spur at -77.0, -67.2 and -81.0 dBc at tt, ss_hot and ff_cold. Its trajectory agrees within 14.5%
+at tt and 3.8% at ff_cold but not at ss_hot, and moving its resting phase by half a TDC step or
+its thresholds by 2 ps moves the figure by 11 to 32%, so the comparison is not yet robust
+(`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench prints ranges from
+0.28 to 1.27% per 10 mV over the 24 conditions.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
 the specification not built yet.
 
-CI (`.ci/run`) took 95 minutes on 8 cores in the sign-off run above, against the specification's
-aim of 30 minutes and under its 100-minute budget (`doc/bringup.rst`, CI time). The 40-cycle
-transistor run takes 48 to 51 minutes of one core at each corner, and the loop bench starts only
-after the osc and tdc runs that signoff queues ahead of it, 16 minutes in. The fault reruns of
-the TDC bench add 11 minutes at the end.
+CI (`.ci/run`) took 95 minutes on 8 cores in the sign-off run of a076050, and 102 minutes in the
+landing run of that commit, against the specification's aim of 30 minutes and a 100-minute
+budget (`doc/bringup.rst`, CI time). The 40-cycle transistor run takes 48 to 52 minutes of one
+core at each corner. signoff queues runs in the order of the benches, and the loop bench then
+started only after the osc and tdc runs, 16 minutes in, so it is now listed first and starts at
+once. The model bench, listed last, takes 6 to 10 minutes a corner with four ngspice jobs, and its
+planted fault reruns it at each corner beside the TDC's.
+
+The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
+on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
+ratio of 1.7 × 10^7 (465 with numba's compile on the first call).
 
 ## Getting started
 
@@ -99,8 +114,9 @@ make setup test
 
 Every bench runs through `signoff sim`, which hands it the corner. `make osc`, `make tdc`,
 `make divider`, `make bias` and `make idac` run one bench at one corner (`CORNER=ss_hot`).
-`make ramps` runs the open-loop gain ramps on transistors and `make settle` the settling run with
-the behavioural ring, both outside CI, with their results in `doc/bringup.rst`. The plots in
+`make model` runs the model bench at one corner. `make ramps` runs the open-loop gain ramps on
+transistors and `make settle` the settling run with the behavioural ring, both outside CI, with
+their results in `doc/bringup.rst`. The plots in
 `doc/plots/` are generated: `tuning.png` by `make plots` (the osc bench at each corner's own
 condition, drawn by `doc/plots/tuning.py`), `lock_tt.png` by the loop bench (`make loop`), and
 `lock_behavioural.png` by `python3 benches/loop_behavioural.py --plot doc/plots/lock_behavioural.png`.
@@ -111,8 +127,8 @@ condition, drawn by `doc/plots/tuning.py`), `lock_tt.png` by the loop bench (`ma
 |---|---|
 | `spice/` | one analog block a file; `spice/levels/` holds the DCO, divider and whole-loop levels |
 | `rtl/` | loop logic in SystemVerilog |
-| `benches/` | ngspice benches and their scripts (`osc`, `tdc`, `loop`, `divider`, `bias`, `idac`, the behavioural loop) |
-| `hakea/` | measurements and bench helpers in Python |
+| `benches/` | ngspice benches and their scripts (`osc`, `tdc`, `loop`, `model`, `divider`, `bias`, `idac`, the behavioural loop) |
+| `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), measurements and bench helpers in Python |
 | `tests/` | pytest tests and the Icarus logic bench |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review, bring-up log, failure notes, plots |
