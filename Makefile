@@ -14,8 +14,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff queues the runs row by row, so the loop bench's corners come after the 24 osc runs and
+# the TDC and model runs. Eleven jobs start all three of its corners with the last osc runs.
 signoff:
-	signoff run signoff/hakea.toml
+	signoff run -j 11 signoff/hakea.toml
 
 SIM = signoff sim signoff/hakea.toml
 

@@ -332,3 +332,12 @@ prerun (40,570 to 40,573 points, 688 to 721 s), and 48 to 51 minutes on the tran
 (173,120 to 173,132 points, 524,849 to 549,435 iterations; 48.9, 48.0 and 51.1 minutes at tt,
 ss_hot and ff_cold). The same runs by hand took 43.6 to 45.1 minutes with fewer runs beside them.
 The earlier sign-off run of the same day took 5,599 s, and the landing run of that stop 5,287 s.
+
+With the model bench the queue grew: its three runs sit between the TDC's and the loop's, each
+with four ngspice jobs. A whole run started on 2026-12-21 at commit 9ac92a1 with eight jobs had
+the loop bench's tt and ss_hot corners waiting 19.5 minutes for the osc runs, the ff_cold corner
+waiting for the next free job, and their preruns sharing the cores with twelve model jobs; it
+was stopped after 12 minutes, because it was set to run past the 120-minute limit. The signoff
+target now runs eleven jobs on the eight cores, so that all three loop corners start with the
+last osc runs, and the model bench runs niced. Bench time-outs were raised to match. That
+schedule has not been timed whole yet.

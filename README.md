@@ -83,11 +83,13 @@ the specification not built yet.
 
 CI (`.ci/run`) took 95 minutes on 8 cores in the sign-off run of a076050, and 102 minutes in the
 landing run of that commit, against the specification's aim of 30 minutes and a 100-minute
-budget (`doc/bringup.rst`, CI time). The 40-cycle transistor run takes 48 to 52 minutes of one
-core at each corner. signoff queues runs in the order of the benches, and the loop bench then
-started only after the osc and tdc runs, 16 minutes in, so it is now listed first and starts at
-once. The model bench, listed last, takes 6 to 10 minutes a corner with four ngspice jobs, and its
-planted fault reruns it at each corner beside the TDC's.
+budget (`doc/bringup.rst`, CI time). The 40-cycle transistor run takes 48 to 58 minutes of one
+core at each corner. signoff queues runs row by row, so the loop bench's corners wait for the 24
+osc runs and the TDC and model runs ahead of them. The signoff target therefore runs eleven
+jobs on the eight cores, which starts all three loop corners with the last osc runs, and the
+model bench (four ngspice jobs a corner, 6 to 10 minutes uncontended) runs niced, so that it
+takes only cores that the loop leaves idle. Its planted fault reruns it at each corner beside the
+TDC's. This schedule has not yet been timed in a whole run.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
