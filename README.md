@@ -4,9 +4,10 @@ hakea-dpll is a dual-path digital PLL that clocks a time-interleaved ADC. It mul
 250 MHz reference by any integer N from 12 to 24, for 3.0 to 6.0 GHz, on the ASAP7 predictive
 FinFET models (low-threshold devices, 0.7 V ±5%, -40 to 125 °C). A 16-tap flash TDC measures
 the phase error, and a loop filter Kp + Ki/(1 - z^-1) in SystemVerilog drives a proportional DAC
-of switched loads and an integral current-steering DAC into a three-stage current-starved ring
-with a 4-bit band bank. The loop gain is set from measured DAC gains, not from a hand estimate.
-Every analog block is a hand-written SPICE subcircuit, and the design is pre-layout.
+of switched loads and an integral DAC of switched resistor cells, which sets the starving current
+of a three-stage current-starved ring with a 4-bit band bank. The loop gain is set from measured
+DAC gains, not from a hand estimate. Every analog block is a hand-written SPICE subcircuit, and
+the design is pre-layout.
 
 ```
  REF ─► refbuf ─┬─► tdc: 16 taps on DIV, sense-amplifier flops, lead/lag latch, retiming ─► q[15:0], lead
