@@ -15,9 +15,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff queues the runs row by row, so the loop bench's corners come after the 24 osc runs and
-# the TDC and model runs. Eleven jobs start all three of its corners with the last osc runs.
+# the TDC and model runs. With nine jobs all three start together, and every other bench runs
+# at a lower priority beside them.
 signoff:
-	signoff run -j 11 signoff/hakea.toml
+	signoff run -j 9 signoff/hakea.toml
 
 SIM = signoff sim signoff/hakea.toml
 

@@ -163,6 +163,7 @@ def figures(columns, vdd, stop, final, final_core):
 
 
 def main():
+    spice.background()
     try:
         header, netlist, folder = spice.environment()
         vdd = spice.parameter("vdd")

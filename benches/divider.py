@@ -269,6 +269,7 @@ def count_figures(clock, div, ratios, windows):
 
 
 def main():
+    spice.background()
     argparse.ArgumentParser(description=__doc__).parse_args()
     spice.environment()
 

@@ -457,9 +457,7 @@ def run_model(found):
 
 
 def main():
-    # In CI this bench runs beside the loop bench's long transistor runs, which set the wall time,
-    # so its ngspice jobs take only the cores that those leave idle.
-    os.nice(10)
+    spice.background()
     wall = time.monotonic()
     timer = Timer()
     try:

@@ -16,6 +16,7 @@ def cpu_seconds():
 
 
 def main():
+    spice.background()
     try:
         _, _, folder = spice.environment()
     except spice.SimulationError as problem:

@@ -263,6 +263,7 @@ def device_count(netlist_text):
 
 
 def main():
+    spice.background()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, help="fewer mismatch draws, for a quick look")
     parser.add_argument("--transfer-only", action="store_true", help="nominal transfer and lead cases only")

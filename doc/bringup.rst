@@ -338,6 +338,7 @@ with four ngspice jobs. A whole run started on 2026-12-21 at commit 9ac92a1 with
 the loop bench's tt and ss_hot corners waiting 19.5 minutes for the osc runs, the ff_cold corner
 waiting for the next free job, and their preruns sharing the cores with twelve model jobs; it
 was stopped after 12 minutes, because it was set to run past the 120-minute limit. The signoff
-target now runs eleven jobs on the eight cores, so that all three loop corners start with the
-last osc runs, and the model bench runs niced. Bench time-outs were raised to match. That
-schedule has not been timed whole yet.
+target now runs nine jobs on the eight cores, so that all three loop corners start together, and
+every bench but the loop lowers its own priority. Bench time-outs were raised to match. A run
+with eleven jobs was stopped after 23 minutes, because its osc runs took 11 to 12 minutes each
+at that load against 6.5 at eight jobs. The schedule with nine has not been timed whole yet.

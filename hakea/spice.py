@@ -37,6 +37,12 @@ def parameter(name, default=None):
     return float(text)
 
 
+def background():
+    """Lower this bench's priority by 10. In CI the loop bench's transistor runs set the wall time,
+    so every other bench runs on the cores that they leave idle."""
+    os.nice(10)
+
+
 def run(deck, folder, name, minutes=30):
     """Run one deck in batch mode and return its log. Any error, abort or missing end raises."""
     folder = Path(folder)
