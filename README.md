@@ -88,9 +88,8 @@ budget (`doc/bringup.rst`, CI time). The 40-cycle transistor run takes 48 to 58 
 core at each corner. signoff queues runs row by row, so the loop bench's corners wait for the 24
 osc runs and the TDC and model runs ahead of them. The signoff target therefore runs nine jobs
 on the eight cores, which starts all three loop corners together, and every other bench lowers
-its own priority, so that it takes only cores that the loop leaves idle. The model bench (four
-ngspice jobs a corner) takes 6 to 10 minutes uncontended, and its planted fault reruns it at each
-corner beside the TDC's. This schedule has not yet been timed in a whole run.
+its own priority, so that it takes only cores that the loop leaves idle. The model bench (two
+ngspice jobs a corner) adds its measurements beside the loop. This schedule has not yet been timed in a whole run.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
