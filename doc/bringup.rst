@@ -344,7 +344,8 @@ with eleven jobs was stopped after 23 minutes, because its osc runs took 11 to 1
 at that load against 6.5 at eight jobs. The schedule with nine has not been timed whole yet.
 
 The run with nine jobs at 1643f86 started its three loop corners together 24.4 to 24.9 minutes
-in, with their preruns still sharing the cores with the niced model runs 40 minutes in. From the
+in, with their preruns still sharing the cores with the niced model runs 40 minutes in; it was
+stopped there, 41 minutes in. From the
 loop bench's own times its end is estimated near 105 minutes, so the model bench now runs two
 ngspice jobs at a time, and the planted fault of the proportional DAC's sign rail, whose three
 model-bench reruns would come after the loop, is kept out of CI for now (it stays in
