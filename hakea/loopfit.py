@@ -12,6 +12,10 @@ KI_FRACTION_BITS = 16
 LEAST_RAMP_CYCLES = 24
 
 
+class FlatRamp(ValueError):
+    """A ramp that moves less than one LSB over its fitted window."""
+
+
 class Ramp(NamedTuple):
     gain: float
     residual: float
@@ -148,7 +152,7 @@ def ramp_gain(codes, first, last, code_step):
     index = np.arange(count) - (count - 1) / 2
     slope = float(index @ (window - window.mean()) / (index @ index))
     if abs(slope) * (count - 1) < 1:
-        raise ValueError(f"the ramp moves {slope * (count - 1):.2f} LSB over {count} cycles, "
+        raise FlatRamp(f"the ramp moves {slope * (count - 1):.2f} LSB over {count} cycles, "
                          "too flat to measure")
     misfit = window - window.mean() - slope * index
     return Ramp(slope / code_step, float(np.sqrt(np.mean(misfit ** 2))))

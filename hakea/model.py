@@ -405,11 +405,9 @@ def _ramp(oscillator, converter, ratio, hold):
         return None
     try:
         return loopfit.ramp_gain(ramp.error, first, last, 1).gain
-    except ValueError as problem:
+    except loopfit.FlatRamp:
         # A ramp under one code over the whole window is too flat for the fit's own check, and
         # the trim then doubles its step, so its rough slope is enough here.
-        if "too flat" not in str(problem):
-            raise
         return float(np.polyfit(np.arange(first, last + 1), ramp.error[first:last + 1], 1)[0])
 
 

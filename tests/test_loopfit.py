@@ -116,7 +116,7 @@ def test_ramp_gain_rejects_end_codes_in_the_window(sign):
 
 
 def test_ramp_gain_rejects_flat_ramps_and_bad_steps():
-    with pytest.raises(ValueError, match="flat"):
+    with pytest.raises(loopfit.FlatRamp, match="flat"):
         loopfit.ramp_gain([0] * 30, 0, 29, 4)
     with pytest.raises(ValueError, match="flat"):
         loopfit.ramp_gain([0] * 27 + [1] * 3, 0, 29, 4)
