@@ -15,10 +15,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff queues the runs row by row, so the loop bench's corners come after the 24 osc runs and
-# the TDC and model runs. With nine jobs all three start together, and every other bench runs
-# at a lower priority beside them.
+# the TDC and model runs. With 34 jobs every one of them starts at once, and every bench but the
+# loop runs at the least priority, on the cores that the loop's three runs leave.
 signoff:
-	signoff run -j 9 signoff/hakea.toml
+	signoff run -j 34 signoff/hakea.toml
 
 SIM = signoff sim signoff/hakea.toml
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from hakea import dco, fit, idac, model, response, spice, tdc  # noqa: E402
 
-JOBS = 2
+JOBS = 4
 FIT_NAME = "model_fit.json"
 
 # tuning curves, supply straight from the source

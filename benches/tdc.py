@@ -4,7 +4,9 @@
 import argparse
 import os
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +33,7 @@ NOMINAL_HALF_STEP = 0.5e-12
 DRAW_HALF_STEP = 1.5e-12
 DRAW_PATTERN = (-1, 1)
 EXTRA_ROUNDS = 4
+DRAW_JOBS = 3
 OUTPUTS = [f"q{k}" for k in range(tdc.BITS)]
 
 
@@ -94,6 +97,7 @@ class Run:
     """One transient and its waveforms."""
 
     unreadable = 0
+    counting = threading.Lock()
 
     def __init__(self, header, netlist, folder, name, offsets, timing, warmup=False):
         self.offsets = list(offsets)
@@ -147,7 +151,8 @@ class Run:
             try:
                 count = self.code(k)[1]
             except tdc.MeasurementError as problem:
-                Run.unreadable += 1
+                with Run.counting:
+                    Run.unreadable += 1
                 log(f"  {self.name} cycle {k}: {problem}")
                 continue
             offsets.append(self.port_offset(k)[0])
@@ -299,14 +304,17 @@ def main():
         print(f"cpu_s = {time.process_time() - began + children():.1f}")
         return
 
-    results = []
-    for draw in range(draws):
+    def offset_of(draw):
         text, _ = tdc.with_mismatch(netlist_text, sigma, seed=draw + 1)
         path = Path(folder) / f"draw{draw + 1}.spice"
         path.write_text(text)
         value, _, _ = bracket_zero(header, path, folder, f"draw{draw + 1}", nominal, shift, DRAW_HALF_STEP, DRAW_PATTERN)
-        results.append(value)
         log(f"  draw {draw + 1}: {value * 1e12:.3f} ps")
+        return value
+
+    # The draws are independent, and the sign-off's fault stage waits on this bench alone.
+    with ThreadPoolExecutor(DRAW_JOBS) as pool:
+        results = list(pool.map(offset_of, range(draws)))
     mean, sd, worst = tdc.static_error(results)
     print(f"offset_mean_ps = {mean * 1e12:.3f}")
     print(f"offset_sigma_ps = {sd * 1e12:.3f}")

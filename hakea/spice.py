@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import signal
 import subprocess
 from pathlib import Path
 
@@ -38,31 +39,41 @@ def parameter(name, default=None):
 
 
 def background():
-    """Lower this bench's priority by 10. In CI the loop bench's transistor runs set the wall time,
-    so every other bench runs on the cores that they leave idle."""
-    os.nice(10)
+    """Lower this bench's priority to the least. In CI the loop bench's transistor runs set the
+    wall time, so every other bench runs on the cores that they leave idle."""
+    os.nice(19)
+
+
+# A hung run is stopped by the CPU time it has used, which does not grow while the run waits
+# for a core, so a loaded machine cannot trip it. The wall clock stops only a run that is not
+# given the CPU at all.
+WALL_FACTOR = 6
 
 
 def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode and return its log. Any error, abort or missing end raises."""
+    """Run one deck in batch mode and return its log. Any error, abort or missing end raises, and
+    so does a run that uses more than `minutes` of CPU time."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
     log = folder / f"{name}.log"
+    cpu = max(1, round(minutes * 60))
     try:
         done = subprocess.run(
-            ["ngspice", "-b", path.name],
+            ["prlimit", f"--cpu={cpu}:{cpu + 60}", "ngspice", "-b", path.name],
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             text=True,
-            timeout=minutes * 60,
+            timeout=WALL_FACTOR * minutes * 60,
         )
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} had not finished after {minutes} minutes")
+        raise SimulationError(f"{path} had not finished after {WALL_FACTOR * minutes} minutes of wall time")
     log.write_text(done.stdout)
     problems = errors(done.stdout)
-    if done.returncode != 0:
+    if done.returncode == -signal.SIGXCPU:
+        problems.append(f"stopped after {minutes} minutes of CPU time")
+    elif done.returncode != 0:
         problems.append(f"exit code {done.returncode}")
     if problems:
         raise SimulationError(f"{path}: {'; '.join(problems[:3])} (see {log})")
