@@ -46,12 +46,15 @@ PRERUN_CARRY_STOP = 59.5e-9
 PROPORTIONAL_SPAN = 32
 SWEEP_SETTLE = 4e-9
 SWEEP_READ = 2e-9
-STEP_MAX = 1e-12           # every run of the whole loop, and the sweep that is held against them
+# Every run of the whole loop, and the sweep that is held against them. At tt the closed loop at
+# 2 ps read the same codes as at 1 ps to within a cycle, with half the points, and ran 160 ppm slow,
+# which the prerun and the sweep share.
+STEP_MAX = 2e-12
 
 # open-loop gain ramps and the settling run, outside CI
 RAMP_CYCLES = 27           # one to let the step land, 26 fitted
 RAMP_TRAVEL = 0.35         # aimed ramp in TDC LSBs a cycle
-RAMP_STEP = 2e-12          # open-loop runs only; every closed-loop run keeps 1 ps
+RAMP_STEP = 2e-12
 LOOP_CYCLES = 40
 STEP_CYCLE = 4             # the settling run's step
 
@@ -273,7 +276,8 @@ def transistor_loop(folder, band, division, vdd, initial, logic, cycles=TRANSIST
     release = aligned[0] + 0.5 * PERIOD
     stop = aligned[-1] + 0.9 * PERIOD
     text = loopdeck.deck("dpll closed loop on transistors, 30 ps reference step", vdd=vdd, band=band, ref_edges=ref,
-                         stop=stop, initial=initial, logic=logic, reset_release=release, data="transistor.txt")
+                         stop=stop, initial=initial, logic=logic, reset_release=release, data="transistor.txt",
+                         max_step=STEP_MAX)
     began = time.monotonic()
     log = spice.run(text, folder, "transistor", minutes=120)
     spice.need(spice.values(log), "loop_run_done")
@@ -304,7 +308,7 @@ def oscillator_sweep(band, word, folder, rest, name="gains", proportional=True):
     its starting level through any run here, and from the sweep's own operating point it started
     0.44 mV away, which read the ring 0.26% fast at tt. Each setting is read after a reference
     cycle, because at ss_hot the ring was still 7% short of a 16-code step after 0.7 ns. The step
-    is the transistor run's 1 ps, because the ring read 370 ppm slower at 3 ps at tt.
+    is the transistor run's own, because the ring read 370 ppm slower at 3 ps than at 1 ps at tt.
     """
     settings = [(word, 0), (word + SLOPE_CODES, 0)]
     if proportional:

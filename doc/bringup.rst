@@ -94,7 +94,8 @@ Step 4: preset and gains
 The loop bench finds the band and integral code for 6 GHz with the oscillator sweep and takes the
 operating point of the whole loop at rest. One sweep from that rest state moves the code to the
 loop's own 6 GHz. Then a sweep through the loop's supply network from the rest state, the TDC's
-transfer sweep and one open-loop prerun of the whole loop run side by side, all at 1 ps steps.
+transfer sweep and one open-loop prerun of the whole loop run side by side, all at the whole
+loop's maximum step (1 ps until 2026-12-21, 2 ps since).
 The sweep's code slopes and the TDC's Delta give g_I and g_P, and so Kp = 0.072/g_P and
 Ki = (0.072/64)/g_I. The prerun reads the ring from DIV's period at the code and 16 codes higher
 and sets the preset's fraction. In the run by hand at tt (``signoff sim signoff/hakea.toml loop
