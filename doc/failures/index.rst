@@ -194,3 +194,8 @@ These are the design failures met during bring-up, one note each.
    * - 50
      - model bench
      - MSB-change run started with REF off the ring's frequency.
+
+   * - 51
+     - CI
+     - Sign-off run stopped at the CI's 120-minute limit. The loop's corners now start at once,
+       with every other bench at the least priority.
