@@ -132,7 +132,7 @@ def test_summary_refuses_a_broken_log(log):
 
 def test_synthesis_has_no_latch(tmp_path):
     script = (
-        "read_slang rtl/*.sv; synth -top loop_core; "
+        "read_slang --top loop_core rtl/*.sv; synth -top loop_core; "
         "select -assert-none t:$_DLATCH* t:$dlatch t:$adlatch t:$_SR_* t:$sr; stat"
     )
     done = subprocess.run([tool("yosys"), "-p", script], cwd=ROOT, capture_output=True, text=True, timeout=300)
