@@ -69,7 +69,7 @@ Every output is a register or a bit slice of one. The status and result inputs a
    * - band
      - in
      - 4
-     - Band chosen by the last band search
+     - Band from the last band search, or its neighbour after the frequency lock's move
    * - word
      - in
      - 10
@@ -186,7 +186,7 @@ register has no effect.
      - BAND
      - RO
      - input
-     - Band chosen by the last band search
+     - Band from the last band search, or its neighbour after the frequency lock's move
    * - 0x12
      - WORD
      - RO
@@ -358,6 +358,12 @@ STATUS (0x10)
      - Trim failed
    * - 3
      - No lock within 1024 TRACK cycles
+
+A frequency lock that ends on unary code 31 or 0 (whole code 1008 or 16, inside lock detection's
+end zones) moves the band one step towards the target and runs again in the same attempt, while
+STATE still reads FREQ_LOCK. If that band ends on its opposite end code, the loop closes on the
+first band's end code. Any other end code, or a frequency out of range after the move, fails the
+attempt with CAL_CAUSE 0. The band is not moved while BAND_OVERRIDE_EN is set.
 
 Results
 ~~~~~~~

@@ -54,6 +54,7 @@ module dpll_logic (
   logic [3:0]  held_band;
   logic        search_start;
   logic        lock_start;
+  logic        lock_preset;
   logic        trim_start;
   logic        lock_enable;
   logic [1:0]  attempts;
@@ -174,6 +175,7 @@ module dpll_logic (
     .band                 (held_band),
     .search_start         (search_start),
     .lock_start           (lock_start),
+    .lock_preset          (lock_preset),
     .trim_start           (trim_start),
     .lock_enable          (lock_enable),
     .attempts             (attempts),
@@ -267,7 +269,7 @@ module dpll_logic (
   always_comb begin
     if (!rst_n)
       integral_preset = {MID_WORD, 16'd0};
-    else if (state == FREQ_LOCK)
+    else if (lock_preset)
       integral_preset = {lock_u, 5'd16, 16'd0};
     else if (state == TRIM && trim_busy)
       integral_preset = {hold_word, 16'd0};

@@ -1,7 +1,10 @@
 // Start-up and recovery sequence of the loop: bias wait, band search, frequency lock, acquisition
-// with gear, gain trim and tracking with lock detection. Loss of lock, a change of N and RESTART
-// begin a new attempt at band search. A failed attempt is counted and starts again, and the third
-// failure in a row parks both DACs at mid code with cal_fail and its cause until RESTART or a new N.
+// with gear, gain trim and tracking with lock detection. A frequency lock that ends on u = 31 or
+// u = 0 would leave the lock word inside lock_detect's end zones, so we move one band towards the
+// target and lock again, once per attempt, and go back to the first band's end code if the
+// neighbour ends on its opposite end. Loss of lock, a change of N and RESTART begin a new attempt at
+// band search, and the third failed attempt in a row parks both DACs at mid code with cal_fail and
+// its cause until RESTART or a new N.
 module sequencer (
   input  logic              clock,
   input  logic              rst_n,
@@ -50,6 +53,7 @@ module sequencer (
   output logic [3:0]        band,
   output logic              search_start,
   output logic              lock_start,
+  output logic              lock_preset,
   output logic              trim_start,
   output logic              lock_enable,
   output logic [1:0]        attempts,
@@ -79,15 +83,28 @@ module sequencer (
   localparam int         ACQUIRE_LIMIT = 512;
   localparam int         TRACK_LIMIT   = 1024;
   localparam int         ATTEMPTS_MAX  = 3;
+  localparam logic [4:0] TOP_CODE      = 5'd31;
+  localparam logic [3:0] FASTEST_BAND  = 4'd0;
+  localparam logic [3:0] SLOWEST_BAND  = 4'd15;
 
   logic [15:0] timer;
   logic [3:0]  quiet_run;
   logic        trimmed;
+  logic        moved;
+  logic        moved_faster;
+  logic        first_in_range;
+  logic        returning;
+  logic [3:0]  found_band;
 
   logic [2:0]  state_next;
   logic [15:0] timer_next;
   logic [3:0]  quiet_run_next;
   logic        trimmed_next;
+  logic        moved_next;
+  logic        moved_faster_next;
+  logic        first_in_range_next;
+  logic        returning_next;
+  logic [3:0]  found_band_next;
   logic [9:0]  preset_word_next;
   logic [15:0] preset_fraction_next;
   logic [3:0]  band_next;
@@ -107,16 +124,27 @@ module sequencer (
   logic [1:0]  cause;
   logic [4:0]  magnitude;
   logic        quiet;
+  logic        at_top;
+  logic        at_end;
+  logic        neighbour;
 
   assign restarting = state != BIAS_WAIT && (restart || ratio_changed);
   assign magnitude  = error[4] ? 5'(-error) : 5'(error);
   assign quiet      = magnitude <= 5'(QUIET_LIMIT);
+  assign at_top     = lock_u == TOP_CODE;
+  assign at_end     = at_top || lock_u == 5'd0;
+  assign neighbour  = band != (at_top ? FASTEST_BAND : SLOWEST_BAND);
 
   always_comb begin
     state_next           = state;
     timer_next           = timer;
     quiet_run_next       = quiet_run;
     trimmed_next         = trimmed;
+    moved_next           = moved;
+    moved_faster_next    = moved_faster;
+    first_in_range_next  = first_in_range;
+    returning_next       = 1'b0;
+    found_band_next      = found_band;
     preset_word_next     = preset_word;
     preset_fraction_next = preset_fraction;
     band_next            = band;
@@ -154,9 +182,25 @@ module sequencer (
             band_found = 1'b1;
           end
 
+        // An end code moves the band once, so the target comes nearer mid code. If the neighbour
+        // then ends on its opposite end code, the first band is the better of the two, and we wait
+        // one cycle on its known end code so the DAC word is already there when the loop closes.
         FREQ_LOCK:
-          if (lock_done) begin
-            if (lock_out_of_range) begin
+          if (returning)
+            enter_acquire = 1'b1;
+          else if (lock_done) begin
+            if (!moved && at_end && neighbour && !band_override_enable) begin
+              band_next           = at_top ? band - 4'd1 : band + 4'd1;
+              moved_next          = 1'b1;
+              moved_faster_next   = at_top;
+              first_in_range_next = !lock_out_of_range;
+              lock_start_next     = 1'b1;
+            end else if (moved && at_end && at_top != moved_faster && first_in_range) begin
+              band_next            = moved_faster ? band + 4'd1 : band - 4'd1;
+              preset_word_next     = {moved_faster ? TOP_CODE : 5'd0, 5'd16};
+              preset_fraction_next = '0;
+              returning_next       = 1'b1;
+            end else if (lock_out_of_range || (moved && at_end)) begin
               fail  = 1'b1;
               cause = OUT_OF_RANGE;
             end else begin
@@ -214,10 +258,11 @@ module sequencer (
         default: ;
       endcase
 
-      // failed attempt, the last one parks
+      // failed attempt, the last one parks on the band found before any move
       if (fail) begin
         if (attempts == 2'(ATTEMPTS_MAX - 1)) begin
           state_next           = PARKED;
+          band_next            = found_band;
           attempts_next        = 2'(ATTEMPTS_MAX);
           cal_fail_next        = 1'b1;
           cal_cause_next       = cause;
@@ -232,6 +277,7 @@ module sequencer (
 
     // new attempt
     if (launch) begin
+      moved_next           = 1'b0;
       preset_word_next     = MID_WORD;
       preset_fraction_next = '0;
       if (band_override_enable) begin
@@ -244,6 +290,7 @@ module sequencer (
     end
 
     if (band_found) begin
+      found_band_next = band_next;
       if (word_override_enable) begin
         preset_word_next     = word_override;
         preset_fraction_next = '0;
@@ -276,6 +323,7 @@ module sequencer (
       band            <= MID_BAND;
       search_start    <= 1'b0;
       lock_start      <= 1'b0;
+      lock_preset     <= 1'b0;
       trim_start      <= 1'b0;
       lock_enable     <= 1'b0;
       attempts        <= '0;
@@ -284,6 +332,11 @@ module sequencer (
       timer           <= '0;
       quiet_run       <= '0;
       trimmed         <= 1'b0;
+      moved           <= 1'b0;
+      moved_faster    <= 1'b0;
+      first_in_range  <= 1'b0;
+      returning       <= 1'b0;
+      found_band      <= MID_BAND;
     end else begin
       state           <= state_next;
       bias_en         <= state_next != BIAS_WAIT;
@@ -296,6 +349,7 @@ module sequencer (
       band            <= band_next;
       search_start    <= search_start_next;
       lock_start      <= lock_start_next;
+      lock_preset     <= state_next == FREQ_LOCK && !returning_next;
       trim_start      <= trim_start_next;
       lock_enable     <= state_next == TRACK;
       attempts        <= attempts_next;
@@ -304,6 +358,11 @@ module sequencer (
       timer           <= timer_next;
       quiet_run       <= quiet_run_next;
       trimmed         <= trimmed_next;
+      moved           <= moved_next;
+      moved_faster    <= moved_faster_next;
+      first_in_range  <= first_in_range_next;
+      returning       <= returning_next;
+      found_band      <= found_band_next;
     end
   end
 

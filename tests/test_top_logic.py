@@ -429,6 +429,93 @@ def test_restart_and_overrides(bench, tmp_path):
     assert all(row["band"] == band for row in outputs[again:])
 
 
+# frequency lock on an end code
+
+class DriftingRing(Ring):
+    """A Ring whose bands move as soon as band search ends and are back in place at the next one,
+    so every search picks the same band. `offsets` maps a band to where N * REF lies against its
+    moved mid code frequency (0.25 is 25% above it, beyond u = 30 at 5e-4 a code)."""
+
+    def __init__(self, offsets, **options):
+        self.offsets, self.factors, self.searching = offsets, {}, False
+        super().__init__(**options)
+
+    def frequency(self, band, word, p):
+        factor = 1.0 if self.searching else self.factors.get(band, 1.0)
+        return super().frequency(band, word, p) * factor
+
+    def advance(self, outputs):
+        if not self.factors:
+            target = (4 * outputs["m"] + outputs["s"]) * 250e6
+            self.factors = {band: target / (1 + offset) / Ring.frequency(self, band, 512, 0)
+                            for band, offset in self.offsets.items()}
+        self.searching = outputs["state"] == steps.BAND_SEARCH
+        super().advance(outputs)
+
+
+def lock_bands(outputs):
+    """Bands held during frequency lock, in order, without repeats in a row."""
+    order = []
+    for row in outputs:
+        if row["state"] == steps.FREQ_LOCK and (not order or order[-1] != row["band"]):
+            order.append(row["band"])
+    return order
+
+
+# At N = 24 band search picks band 2, which then sits 25% below or above the target
+@pytest.mark.parametrize("offset, neighbour", [(0.25, 1), (-0.25, 3)])
+def test_an_end_code_moves_one_band(bench, tmp_path, offset, neighbour):
+    outputs = compared(bench, tmp_path, DriftingRing({2: offset}, seed=3), 4000, seed=3)
+    lock, trims = attempts_to_lock(outputs)
+    assert visited(outputs[:lock + 1]) == COLD_START
+    assert lock_bands(outputs) == [2, neighbour]
+    assert outputs[lock]["band"] == neighbour and outputs[lock]["attempts"] == 0
+    assert 100 < outputs[lock]["word"] < 900
+    assert not any(row["attempts"] for row in outputs)
+
+
+def test_a_neighbour_at_its_other_end_sends_the_lock_back(bench, tmp_path):
+    outputs = compared(bench, tmp_path, DriftingRing({2: 0.243, 1: -0.245}, seed=3), 4000, seed=3)
+    lock, _ = attempts_to_lock(outputs)
+    assert visited(outputs[:lock + 1]) == COLD_START
+    assert lock_bands(outputs) == [2, 1, 2]
+    assert outputs[lock]["band"] == 2 and outputs[lock]["attempts"] == 0
+    assert 990 <= outputs[lock]["word"] < 1003
+
+    # the DAC word is at the first band's end code before the loop closes
+    closing = first(outputs, in_state(steps.ACQUIRE))
+    assert outputs[closing]["word"] == 31 * 32 + 16 and not outputs[closing]["loop_run"]
+
+
+def test_an_end_code_after_the_move_fails_the_attempt(bench, tmp_path):
+    outputs = compared(bench, tmp_path, DriftingRing({2: 0.25, 1: 0.35}, seed=3), 3600, seed=3)
+    parked = first(outputs, in_state(steps.PARKED))
+    assert parked is not None, f"never parked, states {visited(outputs)}"
+    assert visited(outputs[:parked + 1]) == [0, 1, 2, 1, 2, 1, 2, 6]
+    assert lock_bands(outputs) == [2, 1] * 3
+    assert [row["attempts"] for row in outputs[parked - 2:parked + 1]] == [2, 2, 3]
+    row = outputs[parked]
+    assert (row["cal_fail"], row["cal_cause"], row["band"]) == (1, steps.OUT_OF_RANGE, 2)
+    assert not any(row["locked"] for row in outputs)
+
+
+END_SLIPS = {
+    "band moved the wrong way": ("sequencer.sv", "at_top ? band - 4'd1 : band + 4'd1", "at_top ? band + 4'd1 : band - 4'd1",
+                                 {2: 0.25}),
+    "lock preset kept on the way back": ("sequencer.sv", "state_next == FREQ_LOCK && !returning_next",
+                                         "state_next == FREQ_LOCK", {2: 0.243, 1: -0.245}),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(END_SLIPS))
+def test_comparison_catches_a_slip_in_the_band_move(tmp_path, slip):
+    name, old, new, offsets = END_SLIPS[slip]
+    copies = {path.name: path for path in rtl_files(tmp_path, [(name, old, new)])}
+    vvp = compile_bench(tmp_path, VECTOR_BENCH, [copies[Path(source).name] for source in SOURCES], "slipped")
+    with pytest.raises(AssertionError, match="RTL and Python differ"):
+        compared(vvp, tmp_path, DriftingRing(offsets, seed=3), 2000, seed=3)
+
+
 # the comparison must catch these slips
 
 SLIPS = {
@@ -541,6 +628,92 @@ def test_no_lock_in_track_counts_and_a_lock_clears():
     sequencer.state, sequencer.loop_run = steps.TRACK, 1
     sequencer.clock(**sequencer_inputs(locked=1))
     assert sequencer.attempts == 0
+
+
+def in_freq_lock(band, **changes):
+    sequencer = Sequencer()
+    sequencer.clock(**sequencer_inputs(bias_wait=1, **changes))
+    if sequencer.state == steps.BAND_SEARCH:
+        sequencer.clock(**sequencer_inputs(search_done=1, search_band=band, **changes))
+    assert (sequencer.state, sequencer.band, sequencer.lock_start) == (steps.FREQ_LOCK, band, 1)
+    return sequencer
+
+
+def lock_ends(sequencer, u, out_of_range=0, **changes):
+    sequencer.clock(**sequencer_inputs(lock_done=1, lock_u=u, lock_out_of_range=out_of_range, **changes))
+    return sequencer
+
+
+@pytest.mark.parametrize("u, neighbour", [(31, 4), (0, 6)])
+def test_an_end_code_moves_once_an_attempt(u, neighbour):
+    sequencer = lock_ends(in_freq_lock(5), u)
+    assert (sequencer.state, sequencer.band, sequencer.lock_start, sequencer.lock_preset) == \
+        (steps.FREQ_LOCK, neighbour, 1, 1)
+    assert sequencer.attempts == 0
+    sequencer.clock(**sequencer_inputs())
+    assert (sequencer.state, sequencer.lock_start) == (steps.FREQ_LOCK, 0)
+
+    # the same end code again fails the attempt, and the next attempt may move again
+    lock_ends(sequencer, u)
+    assert (sequencer.state, sequencer.attempts, sequencer.search_start) == (steps.BAND_SEARCH, 1, 1)
+    sequencer.clock(**sequencer_inputs(search_done=1, search_band=5))
+    lock_ends(sequencer, u)
+    assert (sequencer.state, sequencer.band, sequencer.lock_start) == (steps.FREQ_LOCK, neighbour, 1)
+
+
+@pytest.mark.parametrize("out_of_range, state, attempts", [(0, steps.ACQUIRE, 0), (1, steps.BAND_SEARCH, 1)])
+def test_after_the_move_a_middle_code_is_judged_as_before(out_of_range, state, attempts):
+    sequencer = lock_ends(lock_ends(in_freq_lock(5), 31), 12, out_of_range)
+    assert (sequencer.state, sequencer.attempts, sequencer.band) == (state, attempts, 4)
+    if state == steps.ACQUIRE:
+        assert sequencer.preset_word == 12 * 32 + 16
+
+
+@pytest.mark.parametrize("band, u", [(0, 31), (15, 0)])
+def test_an_end_code_without_a_neighbour_is_judged_as_before(band, u):
+    sequencer = lock_ends(in_freq_lock(band), u)
+    assert (sequencer.state, sequencer.band, sequencer.preset_word) == (steps.ACQUIRE, band, u * 32 + 16)
+    sequencer = lock_ends(in_freq_lock(band), u, out_of_range=1)
+    assert (sequencer.state, sequencer.attempts) == (steps.BAND_SEARCH, 1)
+
+
+def test_the_band_override_is_never_moved():
+    changes = {"band_override_enable": 1, "band_override": 5}
+    sequencer = lock_ends(in_freq_lock(5, **changes), 31, **changes)
+    assert (sequencer.state, sequencer.band, sequencer.preset_word) == (steps.ACQUIRE, 5, 31 * 32 + 16)
+
+
+@pytest.mark.parametrize("first, second, neighbour", [(31, 0, 4), (0, 31, 6)])
+def test_the_opposite_end_code_goes_back_to_the_first_band(first, second, neighbour):
+    sequencer = lock_ends(lock_ends(in_freq_lock(5), first), second)
+    assert sequencer.band == 5 and sequencer.preset_word == first * 32 + 16
+    assert (sequencer.state, sequencer.lock_preset, sequencer.lock_start) == (steps.FREQ_LOCK, 0, 0)
+    sequencer.clock(**sequencer_inputs())
+    assert (sequencer.state, sequencer.loop_run, sequencer.band) == (steps.ACQUIRE, 0, 5)
+    assert (sequencer.preset_word, sequencer.attempts) == (first * 32 + 16, 0)
+
+    # not when the first band was out of range as well
+    sequencer = lock_ends(lock_ends(in_freq_lock(5), first, out_of_range=1), second)
+    assert (sequencer.state, sequencer.attempts, sequencer.band) == (steps.BAND_SEARCH, 1, neighbour)
+
+
+def test_a_park_after_a_move_holds_the_band_found():
+    sequencer = in_freq_lock(5)
+    for attempt in range(steps.ATTEMPTS_MAX):
+        if attempt:
+            sequencer.clock(**sequencer_inputs(search_done=1, search_band=5))
+        lock_ends(lock_ends(sequencer, 31), 31)
+    assert (sequencer.state, sequencer.cal_cause, sequencer.attempts) == (steps.PARKED, steps.OUT_OF_RANGE, 3)
+    assert (sequencer.band, sequencer.preset_word) == (5, 512)
+
+
+def test_restart_on_the_way_back_wins():
+    sequencer = lock_ends(lock_ends(in_freq_lock(5), 31), 0)
+    sequencer.clock(**sequencer_inputs(restart=1))
+    assert (sequencer.state, sequencer.search_start, sequencer.preset_word) == (steps.BAND_SEARCH, 1, 512)
+    sequencer.clock(**sequencer_inputs(search_done=1, search_band=5))
+    lock_ends(sequencer, 31)
+    assert (sequencer.state, sequencer.band, sequencer.lock_start) == (steps.FREQ_LOCK, 4, 1)
 
 
 # reset and synthesis

@@ -23,6 +23,9 @@ QUIET_CYCLES = 16
 ACQUIRE_LIMIT = 512
 TRACK_LIMIT = 1024
 ATTEMPTS_MAX = 3
+TOP_CODE = 31
+FASTEST_BAND = 0
+SLOWEST_BAND = 15
 
 INPUTS = {
     "bias_wait": 16, "ratio_changed": 1, "restart": 1, "trim_bypass": 1,
@@ -35,7 +38,7 @@ INPUTS = {
 }
 
 OUTPUTS = ("state", "bias_en", "loop_run", "gear", "loop_kp", "loop_ki", "preset_word", "preset_fraction", "band",
-           "search_start", "lock_start", "trim_start", "lock_enable", "attempts", "cal_fail", "cal_cause")
+           "search_start", "lock_start", "lock_preset", "trim_start", "lock_enable", "attempts", "cal_fail", "cal_cause")
 
 
 class Sequencer:
@@ -64,6 +67,12 @@ class Sequencer:
         self.timer = 0
         self.quiet_run = 0
         self.trimmed = 0
+        self.moved = 0
+        self.moved_faster = 0
+        self.first_in_range = 0
+        self.returning = 0
+        self.found_band = MID_BAND
+        self.lock_preset = 0
         return self.outputs()
 
     def outputs(self):
@@ -88,6 +97,11 @@ class Sequencer:
         timer_next = self.timer
         quiet_run_next = self.quiet_run
         trimmed_next = self.trimmed
+        moved_next = self.moved
+        moved_faster_next = self.moved_faster
+        first_in_range_next = self.first_in_range
+        returning_next = 0
+        found_band_next = self.found_band
         preset_word_next = self.preset_word
         preset_fraction_next = self.preset_fraction
         band_next = self.band
@@ -117,8 +131,25 @@ class Sequencer:
                     band_next = i["search_band"]
                     band_found = 1
             elif self.state == FREQ_LOCK:
-                if i["lock_done"]:
-                    if i["lock_out_of_range"]:
+                at_top = i["lock_u"] == TOP_CODE
+                at_end = at_top or i["lock_u"] == 0
+                neighbour = self.band != (FASTEST_BAND if at_top else SLOWEST_BAND)
+                # an end code moves the band once, and the opposite end code after it goes back
+                if self.returning:
+                    enter_acquire = 1
+                elif i["lock_done"]:
+                    if not self.moved and at_end and neighbour and not i["band_override_enable"]:
+                        band_next = self.band - 1 if at_top else self.band + 1
+                        moved_next = 1
+                        moved_faster_next = int(at_top)
+                        first_in_range_next = int(not i["lock_out_of_range"])
+                        lock_start_next = 1
+                    elif self.moved and at_end and at_top != self.moved_faster and self.first_in_range:
+                        band_next = self.band + 1 if self.moved_faster else self.band - 1
+                        preset_word_next = TOP_CODE << 5 | 16 if self.moved_faster else 16
+                        preset_fraction_next = 0
+                        returning_next = 1
+                    elif i["lock_out_of_range"] or (self.moved and at_end):
                         fail, cause = 1, OUT_OF_RANGE
                     else:
                         preset_word_next = i["lock_u"] << 5 | 16
@@ -158,10 +189,11 @@ class Sequencer:
                 else:
                     timer_next = self.timer + 1
 
-            # failed attempt, the last one parks
+            # failed attempt, the last one parks on the band found before any move
             if fail:
                 if self.attempts == ATTEMPTS_MAX - 1:
                     state_next = PARKED
+                    band_next = self.found_band
                     attempts_next = ATTEMPTS_MAX
                     cal_fail_next = 1
                     cal_cause_next = cause
@@ -173,6 +205,7 @@ class Sequencer:
 
         # new attempt
         if launch:
+            moved_next = 0
             preset_word_next = MID_WORD
             preset_fraction_next = 0
             if i["band_override_enable"]:
@@ -183,6 +216,7 @@ class Sequencer:
                 search_start_next = 1
 
         if band_found:
+            found_band_next = band_next
             if i["word_override_enable"]:
                 preset_word_next = i["word_override"]
                 preset_fraction_next = 0
@@ -219,4 +253,10 @@ class Sequencer:
         self.timer = timer_next
         self.quiet_run = quiet_run_next
         self.trimmed = trimmed_next
+        self.moved = moved_next
+        self.moved_faster = moved_faster_next
+        self.first_in_range = first_in_range_next
+        self.returning = returning_next
+        self.found_band = found_band_next
+        self.lock_preset = int(state_next == FREQ_LOCK and not returning_next)
         return self.outputs()

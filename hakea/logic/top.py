@@ -82,7 +82,7 @@ class DpllLogic:
         target = registers["m"] << 6
         trim_holds = state == steps.TRIM and trim["busy"]
 
-        if state == steps.FREQ_LOCK:
+        if control["lock_preset"]:
             preset = (coarse["u"] << 5 | 16) << 16
         elif trim_holds:
             preset = trim["hold_word"] << 16
