@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import dco, fit, idac, model, response, spice, tdc  # noqa: E402
+from hakea import coldstart, dco, fit, idac, model, response, spice, tdc  # noqa: E402
 
 JOBS = 4
 FIT_NAME = "model_fit.json"
@@ -456,6 +456,26 @@ def run_model(found):
     return figures
 
 
+def cold_starts(found):
+    """Power-up to lock through the logic's own sequence at N = 12, 18 and 24, every residue
+    after band search and 16 start phases, with the integral DAC's steps as measured. A start
+    that never locks leaves the lock time unprinted, so its row fails."""
+    starts, worst = coldstart.worst_start(found)
+    for ratio in coldstart.RATIOS:
+        own = [start for start in starts if start.ratio == ratio]
+        locked = [start.cycles for start in own if start.cycles is not None]
+        print(f"# cold start, N {ratio:2d}: {len(locked)} of {len(own)} locked"
+              + (f", {min(locked) * 4e-3:.2f} to {max(locked) * 4e-3:.2f} us" if locked else "")
+              + f", {sum(start.attempts > 0 for start in own)} with a failed attempt")
+    residue = "none" if worst.residue is None else f"{worst.residue * 100:+.1f}%"
+    print(f"# slowest start: N {worst.ratio}, residue {residue}, phase {worst.phase}")
+    failed = sum(start.cycles is None for start in starts)
+    figures = {"cold_start_failures": failed}
+    if not failed:
+        figures["lock_time_us"] = worst.microseconds
+    return figures
+
+
 def main():
     spice.background()
     wall = time.monotonic()
@@ -504,6 +524,14 @@ def main():
         log(f"model: {problem}")
         return 1
     for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    try:
+        lock_time = cold_starts(found)
+    except ValueError as problem:
+        log(f"model: {problem}")
+        return 1
+    for name, value in lock_time.items():
         print(f"{name} = {value:.6g}")
     return 0
 
