@@ -55,8 +55,9 @@ model-speed:
 osc tdc divider bias idac model:
 	$(SIM) $@ --corner $(CORNER) --out build/$@
 
+# The logic bench under cocotb around the fitted plants, and the reset test
 logic:
-	$(PYTHON) -m pytest -q tests/test_logic.py
+	$(SIM) logic --corner tt --out build/logic
 
 clean:
 	rm -rf build spec

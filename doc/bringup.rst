@@ -320,6 +320,34 @@ points) with up to nine other ngspice jobs beside them. The model beside each ru
 model 87 µs once compiled, 3.2 s with numba's compile on the first call, so the model is
 1.7 × 10\ :sup:`7` times faster (465 times with the compile).
 
+Step 8: the loop's logic
+------------------------
+
+The rest of the logic went in one module a file, each with a Python reference held against
+Icarus vector for vector: the prescaler cycle count and its synchroniser, the 64-cycle frequency
+count, band search, frequency lock, the gain trim, lock detection, the register block and the
+sequencer, under ``dpll_logic``. ``hakea/plant.py`` steps the fitted analog side one REF cycle at
+a time, and ``hakea/coldstart.py`` closes the Python logic around it from reset to lock.
+
+The first cold starts through the whole sequence took 2,850 to 3,230 cycles at tt (11.4 to
+12.9 us), 2,070 to 2,220 of them in the trim. It doubled each DAC's step from 1 with full up and
+down ramps at every step, and the proportional DAC needs a step of about 32, so most of the time
+went on ramps too flat to use. The held whole word also left up to half a code of drift, which
+failed the integral ramps as too steep at high g_I. The trim now holds the lock word with its
+fraction through a dither of its own, starts the proportional step at 16 times the integral one,
+abandons a step as soon as its ramp is plainly too flat or too steep, and moves the held word by
+the measured drift before the proportional ramps. Over 432 starts a corner on the fitted sets of
+tests/cases (run by hand on 2026-12-21) the slowest start then took 1,780 cycles at tt, 2,105 at
+ss_hot and 1,976 at ff_cold (7.1, 8.4 and 7.9 us).
+
+The logic bench's case that drifts the band until the integral word reaches its top end then
+found that band search, after the loss of lock, picked the same band again: at the top of the
+range the bands are about 15% apart, so its mid code was about as far below the target as the
+next band's was above, frequency lock ended on unary code 31 and the loop tracked inside lock
+detection's end zone, never locked, and parked after three attempts. A frequency lock that ends
+on an end code now moves the band one step and locks again in the same attempt. All 55 cases of
+the logic bench then passed (``signoff sim signoff/hakea.toml logic``, 2026-12-21).
+
 CI time
 -------
 
@@ -351,3 +379,20 @@ loop bench's own times its end is estimated near 105 minutes, so the model bench
 ngspice jobs at a time, and the planted fault of the proportional DAC's sign rail, whose three
 model-bench reruns would come after the loop, is kept out of CI for now (it stays in
 ``signoff/pending``, with the runs by hand that caught it).
+
+The landing run of 7e047e1 did not finish within the CI's 7,200 s. signoff had printed its rows,
+so the spec check had ended and the planted faults were still running
+(``doc/failures/51-ci-time-limit.rst``). The schedule was rebuilt around the loop bench. The
+signoff target now starts 34 jobs, so the loop's three corners start at once, and every other
+bench runs at nice 19 on the cores they leave. Each ngspice run is stopped by the CPU time it
+uses, which waiting for a core does not add to, and the benches' time-outs only catch a bench
+that never ends. The TDC bench runs its 32 mismatch draws three at a time, which took its run
+at tt from 641 s to 372 s of wall time with the same figures (offset sigma 1.456 ps, 5.929 ps at
+three sigma). The whole loop's runs now use a 2 ps maximum step. At tt (``signoff sim ... loop
+--corner tt``, 2026-12-21) the transistor run took 86,933 points and 37.2 minutes against 173,226
+points at 1 ps. The ring ran 160 ppm slower at 2 ps in the sweep and the prerun alike, so their
+gaps stayed at 0.0065% and 1.79%, and the codes after the step matched the 1 ps run's to within a
+cycle: settling in 10 cycles (9 at 1 ps), spur -71.7 dBc (-79.6), power 1.425 mW (1.425), and the
+model's trajectory within 8.2% (14.5%).
+
+This schedule has not been timed in a whole run yet.

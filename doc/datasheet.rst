@@ -705,6 +705,96 @@ Two findings of the second design review were checked by their own benches.
        mirror gate within 1 mV in 57 to 117 ns at the corners and 85 to 123 ns at -40 °C,
        0.665 V and R ×1.2 (rows ``bias_settle`` and ``bias_settle_crossing``).
 
+Start-up and control
+--------------------
+
+The loop logic (``rtl/dpll_logic.sv``) runs on REF and brings the loop from reset to lock with
+no help from the host. After reset it holds the bias filter bypassed for the bias wait, then
+searches the band and the integral DAC's unary code by counting prescaler cycles over 64 REF
+cycles, closes the loop in gear, trims both loop gains and tracks. The prescaler's cycle count
+runs in the prescaler's own clock (``rtl/prescaler_counter.sv``), crosses into REF Gray coded and
+passes two flops. The register map is in ``doc/registers.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 32
+
+   * - State
+     - What it does
+     - REF cycles
+   * - BIAS_WAIT
+     - ``bias_en`` low bypasses the bias filter's resistor. The bias bench settles the mirror
+       gate within 1 mV in 57 to 129 ns at every corner
+     - BIAS_WAIT register, 64 (256 ns) after reset
+   * - BAND_SEARCH
+     - Binary search over the 4 band bits with the integral DAC at 512, each trial counted over
+       64 cycles after 4 cycles of settling, ending on the nearer of the two bands that bracket
+       N × f_ref
+     - 282, at most 352
+   * - FREQ_LOCK
+     - The same search over the 5 unary bits of the integral DAC. A search that ends on unary
+       code 0 or 31 moves the band one step and searches again
+     - 352, at most 422 a search
+   * - ACQUIRE
+     - Loop closed with Kp ×4 and Ki ×16 and the KP and KI registers, until 16 cycles in a row
+       with ``|e|`` ≤ 2
+     - at most 512
+   * - TRIM
+     - Loop open, lock word held through the trim's own dither. Each DAC is stepped up and
+       down around it, a line is fitted to the TDC's ramp across its range, and Kp and Ki are
+       set for G = 0.072 and Ki/Kp = 1/64
+     - about 200 to 1,000, with a count limit on every wait
+   * - TRACK
+     - Loop closed with the trimmed gains. Lock is declared after 64 cycles in a row with
+       ``|e|`` ≤ 2
+     - at least 64, at most 1024 to lock
+
+Loss of lock (16 end codes in a row, or the integral word within 2% of an end) and a new N
+restart at band search. A frequency out of range, an acquire time-out, a failed trim or no lock
+within 1024 cycles of TRACK is a failed attempt, and three in a row park both DACs at mid code
+with ``cal_fail`` set and the cause in STATUS. A lock clears the count.
+
+The model bench runs this sequence through the logic's Python reference, closed around the
+plant fitted at its corner (``hakea/coldstart.py``), from reset to the lock flag. It covers N = 12,
+18 and 24, the band that band search chose rescaled so that its mid code sits -13.6% to +13.6%
+from N × f_ref (and not rescaled), and 16 start phases of DIV against REF: 432 starts a corner.
+
+.. list-table:: Slowest of 432 cold starts, model on the fitted blocks, runs by hand of 2026-12-21
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Reset to lock
+     - 7.12 us
+     - 8.42 us
+     - 7.90 us
+   * - Slowest start
+     - N = 12, residue -1%
+     - N = 12, residue -13.6%
+     - N = 12, residue -13.6%
+   * - Failed attempts, starts that never locked
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The tt column is the model bench's own run (``signoff sim signoff/hakea.toml model --corner
+tt``). The ss_hot and ff_cold columns come from the same code run on the fitted sets in
+``tests/cases``, which the model bench wrote at those corners earlier the same day.
+
+The logic bench (``benches/logic.py``) runs the RTL under cocotb and Icarus around the same
+plants, fitted at all three corners, and scores every output of the RTL against the Python
+reference every cycle. Its 55 cases are cold starts at each corner, N = 12, 18 and 24, residues
+of -13.6 and +13.6% and two start phases; a ring that cannot reach the target (``cal_fail``,
+cause 0, no lock); loss of lock and relock; N written while locked and during acquire; RESTART
+during frequency lock and trim; overrides and trim bypass; the band drifting until the integral
+word reaches either end, and the word held at both ends; trims on plants with known gains, with
+up and down steps 15% apart and with unequal integral steps; the latency from a TDC word to the
+DAC codes; and the signs of both paths. A reset test fails on any unknown output of the whole
+logic after reset.
+
 Loop model
 ----------
 

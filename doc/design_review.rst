@@ -27,8 +27,10 @@ First review
      - A lead/lag latch set by the first-arriving edge gives the end code. Band search ends on
        the nearer band, a frequency-lock step follows, acquire uses gear, and loss of lock
        restarts at band search with ``cal_fail`` after three tries.
-     - tdc bench, case with DIV 1 ns early (``early_lead``). Cold starts over corners, N and
-       start phases come with the model and the sequencer.
+     - tdc bench, case with DIV 1 ns early (``early_lead``). The model bench's cold starts
+       (N = 12, 18 and 24, residues of -13.6 to +13.6% after band search, 16 start phases, at
+       every corner, row ``cold_start``) and the logic bench's cold starts of the RTL at each
+       corner's fit.
    * - R2
      - blocking
      - A binary bank with a 12% top step spans 2.8:1, but the ring's corner ratio at fixed codes
@@ -50,16 +52,17 @@ First review
        hardware registers on the next rising edge, so the correction lands a cycle later and the
        trimmed bandwidth reaches 5.02 MHz.
      - Latency stated exactly: sample n reaches the DACs at REF rise n+1. G re-centred at 0.072.
-     - Logic bench counts cycles from a TDC word change to the DAC codes. The G sweep comes
-       with the model.
+     - Logic bench case ``latency_tt_n24`` (the DAC codes move at the first REF rise that takes
+       the new TDC word). The model bench's bandwidth rows use the RTL's latency.
    * - R5
      - major
      - With 8 fraction bits, Ki rounds by -19% to +56%, and Kp with 3 integer bits stops at 7.9
        where N = 12 at ss_hot needs 10.7.
      - Ki and the integral word get 16 fraction bits, rounded to nearest. Kp gets 4 integer and
        4 fraction bits.
-     - Logic bench checks the word widths and rounding. The trim case against model gains
-       comes with the trim.
+     - The loop filter's Python against Icarus, vector for vector. Logic bench trim cases on
+       plants with g_P = 0.0075 and g_I from 0.195 to 0.5, where Kp·g_P and 64·Ki·g_I land
+       within 0.6% of 0.072.
    * - R6
      - major
      - An offset-binary proportional DAC toggles across its major carry in lock, and wire loads
@@ -67,7 +70,8 @@ First review
      - Sign-magnitude proportional DAC. The trim steps by the loop's own code swing and fits
        every TDC code over at least 24 cycles.
      - pdac frequency against codes -8 to +8 in the oscillator work. The loop bench fits g_P
-       over 24 cycles. The trim's DNL case comes with the trim.
+       over 24 cycles. The trim's own tests (DNL, noise, up and down steps 15% apart, within 5%)
+       and the logic bench's unequal-step cases.
    * - R7
      - major
      - The ring swings 0 to vring but drives the full-swing prescaler and buffer directly, so
@@ -83,8 +87,11 @@ First review
      - Ring drift at fixed codes within 8% over temperature. Loss of lock restarts at band
        search. The ring drifts -8.2% to +15.7% at tt (hand runs of the osc bench), so the 8% is
        not met yet.
-     - osc bench at both temperature ends. The temperature ramp and relock cases come with the
-       model and the sequencer.
+     - osc bench at both temperature ends. Logic bench cases ``word_top_tt_n24`` and
+       ``word_bottom_tt_n24``: the band drifts while tracking until the word reaches an end, lock
+       is lost and the loop relocks after a new band search. The first of them found that band
+       search could pick the same band again, and a frequency lock that ends on an end code now
+       moves the band one step.
    * - R9
      - major
      - In the 40-cycle run one TDC code is a fifth to a third of the step's excursion, so the
@@ -108,15 +115,15 @@ First review
      - minor
      - At saturation the sigma-delta outputs 1024, which a 10-bit word wraps to 0.
      - The integer part is clamped at 1022 while a fraction is present.
-     - Logic bench drives the integral word to both ends.
+     - Logic bench cases ``word_clamp_top_tt_n24`` and ``word_clamp_bottom_tt_n24`` hold the
+       integral word at 1023 and 0 with no wrap of the DAC word.
    * - R12
      - minor
      - More proportional load slows the ring while more integral current speeds it, so one path
        had the wrong sign.
      - Each DAC's sign is stated and the logic gives each its own.
-     - Logic bench checks that a positive e gives a negative p and a rising integral word. The
-       loop bench's ramps check each DAC's sign on transistors, and its transistor run has the
-       row ``loop_correction_sign``, which is open until the loop locks.
+     - Logic bench case ``signs_tt_n24``: e = +7 speeds the plant's ring through both p and the
+       integral word. The loop bench's transistor run has the row ``loop_correction_sign``.
    * - R13
      - minor
      - The buffer's duty from a partial-swing node cannot hold 50 +- 3%.
@@ -183,15 +190,18 @@ that shows it.
    * - S4
      - major
      - Ring noise alone makes a 24-cycle ramp fit wrong by 8 to 15% at one sigma.
-     - The trim averages at least six alternating up and down ramps per DAC.
-     - Comes with the trim and the model's noise seeds.
+     - The trim averages at least six alternating up and down ramps per DAC. As built it
+       averages one up and one down ramp per DAC, so that the cold start stays within 10 us;
+       how many more the noise needs is open until the noise estimate exists.
+     - Open (``signoff/pending``): the model's noise inputs are zero until the noise estimate.
    * - S5
      - major
      - In acquire the proportional DAC clips at 63, so the x16 integral gear is badly underdamped
        and settling takes about 1,200 cycles.
      - In gear, the part of Kp*e that p cannot hold goes to the integral DAC's output word, not
        its accumulator.
-     - Logic bench gear case. The cold-start row from worst-case phase comes with the model.
+     - The loop filter's gear vectors against Icarus. The model bench's cold starts from 16
+       start phases and residues up to 13.6% (row ``cold_start``), whose acquire runs in gear.
 
 Review of the first loop
 ------------------------

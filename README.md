@@ -31,7 +31,10 @@ and ff_cold on 2026-12-21 (the osc rows at all 8 conditions of each corner, the 
 its crossing), with the integral DAC of resistor cells. The divider and TDC figures come from the
 sign-off run of 2026-12-20 at commit a076050 (`.ci/run` in a fresh clone), whose blocks are the
 same. The bandwidth and peaking rows come from the loop model, fitted at each corner to the model
-bench's own block simulations. The worst value over every corner and condition is shown.
+bench's own block simulations. The cold start comes from the logic's Python reference closed
+around those fits (the model bench at tt, and the same code on the fitted sets in `tests/cases`
+at ss_hot and ff_cold, 2026-12-21), and the logic rows from the logic bench run by hand through
+`signoff sim` on 2026-12-21. The worst value over every corner and condition is shown.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -41,7 +44,8 @@ bench's own block simulations. The worst value over every corner and condition i
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
 | Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.53 and 4.08 MHz | ff_cold and ss_hot | met |
 | Peaking after trim (model) | at most 2 dB | 0.99 dB | ff_cold | met |
-| Jitter and cold start (model) | 5 ps, 10 µs | | | noise estimate and sequencer not built |
+| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 8.42 µs | ss_hot, N = 12, residue -13.6% | met |
+| Jitter (model estimate) | at most 5 ps | | | noise estimate not built |
 | Settling after the 30 ps step, typical corner | at most 32 cycles | 9 cycles | tt | met |
 | Settling after the 30 ps step | at most 32 cycles | 14 cycles | ff_cold (ss_hot 7) | met |
 | Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -75.2 dBc | ff_cold | met |
@@ -50,7 +54,9 @@ bench's own block simulations. The worst value over every corner and condition i
 | Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.026% | ss_hot | met |
 | Sweep against the loop's prerun, code slope (own) | at most 5% | 1.80% | tt | met |
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
-| Logic bench, reset, slack, routing | | | | not built |
+| Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | met |
+| Logic slack and routing | | | | flow not built |
 | Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | met |
 | Prescaler speed (own) | at least 12 GHz | 27.0 GHz | ss_hot | met |
 | Buffer duty at 3 and 6 GHz (own) | at most 3% | 0.87% | ss_hot | met |
@@ -82,14 +88,14 @@ Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is 
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
 the specification not built yet.
 
-CI (`.ci/run`) took 95 minutes on 8 cores in the sign-off run of a076050, and 102 minutes in the
-landing run of that commit, against the specification's aim of 30 minutes and a 100-minute
-budget (`doc/bringup.rst`, CI time). The 40-cycle transistor run takes 48 to 58 minutes of one
-core at each corner. signoff queues runs row by row, so the loop bench's corners wait for the 24
-osc runs and the TDC and model runs ahead of them. The signoff target therefore runs nine jobs
-on the eight cores, which starts all three loop corners together, and every other bench lowers
-its own priority, so that it takes only cores that the loop leaves idle. The model bench (two
-ngspice jobs a corner) adds its measurements beside the loop. This schedule has not yet been timed in a whole run.
+CI (`.ci/run`) took 95 minutes on 8 cores in the sign-off run of a076050 and 102 minutes in the
+landing run of that commit. With the model bench the landing run of 7e047e1 was stopped at the
+CI's 120-minute limit (`doc/failures/51-ci-time-limit.rst`). signoff queues runs row by row, so
+the loop bench's corners came after the 24 osc runs and the TDC and model runs. The signoff
+target now starts 34 jobs, so every run starts at once, and every bench but the loop runs at
+nice 19 on the cores that the loop's three runs leave. Each ngspice run is stopped by the CPU time
+it uses, not the wall clock. The whole loop's runs use a 2 ps maximum step, which halves the
+transistor run's points (`doc/bringup.rst`, CI time). This schedule has not been timed in a whole run yet.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
@@ -99,7 +105,8 @@ ratio of 1.7 × 10^7 (465 with numba's compile on the first call).
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off command, required),
 ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13,
-Yosys, GNU make and Python 3.11. Python packages come from `requirements.txt`.
+Verilator (lint only), Yosys, `prlimit`, GNU make and Python 3.11. Python packages, cocotb among
+them, come from `requirements.txt`.
 
 Run the typical-corner loop bench on transistors, as CI runs it, and copy its lock transient to
 `doc/plots/lock_tt.png` (about 75 minutes of one core):
@@ -116,7 +123,7 @@ make setup test
 
 Every bench runs through `signoff sim`, which hands it the corner. `make osc`, `make tdc`,
 `make divider`, `make bias` and `make idac` run one bench at one corner (`CORNER=ss_hot`).
-`make model` runs the model bench at one corner. `make ramps` runs the open-loop gain ramps on
+`make model` runs the model bench at one corner, and `make logic` the logic bench. `make ramps` runs the open-loop gain ramps on
 transistors and `make settle` the settling run with the behavioural ring, both outside CI, with
 their results in `doc/bringup.rst`. The plots in
 `doc/plots/` are generated: `tuning.png` by `make plots` (the osc bench at each corner's own
@@ -128,9 +135,9 @@ condition, drawn by `doc/plots/tuning.py`), `lock_tt.png` by the loop bench (`ma
 | Folder | Contents |
 |---|---|
 | `spice/` | one analog block a file; `spice/levels/` holds the DCO, divider and whole-loop levels |
-| `rtl/` | loop logic in SystemVerilog |
-| `benches/` | ngspice benches and their scripts (`osc`, `tdc`, `loop`, `model`, `divider`, `bias`, `idac`, the behavioural loop) |
-| `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), measurements and bench helpers in Python |
-| `tests/` | pytest tests and the Icarus logic bench |
+| `rtl/` | loop logic in SystemVerilog, one module a file, under `dpll_logic` (register map in `doc/registers.rst`) |
+| `benches/` | ngspice benches and their scripts (`osc`, `tdc`, `loop`, `model`, `divider`, `bias`, `idac`, the behavioural loop) and the logic bench (`logic`) |
+| `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), the plant and cold start (`plant.py`, `coldstart.py`), the logic's Python reference (`logic/`), measurements and bench helpers in Python |
+| `tests/` | pytest tests, the Icarus benches of each logic module, the cocotb logic bench (`tests/cocotb/`), fitted sets and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review, bring-up log, failure notes, plots |
