@@ -5,8 +5,10 @@ hakea-dpll is a dual-path digital PLL that clocks a time-interleaved ADC. It mul
 FinFET models (low-threshold devices, 0.7 V ±5%, -40 to 125 °C). A 16-tap flash TDC measures
 the phase error, and a loop filter Kp + Ki/(1 - z^-1) in SystemVerilog drives a proportional DAC
 of switched loads and an integral DAC of switched resistor cells, which sets the starving current
-of a three-stage current-starved ring with a 4-bit band bank. The loop gain is set from measured
-DAC gains, not from a hand estimate. Every analog block is a hand-written SPICE subcircuit, and
+of a three-stage current-starved ring with a 4-bit band bank. The logic brings the loop from
+reset to lock by itself: band search and frequency lock by prescaler count, acquisition in gear,
+an on-chip trim of both loop gains from measured DAC gains, and lock detection, with a register
+port for N, overrides and status. Every analog block is a hand-written SPICE subcircuit, and
 the design is pre-layout.
 
 ```
@@ -14,7 +16,10 @@ the design is pre-layout.
                 │              ▲ DIV                                                      │
                 │   counters (M, S) ◄── prescaler ÷4/5 ◄── restore ◄──┐                    ▼
                 │              ▲ mc                                    │          logic (REF clock): tdc_decode,
-                └──────────────────────────────── clk ────────────────┼────────► loop_filter, sigma_delta
+                └──────────────────────────────── clk ────────────────┼────────► loop_filter, sigma_delta,
+                                                                       │          sequencer, band_search,
+                                                                       │          freq_lock, gain_trim,
+                                                                       │          lock_detect, regs
                                                                        │            │ band   │ i_u, i_b   │ p
    bias ─► RC filter ─► idac ─► vring ─► ring ◄── bank ◄───────────────┼────────────┘        │            │
                                            ▲                           │                     │            │
