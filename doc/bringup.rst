@@ -395,4 +395,11 @@ gaps stayed at 0.0065% and 1.79%, and the codes after the step matched the 1 ps 
 cycle: settling in 10 cycles (9 at 1 ps), spur -71.7 dBc (-79.6), power 1.425 mW (1.425), and the
 model's trajectory within 8.2% (14.5%).
 
-This schedule has not been timed in a whole run yet.
+The sign-off run of cf79b9e (``.ci/run`` in a fresh clone of main with an empty HOME, on this
+machine's 8 cores, 2026-12-21) took 4,793 s and ended with SIGNOFF OPEN: pytest (762 tests) in
+2.3 minutes, the spec check in 3,609 s and the three planted faults in 1,040 s, all three caught.
+The loop's corners started at once, spent about 13 minutes on the setting search, sweeps and
+prerun, and 35.7 to 39.0 minutes on the transistor run (86,933 to 89,129 points). The niced
+benches took the rest of the hour, and the integral DAC, bias and divider runs, queued behind the
+first 34, ran last. The faults' stage is set by the three model-bench reruns of the sign-rail
+fault, each of which measures its blocks again.

@@ -759,7 +759,7 @@ plant fitted at its corner (``hakea/coldstart.py``), from reset to the lock flag
 18 and 24, the band that band search chose rescaled so that its mid code sits -13.6% to +13.6%
 from N × f_ref (and not rescaled), and 16 start phases of DIV against REF: 432 starts a corner.
 
-.. list-table:: Slowest of 432 cold starts, model on the fitted blocks, runs by hand of 2026-12-21
+.. list-table:: Slowest of 432 cold starts a corner (model, sign-off run of cf79b9e, 2026-12-21)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -780,9 +780,8 @@ from N × f_ref (and not rescaled), and 16 start phases of DIV against REF: 432 
      - 0, 0
      - 0, 0
 
-The tt column is the model bench's own run (``signoff sim signoff/hakea.toml model --corner
-tt``). The ss_hot and ff_cold columns come from the same code run on the fitted sets in
-``tests/cases``, which the model bench wrote at those corners earlier the same day.
+Every start locked on its first attempt. The same code on the fitted sets in ``tests/cases``
+gives the same three figures.
 
 The logic bench (``benches/logic.py``) runs the RTL under cocotb and Icarus around the same
 plants, fitted at all three corners, and scores every output of the RTL against the Python

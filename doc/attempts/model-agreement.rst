@@ -90,3 +90,7 @@ Attempt 5 is the loop with the integral DAC of resistor cells (``doc/attempts/id
 whose sweep and prerun now agree in code slope within 1.8% at every corner. The figure meets
 the row at tt and ff_cold but not at ss_hot, and the sensitivity check still fails at every
 corner, so the row stays open.
+
+The whole loop's runs then moved to a 2 ps maximum step for CI time, which is not an attempt at
+this row. In the sign-off run of cf79b9e the figure was 8.2% at tt, 44.1% at ss_hot and 5.8% at
+ff_cold, with a sensitivity of 12.5, 30.0 and 11.4%, so the row stays open as before.

@@ -30,16 +30,12 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic. The osc, idac, bias, loop and model figures come from
-each bench run by hand through `signoff sim signoff/hakea.toml BENCH --corner C` at tt, ss_hot
-and ff_cold on 2026-12-21 (the osc rows at all 8 conditions of each corner, the bias row also at
-its crossing), with the integral DAC of resistor cells. The divider and TDC figures come from the
-sign-off run of 2026-12-20 at commit a076050 (`.ci/run` in a fresh clone), whose blocks are the
-same. The bandwidth and peaking rows come from the loop model, fitted at each corner to the model
-bench's own block simulations. The cold start comes from the logic's Python reference closed
-around those fits (the model bench at tt, and the same code on the fitted sets in `tests/cases`
-at ss_hot and ff_cold, 2026-12-21), and the logic rows from the logic bench run by hand through
-`signoff sim` on 2026-12-21. The worst value over every corner and condition is shown.
+Every figure below is from the schematic, in the sign-off run of commit cf79b9e (`.ci/run` in a
+fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-21), which ended
+with `SIGNOFF OPEN` in 4,793 s. The bandwidth, peaking and cold-start rows come from the loop
+model, fitted at each corner to the model bench's own block simulations, with the cold start
+run through the logic's Python reference. The worst value over every corner and condition is
+shown.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -49,15 +45,15 @@ at ss_hot and ff_cold, 2026-12-21), and the logic rows from the logic bench run 
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
 | Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.53 and 4.08 MHz | ff_cold and ss_hot | met |
 | Peaking after trim (model) | at most 2 dB | 0.99 dB | ff_cold | met |
-| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 8.42 µs | ss_hot, N = 12, residue -13.6% | met |
+| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 8.42 µs | ss_hot, N = 12, residue -13.6% (tt 7.12, ff_cold 7.90) | met |
 | Jitter (model estimate) | at most 5 ps | | | noise estimate not built |
-| Settling after the 30 ps step, typical corner | at most 32 cycles | 9 cycles | tt | met |
-| Settling after the 30 ps step | at most 32 cycles | 14 cycles | ff_cold (ss_hot 7) | met |
-| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -75.2 dBc | ff_cold | met |
-| Power at 6 GHz, typical corner | at most 32 mW | 1.43 mW | tt | met |
-| Model against the transistor run | at most 20% | 46.7% | ss_hot (tt 14.5%, ff_cold 3.8%) | missed, pending |
+| Settling after the 30 ps step, typical corner | at most 32 cycles | 10 cycles | tt | met |
+| Settling after the 30 ps step | at most 32 cycles | 13 cycles | ff_cold (ss_hot 7) | met |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -71.7 dBc | tt | met |
+| Power at 6 GHz, typical corner | at most 32 mW | 1.425 mW | tt | met |
+| Model against the transistor run | at most 20% | 44.1% | ss_hot (tt 8.2%, ff_cold 5.8%) | missed, pending |
 | Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.026% | ss_hot | met |
-| Sweep against the loop's prerun, code slope (own) | at most 5% | 1.80% | tt | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 1.79% | tt | met |
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -80,14 +76,17 @@ at ss_hot and ff_cold, 2026-12-21), and the logic rows from the logic bench run 
 
 The transistor loop settles at every corner: every block on transistors, the logic
 co-simulated, 40 reference cycles with the 30 ps step on the first aligned edge
-(`doc/plots/lock_tt.png`, drawn by the loop bench in the tt run above). The attempts that got
-there are in `doc/attempts/lock-corners.rst`. The loop bench also runs the model with its own
-readings beside the transistor run. The model's noiseless run puts the step's own share of the
-spur at -77.0, -67.2 and -81.0 dBc at tt, ss_hot and ff_cold. Its trajectory agrees within 14.5%
-at tt and 3.8% at ff_cold but not at ss_hot, and moving its resting phase by half a TDC step or
-its thresholds by 2 ps moves the figure by 11 to 32%, so the comparison is not yet robust
-(`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench prints ranges from
-0.28 to 1.27% per 10 mV over the 24 conditions.
+(`doc/plots/lock_tt.png`, drawn by the loop bench at tt in the sign-off run above). The
+attempts that got there are in `doc/attempts/lock-corners.rst`. The loop bench also runs the
+model with its own readings beside the transistor run. The model's noiseless run puts the step's
+own share of the spur at -79.8, -74.3 and -77.2 dBc at tt, ss_hot and ff_cold. Its trajectory
+agrees within 8.2% at tt and 5.8% at ff_cold but not at ss_hot, and moving its resting phase by
+half a TDC step or its thresholds by 2 ps moves the figure by 11 to 30%, so the comparison is
+not yet robust (`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench
+prints ranges from 0.28 to 1.27% per 10 mV over the 24 conditions. All three planted faults were
+caught in the same run: the TDC's lead/lag inputs swapped (`tdc_early_end`), the proportional
+DAC's sign rail (`bandwidth_low`, 0.74 to 1.34 MHz at the three corners) and lock declared on
+any in-range code (`logic_bench`).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
@@ -100,7 +99,7 @@ the loop bench's corners came after the 24 osc runs and the TDC and model runs. 
 target now starts 34 jobs, so every run starts at once, and every bench but the loop runs at
 nice 19 on the cores that the loop's three runs leave. Each ngspice run is stopped by the CPU time
 it uses, not the wall clock. The whole loop's runs use a 2 ps maximum step, which halves the
-transistor run's points (`doc/bringup.rst`, CI time). This schedule has not been timed in a whole run yet.
+transistor run's points (`doc/bringup.rst`, CI time). The sign-off run of cf79b9e took 80 minutes: pytest 2.3 minutes, the spec check 60 minutes (the loop's three transistor runs 35.7 to 39.0 minutes each) and the three planted faults 17 minutes.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
