@@ -436,6 +436,19 @@ Blocks) in these points.
        resistor with the inverse, so a switch's offset moves its cell by about 0.1%. Every step,
        carries included, is then 0.77 to 1.29 LSB at three sigma in the draw's own LSB, so an
        MSB change is as small as any other step.
+   * - gain_trim
+     - Uses a ramp from 0.25 LSB a cycle up to the steepest that still gives 24 cycles inside the
+       TDC's range (about 0.67), and a ramp from 0.125 LSB a cycle when the DAC has no larger
+       step, where the plan fails the trim outside 0.25 to 0.5. It averages one up and one down
+       ramp a DAC
+     - With the floor at 0.25, a proportional DAC with g_P near 0.004 at its full range (0.25 LSB
+       a cycle) failed about half its trims. One pair of ramps a DAC keeps the slowest cold start
+       at 8.4 us; how many pairs the ring's noise needs waits for the noise estimate.
+   * - dpll_logic
+     - ``band``, ``p`` and ``locked`` are chosen between registers by the registered state, not
+       registers of their own
+     - The sequencer hands the DACs from the searches, the trim and the loop with no added cycle.
+       A choice can glitch for a moment at a change of state.
 
 Block results
 -------------
