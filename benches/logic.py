@@ -21,11 +21,9 @@ for folder in (COCOTB, ROOT):
         sys.path.insert(0, str(folder))
 
 import logic_cases  # noqa: E402
+from hakea import logic, spice  # noqa: E402
 
-SOURCES = [ROOT / "rtl" / name for name in (
-    "dpll_logic.sv", "sequencer.sv", "regs.sv", "lock_detect.sv", "count_sync.sv", "freq_count.sv", "band_search.sv",
-    "freq_lock.sv", "gain_trim.sv", "divider_seq.sv", "loop_core.sv", "loop_filter.sv", "sigma_delta.sv",
-    "tdc_decode.sv")]
+SOURCES = [ROOT / name for name in logic.SOURCES]
 RESET_BENCH = ROOT / "tests" / "logic" / "tb_reset.sv"
 TOP = "dpll_logic"
 BENCH_MODULE = "logic_bench"
@@ -204,6 +202,7 @@ def run_reset(folder, sources=SOURCES):
 
 
 def main():
+    spice.background()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=2, help="simulator runs at once")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")

@@ -4,9 +4,8 @@ from dataclasses import dataclass
 from typing import Optional
 
 from hakea.logic.top import DpllLogic
-from hakea.plant import Plant
+from hakea.plant import PERIOD, Plant
 
-PERIOD = 4e-9
 RATIOS = (12, 18, 24)
 # Frequency left after band search, as the design review's start-up cases give it
 RESIDUES = (-0.136, -0.076, -0.03, -0.01, 0.01, 0.03, 0.076, 0.136)

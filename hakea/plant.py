@@ -6,6 +6,7 @@ import numbers
 from pathlib import Path
 
 from hakea import fit as fitting
+from hakea.logic.count import COUNT_MASK, gray
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -13,7 +14,7 @@ RATIOS = range(12, 25)
 CODES = 1024
 MID_CODE = 512
 P_CODES = 128
-COUNT_MODULUS = 1 << 12
+COUNT_MODULUS = COUNT_MASK + 1
 DRAWS = ("nominal", "worst")
 
 
@@ -22,10 +23,6 @@ def prescaler_edges(ratio):
     prescaler cycles are 5 ring cycles long, the other M - S are 4, and the last edge is DIV's."""
     pulses, long = divmod(ratio, 4)
     return tuple(5 * min(i, long) + 4 * max(i - long, 0) for i in range(1, pulses + 1))
-
-
-def gray(value):
-    return value ^ (value >> 1)
 
 
 def _whole(value, name, low, high):

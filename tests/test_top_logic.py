@@ -1,5 +1,6 @@
 """dpll_logic against its Python reference in closed loop with a simple ring, the reset check and synthesis."""
 
+import importlib.util
 import math
 import os
 import re
@@ -11,18 +12,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hakea.logic import SOURCES
 from hakea.logic import sequencer as steps
+from hakea.logic.count import gray
 from hakea.logic.regs import BAND_OVERRIDE_ENABLE, RESTART, TRIM_BYPASS, WORD_OVERRIDE_ENABLE
 from hakea.logic.sequencer import Sequencer
 from hakea.logic.top import DpllLogic, OBSERVABLES, OUTPUTS
 from hakea.loopmath import tdc_decode
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/dpll_logic.sv", "rtl/sequencer.sv", "rtl/regs.sv", "rtl/lock_detect.sv", "rtl/count_sync.sv",
-           "rtl/freq_count.sv", "rtl/band_search.sv", "rtl/freq_lock.sv", "rtl/gain_trim.sv", "rtl/divider_seq.sv",
-           "rtl/loop_core.sv", "rtl/loop_filter.sv", "rtl/sigma_delta.sv", "rtl/tdc_decode.sv"]
 VECTOR_BENCH = "tests/logic/tb_top_vectors.sv"
-RESET_BENCH = "tests/logic/tb_reset.sv"
 INPUTS = ("rst_n", "q", "lead", "count_gray", "reg_address", "reg_write_data", "reg_write")
 RESULTS = OUTPUTS + OBSERVABLES
 READ_ADDRESSES = (0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x10, 0x11, 0x12, 0x13, 0x14, 0x15, 0x16, 0x17, 0x1F)
@@ -69,10 +68,6 @@ def bench(tmp_path_factory):
 
 
 # ring, divider, prescaler and TDC
-
-def gray(value):
-    return value ^ (value >> 1)
-
 
 class Ring:
     """A ring whose frequency rises with the integral word and falls with the band and added
@@ -719,12 +714,11 @@ def test_restart_on_the_way_back_wins():
 # reset and synthesis
 
 def reset_unknowns(folder, sources):
-    vvp = compile_bench(folder, RESET_BENCH, sources, "reset")
-    done = run([tool("vvp"), "-n", str(vvp)], 60)
-    found = re.findall(r"^reset_unknowns = (\d+)$", done.stdout, re.M)
-    if len(found) != 1:
-        raise BenchError(f"the reset bench gave no count: {done.stdout[-1000:]}{done.stderr[-1000:]}")
-    return int(found[0])
+    """The logic bench's own reset count."""
+    spec = importlib.util.spec_from_file_location("logic_bench_script", ROOT / "benches" / "logic.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.run_reset(Path(folder), sources)
 
 
 def test_reset_leaves_no_unknown(tmp_path):
