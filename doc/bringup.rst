@@ -329,15 +329,16 @@ count, band search, frequency lock, the gain trim, lock detection, the register 
 sequencer, under ``dpll_logic``. ``hakea/plant.py`` steps the fitted analog side one REF cycle at
 a time, and ``hakea/coldstart.py`` closes the Python logic around it from reset to lock.
 
-The first cold starts through the whole sequence took 2,850 to 3,230 cycles at tt (11.4 to
-12.9 us), 2,070 to 2,220 of them in the trim. It doubled each DAC's step from 1 with full up and
+The first cold starts through the whole sequence (model, ``hakea/coldstart.py`` on the tt fitted
+set of tests/cases, runs by hand of 2026-12-21) took 2,850 to 3,230 cycles (11.4 to 12.9 us),
+2,070 to 2,220 of them in the trim. It doubled each DAC's step from 1 with full up and
 down ramps at every step, and the proportional DAC needs a step of about 32, so most of the time
 went on ramps too flat to use. The held whole word also left up to half a code of drift, which
 failed the integral ramps as too steep at high g_I. The trim now holds the lock word with its
 fraction through a dither of its own, starts the proportional step at 16 times the integral one,
 abandons a step as soon as its ramp is plainly too flat or too steep, and moves the held word by
-the measured drift before the proportional ramps. Over 432 starts a corner on the fitted sets of
-tests/cases (run by hand on 2026-12-21) the slowest start then took 1,780 cycles at tt, 2,105 at
+the measured drift before the proportional ramps (failure note 52). Over 432 starts a corner on
+the fitted sets of tests/cases (model, runs by hand of 2026-12-21) the slowest start then took 1,780 cycles at tt, 2,105 at
 ss_hot and 1,976 at ff_cold (7.1, 8.4 and 7.9 us).
 
 The logic bench's case that drifts the band until the integral word reaches its top end then
@@ -345,7 +346,7 @@ found that band search, after the loss of lock, picked the same band again: at t
 range the bands are about 15% apart, so its mid code was about as far below the target as the
 next band's was above, frequency lock ended on unary code 31 and the loop tracked inside lock
 detection's end zone, never locked, and parked after three attempts. A frequency lock that ends
-on an end code now moves the band one step and locks again in the same attempt. All 55 cases of
+on an end code now moves the band one step and locks again in the same attempt (failure note 53). All 55 cases of
 the logic bench then passed (``signoff sim signoff/hakea.toml logic``, 2026-12-21).
 
 CI time

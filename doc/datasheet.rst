@@ -442,8 +442,10 @@ Blocks) in these points.
        step, where the plan fails the trim outside 0.25 to 0.5. It averages one up and one down
        ramp a DAC
      - With the floor at 0.25, a proportional DAC with g_P near 0.004 at its full range (0.25 LSB
-       a cycle) failed about half its trims. One pair of ramps a DAC keeps the slowest cold start
-       at 8.4 us; how many pairs the ring's noise needs waits for the noise estimate.
+       a cycle) failed about half its trims (the trim's Python reference on synthetic plants, runs
+       by hand of 2026-12-21). One pair of ramps a DAC keeps the slowest cold start at 8.4 us
+       (model, sign-off run of cf79b9e); how many pairs the ring's noise needs waits for the noise
+       estimate.
    * - dpll_logic
      - ``band``, ``p`` and ``locked`` are chosen between registers by the registered state, not
        registers of their own
@@ -728,6 +730,10 @@ cycles, closes the loop in gear, trims both loop gains and tracks. The prescaler
 runs in the prescaler's own clock (``rtl/prescaler_counter.sv``), crosses into REF Gray coded and
 passes two flops. The register map is in ``doc/registers.rst``.
 
+The cycle counts below are those of the logic's Icarus tests for the searches and the 432 cold
+starts a corner of the model (fitted sets of tests/cases, runs by hand of 2026-12-21) for the
+trim.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 52 32
@@ -756,7 +762,8 @@ passes two flops. The register map is in ``doc/registers.rst``.
      - Loop open, lock word held through the trim's own dither. Each DAC is stepped up and
        down around it, a line is fitted to the TDC's ramp across its range, and Kp and Ki are
        set for G = 0.072 and Ki/Kp = 1/64
-     - about 200 to 1,000, with a count limit on every wait
+     - median 363, 524 and 428 at tt, ss_hot and ff_cold, at most 1,021, with a count limit on
+       every wait
    * - TRACK
      - Loop closed with the trimmed gains. Lock is declared after 64 cycles in a row with
        ``|e|`` ≤ 2

@@ -199,3 +199,13 @@ These are the design failures met during bring-up, one note each.
      - CI
      - Sign-off run stopped at the CI's 120-minute limit. The loop's corners now start at once,
        with every other bench at the least priority.
+
+   * - 52
+     - gain_trim
+     - Trim took 2,070 to 2,220 cycles of a cold start. It now holds the lock word's fraction and
+       changes its step as soon as a ramp is plainly too flat or steep.
+
+   * - 53
+     - sequencer
+     - Relock after a loss at the word's top end chose the same band and parked. A frequency lock
+       ending on an end code now moves the band one step.
