@@ -164,6 +164,7 @@ def figures(columns, vdd, stop, final, final_core):
 
 def main():
     spice.background()
+    spice.account()
     try:
         header, netlist, folder = spice.environment()
         vdd = spice.parameter("vdd")

@@ -270,6 +270,7 @@ def count_figures(clock, div, ratios, windows):
 
 def main():
     spice.background()
+    spice.account()
     argparse.ArgumentParser(description=__doc__).parse_args()
     spice.environment()
 

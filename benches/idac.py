@@ -113,6 +113,7 @@ def simulate(header, netlist_text, folder, vdd, name, sigma=None, seed=None):
 
 def main():
     spice.background()
+    spice.account()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--draws", type=int, default=None, help="fewer draws for a quick look")
     options = parser.parse_args()

@@ -203,6 +203,7 @@ def run_reset(folder, sources=SOURCES):
 
 def main():
     spice.background()
+    spice.account()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=2, help="simulator runs at once")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")

@@ -504,6 +504,7 @@ def main():
                         help="lock: the transistor run (CI); ramps: open-loop gain ramps; settle: behavioural settling run")
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES, help="reference cycles of the closed-loop run")
     options = parser.parse_args()
+    spice.account()
 
     _, _, folder = spice.environment()
     vdd = spice.parameter("vdd")

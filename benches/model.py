@@ -478,6 +478,7 @@ def cold_starts(found):
 
 def main():
     spice.background()
+    spice.account()
     wall = time.monotonic()
     timer = Timer()
     try:

@@ -17,6 +17,7 @@ def cpu_seconds():
 
 def main():
     spice.background()
+    spice.account()
     try:
         _, _, folder = spice.environment()
     except spice.SimulationError as problem:

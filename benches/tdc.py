@@ -2,7 +2,6 @@
 """TDC bench: transfer, zero-code offset over mismatch draws, and lead/lag at the period's ends."""
 
 import argparse
-import os
 import sys
 import threading
 import time
@@ -269,11 +268,11 @@ def device_count(netlist_text):
 
 def main():
     spice.background()
+    spice.account()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, help="fewer mismatch draws, for a quick look")
     parser.add_argument("--transfer-only", action="store_true", help="nominal transfer and lead cases only")
     options = parser.parse_args()
-    began = time.process_time()
     wall = time.time()
 
     header, netlist, folder = spice.environment()
@@ -301,7 +300,6 @@ def main():
     print(f"offset_resolution_ps = {resolution * 1e12:.3f}")
     if options.transfer_only:
         print(f"unreadable_probes = {Run.unreadable}")
-        print(f"cpu_s = {time.process_time() - began + children():.1f}")
         return
 
     def offset_of(draw):
@@ -321,13 +319,7 @@ def main():
     print(f"static_error_3sigma_ps = {worst * 1e12:.3f}")
     print(f"draws = {len(results)}")
     print(f"unreadable_probes = {Run.unreadable}")
-    print(f"cpu_s = {time.process_time() - began + children():.1f}")
     log(f"wall {time.time() - wall:.1f} s")
-
-
-def children():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

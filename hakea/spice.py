@@ -1,10 +1,13 @@
 """ngspice runs for the command benches, on the corner that signoff hands over."""
 
+import atexit
 import math
 import os
 import re
+import resource
 import signal
 import subprocess
+import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -42,6 +45,28 @@ def background():
     """Lower this bench's priority to the least. In CI the loop bench's transistor runs set the
     wall time, so every other bench runs on the cores that they leave idle."""
     os.nice(19)
+
+
+def cpu_seconds():
+    """(own, children) CPU seconds of this process so far, user and system. Children are the
+    simulators that it ran and waited for: ngspice, Icarus and the compilers."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def print_cpu(stream=None):
+    own, children = cpu_seconds()
+    stream = stream or sys.stdout
+    print(f"sim_cpu_s = {children:.1f}", file=stream)
+    print(f"cpu_s = {own + children:.1f}", file=stream)
+    stream.flush()
+
+
+def account():
+    """Print the bench's CPU time when it ends, failed or not: `sim_cpu_s` for the simulators it
+    ran and `cpu_s` for those and its own Python together."""
+    atexit.register(print_cpu)
 
 
 # A hung run is stopped by the CPU time it has used, which does not grow while the run waits

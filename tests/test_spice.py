@@ -1,6 +1,9 @@
 """ngspice runs: a finished run, a failed one, and the CPU-time stop."""
 
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -42,3 +45,26 @@ def test_run_over_its_cpu_time_fails(tmp_path):
 def test_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nr1 a\n.control\ntran 1p 1n\n.endc\n.end\n", tmp_path, "broken", minutes=1)
+
+
+BUSY = "import time\nbegan = time.process_time()\nwhile time.process_time() - began < {seconds}:\n    pass\n"
+
+
+def test_cpu_counts_a_waited_child():
+    _, children = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", BUSY.format(seconds=1.0)], check=True)
+    _, after = spice.cpu_seconds()
+    assert 1.0 <= after - children < 1.6
+
+
+def test_account_prints_both_figures_at_exit():
+    script = ("import subprocess, sys\nfrom hakea import spice\nspice.account()\n"
+              f"subprocess.run([sys.executable, '-c', {BUSY.format(seconds=0.5)!r}])\n"
+              + BUSY.format(seconds=0.5) + "sys.exit(3)\n")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parent.parent)
+    assert done.returncode == 3
+    found = spice.values(done.stdout)
+    assert 0.5 <= found["sim_cpu_s"] < 0.9
+    assert 1.0 <= found["cpu_s"] < 1.8
+    assert found["cpu_s"] > found["sim_cpu_s"] + 0.4
