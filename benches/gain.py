@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Gain bench: the trimmed loop's bandwidth and peaking at 6 GHz through the model, from the band
+that band search picks, its proportional DAC's steps and the TDC's thresholds at this corner."""
+
+import importlib.util
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hakea import dco, model, response, spice  # noqa: E402
+
+RATIO = 24
+RECORD_NAME = "gain_inputs.json"
+# 6 GHz lies in bands 1 to 4 over the three corners, so the eight fastest bands bracket it with
+# room to spare. The bench fails if it lies below them.
+READ_BANDS = 8
+# The band reading only has to rank the bands around 6 GHz, so its windows are the osc bench's
+# short ones, and the first waits out the restorers' self-bias as in the osc bench's plan.
+READING_SETTLE = 5e-9
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+# Band search
+
+def reading_plan():
+    plan = [dco.window_for(band, model.MID_CODE) for band in range(READ_BANDS - 1, -1, -1)]
+    plan[0].length += READING_SETTLE
+    plan[0].settle += READING_SETTLE
+    return plan
+
+
+def mid_table(results):
+    """Mid-code frequencies of bands 0 to READ_BANDS - 1 from the reading's windows, each band exactly once."""
+    found = {}
+    for result in results:
+        window, hz = result["window"], result["hz"]
+        if window.code != model.MID_CODE or window.pcode != 0:
+            raise ValueError(f"band {window.band} was read at code {window.code}, p {window.pcode}, not at mid code")
+        if window.band in found:
+            raise ValueError(f"band {window.band} was read twice")
+        if not (isinstance(hz, (int, float, np.floating)) and math.isfinite(hz) and hz > 0):
+            raise ValueError(f"band {window.band} read {hz!r} Hz")
+        found[window.band] = float(hz)
+    unread = [band for band in range(READ_BANDS) if band not in found]
+    if unread:
+        raise ValueError(f"no reading for band {unread[0]}")
+    extra = sorted(set(found) - set(range(READ_BANDS)))
+    if extra:
+        raise ValueError(f"band {extra[0]} is not one of the bands read")
+    return np.array([found[band] for band in range(READ_BANDS)])
+
+
+def pick_band(mids, ratio=RATIO):
+    """The band that the logic's band search ends on for N = ratio, from the fastest bands'
+    mid-code frequencies. With the bands' frequencies falling, the search ends on the nearer of
+    the two bands that bracket the target, so the slower bands need no reading as long as the
+    target lies above the slowest band read."""
+    mids = np.asarray(mids, dtype=float)
+    target = ratio * model.F_REF
+    if mids.ndim != 1 or mids.size < 2 or not np.all(np.isfinite(mids)) or np.any(mids <= 0):
+        raise ValueError("the band reading needs at least two positive frequencies")
+    if np.any(np.diff(mids) >= 0):
+        raise ValueError("the bands' mid-code frequencies do not fall from band 0")
+    if mids[-1] >= target:
+        raise ValueError(f"{target / 1e9:.3f} GHz lies below band {mids.size - 1}, the slowest band read")
+    above = np.flatnonzero(mids >= target)
+    if above.size == 0:
+        return 0
+    band = int(above[-1])
+    if abs(mids[band + 1] - target) < abs(mids[band] - target):
+        band += 1
+    return band
+
+
+def read_bands(folder, max_step):
+    return mid_table(dco.simulate(reading_plan(), folder, "bands", max_step=max_step))
+
+
+# One band's tuning curve and proportional steps
+
+def band_table(readings, band, bench):
+    """The band's tuning curve and its proportional DAC's steps from its tuning run's readings
+    [(band, code, pcode, hz)], reduced as the model bench reduces each of its 16 bands."""
+    codes = tuple(bench.TUNING_CODES)
+    middle, span = bench.PROPORTIONAL_CODE, bench.PROPORTIONAL_SPAN
+    table = {}
+    for found_band, code, pcode, hz in readings:
+        if found_band != band:
+            raise ValueError(f"a reading in band {found_band} among band {band}'s")
+        if not (isinstance(hz, (int, float, np.floating)) and math.isfinite(hz) and hz > 0):
+            raise ValueError(f"band {band}, code {code}, p {pcode} read {hz!r} Hz")
+        table.setdefault((code, pcode), []).append(float(hz))
+
+    wanted = {(code, 0): 1 for code in codes} | {(middle, 0): 1, (middle, -span): 2, (middle, span): 1}
+    for (code, pcode), count in wanted.items():
+        if len(table.get((code, pcode), [])) != count:
+            raise ValueError(f"band {band} has {len(table.get((code, pcode), []))} readings at code {code}, "
+                             f"p {pcode}, not {count}")
+    extra = sorted(set(table) - set(wanted))
+    if extra:
+        raise ValueError(f"a reading at code and p {extra[0]} that the plan does not hold")
+    hz = [table[code, 0][0] for code in codes]
+    if codes[0] != 0 or codes[-1] != dco.CODES - 1:
+        raise ValueError(f"the tuning codes {codes} do not span the integral DAC")
+    if np.any(np.diff(hz) <= 0):
+        raise ValueError(f"band {band} does not speed up with the integral code")
+
+    # the -32 reading before and after the +32 one cancel the ring's remaining drift
+    before, after = table[middle, -span]
+    removed, rest, added = (before + after) / 2, table[middle, 0][0], table[middle, span][0]
+    return {"band": band, "codes": list(codes), "hz": hz, "code": middle, "rest_hz": rest,
+            "hz_per_code": (added - removed) / (2 * span),
+            "add_hz_per_code": (added - rest) / span, "remove_hz_per_code": (rest - removed) / span}
+
+
+def ring_table(entry):
+    """The ring's Hz at every integral code, straight between the measured codes. The integral
+    DAC's currents are not measured here, so its local steps and carries are left out."""
+    return np.interp(np.arange(dco.CODES), entry["codes"], entry["hz"])
+
+
+# Loop
+
+def trimmed(entry, thresholds, ratio=RATIO):
+    ring = model.Oscillator(ring_table(entry), entry["add_hz_per_code"], entry["remove_hz_per_code"])
+    return response.trimmed_loop(ring, model.Converter(thresholds), ratio, entry["band"])
+
+
+def figures(found):
+    values = {"bandwidth_mhz": found.bandwidth_hz / 1e6, "peaking_db": found.peaking_db}
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"the response gave {name} = {value!r}")
+    return values
+
+
+def describe(found):
+    trim = found.trim
+    return (f"# N {found.ratio} band {found.band} word {found.word:.2f}: g_p {trim.g_p:.5f} g_i {trim.g_i:.4f} "
+            f"(steps {trim.steps[0]}, {trim.steps[1]}), kp {trim.kp_code} ki {trim.ki_code}; "
+            f"linear {found.linear_bandwidth_hz / 1e6:.3f} MHz, {found.linear_peaking_db:.2f} dB"
+            + ("; a DAC moves DIV the wrong way" if trim.wrong_way else ""))
+
+
+# Bench
+
+def measure(folder):
+    """Mid-code readings, the chosen band's table and the TDC's thresholds, one ngspice run at a
+    time so that each run's CPU time can be logged."""
+    bench = model_bench()
+    spent = {}
+
+    def timed(name, work, *arguments):
+        began = spice.cpu_seconds()[1]
+        try:
+            return work(*arguments)
+        finally:
+            spent[name] = spice.cpu_seconds()[1] - began
+
+    try:
+        mids = timed("band reading", read_bands, folder, bench.MAX_STEP)
+        band = pick_band(mids)
+        readings, drifts = timed("tuning", bench.tuning_run, [band], folder, "tuning")
+        entry = band_table(readings, band, bench)
+        delta, thresholds, extrapolated = timed("tdc transfer", bench.tdc_transfer, folder)
+    finally:
+        log("gain: ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in spent.items()))
+
+    read = [abs(drift) for drift in drifts if drift is not None]
+    log(f"gain: band {band}, mid code read at {mids[band] / 1e9:.4f} GHz in the band reading and "
+        f"{entry['rest_hz'] / 1e9:.4f} GHz in the tuning run; "
+        f"largest drift within a read window {max(read, default=float('nan')):.0f} ppm")
+    return {"mid_hz": list(mids), "band": entry, "tdc": {"delta_s": delta, "thresholds_s": list(thresholds),
+                                                         "extrapolated": extrapolated}}
+
+
+def main():
+    spice.background()
+    spice.account()
+    try:
+        _, _, folder = spice.environment()
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise spice.SimulationError("SIGNOFF_CORNER is not set")
+        measured = measure(folder)
+        record = {"corner": corner, "vdd": spice.parameter("vdd"), "temp": spice.parameter("temp")} | measured
+        (Path(folder) / RECORD_NAME).write_text(json.dumps(record, indent=1) + "\n")
+        entry = measured["band"]
+        print(f"band = {entry['band']}")
+        print(f"delta_ps = {measured['tdc']['delta_s'] * 1e12:.4f}")
+        print(f"proportional_khz = {entry['hz_per_code'] / 1e3:.4f}")
+        print(f"proportional_add_khz = {entry['add_hz_per_code'] / 1e3:.4f}")
+        print(f"proportional_remove_khz = {entry['remove_hz_per_code'] / 1e3:.4f}")
+        found = trimmed(entry, measured["tdc"]["thresholds_s"])
+        print(describe(found))
+        values = figures(found)
+    except (spice.SimulationError, ValueError, model.TrimError) as problem:
+        log(f"gain: {problem}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
