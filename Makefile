@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ramps settle plots osc tdc divider bias idac model logic model-speed clean
+.PHONY: setup test pytest signoff loop ramps settle plots osc tdc tdc_ends divider bias idac model gain logic model-speed clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -52,7 +52,7 @@ model-speed:
 	-$(SIM) loop --corner tt -D loop_run=settle --out build/model-speed
 	$(PYTHON) benches/model_speed.py --settle-log build/model-speed/spec/loop/tt/command.log
 
-osc tdc divider bias idac model:
+osc tdc tdc_ends divider bias idac model gain:
 	$(SIM) $@ --corner $(CORNER) --out build/$@
 
 # The logic bench under cocotb around the fitted plants, and the reset test

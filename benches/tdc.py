@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""TDC bench: transfer, zero-code offset over mismatch draws, and lead/lag at the period's ends."""
+"""TDC benches: transfer and zero-code offset over mismatch draws, or the lead/lag end codes alone."""
 
 import argparse
 import sys
@@ -61,10 +61,13 @@ def pwl(points):
     return " ".join(f"{t:.5e} {{vdd*{level}}}" for t, level in points)
 
 
-def deck(header, netlist, folder, name, ref, div, stop, tmax, probes):
-    """A bench deck: REF through refbuf, DIV through a 2-fin and a 4-fin inverter, both from 50 ohm."""
+def deck(header, netlist, folder, name, ref, div, stop, tmax, probes, guess=None):
+    """A bench deck: REF through refbuf, DIV through a 2-fin and a 4-fin inverter, both from 50 ohm.
+
+    guess, the node voltages of a known operating point, starts this one's search as nodesets."""
     outputs = " ".join(f"q{k}" for k in range(tdc.BITS - 1, -1, -1))
     vectors = " ".join(f"v({node})" for node in probes)
+    nodesets = tdc.nodeset_lines(guess) if guess else ""
     return f"""* tdc bench {name}
 .include {header}
 .include {netlist}
@@ -83,7 +86,7 @@ Ndn2 div div_mid 0 0 nmos_lvt l=20n nfin=4
 Cdiv1 div_mid 0 {{wire_cap}}
 Cdiv2 div 0 {{wire_cap}}
 Xtdc vdd 0 ref div {outputs} lead tdc
-.options method=trap rshunt=1e12
+{nodesets}.options method=trap rshunt=1e12
 .tran 1p {stop:.5e} 0 {tmax}
 .control
 run
@@ -98,13 +101,15 @@ class Run:
     unreadable = 0
     counting = threading.Lock()
 
-    def __init__(self, header, netlist, folder, name, offsets, timing, warmup=False):
+    def __init__(self, header, netlist, folder, name, offsets, timing, warmup=False, guess=None):
         self.offsets = list(offsets)
         self.name = name
         self.first = 1 if warmup else 0
         ref, div, self.rises, self.reads, stop = stimulus(self.offsets, **timing)
         nodes = ["ref", "div"] + OUTPUTS + ["lead"]
-        spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes), folder, name)
+        self.log = spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes, guess), folder, name)
+        if missing := tdc.missing_nodesets(self.log):
+            raise spice.SimulationError(f"{name}: no node for the nodesets on {', '.join(missing[:3])}")
         columns = spice.wrdata(Path(folder) / f"{name}.txt")
         if len(columns) != len(nodes):
             raise spice.SimulationError(f"{name}: {len(columns)} vectors written, {len(nodes)} asked")
@@ -172,19 +177,19 @@ class Run:
         return last - fall
 
 
-def bracket_zero(header, netlist, folder, label, estimates, shift, half_step, pattern=(-1, 1)):
+def bracket_zero(header, netlist, folder, label, estimates, shift, half_step, pattern=(-1, 1), guess=None):
     """Probe both boundaries of code zero until each is bracketed within 2 half_steps.
 
     The first run probes each estimate (port offsets, s) at pattern times half_step, and at most
-    EXTRA_ROUNDS more runs finish the brackets. Returns the centre, its resolution and the two
-    boundary midpoints."""
+    EXTRA_ROUNDS more runs finish the brackets. Each run's operating point starts from `guess`.
+    Returns the centre, its resolution and the two boundary midpoints."""
     offsets, ones = [], []
     wanted = [estimate + step * half_step for estimate in estimates for step in pattern]
     for round_ in range(EXTRA_ROUNDS + 1):
         # The first cycle after the operating point reads differently from the cycles that
         # follow it, so every run begins with a warm-up cycle.
         program = [w - shift for w in wanted]
-        run = Run(header, netlist, folder, f"{label}_probe{round_}", program[:1] + program, PROBE, warmup=True)
+        run = Run(header, netlist, folder, f"{label}_probe{round_}", program[:1] + program, PROBE, warmup=True, guess=guess)
         found = run.probes()
         shift = run.shift()
         offsets += found[0]
@@ -271,11 +276,20 @@ def main():
     spice.account()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, help="fewer mismatch draws, for a quick look")
-    parser.add_argument("--transfer-only", action="store_true", help="nominal transfer and lead cases only")
+    parser.add_argument("--transfer-only", action="store_true", help="nominal transfer and offset only")
+    parser.add_argument("--ends", action="store_true", help="the end codes alone, DIV 1 ns early and 1 ns late")
     options = parser.parse_args()
     wall = time.time()
 
     header, netlist, folder = spice.environment()
+    if options.ends:
+        (early_lead, early_ones), (late_lead, late_ones) = lead_case(header, netlist, folder)
+        print(f"early_lead = {int(early_lead == 1 and early_ones in (0, tdc.BITS))}")
+        print(f"early_ones = {early_ones}")
+        print(f"late_lead = {late_lead}")
+        print(f"late_ones = {late_ones}")
+        return
+
     netlist_text = netlist.read_text()
     draws = int(spice.parameter("mismatch_seeds"))
     if options.draws is not None:
@@ -288,14 +302,14 @@ def main():
     print(f"q_valid_after_ref_fall_ps = {valid * 1e12:.1f}")
     print(f"lead_end_code_mismatches = {ends}")
 
-    (early_lead, early_ones), (late_lead, late_ones) = lead_case(header, netlist, folder)
-    print(f"early_lead = {int(early_lead == 1 and early_ones in (0, tdc.BITS))}")
-    print(f"early_ones = {early_ones}")
-    print(f"late_lead = {late_lead}")
-    print(f"late_ones = {late_ones}")
+    # Every probe run starts its operating point from the transfer run's, so a mismatch draw
+    # converges in a few Newton iterations instead of some 600 of gmin stepping. Its latches may
+    # start in other states, but the warm-up cycle writes them before the first probe.
+    guess = tdc.initial_solution((Path(folder) / "transfer.log").read_text())
+    flat_guess = {tdc.flat_node(node): volts for node, volts in guess.items()}
 
     estimates = np.array([sum(pair) / 2 for pair in boundaries])
-    offset, resolution, nominal = bracket_zero(header, netlist, folder, "nominal", estimates, shift, NOMINAL_HALF_STEP)
+    offset, resolution, nominal = bracket_zero(header, netlist, folder, "nominal", estimates, shift, NOMINAL_HALF_STEP, guess=guess)
     print(f"offset_ps = {offset * 1e12:.3f}")
     print(f"offset_resolution_ps = {resolution * 1e12:.3f}")
     if options.transfer_only:
@@ -306,11 +320,11 @@ def main():
         text, _ = tdc.with_mismatch(netlist_text, sigma, seed=draw + 1)
         path = Path(folder) / f"draw{draw + 1}.spice"
         path.write_text(text)
-        value, _, _ = bracket_zero(header, path, folder, f"draw{draw + 1}", nominal, shift, DRAW_HALF_STEP, DRAW_PATTERN)
+        value, _, _ = bracket_zero(header, path, folder, f"draw{draw + 1}", nominal, shift, DRAW_HALF_STEP, DRAW_PATTERN, flat_guess)
         log(f"  draw {draw + 1}: {value * 1e12:.3f} ps")
         return value
 
-    # The draws are independent, and the sign-off's fault stage waits on this bench alone.
+    # draws, DRAW_JOBS at a time
     with ThreadPoolExecutor(DRAW_JOBS) as pool:
         results = list(pool.map(offset_of, range(draws)))
     mean, sd, worst = tdc.static_error(results)

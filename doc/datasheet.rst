@@ -623,7 +623,8 @@ One restorer loads its ring node with 0.29 fF.
 TDC
 ~~~
 
-From the tdc bench (``make tdc CORNER=X``) with 32 mismatch draws. The static error is the
+From the tdc bench (``make tdc CORNER=X``) with 32 mismatch draws, and the end codes from the
+tdc_ends bench (``make tdc_ends CORNER=X``). The static error is the
 spread of the zero-code centre at three sigma, untrimmed, against a limit of 10 ps.
 
 .. list-table::

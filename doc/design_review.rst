@@ -27,7 +27,7 @@ First review
      - A lead/lag latch set by the first-arriving edge gives the end code. Band search ends on
        the nearer band, a frequency-lock step follows, acquire uses gear, and loss of lock
        restarts at band search with ``cal_fail`` after three tries.
-     - tdc bench, case with DIV 1 ns early (``early_lead``). The model bench's cold starts
+     - tdc_ends bench, case with DIV 1 ns early (``early_lead``). The model bench's cold starts
        (N = 12, 18 and 24, residues of -13.6 to +13.6% after band search, 16 start phases, at
        every corner, row ``cold_start``) and the logic bench's cold starts of the RTL at each
        corner's fit.

@@ -138,6 +138,70 @@ def with_mismatch(text, sigma, seed):
     return "\n".join(lines) + "\n", draws
 
 
+# operating points
+
+def flat_node(name):
+    """A node of the hierarchical deck under its name in the flattened netlist.
+
+    xtdc.xs0.tail becomes xtdc.s0_tail, as flatten() prefixes each expanded instance's nets."""
+    parts = name.lower().split(".")
+    if not all(parts):
+        raise MeasurementError(f"node name {name!r} has an empty level")
+    inner = parts[1:-1]
+    if any(len(part) < 2 or part[0] != "x" for part in inner):
+        raise MeasurementError(f"node name {name!r} passes through a level that is not an instance")
+    if not inner:
+        return ".".join(parts)
+    return f"{parts[0]}." + "".join(f"{part[1:]}_" for part in inner) + parts[-1]
+
+
+def initial_solution(log):
+    """{node: volts} from the initial transient solution that ngspice prints, branches left out."""
+    lines = log.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise MeasurementError("the log holds no initial transient solution")
+    rows = iter(lines[start + 1:])
+    if not any(line.split() == ["Node", "Voltage"] for line in rows):
+        raise MeasurementError("the initial transient solution has no node table")
+    found = {}
+    for line in rows:
+        words = line.split()
+        if words == ["----", "-------"]:
+            continue
+        if not words:
+            break
+        if len(words) != 2:
+            raise MeasurementError(f"unreadable initial solution line: {line[:60]}")
+        try:
+            volts = float(words[1])
+        except ValueError:
+            raise MeasurementError(f"unreadable initial solution line: {line[:60]}")
+        if not np.isfinite(volts):
+            raise MeasurementError(f"initial solution of {words[0]} is {volts}")
+        if not words[0].endswith("#branch"):
+            found[words[0]] = volts
+    if not found:
+        raise MeasurementError("the initial transient solution lists no node")
+    return found
+
+
+def nodeset_lines(solution):
+    """.nodeset lines that start an operating point from a known one."""
+    lines = []
+    for node, volts in solution.items():
+        if not np.isfinite(volts):
+            raise MeasurementError(f"nodeset of {node} is {volts}")
+        lines.append(f".nodeset v({node})={volts:.6e}\n")
+    return "".join(lines)
+
+
+def missing_nodesets(log):
+    """Nodes that ngspice found no net for when it read the .nodeset lines."""
+    return re.findall(r"Nodeset on non-existent node - (\S+?),? ignored", log)
+
+
 # codes
 
 def read_code(levels, vdd):

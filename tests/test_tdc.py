@@ -238,3 +238,71 @@ def test_tdc_cell_flattens_with_its_ports():
     devices = [line for line in flat.splitlines() if line.startswith("N")]
     assert 300 < len(devices) < 450
     assert all("l=20n" in line and "nfin=" in line for line in devices)
+
+
+# operating points
+
+SOLUTION_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xtdc.xs0.tail                         0.679895
+q0                                    0.337379
+vdd#branch                        -0.000180725
+
+
+No. of Data Rows : 713
+"""
+
+
+def test_initial_solution_reads_nodes_and_drops_branches():
+    found = tdc.initial_solution(SOLUTION_LOG)
+    assert found == {"vdd": 0.7, "xtdc.xs0.tail": 0.679895, "q0": 0.337379}
+
+
+@pytest.mark.parametrize("log", [
+    "No. of Data Rows : 713\n",
+    SOLUTION_LOG.replace("0.679895", "0.67x"),
+    SOLUTION_LOG.replace("q0                                    0.337379", "q0 0.337379 extra"),
+    SOLUTION_LOG.replace("0.679895", "nan"),
+    "Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\n\n",
+    "Initial Transient Solution\n--------------------------\n",
+])
+def test_initial_solution_garbled_or_missing_fails(log):
+    with pytest.raises(tdc.MeasurementError):
+        tdc.initial_solution(log)
+
+
+def test_flat_node_follows_flatten():
+    assert tdc.flat_node("xtdc.xs0.tail") == "xtdc.s0_tail"
+    assert tdc.flat_node("xtdc.xlead_hold.qb") == "xtdc.lead_hold_qb"
+    assert tdc.flat_node("xtdc.a0") == "xtdc.a0"
+    assert tdc.flat_node("Q0") == "q0"
+    flat = tdc.flatten((ROOT / "spice" / "tdc.sp").read_text())
+    nets = {word for line in flat.splitlines() if line.startswith("N") for word in line.split()[1:5]}
+    for name in ("xtdc.xs0.tail", "xtdc.xlead_sense.xl", "xtdc.xh15.sq"):
+        assert tdc.flat_node(name).split(".", 1)[1] in nets
+
+
+@pytest.mark.parametrize("name", ["xtdc..tail", "xtdc.s0.tail", "xtdc.x.tail", ""])
+def test_flat_node_garbled_fails(name):
+    with pytest.raises(tdc.MeasurementError):
+        tdc.flat_node(name)
+
+
+def test_nodeset_lines_known_text():
+    text = tdc.nodeset_lines({"xtdc.s0_tail": 0.679895, "q0": 3.2e-7})
+    assert text == ".nodeset v(xtdc.s0_tail)=6.798950e-01\n.nodeset v(q0)=3.200000e-07\n"
+    with pytest.raises(tdc.MeasurementError):
+        tdc.nodeset_lines({"q0": float("inf")})
+
+
+def test_missing_nodesets_named():
+    log = ("Warning : Nodeset on non-existent node - xtdc.s0_tial, ignored\n"
+           "   Please check line .nodeset v(xtdc.s0_tial)=0.68\n")
+    assert tdc.missing_nodesets(log) == ["xtdc.s0_tial"]
+    assert tdc.missing_nodesets(SOLUTION_LOG) == []
