@@ -201,6 +201,10 @@ def idac_deck(header, cells, vdd, name, codes, vring=VRING):
         # levels because the beta multiplier also has a low-current state
         ".options rshunt=1e9",
         f".nodeset v(nbias)=0.55 v(xbias.pg)={vdd - 0.42:.4g} v(pbias)={vdd - 0.42:.4g}",
+        # Plain Newton from these levels gives NaN and never converges, so go straight to gmin
+        # stepping. The failed iterations took two thirds of each point's time and left a few codes
+        # up to 5 LSB off (code 373 of the worst draw at tt), against a run at reltol 1e-6.
+        ".options noopiter",
         ".control",
     ]
     levels = {bit: 0 for bit in bits}

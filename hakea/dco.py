@@ -464,7 +464,8 @@ STEP_TARGET_HZ = 6e9
 REFERENCE_PERIOD = 4e-9
 STEP_START = 10e-9
 # Each final reading ends 32 ns after its step. The supply network's ringing decays in 2 ns, but
-# at 125 C the ring was still 0.3% of a 32-code step from its final frequency 20 ns on.
+# at ss_hot and 125 C the ring still drifts about 1 ppm a nanosecond at the end of the hold, and a
+# final read 20 ns after the step gave the 32-code step 0.08 point less error.
 STEP_HOLD = 32e-9
 SUPPLY_STEP = 0.01
 READ_SPAN = 1e-9

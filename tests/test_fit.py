@@ -245,6 +245,31 @@ def test_idac_values_are_read_and_a_stalled_bias_fails():
         model.read_currents(text.replace("g_1 = 4.4e-01", "g_1 = 0.05"), [0, 1])
 
 
+def test_idac_deck_sets_each_code_and_skips_plain_newton():
+    model = bench()
+    codes = [0, 31, 32, 1023, 5]
+    text = model.idac_deck("header.spice", "cells.spice", 0.7, "run", codes)
+    lines = text.splitlines()
+    control = lines.index(".control")
+    assert ".options noopiter" in lines[:control]
+
+    # replay the alters and read the levels that each operating point sees
+    levels = {bit: 0.0 for bit in dco.integral_bits(0)}
+    seen = []
+    for line in lines[control + 1:]:
+        words = line.split()
+        if words[:1] == ["alter"]:
+            levels[words[1][1:]] = float(words[-1])
+        elif words == ["op"]:
+            seen.append(dict(levels))
+    assert len(seen) == len(codes)
+    for code, found in zip(codes, seen):
+        assert found == {bit: 0.7 * level for bit, level in dco.integral_bits(code).items()}, code
+    assert sum(line.startswith("print i_") for line in lines) == len(codes)
+    with pytest.raises(ValueError):
+        model.idac_deck("header.spice", "cells.spice", 0.7, "run", [0, 1024])
+
+
 def test_tuning_tables_and_the_proportional_sign():
     model = bench()
     readings = []
