@@ -55,6 +55,8 @@ def deck(header, netlist, vdd, name):
         ".options reltol=1e-4",
         # the beta multiplier also has a low-current state, so start from the running levels
         f".nodeset v(nbias)=0.55 v(xbias.pg)={vdd - 0.42:.4g} v(pbias)={vdd - 0.42:.4g}",
+        # plain Newton failed at every code from these levels, so start with gmin stepping
+        ".options noopiter",
         ".control",
     ]
     levels = {bit: 0 for bit in BITS}

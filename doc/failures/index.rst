@@ -209,3 +209,8 @@ These are the design failures met during bring-up, one note each.
      - sequencer
      - Relock after a loss at the word's top end chose the same band and parked. A frequency lock
        ending on an end code now moves the band one step.
+
+   * - 54
+     - model bench
+     - A few integral DAC codes up to 5 LSB off after plain Newton's failed iterations. The
+       operating points now go straight to gmin stepping.
