@@ -2,7 +2,7 @@ Integral DAC operating points left a few codes off
 ==================================================
 
 **What failed.** The model bench's integral DAC table at tt (``signoff sim ... model --corner
-tt``, 2026-12-21, d7c36bf) read the worst draw's code 373 4.98 LSB away from the same code run
+tt``, 2026-12-21, commit d7c36bf, SPICE tree 3a73f75) read the worst draw's code 373 4.98 LSB away from the same code run
 again at reltol 1e-6, and a handful of nominal codes 0.2 to 1.4 LSB off at tt and ss_hot. Each
 wrong code bends the fitted ring's tuning curve there.
 
@@ -17,6 +17,7 @@ iterations instead of 144, and 0.07 s instead of 0.21 s. Every code that had bee
 the reltol 1e-6 run within 2e-5 LSB afterwards.
 
 The idac bench's deck starts the same way and failed plain Newton at every code too. With the
-same option its run at tt (``signoff sim ... idac --corner tt``, 2026-12-21) took 113 CPU-s
+same option its run at tt (``signoff sim ... idac --corner tt``, 2026-12-21,
+commit 53f21b7 with and without the option, SPICE tree 3a73f75) took 113 CPU-s
 against 313, and its three figures moved by less than 1e-4 LSB (carry 0.361094 to 0.361091 LSB,
 lowest step 0.838757 to 0.838772, highest 1.18183 to 1.18192).
