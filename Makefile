@@ -8,8 +8,10 @@ CORNER ?= tt
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# What CI runs: unit and logic tests, then the whole sign-off
-test: pytest signoff
+# What CI runs: unit and logic tests beside the whole sign-off. pytest takes a few minutes of one
+# core, so it runs while the sign-off's first hour goes on.
+test:
+	$(MAKE) --no-print-directory -j 2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
