@@ -15,8 +15,8 @@ after the wait, while 0.1% of the current (about 0.12 mV) is below ngspice's vol
 Once en closes the filter, pbias creeps through Rf toward the core's gate with a time constant
 near 1 us, longer than Rf Cf because the core's own gate node is soft. A transient that shows the
 end of that creep would cost several minutes, so the final value is the DC operating point with en
-high, and the transient stops at 800 ns. When the drive is still outside the band there, settle_ns
-comes from a single exponential fitted to the last 400 ns of the run against that final value, and
+high, and the transient stops at 500 ns. When the drive is still outside the band there, settle_ns
+comes from a single exponential fitted to the last 200 ns of the run against that final value, and
 the ring current's final value from the current's slope against the drive over the same window.
 
 Figures: settle_ns from the supply reaching 90% of vdd, step_after_enable_mv (the signed change of
@@ -41,8 +41,8 @@ ENABLE = 250e-9
 EDGE = 20e-12
 CODE = 512
 BAND = 15
-STOP = 800e-9
-TAIL = 400e-9
+STOP = 500e-9
+TAIL = 200e-9
 BIN = 5e-9
 FINAL_WINDOW = 20e-9
 CURRENT_WINDOW = 10e-9
@@ -85,6 +85,7 @@ def deck(header, netlist, stop, vdd):
         # the beta multiplier also has a low-current state, so start from the running levels
         return "\n".join(lines + [
             f".nodeset v(nbias)=0.55 v(xbias.pg)={vdd - 0.42:.4g} v(pbias)={vdd - 0.42:.4g}",
+            ".save v(vdd) v(pbias) v(nbias) v(xbias.pg)",
             ".control",
             "op",
             "let final_drive = v(vdd) - v(pbias)",

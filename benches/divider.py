@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hakea import spice  # noqa: E402
-from hakea.divider import (count_errors, divides_by, duty_pct, phase_spread, supply_power_mw, transistors,  # noqa: E402
-                           transitions, window_counts, worst_offset)
+from hakea.divider import (count_errors, divides_by, duty_pct, phase_spread, supply_power_mw, transient_lines,  # noqa: E402
+                           transistors, transitions, window_counts, worst_offset)
 from hakea.edges import crossings  # noqa: E402
 
 CELLS = ["restore", "buffer", "prescaler", "counters"]
@@ -35,6 +35,10 @@ CODE_OHMS = 50
 CODE_EDGE = 20e-12
 GUARD_CYCLES = 2      # mc must settle before the prescaler samples it
 STEP = 1e-12
+# The 3 GHz count takes 3 ps steps, as the oscillator bench's prescaler count does. Its settled
+# edges move by less than 1.1 ps against 1 ps steps. The 6 GHz count keeps 1 ps, because the spread
+# of its DIV edges, read from the same run, moved by up to 0.12 ps at 3 ps.
+SLOW_COUNT_STEP = 3e-12
 
 
 def ring_node(name, node, frequency, swing=SWING):
@@ -63,6 +67,7 @@ def restore_bias():
         "restore bias", top,
         f"Vin in 0 dc {SWING / 2} ac 1",
         "Xr vdd 0 in out restore",
+        ".save v(xr.x) v(xr.y) i(vin)",
         ".control", "op", "let bias_x = v(xr.x)", "let bias_y = v(xr.y)", "print bias_x bias_y",
         f"ac lin 1 {LOOP_TOP_GHZ}e9 {LOOP_TOP_GHZ}e9",
         f"let load_ff = abs(imag(i(vin))) / (2 * pi * {LOOP_TOP_GHZ}e9) * 1e15", "print load_ff",
@@ -81,11 +86,10 @@ def start(restores, bias):
     return f".ic v(node)={SWING / 2} {nodes}"
 
 
-def transient(stop, vectors, path):
+def transient(stop, vectors, path, step=STEP):
     # We skip the operating point: with the clock at mid-rail the TSPC loops failed to converge at
     # some corners. Each run starts from the restore's own bias instead (start() above).
-    return [f".tran {STEP} {stop} 0 {STEP} uic", ".control", "run",
-            f"wrdata {path} {' '.join(vectors)}", ".endc", ".end"]
+    return transient_lines(step, stop, vectors, path)
 
 
 def columns(path, count):
@@ -97,7 +101,7 @@ def columns(path, count):
 
 # prescaler alone, each modulus on its own chain, loaded by a counters instance
 
-def prescaler_run(frequency, bias, name, cycles=PRESCALER_CYCLES):
+def prescaler_run(frequency, bias, name, cycles=PRESCALER_CYCLES, step=STEP):
     """Whether both moduli divide right, and how many of the two loading counters instances (M = 3) miscount."""
     top, folder = header()
     stop = cycles / frequency
@@ -115,7 +119,7 @@ def prescaler_run(frequency, bias, name, cycles=PRESCALER_CYCLES):
         ]
     lines.append(start([("xr4", "in4"), ("xr5", "in5")], bias))
     path = folder / f"{name}.txt"
-    lines += transient(stop, ["v(clk4)", "v(out4)", "v(div4)", "v(clk5)", "v(out5)", "v(div5)"], path)
+    lines += transient(stop, ["v(clk4)", "v(out4)", "v(div4)", "v(clk5)", "v(out5)", "v(div5)"], path, step)
     spice.run("\n".join(lines), folder, name, minutes=10)
     data = columns(path, 6)
     vdd = spice.parameter("vdd")
@@ -137,7 +141,8 @@ def prescaler_max_ghz(bias):
     Also gives the number of counters instances (0 to 2) that miscount at the lowest frequency, where
     their dynamic nodes hold longest.
     """
-    good, slow_errors = prescaler_run(LOWEST_GHZ * 1e9, bias, "divider_prescaler_low", PRESCALER_CYCLES + 24)
+    good, slow_errors = prescaler_run(LOWEST_GHZ * 1e9, bias, "divider_prescaler_low", PRESCALER_CYCLES + 24,
+                                      SLOW_COUNT_STEP)
     if not good:
         return 0.0, slow_errors
     low, high = LOWEST_GHZ, HIGHEST_GHZ

@@ -157,3 +157,16 @@ def supply_power_mw(time, current, vdd, start=0.0):
         raise ValueError(f"fewer than 2 samples after {start:g} s")
     time, current = time[keep], current[keep]
     return float(-np.trapezoid(current, time) / (time[-1] - time[0]) * vdd * 1e3)
+
+
+def transient_lines(step, stop, vectors, path):
+    """Deck lines from the .tran card on: a run from the initial conditions with steps of at most
+    `step`, which keeps only `vectors` and writes them to `path`."""
+    vectors = list(vectors)
+    if not vectors or any(not isinstance(name, str) or not name or len(name.split()) != 1 for name in vectors):
+        raise ValueError(f"vectors must be one or more names without spaces, got {vectors!r}")
+    if not 0 < step < stop:
+        raise ValueError(f"a transient needs 0 < step < stop, got step {step!r} and stop {stop!r}")
+    names = " ".join(vectors)
+    return [f".tran {step} {stop} 0 {step} uic", f".save {names}", ".control", "run",
+            f"wrdata {path} {names}", ".endc", ".end"]

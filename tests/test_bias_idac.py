@@ -1,9 +1,10 @@
 import math
+import shutil
 
 import numpy as np
 import pytest
 
-from hakea import bias, idac
+from hakea import bias, idac, spice
 
 
 # bias settling
@@ -143,6 +144,41 @@ def test_relative_error_pct():
     assert bias.relative_error_pct(1.02, 1.0) == pytest.approx(2.0)
     with pytest.raises(bias.MeasurementError):
         bias.relative_error_pct(1.0, 0.0)
+
+
+# operating point deck
+
+DIVIDER = """* divider operating point
+v1 top 0 0.7
+r1 top mid 1k
+r2 mid 0 3k
+.save {saved}
+.control
+op
+let drive = v(top) - v(mid)
+print drive > drive.values
+.endc
+.end
+"""
+
+
+def ngspice_tools():
+    for name in ("ngspice", "prlimit"):
+        if shutil.which(name) is None:
+            pytest.fail(f"{name} is not installed, so this check cannot run")
+
+
+def test_operating_point_reads_its_saved_nodes(tmp_path):
+    ngspice_tools()
+    spice.run(DIVIDER.format(saved="v(top) v(mid)"), tmp_path, "op", minutes=1)
+    found = spice.values((tmp_path / "drive.values").read_text())
+    assert found["drive"] == pytest.approx(0.175, rel=1e-6)
+
+
+def test_operating_point_reading_an_unsaved_node_fails(tmp_path):
+    ngspice_tools()
+    with pytest.raises(spice.SimulationError, match="no such vector|invalid"):
+        spice.run(DIVIDER.format(saved="v(top)"), tmp_path, "op", minutes=1)
 
 
 # idac statics

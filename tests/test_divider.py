@@ -1,7 +1,9 @@
+import shutil
+
 import numpy as np
 import pytest
 
-from hakea import divider
+from hakea import divider, spice
 
 VDD = 0.7
 PERIOD = 1 / 6e9
@@ -235,3 +237,59 @@ def test_supply_power_no_samples_fails():
         divider.supply_power_mw(time, np.full(11, -1e-3), 0.7, start=2e-9)
     with pytest.raises(ValueError):
         divider.supply_power_mw(time, np.full(10, -1e-3), 0.7)
+
+
+# transient deck lines
+
+def test_transient_lines_keep_what_they_write():
+    lines = divider.transient_lines(3e-12, 9.4e-08, ["v(clk)", "v(div)", "i(vddd)"], "run.txt")
+    assert lines[0] == ".tran 3e-12 9.4e-08 0 3e-12 uic"
+    assert lines[1] == ".save v(clk) v(div) i(vddd)"
+    assert "wrdata run.txt v(clk) v(div) i(vddd)" in lines
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("step, stop, vectors", [(1e-12, 2e-8, []), (1e-12, 2e-8, ["v(a) v(b)"]),
+                                                 (1e-12, 2e-8, ["v(a)", ""]), (0.0, 2e-8, ["v(a)"]),
+                                                 (-1e-12, 2e-8, ["v(a)"]), (3e-8, 2e-8, ["v(a)"])])
+def test_transient_lines_garbled_fail(step, stop, vectors):
+    with pytest.raises(ValueError):
+        divider.transient_lines(step, stop, vectors, "run.txt")
+
+
+RC = """* rc clock
+v1 a 0 pulse(0 0.7 10p 10p 10p 90p 400p)
+r1 a b 1k
+c1 b 0 50f
+"""
+
+
+def ngspice_tools():
+    for name in ("ngspice", "prlimit"):
+        if shutil.which(name) is None:
+            pytest.fail(f"{name} is not installed, so this check cannot run")
+
+
+def test_transient_lines_run_and_write_their_vectors(tmp_path):
+    ngspice_tools()
+    path = tmp_path / "rc.txt"
+    lines = divider.transient_lines(1e-12, 300e-12, ["v(a)", "v(b)", "i(v1)"], path)
+    spice.run(RC + "\n".join(lines) + "\n", tmp_path, "rc", minutes=1)
+    found = spice.wrdata(path)
+    assert len(found) == 3
+    assert found[0][0][-1] == pytest.approx(300e-12)
+    # the 50 ps RC node 90 ps after the end of a 10 ps ramp
+    tau, ramp = 50e-12, 10e-12
+    node = 0.7 * (1 - tau / ramp * np.expm1(ramp / tau) * np.exp(-90e-12 / tau))
+    at = [float(np.interp(100e-12, *column)) for column in found]
+    assert at[0] == pytest.approx(0.7, abs=1e-3)
+    assert at[1] == pytest.approx(node, abs=2e-3)
+    assert at[2] == pytest.approx(-(0.7 - node) / 1e3, rel=0.03)
+
+
+def test_deck_that_writes_an_unsaved_vector_fails(tmp_path):
+    ngspice_tools()
+    lines = divider.transient_lines(1e-12, 2e-9, ["v(b)"], tmp_path / "rc.txt")
+    lines[lines.index(".save v(b)")] = ".save v(a)"
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        spice.run(RC + "\n".join(lines) + "\n", tmp_path, "rc", minutes=1)
