@@ -88,6 +88,7 @@ Cdiv2 div 0 {{wire_cap}}
 Xtdc vdd 0 ref div {outputs} lead tdc
 {nodesets}.options method=trap rshunt=1e12
 .tran 1p {stop:.5e} 0 {tmax}
+.save {vectors}
 .control
 run
 wrdata {folder}/{name}.txt {vectors}

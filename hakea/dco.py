@@ -325,11 +325,13 @@ def _deck(title, windows, supply, probes, max_step, method, start=None, variant=
             lines.append(f"V{sources[wave]} {sources[wave]} 0 {wave}")
         lines.append(f"R{name} {sources[wave]} {name} {SOURCE_OHMS}")
     lines += start or op_starts(vdd)[variant]
+    vectors = " ".join(probes)
     lines += [
         f".tran 1p {stop:.6g} 0 {max_step:.3g}" + (" uic" if start else ""),
+        f".save {vectors}",
         ".control",
         "run",
-        "wrdata sweep.txt " + " ".join(probes),
+        f"wrdata sweep.txt {vectors}",
         "echo sweep_done = 1",
         ".endc",
         ".end",

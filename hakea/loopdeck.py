@@ -74,11 +74,13 @@ def supply_and_reference(ref_edges, vdd, current=None):
 
 
 def control(data, probes):
-    """Run, write the probes and the supply current, and say that the run got to its end."""
+    """Keep and write the probes and the supply current alone, and say that the run got to its end."""
+    vectors = " ".join(f"v({name})" for name in probes) + " i(Vsupply)"
     return [
+        f".save {vectors}",
         ".control",
         "run",
-        f"wrdata {data} " + " ".join(f"v({name})" for name in probes) + " i(Vsupply)",
+        f"wrdata {data} {vectors}",
         "rusage everything",
         "echo loop_run_done = 1",
         ".endc",
@@ -205,6 +207,8 @@ def operating_point(folder, band, word, vdd, level=None):
     top = [LEVELS[0], LEVELS[1], folder / "dpll_at_rest.sp"]
     text = deck("dpll at rest, divider left out", vdd=vdd, band=band, ref_edges=[1e-9], stop=1e-12, initial=None,
                 integral=[(0, word)], proportional=[(0, 0)], top=top)
+    # The transient's .save goes with everything else from .tran on. Under a .save, print all
+    # prints the saved vectors alone, and the rest state needs every node.
     control = text.index(".tran")
     levels = [0.0] * 3 if level is None else [level - SKEW, level, level + SKEW]
     holds = "".join(f"Vhold{k} {node} 0 {held:.4f}\n" for k, (node, held) in enumerate(zip(RING, levels)))
