@@ -57,15 +57,16 @@ def cpu_seconds():
 
 def print_cpu(stream=None):
     own, children = cpu_seconds()
-    stream = stream or sys.stdout
+    stream = stream or sys.stderr
     print(f"sim_cpu_s = {children:.1f}", file=stream)
     print(f"cpu_s = {own + children:.1f}", file=stream)
     stream.flush()
 
 
 def account():
-    """Print the bench's CPU time when it ends, failed or not: `sim_cpu_s` for the simulators it
-    ran and `cpu_s` for those and its own Python together."""
+    """Print the bench's CPU time to stderr when it ends, failed or not: `sim_cpu_s` for the
+    simulators it ran and `cpu_s` for those and its own Python together. On stderr they are never
+    taken for a figure of a failed bench."""
     atexit.register(print_cpu)
 
 

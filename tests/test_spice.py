@@ -64,7 +64,8 @@ def test_account_prints_both_figures_at_exit():
     done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
                           cwd=Path(__file__).resolve().parent.parent)
     assert done.returncode == 3
-    found = spice.values(done.stdout)
+    assert done.stdout == ""
+    found = spice.values(done.stderr)
     assert 0.5 <= found["sim_cpu_s"] < 0.9
     assert 1.0 <= found["cpu_s"] < 1.8
     assert found["cpu_s"] > found["sim_cpu_s"] + 0.4
