@@ -126,7 +126,8 @@ make setup test
 ```
 
 Every bench runs through `signoff sim`, which hands it the corner. `make osc`, `make tdc`,
-`make divider`, `make bias` and `make idac` run one bench at one corner (`CORNER=ss_hot`).
+`make tdc_ends`, `make divider`, `make bias`, `make idac` and `make gain` run one bench at one
+corner (`CORNER=ss_hot`).
 `make model` runs the model bench at one corner, and `make logic` the logic bench. `make ramps` runs the open-loop gain ramps on
 transistors and `make settle` the settling run with the behavioural ring, both outside CI, with
 their results in `doc/bringup.rst`. The plots in
@@ -140,7 +141,7 @@ condition, drawn by `doc/plots/tuning.py`), `lock_tt.png` by the loop bench (`ma
 |---|---|
 | `spice/` | one analog block a file; `spice/levels/` holds the DCO, divider and whole-loop levels |
 | `rtl/` | loop logic in SystemVerilog, one module a file, under `dpll_logic` (register map in `doc/registers.rst`) |
-| `benches/` | ngspice benches and their scripts (`osc`, `tdc`, `loop`, `model`, `divider`, `bias`, `idac`, the behavioural loop) and the logic bench (`logic`) |
+| `benches/` | ngspice benches and their scripts (`osc`, `tdc` and its `tdc_ends` mode, `loop`, `model`, `gain`, `divider`, `bias`, `idac`, the behavioural loop) and the logic bench (`logic`) |
 | `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), the plant and cold start (`plant.py`, `coldstart.py`), the logic's Python reference (`logic/`), measurements and bench helpers in Python |
 | `tests/` | pytest tests, the Icarus benches of each logic module, the cocotb logic bench (`tests/cocotb/`), fitted sets and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
