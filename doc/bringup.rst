@@ -404,3 +404,180 @@ prerun, and 35.7 to 39.0 minutes on the transistor run (86,933 to 89,129 points)
 benches took the rest of the hour, and the integral DAC, bias and divider runs, queued behind the
 first 34, ran last. The faults' stage is set by the three model-bench reruns of the sign-rail
 fault, each of which measures its blocks again.
+
+CPU time by bench, before and after the cuts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off is CPU-bound, so its wall time follows its CPU time. The clean clone's run at
+a3a16e9 took 97.7 minutes and 716 CPU-minutes (spec 4,213 s, faults 1,495 s). A second run of
+a3a16e9 (``.ci/run`` in a fresh clone, empty HOME, 2026-12-21) shared the machine with other runs,
+so it took 198 minutes and 926.7 CPU-minutes (``/usr/bin/time``), and its CPU time by bench comes
+from process accounting, read into benches by each process's parent; its CPU seconds read about
+1.3 times those of an idle machine. The run after the cuts is the sign-off run of ae107f1 (a fresh
+clone, empty HOME, this machine's 8 cores with nothing else running, 2026-12-21, SPICE tree
+3a73f75 as before): rc 0, SIGNOFF OPEN (spec 38 of 44 items, faults 3 of 3 caught), and
+``.ci/run`` printed ``CI time: 71.8 minutes of wall time, 554.9 CPU-minutes``. Its CPU time by
+bench is the sum of the ``cpu_s`` lines that each bench prints (its own Python and the simulators
+it waited for).
+
+.. list-table:: CPU-minutes by bench
+   :header-rows: 1
+
+   * - Stage
+     - Bench
+     - Runs
+     - Before: a3a16e9, shared machine
+     - Before: a3a16e9, clean clone, read from its logs
+     - After: ae107f1, clean clone
+     - What changed
+   * - spec
+     - osc
+     - 24
+     - 279.4
+     - about 208 (520 CPU-s a condition)
+     - 213.6
+     - only the saved vectors (``.save``)
+   * - spec
+     - loop
+     - 3
+     - 220.7
+     - the transistor runs alone 111 to 129 (37 to 43 minutes each)
+     - 159.2
+     - only the saved vectors
+   * - spec
+     - model
+     - 3
+     - 131.6
+     - about 108 (36 a corner)
+     - 86.3
+     - integral DAC operating points by gmin stepping (``noopiter``)
+   * - spec
+     - tdc
+     - 3
+     - 57.3
+     - about 44 (880 CPU-s a corner)
+     - 36.6
+     - offset search starts from the transfer run's operating point; end codes in ``tdc_ends``
+   * - spec
+     - divider
+     - 3
+     - 27.1
+     -
+     - 17.2
+     - 3 GHz count at a 3 ps step
+   * - spec
+     - bias
+     - 6
+     - 19.1
+     -
+     - 9.7
+     - start-up transient 500 ns in place of 800 ns
+   * - spec
+     - idac
+     - 3
+     - 15.6
+     -
+     - 4.1
+     - operating points by gmin stepping
+   * - spec
+     - gain
+     - 3
+     - (new)
+     -
+     - 8.2
+     - the band that band search picks for 6 GHz, its proportional DAC and the TDC, trim and
+       response at N = 24
+   * - spec
+     - tdc_ends
+     - 3
+     - (new)
+     -
+     - 2.0
+     - the TDC's end codes alone
+   * - spec
+     - logic
+     - 1
+     - 2.3
+     -
+     - 1.5
+     -
+   * - faults
+     - model (sign rail)
+     - 3
+     - 126.1
+     - about 108
+     - (gone)
+     - the sign-rail fault now fails ``gain_bandwidth_low``
+   * - faults
+     - gain (sign rail)
+     - 3
+     -
+     -
+     - 7.2
+     -
+   * - faults
+     - tdc (lead/lag swapped)
+     - 3
+     - 46.8
+     - about 44
+     - (gone)
+     - the lead/lag fault now fails ``tdc_early_end`` on ``tdc_ends``
+   * - faults
+     - tdc_ends (lead/lag swapped)
+     - 3
+     -
+     -
+     - 1.6
+     -
+   * - faults
+     - logic (quiet limit)
+     - 1
+     - 1.8
+     -
+     - 1.3
+     -
+   * -
+     - pytest, pip and signoff itself
+     -
+     - 14.4 (pytest)
+     -
+     - 6.2 (the total less the benches)
+     -
+   * -
+     - whole ``.ci/run``
+     -
+     - 926.7
+     - 716
+     - 554.9
+     -
+   * -
+     - wall time, minutes
+     -
+     - 198.3
+     - 97.7 (spec 70.2, faults 24.9)
+     - 71.8 (spec 69.2, faults 2.5)
+     -
+
+The faults' stage fell from 1,495 s to 152 s. The spec stage stayed near 69 minutes, because it
+is CPU-bound: its 34 jobs kept the eight cores busy until the loop's corners ended 53 to 58
+minutes after ``.ci/run`` began, and the osc, model, bias, divider, integral DAC and gain runs
+ended between 61 and 69 minutes. The osc, loop and model benches are 85% of its CPU time. Their
+runs hold every time point at the largest maximum step that does not abort (3 ps in the osc decks,
+2 ps in the whole loop), on runs as long as their rows read; each cut tried on them is in
+``doc/attempts/ci-time.rst``. The run is therefore over the 450 CPU-minutes and 70 minutes aimed
+at, by 105 CPU-minutes and 1.8 minutes, and ``signoff/pending`` lists it (``ci_time``). It is
+within the 600 CPU-minutes and 100 minutes that the work after it must keep.
+
+Every row is judged as before, at the same conditions, corners, draws and seeds, and
+``doc/ci-time-figures.rst`` holds every figure of the two runs side by side with its tolerance
+(written by ``doc/ci_time_figures.py`` from the two runs' ``values.csv`` in ``doc/ci-time/``).
+252 of the 253 figures are within their tolerances, most of them equal to the last digit. The one
+outside is the cold start at ff_cold: 7.644 µs against 7.904, 3.3% shorter against a 2%
+tolerance. At ff_cold the model bench's integral DAC table now holds the codes that gmin stepping
+finds, where plain Newton had left a few codes off (failure note 54), and the slowest of its 432
+starts (N = 12, residue -13.6%) locks 0.26 µs sooner; the row, whose worst is at ss_hot (8.42 µs,
+unchanged), is met either way. The same table moved the ff_cold bandwidth's upper figure by 1.2%
+and its peaking by 0.008 dB. In the fault stage the sign rail read ``gain_bandwidth_low`` 1.63,
+1.24 and 1.18 MHz (peaking 15.4 to 18.2 dB) at tt, ss_hot and ff_cold, the swapped lead/lag read
+no lead with DIV 1 ns early at every corner, and the quiet lock limit failed 1,218 checks of the
+logic bench.

@@ -30,9 +30,9 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run of commit cf79b9e (`.ci/run` in a
-fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-21), which ended
-with `SIGNOFF OPEN` in 4,793 s. The bandwidth, peaking and cold-start rows come from the loop
+Every figure below is from the schematic, in the sign-off run of commit ae107f1 (`.ci/run` in a
+fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-21, SPICE tree
+3a73f75), which ended with `SIGNOFF OPEN` in 71.8 minutes and 554.9 CPU-minutes. The bandwidth, peaking and cold-start rows come from the loop
 model, fitted at each corner to the model bench's own block simulations, with the cold start
 run through the logic's Python reference. The worst value over every corner and condition is
 shown.
@@ -43,9 +43,11 @@ shown.
 | Highest frequency of the band bank | at least 6 GHz | 6.638 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.8% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
-| Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.53 and 4.08 MHz | ff_cold and ss_hot | met |
-| Peaking after trim (model) | at most 2 dB | 0.99 dB | ff_cold | met |
-| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 8.42 µs | ss_hot, N = 12, residue -13.6% (tt 7.12, ff_cold 7.90) | met |
+| Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.53 and 4.07 MHz | ff_cold and ss_hot | met |
+| Peaking after trim (model) | at most 2 dB | 0.98 dB | ff_cold | met |
+| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 8.42 µs | ss_hot, N = 12, residue -13.6% (tt 7.12, ff_cold 7.64) | met |
+| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.63 MHz | ff_cold | met |
+| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 1.01 dB | ff_cold | met |
 | Jitter (model estimate) | at most 5 ps | | | noise estimate not built |
 | Settling after the 30 ps step, typical corner | at most 32 cycles | 10 cycles | tt | met |
 | Settling after the 30 ps step | at most 32 cycles | 13 cycles | ff_cold (ss_hot 7) | met |
@@ -84,22 +86,24 @@ agrees within 8.2% at tt and 5.8% at ff_cold but not at ss_hot, and moving its r
 half a TDC step or its thresholds by 2 ps moves the figure by 11 to 30%, so the comparison is
 not yet robust (`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench
 prints ranges from 0.28 to 1.27% per 10 mV over the 24 conditions. All three planted faults were
-caught in the same run: the TDC's lead/lag inputs swapped (`tdc_early_end`), the proportional
-DAC's sign rail (`bandwidth_low`, 0.74 to 1.34 MHz at the three corners) and lock declared on
-any in-range code (`logic_bench`).
+caught in the same run: the TDC's lead/lag inputs swapped (`tdc_early_end` on the short
+`tdc_ends` bench), the proportional DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.18
+to 1.63 MHz at the three corners) and lock declared on any in-range code (`logic_bench`, 1,218
+failed checks).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
 the specification not built yet.
 
-CI (`.ci/run`) took 95 minutes on 8 cores in the sign-off run of a076050 and 102 minutes in the
-landing run of that commit. With the model bench the landing run of 7e047e1 was stopped at the
-CI's 120-minute limit (`doc/failures/51-ci-time-limit.rst`). signoff queues runs row by row, so
-the loop bench's corners came after the 24 osc runs and the TDC and model runs. The signoff
-target now starts 34 jobs, so every run starts at once, and every bench but the loop runs at
-nice 19 on the cores that the loop's three runs leave. Each ngspice run is stopped by the CPU time
-it uses, not the wall clock. The whole loop's runs use a 2 ps maximum step, which halves the
-transistor run's points (`doc/bringup.rst`, CI time). The sign-off run of cf79b9e took 80 minutes: pytest 2.3 minutes, the spec check 60 minutes (the loop's three transistor runs 35.7 to 39.0 minutes each) and the three planted faults 17 minutes.
+CI (`.ci/run`) prints its wall time and CPU time at its end, and every bench prints the CPU
+seconds it used. The sign-off run of ae107f1 took 71.8 minutes and 554.9 CPU-minutes on 8 cores,
+against 97.7 minutes and 716 CPU-minutes at a3a16e9: the planted faults now fail rows of short
+benches (the gain bench and `tdc_ends`) and take 2.5 minutes in place of 25, and the TDC, integral
+DAC, divider and bias benches use 20 to 64% less CPU (runs by hand before and after each change)
+with every row's figure as before. It is still over
+the 450 CPU-minutes and 70 minutes aimed at (`ci_time` in `signoff/pending`); the table by bench
+is in `doc/bringup.rst` (CI time), the figures before and after side by side in
+`doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
