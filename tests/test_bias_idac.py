@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -162,21 +161,13 @@ print drive > drive.values
 """
 
 
-def ngspice_tools():
-    for name in ("ngspice", "prlimit"):
-        if shutil.which(name) is None:
-            pytest.fail(f"{name} is not installed, so this check cannot run")
-
-
-def test_operating_point_reads_its_saved_nodes(tmp_path):
-    ngspice_tools()
+def test_operating_point_reads_its_saved_nodes(tmp_path, ngspice_tools):
     spice.run(DIVIDER.format(saved="v(top) v(mid)"), tmp_path, "op", minutes=1)
     found = spice.values((tmp_path / "drive.values").read_text())
     assert found["drive"] == pytest.approx(0.175, rel=1e-6)
 
 
-def test_operating_point_reading_an_unsaved_node_fails(tmp_path):
-    ngspice_tools()
+def test_operating_point_reading_an_unsaved_node_fails(tmp_path, ngspice_tools):
     with pytest.raises(spice.SimulationError, match="no such vector|invalid"):
         spice.run(DIVIDER.format(saved="v(top)"), tmp_path, "op", minutes=1)
 

@@ -1,5 +1,3 @@
-import shutil
-
 import numpy as np
 import pytest
 
@@ -264,14 +262,7 @@ c1 b 0 50f
 """
 
 
-def ngspice_tools():
-    for name in ("ngspice", "prlimit"):
-        if shutil.which(name) is None:
-            pytest.fail(f"{name} is not installed, so this check cannot run")
-
-
-def test_transient_lines_run_and_write_their_vectors(tmp_path):
-    ngspice_tools()
+def test_transient_lines_run_and_write_their_vectors(tmp_path, ngspice_tools):
     path = tmp_path / "rc.txt"
     lines = divider.transient_lines(1e-12, 300e-12, ["v(a)", "v(b)", "i(v1)"], path)
     spice.run(RC + "\n".join(lines) + "\n", tmp_path, "rc", minutes=1)
@@ -287,8 +278,7 @@ def test_transient_lines_run_and_write_their_vectors(tmp_path):
     assert at[2] == pytest.approx(-(0.7 - node) / 1e3, rel=0.03)
 
 
-def test_deck_that_writes_an_unsaved_vector_fails(tmp_path):
-    ngspice_tools()
+def test_deck_that_writes_an_unsaved_vector_fails(tmp_path, ngspice_tools):
     lines = divider.transient_lines(1e-12, 2e-9, ["v(b)"], tmp_path / "rc.txt")
     lines[lines.index(".save v(b)")] = ".save v(a)"
     with pytest.raises(spice.SimulationError, match="no such vector"):

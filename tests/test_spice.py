@@ -1,6 +1,5 @@
 """ngspice runs: a finished run, a failed one, and the CPU-time stop."""
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -24,10 +23,8 @@ echo rc_done
 
 
 @pytest.fixture(autouse=True)
-def tools():
-    for name in ("ngspice", "prlimit"):
-        if shutil.which(name) is None:
-            pytest.fail(f"{name} is not installed, so this check cannot run")
+def tools(ngspice_tools):
+    """Every test here runs ngspice."""
 
 
 def test_short_run_returns_its_log(tmp_path):
