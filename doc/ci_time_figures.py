@@ -45,6 +45,22 @@ TOLERANCES = {
     "idac_unit_step_high": ("abs", 0.001),
 }
 
+# Where each figure comes from: the loop model fitted at each corner to the schematic's block
+# simulations, the logic's RTL, or the schematic itself (every row not named here).
+MODEL_ROWS = {"bandwidth_low", "bandwidth_high", "peaking", "cold_start", "gain_bandwidth_low", "gain_peaking"}
+LOGIC_ROWS = {"logic_bench", "logic_reset"}
+BOTH_ROWS = {"model_agreement"}
+
+
+def source(row):
+    if row in MODEL_ROWS:
+        return "model"
+    if row in LOGIC_ROWS:
+        return "logic"
+    if row in BOTH_ROWS:
+        return "model against schematic"
+    return "schematic"
+
 
 class FigureError(ValueError):
     pass
@@ -102,24 +118,25 @@ def within(row, before, after):
 
 
 def compare(before, after):
-    """Lines (row, where, unit, before, after, difference, tolerance, verdict) for every figure of
-    the run before, then the rows that only the run after has."""
+    """Lines (row, where, unit, before, after, difference, tolerance, verdict, source) for every
+    figure of the run before, then the rows that only the run after has."""
     lines = []
     for (row, where), (old, unit) in sorted(before.items()):
         if (row, where) not in after:
             raise FigureError(f"{row} at {where} has a figure before and none after")
         new, _ = after[row, where]
         if old is None and new is None:
-            lines.append((row, where, unit, "", "", "", "", "not measured in either"))
+            lines.append((row, where, unit, "", "", "", "", "not measured in either", source(row)))
             continue
         if old is None or new is None:
             raise FigureError(f"{row} at {where} is measured in one run only ({old!r}, {new!r})")
         difference, tolerance, kept = within(row, old, new)
         lines.append((row, where, unit, f"{old:.6g}", f"{new:.6g}", difference, tolerance,
-                      "within" if kept else "OUTSIDE"))
+                      "within" if kept else "OUTSIDE", source(row)))
     for (row, where) in sorted(set(after) - set(before)):
         new, unit = after[row, where]
-        lines.append((row, where, unit, "", "" if new is None else f"{new:.6g}", "", "", "new in the run after"))
+        lines.append((row, where, unit, "", "" if new is None else f"{new:.6g}", "", "", "new in the run after",
+                      source(row)))
     return lines
 
 
@@ -138,10 +155,13 @@ def render(lines, before_run, after_run):
         f"After: {after_run}",
         "",
         f"{len(measured) - len(outside)} of {len(measured)} figures measured in both runs are within "
-        f"their tolerances; {len(outside)} are outside.",
+        f"their tolerances; {len(outside)} {'is' if len(outside) == 1 else 'are'} outside.",
+        "",
+        "The last column says where each figure comes from: the loop model fitted at each corner to the",
+        "schematic's block simulations, the logic's RTL, or the schematic's own simulation.",
         "",
         ".. csv-table::",
-        '   :header: "Row", "Where", "Unit", "Before", "After", "After less before", "Tolerance", "Verdict"',
+        '   :header: "Row", "Where", "Unit", "Before", "After", "After less before", "Tolerance", "Verdict", "From"',
         "",
     ]
     for line in lines:

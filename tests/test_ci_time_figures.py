@@ -90,3 +90,13 @@ def test_missing_file_and_empty_file_fail(tmp_path):
     assert module.main([str(tmp_path / "absent.csv"), str(tmp_path / "empty.csv"), "--before-run", "a",
                         "--after-run", "b", "--output", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_each_figure_names_where_it_comes_from(tmp_path):
+    found = verdicts(tmp_path, ["peaking,tt,0.7,dB,x", "band_low,tt,1.4,GHz,x", "logic_bench,tt,0,,x"],
+                     ["peaking,tt,0.7,dB,x", "band_low,tt,1.4,GHz,x", "logic_bench,tt,0,,x",
+                      "gain_peaking,tt,1.0,dB,x"])
+    assert found["peaking", "tt"][8] == "model"
+    assert found["gain_peaking", "tt"][8] == "model"
+    assert found["band_low", "tt"][8] == "schematic"
+    assert found["logic_bench", "tt"][8] == "logic"

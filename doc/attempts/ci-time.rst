@@ -9,9 +9,13 @@ page keeps every cut that was tried, kept or not. The cuts that were kept, and t
 bench before and after them, are in the bring-up log (CI time).
 
 Unless a line says otherwise, each run below is a bench by hand through ``signoff sim`` on
-2026-12-21, on SPICE tree 3a73f75 (no circuit changed), while other runs shared the machine.
-CPU seconds on a loaded machine read up to a third higher than on an idle one, so each
-comparison ran its before and after under the same load or names the load.
+2026-12-21, on SPICE tree 3a73f75 (no circuit changed), while other runs shared the machine. Each
+ran on a working tree between commits d7c36bf and fc06827, with the cut under test applied or not;
+which of those commits each run started from was not recorded. Over that range the benches'
+decks changed only by the cuts on this page. The kept cuts landed in 99dcc43 (gain bench), 8de13fb
+(TDC), 53f21b7 (model bench), e3ee24a (idac bench), 5d78176 (divider and bias) and 953989a
+(``.save`` lines). CPU seconds on a loaded machine read up to a third higher than on an idle one,
+so each comparison ran its before and after under the same load or names the load.
 
 Oscillator bench
 ----------------
