@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Model bench: tuning curves, integral DAC currents and TDC thresholds at this corner, the fit file, then the loop model."""
 
+import argparse
 import importlib.util
 import json
+import math
 import os
 import sys
 import threading
@@ -15,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import coldstart, dco, fit, idac, model, response, spice, tdc  # noqa: E402
+from hakea import coldstart, dco, devnoise, fit, idac, isf, jitter, model, phasenoise, response, spice, tdc  # noqa: E402
 
 JOBS = 4
 FIT_NAME = "model_fit.json"
@@ -382,6 +384,160 @@ def measure(folder, header, netlist, vdd, timer):
     }
 
 
+# Noise estimate
+
+NODES = ("n1", "n2", "n3")
+OFFSET = 1e6
+DAC_GROUPS = ("idac_base", "idac_cells", "idac_cascode", "bias", "bias_filter")
+# floor of a group's current density, so that its table has a logarithm
+TINY = 1e-40
+
+
+def noise_runs(found, header, netlist, folder, timer):
+    """The lock points, and at each the ISF run, the ring nodes' and the integral DAC's noise;
+    the edge sources once. Every ISF run starts first."""
+    points = jitter.lock_points(found)
+    pool = ThreadPoolExecutor(JOBS)
+    try:
+        kicked = {point.ratio: pool.submit(timer.run, f"isf_n{point.ratio}", isf.run, header, netlist, folder,
+                                           f"isf_n{point.ratio}", point.band, point.word, point.frequency_hz)
+                  for point in points}
+        edge_job = pool.submit(timer.run, "edge_noise", devnoise.edges, header, netlist, folder, "edge_noise")
+        sensitivity, nodes, dacs = {}, {}, {}
+        for point in points:
+            found_isf = sensitivity[point.ratio] = kicked[point.ratio].result()
+            samples = [{"phase": sample.phase, "n1": sample.n1, "n2": sample.n2, "n3": sample.n3, "vring": sample.vring}
+                       for sample in found_isf.samples]
+            vring = float(np.mean([sample.vring for sample in found_isf.samples]))
+            nodes[point.ratio] = pool.submit(timer.run, f"ring_noise_n{point.ratio}", devnoise.ring_nodes, header, netlist,
+                                             folder, f"ring_noise_n{point.ratio}", point.band, point.word, samples,
+                                             found_isf.frequency_hz)
+            dacs[point.ratio] = pool.submit(timer.run, f"dac_noise_n{point.ratio}", devnoise.integral_dac, header, netlist,
+                                            folder, f"dac_noise_n{point.ratio}", point.band, point.word, vring)
+        edge_noise, _ = edge_job.result()
+        nodes = {ratio: job.result() for ratio, job in nodes.items()}
+        dacs = {ratio: job.result() for ratio, job in dacs.items()}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return points, sensitivity, nodes, dacs, edge_noise
+
+
+def ring_sources(found_isf, node_noise):
+    """{group: phasenoise.Ring} of the ring's node sources, each node's sensitivity read at the
+    bias points from n1's through its measured lag."""
+    phases = np.array([entry["phase"] for entry in node_noise])
+    lags = (0.0, *found_isf.node_lags)
+    h = np.array([isf.at(found_isf, (phases - lag) % 1.0) for lag in lags])
+    groups = sorted({group for entry in node_noise for node in NODES for group in entry[node]} - {devnoise.TOTAL})
+    sources = {}
+    for group in groups:
+        white = np.array([[entry[node].get(group, devnoise.Source(0.0, 0.0)).white for entry in node_noise] for node in NODES])
+        flicker = np.array([[entry[node].get(group, devnoise.Source(0.0, 0.0)).flicker for entry in node_noise]
+                            for node in NODES])
+        sources[group] = phasenoise.ring_source(h, white, flicker)
+    return sources
+
+
+def estimate_point(found, point, found_isf, node_noise, dac_noise, edge_noise, vdd):
+    """One lock point's estimate, with its frequency-domain and time-domain jitter."""
+    free = ring_sources(found_isf, node_noise)
+    hz_per_amp = jitter.hz_per_amp(found, point)
+    grid, groups = dac_noise["spectrum"]
+    shaped = {group: (grid, phasenoise.current_spectrum(hz_per_amp, grid, np.maximum(groups[group], TINY)))
+              for group in DAC_GROUPS}
+    white_time = {"ref_buffer": edge_noise["ref_buffer"], "tdc_first_tap": edge_noise["tdc_first_tap"],
+                  "divider": math.hypot(edge_noise["restorer"], edge_noise["prescaler"])}
+    g_p, g_i = jitter.plant_gains(found, point)
+    estimate = jitter.Estimate(point, free, white_time, edge_noise["restorer"], g_p, g_i, shaped)
+    estimate.ring_power_w = vdd * fit.currents(found)[point.word]
+    estimate.limit_cycles = jitter.limit_cycles(found, point)
+    jitter.frequency_domain(estimate, found.delta_s / math.sqrt(12))
+    jitter.time_domain(found, estimate)
+    return estimate
+
+
+def report_point(estimate, found_isf, dac_noise, hz_per_amp):
+    """Print one lock point's sources, phase noise and jitter; return its figures."""
+    point, ratio = estimate.point, estimate.point.ratio
+    tag = f"n{ratio}"
+    ring = estimate.ring
+    level = float(phasenoise.phase_noise_dbc(ring, np.array([OFFSET]))[0])
+    merit = phasenoise.figure_of_merit(level, OFFSET, found_isf.frequency_hz, estimate.ring_power_w)
+    shaped = sum(10 ** (float(value[0]) / 10) for name, value in estimate.free_running_dbc(np.array([OFFSET])).items()
+                 if name in estimate.shaped)
+    whole = 10 * math.log10(10 ** (level / 10) + shaped)
+    print(f"# noise estimate, N {ratio} band {point.band} word {point.word} (kp {point.kp}, ki {point.ki}): "
+          f"ring {found_isf.frequency_hz / 1e9:.4f} GHz, ISF rms {isf.rms(found_isf):.4g} and mean {isf.mean(found_isf):.4g} rad/C, "
+          f"three nodes within {found_isf.node_spread * 100:.1f}% of the rms, node lags {found_isf.node_lags[0]:.3f} and "
+          f"{found_isf.node_lags[1]:.3f}")
+    steep = [f"{ratio_:.3f} at phase {phase:.2f}" for ratio_, phase in zip(found_isf.linearity, found_isf.doubled_phases)]
+    print(f"# N {ratio}: shift at twice the charge over the shift at once: " + ", ".join(steep)
+          + f" ({found_isf.charge * 1e15:.2f} fC kicks)")
+    for name, source in estimate.free_running.items():
+        at = float(phasenoise.phase_noise_dbc(source, np.array([OFFSET]))[0])
+        print(f"# N {ratio} source {name:13s}: white {source.white:.4g} rad^2 Hz, flicker {source.flicker:.4g} rad^2 Hz^2, "
+              f"{at:.1f} dBc/Hz at 1 MHz free running, {estimate.jitter[name] * 1e15:.1f} fs in the loop")
+    levels = estimate.free_running_dbc(np.array([OFFSET]))
+    for group in DAC_GROUPS:
+        source, pole = dac_noise[group], dac_noise["pole_hz"][group]
+        print(f"# N {ratio} integral DAC part {group:12s}: white {source.white:.4g} A^2/Hz below its pole at "
+              f"{pole / 1e6:.4g} MHz, flicker {source.flicker:.4g} A^2, through {hz_per_amp / 1e9:.4g} GHz/A "
+              f"{float(levels[group][0]):.1f} dBc/Hz at 1 MHz free running, {estimate.jitter[group] * 1e15:.1f} fs in the loop")
+    for name, sigma in estimate.white_time.items():
+        print(f"# N {ratio} edge source {name:13s}: {sigma * 1e15:.1f} fs a sample, {estimate.jitter[name] * 1e15:.1f} fs in the loop")
+    print(f"# N {ratio} output restorer: {estimate.output_sigma * 1e15:.1f} fs an edge, {estimate.jitter['output'] * 1e15:.1f} fs")
+    print(f"# N {ratio} TDC quantization {estimate.jitter['quantization'] * 1e15:.1f} fs, limit cycles of the noiseless "
+          f"model {estimate.limit_cycles * 1e15:.1f} fs, loop gains G_P {estimate.g_p:.4f} G_I {estimate.g_i:.5f}")
+    gap = jitter.gap_pct(estimate.frequency_domain, estimate.time_domain)
+    print(f"# N {ratio} jitter 10 kHz to 125 MHz (estimate): {estimate.frequency_domain * 1e12:.3f} ps through the linear "
+          f"loop, {estimate.time_domain * 1e12:.3f} ps edge by edge, {gap:.1f}% apart")
+    return {
+        f"ring_pn_1mhz_dbc_{tag}": level,
+        f"ring_fom_db_{tag}": merit,
+        f"oscillator_pn_1mhz_dbc_{tag}": whole,
+        f"ring_power_mw_{tag}": estimate.ring_power_w * 1e3,
+        f"isf_rms_{tag}": isf.rms(found_isf),
+        f"isf_node_spread_pct_{tag}": found_isf.node_spread * 100,
+        f"jitter_linear_ps_{tag}": estimate.frequency_domain * 1e12,
+        f"jitter_edges_ps_{tag}": estimate.time_domain * 1e12,
+        f"jitter_gap_pct_{tag}": gap,
+    }
+
+
+def noise_estimate(found, header, netlist, folder, timer, vdd, corner):
+    """The noise estimate at every lock point: its figures, and a record of each point's spectra."""
+    points, sensitivity, nodes, dacs, edge_noise = noise_runs(found, header, netlist, folder, timer)
+    print("# edge sources (white, a sample): " + ", ".join(
+        f"{name} {edge_noise[name] * 1e15:.1f} fs" for name in ("ref_buffer", "tdc_first_tap", "restorer", "prescaler")))
+    figures, estimates = {}, []
+    for point in points:
+        found_isf = sensitivity[point.ratio]
+        estimate = estimate_point(found, point, found_isf, nodes[point.ratio], dacs[point.ratio], edge_noise, vdd)
+        figures |= report_point(estimate, found_isf, dacs[point.ratio], jitter.hz_per_amp(found, point))
+        estimates.append(estimate)
+        write_spectra(Path(folder) / f"noise_n{point.ratio}.json", corner, estimate)
+
+    worst = max(estimates, key=lambda estimate: max(estimate.frequency_domain, estimate.time_domain))
+    print(f"# jitter (estimate) is the larger of the two figures at N = {worst.point.ratio}; budget by group there: "
+          + ", ".join(f"{group} {value * 1e12:.3f} ps" for group, value in worst.budget().items()))
+    figures["jitter_ps"] = max(worst.frequency_domain, worst.time_domain) * 1e12
+    return figures
+
+
+def write_spectra(path, corner, estimate):
+    """The spectra of one lock point for the phase-noise plot."""
+    f0 = estimate.point.frequency_hz
+    record = {
+        "corner": corner, "ratio": estimate.point.ratio, "f0_hz": f0,
+        "frequencies_hz": jitter.FREQUENCIES.tolist(),
+        "sources": {name: density.tolist() for name, density in estimate.spectra.items()},
+        "free_running": {name: level.tolist() for name, level in estimate.free_running_dbc(jitter.FREQUENCIES).items()},
+        "limit_cycles_s": estimate.limit_cycles,
+        "run": os.environ.get("HAKEA_RUN", "model bench"),
+    }
+    path.write_text(json.dumps(record) + "\n")
+
+
 def write_fit(path, corner, vdd, temp, measured):
     record = {"made_by": fit.MADE_BY, "corner": corner, "vdd": vdd, "temp": temp} | measured
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
@@ -481,6 +637,10 @@ def cold_starts(found):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--fit", default="measure",
+                        help="'measure' (the sign-off) or a fitted set of this corner to start from, by hand")
+    arguments = parser.parse_args()
     spice.background()
     spice.account()
     wall = time.monotonic()
@@ -492,10 +652,16 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise spice.SimulationError("SIGNOFF_CORNER is not set")
-        measured = measure(folder, header, netlist, vdd, timer)
-        path = Path(folder) / FIT_NAME
-        write_fit(path, corner, vdd, temp, measured)
+        if arguments.fit == "measure":
+            measured = measure(folder, header, netlist, vdd, timer)
+            path = Path(folder) / FIT_NAME
+            write_fit(path, corner, vdd, temp, measured)
+        else:
+            path = ROOT / arguments.fit
+            log(f"model: blocks not measured, the fitted set {arguments.fit} stands in")
         found = fit.load(path)
+        if found.corner != corner:
+            raise ValueError(f"{path} was fitted at {found.corner}, not at {corner}")
     except (spice.SimulationError, ValueError) as problem:
         log(f"model: {problem}")
         return 1
@@ -523,6 +689,19 @@ def main():
     print(f"idac_worst_seed = {found.worst_seed}")
     print(f"idac_worst_carry_lsb = {found.worst_carry_lsb:.4f}")
 
+    failed = False
+    noise_wall = time.monotonic()
+    try:
+        for name, value in noise_estimate(found, header, netlist, folder, timer, vdd, corner).items():
+            print(f"{name} = {value:.6g}")
+    except (spice.SimulationError, ValueError) as problem:
+        log(f"model: the noise estimate failed: {problem}")
+        failed = True
+    for name in sorted(timer.seconds):
+        if name.startswith(("isf_", "ring_noise_", "dac_noise_", "edge_noise")):
+            log(f"model: {name} {timer.seconds[name]:.0f} s of ngspice")
+    log(f"model: noise estimate in {(time.monotonic() - noise_wall) / 60:.1f} minutes")
+
     try:
         figures = run_model(found)
     except (ValueError, model.TrimError) as problem:
@@ -538,7 +717,7 @@ def main():
         return 1
     for name, value in lock_time.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hakea import dco, spice  # noqa: E402
+from hakea import dco, jitter, model, spice  # noqa: E402
 
 
 def cpu_seconds():
@@ -39,6 +39,13 @@ def main():
         return 1
     figures |= stepped
     ended = cpu_seconds()
+
+    # Supply noise, as guidance for the integrator: 1 mV rms of white noise on the on-chip supply
+    # up to 125 MHz, through this pushing and the loop at the gains its trim aims at.
+    final = rows[-1][-1]
+    hz_per_volt = stepped["supply_pushing_pct_per_10mv"] / 100 * final / 0.01
+    figures["supply_jitter_ps_per_mv"] = 1e12 * jitter.supply_jitter_per_mv(
+        model.G, model.G / model.INTEGRAL_RATIO, final, hz_per_volt)
 
     with open(Path(folder) / "osc_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -20,13 +20,18 @@ BAND_SEARCH = 1
 @dataclass(frozen=True)
 class Start:
     """One cold start. cycles counts REF rises from the release of reset to the one at which
-    `locked` is first high, or is None when it never rose within the run."""
+    `locked` is first high, or is None when it never rose within the run. A start that locked
+    also keeps the band, the integral DAC's word and the loop's Kp and Ki registers there."""
     ratio: int
     residue: Optional[float]
     phase: int
     cycles: Optional[int]
     cal_fail: bool
     attempts: int
+    band: Optional[int] = None
+    word: Optional[int] = None
+    kp: Optional[int] = None
+    ki: Optional[int] = None
 
     @property
     def microseconds(self):
@@ -61,7 +66,8 @@ def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCL
                               rst_n=int(released >= 0))
         attempts, cal_fail = outputs["attempts"], bool(outputs["cal_fail"])
         if released >= 0 and outputs["locked"]:
-            return Start(ratio, residue, phase, released, cal_fail, attempts)
+            return Start(ratio, residue, phase, released, cal_fail, attempts, outputs["band"], dac_word(outputs),
+                         outputs["loop_kp"], outputs["loop_ki"])
         if released > 0 and 4 * outputs["m"] + outputs["s"] != ratio:
             raise ValueError(f"the logic divides by {4 * outputs['m'] + outputs['s']}, not {ratio}")
 

@@ -130,17 +130,51 @@ class Logic:
 
 @dataclass(frozen=True)
 class Noise:
-    """Noise inputs in seconds rms: white jitter of each ring period, of each REF edge, and of
-    each TDC threshold at each sample. There is no noise estimate yet, so runs default to
-    NO_NOISE, with every input zero."""
+    """Noise inputs, each from the noise estimate. White jitter in seconds rms of each ring
+    period, of each REF edge and of each TDC threshold at each sample; the ring's flicker as a_f
+    in rad^2 Hz^2 (its phase noise a_f / f^3 free running); white noise on the on-chip supply in
+    volts rms over supply_bandwidth_hz, which moves the ring through supply_hz_per_volt; and in
+    ring_shaped, (frequency, S_phi) pairs of the ring's free-running phase noise from sources with
+    a shape of their own, such as the integral DAC's current through the ring's gain. Runs default
+    to NO_NOISE, with every input zero."""
     ring_period_jitter: float = 0.0
     ref_jitter: float = 0.0
     threshold_noise: float = 0.0
+    ring_flicker: float = 0.0
+    supply_volts_rms: float = 0.0
+    supply_hz_per_volt: float = 0.0
+    supply_bandwidth_hz: float = F_REF / 2
+    ring_shaped: tuple = ()
 
     def __post_init__(self):
-        for name in ("ring_period_jitter", "ref_jitter", "threshold_noise"):
+        for name in ("ring_period_jitter", "ref_jitter", "threshold_noise", "ring_flicker", "supply_volts_rms"):
             if _number(getattr(self, name), name) < 0:
                 raise ValueError(f"{name} must not be negative")
+        _number(self.supply_hz_per_volt, "supply_hz_per_volt")
+        if _number(self.supply_bandwidth_hz, "supply_bandwidth_hz") <= 0:
+            raise ValueError("supply_bandwidth_hz must be positive")
+        if self.ring_shaped:
+            table = np.array(self.ring_shaped, dtype=float)
+            if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)) \
+                    or np.any(table <= 0) or np.any(np.diff(table[:, 0]) <= 0):
+                raise ValueError("ring_shaped must be (frequency, S_phi) pairs, positive, at rising frequencies")
+
+    def ring_sequence(self, frequency_hz, count, seed):
+        """Per-period jitter of `count` ring periods near `frequency_hz` from the ring's flicker and
+        the supply, drawn from their own generator so that a run's white draws stay as they were."""
+        from hakea import phasenoise
+
+        total = np.zeros(count)
+        if self.supply_volts_rms > 0 and self.supply_hz_per_volt != 0:
+            supply = phasenoise.supply_source(abs(self.supply_hz_per_volt), self.supply_volts_rms, self.supply_bandwidth_hz)
+            sigma = phasenoise.white_period_jitter(supply.white, frequency_hz)
+            total += sigma * np.random.default_rng([seed, 2]).standard_normal(count)
+        if self.ring_flicker > 0:
+            total += phasenoise.flicker_period_jitter(self.ring_flicker, frequency_hz, count, [seed, 1])
+        if self.ring_shaped:
+            table = np.array(self.ring_shaped, dtype=float)
+            total += phasenoise.shaped_period_jitter(table[:, 0], table[:, 1], frequency_hz, count, [seed, 3])
+        return total
 
 
 NO_NOISE = Noise()
@@ -314,6 +348,8 @@ def run(oscillator, converter, logic, ratio, cycles, *, start_offset, ref_offset
         raise ValueError("REF edges closer than half a period")
     threshold_noise = noise.threshold_noise * generator.standard_normal((cycles, TAPS))
     ring_jitter = noise.ring_period_jitter * generator.standard_normal((cycles - 1) * ratio)
+    if noise.ring_flicker > 0 or noise.supply_volts_rms > 0 or noise.ring_shaped:
+        ring_jitter = ring_jitter + noise.ring_sequence(ratio * F_REF, ring_jitter.size, seed)
 
     div, tau, ones, error, p, integral, level, word, edges = _kernel(
         oscillator.hz, oscillator.proportional_hz, oscillator.removal_hz, converter.thresholds, ref, threshold_noise, ring_jitter,

@@ -2,10 +2,10 @@
 .subckt idac vdd vss pbias i_u30 i_u29 i_u28 i_u27 i_u26 i_u25 i_u24 i_u23 i_u22 i_u21 i_u20 i_u19 i_u18 i_u17 i_u16 i_u15 i_u14 i_u13 i_u12 i_u11 i_u10 i_u9 i_u8 i_u7 i_u6 i_u5 i_u4 i_u3 i_u2 i_u1 i_u0 i_b4 i_b3 i_b2 i_b1 i_b0 vring
 
 * cascode gate
-Npr nd pbias vdd vdd pmos_lvt l=20n nfin=2          $ 2 fins: a 20 uA copy of the bias current
-Nnd nd nd vss vss nmos_lvt l=20n nfin=4             $ 4 fins: 5 uA a fin
-Nnc pc nd vss vss nmos_lvt l=20n nfin=9             $ 9 fins: 36 uA at the density of Nnd
-Npc pc pc vdd vdd pmos_lvt l=20n nfin=3             $ 3 fins at 36 uA, denser than the cascode, so pc sits near 0.23 V. With 0.1 pF it recovers from the vring steps that Npk couples onto it in well under a reference cycle. Four fins at 48 uA took 19 Newton iterations a time point at ss_hot through the supply network
+Npr nd pbias vdd vdd pmos_lvt l=20n nfin=16         $ 16 fins: a 160 uA copy of the bias current. At 2 fins the noise of this gate's devices, on pc and so on every cell's current, set 5 of the 5.8 ps of the loop's jitter at tt; eight times the current and fins cut its density eightfold
+Nnd nd nd vss vss nmos_lvt l=20n nfin=32            $ 32 fins: 5 uA a fin
+Nnc pc nd vss vss nmos_lvt l=20n nfin=72            $ 72 fins: 288 uA at the density of Nnd
+Npc pc pc vdd vdd pmos_lvt l=20n nfin=24            $ 24 fins at 288 uA, denser than the cascode, so pc sits near 0.23 V. With 0.1 pF it recovers from the vring steps that Npk couples onto it in well under a reference cycle. Four fins at 48 uA took 19 Newton iterations a time point at ss_hot through the supply network
 Cc pc vdd {0.1p*cap_scale}                          $ 0.1 pF: still shunts the ring's ripple at 6 GHz. The first 1 pF on one fin took 8 ns to settle and dragged the ring
 Cd nd vss {0.5p*cap_scale}                          $ 0.5 pF: quiets the shared NMOS gate
 

@@ -1,0 +1,641 @@
+"""Device noise of the oscillator and its clock path from `.noise` at frozen bias points.
+
+ngspice has no periodic noise analysis, so the ring's cyclostationary noise is read at instants of
+the cycle with the circuit frozen there. Sources hold the ring's nodes and its supply at the
+voltages of that instant, and a current-controlled source reads the current through one holding
+source. The output noise of that reading, in V/sqrt(Hz) at a gain of 1 V/A, is the short-circuit
+noise current into the held node in A/sqrt(Hz).
+"""
+
+import math
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from hakea import ringdeck, spice
+from hakea.edges import crossings, later_of_repeats
+
+
+class Source(NamedTuple):
+    """White density in A^2/Hz and the flicker coefficient K in A^2, the 1/f part being K/f."""
+
+    white: float
+    flicker: float
+
+
+NODES = ("n1", "n2", "n3")
+HELD = NODES + ("vring",)
+SAMPLES = 16
+LOWEST = 1e4
+HIGHEST = 1e11
+PER_DECADE = 2
+DAC_PER_DECADE = 10
+FLICKER_BAND = (1e4, 1e6)
+TOTAL = "total"
+
+# Each integral DAC group has its own pole: the bias line's filter near 0.3 MHz, the cascode
+# gate's near 100 MHz. So each is fitted with its own flat level, flicker and pole, below the rise
+# that the devices' capacitances give above a few GHz.
+DAC_FIT_BAND = (1e4, 1e9)
+
+
+# Raw files
+
+def _header(lines):
+    fields, names = {}, []
+    k = 0
+    while k < len(lines):
+        line = lines[k]
+        if line.startswith("Variables:"):
+            count = int(fields["no. variables"])
+            for entry in lines[k + 1:k + 1 + count]:
+                parts = entry.split()
+                if len(parts) < 3 or not parts[0].isdigit():
+                    raise ValueError(f"garbled variable line {entry!r}")
+                names.append(parts[1])
+            if len(names) != count:
+                raise ValueError(f"{count} variables announced, {len(names)} listed")
+            return fields, names, k + 1 + count
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        k += 1
+    raise ValueError("no variable list")
+
+
+def _ascii_values(lines, count, points):
+    numbers = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if len(numbers) % count == 0:
+            if len(words) != 2 or not words[0].isdigit():
+                raise ValueError(f"garbled point line {line!r}")
+            words = words[1:]
+        if len(words) != 1:
+            raise ValueError(f"garbled value line {line!r}")
+        try:
+            numbers.append(float(words[0]))
+        except ValueError:
+            raise ValueError(f"garbled number {words[0]!r}") from None
+        if len(numbers) == count * points:
+            break
+    if len(numbers) != count * points:
+        raise ValueError(f"{len(numbers)} values for {points} points of {count} vectors")
+    return np.array(numbers).reshape(points, count)
+
+
+def read_raw(path):
+    """The first plot of an ngspice raw file (ASCII or real binary) as a list of (name, values),
+    in the file's order. Names may repeat: ngspice lists some parts of a device's noise twice."""
+    data = Path(path).read_bytes()
+    for marker in (b"Binary:\n", b"Values:\n"):
+        at = data.find(marker)
+        if at >= 0:
+            break
+    else:
+        raise ValueError(f"{path}: no Binary: or Values: section")
+    lines = data[:at].decode("ascii", "replace").splitlines()
+    fields, names, _ = _header(lines)
+    if "complex" in fields.get("flags", ""):
+        raise ValueError(f"{path}: complex plots are not read here")
+    try:
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no point count") from None
+    body = data[at + len(marker):]
+    if marker.startswith(b"Binary"):
+        size = points * len(names) * 8
+        if len(body) < size:
+            raise ValueError(f"{path}: {len(body)} bytes of values, {size} needed")
+        table = np.frombuffer(body[:size], dtype="<f8").reshape(points, len(names))
+    else:
+        table = _ascii_values(body.decode("ascii", "replace").splitlines(), len(names), points)
+    return [(name, table[:, k].copy()) for k, name in enumerate(names)]
+
+
+# Device contributions
+
+def contributions(vectors):
+    """(frequency, {device: density in V/sqrt(Hz)}) from a noise plot's vectors, each device's total
+    only. A part is a vector whose name is another vector's name and a suffix (onoise_<device>_id,
+    _1overf, ...). The devices' squares must add up to onoise_spectrum's."""
+    table, listed = {}, {name.lower() for name, _ in vectors}
+    for name, values in vectors:
+        key = name.lower()
+        if key in table and not _is_part(key, listed):
+            raise ValueError(f"{name} appears twice")
+        table.setdefault(key, np.asarray(values, dtype=float))
+    for needed in ("frequency", "onoise_spectrum"):
+        if needed not in table:
+            raise ValueError(f"no {needed} vector")
+    frequency = table["frequency"]
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("frequency must be positive and rising")
+    names = set(table)
+    devices = {}
+    for key, values in table.items():
+        if not key.startswith("onoise_") or key == "onoise_spectrum" or _is_part(key, names):
+            continue
+        devices[key[len("onoise_"):]] = values
+    if not devices:
+        raise ValueError("no device contribution in the plot (was the noise run given a points-per-summary?)")
+    for device, values in list(devices.items()) + [("onoise_spectrum", table["onoise_spectrum"])]:
+        if values.shape != frequency.shape:
+            raise ValueError(f"{device} has {values.size} points, frequency {frequency.size}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{device} has a value that is not finite")
+        if np.any(values < 0):
+            raise ValueError(f"{device} has a negative density")
+    summed = sum(values ** 2 for values in devices.values())
+    spectrum = table["onoise_spectrum"] ** 2
+    if not np.allclose(summed, spectrum, rtol=0.01, atol=1e-60):
+        worst = int(np.argmax(np.abs(summed - spectrum) / np.maximum(spectrum, 1e-300)))
+        raise ValueError(f"the devices add up to {summed[worst]:.4g} V^2/Hz at {frequency[worst]:.4g} Hz, "
+                         f"onoise_spectrum to {spectrum[worst]:.4g}")
+    return frequency, devices
+
+
+def _is_part(key, names):
+    stem = key
+    while "_" in stem:
+        stem = stem.rsplit("_", 1)[0]
+        if stem != key and stem in names and stem not in ("onoise", "inoise"):
+            return True
+    return False
+
+
+def by_group(devices, group_of=ringdeck.group_of):
+    """{group: summed density squared} of device densities, by the group that group_of names."""
+    groups = {}
+    for device, values in devices.items():
+        group = group_of(device)
+        groups[group] = groups.get(group, 0.0) + np.asarray(values, dtype=float) ** 2
+    if not groups:
+        raise ValueError("no devices to group")
+    return {group: spectrum for group, spectrum in groups.items() if np.any(spectrum > 0)}
+
+
+# White and flicker
+
+def density_at(frequency, density, at):
+    """A density interpolated in log-log at one frequency inside the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:.4g} Hz is outside the sweep, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("the density has a negative or non-finite value")
+    k = min(max(int(np.searchsorted(frequency, at)), 1), frequency.size - 1)
+    pair = density[k - 1:k + 1]
+    if np.any(pair == 0):
+        return float(np.interp(at, frequency[k - 1:k + 1], pair))
+    return float(np.exp(np.interp(math.log(at), np.log(frequency[k - 1:k + 1]), np.log(pair))))
+
+
+def flicker_coefficient(frequency, density, white, band=FLICKER_BAND):
+    """K of K/f, a least-squares fit in relative terms to the density less the white level, over
+    the band. A spectrum that falls below the white level there, as a node reached only through a
+    coupling capacitor does, has no flicker to speak of and gets 0."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two points from {band[0]:.3g} to {band[1]:.3g} Hz")
+    f, s = frequency[inside], density[inside]
+    if np.any(s <= 0):
+        return 0.0
+    weight = 1.0 / s ** 2
+    coefficient = float(np.sum(weight * (s - white) / f) / np.sum(weight / f ** 2))
+    return max(coefficient, 0.0)
+
+
+def white_and_flicker(frequency, density, at, band=FLICKER_BAND):
+    """Source(white, flicker) of a density in A^2/Hz: white read at `at` with the flicker's share
+    there removed, K fitted over the band with that white level removed."""
+    level = density_at(frequency, density, at)
+    white, coefficient = level, 0.0
+    for _ in range(20):
+        coefficient = flicker_coefficient(frequency, density, white, band)
+        updated = max(level - coefficient / at, 0.0)
+        if math.isclose(updated, white, rel_tol=1e-12, abs_tol=1e-60):
+            break
+        white = updated
+    return Source(white, coefficient)
+
+
+def _flat_and_flicker(frequency, density, shape):
+    """Least squares in relative terms of density against (A + K/f) * shape, A and K not negative."""
+    weight = 1.0 / density
+    columns = np.column_stack([shape, shape / frequency]) * weight[:, None]
+    target = np.ones_like(density)
+    best = None
+    for keep in ((0, 1), (0,), (1,)):
+        solution = np.zeros(2)
+        solution[list(keep)] = np.linalg.lstsq(columns[:, keep], target, rcond=None)[0]
+        if np.any(solution < 0):
+            continue
+        residual = float(np.sum((columns @ solution - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, solution)
+    return best
+
+
+def lowpass_fit(frequency, density, band=DAC_FIT_BAND):
+    """(white, K, pole) of density ~ (white + K/f) / (1 + (f/pole)^2) over the band, the pole
+    searched on a grid of 40 a decade (infinite when the spectrum has none in the band)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if inside.sum() < 4:
+        raise ValueError(f"fewer than four points from {band[0]:.3g} to {band[1]:.3g} Hz")
+    f, s = frequency[inside], density[inside]
+    if np.any(s <= 0) or not np.all(np.isfinite(s)):
+        raise ValueError("the density must be positive and finite over the fit band")
+    best = None
+    for pole in list(np.logspace(math.log10(f[0]) - 1, math.log10(f[-1]) + 1, 40 * (round(math.log10(f[-1] / f[0])) + 2) + 1)) + [math.inf]:
+        shape = 1.0 / (1.0 + (f / pole) ** 2)
+        residual, solution = _flat_and_flicker(f, s, shape)
+        if best is None or residual < best[0]:
+            best = (residual, solution, pole)
+    _, (white, coefficient), pole = best
+    return float(white), float(coefficient), float(pole)
+
+
+def total(sources):
+    """The sum of uncorrelated sources."""
+    sources = list(sources)
+    if not sources:
+        raise ValueError("no sources to add")
+    return Source(sum(source.white for source in sources), sum(source.flicker for source in sources))
+
+
+# Bias points
+
+def cycle_samples(time, waves, end, count=SAMPLES):
+    """Bias points at `count` instants spread evenly over the last whole period before `end`,
+    and the ring's frequency.
+
+    waves maps n1, n2, n3 and vring to arrays on `time`. Phase 0 is n1's rising crossing of half
+    of vring, and the period is the mean of the last four before `end`."""
+    time = np.asarray(time, dtype=float)
+    keep = later_of_repeats(time)
+    time = time[keep]
+    waves = {node: np.asarray(waves[node], dtype=float)[keep] for node in HELD}
+    half = float(np.mean(waves["vring"][time <= end])) / 2
+    rising = crossings(time, waves["n1"], half, 0.1 * half)
+    rising = rising[rising <= end]
+    if rising.size < 5:
+        raise ValueError(f"{rising.size} rising edges of n1 before {end:.4g} s, 5 needed")
+    period = float(np.mean(np.diff(rising[-5:])))
+    start = rising[-1] - period if rising[-1] + period > end else rising[-1]
+    samples = []
+    for k in range(count):
+        moment = start + k * period / count
+        point = {"phase": k / count, "time": moment}
+        point.update({node: float(np.interp(moment, time, waves[node])) for node in HELD})
+        samples.append(point)
+    return samples, 1 / period
+
+
+# Decks
+
+def _frozen_deck(header, netlist, band, code, held, outputs, name):
+    """The flat oscillator with the given nodes held by sources named Vh<node> and a reading
+    source s<node> of the current through each, for the nodes in outputs."""
+    lines = [f"* {name}", f".include {header}", f".include {netlist}", ".options rshunt=1e9 noopiter",
+             "Vdd vdd 0 {vdd}"]
+    lines += ringdeck.oscillator_lines(band, code, loads=False)
+    lines += [f"Vh{node} {node} 0 {value:.9g}" for node, value in held.items()]
+    for node in outputs:
+        lines += [f"Hs{node} s{node} 0 Vh{node} 1", f"Iin{node} 0 {node} dc 0 ac 1"]
+    lines.append(ringdeck.op_start()[0])
+    return lines
+
+
+def _noise_lines(node, raw, per_decade=PER_DECADE):
+    return [f"noise v(s{node}) Iin{node} dec {per_decade} {LOWEST:g} {HIGHEST:g} 1",
+            "setplot noise1", f"write {raw}", "destroy all"]
+
+
+def _read_group_spectra(path, group_of=ringdeck.group_of):
+    if not Path(path).is_file():
+        raise spice.SimulationError(f"{path} was not written")
+    try:
+        frequency, devices = contributions(read_raw(path))
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return frequency, by_group(devices, group_of)
+
+
+def _sample(sample, index):
+    try:
+        values = {key: float(sample[key]) for key in ("phase",) + HELD}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"sample {index} lacks a number for {error}") from None
+    bad = [key for key, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"sample {index} has no finite {', '.join(bad)}")
+    return values
+
+
+def ring_nodes(header, netlist, folder, name, band, code, samples, frequency_hz):
+    """Short-circuit noise current into each ring node at each bias point of the cycle.
+
+    Returns one dict a sample: {"phase": phase, "n1": {group: Source, ..., "total": Source},
+    "n2": ..., "n3": ...}. White is at frequency_hz, in A^2/Hz, and flicker is K in A^2."""
+    if len(samples) != SAMPLES:
+        raise ValueError(f"{len(samples)} samples, {SAMPLES} expected")
+    points = [_sample(sample, k) for k, sample in enumerate(samples)]
+    frequency_hz = float(frequency_hz)
+    if not LOWEST < frequency_hz < HIGHEST:
+        raise ValueError(f"the ring's frequency {frequency_hz:.4g} Hz is outside the noise sweep")
+    folder = Path(folder)
+
+    lines = _frozen_deck(header, netlist, band, code, {node: points[0][node] for node in HELD}, NODES, name)
+    lines += [".control", "set filetype=binary"]
+    for k, point in enumerate(points):
+        lines += [f"alter vh{node} dc = {point[node]:.9g}" for node in HELD]
+        for node in NODES:
+            lines += _noise_lines(node, f"{name}_{k}_{node}.raw")
+    lines += [".endc", ".end"]
+    for k in range(len(points)):
+        for node in NODES:
+            (folder / f"{name}_{k}_{node}.raw").unlink(missing_ok=True)
+    spice.run("\n".join(lines) + "\n", folder, name, minutes=5)
+
+    results = []
+    for k, point in enumerate(points):
+        entry = {"phase": point["phase"]}
+        for node in NODES:
+            frequency, groups = _read_group_spectra(folder / f"{name}_{k}_{node}.raw")
+            sources = {group: white_and_flicker(frequency, spectrum, frequency_hz) for group, spectrum in groups.items()}
+            entry[node] = sources | {TOTAL: total(sources.values())}
+        results.append(entry)
+    return results
+
+
+# Integral DAC and bias
+
+DAC_GROUPS = ("idac_base", "idac_cells", "idac_cascode", "bias", "bias_filter")
+
+
+def dac_group(device):
+    """The integral DAC's and the bias's noise groups, None for every other block's device."""
+    parts = device.lower().split(".")
+    block = ringdeck.group_of(device)
+    leaf = parts[-1]
+    if block == "bias":
+        return "bias_filter" if leaf == "rf" else "bias"
+    if block != "idac":
+        return None
+    if leaf == "npb":
+        return "idac_base"
+    if leaf in ("npk", "npr", "nnd", "nnc", "npc"):
+        return "idac_cascode"
+    if re.fullmatch(r"(ru|rb|nsu|nsb|nnu|npw|nne|npe)\d+", leaf):
+        return "idac_cells"
+    raise ValueError(f"{device} belongs to no integral DAC group")
+
+
+def integral_dac(header, netlist, folder, name, band, code, vring):
+    """Noise current into the ring supply, held at vring, from the integral DAC and the bias.
+
+    Returns {group: Source} for DAC_GROUPS and total, each group's white being its flat level
+    below its pole (lowpass_fit), with the poles in Hz under "pole_hz" and under "spectrum" the
+    pair (frequency, {group: A^2/Hz array}, total included). The ring's own devices are counted at
+    its nodes."""
+    vring = float(vring)
+    if not math.isfinite(vring) or vring <= 0:
+        raise ValueError(f"vring must be a positive voltage, got {vring}")
+    folder = Path(folder)
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    lines = _frozen_deck(header, netlist, band, code, {"vring": vring}, ("vring",), name)
+    # The loop integrates this spectrum through its poles, so it is read finely.
+    lines += [".control", "set filetype=binary"] + _noise_lines("vring", raw.name, DAC_PER_DECADE) + [".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, name, minutes=2)
+
+    frequency, groups = _read_group_spectra(raw, lambda device: dac_group(device) or "elsewhere")
+    groups.pop("elsewhere", None)
+    for group in DAC_GROUPS:
+        if group not in groups:
+            raise ValueError(f"{raw}: no device of group {group}")
+    sources, poles = {}, {}
+    for group in DAC_GROUPS:
+        white, coefficient, poles[group] = lowpass_fit(frequency, groups[group])
+        sources[group] = Source(white, coefficient)
+    sources[TOTAL] = total(sources.values())
+    groups[TOTAL] = sum(groups.values())
+    return sources | {"pole_hz": poles, "spectrum": (frequency, groups)}
+
+
+# Edge jitter
+
+# A white noise current of one-sided density S_i, integrated over the output's transition time
+# t_edge, leaves a charge error of variance S_i * t_edge / 2 on the output node. The current I
+# that charges the node at the crossing turns it into a time error:
+#   sigma_t = sqrt(S_i * t_edge / 2) / I
+EDGE_WHITE_HZ = 1e9
+EDGE_RAMP = 20e-12
+EDGE_STEP = "0.5p"
+
+
+class EdgePiece(NamedTuple):
+    """One stage of an edge: noise density in A^2/Hz, charging current in A, 20-80% time in s,
+    and its jitter in s rms."""
+
+    node: str
+    density: float
+    current: float
+    edge_seconds: float
+    jitter: float
+
+
+def edge_jitter(density, current, edge_seconds):
+    """White time jitter in seconds rms of one edge, from the formula above."""
+    for value, label in ((density, "density"), (current, "current"), (edge_seconds, "edge time")):
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"the {label} must be finite and not negative, got {value}")
+    if current <= 0:
+        raise ValueError("no charging current at the crossing")
+    return math.sqrt(density * edge_seconds / 2) / current
+
+
+def _ramp(points):
+    return " ".join(f"{moment:.5e} {{vdd*{level}}}" for moment, level in points)
+
+
+def _clock(start, period, cycles, ramp=EDGE_RAMP):
+    points = [(0.0, 0)]
+    for k in range(cycles):
+        rise = start + k * period
+        points += [(rise - ramp / 2, 0), (rise + ramp / 2, 1), (rise + period / 2 - ramp / 2, 1), (rise + period / 2 + ramp / 2, 0)]
+    return points
+
+
+def _tdc_outputs():
+    return " ".join(f"q{k}" for k in range(15, -1, -1))
+
+
+def _edge_benches(ring_swing, ring_hz):
+    """Benches as (circuit with drive and load, stop time, edges). Each edge is (whether its stages
+    form a chain, each one's edge before the next, or work side by side, and its stages as
+    (output node, its input nodes, True for a rising edge))."""
+    tdc_front = [
+        f"Vref ref_source 0 pwl({_ramp([(0, 0), (40e-12, 0), (60e-12, 1)])})",
+        "Rref ref_source ref_in {50*res_scale}",
+        "Cref ref_in 0 {20f*cap_scale}",
+        "Xrefbuf vdd 0 ref_in ref refbuf",
+        f"Vdiv div_source 0 pwl({_ramp([(0, 0), (50e-12, 0), (70e-12, 1)])})",
+        "Rdiv div_source div_in {50*res_scale}",
+        "Cdiv div_in 0 {20f*cap_scale}",
+        "Ndp1 div_mid div_in vdd vdd pmos_lvt l=20n nfin=2",
+        "Ndn1 div_mid div_in 0 0 nmos_lvt l=20n nfin=2",
+        "Ndp2 div div_mid vdd vdd pmos_lvt l=20n nfin=4",
+        "Ndn2 div div_mid 0 0 nmos_lvt l=20n nfin=4",
+        "Cdiv1 div_mid 0 {wire_cap}",
+        "Cdiv2 div 0 {wire_cap}",
+        f"Xtdc vdd 0 ref div {_tdc_outputs()} lead tdc",
+    ]
+    period = 1 / ring_hz
+    restorer = [
+        f"Vring ring_source 0 sin({ring_swing / 2:.6g} {ring_swing / 2:.6g} {ring_hz:.6g})",
+        "Rring ring_source n1 {50*res_scale}",
+        "Cring n1 0 {105f*cap_scale}",
+        "Xdiv vdd 0 n1 clk_div restore",
+        "Xpre vdd 0 clk_div low pre_out prescaler",
+        "Ccounters pre_out 0 {1f*cap_scale}",
+        "Vlow low 0 0",
+    ]
+    prescaler = [
+        f"Vclk clk_source 0 pwl({_ramp(_clock(20e-12, period, 10, ramp=0.3 * period))})",
+        "Rclk clk_source clk_div {50*res_scale}",
+        "Cclk clk_div 0 {wire_cap}",
+        "Xpre vdd 0 clk_div low pre_out prescaler",
+        "Ccounters pre_out 0 {1f*cap_scale}",
+        "Vlow low 0 0",
+    ]
+    return [
+        (tdc_front, 100e-12, {
+            "ref_buffer": (True, [("xrefbuf.a", ("ref_in",), False), ("ref", ("xrefbuf.a",), True)]),
+            "tdc_first_tap": (False, [("xtdc.a0", ("div",), False), ("xtdc.b0", ("div",), True)]),
+        }),
+        (restorer, 20e-12 + 4 * period, {
+            "restorer": (True, [("xdiv.y", ("xdiv.x",), False), ("clk_div", ("xdiv.y",), True)]),
+        }),
+        (prescaler, 20e-12 + 6 * period, {
+            "prescaler": (True, [("xpre.q2b", ("clk_div", "xpre.b2"), True), ("xpre.q2", ("xpre.q2b",), False),
+                                 ("pre_out", ("xpre.q2",), True)]),
+        }),
+    ]
+
+
+def _edge_times(time, wave, vdd, end, rising):
+    """The mid-rail crossing of wave in the given direction last before end, and the 20-80% time
+    of that transition."""
+    sign = 1 if rising else -1
+    signal = sign * (wave - vdd / 2)
+    passes = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0) & (time[1:] <= end))
+    if not passes.size:
+        raise spice.SimulationError(f"no {'rising' if rising else 'falling'} mid-rail crossing before {end:.4g} s")
+    k = passes[-1]
+    moment = time[k] + (time[k + 1] - time[k]) * signal[k] / (signal[k] - signal[k + 1])
+    low, high = sign * (0.2 * vdd - vdd / 2), sign * (0.8 * vdd - vdd / 2)
+    if not rising:
+        low, high = high, low
+    before = np.flatnonzero((signal[:-1] < low) & (signal[1:] >= low) & (time[:-1] < moment))
+    after = np.flatnonzero((signal[:-1] < high) & (signal[1:] >= high) & (time[1:] > moment))
+    if not before.size or not after.size:
+        raise spice.SimulationError(f"the edge at {moment:.4g} s does not swing from 20% to 80% of the supply")
+
+    def cross(k, level):
+        return time[k] + (time[k + 1] - time[k]) * (level - signal[k]) / (signal[k + 1] - signal[k])
+
+    return moment, cross(after[0], high) - cross(before[-1], low)
+
+
+def _bench_edges(header, netlist, folder, name, circuit, stop, spec):
+    folder = Path(folder)
+    stages = [(edge, *stage) for edge, (_, edge_stages) in spec.items() for stage in edge_stages]
+    nodes = list(dict.fromkeys(node for _, output, inputs, _ in stages for node in (output, *inputs)))
+    saved = ["vdd"] + nodes
+    vectors = " ".join(f"v({node})" for node in saved)
+    head = [f"* {name}", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}"] + circuit
+
+    waves_file = folder / f"{name}_tran.txt"
+    waves_file.unlink(missing_ok=True)
+    deck = head + [".options method=trap rshunt=1e9", f".tran {EDGE_STEP} {stop:.5e} 0 {EDGE_STEP}", f".save {vectors}",
+                   ".control", "run", f"wrdata {waves_file.name} {vectors}", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, f"{name}_tran", minutes=1)
+    columns = spice.wrdata(waves_file)
+    if len(columns) != len(saved):
+        raise spice.SimulationError(f"{waves_file}: {len(columns)} vectors, {len(saved)} saved")
+    time = columns[0][0]
+    if time[-1] < stop * 0.999:
+        raise spice.SimulationError(f"{name}_tran stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    keep = later_of_repeats(time)
+    time = time[keep]
+    wave = {node: column[1][keep] for node, column in zip(saved, columns)}
+    vdd = float(np.median(wave["vdd"]))
+
+    # crossings, each chain's last stage first
+    moments, ramps = {}, {}
+    for edge, (chain, edge_stages) in spec.items():
+        end = stop
+        for output, _, rising in reversed(edge_stages):
+            moments[output], ramps[output] = _edge_times(time, wave[output], vdd, end if chain else stop, rising)
+            end = moments[output]
+
+    # frozen at each stage's crossing
+    label = {node: f"h{k}" for k, node in enumerate(nodes)}
+    # 1 Mohm on every node of the TDC's bench: at ss_hot its gate-load devices, whose drains,
+    # sources and bulks all sit on vss, left the operating point singular at 1 Gohm. The shunts'
+    # own noise, 4kT/R, is five decades below a stage's. Elsewhere 1 Mohm would load the
+    # restorer's 2 Mohm self-bias, so those benches keep 1 Gohm.
+    shunt = "1e6" if any(line.startswith("Xtdc ") for line in circuit) else "1e9"
+    frozen = head + [f".options rshunt={shunt} noopiter"]
+    first = moments[stages[0][1]]
+    frozen += [f"V{label[node]} {node} 0 {float(np.interp(first, time, wave[node])):.9g}" for node in nodes]
+    for _, output, _, _ in stages:
+        frozen += [f"Hs{label[output]} s{label[output]} 0 V{label[output]} 1", f"Iin{label[output]} 0 {output} dc 0 ac 1"]
+    frozen.append(".control")
+    for k, (_, output, _, _) in enumerate(stages):
+        frozen += [f"alter v{label[node]} dc = {float(np.interp(moments[output], time, wave[node])):.9g}" for node in nodes]
+        raw = folder / f"{name}_{k}.raw"
+        raw.unlink(missing_ok=True)
+        frozen += ["op", f"let charging{k} = i(v{label[output]})", f"print charging{k}", "destroy all",
+                   f"noise v(s{label[output]}) Iin{label[output]} dec {PER_DECADE} {LOWEST:g} {HIGHEST:g} 1",
+                   "setplot noise1", f"write {raw.name}", "destroy all"]
+    frozen += [".endc", ".end"]
+    found = spice.values(spice.run("\n".join(frozen) + "\n", folder, f"{name}_noise", minutes=0.5))
+
+    pieces = {edge: [] for edge in spec}
+    for k, (edge, output, _, _) in enumerate(stages):
+        (current,) = spice.need(found, f"charging{k}")
+        raw = folder / f"{name}_{k}.raw"
+        if not raw.is_file():
+            raise spice.SimulationError(f"{raw} was not written")
+        try:
+            frequency, devices = contributions(read_raw(raw))
+        except ValueError as error:
+            raise ValueError(f"{raw}: {error}") from None
+        density = density_at(frequency, sum(values ** 2 for values in devices.values()), EDGE_WHITE_HZ)
+        current = abs(current)
+        pieces[edge].append(EdgePiece(output, density, current, ramps[output], edge_jitter(density, current, ramps[output])))
+    return pieces
+
+
+def edges(header, netlist, folder, name, ring_swing=0.38, ring_hz=6e9):
+    """White jitter per edge in seconds rms of the REF buffer, the TDC's first tap, the restorer
+    and the prescaler, each the root sum of squares of its stages.
+
+    Returns ({edge: seconds}, {edge: [EdgePiece, ...]}). The restorer is driven by a sine of
+    ring_swing volts peak to peak at ring_hz, and the prescaler by a clock of that frequency."""
+    pieces = {}
+    for k, (circuit, stop, spec) in enumerate(_edge_benches(ring_swing, ring_hz)):
+        pieces |= _bench_edges(header, netlist, folder, f"{name}_{k}", circuit, stop, spec)
+    jitter = {edge: math.sqrt(sum(piece.jitter ** 2 for piece in edge_pieces)) for edge, edge_pieces in pieces.items()}
+    return jitter, pieces

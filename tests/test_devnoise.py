@@ -1,0 +1,243 @@
+"""Device noise from frozen bias points: raw files, grouping, fits, the edge formula and one run."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hakea import devnoise, spice
+
+CASES = Path(__file__).parent / "cases"
+RAW = CASES / "devnoise_noise1.txt"
+BOLTZMANN = 1.380649e-23
+
+
+# Raw files and device totals
+
+def test_parser_keeps_device_totals_only():
+    frequency, devices = devnoise.contributions(devnoise.read_raw(RAW))
+    assert frequency.tolist() == [1e4, 1e6, 1e10]
+    assert sorted(devices) == ["n.xring.nn3", "r.xdiv.r1", "rband0"]
+    assert devices["n.xring.nn3"].tolist() == pytest.approx([4e-11, 4e-12, 2e-12], rel=1e-12)
+    assert devices["r.xdiv.r1"].tolist() == pytest.approx([3e-12, 3e-12, 4e-12], rel=1e-12)
+
+
+def test_groups_add_squares_by_block():
+    _, devices = devnoise.contributions(devnoise.read_raw(RAW))
+    groups = devnoise.by_group(devices)
+    assert sorted(groups) == ["other", "restorers", "ring"]
+    assert groups["ring"].tolist() == pytest.approx([1.6e-21, 1.6e-23, 4e-24], rel=1e-12)
+    assert groups["restorers"].tolist() == pytest.approx([9e-24, 9e-24, 1.6e-23], rel=1e-12)
+    assert groups["other"].tolist() == pytest.approx([0, 1e-24, 4e-24], rel=1e-12)
+
+
+def test_group_with_no_noise_is_left_out():
+    devices = {"n.xring.np1": np.array([1e-12, 1e-12]), "n.xidac.npb": np.zeros(2)}
+    assert list(devnoise.by_group(devices)) == ["ring"]
+
+
+def _vectors():
+    return devnoise.read_raw(RAW)
+
+
+def test_missing_spectrum_fails():
+    vectors = [(name, values) for name, values in _vectors() if name != "onoise_spectrum"]
+    with pytest.raises(ValueError, match="onoise_spectrum"):
+        devnoise.contributions(vectors)
+
+
+def test_missing_frequency_fails():
+    vectors = [(name, values) for name, values in _vectors() if name != "frequency"]
+    with pytest.raises(ValueError, match="frequency"):
+        devnoise.contributions(vectors)
+
+
+def test_plot_without_devices_fails():
+    vectors = [(name, values) for name, values in _vectors() if name in ("frequency", "onoise_spectrum")]
+    with pytest.raises(ValueError, match="no device"):
+        devnoise.contributions(vectors)
+
+
+def test_devices_that_miss_the_spectrum_fail():
+    vectors = [(name, values) for name, values in _vectors() if name != "onoise_rband0"]
+    with pytest.raises(ValueError, match="add up"):
+        devnoise.contributions(vectors)
+
+
+@pytest.mark.parametrize("bad", [-1e-12, float("nan")])
+def test_negative_or_nan_density_fails(bad):
+    vectors = [(name, values.copy()) for name, values in _vectors()]
+    for name, values in vectors:
+        if name == "onoise_r.xdiv.r1":
+            values[1] = bad
+    with pytest.raises(ValueError, match="r.xdiv.r1"):
+        devnoise.contributions(vectors)
+
+
+def test_garbled_number_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_text(RAW.read_text().replace("3.990000000000000e-11", "3.99O000000000000e-11"))
+    with pytest.raises(ValueError, match="garbled number"):
+        devnoise.read_raw(path)
+
+
+def test_short_file_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_text(RAW.read_text().rsplit(" 2\t", 1)[0])
+    with pytest.raises(ValueError, match="values for 3 points"):
+        devnoise.read_raw(path)
+
+
+def test_file_without_values_fails(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_text(RAW.read_text().split("Values:")[0])
+    with pytest.raises(ValueError, match="no Binary"):
+        devnoise.read_raw(path)
+
+
+# White and flicker
+
+FREQUENCY = np.logspace(4, 11, 15)
+
+
+@pytest.mark.parametrize("white, coefficient", [(3e-22, 1e-16), (1e-16 / 1e6, 3e-22 * 1e6)])
+def test_white_and_flicker_recovered(white, coefficient):
+    found = devnoise.white_and_flicker(FREQUENCY, white + coefficient / FREQUENCY, 6e9)
+    assert found.white == pytest.approx(white, rel=0.02)
+    assert found.flicker == pytest.approx(coefficient, rel=0.02)
+
+
+def test_swapped_spectra_give_swapped_answers():
+    first = devnoise.white_and_flicker(FREQUENCY, 2e-22 + 5e-17 / FREQUENCY, 6e9)
+    second = devnoise.white_and_flicker(FREQUENCY, 5e-22 + 2e-16 / FREQUENCY, 6e9)
+    again = [devnoise.white_and_flicker(FREQUENCY, spectrum, 6e9)
+             for spectrum in (5e-22 + 2e-16 / FREQUENCY, 2e-22 + 5e-17 / FREQUENCY)]
+    assert [*again[0], *again[1]] == pytest.approx([*second, *first], rel=1e-9)
+    assert first.flicker == pytest.approx(5e-17, rel=0.02)
+    assert second.flicker == pytest.approx(2e-16, rel=0.02)
+
+
+def test_high_pass_spectrum_has_no_flicker():
+    rising = 1e-24 * (FREQUENCY / 1e9) ** 2 / (1 + (FREQUENCY / 1e9) ** 2)
+    assert devnoise.white_and_flicker(FREQUENCY, rising, 6e9).flicker == 0
+
+
+def test_density_is_read_in_log_log():
+    assert devnoise.density_at([1e8, 1e10], [1e-20, 1e-24], 1e9) == pytest.approx(1e-22, rel=1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        devnoise.density_at([1e8, 1e10], [1e-20, 1e-24], 2e10)
+
+
+def test_lowpass_fit_recovers_level_flicker_and_pole():
+    spectrum = (1.2e-20 + 3e-15 / FREQUENCY) / (1 + (FREQUENCY / 2.5e5) ** 2)
+    white, coefficient, pole = devnoise.lowpass_fit(FREQUENCY, spectrum)
+    assert white == pytest.approx(1.2e-20, rel=0.02)
+    assert coefficient == pytest.approx(3e-15, rel=0.02)
+    assert pole == pytest.approx(2.5e5, rel=0.05)
+
+
+def test_lowpass_fit_without_pole():
+    white, coefficient, pole = devnoise.lowpass_fit(FREQUENCY, 1e-22 + 2e-16 / FREQUENCY)
+    assert (white, coefficient) == pytest.approx((1e-22, 2e-16), rel=0.02)
+    assert pole > 1e10
+
+
+def test_totals_add():
+    assert devnoise.total([devnoise.Source(1e-22, 2e-16), devnoise.Source(3e-22, 0)]) == pytest.approx((4e-22, 2e-16))
+    with pytest.raises(ValueError):
+        devnoise.total([])
+
+
+# Integral DAC groups
+
+@pytest.mark.parametrize("device, group", [
+    ("n.xidac.npb", "idac_base"), ("r.xidac.ru30", "idac_cells"), ("n.xidac.nsb0", "idac_cells"),
+    ("n.xidac.npw7", "idac_cells"), ("n.xidac.npk", "idac_cascode"), ("n.xidac.nnd", "idac_cascode"),
+    ("n.xbias.nn2", "bias"), ("r.xbias.rb", "bias"), ("r.xbias.rf", "bias_filter"),
+    ("n.xring.np1", None), ("rband0", None)])
+def test_dac_groups(device, group):
+    assert devnoise.dac_group(device) == group
+
+
+def test_unknown_dac_device_fails():
+    with pytest.raises(ValueError, match="no integral DAC group"):
+        devnoise.dac_group("n.xidac.nzz1")
+
+
+# Bias points
+
+def test_cycle_samples_of_a_three_phase_wave():
+    frequency = 5e9
+    time = np.linspace(0, 2e-9, 20001)
+    waves = {f"n{k + 1}": 0.2 + 0.2 * np.sin(2 * np.pi * (frequency * time - k / 3)) for k in range(3)}
+    waves["vring"] = np.full_like(time, 0.4)
+    samples, found = devnoise.cycle_samples(time, waves, 1.95e-9)
+    assert found == pytest.approx(frequency, rel=1e-4)
+    assert len(samples) == 16
+    assert samples[0]["n1"] == pytest.approx(0.2, abs=2e-3)
+    assert samples[4]["n1"] == pytest.approx(0.4, abs=2e-3)
+    assert samples[-1]["time"] < 1.95e-9
+
+
+def test_ring_nodes_refuses_bad_samples(tmp_path):
+    sample = {"phase": 0, "n1": 0.1, "n2": 0.2, "n3": 0.3, "vring": 0.38}
+    with pytest.raises(ValueError, match="15 samples"):
+        devnoise.ring_nodes("h", "n", tmp_path, "ring", 2, 556, [sample] * 15, 6e9)
+    broken = [sample] * 15 + [{key: value for key, value in sample.items() if key != "vring"}]
+    with pytest.raises(ValueError, match="sample 15"):
+        devnoise.ring_nodes("h", "n", tmp_path, "ring", 2, 556, broken, 6e9)
+
+
+# Edges
+
+def test_edge_formula():
+    assert devnoise.edge_jitter(4e-24, 100e-6, 10e-12) == pytest.approx(math.sqrt(2e-35) / 1e-4, rel=1e-12)
+    assert devnoise.edge_jitter(4e-24, 50e-6, 10e-12) == pytest.approx(2 * devnoise.edge_jitter(4e-24, 100e-6, 10e-12))
+    with pytest.raises(ValueError):
+        devnoise.edge_jitter(4e-24, 0, 10e-12)
+    with pytest.raises(ValueError):
+        devnoise.edge_jitter(-4e-24, 1e-4, 10e-12)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_times_of_a_ramp(rising):
+    time = np.linspace(0, 100e-12, 1001)
+    ramp = np.clip((time - 40e-12) / 20e-12, 0, 1) * 0.7
+    wave = ramp if rising else 0.7 - ramp
+    moment, edge = devnoise._edge_times(time, wave, 0.7, 100e-12, rising)
+    assert moment == pytest.approx(50e-12, rel=1e-6)
+    assert edge == pytest.approx(12e-12, rel=1e-6)
+    with pytest.raises(spice.SimulationError):
+        devnoise._edge_times(time, wave, 0.7, 100e-12, not rising)
+
+
+# One real run
+
+RESISTOR = """* held resistor
+.temp 27
+.subckt load a
+R1 a 0 {ohms}
+.ends
+Xring n1 load
+Vhn1 n1 0 0.3
+Hsn1 sn1 0 Vhn1 1
+Iinn1 0 n1 dc 0 ac 1
+.control
+noise v(sn1) Iinn1 dec 2 1e4 1e11 1
+setplot noise1
+write held.raw
+.endc
+.end
+"""
+
+
+def test_held_resistor_reads_its_thermal_noise(tmp_path, ngspice_tools):
+    ohms = 2000.0
+    spice.run(RESISTOR.format(ohms=ohms), tmp_path, "held", minutes=0.5)
+    frequency, devices = devnoise.contributions(devnoise.read_raw(tmp_path / "held.raw"))
+    groups = devnoise.by_group(devices)
+    assert list(groups) == ["ring"]
+    expected = 4 * BOLTZMANN * 300.15 / ohms
+    assert devnoise.density_at(frequency, groups["ring"], 6e9) == pytest.approx(expected, rel=0.01)
+    assert devnoise.white_and_flicker(frequency, groups["ring"], 6e9) == pytest.approx((expected, 0), rel=0.01)
