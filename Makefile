@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ramps settle plots osc tdc tdc_ends divider bias idac model gain logic model-speed clean
+.PHONY: setup test pytest signoff loop ramps settle plots noise-plot osc tdc tdc_ends divider bias idac model gain logic model-speed clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -47,6 +47,11 @@ plots:
 	$(SIM) osc --corner ff_cold --at temp=-40 --at vdd=0.735 --at res_scale=0.8 --out build/plots/ff_cold
 	$(PYTHON) doc/plots/tuning.py build/plots/tt/spec/osc/*/osc_bands.csv build/plots/ss_hot/spec/osc/*/osc_bands.csv \
 		build/plots/ff_cold/spec/osc/*/osc_bands.csv --output doc/plots/tuning.png
+
+# Phase noise by source at tt and 6 GHz, from the model bench's noise estimate
+noise-plot:
+	$(SIM) model --corner tt --out build/noise-plot
+	$(PYTHON) doc/plots/phase_noise.py build/noise-plot/spec/model/tt/noise_n24.json --output doc/plots/phase_noise_tt.png
 
 # The loop model against the behavioural settling run over the same 40 reference cycles
 # signoff sim exits 1 here because the lock rows are not measured; the ratio takes the settling deck's own minutes

@@ -6,6 +6,7 @@ import importlib.util
 import json
 import math
 import os
+import subprocess
 import sys
 import threading
 import time
@@ -524,6 +525,18 @@ def noise_estimate(found, header, netlist, folder, timer, vdd, corner):
     return figures
 
 
+def run_name(corner):
+    """This run for a plot's caption: the bench, corner, date, commit and SPICE tree."""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else ""
+
+    commit, tree = git("rev-parse", "--short", "HEAD"), git("rev-parse", "--short", "HEAD:spice")
+    changed = " with uncommitted changes" if git("status", "--porcelain") else ""
+    where = f"commit {commit}{changed}, SPICE tree {tree}" if commit else "outside a git checkout"
+    return f"model bench at {corner}, {time.strftime('%Y-%m-%d')}, {where}"
+
+
 def write_spectra(path, corner, estimate):
     """The spectra of one lock point for the phase-noise plot."""
     f0 = estimate.point.frequency_hz
@@ -533,7 +546,7 @@ def write_spectra(path, corner, estimate):
         "sources": {name: density.tolist() for name, density in estimate.spectra.items()},
         "free_running": {name: level.tolist() for name, level in estimate.free_running_dbc(jitter.FREQUENCIES).items()},
         "limit_cycles_s": estimate.limit_cycles,
-        "run": os.environ.get("HAKEA_RUN", "model bench"),
+        "run": run_name(corner),
     }
     path.write_text(json.dumps(record) + "\n")
 

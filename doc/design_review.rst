@@ -193,7 +193,8 @@ that shows it.
      - The trim averages at least six alternating up and down ramps per DAC. As built it
        averages one up and one down ramp per DAC, so that the cold start stays within 10 us;
        how many more the noise needs is open until the noise estimate exists.
-     - Open (``signoff/pending``): the model's noise inputs are zero until the noise estimate.
+     - Open (``signoff/pending``): the model now has noise inputs from the noise estimate; the
+       trim's ramps are sized under them with the trim's rows.
    * - S5
      - major
      - In acquire the proportional DAC clips at 63, so the x16 integral gear is badly underdamped
@@ -239,8 +240,10 @@ between its parts. The findings and what became of them follow.
      - The idac's unary cells run at about 0.125 V across them, so the ring follows vring and
        the supply more than the plan assumed.
      - Measured before designing around it.
-     - osc bench prints ``supply_pushing_pct_per_10mv`` at every corner. The model has a noise
-       input for it, zero until the noise estimate exists.
+     - osc bench prints ``supply_pushing_pct_per_10mv`` at every condition, and beside it
+       ``supply_jitter_ps_per_mv``, the loop's jitter for 1 mV rms of white noise on the
+       on-chip supply through that pushing, for the integrator. The model takes supply noise
+       through its pushing as an input (``supply_volts_rms``, ``supply_hz_per_volt``).
    * - L3
      - blocking
      - A carry's sigma of 12 to 20 LSB puts the sigma-delta's dither across steps far from one

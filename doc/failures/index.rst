@@ -214,3 +214,13 @@ These are the design failures met during bring-up, one note each.
      - model bench
      - A few integral DAC codes up to 5 LSB off after plain Newton's failed iterations. The
        operating points now go straight to gmin stepping.
+
+   * - 55
+     - idac
+     - The cascode gate's small devices set 4 to 5 of the loop's 5.8 ps of jitter. They now run
+       at eight times their current and fins.
+   * - 56
+     - model bench
+     - Frozen bias points of the noise estimate found no operating point behind a restorer held
+       at its trip point, or at the TDC's gate loads at ss_hot. The decks leave out the buffer and
+       prescaler, and the TDC's take 1 Mohm shunts.
