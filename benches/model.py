@@ -481,8 +481,9 @@ def report_point(estimate, found_isf, dac_noise, hz_per_amp):
     levels = estimate.free_running_dbc(np.array([OFFSET]))
     for group in DAC_GROUPS:
         source, pole = dac_noise[group], dac_noise["pole_hz"][group]
-        print(f"# N {ratio} integral DAC part {group:12s}: white {source.white:.4g} A^2/Hz below its pole at "
-              f"{pole / 1e6:.4g} MHz, flicker {source.flicker:.4g} A^2, through {hz_per_amp / 1e9:.4g} GHz/A "
+        where = f"below its pole at {pole / 1e6:.4g} MHz" if pole < devnoise.HIGHEST / 10 else "with no pole below 10 GHz"
+        print(f"# N {ratio} integral DAC part {group:12s}: white {source.white:.4g} A^2/Hz {where}, "
+              f"flicker {source.flicker:.4g} A^2, through {hz_per_amp / 1e9:.4g} GHz/A "
               f"{float(levels[group][0]):.1f} dBc/Hz at 1 MHz free running, {estimate.jitter[group] * 1e15:.1f} fs in the loop")
     for name, sigma in estimate.white_time.items():
         print(f"# N {ratio} edge source {name:13s}: {sigma * 1e15:.1f} fs a sample, {estimate.jitter[name] * 1e15:.1f} fs in the loop")

@@ -66,11 +66,16 @@ def op_start():
             ".ic v(n1)=0 v(n2)=0 v(n3)=0"]
 
 
+CONTROLS = {f"r{port}" for port in dco.PORTS + ["mc"]}
+
+
 def group_of(device):
     """The block that a device's hierarchical name (as ngspice writes it, e.g. n.xring.np1 or
-    xring.np1) belongs to, or 'other'."""
+    xring.np1) belongs to, 'controls' for the deck's own 50 ohm control drives, or 'other'."""
     parts = device.lower().split(".")
     for part in parts:
         if part in GROUPS:
             return GROUPS[part]
+    if parts[-1] in CONTROLS:
+        return "controls"
     return "other"

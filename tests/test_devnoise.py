@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hakea import devnoise, spice
+from hakea import devnoise, ringdeck, spice
 
 CASES = Path(__file__).parent / "cases"
 RAW = CASES / "devnoise_noise1.txt"
@@ -26,10 +26,11 @@ def test_parser_keeps_device_totals_only():
 def test_groups_add_squares_by_block():
     _, devices = devnoise.contributions(devnoise.read_raw(RAW))
     groups = devnoise.by_group(devices)
-    assert sorted(groups) == ["other", "restorers", "ring"]
+    assert sorted(groups) == ["controls", "restorers", "ring"]
     assert groups["ring"].tolist() == pytest.approx([1.6e-21, 1.6e-23, 4e-24], rel=1e-12)
     assert groups["restorers"].tolist() == pytest.approx([9e-24, 9e-24, 1.6e-23], rel=1e-12)
-    assert groups["other"].tolist() == pytest.approx([0, 1e-24, 4e-24], rel=1e-12)
+    assert groups["controls"].tolist() == pytest.approx([0, 1e-24, 4e-24], rel=1e-12)
+    assert ringdeck.group_of("n.xtdc.nla0") == "other"
 
 
 def test_group_with_no_noise_is_left_out():

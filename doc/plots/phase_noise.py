@@ -65,9 +65,10 @@ def plot(spectra_by_source, path, title, free_running=None, note=""):
     frequencies, total = _power_sum(spectra)
 
     figure, axis = plt.subplots(figsize=(7, 4.5), dpi=100)
-    colours = plt.get_cmap("tab10")
+    colours = plt.get_cmap("tab20")
     for k, (name, (f, dbc)) in enumerate(spectra.items()):
-        axis.semilogx(f, np.maximum(dbc, FLOOR_DBC), color=colours(k % 10), lw=1, label=name)
+        axis.semilogx(f, np.maximum(dbc, FLOOR_DBC), color=colours(k % 20), lw=1, ls="-" if k < 10 else "--",
+                      label=name)
     axis.semilogx(frequencies, np.maximum(total, FLOOR_DBC), "k-", lw=2, label="total")
     if free_running is not None:
         f, dbc = _spectrum(free_running, "free_running")
@@ -137,6 +138,10 @@ def main(arguments=None):
 
         title = (f"Phase noise estimate, {data['corner']}, N = {data['ratio']}, {f0 / 1e9:.2f} GHz, "
                  f"{total * 1e12:.2f} ps rms from 10 kHz to 125 MHz")
+        cycles = data.get("limit_cycles_s")
+        if cycles is not None:
+            with_cycles = math.hypot(total, float(cycles))
+            title += f"\n{with_cycles * 1e12:.2f} ps with the noiseless model's limit cycles ({float(cycles) * 1e12:.2f} ps, not drawn)"
         plot(spectra, options.output, title, free_running, f"from the model bench, run {data['run']}")
     except (OSError, ValueError, TypeError) as error:
         raise SystemExit(f"phase_noise.py: {error}") from None
