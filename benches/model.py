@@ -2,6 +2,7 @@
 """Model bench: tuning curves, integral DAC currents and TDC thresholds at this corner, the fit file, then the loop model."""
 
 import argparse
+import dataclasses
 import importlib.util
 import json
 import math
@@ -471,7 +472,9 @@ def report_point(estimate, found_isf, dac_noise, hz_per_amp):
           f"ring {found_isf.frequency_hz / 1e9:.4f} GHz, ISF rms {isf.rms(found_isf):.4g} and mean {isf.mean(found_isf):.4g} rad/C, "
           f"three nodes within {found_isf.node_spread * 100:.1f}% of the rms, node lags {found_isf.node_lags[0]:.3f} and "
           f"{found_isf.node_lags[1]:.3f}")
-    steep = [f"{ratio_:.3f} at phase {phase:.2f}" for ratio_, phase in zip(found_isf.linearity, found_isf.doubled_phases)]
+    size = isf.rms(found_isf)
+    steep = [f"{ratio_:.3f} at phase {phase:.2f} (h {float(isf.at(found_isf, [phase % 1.0])[0]) / size:+.2f} of its rms)"
+             for ratio_, phase in zip(found_isf.linearity, found_isf.doubled_phases)]
     print(f"# N {ratio}: shift at twice the charge over the shift at once: " + ", ".join(steep)
           + f" ({found_isf.charge * 1e15:.2f} fC kicks)")
     for name, source in estimate.free_running.items():
@@ -547,6 +550,7 @@ def write_spectra(path, corner, estimate):
         "sources": {name: density.tolist() for name, density in estimate.spectra.items()},
         "free_running": {name: level.tolist() for name, level in estimate.free_running_dbc(jitter.FREQUENCIES).items()},
         "limit_cycles_s": estimate.limit_cycles,
+        "model_noise": dataclasses.asdict(estimate.model_noise()),
         "run": run_name(corner),
     }
     path.write_text(json.dumps(record) + "\n")

@@ -349,6 +349,34 @@ detection's end zone, never locked, and parked after three attempts. A frequency
 on an end code now moves the band one step and locks again in the same attempt (failure note 53). All 55 cases of
 the logic bench then passed (``signoff sim signoff/hakea.toml logic``, 2026-12-21).
 
+Step 9: the noise estimate
+--------------------------
+
+The model bench now builds the noise estimate at each corner (the method is in the datasheet's
+noise estimate section): one kick transient and one ``.noise`` run of 16 frozen bias points a
+lock point, the integral DAC's current noise, and the edge sources once. Its first runs by hand
+(2026-12-22, ``signoff sim signoff/hakea.toml model --corner C -D
+model_fit=tests/cases/fit_C.json``, SPICE tree 3a73f75) put the jitter at 5.79, 4.89 and 5.75 ps
+at tt, ss_hot and ff_cold. Four fifths of it came from the integral DAC's cascode gate, whose
+small devices were then run at eight times their current (failure note 55). The whole bench at
+each corner afterwards (commit a7ce151, SPICE tree 15b39d5) read 3.25, 2.98 and 3.66 ps, inside
+the 5 ps row and the 4 ps stretch. The fitted sets that the bench measured moved from the
+committed ones in ``tests/cases`` by at most 0.022% in the tuning tables and 0.084% in the
+integral DAC's currents (ss_hot), so the committed sets, which the logic bench and the tests
+read, were kept.
+
+Two frozen decks had no operating point at first (failure note 56). The first kick transients
+started the ring 3 ns before the first kick, and the cascode gate, disturbed by the start from
+held-low nodes, still moved for 1.5 to 2.5 ns; the three phase signals then disagreed by up to
+40% of the sensitivity's rms at ss_hot, most of it in the first kicks. A 5 ns start brought that
+to 0.2 to 16%, for about 15% more CPU time.
+
+The noise estimate's runs took 3 to 3.5 minutes of wall time in each corner's bench, with ngspice
+CPU time of about 90 to 190 s a kick transient (the slowest at 3 GHz), 15 to 25 s a frozen-point
+run and 25 to 31 s for the edges. The whole model bench took 1,955 to 2,189 CPU-s a corner with
+the three corners and four check benches running at once, against 1,726 s on average in the
+sign-off run of ae107f1.
+
 CI time
 -------
 

@@ -827,8 +827,10 @@ end codes outside them. The logic is the RTL's arithmetic bit for bit (tdc_decod
 with its word widths and gear, sigma_delta with its clamp) and its latency, so sample n sets both
 DACs at REF rise n+1. A test holds the Python logic against Icarus on the same 1,006-cycle error
 sequence, gear on and off, and another against the behavioural ngspice loop cycle for cycle.
-The model has inputs for ring, REF and TDC noise, and they are zero: there is no noise estimate
-yet, and no figure here is random jitter.
+The model's noise inputs come from the noise estimate below: the ring's white and flicker
+period jitter, the integral DAC's current noise with its own spectrum, white jitter on REF and on
+each TDC threshold, and white noise on the on-chip supply through the ring's pushing. The
+bandwidth, peaking and cold-start figures in this section are from the noiseless model.
 
 The model bench (``benches/model.py``) measures at its corner the tuning curves of all 16 bands
 (integral codes 0, 256, 512, 768 and 1023), both proportional banks at code 512 of each band, the
@@ -877,6 +879,210 @@ is quantised at three steps of modulation, and less peaking for the same reason.
 earlier DAC of current cells (carries 27 to 38 LSB off in the worst draw, and 4 LSB off even in
 the nominal DAC at ff_cold) the trim failed wherever the lock word sat beside a carry, at 8 of 13
 ratios at tt and all 13 at ff_cold, and an MSB change drove the TDC to its end code.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise
+figure here is an estimate from simulated sensitivities and device noise, on the schematic. The
+model bench builds it at each corner at the lock points of N = 12, 18 and 24, where the chip's
+own cold start (the logic's bit-exact reference) ends: its band, integral word and the Kp and Ki
+that its trim sets.
+
+- **Impulse sensitivity.** One transient a lock point holds the oscillator's codes, with its
+  restorers, prescaler and buffer as loads, and kicks n1 with 20 triangular charges of 1 fC at
+  6 GHz (2 fC at 3 GHz) over 4 ps, one every 3.05 periods, so the kicks step through the cycle
+  in twentieths, then 4 more at twice the charge. Lines through the ring's edges on either side
+  of each kick give the phase it left, read on all three phase signals. The first 5 ns start the
+  ring, and 16 points of its last kick-free period give the bias points below.
+- **Ring's devices.** At each of the 16 bias points, sources hold n1, n2, n3 and vring at their
+  voltages of that instant, and ``.noise`` reads the short-circuit noise current into each held
+  node (no KLU, one thread), split by block: the ring's inverters, the band bank, the
+  proportional DAC, the restorers and the deck's own 50 ohm control drives. The white density
+  is read at the ring's frequency and the flicker coefficient from 10 kHz to 1 MHz. Each node's
+  sources are weighted by its own sensitivity at each bias point (n1's, moved by the measured lag
+  of that node), with the rms for white noise and the mean for flicker (Hajimiri and Lee, "A
+  general theory of phase noise in electrical oscillators", with the cyclostationary density
+  folded into the sensitivity).
+- **Integral DAC and bias.** With vring held at its mean, ``.noise`` reads the current into the
+  ring's supply from the base leg, the cells, the cascode with its gate, the bias core and the
+  bias filter's resistor, at ten points a decade. Each part's spectrum reaches the ring's phase
+  through the ring's Hz per ampere at the lock word, with its own poles.
+- **Edges.** The REF buffer (loaded by the TDC), the TDC's first tap, the restorer and the
+  prescaler are each frozen at the instant their output crosses mid-rail in a short transient,
+  and give sigma_t = sqrt(S_i t_edge / 2) / I, with S_i the white noise current into the held
+  output, I the current that charges it there and t_edge its 20 to 80% time.
+- **Loop.** The linear z-domain loop at the plant's gains (the ring's local slope at the lock
+  word, the mean of the proportional banks, the TDC's mean step) and the trim's registers takes
+  each ring source through 1 - H and each edge source at the TDC through H. The TDC's
+  quantization is Delta^2/12 a sample. The sigma-delta's and the proportional path's limit
+  cycles come from the noiseless model locked for 208 us, through the product jitter code.
+- **Edge by edge.** The model runs locked for 52,000 reference cycles (the first 1,500 dropped),
+  with white and flicker period jitter on the ring, the integral DAC's shaped noise, white jitter
+  on REF (REF buffer and divider) and on every TDC threshold, all drawn from fixed seeds, and its
+  ring edges go through the product jitter code. The output restorer's white jitter is added.
+
+The row takes the larger of the two loop figures at the worst N. The linear figure adds the
+quantization and the noiseless limit cycles as if both were there in full, where in the edge
+model the noise dithers the quantizer and the limit cycles partly break up, so it reads 5 to 26%
+above the edge model.
+
+.. list-table:: Ring phase noise at 1 MHz, free running (estimate; model bench by hand at each corner, 2026-12-22, commit a7ce151, SPICE tree 15b39d5)
+   :header-rows: 1
+
+   * - Lock point
+     - tt
+     - ss_hot
+     - ff_cold
+   * - N = 12, 3.0 GHz: ring alone, dBc/Hz
+     - -92.5
+     - -91.8
+     - -93.6
+   * - N = 12: figure of merit with the ring's own power
+     - -161.3 dB (1.17 mW)
+     - -161.6 dB (0.94 mW)
+     - -161.2 dB (1.55 mW)
+   * - N = 12: with the bias and integral DAC
+     - -84.1
+     - -86.7
+     - -82.3
+   * - N = 18, 4.5 GHz: ring alone
+     - -89.3
+     - -88.9
+     - -90.5
+   * - N = 18: figure of merit
+     - -161.6 dB
+     - -161.9 dB
+     - -161.4 dB
+   * - N = 18: with the bias and integral DAC
+     - -81.1
+     - -83.3
+     - -79.3
+   * - N = 24, 6.0 GHz: ring alone
+     - -87.3
+     - -86.7
+     - -88.0
+   * - N = 24: figure of merit
+     - -162.0 dB
+     - -162.3 dB
+     - -161.5 dB
+   * - N = 24: with the bias and integral DAC
+     - -78.7
+     - -81.1
+     - -76.8
+
+The ring's own power is the integral DAC's current at the lock word from vdd. The bias and
+integral DAC dominate the free-running ring at 1 MHz, most of it flicker of the bias core behind
+the bias filter, whose 0.2 to 0.3 MHz pole and the loop's 3.5 to 4.1 MHz bandwidth hold it off:
+in the locked loop the ring's own devices and the DAC come to similar shares.
+
+.. list-table:: Jitter budget by source, 10 kHz to 125 MHz, at the worst N (N = 12 at each corner; estimate, same runs)
+   :header-rows: 1
+
+   * - Source
+     - Plan
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ring (its inverters, band bank, proportional DAC, restorers' loads)
+     - 3.0 ps
+     - 1.36 ps
+     - 1.48 ps
+     - 1.21 ps
+   * - Bias and integral DAC
+     - 0.5 ps
+     - 2.65 ps
+     - 1.83 ps
+     - 3.30 ps
+   * - TDC quantization, Delta^2/12
+     - 0.5 ps
+     - 0.44 ps
+     - 0.64 ps
+     - 0.33 ps
+   * - Sigma-delta and proportional limit cycles (noiseless model)
+     - 0.6 and 0.6 ps
+     - 1.22 ps
+     - 1.70 ps
+     - 0.98 ps
+   * - REF buffer, TDC first tap, restorer and prescaler on DIV
+     - 0.5 ps
+     - 0.07 ps
+     - 0.11 ps
+     - 0.06 ps
+   * - Output restorer
+     - 
+     - 0.08 ps
+     - 0.11 ps
+     - 0.06 ps
+   * - Total through the linear loop
+     - 3.3 ps
+     - 3.25 ps
+     - 2.98 ps
+     - 3.66 ps
+   * - Edge-by-edge model with the same noise
+     - 
+     - 2.58 ps
+     - 2.57 ps
+     - 3.45 ps
+   * - Row ``jitter`` (the larger), limit 5 ps, stretch 4 ps
+     - 
+     - 3.25 ps
+     - 2.98 ps
+     - 3.66 ps
+
+Against the plan, the bias and integral DAC take 1.8 to 3.3 ps where the plan gave them 0.5,
+and the ring's own devices 1.2 to 1.5 ps of the 3.0 given. The plan's split assumed the bias
+filter and the DAC quiet. The cascode gate's noise was cut eightfold to get here (failure note 55,
+``doc/attempts/jitter.rst``), and the rest is the bias core's flicker near the filter's pole and
+the cascode gate's remainder. The limit cycles read 1.0 to 1.7 ps against the plan's 0.85 ps
+summed, from the noiseless model, which counts the quantizer's error once more beside Delta^2/12.
+
+Each lock point's two figures (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt, linear and edges
+     - ss_hot
+     - ff_cold
+   * - 12
+     - 3.25 and 2.58
+     - 2.98 and 2.57
+     - 3.66 and 3.45
+   * - 18
+     - 3.05 and 2.43
+     - 2.92 and 2.52
+     - 3.53 and 3.31
+   * - 24
+     - 3.03 and 2.50
+     - 2.89 and 2.48
+     - 3.57 and 3.41
+
+.. image:: plots/phase_noise_tt.png
+   :alt: Output phase noise by source at tt, N = 24
+
+What the estimate leaves out: the sense amplifiers' input pairs in the TDC (the first tap holds
+the delay line's first stage only), the output buffer's own stages (the output restorer is in),
+the reference clock's own jitter, which the integrator supplies, and flicker in the edge sources,
+which per-edge jitter does not carry. The restorer's edge is read with a sine drive of the ring's
+swing through 50 ohm in place of the ring. The impulse sensitivity is read on a ring 5 ns after
+its start: its three phase signals agree within 0.2 to 11% of its rms. The shift at twice the
+charge read 1.93 to 2.10 times the single shift at 30 of the 36 doubled kicks of these runs (10 of
+12 at tt), and 1.15 to 3.02 at the other six, which the bench now prints beside the sensitivity
+at their phase, so that a kick near a zero of the sensitivity shows as such.
+
+Supply noise
+~~~~~~~~~~~~
+
+The ring follows its supply through the integral DAC's cells (the osc bench's
+``supply_pushing_pct_per_10mv``, 0.82% per 10 mV at ss_hot, 125 °C, 0.735 V, R ×0.8 in a run by
+hand of 2026-12-22 at commit 979ae58, SPICE tree 15b39d5). Beside it the osc bench prints
+``supply_jitter_ps_per_mv``: the loop's jitter from 10 kHz to 125 MHz for 1 mV rms of white noise
+on the on-chip supply up to 125 MHz, through that pushing and the loop at the gains the trim aims
+at (G = 0.072, Ki/Kp = 1/64). It read 9.2 ps per mV in that run, so the supply's noise in that
+band must stay well under 0.3 mV rms to keep inside the jitter row. It is guidance for the
+integrator and is not in the jitter row, which takes the supply as quiet.
 
 Closed loop
 -----------

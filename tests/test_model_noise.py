@@ -94,3 +94,16 @@ def test_new_inputs_leave_the_white_draws_alone():
     plain, other = held_ring(white), held_ring(with_flicker)
     assert np.array_equal(plain.ref, other.ref)
     assert not np.array_equal(plain.edges, other.edges)
+
+
+def test_a_shaped_table_reads_as_the_spectrum_it_holds():
+    # a table of a_w / f^2 is white frequency noise, the same random walk as its period jitter
+    sigma = 30e-15
+    white = 2 * sigma ** 2 * F0 ** 3
+    grid = np.geomspace(1e3, 1e10, 29)
+    table = tuple((float(f), float(white / f ** 2)) for f in grid)
+    assert band_jitter(model.Noise(ring_shaped=table)) == pytest.approx(random_walk_jitter(sigma), rel=0.15)
+    with pytest.raises(ValueError):
+        model.Noise(ring_shaped=((1e6, 1.0), (1e5, 1.0)))
+    with pytest.raises(ValueError):
+        model.Noise(ring_shaped=((1e6, 1.0), (1e7, -1.0)))

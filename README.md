@@ -35,7 +35,10 @@ fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-21, S
 3a73f75), which ended with `SIGNOFF OPEN` in 71.8 minutes and 554.9 CPU-minutes. The bandwidth, peaking and cold-start rows come from the loop
 model, fitted at each corner to the model bench's own block simulations, with the cold start
 run through the logic's Python reference. The worst value over every corner and condition is
-shown.
+shown. The jitter row is the exception: it comes from the model bench's noise estimate in runs by
+hand at each corner (2026-12-22, commit a7ce151, SPICE tree 15b39d5), after the integral DAC's
+cascode gate was changed to cut its noise, so it is of a later design than the other rows; the
+noise estimate and its jitter budget by source are in `doc/datasheet.rst` (noise estimate).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,7 +51,7 @@ shown.
 | Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 8.42 µs | ss_hot, N = 12, residue -13.6% (tt 7.12, ff_cold 7.64) | met |
 | Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.63 MHz | ff_cold | met |
 | Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 1.01 dB | ff_cold | met |
-| Jitter (model estimate) | at most 5 ps | | | noise estimate not built |
+| Jitter, 10 kHz to 125 MHz (estimate, model with device noise) | at most 5 ps (stretch 4 ps) | 3.66 ps | ff_cold, N = 12 (tt 3.25, ss_hot 2.98) | met, by hand (see above) |
 | Settling after the 30 ps step, typical corner | at most 32 cycles | 10 cycles | tt | met |
 | Settling after the 30 ps step | at most 32 cycles | 13 cycles | ff_cold (ss_hot 7) | met |
 | Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -71.7 dBc | tt | met |
@@ -137,7 +140,11 @@ transistors and `make settle` the settling run with the behavioural ring, both o
 their results in `doc/bringup.rst`. The plots in
 `doc/plots/` are generated: `tuning.png` by `make plots` (the osc bench at each corner's own
 condition, drawn by `doc/plots/tuning.py`), `lock_tt.png` by the loop bench (`make loop`), and
-`lock_behavioural.png` by `python3 benches/loop_behavioural.py --plot doc/plots/lock_behavioural.png`.
+`lock_behavioural.png` by `python3 benches/loop_behavioural.py --plot doc/plots/lock_behavioural.png`,
+and `phase_noise_tt.png` by `make noise-plot` (the model bench at tt, its noise estimate at
+6 GHz drawn by `doc/plots/phase_noise.py`). For work on the model and the noise estimate,
+`signoff sim signoff/hakea.toml model --corner tt -D model_fit=tests/cases/fit_tt.json` starts the
+model bench from a committed fitted set in place of its own measurements.
 
 ## Layout
 
@@ -146,7 +153,7 @@ condition, drawn by `doc/plots/tuning.py`), `lock_tt.png` by the loop bench (`ma
 | `spice/` | one analog block a file; `spice/levels/` holds the DCO, divider and whole-loop levels |
 | `rtl/` | loop logic in SystemVerilog, one module a file, under `dpll_logic` (register map in `doc/registers.rst`) |
 | `benches/` | ngspice benches and their scripts (`osc`, `tdc` and its `tdc_ends` mode, `loop`, `model`, `gain`, `divider`, `bias`, `idac`, the behavioural loop) and the logic bench (`logic`) |
-| `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), the plant and cold start (`plant.py`, `coldstart.py`), the logic's Python reference (`logic/`), measurements and bench helpers in Python |
+| `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), the plant and cold start (`plant.py`, `coldstart.py`), the noise estimate (`isf.py`, `devnoise.py`, `phasenoise.py`, `jitter.py`, `ringdeck.py`), the logic's Python reference (`logic/`), measurements and bench helpers in Python |
 | `tests/` | pytest tests, the Icarus benches of each logic module, the cocotb logic bench (`tests/cocotb/`), fitted sets and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review, bring-up log, failure notes, plots |
