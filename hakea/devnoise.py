@@ -195,16 +195,20 @@ def density_at(frequency, density, at):
     return float(np.exp(np.interp(math.log(at), np.log(frequency[k - 1:k + 1]), np.log(pair))))
 
 
+def _in_band(frequency, density, band, least):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if inside.sum() < least:
+        raise ValueError(f"fewer than {least} points from {band[0]:.3g} to {band[1]:.3g} Hz")
+    return frequency[inside], density[inside]
+
+
 def flicker_coefficient(frequency, density, white, band=FLICKER_BAND):
     """K of K/f, a least-squares fit in relative terms to the density less the white level, over
     the band. A spectrum that falls below the white level there, as a node reached only through a
     coupling capacitor does, has no flicker to speak of and gets 0."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
-    if inside.sum() < 2:
-        raise ValueError(f"fewer than two points from {band[0]:.3g} to {band[1]:.3g} Hz")
-    f, s = frequency[inside], density[inside]
+    f, s = _in_band(frequency, density, band, 2)
     if np.any(s <= 0):
         return 0.0
     weight = 1.0 / s ** 2
@@ -246,12 +250,7 @@ def _flat_and_flicker(frequency, density, shape):
 def lowpass_fit(frequency, density, band=DAC_FIT_BAND):
     """(white, K, pole) of density ~ (white + K/f) / (1 + (f/pole)^2) over the band, the pole
     searched on a grid of 40 a decade (infinite when the spectrum has none in the band)."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
-    if inside.sum() < 4:
-        raise ValueError(f"fewer than four points from {band[0]:.3g} to {band[1]:.3g} Hz")
-    f, s = frequency[inside], density[inside]
+    f, s = _in_band(frequency, density, band, 4)
     if np.any(s <= 0) or not np.all(np.isfinite(s)):
         raise ValueError("the density must be positive and finite over the fit band")
     best = None

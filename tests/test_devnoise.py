@@ -42,27 +42,15 @@ def _vectors():
     return devnoise.read_raw(RAW)
 
 
-def test_missing_spectrum_fails():
-    vectors = [(name, values) for name, values in _vectors() if name != "onoise_spectrum"]
-    with pytest.raises(ValueError, match="onoise_spectrum"):
-        devnoise.contributions(vectors)
-
-
-def test_missing_frequency_fails():
-    vectors = [(name, values) for name, values in _vectors() if name != "frequency"]
-    with pytest.raises(ValueError, match="frequency"):
-        devnoise.contributions(vectors)
-
-
-def test_plot_without_devices_fails():
-    vectors = [(name, values) for name, values in _vectors() if name in ("frequency", "onoise_spectrum")]
-    with pytest.raises(ValueError, match="no device"):
-        devnoise.contributions(vectors)
-
-
-def test_devices_that_miss_the_spectrum_fail():
-    vectors = [(name, values) for name, values in _vectors() if name != "onoise_rband0"]
-    with pytest.raises(ValueError, match="add up"):
+@pytest.mark.parametrize("keep, match", [
+    (lambda name: name != "onoise_spectrum", "onoise_spectrum"),
+    (lambda name: name != "frequency", "frequency"),
+    (lambda name: name in ("frequency", "onoise_spectrum"), "no device"),
+    (lambda name: name != "onoise_rband0", "add up"),
+])
+def test_missing_vectors_fail(keep, match):
+    vectors = [(name, values) for name, values in _vectors() if keep(name)]
+    with pytest.raises(ValueError, match=match):
         devnoise.contributions(vectors)
 
 
