@@ -609,3 +609,18 @@ and its peaking by 0.008 dB. In the fault stage the sign rail read ``gain_bandwi
 1.24 and 1.18 MHz (peaking 15.4 to 18.2 dB) at tt, ss_hot and ff_cold, the swapped lead/lag read
 no lead with DIV 1 ns early at every corner, and the quiet lock limit failed 1,218 checks of the
 logic bench.
+
+With the noise estimate
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise estimate added its kick transients, frozen-point runs and edge runs to each model bench,
+and the integral DAC's cascode gate changed. The clean-clone run of 424c26a (2026-12-22, empty
+HOME, this machine's 8 cores, SPICE tree 15b39d5) took 79.9 minutes and 608.9 CPU-minutes, over
+the 600 that the noise estimate must keep. By bench: osc 225.7, loop 159.8, model 116.2 (86.3 at
+ae107f1), tdc 37.3, divider 18.9, bias 11.5, gain 10.8, idac 4.7, tdc_ends 2.1 and logic 1.5 in
+the spec stage (4,580 s), and gain 9.7, tdc_ends 2.1 and logic 1.6 in the faults (209 s, all
+three caught). The model bench at ff_cold ended last, so its noise stage is now on the run's
+critical path. The kick transients at a 2 ps step gave a sensitivity within 0.5% of the 1 ps
+run's at tt at 3 and 6 GHz for 55% of the CPU time, but in the clean-clone run of 1a8786d one
+frozen bias point at ff_cold then found no operating point (failure note 57), so the step stays
+at 1 ps and the CPU time stays over 600 (``ci_time`` in ``signoff/pending``).

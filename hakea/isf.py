@@ -310,17 +310,11 @@ def mean(isf):
 
 # Run
 
-# At tt the sensitivity's rms and mean at a 2 ps maximum step came within 0.5% of the 1 ps run's
-# at 3 and 6 GHz, for 55% of its CPU time.
-RUN_STEP = 2e-12
-
-
 def run(header, netlist, folder, name, band, code, frequency_hz):
     """Write and run the kick transient in `folder` and return its Isf."""
     kicks = plan(frequency_hz)
     output = f"{name}.txt"
-    log = spice.run(deck(header, netlist, band, code, kicks, max_step=RUN_STEP, output=output), folder, name,
-                    minutes=15)
+    log = spice.run(deck(header, netlist, band, code, kicks, output=output), folder, name, minutes=15)
     spice.need(spice.values(log), "isf_done")
     path = Path(folder) / output
     if not path.is_file():

@@ -94,3 +94,11 @@ corner, so the row stays open.
 The whole loop's runs then moved to a 2 ps maximum step for CI time, which is not an attempt at
 this row. In the sign-off run of cf79b9e the figure was 8.2% at tt, 44.1% at ss_hot and 5.8% at
 ff_cold, with a sensitivity of 12.5, 30.0 and 11.4%, so the row stays open as before.
+
+The integral DAC's cascode gate then ran at eight times its current to cut its noise (failure
+note 55), which is not an attempt at this row either. In the first sign-off run after it (424c26a,
+2026-12-22, SPICE tree 15b39d5) the figure was 8.7% at tt, 13.0% at ss_hot and 7.1% at ff_cold,
+with a sensitivity of 10.3, 8.9 and 11.6%, and the row is met at every corner. The transistor
+ring's drift off the prerun's reading came from the bias network relaxing after the operating
+point, and a stiffer cascode gate is the likely reason it moved; the sensitivity is still near
+10%, so the margin to the 20% row is about one step of that check.

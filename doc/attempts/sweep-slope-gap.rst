@@ -75,7 +75,7 @@ The row was missed again after the integral DAC's cascode gate was run at eight 
 to cut its noise (failure note 55). In the sign-off run of 424c26a (2026-12-22, ``.ci/run`` in a
 fresh clone) the sweep read 1.9093 MHz a code against the prerun's 2.0553 at ss_hot (codes 618
 and 634), a gap of 7.11%, where the run of ae107f1 had read 2.0926 against 2.0601 (1.58%). tt read
-0.73% and ff_cold 2.55%. The prerun's slope moved by 0.2%, so the change is in what the sweep
+2.55% and ff_cold 0.73%. The prerun's slope moved by 0.2%, so the change is in what the sweep
 reads a reference cycle after each code step, and the row is listed in ``signoff/pending`` until
 its next attempt.
 

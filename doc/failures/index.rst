@@ -224,3 +224,7 @@ These are the design failures met during bring-up, one note each.
      - Frozen bias points of the noise estimate found no operating point behind a restorer held
        at its trip point, or at the TDC's gate loads at ss_hot. The decks leave out the buffer and
        prescaler, and the TDC's take 1 Mohm shunts.
+   * - 57
+     - model bench
+     - At a 2 ps kick step one frozen bias point at ff_cold found no operating point. The kicks
+       stay at 1 ps until the frozen decks start from the transient's own voltages.

@@ -30,35 +30,35 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run of commit ae107f1 (`.ci/run` in a
-fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-21, SPICE tree
-3a73f75), which ended with `SIGNOFF OPEN` in 71.8 minutes and 554.9 CPU-minutes. The bandwidth, peaking and cold-start rows come from the loop
-model, fitted at each corner to the model bench's own block simulations, with the cold start
-run through the logic's Python reference. The worst value over every corner and condition is
-shown. The jitter row is the exception: it comes from the model bench's noise estimate in runs by
-hand at each corner (2026-12-22, commit a7ce151, SPICE tree 15b39d5), after the integral DAC's
-cascode gate was changed to cut its noise, so it is of a later design than the other rows; the
-noise estimate and its jitter budget by source are in `doc/datasheet.rst` (noise estimate).
+Every figure below is from the schematic, in the sign-off run of commit 424c26a (`.ci/run` in a
+fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-22, SPICE tree
+15b39d5), 79.9 minutes and 608.9 CPU-minutes. That run ended with `SIGNOFF FAIL` only because `signoff/pending` did not yet list the sweep slope at ss_hot nor drop the model agreement, which the run met; the code of main is that of 424c26a, with those rows of the list mended. The bandwidth,
+peaking and cold-start rows come from the loop model, fitted at each corner to the model bench's
+own block simulations, with the cold start run through the logic's Python reference. The jitter
+row is an estimate from the model bench's noise estimate (device noise from `.noise` at frozen
+bias points and the ring's impulse sensitivity from charge kicks), the larger of the linear loop's
+and the edge-by-edge model's figures; the noise estimate and its jitter budget by source are in
+`doc/datasheet.rst` (noise estimate). The worst value over every corner and condition is shown.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Lowest frequency of the band bank | at most 3 GHz | 2.579 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
-| Highest frequency of the band bank | at least 6 GHz | 6.638 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
-| Least overlap of adjacent bands | at least 25% | 42.8% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
+| Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
+| Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
-| Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.53 and 4.07 MHz | ff_cold and ss_hot | met |
-| Peaking after trim (model) | at most 2 dB | 0.98 dB | ff_cold | met |
-| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 8.42 µs | ss_hot, N = 12, residue -13.6% (tt 7.12, ff_cold 7.64) | met |
-| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.63 MHz | ff_cold | met |
-| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 1.01 dB | ff_cold | met |
-| Jitter, 10 kHz to 125 MHz (estimate, model with device noise) | at most 5 ps (stretch 4 ps) | 3.66 ps | ff_cold, N = 12 (tt 3.25, ss_hot 2.98) | met, by hand (see above) |
-| Settling after the 30 ps step, typical corner | at most 32 cycles | 10 cycles | tt | met |
-| Settling after the 30 ps step | at most 32 cycles | 13 cycles | ff_cold (ss_hot 7) | met |
-| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -71.7 dBc | tt | met |
-| Power at 6 GHz, typical corner | at most 32 mW | 1.425 mW | tt | met |
-| Model against the transistor run | at most 20% | 44.1% | ss_hot (tt 8.2%, ff_cold 5.8%) | missed, pending |
-| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.026% | ss_hot | met |
-| Sweep against the loop's prerun, code slope (own) | at most 5% | 1.79% | tt | met |
+| Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.48 and 4.14 MHz | ff_cold and ss_hot | met |
+| Peaking after trim (model) | at most 2 dB | 0.99 dB | ff_cold | met |
+| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 7.34 µs | ff_cold, N = 12, residue -13.6% (tt 7.09, ss_hot 7.24) | met |
+| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.61 MHz | ff_cold | met |
+| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.96 dB | ff_cold | met |
+| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.66 ps | ff_cold, N = 12 (tt 3.25, ss_hot 2.98) | met, and the stretch |
+| Settling after the 30 ps step, typical corner | at most 32 cycles | 9 cycles | tt | met |
+| Settling after the 30 ps step | at most 32 cycles | 12 cycles | ff_cold (ss_hot 7) | met |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -70.3 dBc | ss_hot (tt -79.9) | met |
+| Power at 6 GHz, typical corner | at most 32 mW | 1.71 mW | tt | met |
+| Model against the transistor run | at most 20% | 13.0% | ss_hot (tt 8.7%, ff_cold 7.1%) | met |
+| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.021% | ss_hot | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 7.11% | ss_hot (tt 2.55%, ff_cold 0.73%) | missed, pending |
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -69,13 +69,13 @@ noise estimate and its jitter budget by source are in `doc/datasheet.rst` (noise
 | Buffer edge into 20 fF (own) | at most 15 ps | 12.9 ps | ss_hot | met |
 | Restorer load on a ring node (own) | at most 3 fF | 0.31 fF | ff_cold | met |
 | Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | every condition | met |
-| Buffer duty driven by the ring (own) | at most 3% | 2.50% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
-| Ring one cycle after code and band steps (own) | at most 2% of the step | 0.36% | ss_hot, 125 °C, 0.735 V, R ×0.8 | met |
-| Resolution of that reading (own) | at most 1% | 0.16% | ss_hot, -40 °C, 0.665 V, R ×0.8 | met |
+| Buffer duty driven by the ring (own) | at most 3% | 2.52% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
+| Ring one cycle after code and band steps (own) | at most 2% of the step | 0.36% | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
+| Resolution of that reading (own) | at most 1% | 0.079% | tt, -40 °C, 0.735 V, R ×0.8 | met |
 | TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
 | TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | missed, pending |
 | Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 129 ns | ss_hot | met |
-| The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 123 ns | ss_hot | met |
+| The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 124 ns | ss_hot | met |
 | Integral DAC carries, mean less 3σ (own) | at least 0 LSB | 0.27 LSB | ff_cold (32 draws) | met |
 | Integral DAC steps in the draw's own LSB, 3σ (own) | 0.7 to 1.3 LSB | 0.77 to 1.29 LSB | ss_hot (32 draws) | met |
 
@@ -84,11 +84,13 @@ co-simulated, 40 reference cycles with the 30 ps step on the first aligned edge
 (`doc/plots/lock_tt.png`, drawn by the loop bench at tt in the sign-off run above). The
 attempts that got there are in `doc/attempts/lock-corners.rst`. The loop bench also runs the
 model with its own readings beside the transistor run. The model's noiseless run puts the step's
-own share of the spur at -79.8, -74.3 and -77.2 dBc at tt, ss_hot and ff_cold. Its trajectory
-agrees within 8.2% at tt and 5.8% at ff_cold but not at ss_hot, and moving its resting phase by
-half a TDC step or its thresholds by 2 ps moves the figure by 11 to 30%, so the comparison is
-not yet robust (`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench
-prints ranges from 0.28 to 1.27% per 10 mV over the 24 conditions. All three planted faults were
+own share of the spur at -70.1, -92.9 and -74.3 dBc at tt, ss_hot and ff_cold. Its trajectory
+agrees within 8.7% at tt, 13.0% at ss_hot and 7.1% at ff_cold, inside the 20% row at every corner
+since the integral DAC's cascode gate changed, though moving its resting phase by half a TDC step
+or its thresholds by 2 ps still moves the figure by 8.9 to 11.6% (`doc/attempts/model-agreement.rst`).
+The supply pushing that the osc bench prints ranges from 0.28 to 1.27% per 10 mV over the 24
+conditions, and the loop's jitter for 1 mV rms of white noise on the on-chip supply up to 125 MHz
+(`supply_jitter_ps_per_mv`) from 3.2 to 14.2 ps, so that noise must stay well under 0.3 mV rms. All three planted faults were
 caught in the same run: the TDC's lead/lag inputs swapped (`tdc_early_end` on the short
 `tdc_ends` bench), the proportional DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.18
 to 1.63 MHz at the three corners) and lock declared on any in-range code (`logic_bench`, 1,218
@@ -99,14 +101,12 @@ and `signoff/pending` lists every row not met, with its best figure and reason, 
 the specification not built yet.
 
 CI (`.ci/run`) prints its wall time and CPU time at its end, and every bench prints the CPU
-seconds it used. The sign-off run of ae107f1 took 71.8 minutes and 554.9 CPU-minutes on 8 cores,
-against 97.7 minutes and 716 CPU-minutes at a3a16e9: the planted faults now fail rows of short
-benches (the gain bench and `tdc_ends`) and take 2.5 minutes in place of 25, and the TDC, integral
-DAC, divider and bias benches use 20 to 64% less CPU (runs by hand before and after each change)
-with every row's figure as before. It is still over
-the 450 CPU-minutes and 70 minutes aimed at (`ci_time` in `signoff/pending`); the table by bench
-is in `doc/bringup.rst` (CI time), the figures before and after side by side in
-`doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
+seconds it used. The sign-off run of 424c26a took 79.9 minutes and 608.9 CPU-minutes on 8 cores,
+with the noise estimate in the model bench, against 71.8 minutes and 554.9 CPU-minutes at ae107f1
+without it. That is over the 600 CPU-minutes that the noise estimate must keep (`ci_time` in
+`signoff/pending`); the table by bench is in `doc/bringup.rst` (CI time), the figures before and
+after the earlier cuts side by side in `doc/ci-time-figures.rst`, and every cut tried in
+`doc/attempts/ci-time.rst`.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
