@@ -622,5 +622,7 @@ the spec stage (4,580 s), and gain 9.7, tdc_ends 2.1 and logic 1.6 in the faults
 three caught). The model bench at ff_cold ended last, so its noise stage is now on the run's
 critical path. The kick transients at a 2 ps step gave a sensitivity within 0.5% of the 1 ps
 run's at tt at 3 and 6 GHz for 55% of the CPU time, but in the clean-clone run of 1a8786d one
-frozen bias point at ff_cold then found no operating point (failure note 57), so the step stays
-at 1 ps and the CPU time stays over 600 (``ci_time`` in ``signoff/pending``).
+frozen bias point at ff_cold then found no operating point (failure note 57). That run took
+82.1 minutes and 621.9 CPU-minutes, its loop corners using 3 to 14% more CPU than in the run
+before, so the machine's own spread is as large as the saving. The step stays at 1 ps and the CPU
+time over 600 (``ci_time`` in ``signoff/pending``).
