@@ -388,9 +388,9 @@ def measure(folder, header, netlist, vdd, timer):
 
 # Noise estimate
 
-NODES = ("n1", "n2", "n3")
+NODES = devnoise.NODES
 OFFSET = 1e6
-DAC_GROUPS = ("idac_base", "idac_cells", "idac_cascode", "bias", "bias_filter")
+DAC_GROUPS = devnoise.DAC_GROUPS
 # floor of a group's current density, so that its table has a logarithm
 TINY = 1e-40
 
@@ -563,10 +563,7 @@ def write_fit(path, corner, vdd, temp, measured):
 
 def ring_for(found, draw):
     """Band -> the model's ring in that band, with the integral DAC's steps of `draw`."""
-    def ring(band):
-        add, remove = fit.proportional_banks(found, band)
-        return model.Oscillator(fit.oscillator_table(found, band, draw), add, remove)
-    return ring
+    return lambda band: jitter.oscillator(found, band, draw)
 
 
 def run_model(found):

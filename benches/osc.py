@@ -43,7 +43,7 @@ def main():
     # Supply noise, as guidance for the integrator: 1 mV rms of white noise on the on-chip supply
     # up to 125 MHz, through this pushing and the loop at the gains its trim aims at.
     final = rows[-1][-1]
-    hz_per_volt = stepped["supply_pushing_pct_per_10mv"] / 100 * final / 0.01
+    hz_per_volt = stepped["supply_pushing_pct_per_10mv"] / 100 * final / dco.SUPPLY_STEP
     figures["supply_jitter_ps_per_mv"] = 1e12 * jitter.supply_jitter_per_mv(
         model.G, model.G / model.INTEGRAL_RATIO, final, hz_per_volt)
 

@@ -65,9 +65,10 @@ def lock_points(found, ratios=RATIOS):
     return points
 
 
-def oscillator(found, band):
+def oscillator(found, band, draw="nominal"):
+    """The model's ring in a band, with the integral DAC's steps of `draw`."""
     add, remove = fits.proportional_banks(found, band)
-    return model.Oscillator(fits.oscillator_table(found, band), add, remove)
+    return model.Oscillator(fits.oscillator_table(found, band, draw), add, remove)
 
 
 def plant_gains(found, point, delta=None):
@@ -134,14 +135,14 @@ class Estimate:
         if not self.shaped:
             return ()
         grid = next(iter(self.shaped.values()))[0]
-        total = sum(phasenoise._log_interpolate(frequencies, s_phi, grid) for frequencies, s_phi in self.shaped.values())
+        total = sum(phasenoise.log_interpolate(frequencies, s_phi, grid) for frequencies, s_phi in self.shaped.values())
         return tuple((float(f), float(level)) for f, level in zip(grid, total))
 
     def free_running_dbc(self, frequencies):
         """L(f) of the free-running ring by source, shaped sources included."""
         levels = {name: phasenoise.phase_noise_dbc(source, frequencies) for name, source in self.free_running.items()}
         for name, (grid, s_phi) in self.shaped.items():
-            levels[name] = 10 * np.log10(phasenoise._log_interpolate(grid, s_phi, frequencies) / 2)
+            levels[name] = 10 * np.log10(phasenoise.log_interpolate(grid, s_phi, frequencies) / 2)
         return levels
 
     def budget(self):
@@ -159,7 +160,7 @@ def frequency_domain(estimate, quantization):
     spectra = phasenoise.loop_spectra(sources, estimate.g_p, estimate.g_i, point.frequency_hz, FREQUENCIES)
     rejected = np.abs(1 - loopmath.linear_response(estimate.g_p, estimate.g_i, FREQUENCIES, period=model.PERIOD)) ** 2
     for name, (grid, s_phi) in estimate.shaped.items():
-        spectra[name] = rejected * phasenoise._log_interpolate(grid, s_phi, FREQUENCIES) / (2 * math.pi * point.frequency_hz) ** 2
+        spectra[name] = rejected * phasenoise.log_interpolate(grid, s_phi, FREQUENCIES) / (2 * math.pi * point.frequency_hz) ** 2
     spectra["output"] = np.full(FREQUENCIES.size, 2 * estimate.output_sigma ** 2 / point.frequency_hz)
     estimate.spectra = spectra
     estimate.jitter = {name: phasenoise.integrate(FREQUENCIES, density, LOW, HIGH) for name, density in spectra.items()}

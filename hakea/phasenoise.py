@@ -330,7 +330,7 @@ def ring_sequence(ring, f0, count, seed):
     return white + flicker_period_jitter(ring.flicker, f0, count, flicker_seed)
 
 
-def _log_interpolate(frequencies, density, at):
+def log_interpolate(frequencies, density, at):
     """A positive density at `at`, straight in log-log between table points and along the end
     segments' slopes beyond them."""
     f = np.log(frequencies)
@@ -358,7 +358,7 @@ def shaped_period_jitter(frequencies, s_phi, f0, count, seed):
     white = np.random.default_rng(_seed(seed)).standard_normal(count)
 
     f = np.fft.rfftfreq(count, 1 / f0)[1:]
-    s_x = _log_interpolate(table, density, f) / (2 * math.pi * f0) ** 2
+    s_x = log_interpolate(table, density, f) / (2 * math.pi * f0) ** 2
     s_period = s_x * 4 * np.sin(math.pi * f / f0) ** 2
     gain = np.concatenate([[0.0], np.sqrt(s_period * f0 / 2)])
     return np.fft.irfft(np.fft.rfft(white) * gain, n=count)
