@@ -356,7 +356,8 @@ The model bench now builds the noise estimate at each corner (the method is in t
 noise estimate section): one kick transient and one ``.noise`` run of 16 frozen bias points a
 lock point, the integral DAC's current noise, and the edge sources once. Its first runs by hand
 (2026-12-22, ``signoff sim signoff/hakea.toml model --corner C -D
-model_fit=tests/cases/fit_C.json``, SPICE tree 3a73f75) put the jitter at 5.79, 4.89 and 5.75 ps
+model_fit=tests/cases/fit_C.json``, on the working tree of b5b30f1 with the noise estimate's code
+before its commit a7ce151, SPICE tree 3a73f75) put the jitter at 5.79, 4.89 and 5.75 ps
 at tt, ss_hot and ff_cold. Four fifths of it came from the integral DAC's cascode gate, whose
 small devices were then run at eight times their current (failure note 55). The whole bench at
 each corner afterwards (commit a7ce151, SPICE tree 15b39d5) read 3.25, 2.98 and 3.66 ps, inside
@@ -621,7 +622,8 @@ ae107f1), tdc 37.3, divider 18.9, bias 11.5, gain 10.8, idac 4.7, tdc_ends 2.1 a
 the spec stage (4,580 s), and gain 9.7, tdc_ends 2.1 and logic 1.6 in the faults (209 s, all
 three caught). The model bench at ff_cold ended last, so its noise stage is now on the run's
 critical path. The kick transients at a 2 ps step gave a sensitivity within 0.5% of the 1 ps
-run's at tt at 3 and 6 GHz for 55% of the CPU time, but in the clean-clone run of 1a8786d one
+run's at tt at 3 and 6 GHz for 55% of the CPU time (``isf.run`` by hand on the code of 424c26a
+with that run's tt corner files, SPICE tree 15b39d5), but in the clean-clone run of 1a8786d one
 frozen bias point at ff_cold then found no operating point (failure note 57). That run took
 82.1 minutes and 621.9 CPU-minutes, its loop corners using 3 to 14% more CPU than in the run
 before, so the machine's own spread is as large as the saving. The step stays at 1 ps and the CPU

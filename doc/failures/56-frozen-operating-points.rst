@@ -2,7 +2,8 @@ Frozen bias points without an operating point
 =============================================
 
 **What failed.** The ring's node noise at tt, N = 18, stopped with "Transient op failed" at
-several of its 16 frozen bias points (model bench by hand, 2026-12-22, SPICE tree 3a73f75), with
+several of its 16 frozen bias points (model bench by hand, 2026-12-22, on the working tree of b5b30f1 with the noise estimate's code
+before its commit a7ce151, SPICE tree 3a73f75), with
 a singular matrix at the output buffer's last stage. At ss_hot the REF buffer's frozen point with
 the TDC as its load failed the same way, at the internal nodes of the TDC's gate-load devices.
 
