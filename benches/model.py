@@ -388,21 +388,20 @@ def measure(folder, header, netlist, vdd, timer):
 
 # Noise estimate
 
-NODES = devnoise.NODES
 OFFSET = 1e6
 DAC_GROUPS = devnoise.DAC_GROUPS
 # floor of a group's current density, so that its table has a logarithm
 TINY = 1e-40
 
 
-def noise_runs(found, header, netlist, folder, timer):
+def noise_runs(found, header, netlist, folder, timer, kick_step):
     """The lock points, and at each the ISF run, the ring nodes' and the integral DAC's noise;
     the edge sources once. Every ISF run starts first."""
     points = jitter.lock_points(found)
     pool = ThreadPoolExecutor(JOBS)
     try:
         kicked = {point.ratio: pool.submit(timer.run, f"isf_n{point.ratio}", isf.run, header, netlist, folder,
-                                           f"isf_n{point.ratio}", point.band, point.word, point.frequency_hz)
+                                           f"isf_n{point.ratio}", point.band, point.word, point.frequency_hz, kick_step)
                   for point in points}
         edge_job = pool.submit(timer.run, "edge_noise", devnoise.edges, header, netlist, folder, "edge_noise")
         sensitivity, nodes, dacs = {}, {}, {}
@@ -413,9 +412,10 @@ def noise_runs(found, header, netlist, folder, timer):
             vring = float(np.mean([sample.vring for sample in found_isf.samples]))
             nodes[point.ratio] = pool.submit(timer.run, f"ring_noise_n{point.ratio}", devnoise.ring_nodes, header, netlist,
                                              folder, f"ring_noise_n{point.ratio}", point.band, point.word, samples,
-                                             found_isf.frequency_hz)
+                                             found_isf.frequency_hz, found_isf.voltages)
             dacs[point.ratio] = pool.submit(timer.run, f"dac_noise_n{point.ratio}", devnoise.integral_dac, header, netlist,
-                                            folder, f"dac_noise_n{point.ratio}", point.band, point.word, vring)
+                                            folder, f"dac_noise_n{point.ratio}", point.band, point.word, vring,
+                                            found_isf.average)
         edge_noise, _ = edge_job.result()
         nodes = {ratio: job.result() for ratio, job in nodes.items()}
         dacs = {ratio: job.result() for ratio, job in dacs.items()}
@@ -424,19 +424,19 @@ def noise_runs(found, header, netlist, folder, timer):
     return points, sensitivity, nodes, dacs, edge_noise
 
 
-def ring_sources(found_isf, node_noise):
-    """{group: phasenoise.Ring} of the ring's node sources, each node's sensitivity read at the
-    bias points from n1's through its measured lag."""
-    phases = np.array([entry["phase"] for entry in node_noise])
-    lags = (0.0, *found_isf.node_lags)
-    h = np.array([isf.at(found_isf, (phases - lag) % 1.0) for lag in lags])
-    groups = sorted({group for entry in node_noise for node in NODES for group in entry[node]} - {devnoise.TOTAL})
+def ring_sources(found_isf, ring_noise):
+    """{group: phasenoise.Ring} of the ring's devices, each weighted by its own nodes'
+    sensitivities at the bias points: n2's and n3's read from n1's through their measured lags,
+    vring's from its own kicks."""
+    phases = ring_noise.phases
+    h = np.array([isf.at(found_isf, (phases - lag) % 1.0) for lag in (0.0, *found_isf.node_lags)]
+                 + [isf.at(found_isf, phases, "vring")])
     sources = {}
-    for group in groups:
-        white = np.array([[entry[node].get(group, devnoise.Source(0.0, 0.0)).white for entry in node_noise] for node in NODES])
-        flicker = np.array([[entry[node].get(group, devnoise.Source(0.0, 0.0)).flicker for entry in node_noise]
-                            for node in NODES])
-        sources[group] = phasenoise.ring_source(h, white, flicker)
+    for group in sorted(set(ring_noise.groups)):
+        chosen = [d for d, own in enumerate(ring_noise.groups) if own == group]
+        sources[group] = phasenoise.device_source(h, ring_noise.white[:, chosen], ring_noise.flicker[:, chosen],
+                                                  ring_noise.white_correlation[chosen],
+                                                  ring_noise.flicker_correlation[chosen])
     return sources
 
 
@@ -472,6 +472,10 @@ def report_point(estimate, found_isf, dac_noise, hz_per_amp):
           f"ring {found_isf.frequency_hz / 1e9:.4f} GHz, ISF rms {isf.rms(found_isf):.4g} and mean {isf.mean(found_isf):.4g} rad/C, "
           f"three nodes within {found_isf.node_spread * 100:.1f}% of the rms, node lags {found_isf.node_lags[0]:.3f} and "
           f"{found_isf.node_lags[1]:.3f}")
+    print(f"# N {ratio}: vring ISF mean {isf.mean(found_isf, 'vring'):.4g} and rms {isf.rms(found_isf, 'vring'):.4g} rad/C "
+          f"({found_isf.vring_charge * 1e15:.1f} fC kicks, signals within {found_isf.vring_spread * 100:.1f}% of the rms), "
+          f"2 pi K_I {2 * math.pi * hz_per_amp:.4g} rad/C; shift at twice the charge over the shift at once "
+          + ", ".join(f"{value:.3f}" for value in found_isf.vring_linearity))
     size = isf.rms(found_isf)
     steep = [f"{ratio_:.3f} at phase {phase:.2f} (h {float(isf.at(found_isf, [phase % 1.0])[0]) / size:+.2f} of its rms)"
              for ratio_, phase in zip(found_isf.linearity, found_isf.doubled_phases)]
@@ -502,6 +506,7 @@ def report_point(estimate, found_isf, dac_noise, hz_per_amp):
         f"oscillator_pn_1mhz_dbc_{tag}": whole,
         f"ring_power_mw_{tag}": estimate.ring_power_w * 1e3,
         f"isf_rms_{tag}": isf.rms(found_isf),
+        f"isf_vring_mean_{tag}": isf.mean(found_isf, "vring"),
         f"isf_node_spread_pct_{tag}": found_isf.node_spread * 100,
         f"jitter_linear_ps_{tag}": estimate.frequency_domain * 1e12,
         f"jitter_edges_ps_{tag}": estimate.time_domain * 1e12,
@@ -509,9 +514,10 @@ def report_point(estimate, found_isf, dac_noise, hz_per_amp):
     }
 
 
-def noise_estimate(found, header, netlist, folder, timer, vdd, corner):
+def noise_estimate(found, header, netlist, folder, timer, vdd, corner, kick_step):
     """The noise estimate at every lock point: its figures, and a record of each point's spectra."""
-    points, sensitivity, nodes, dacs, edge_noise = noise_runs(found, header, netlist, folder, timer)
+    points, sensitivity, nodes, dacs, edge_noise = noise_runs(found, header, netlist, folder, timer, kick_step)
+    print(f"# kick transients at a maximum step of {kick_step * 1e12:g} ps")
     print("# edge sources (white, a sample): " + ", ".join(
         f"{name} {edge_noise[name] * 1e15:.1f} fs" for name in ("ref_buffer", "tdc_first_tap", "restorer", "prescaler")))
     figures, estimates = {}, []
@@ -519,6 +525,10 @@ def noise_estimate(found, header, netlist, folder, timer, vdd, corner):
         found_isf = sensitivity[point.ratio]
         estimate = estimate_point(found, point, found_isf, nodes[point.ratio], dacs[point.ratio], edge_noise, vdd)
         figures |= report_point(estimate, found_isf, dacs[point.ratio], jitter.hz_per_amp(found, point))
+        print(f"# N {point.ratio} frozen points: the ring's {devnoise.SAMPLES} and the integral DAC's found their "
+              f"operating points, bias lines ({', '.join(devnoise.CHECKED)}) within "
+              f"{nodes[point.ratio].start_gap * 1e3:.2f} and {dacs[point.ratio]['start_gap'] * 1e3:.2f} mV of the transient's")
+        figures[f"frozen_start_gap_mv_n{point.ratio}"] = max(nodes[point.ratio].start_gap, dacs[point.ratio]["start_gap"]) * 1e3
         estimates.append(estimate)
         write_spectra(Path(folder) / f"noise_n{point.ratio}.json", corner, estimate)
 
@@ -655,7 +665,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--fit", default="measure",
                         help="'measure' (the sign-off) or a fitted set of this corner to start from, by hand")
+    parser.add_argument("--kick-step", type=float, default=isf.STEP,
+                        help="maximum step in seconds of the ISF's kick transients")
     arguments = parser.parse_args()
+    if not 0.1e-12 <= arguments.kick_step <= 5e-12:
+        parser.error(f"a kick step of {arguments.kick_step:g} s is outside 0.1 to 5 ps")
     spice.background()
     spice.account()
     wall = time.monotonic()
@@ -707,7 +721,8 @@ def main():
     failed = False
     noise_wall = time.monotonic()
     try:
-        for name, value in noise_estimate(found, header, netlist, folder, timer, vdd, corner).items():
+        for name, value in noise_estimate(found, header, netlist, folder, timer, vdd, corner,
+                                                 arguments.kick_step).items():
             print(f"{name} = {value:.6g}")
     except (spice.SimulationError, ValueError) as problem:
         log(f"model: the noise estimate failed: {problem}")

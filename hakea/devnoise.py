@@ -116,6 +116,63 @@ def read_raw(path):
     return [(name, table[:, k].copy()) for k, name in enumerate(names)]
 
 
+# Node voltages of a transient
+
+def snapshot(vectors, moments, average=False):
+    """({node: voltage} at each moment, and with `average` {node: mean} from the first moment to
+    the last plus one spacing) from a raw file's vectors (name, values) whose first is time.
+    Only node voltages are read: device-internal nodes (with '#') and branch currents are left
+    out."""
+    if not vectors or vectors[0][0].lower() != "time":
+        raise ValueError("the node record has no time vector first")
+    time = np.asarray(vectors[0][1], dtype=float)
+    keep = later_of_repeats(time)
+    time = time[keep]
+    moments = np.atleast_1d(np.asarray(moments, dtype=float))
+    if moments.size == 0 or not np.all(np.isfinite(moments)):
+        raise ValueError("no moment to read the nodes at")
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise ValueError(f"the node record, {time[0]:.4g} to {time[-1]:.4g} s, does not span the moments asked for")
+    window = None
+    if average:
+        if moments.size < 2 or np.any(np.diff(moments) <= 0):
+            raise ValueError("an average needs two or more moments in order")
+        end = moments[-1] + float(np.mean(np.diff(moments)))
+        if end > time[-1]:
+            raise ValueError(f"the node record ends at {time[-1]:.4g} s, before the average's end at {end:.4g} s")
+        inside = time[(time > moments[0]) & (time < end)]
+        window = np.concatenate([[moments[0]], inside, [end]])
+    at, means = [{} for _ in moments], {}
+    for name, values in vectors[1:]:
+        match = re.fullmatch(r"v\(([^)#]+)\)", name.lower())
+        if not match:
+            continue
+        values = np.asarray(values, dtype=float)[keep]
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} holds a value that is not finite")
+        for point, moment in zip(at, moments):
+            point[match[1]] = float(np.interp(moment, time, values))
+        if window is not None:
+            means[match[1]] = float(np.trapezoid(np.interp(window, time, values), window) / (window[-1] - window[0]))
+    if not at[0]:
+        raise ValueError("the node record holds no node voltage")
+    return tuple(at), (means if window is not None else None)
+
+
+def nodeset_lines(voltages, held=(), present=lambda node: True):
+    """.nodeset lines, eight nodes a line, that start an operating point at the given voltages,
+    leaving out the held nodes and those for which `present` is false."""
+    skip = {node.lower() for node in held} | {"0", "gnd"}
+    chosen = sorted((node, value) for node, value in voltages.items() if node not in skip and present(node))
+    if not chosen:
+        raise ValueError("no node voltage to start from")
+    for node, value in chosen:
+        if not math.isfinite(value):
+            raise ValueError(f"the start voltage of {node} is not finite")
+    return [".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in chosen[k:k + 8])
+            for k in range(0, len(chosen), 8)]
+
+
 # Device contributions
 
 def contributions(vectors):
@@ -301,31 +358,67 @@ def cycle_samples(time, waves, end, count=SAMPLES):
 
 # Decks
 
-def _frozen_deck(header, netlist, band, code, held, outputs, name):
-    """The flat oscillator with the given nodes held by sources named Vh<node> and a reading
-    source s<node> of the current through each, for the nodes in outputs."""
-    lines = [f"* {name}", f".include {header}", f".include {netlist}", ".options rshunt=1e9 noopiter",
-             "Vdd vdd 0 {vdd}"]
+SUM = "sum"
+OUTPUTS = HELD + (SUM,)
+
+
+def _frozen_deck(header, netlist, band, code, held, outputs, name, start):
+    """The flat oscillator with the given nodes held by sources named Vh<node>, a reading source
+    s<node> of the current through each of the outputs, and with two or more outputs a reading
+    source ssum of their sum. Every other node starts at its voltage in `start`, so that the
+    operating point begins at the running state (from the bias's running levels alone, gmin
+    stepping once fell to the beta multiplier's state without current)."""
+    lines = [f"* {name}", f".include {header}", f".include {netlist}", ".options rshunt=1e9", "Vdd vdd 0 {vdd}"]
     lines += ringdeck.oscillator_lines(band, code, loads=False)
     lines += [f"Vh{node} {node} 0 {value:.9g}" for node, value in held.items()]
     for node in outputs:
         lines += [f"Hs{node} s{node} 0 Vh{node} 1", f"Iin{node} 0 {node} dc 0 ac 1"]
-    lines.append(ringdeck.op_start()[0])
+    if len(outputs) > 1:
+        chain = [f"sum{k}" for k in range(1, len(outputs))] + [f"s{SUM}"]
+        below = "0"
+        for node, above in zip(outputs, chain):
+            lines.append(f"H{above} {above} {below} Vh{node} 1")
+            below = above
+    lines += nodeset_lines(start, list(held) + ["vdd"], ringdeck.without_loads)
     return lines
 
 
-def _noise_lines(node, raw, per_decade=PER_DECADE):
-    return [f"noise v(s{node}) Iin{node} dec {per_decade} {LOWEST:g} {HIGHEST:g} 1",
+# bias lines whose operating point is compared with the transient's: nbias at the beta
+# multiplier's zero-current state is the failure that the start guards against
+CHECKED = ("nbias", "pbias", "xidac.pc")
+
+
+def _op_check():
+    return ["op"] + [f"let start_{k} = v({node})" for k, node in enumerate(CHECKED)] + [
+        "print " + " ".join(f"start_{k}" for k in range(len(CHECKED))), "destroy all"]
+
+
+def start_gap(log, start):
+    """Largest difference in volts between a frozen deck's operating point and its start over
+    the checked bias lines."""
+    found = spice.need(spice.values(log), *(f"start_{k}" for k in range(len(CHECKED))))
+    missing = [node for node in CHECKED if node not in start]
+    if missing:
+        raise ValueError(f"the start holds no voltage of {', '.join(missing)}")
+    return max(abs(value - start[node]) for value, node in zip(found, CHECKED))
+
+
+def _noise_lines(node, raw, per_decade=PER_DECADE, source=None):
+    return [f"noise v(s{node}) Iin{source or node} dec {per_decade} {LOWEST:g} {HIGHEST:g} 1",
             "setplot noise1", f"write {raw}", "destroy all"]
 
 
-def _read_group_spectra(path, group_of=ringdeck.group_of):
+def _read_devices(path):
     if not Path(path).is_file():
         raise spice.SimulationError(f"{path} was not written")
     try:
-        frequency, devices = contributions(read_raw(path))
+        return contributions(read_raw(path))
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
+
+
+def _read_group_spectra(path, group_of=ringdeck.group_of):
+    frequency, devices = _read_devices(path)
     return frequency, by_group(devices, group_of)
 
 
@@ -340,40 +433,133 @@ def _sample(sample, index):
     return values
 
 
-def ring_nodes(header, netlist, folder, name, band, code, samples, frequency_hz):
-    """Short-circuit noise current into each ring node at each bias point of the cycle.
+# A device whose noise reaches a held node with less than this share of the power that it puts
+# into its main node is left out there. In the ring's decks the leaks through gate and junction
+# capacitance sit at 1e-5 of it and below.
+SIGNIFICANT = 1e-3
+# a correlation read further than this outside -1 to +1 is a sum that does not fit its outputs
+CORRELATION_SLACK = 0.2
 
-    Returns one dict a sample: {"phase": phase, "n1": {group: Source, ..., "total": Source},
-    "n2": ..., "n3": ...}. White is at frequency_hz, in A^2/Hz, and flicker is K in A^2."""
-    if len(samples) != SAMPLES:
-        raise ValueError(f"{len(samples)} samples, {SAMPLES} expected")
+
+def output_correlations(amplitudes, summed):
+    """Each output's correlation with one device's largest output: 1 for the largest, the real
+    part of the coherence for one other output above SIGNIFICANT of its power, and 0 for the rest.
+
+    amplitudes has shape (outputs, ...) in A/sqrt(Hz) over any points and frequencies, summed the
+    amplitude of all outputs' sum over the same, from which the cross term follows. A current
+    between two held nodes leaves one and enters the other, so its sum cancels: -1. A device that
+    reaches its nodes through capacitance reads between. Three outputs or more can't be told
+    apart by one sum, and fail."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    summed = np.asarray(summed, dtype=float)
+    if amplitudes.ndim < 1 or summed.shape != amplitudes.shape[1:]:
+        raise ValueError(f"the sum has shape {summed.shape}, the outputs {amplitudes.shape}")
+    power = np.sum(amplitudes.reshape(amplitudes.shape[0], -1) ** 2, axis=1)
+    found = np.zeros(power.size)
+    if not np.any(power > 0):
+        return found
+    main = int(np.argmax(power))
+    found[main] = 1.0
+    others = [k for k in range(power.size) if k != main and power[k] >= SIGNIFICANT * power[main]]
+    if not others:
+        return found
+    if len(others) > 1:
+        raise ValueError(f"noise reaches {len(others) + 1} held nodes, whose correlations one sum can't tell apart")
+    other = others[0]
+    cross = float(np.sum(summed ** 2 - np.sum(amplitudes ** 2, axis=0)) / 2)
+    scale = float(np.sum(amplitudes[main] * amplitudes[other]))
+    correlation = cross / scale if scale > 0 else math.nan
+    if not abs(correlation) <= 1 + CORRELATION_SLACK:
+        raise ValueError(f"the sum gives a correlation of {correlation:.3g} between two outputs, outside -1 to +1")
+    found[other] = float(np.clip(correlation, -1.0, 1.0))
+    return found
+
+
+class RingNoise(NamedTuple):
+    """Each device's short-circuit noise into the held nodes (n1, n2, n3, vring) at each bias
+    point: white in A^2/Hz at the ring's frequency and flicker K in A^2, shape (points,
+    devices, 4), with each output's correlation (devices, 4) near the ring's frequency and in the
+    flicker band, and each device's group. start_gap is the largest difference of a frozen
+    point's bias lines from the transient's (volts)."""
+
+    phases: np.ndarray
+    devices: tuple
+    groups: tuple
+    white_correlation: np.ndarray
+    flicker_correlation: np.ndarray
+    white: np.ndarray
+    flicker: np.ndarray
+    start_gap: float
+
+
+# The integral DAC and the bias reach the ring through vring, and their noise is taken with the
+# loop's own spectrum there (integral_dac), so the ring's decks leave them out. The controls are
+# the deck's 50 ohm drives, which stand in for the logic's outputs.
+LEFT_OUT = ("idac", "bias", "controls")
+
+
+def ring_nodes(header, netlist, folder, name, band, code, samples, frequency_hz, starts):
+    """Noise of every device into the ring's nodes and its supply at each bias point of the cycle.
+
+    samples hold each point's phase and the held voltages of n1, n2, n3 and vring, starts every
+    node's voltage at the same instants of the transient, which each point's deck starts from.
+    Returns a RingNoise."""
+    if len(samples) != SAMPLES or len(starts) != SAMPLES:
+        raise ValueError(f"{len(samples)} samples and {len(starts)} starts, {SAMPLES} of each expected")
     points = [_sample(sample, k) for k, sample in enumerate(samples)]
     frequency_hz = float(frequency_hz)
     if not LOWEST < frequency_hz < HIGHEST:
         raise ValueError(f"the ring's frequency {frequency_hz:.4g} Hz is outside the noise sweep")
     folder = Path(folder)
 
-    lines = _frozen_deck(header, netlist, band, code, {node: points[0][node] for node in HELD}, NODES, name)
-    lines += [".control", "set filetype=binary"]
-    for k, point in enumerate(points):
-        lines += [f"alter vh{node} dc = {point[node]:.9g}" for node in HELD]
-        for node in NODES:
-            lines += _noise_lines(node, f"{name}_{k}_{node}.raw")
-    lines += [".endc", ".end"]
-    for k in range(len(points)):
-        for node in NODES:
-            (folder / f"{name}_{k}_{node}.raw").unlink(missing_ok=True)
-    spice.run("\n".join(lines) + "\n", folder, name, minutes=5)
+    # one deck a point, each with its own start
+    spectra, gaps = [], []
+    for k, (point, start) in enumerate(zip(points, starts)):
+        lines = _frozen_deck(header, netlist, band, code, {node: point[node] for node in HELD}, HELD, f"{name}_{k}", start)
+        lines += [".control", "set filetype=binary"] + _op_check()
+        raws = {output: folder / f"{name}_{k}_{output}.raw" for output in OUTPUTS}
+        for output, raw in raws.items():
+            raw.unlink(missing_ok=True)
+            lines += _noise_lines(output, raw.name, source="n1" if output == SUM else None)
+        lines += [".endc", ".end"]
+        gaps.append(start_gap(spice.run("\n".join(lines) + "\n", folder, f"{name}_{k}", minutes=1), start))
+        spectra.append({output: _read_devices(raw) for output, raw in raws.items()})
+        for raw in raws.values():
+            raw.unlink()
 
-    results = []
-    for k, point in enumerate(points):
-        entry = {"phase": point["phase"]}
-        for node in NODES:
-            frequency, groups = _read_group_spectra(folder / f"{name}_{k}_{node}.raw")
-            sources = {group: white_and_flicker(frequency, spectrum, frequency_hz) for group, spectrum in groups.items()}
-            entry[node] = sources | {TOTAL: total(sources.values())}
-        results.append(entry)
-    return results
+    frequency = spectra[0][HELD[0]][0]
+    for entry in spectra:
+        for found, _ in entry.values():
+            if found.shape != frequency.shape or not np.allclose(found, frequency):
+                raise ValueError(f"{name}: the noise runs do not share one frequency sweep")
+    devices = sorted({device for entry in spectra for _, found in entry.values() for device in found
+                      if ringdeck.group_of(device) not in LEFT_OUT})
+    if not devices:
+        raise ValueError(f"{name}: no device of the ring's blocks in the noise runs")
+    zero = np.zeros_like(frequency)
+    amplitude = np.array([[[entry[output][1].get(device, zero) for output in OUTPUTS] for device in devices]
+                          for entry in spectra])
+
+    # correlations within half a decade of the ring's frequency, and over the flicker band
+    near = np.abs(np.log10(frequency / frequency_hz)) <= 0.5
+    low = (frequency >= FLICKER_BAND[0]) & (frequency <= FLICKER_BAND[1])
+    shape = (len(devices), len(HELD))
+    white_correlation, flicker_correlation = np.zeros(shape), np.zeros(shape)
+    white, flicker = np.zeros((SAMPLES, *shape)), np.zeros((SAMPLES, *shape))
+    for d, device in enumerate(devices):
+        outputs = np.moveaxis(amplitude[:, d, :len(HELD)], 1, 0)
+        try:
+            white_correlation[d] = output_correlations(outputs[..., near], amplitude[:, d, len(HELD)][..., near])
+            flicker_correlation[d] = output_correlations(outputs[..., low], amplitude[:, d, len(HELD)][..., low])
+        except ValueError as error:
+            raise ValueError(f"{name}, {device}: {error}") from None
+        for o in range(len(HELD)):
+            for k in range(SAMPLES):
+                source = white_and_flicker(frequency, amplitude[k, d, o] ** 2, frequency_hz)
+                white[k, d, o], flicker[k, d, o] = source.white, source.flicker
+    groups = tuple(ringdeck.group_of(device) for device in devices)
+    return RingNoise(np.array([point["phase"] for point in points]), tuple(devices), groups, white_correlation,
+                     flicker_correlation, white, flicker, max(gaps))
 
 
 # Integral DAC and bias
@@ -399,12 +585,14 @@ def dac_group(device):
     raise ValueError(f"{device} belongs to no integral DAC group")
 
 
-def integral_dac(header, netlist, folder, name, band, code, vring):
+def integral_dac(header, netlist, folder, name, band, code, vring, start):
     """Noise current into the ring supply, held at vring, from the integral DAC and the bias.
 
-    Returns {group: Source} for DAC_GROUPS and total, each group's white being its flat level
-    below its pole (lowpass_fit), with the poles in Hz under "pole_hz" and under "spectrum" the
-    pair (frequency, {group: A^2/Hz array}, total included). The ring's own devices are counted at
+    Every other node starts at its voltage in `start`, the running cycle's average. Returns
+    {group: Source} for DAC_GROUPS and total, each group's white being its flat level below its
+    pole (lowpass_fit), with the poles in Hz under "pole_hz" and under "spectrum" the pair
+    (frequency, {group: A^2/Hz array}, total included), and under "start_gap" the largest
+    difference in volts of its bias lines from the start. The ring's own devices are counted at
     its nodes."""
     vring = float(vring)
     if not math.isfinite(vring) or vring <= 0:
@@ -412,10 +600,11 @@ def integral_dac(header, netlist, folder, name, band, code, vring):
     folder = Path(folder)
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    lines = _frozen_deck(header, netlist, band, code, {"vring": vring}, ("vring",), name)
+    lines = _frozen_deck(header, netlist, band, code, {"vring": vring}, ("vring",), name, start)
     # The loop integrates this spectrum through its poles, so it is read finely.
-    lines += [".control", "set filetype=binary"] + _noise_lines("vring", raw.name, DAC_PER_DECADE) + [".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, name, minutes=2)
+    lines += [".control", "set filetype=binary"] + _op_check() + _noise_lines("vring", raw.name, DAC_PER_DECADE)
+    lines += [".endc", ".end"]
+    gap = start_gap(spice.run("\n".join(lines) + "\n", folder, name, minutes=2), start)
 
     frequency, groups = _read_group_spectra(raw, lambda device: dac_group(device) or "elsewhere")
     groups.pop("elsewhere", None)
@@ -428,7 +617,7 @@ def integral_dac(header, netlist, folder, name, band, code, vring):
         sources[group] = Source(white, coefficient)
     sources[TOTAL] = total(sources.values())
     groups[TOTAL] = sum(groups.values())
-    return sources | {"pole_hz": poles, "spectrum": (frequency, groups)}
+    return sources | {"pole_hz": poles, "spectrum": (frequency, groups), "start_gap": gap}
 
 
 # Edge jitter
@@ -560,24 +749,28 @@ def _bench_edges(header, netlist, folder, name, circuit, stop, spec):
     folder = Path(folder)
     stages = [(edge, *stage) for edge, (_, edge_stages) in spec.items() for stage in edge_stages]
     nodes = list(dict.fromkeys(node for _, output, inputs, _ in stages for node in (output, *inputs)))
-    saved = ["vdd"] + nodes
-    vectors = " ".join(f"v({node})" for node in saved)
     head = [f"* {name}", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}"] + circuit
 
-    waves_file = folder / f"{name}_tran.txt"
-    waves_file.unlink(missing_ok=True)
-    deck = head + [".options method=trap rshunt=1e9", f".tran {EDGE_STEP} {stop:.5e} 0 {EDGE_STEP}", f".save {vectors}",
-                   ".control", "run", f"wrdata {waves_file.name} {vectors}", ".endc", ".end"]
+    # transient, every node written for the frozen decks' start
+    record = folder / f"{name}_tran.raw"
+    record.unlink(missing_ok=True)
+    deck = head + [".options method=trap rshunt=1e9", f".tran {EDGE_STEP} {stop:.5e} 0 {EDGE_STEP}", ".save all",
+                   ".control", "set filetype=binary", "run", f"write {record.name}", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, f"{name}_tran", minutes=1)
-    columns = spice.wrdata(waves_file)
-    if len(columns) != len(saved):
-        raise spice.SimulationError(f"{waves_file}: {len(columns)} vectors, {len(saved)} saved")
-    time = columns[0][0]
+    if not record.is_file():
+        raise spice.SimulationError(f"{record} was not written")
+    vectors = read_raw(record)
+    table = {vector_name.lower(): values for vector_name, values in vectors}
+    time = np.asarray(vectors[0][1], dtype=float)
     if time[-1] < stop * 0.999:
         raise spice.SimulationError(f"{name}_tran stopped at {time[-1]:.4g} s of {stop:.4g} s")
     keep = later_of_repeats(time)
     time = time[keep]
-    wave = {node: column[1][keep] for node, column in zip(saved, columns)}
+    wave = {}
+    for node in ["vdd"] + nodes:
+        if f"v({node})" not in table:
+            raise spice.SimulationError(f"{record} holds no v({node})")
+        wave[node] = np.asarray(table[f"v({node})"], dtype=float)[keep]
     vdd = float(np.median(wave["vdd"]))
 
     # crossings, each chain's last stage first
@@ -587,29 +780,28 @@ def _bench_edges(header, netlist, folder, name, circuit, stop, spec):
         for output, _, rising in reversed(edge_stages):
             moments[output], ramps[output] = _edge_times(time, wave[output], vdd, end if chain else stop, rising)
             end = moments[output]
+    starts, _ = snapshot(vectors, [moments[output] for _, output, _, _ in stages])
+    record.unlink()
 
-    # frozen at each stage's crossing
+    # frozen at each stage's crossing, every other node started where the transient had it
     label = {node: f"h{k}" for k, node in enumerate(nodes)}
     # 1 Mohm on every node of the TDC's bench: at ss_hot its gate-load devices, whose drains,
     # sources and bulks all sit on vss, left the operating point singular at 1 Gohm. The shunts'
     # own noise, 4kT/R, is five decades below a stage's. Elsewhere 1 Mohm would load the
     # restorer's 2 Mohm self-bias, so those benches keep 1 Gohm.
     shunt = "1e6" if any(line.startswith("Xtdc ") for line in circuit) else "1e9"
-    frozen = head + [f".options rshunt={shunt} noopiter"]
-    first = moments[stages[0][1]]
-    frozen += [f"V{label[node]} {node} 0 {float(np.interp(first, time, wave[node])):.9g}" for node in nodes]
-    for _, output, _, _ in stages:
+    found = {}
+    for k, ((_, output, _, _), start) in enumerate(zip(stages, starts)):
+        frozen = head + [f".options rshunt={shunt}"]
+        frozen += [f"V{label[node]} {node} 0 {start[node]:.9g}" for node in nodes]
         frozen += [f"Hs{label[output]} s{label[output]} 0 V{label[output]} 1", f"Iin{label[output]} 0 {output} dc 0 ac 1"]
-    frozen.append(".control")
-    for k, (_, output, _, _) in enumerate(stages):
-        frozen += [f"alter v{label[node]} dc = {float(np.interp(moments[output], time, wave[node])):.9g}" for node in nodes]
+        frozen += nodeset_lines(start, nodes + ["vdd"])
         raw = folder / f"{name}_{k}.raw"
         raw.unlink(missing_ok=True)
-        frozen += ["op", f"let charging{k} = i(v{label[output]})", f"print charging{k}", "destroy all",
+        frozen += [".control", "op", f"let charging{k} = i(v{label[output]})", f"print charging{k}", "destroy all",
                    f"noise v(s{label[output]}) Iin{label[output]} dec {PER_DECADE} {LOWEST:g} {HIGHEST:g} 1",
-                   "setplot noise1", f"write {raw.name}", "destroy all"]
-    frozen += [".endc", ".end"]
-    found = spice.values(spice.run("\n".join(frozen) + "\n", folder, f"{name}_noise", minutes=0.5))
+                   "setplot noise1", f"write {raw.name}", "destroy all", ".endc", ".end"]
+        found |= spice.values(spice.run("\n".join(frozen) + "\n", folder, f"{name}_noise_{k}", minutes=0.5))
 
     pieces = {edge: [] for edge in spec}
     for k, (edge, output, _, _) in enumerate(stages):

@@ -25,7 +25,6 @@ F_REF = 250e6
 JITTER_LOW = 1e4
 JITTER_HIGH = 125e6
 GRID_POINTS = 2001
-NODES = 3
 
 
 # Input checks
@@ -107,23 +106,45 @@ class Ring:
         return self.white / f ** 2 + self.flicker / f ** 3
 
 
-def ring_source(h_by_node, white_by_node, flicker_by_node):
-    """The ring's phase noise from its three nodes, each with sensitivity h (rad/C), white current
-    density (A^2/Hz) and flicker coefficient K (A^2, density K/f) at points evenly spread over one
-    cycle. Each argument has shape (3, points). The nodes' sources are independent."""
-    h = _array(h_by_node, "h_by_node")
-    white = _array(white_by_node, "white_by_node", negative=False)
-    flicker = _array(flicker_by_node, "flicker_by_node", negative=False)
-    if h.ndim != 2 or h.shape[0] != NODES or h.shape[1] < 4:
-        raise ValueError(f"h_by_node must have shape ({NODES}, points) with at least 4 points, got {h.shape}")
-    for name, array in (("white_by_node", white), ("flicker_by_node", flicker)):
-        if array.shape != h.shape:
-            raise ValueError(f"{name} has shape {array.shape}, h_by_node has {h.shape}")
+def device_source(h, white, flicker, white_correlation, flicker_correlation=None):
+    """The ring's phase noise from its devices' currents into the held nodes.
 
-    per_node_white = np.mean(h ** 2 * white, axis=1)
-    per_node_flicker = np.mean(h * np.sqrt(flicker), axis=1) ** 2
+    h (nodes, points) is each node's sensitivity in rad/C at points evenly spread over a cycle,
+    white (points, devices, nodes) a device's current density into each node in A^2/Hz and
+    flicker its flicker coefficient K in A^2 (density K/f). A device's correlations (devices,
+    nodes) give 1 at its main node and at most one other node's correlation with it. A device
+    between vring and n1 puts one current into both (-1), so it acts through h_n1 - h_vring.
+    flicker_correlation, in the flicker band, defaults to white_correlation. Devices are
+    independent and add as powers. Flicker moves slowly against the cycle, so it acts through
+    the cycle's mean of each device's weighted amplitude."""
+    h = _array(h, "h")
+    white = _array(white, "white", negative=False)
+    flicker = _array(flicker, "flicker", negative=False)
+    white_correlation = _array(white_correlation, "white_correlation")
+    flicker_correlation = white_correlation if flicker_correlation is None else _array(flicker_correlation,
+                                                                                       "flicker_correlation")
+    if h.ndim != 2 or h.shape[1] < 4:
+        raise ValueError(f"h must have shape (nodes, points) with at least 4 points, got {h.shape}")
+    nodes, points = h.shape
+    for name, array in (("white", white), ("flicker", flicker)):
+        if array.ndim != 3 or array.shape[0] != points or array.shape[2] != nodes:
+            raise ValueError(f"{name} has shape {array.shape}, not ({points}, devices, {nodes})")
+    for name, array in (("white_correlation", white_correlation), ("flicker_correlation", flicker_correlation)):
+        if flicker.shape != white.shape or array.shape != white.shape[1:]:
+            raise ValueError(f"white {white.shape}, flicker {flicker.shape} and {name} {array.shape} do not match")
+        if np.any(np.abs(array) > 1) or np.any(np.sum(array != 0, axis=1) > 2) or np.any(np.sum(array == 1, axis=1) < 1):
+            raise ValueError(f"{name} needs 1 at each device's main node and at most one other within -1 to +1")
+
+    # The correlated part adds as amplitudes and the rest of each node's current as power.
+    def power(amplitude, correlation):
+        shared = np.sum(correlation[None] * amplitude, axis=-1)
+        return shared ** 2 + np.sum((1 - correlation[None] ** 2) * amplitude ** 2, axis=-1)
+
+    weight = h.T[:, None, :]
+    white_power = power(weight * np.sqrt(white), white_correlation)
+    flicker_power = power(np.mean(weight * np.sqrt(flicker), axis=0, keepdims=True), flicker_correlation)
     scale = (2 * math.pi) ** 2
-    return Ring(float(np.sum(per_node_white)) / scale, float(np.sum(per_node_flicker)) / scale)
+    return Ring(float(np.sum(np.mean(white_power, axis=0))) / scale, float(np.sum(flicker_power)) / scale)
 
 
 def current_source(hz_per_amp, white, flicker):

@@ -79,3 +79,20 @@ def group_of(device):
     if parts[-1] in CONTROLS:
         return "controls"
     return "other"
+
+
+def _nets(line):
+    words = line.split()
+    return words[1:-1] if words[0][0] in "Xx" else words[1:3]
+
+
+# what exists only with the loads behind the restorers
+LOAD_INSTANCES = {line.split()[0].lower() for line in LOADS if line[0] in "Xx"}
+LOAD_NETS = ({net.lower() for line in LOADS for net in _nets(line)}
+             - {net.lower() for line in BLOCKS + control_lines(0, 0) for net in _nets(line)} - {"vdd"})
+
+
+def without_loads(node):
+    """Whether a node of the loaded oscillator is also in a deck without its loads."""
+    node = node.lower()
+    return node.split(".")[0] not in LOAD_INSTANCES and node not in LOAD_NETS

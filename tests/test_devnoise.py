@@ -171,11 +171,36 @@ def test_cycle_samples_of_a_three_phase_wave():
 
 def test_ring_nodes_refuses_bad_samples(tmp_path):
     sample = {"phase": 0, "n1": 0.1, "n2": 0.2, "n3": 0.3, "vring": 0.38}
+    start = {"xbias.pg": 0.28}
     with pytest.raises(ValueError, match="15 samples"):
-        devnoise.ring_nodes("h", "n", tmp_path, "ring", 2, 556, [sample] * 15, 6e9)
+        devnoise.ring_nodes("h", "n", tmp_path, "ring", 2, 556, [sample] * 15, 6e9, [start] * 15)
+    with pytest.raises(ValueError, match="15 starts"):
+        devnoise.ring_nodes("h", "n", tmp_path, "ring", 2, 556, [sample] * 16, 6e9, [start] * 15)
     broken = [sample] * 15 + [{key: value for key, value in sample.items() if key != "vring"}]
     with pytest.raises(ValueError, match="sample 15"):
-        devnoise.ring_nodes("h", "n", tmp_path, "ring", 2, 556, broken, 6e9)
+        devnoise.ring_nodes("h", "n", tmp_path, "ring", 2, 556, broken, 6e9, [start] * 16)
+
+
+# Correlation of one device's outputs
+
+@pytest.mark.parametrize("summed, expected", [(1.0, -1.0), (3.0, 1.0), (math.sqrt(5), 0.0), (math.sqrt(7), 0.5)])
+def test_correlation_of_two_outputs_from_their_sum(summed, expected):
+    amplitudes = np.array([[2.0, 2.0], [0.0, 0.0], [1.0, 1.0], [1e-3, 1e-3]])
+    found = devnoise.output_correlations(amplitudes, np.full(2, summed))
+    assert found == pytest.approx([1.0, 0.0, expected, 0.0], abs=1e-6)
+    # the larger output is the main one, whichever comes first
+    swapped = devnoise.output_correlations(amplitudes[[2, 1, 0, 3]], np.full(2, summed))
+    assert swapped == pytest.approx([expected, 0.0, 1.0, 0.0], abs=1e-6)
+
+
+def test_correlation_that_cannot_be_read_fails():
+    with pytest.raises(ValueError, match="3 held nodes"):
+        devnoise.output_correlations(np.array([[2.0], [1.0], [1.0], [0.0]]), np.array([4.0]))
+    with pytest.raises(ValueError, match="outside -1 to"):
+        devnoise.output_correlations(np.array([[2.0], [1.0], [0.0], [0.0]]), np.array([10.0]))
+    with pytest.raises(ValueError, match="shape"):
+        devnoise.output_correlations(np.array([[2.0], [1.0]]), np.array([1.0, 2.0]))
+    assert not devnoise.output_correlations(np.zeros((4, 3)), np.zeros(3)).any()
 
 
 # Edges
@@ -230,3 +255,78 @@ def test_held_resistor_reads_its_thermal_noise(tmp_path, ngspice_tools):
     expected = 4 * BOLTZMANN * 300.15 / ohms
     assert devnoise.density_at(frequency, groups["ring"], 6e9) == pytest.approx(expected, rel=0.01)
     assert devnoise.white_and_flicker(frequency, groups["ring"], 6e9) == pytest.approx((expected, 0), rel=0.01)
+
+
+# Frozen decks start from the transient
+
+LATCH = """* latch {name}
+.model nch nmos level=1 vto=0.4 kp=200u
+.model pch pmos level=1 vto=-0.4 kp=100u
+.subckt inv in out vdd
+Mp out in vdd vdd pch w=2u l=0.5u
+Mn out in 0 0 nch w=1u l=0.5u
+.ends
+.subckt cell q vdd
+Xa q mid vdd inv
+Xb mid q vdd inv
+.ends
+Vdd vdd 0 1.2
+Xlatch q vdd cell
+{body}
+.end
+"""
+
+
+def test_frozen_deck_starts_every_node_from_the_transient(tmp_path, ngspice_tools):
+    # A kick sets the latch with q high. Started from the transient's nodes, the operating point
+    # finds that state; started from nothing, it finds the latch's balanced point.
+    kick = "Ikick 0 q pulse(0 200u 1n 0.1n 0.1n 1n)\n.ic v(q)=0 v(xlatch.mid)=1.2\n"
+    transient = kick + ".tran 10p 5n\n.save all\n.control\nset filetype=binary\nrun\nwrite latch.raw\n.endc"
+    spice.run(LATCH.format(name="transient", body=transient), tmp_path, "transient", minutes=0.5)
+    (start,), _ = devnoise.snapshot(devnoise.read_raw(tmp_path / "latch.raw"), [4.5e-9])
+    assert set(start) == {"vdd", "q", "xlatch.mid"}
+    lines = devnoise.nodeset_lines(start, ["vdd"])
+    assert " ".join(lines).split()[1:] == [f"v(q)={start['q']:.9g}", f"v(xlatch.mid)={start['xlatch.mid']:.9g}"]
+
+    found = {}
+    for label, nodeset in (("started", "\n".join(lines)), ("bare", "")):
+        body = nodeset + "\n.control\nop\nlet q = v(q)\nlet mid = v(xlatch.mid)\nprint q mid\n.endc"
+        log = spice.run(LATCH.format(name=label, body=body), tmp_path, label, minutes=0.5)
+        found[label] = spice.values(log)
+    assert found["started"]["q"] > 1.1 and found["started"]["mid"] < 0.1
+    assert 0.2 < found["bare"]["q"] < 1.0
+
+
+def test_frozen_ring_deck_sets_every_node_but_the_held_and_the_loads():
+    start = {"n1": 0.1, "vring": 0.38, "vdd": 0.7, "xbias.pg": 0.281, "xbias.xfilter.mid": 0.5, "xidac.pc": 0.23,
+             "xring.xs1.x": 0.2, "pre_out": 0.7, "xpre.q2": 0.1, "clk_div": 0.6}
+    lines = devnoise._frozen_deck("h.spice", "c.spice", 2, 556, {"n1": 0.1, "vring": 0.38}, ("n1", "vring"), "f", start)
+    set_nodes = dict(pair.split("=") for line in lines if line.startswith(".nodeset") for pair in line.split()[1:])
+    assert set_nodes == {f"v({node})": f"{start[node]:.9g}"
+                         for node in ("xbias.pg", "xbias.xfilter.mid", "xidac.pc", "xring.xs1.x", "clk_div")}
+    assert not any("noopiter" in line for line in lines)
+    assert "Vhn1 n1 0 0.1" in lines and "Vhvring vring 0 0.38" in lines
+    with pytest.raises(ValueError, match="not finite"):
+        devnoise.nodeset_lines({"q": math.nan})
+    with pytest.raises(ValueError, match="no node voltage"):
+        devnoise.nodeset_lines({"q": 0.1}, ["q"])
+
+
+def test_snapshot_reads_nodes_at_moments_and_refuses_what_it_cannot():
+    time = np.linspace(0, 1e-9, 101)
+    vectors = [("time", time), ("v(a)", 2e9 * time), ("v(x.b)", np.full_like(time, 0.3)), ("v(x.m#int)", time),
+               ("i(vdd)", time)]
+    (first, second), average = devnoise.snapshot(vectors, [0.25e-9, 0.5e-9], average=True)
+    assert first == pytest.approx({"a": 0.5, "x.b": 0.3}) and second["a"] == pytest.approx(1.0)
+    assert average == pytest.approx({"a": 1.0, "x.b": 0.3})
+    later, none = devnoise.snapshot(vectors, [0.6e-9, 0.2e-9])
+    assert later[0]["a"] == pytest.approx(1.2) and none is None
+    for moments in ([1.5e-9], [], [math.nan]):
+        with pytest.raises(ValueError):
+            devnoise.snapshot(vectors, moments)
+    with pytest.raises(ValueError, match="in order"):
+        devnoise.snapshot(vectors, [0.6e-9, 0.2e-9], average=True)
+    with pytest.raises(ValueError, match="no time"):
+        devnoise.snapshot(vectors[1:], [0.5e-9])
+    with pytest.raises(ValueError, match="not finite"):
+        devnoise.snapshot(vectors[:1] + [("v(a)", time * np.nan)], [0.5e-9])

@@ -11,24 +11,30 @@ FREQUENCY = 6e9
 PERIOD = 1 / FREQUENCY
 ISF_MEAN = 4e12
 ISF_SWING = 1.5e13
+VRING_MEAN = 1.6e13
+VRING_SWING = 2e12
 
 
 def true_isf(phase):
     return ISF_MEAN + ISF_SWING * np.cos(2 * np.pi * phase)
 
 
+def vring_isf(phase):
+    return VRING_MEAN + VRING_SWING * np.sin(2 * np.pi * phase)
+
+
 def ring_waveforms(plan, frequency=FREQUENCY, lags=(2 / 3, 1 / 3), shape=true_isf, halt_after=None,
-                   start_phase=0.3, step=0.25e-12):
+                   start_phase=0.3, step=0.25e-12, vring_shape=vring_isf):
     """Ideal sinusoidal nodes of a ring at `frequency` whose phase steps by shape(phase) * charge at
     each kick, the kick's phase measured from the rising zero crossing of n1 - n2."""
     time = np.arange(0, plan.stop + 5 * step, step)
     angle = 2 * np.pi * frequency * time + 2 * np.pi * start_phase
     steps = []
-    for kick, charge in zip(plan.times, plan.charges):
+    for kick, charge, node in zip(plan.times, plan.charges, plan.nodes):
         base = 2 * np.pi * (frequency * kick + start_phase) + sum(step_ for _, step_ in steps)
         # n1 - n2 rises through zero at an angle of pi/6 when n2 lags n1 by 2/3 of a period
         phase = ((base - np.pi / 6) / (2 * np.pi)) % 1.0
-        steps.append((kick, shape(phase) * charge))
+        steps.append((kick, (shape if node == "n1" else vring_shape)(phase) * charge))
     for kick, jump in steps:
         angle = angle + np.where(time >= kick, jump, 0.0)
     if halt_after is not None:
@@ -212,3 +218,75 @@ def test_a_run_without_its_end_mark_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         isf.run("h.spice", "n.spice", tmp_path, "isf", 2, 556, FREQUENCY)
 
+
+
+# Kicks into the ring's supply
+
+@pytest.fixture(scope="module")
+def with_vring():
+    plan = isf.full_plan(FREQUENCY)
+    columns, steps = ring_waveforms(plan)
+    return plan, columns, steps, isf.analyse(columns, plan)
+
+
+def test_full_plan_kicks_vring_after_n1():
+    first, plan = isf.plan(FREQUENCY), isf.full_plan(FREQUENCY)
+    assert plan.times[:len(first.times)] == first.times and plan.charges[:len(first.charges)] == first.charges
+    vring = [k for k, node in enumerate(plan.nodes) if node == "vring"]
+    assert vring == list(range(len(first.times), len(plan.times)))
+    assert len(vring) == isf.VRING_PHASES + len(isf.VRING_DOUBLED)
+    assert [plan.charges[k] for k in vring] == [isf.VRING_CHARGE] * isf.VRING_PHASES + [2 * isf.VRING_CHARGE] * 2
+    gaps = np.diff([plan.times[k] for k in vring]) / PERIOD
+    assert gaps.min() > isf.VRING_SKIP + 1
+    assert all(plan.skips[k] == isf.VRING_SKIP for k in vring)
+    assert plan.stop > plan.times[-1] + isf.VRING_SKIP * PERIOD
+
+
+def test_deck_writes_every_node_before_the_first_kick_and_kicks_vring():
+    plan = isf.full_plan(FREQUENCY)
+    text = isf.deck("/corner/header.spice", "/corner/cells.spice", 2, 556, plan, output="run.txt", nodes="all.raw")
+    assert ".save all" in text
+    order = [text.index(line) for line in ("stop when time > ", "run\n", "write all.raw", "delete all", "resume",
+                                           "wrdata run.txt")]
+    assert order == sorted(order)
+    stop = float(re.search(r"stop when time > (\S+)", text)[1])
+    assert stop == pytest.approx(plan.times[0] - plan.width / 2) and stop < plan.times[0] - plan.width / 2 + 1e-15
+    source = re.search(r"^Ikickvring 0 vring pwl\((.*)\)$", text, re.M)
+    values = np.array(source[1].split(), dtype=float).reshape(-1, 2)
+    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(
+        sum(charge for charge, node in zip(plan.charges, plan.nodes) if node == "vring"), rel=1e-4)
+
+
+def test_vring_isf_is_recovered_beside_n1s(with_vring, synthetic):
+    plan, _, _, result = with_vring
+    assert np.allclose(result.vring_h, vring_isf(result.vring_phases), rtol=0, atol=0.02 * VRING_MEAN)
+    assert isf.mean(result, "vring") == pytest.approx(VRING_MEAN, rel=0.02)
+    assert isf.rms(result, "vring") == pytest.approx(math.hypot(VRING_MEAN, VRING_SWING / math.sqrt(2)), rel=0.02)
+    assert result.vring_linearity == pytest.approx([2.0, 2.0], rel=0.02)
+    assert result.vring_charge == isf.VRING_CHARGE
+    assert np.allclose(result.h, synthetic[3].h, rtol=0, atol=0.01 * ISF_SWING)
+    with pytest.raises(ValueError, match="no kicks into vring"):
+        isf.at(synthetic[3], [0.5], "vring")
+    with pytest.raises(ValueError, match="no sensitivity"):
+        isf.at(result, [0.5], "n7")
+
+
+def test_bias_points_read_every_node_of_the_record(synthetic):
+    plan, columns, _, _ = synthetic
+    time = columns[0][0]
+    vectors = [("time", time), ("v(n1)", columns[0][1]), ("v(xbias.pg)", np.full_like(time, 0.28)),
+               ("v(xbias.xf.mid)", 0.5 + 1e9 * time), ("v(xring.np1#dnode)", np.ones_like(time)),
+               ("i(vdd)", np.ones_like(time))]
+    result = isf.analyse(columns, plan, vectors)
+    assert len(result.voltages) == len(result.samples) == 16
+    for voltages, sample in zip(result.voltages, result.samples):
+        assert set(voltages) == {"n1", "xbias.pg", "xbias.xf.mid"}
+        assert voltages["n1"] == pytest.approx(sample.n1, abs=1e-9)
+        assert voltages["xbias.pg"] == pytest.approx(0.28)
+    moments = (np.array([voltages["xbias.xf.mid"] for voltages in result.voltages]) - 0.5) / 1e9
+    assert np.diff(moments) == pytest.approx(np.full(15, 1 / result.frequency_hz / 16), rel=1e-6)
+    # a whole period's average of n1 is its sinusoid's middle, of the ramp its midpoint
+    assert result.average["n1"] == pytest.approx(0.35, abs=2e-3)
+    assert result.average["xbias.xf.mid"] == pytest.approx(0.5 + 1e9 * (moments[0] + 8 / 16 / result.frequency_hz), rel=1e-6)
+    with pytest.raises(ValueError, match="does not span"):
+        isf.analyse(columns, plan, [(name, values[time < plan.times[0] - 3 * PERIOD]) for name, values in vectors])

@@ -22,9 +22,14 @@ def approx(expected, rel=1e-6, abs=0.0):
     return pytest.approx(expected, rel=rel, abs=abs)
 
 
-def nodes(first, second=None, third=None):
-    zero = np.zeros(POINTS)
-    return np.array([first, zero if second is None else second, zero if third is None else third], dtype=float)
+def one(values, points=POINTS):
+    """(points, 1 device, 1 node) from one node's values over the cycle."""
+    return np.broadcast_to(np.asarray(values, dtype=float), (points,)).reshape(points, 1, 1)
+
+
+def single(h, white, flicker):
+    return phasenoise.device_source(np.broadcast_to(np.asarray(h, dtype=float), (POINTS,))[None, :], one(white),
+                                    one(flicker), np.ones((1, 1)))
 
 
 def edges_from(periods, f0=F0):
@@ -39,54 +44,109 @@ def s_x_of(ring, frequencies, f0=F0):
 
 def test_constant_sensitivity_gives_the_hand_figure():
     h, white, flicker = 3e12, 4e-24, 2e-17
-    ring = phasenoise.ring_source(nodes(np.full(POINTS, h)), nodes(np.full(POINTS, white)),
-                                  nodes(np.full(POINTS, flicker)))
+    ring = single(h, white, flicker)
     assert ring.white == approx(h ** 2 * white / (4 * math.pi ** 2), rel=1e-12)
     assert ring.flicker == approx(h ** 2 * flicker / (4 * math.pi ** 2), rel=1e-12)
 
-    doubled = phasenoise.ring_source(nodes(np.full(POINTS, h)), nodes(np.full(POINTS, 2 * white)),
-                                     nodes(np.full(POINTS, flicker)))
+    doubled = single(h, 2 * white, flicker)
     assert doubled.white == approx(2 * ring.white, rel=1e-12)
     assert doubled.flicker == approx(ring.flicker, rel=1e-12)
 
 
 def test_flicker_sees_only_the_mean_of_the_sensitivity():
     a, b, white, flicker = 1e12, 5e12, 3e-24, 7e-17
-    ring = phasenoise.ring_source(nodes(a + b * np.cos(PHASE)), nodes(np.full(POINTS, white)),
-                                  nodes(np.full(POINTS, flicker)))
+    ring = single(a + b * np.cos(PHASE), white, flicker)
     assert ring.flicker == approx(a ** 2 * flicker / (4 * math.pi ** 2), rel=1e-9)
     assert ring.white == approx((a ** 2 + b ** 2 / 2) * white / (4 * math.pi ** 2), rel=1e-9)
 
-    # a sensitivity that changes sign over the cycle cancels flicker but not white noise
+    # a sensitivity that changes sign over the cycle cancels one device's flicker but not its white noise
     square = np.where(np.arange(POINTS) < POINTS // 2, 2e12, -2e12)
-    balanced = phasenoise.ring_source(nodes(square), nodes(np.full(POINTS, white)), nodes(np.full(POINTS, flicker)))
+    balanced = single(square, white, flicker)
     assert balanced.flicker < 1e-20 * ring.flicker
     assert balanced.white == approx(4e24 * white / (4 * math.pi ** 2), rel=1e-12)
 
     # flicker present only where h is negative still counts, with the same weight as where it is positive
-    upper = nodes(square)
-    late = nodes(np.where(square < 0, flicker, 0.0))
-    early = nodes(np.where(square > 0, flicker, 0.0))
-    zero = np.zeros((3, POINTS))
-    assert phasenoise.ring_source(upper, zero, late).flicker == approx(
-        phasenoise.ring_source(upper, zero, early).flicker, rel=1e-12)
-    assert phasenoise.ring_source(upper, zero, late).flicker == approx(
-        (1e12 * math.sqrt(flicker)) ** 2 / (4 * math.pi ** 2), rel=1e-12)
+    late = single(square, 0.0, np.where(square < 0, flicker, 0.0))
+    early = single(square, 0.0, np.where(square > 0, flicker, 0.0))
+    assert late.flicker == approx(early.flicker, rel=1e-12)
+    assert late.flicker == approx((1e12 * math.sqrt(flicker)) ** 2 / (4 * math.pi ** 2), rel=1e-12)
 
 
-def test_swapping_two_nodes_keeps_the_total_and_nodes_add():
+def test_two_flicker_sources_on_opposite_edges_add_as_powers():
+    # An NMOS pulls its node down on one edge and a PMOS pulls it up on the other, where h has
+    # the other sign. Each acts through its own half of the cycle.
+    h_edge, flicker = 2e12, 5e-17
+    square = np.where(np.arange(POINTS) < POINTS // 2, h_edge, -h_edge)
+    first = np.where(square > 0, flicker, 0.0)
+    second = np.where(square < 0, flicker, 0.0)
+    both = np.stack([first, second], axis=1)[:, :, None]
+    ring = phasenoise.device_source(square[None, :], np.zeros_like(both), both, np.ones((2, 1)))
+
+    each = (h_edge * math.sqrt(flicker) / 2) ** 2 / (4 * math.pi ** 2)
+    assert ring.flicker == approx(2 * each, rel=1e-12)
+
+    # grouping the two devices' power before weighting cancels them
+    grouped = single(square, 0.0, first + second)
+    assert grouped.flicker < 1e-20 * ring.flicker
+
+
+def test_a_source_between_two_nodes_takes_the_difference_of_their_sensitivities():
+    # a PMOS's current leaves vring and enters n1: +1 at n1, -1 at vring
+    rng = np.random.default_rng(3)
+    h_node = 1e12 + 3e12 * np.cos(PHASE)
+    h_vring = np.full(POINTS, 1.6e13)
+    white = rng.uniform(1e-25, 9e-24, POINTS)
+    flicker = rng.uniform(1e-18, 9e-17, POINTS)
+    both = lambda values: np.repeat(values.reshape(POINTS, 1, 1), 2, axis=2)
+    ring = phasenoise.device_source(np.stack([h_node, h_vring]), both(white), both(flicker), np.array([[1.0, -1.0]]))
+    difference = single(h_node - h_vring, white, flicker)
+    assert ring.white == approx(difference.white, rel=1e-12)
+    assert ring.flicker == approx(difference.flicker, rel=1e-12)
+
+    # the node alone, or a sign of +1 at vring, gives other figures
+    alone = single(h_node, white, flicker)
+    added = phasenoise.device_source(np.stack([h_node, h_vring]), both(white), both(flicker), np.array([[1.0, 1.0]]))
+    assert ring.flicker > 5 * alone.flicker
+    assert added.flicker == approx(single(h_node + h_vring, white, flicker).flicker, rel=1e-12)
+    assert added.flicker != approx(ring.flicker, rel=0.1)
+
+
+def test_a_partly_correlated_pair_adds_its_cross_term_once():
+    # currents at two nodes through capacitance: correlation 0 adds powers, 0.5 adds half the cross term
+    h = np.array([np.full(POINTS, 3e12), np.full(POINTS, -1e12)])
+    white = np.repeat(np.array([[[4e-24, 9e-24]]]), POINTS, axis=0)
+    flicker = 1e7 * white
+    hand = {0.0: 9e24 * 4e-24 + 1e24 * 9e-24, 0.5: 9e24 * 4e-24 + 1e24 * 9e-24 - 0.5 * 2 * 3e12 * 1e12 * 2e-12 * 3e-12}
+    for correlation, expected in hand.items():
+        ring = phasenoise.device_source(h, white, flicker, np.array([[1.0, correlation]]))
+        assert ring.white == approx(expected / (4 * math.pi ** 2), rel=1e-12)
+        assert ring.flicker == approx(1e7 * ring.white, rel=1e-12)
+    split = phasenoise.device_source(h, white, flicker, np.array([[1.0, -1.0]]), np.array([[1.0, 0.0]]))
+    assert split.white == approx((3e12 * 2e-12 + 1e12 * 3e-12) ** 2 / (4 * math.pi ** 2), rel=1e-12)
+    assert split.flicker == approx(1e7 * hand[0.0] / (4 * math.pi ** 2), rel=1e-12)
+
+
+def test_white_noise_keeps_the_grouped_figure_and_devices_add():
+    # devices that each reach one node: white from each device's weight equals white from
+    # the group's summed power, as before flicker was taken device by device
     rng = np.random.default_rng(5)
     h = rng.normal(0, 2e12, (3, POINTS))
-    white = rng.uniform(1e-25, 9e-24, (3, POINTS))
-    flicker = rng.uniform(1e-18, 9e-17, (3, POINTS))
-    ring = phasenoise.ring_source(h, white, flicker)
-    order = [1, 0, 2]
-    swapped = phasenoise.ring_source(h[order], white[order], flicker[order])
+    white = rng.uniform(1e-25, 9e-24, (POINTS, 6, 3))
+    flicker = rng.uniform(1e-18, 9e-17, (POINTS, 6, 3))
+    signs = np.zeros((6, 3))
+    signs[np.arange(6), np.arange(6) % 3] = 1.0
+    white *= signs[None]
+    flicker *= signs[None]
+    ring = phasenoise.device_source(h, white, flicker, signs)
+    grouped = np.sum(h.T ** 2 * np.sum(white, axis=1), axis=1).mean() / (4 * math.pi ** 2)
+    assert ring.white == approx(grouped, rel=1e-12)
+
+    order = [3, 0, 5, 1, 4, 2]
+    swapped = phasenoise.device_source(h, white[:, order], flicker[:, order], signs[order])
     assert swapped.white == approx(ring.white, rel=1e-12)
     assert swapped.flicker == approx(ring.flicker, rel=1e-12)
 
-    alone = [np.arange(3)[:, None] == k for k in range(3)]
-    parts = [phasenoise.ring_source(*(np.where(only, array, 0.0) for array in (h, white, flicker))) for only in alone]
+    parts = [phasenoise.device_source(h, white[:, [d]], flicker[:, [d]], signs[[d]]) for d in range(6)]
     assert ring.white == approx(sum(part.white for part in parts), rel=1e-12)
     assert ring.flicker == approx(sum(part.flicker for part in parts), rel=1e-12)
 
@@ -245,17 +305,22 @@ def test_sequences_are_seeded_and_zero_mean():
 # Bad input
 
 GRID = phasenoise.frequency_grid(1e3, 1e8, 50)
-GOOD = np.ones((3, POINTS))
+H = np.ones((2, POINTS))
+GOOD = np.ones((POINTS, 3, 2))
+SIGNS = np.ones((3, 2))
 
 
 @pytest.mark.parametrize("call", [
-    lambda: phasenoise.ring_source(GOOD, -GOOD, GOOD),
-    lambda: phasenoise.ring_source(GOOD, GOOD, -GOOD),
-    lambda: phasenoise.ring_source(np.where(GOOD, np.nan, 0), GOOD, GOOD),
-    lambda: phasenoise.ring_source([], [], []),
-    lambda: phasenoise.ring_source(GOOD[:2], GOOD[:2], GOOD[:2]),
-    lambda: phasenoise.ring_source(GOOD, GOOD[:, :8], GOOD),
-    lambda: phasenoise.ring_source(GOOD, "loud", GOOD),
+    lambda: phasenoise.device_source(H, -GOOD, GOOD, SIGNS),
+    lambda: phasenoise.device_source(H, GOOD, -GOOD, SIGNS),
+    lambda: phasenoise.device_source(H * np.nan, GOOD, GOOD, SIGNS),
+    lambda: phasenoise.device_source([], [], [], []),
+    lambda: phasenoise.device_source(H[:, :3], GOOD[:3], GOOD[:3], SIGNS),
+    lambda: phasenoise.device_source(H, GOOD[:8], GOOD, SIGNS),
+    lambda: phasenoise.device_source(H, GOOD[:, :, :1], GOOD[:, :, :1], SIGNS),
+    lambda: phasenoise.device_source(H, GOOD, GOOD, SIGNS[:2]),
+    lambda: phasenoise.device_source(H, GOOD, GOOD, 0.5 * SIGNS),
+    lambda: phasenoise.device_source(H, "loud", GOOD, SIGNS),
     lambda: Ring(-1.0, 0.0),
     lambda: Ring(1.0, math.nan),
     lambda: phasenoise.current_source(1e12, -1e-22, 0),
