@@ -440,6 +440,30 @@ def ring_sources(found_isf, ring_noise):
     return sources
 
 
+def weighting_check(found_isf, ring_noise):
+    """The ring's devices in all, weighted three ways: device by device with vring's side (the
+    estimate), without it, and with each block's power summed at n1 to n3 before weighting (how
+    the first estimate took them)."""
+    phases = ring_noise.phases
+    h = np.array([isf.at(found_isf, (phases - lag) % 1.0) for lag in (0.0, *found_isf.node_lags)]
+                 + [isf.at(found_isf, phases, "vring")])
+    estimate = phasenoise.device_source(h, ring_noise.white, ring_noise.flicker, ring_noise.white_correlation,
+                                        ring_noise.flicker_correlation)
+    nodes_only = phasenoise.device_source(h * np.array([[1.0], [1.0], [1.0], [0.0]]), ring_noise.white,
+                                          ring_noise.flicker, ring_noise.white_correlation, ring_noise.flicker_correlation)
+    blocks = sorted(set(ring_noise.groups))
+    summed = {kind: np.zeros((len(phases), 3 * len(blocks), 4)) for kind in ("white", "flicker")}
+    for b, block in enumerate(blocks):
+        chosen = [d for d, own in enumerate(ring_noise.groups) if own == block]
+        for node in range(3):
+            for kind in summed:
+                summed[kind][:, 3 * b + node, node] = getattr(ring_noise, kind)[:, chosen, node].sum(axis=1)
+    one_node = np.tile(np.eye(4)[:3], (len(blocks), 1))
+    grouped = phasenoise.device_source(h, summed["white"], summed["flicker"], one_node)
+    return {"device by device with vring": estimate, "device by device at n1 to n3": nodes_only,
+            "by block at n1 to n3": grouped}
+
+
 def estimate_point(found, point, found_isf, node_noise, dac_noise, edge_noise, vdd):
     """One lock point's estimate, with its frequency-domain and time-domain jitter."""
     free = ring_sources(found_isf, node_noise)
@@ -525,6 +549,9 @@ def noise_estimate(found, header, netlist, folder, timer, vdd, corner, kick_step
         found_isf = sensitivity[point.ratio]
         estimate = estimate_point(found, point, found_isf, nodes[point.ratio], dacs[point.ratio], edge_noise, vdd)
         figures |= report_point(estimate, found_isf, dacs[point.ratio], jitter.hz_per_amp(found, point))
+        checks = weighting_check(found_isf, nodes[point.ratio])
+        print(f"# N {point.ratio} ring devices in all, white and flicker (rad^2 Hz, rad^2 Hz^2): " + "; ".join(
+            f"{name} {ring.white:.4g} and {ring.flicker:.4g}" for name, ring in checks.items()))
         print(f"# N {point.ratio} frozen points: the ring's {devnoise.SAMPLES} and the integral DAC's found their "
               f"operating points, bias lines ({', '.join(devnoise.CHECKED)}) within "
               f"{nodes[point.ratio].start_gap * 1e3:.2f} and {dacs[point.ratio]['start_gap'] * 1e3:.2f} mV of the transient's")

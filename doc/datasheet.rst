@@ -889,29 +889,39 @@ model bench builds it at each corner at the lock points of N = 12, 18 and 24, wh
 own cold start (the logic's bit-exact reference) ends: its band, integral word and the Kp and Ki
 that its trim sets.
 
-- **Impulse sensitivity.** One transient a lock point holds the oscillator's codes, with its
-  restorers, prescaler and buffer as loads, and kicks n1 with 20 triangular charges of 1 fC at
-  6 GHz (2 fC at 3 GHz) over 4 ps, one every 3.05 periods, so the kicks step through the cycle
-  in twentieths, then 4 more at twice the charge. Lines through the ring's edges on either side
-  of each kick give the phase it left, read on all three phase signals. The first 5 ns start the
-  ring, and 16 points of its last kick-free period give the bias points below.
+- **Impulse sensitivity.** One transient a lock point, at a 2 ps maximum step, holds the
+  oscillator's codes, with its restorers, prescaler and buffer as loads, and kicks n1 with 20
+  triangular charges of 1 fC at 6 GHz (2 fC at 3 GHz) over 4 ps, one every 3.05 periods, so the
+  kicks step through the cycle in twentieths, then 4 more at twice the charge. Ten kicks of 4 fC
+  into vring follow, a tenth of a period apart in phase and 6.1 periods apart in time, and two at
+  twice the charge. A charge on vring moves the ring until the supply has settled, three to four
+  periods, so their shift is read from four periods on. Lines through the ring's edges on either
+  side of each kick give the phase it left, read on all three phase signals. The first 5 ns start
+  the ring, and 16 points of its last kick-free period give the bias points below, with every
+  node's voltage there.
 - **Ring's devices.** At each of the 16 bias points, sources hold n1, n2, n3 and vring at their
-  voltages of that instant, and ``.noise`` reads the short-circuit noise current into each held
-  node (no KLU, one thread), split by block: the ring's inverters, the band bank, the
-  proportional DAC, the restorers and the deck's own 50 ohm control drives. The white density
-  is read at the ring's frequency and the flicker coefficient from 10 kHz to 1 MHz. Each node's
-  sources are weighted by its own sensitivity at each bias point (n1's, moved by the measured lag
-  of that node), with the rms for white noise and the mean for flicker (Hajimiri and Lee, "A
+  voltages of that instant, every other node starts from the transient's voltage, and
+  ``.noise`` reads each device's short-circuit noise current into every held node (no KLU, one
+  thread). A fifth run reads the sum of the four, which gives the correlation between a device's
+  two outputs: -1 for a PMOS, whose current leaves vring and enters its node, and in between for
+  the proportional DAC, which reaches n1 and n2 through capacitance. The white density is read at
+  the ring's frequency and the flicker coefficient from 10 kHz to 1 MHz. Each device is weighted
+  by its own nodes' sensitivities at each bias point (n1's moved by the measured lag of n2 and
+  n3, and vring's own), so a PMOS acts through h_node - h_vring. The rms over the cycle gives
+  white noise, the mean gives flicker, and the devices add as powers (Hajimiri and Lee, "A
   general theory of phase noise in electrical oscillators", with the cyclostationary density
-  folded into the sensitivity).
-- **Integral DAC and bias.** With vring held at its mean, ``.noise`` reads the current into the
-  ring's supply from the base leg, the cells, the cascode with its gate, the bias core and the
-  bias filter's resistor, at ten points a decade. Each part's spectrum reaches the ring's phase
-  through the ring's Hz per ampere at the lock word, with its own poles.
+  folded into the sensitivity). The deck's 50 ohm control drives stand in for the logic's
+  outputs and are left out.
+- **Integral DAC and bias.** With vring held at its mean and every other node started from its
+  average over the cycle, ``.noise`` reads the current into the ring's supply from the base leg,
+  the cells, the cascode with its gate, the bias core and the bias filter's resistor, at ten
+  points a decade. Each part's spectrum reaches the ring's phase through the ring's Hz per ampere
+  at the lock word, with its own poles.
 - **Edges.** The REF buffer (loaded by the TDC), the TDC's first tap, the restorer and the
   prescaler are each frozen at the instant their output crosses mid-rail in a short transient,
-  and give sigma_t = sqrt(S_i t_edge / 2) / I, with S_i the white noise current into the held
-  output, I the current that charges it there and t_edge its 20 to 80% time.
+  every other node started from that instant, and give sigma_t = sqrt(S_i t_edge / 2) / I, with
+  S_i the white noise current into the held output, I the current that charges it there and
+  t_edge its 20 to 80% time.
 - **Loop.** The linear z-domain loop at the plant's gains (the ring's local slope at the lock
   word, the mean of the proportional banks, the TDC's mean step) and the trim's registers takes
   each ring source through 1 - H and each edge source at the TDC through H. The TDC's
@@ -924,10 +934,10 @@ that its trim sets.
 
 The row takes the larger of the two loop figures at the worst N. The linear figure adds the
 quantization and the noiseless limit cycles as if both were there in full, where in the edge
-model the noise dithers the quantizer and the limit cycles partly break up, so it reads 5 to 26%
+model the noise dithers the quantizer and the limit cycles partly break up, so it reads 2 to 27%
 above the edge model.
 
-.. list-table:: Ring phase noise at 1 MHz, free running (estimate; model bench by hand at each corner, 2026-12-22, commit a7ce151, SPICE tree 15b39d5)
+.. list-table:: Ring phase noise at 1 MHz, free running (estimate; model bench by hand at each corner from the committed fitted sets, 2026-12-22, commit 8077aef, SPICE tree 15b39d5, 2 ps kicks)
    :header-rows: 1
 
    * - Lock point
@@ -935,48 +945,51 @@ above the edge model.
      - ss_hot
      - ff_cold
    * - N = 12, 3.0 GHz: ring alone, dBc/Hz
-     - -92.5
-     - -91.8
-     - -93.6
+     - -98.1
+     - -95.9
+     - -100.4
    * - N = 12: figure of merit with the ring's own power
-     - -161.3 dB (1.17 mW)
-     - -161.6 dB (0.94 mW)
-     - -161.2 dB (1.55 mW)
+     - -167.0 dB (1.17 mW)
+     - -165.6 dB (0.94 mW)
+     - -168.1 dB (1.55 mW)
    * - N = 12: with the bias and integral DAC
-     - -84.1
-     - -86.7
-     - -82.3
+     - -84.6
+     - -87.6
+     - -82.6
    * - N = 18, 4.5 GHz: ring alone
-     - -89.3
-     - -88.9
-     - -90.5
+     - -94.7
+     - -92.4
+     - -97.4
    * - N = 18: figure of merit
-     - -161.6 dB
-     - -161.9 dB
-     - -161.4 dB
+     - -167.1 dB
+     - -165.3 dB
+     - -168.4 dB
    * - N = 18: with the bias and integral DAC
-     - -81.1
-     - -83.3
-     - -79.3
+     - -81.5
+     - -84.0
+     - -79.5
    * - N = 24, 6.0 GHz: ring alone
-     - -87.3
-     - -86.7
-     - -88.0
+     - -92.0
+     - -89.6
+     - -94.2
    * - N = 24: figure of merit
-     - -162.0 dB
-     - -162.3 dB
-     - -161.5 dB
+     - -166.8 dB
+     - -165.3 dB
+     - -167.7 dB
    * - N = 24: with the bias and integral DAC
-     - -78.7
-     - -81.1
-     - -76.8
+     - -79.1
+     - -81.8
+     - -77.0
 
-The ring's own power is the integral DAC's current at the lock word from vdd. The bias and
-integral DAC dominate the free-running ring at 1 MHz, most of it flicker of the bias core behind
-the bias filter, whose 0.2 to 0.3 MHz pole and the loop's 3.5 to 4.1 MHz bandwidth hold it off:
-in the locked loop the ring's own devices and the DAC come to similar shares.
+The ring's own power is the integral DAC's current at the lock word from vdd. The ring's figure
+of merit reads 5 to 6 dB better than in the first estimate, because a PMOS's noise now acts
+through the difference of its node's and vring's sensitivities (failure note 62): the ring runs
+on the integral DAC's current, which a PMOS cannot change, so most of the PMOS's share cancels.
+The bias and integral DAC dominate the free-running ring at 1 MHz, most of it flicker of the bias
+core behind the bias filter, whose 0.2 to 0.3 MHz pole and the loop's 3.5 to 4.1 MHz bandwidth
+hold it off.
 
-.. list-table:: Jitter budget by source, 10 kHz to 125 MHz, at the worst N (N = 12 at each corner; estimate, same runs)
+.. list-table:: Jitter budget by source, 10 kHz to 125 MHz, at the worst N (N = 12 at tt and ff_cold, N = 18 at ss_hot; estimate, same runs)
    :header-rows: 1
 
    * - Source
@@ -986,14 +999,14 @@ in the locked loop the ring's own devices and the DAC come to similar shares.
      - ff_cold
    * - Ring (its inverters, band bank, proportional DAC, restorers' loads)
      - 3.0 ps
-     - 1.36 ps
-     - 1.48 ps
-     - 1.21 ps
+     - 0.73 ps
+     - 0.94 ps
+     - 0.56 ps
    * - Bias and integral DAC
      - 0.5 ps
-     - 2.65 ps
-     - 1.83 ps
-     - 3.30 ps
+     - 2.66 ps
+     - 1.87 ps
+     - 3.31 ps
    * - TDC quantization, Delta^2/12
      - 0.5 ps
      - 0.44 ps
@@ -1001,9 +1014,9 @@ in the locked loop the ring's own devices and the DAC come to similar shares.
      - 0.33 ps
    * - Sigma-delta and proportional limit cycles (noiseless model)
      - 0.6 and 0.6 ps
-     - 1.22 ps
-     - 1.70 ps
-     - 0.98 ps
+     - 1.06 ps
+     - 1.77 ps
+     - 1.02 ps
    * - REF buffer, TDC first tap, restorer and prescaler on DIV
      - 0.5 ps
      - 0.07 ps
@@ -1012,29 +1025,29 @@ in the locked loop the ring's own devices and the DAC come to similar shares.
    * - Output restorer
      - 
      - 0.08 ps
-     - 0.11 ps
+     - 0.09 ps
      - 0.06 ps
    * - Total through the linear loop
      - 3.3 ps
-     - 3.25 ps
-     - 2.98 ps
-     - 3.66 ps
+     - 2.99 ps
+     - 2.81 ps
+     - 3.52 ps
    * - Edge-by-edge model with the same noise
      - 
-     - 2.58 ps
-     - 2.57 ps
-     - 3.45 ps
+     - 2.38 ps
+     - 2.51 ps
+     - 3.29 ps
    * - Row ``jitter`` (the larger), limit 5 ps, stretch 4 ps
      - 
-     - 3.25 ps
-     - 2.98 ps
-     - 3.66 ps
+     - 2.99 ps
+     - 2.81 ps
+     - 3.52 ps
 
-Against the plan, the bias and integral DAC take 1.8 to 3.3 ps where the plan gave them 0.5,
-and the ring's own devices 1.2 to 1.5 ps of the 3.0 given. The plan's split assumed the bias
+Against the plan, the bias and integral DAC take 1.9 to 3.3 ps where the plan gave them 0.5,
+and the ring's own devices 0.56 to 0.94 ps of the 3.0 given. The plan's split assumed the bias
 filter and the DAC quiet. The cascode gate's noise was cut eightfold to get here (failure note 55,
 ``doc/attempts/jitter.rst``), and the rest is the bias core's flicker near the filter's pole and
-the cascode gate's remainder. The limit cycles read 1.0 to 1.7 ps against the plan's 0.85 ps
+the cascode gate's remainder. The limit cycles read 1.0 to 1.8 ps against the plan's 0.85 ps
 summed, from the noiseless model, which counts the quantizer's error once more beside Delta^2/12.
 
 Each lock point's two figures (ps):
@@ -1047,17 +1060,17 @@ Each lock point's two figures (ps):
      - ss_hot
      - ff_cold
    * - 12
-     - 3.25 and 2.58
-     - 2.98 and 2.57
-     - 3.66 and 3.45
+     - 2.99 and 2.38
+     - 2.73 and 2.49
+     - 3.52 and 3.29
    * - 18
-     - 3.05 and 2.43
-     - 2.92 and 2.52
-     - 3.53 and 3.31
+     - 2.86 and 2.25
+     - 2.81 and 2.51
+     - 3.39 and 3.33
    * - 24
-     - 3.03 and 2.50
-     - 2.89 and 2.48
-     - 3.57 and 3.41
+     - 2.84 and 2.29
+     - 2.71 and 2.44
+     - 3.39 and 3.27
 
 .. image:: plots/phase_noise_tt.png
    :alt: Output phase noise by source at tt, N = 24
@@ -1067,10 +1080,14 @@ the delay line's first stage only), the output buffer's own stages (the output r
 the reference clock's own jitter, which the integrator supplies, and flicker in the edge sources,
 which per-edge jitter does not carry. The restorer's edge is read with a sine drive of the ring's
 swing through 50 ohm in place of the ring. The impulse sensitivity is read on a ring 5 ns after
-its start: its three phase signals agree within 0.2 to 11% of its rms. The shift at twice the
-charge read 1.93 to 2.10 times the single shift at 30 of the 36 doubled kicks of these runs (10 of
-12 at tt), and 1.15 to 3.02 at the other six, which the bench now prints beside the sensitivity
-at their phase, so that a kick near a zero of the sensitivity shows as such.
+its start: its three phase signals agree within 0.6 to 11% of its rms, and for the kicks into
+vring within 1.1%. The shift at twice the charge read 1.93 to 2.10 times the single shift at 27 of
+the 36 doubled kicks into n1 of these runs, and 1.07 to 5.72 at the other nine, which the bench
+prints beside the sensitivity at their phase, so that a kick near a zero of the sensitivity shows
+as such. Into vring it read 1.97 to 2.05 at all 18. vring's sensitivity is flat over the cycle
+(its rms within 0.1% of its mean) and within 6% of 2 pi K_I from the fitted tuning curves.
+Against 1 ps kicks at every corner and lock point, the 2 ps runs read the ISF's rms within 0.7%,
+vring's mean within 0.8% and the jitter row within 0.02%.
 
 Supply noise
 ~~~~~~~~~~~~

@@ -287,3 +287,67 @@ between its parts. The findings and what became of them follow.
      - L1's and L2's results were shown once, and a later idac change would void them silently.
      - As L1, rows rather than a log entry.
      - As L1.
+
+Review of the noise estimate
+----------------------------
+
+The landed noise estimate was read against its own equations and its runs. Four faults and one
+watch item came of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - major
+     - The ring's flicker was summed over a block's devices before its sensitivity weighted it. A
+       stage's NMOS and PMOS act on opposite edges, where h has opposite signs, so the block's
+       mean cancelled what the two add as powers.
+     - Each device's flicker is weighted by its own nodes' sensitivities and the devices add as
+       powers (failure note 62). White noise keeps its figure: at tt, N = 12 it read 986 rad^2 Hz
+       both ways, where flicker went from 8.8e7 to 1.37e8 rad^2 Hz^2 before vring's side.
+     - ``tests/test_phasenoise.py``: two flicker sources on opposite edges add as powers, and
+       white noise equals the block's figure. ``tests/test_fit.py``: the bench's three
+       weightings on a known case. The model bench prints the three for every lock point.
+   * - N2
+     - major
+     - A PMOS's noise leaves vring as it enters its node, and vring's sensitivity (close to
+       2 pi K_I) is as large as n1's swing. The estimate read only n1 to n3.
+     - The ring's decks hold vring too and read each device's noise into it, with the sign and
+       size of its correlation from a run of the outputs' sum. Twelve kicks into vring in the
+       same transient give its sensitivity, which the bench prints beside n1's and 2 pi K_I
+       (8.77e12 against 8.98e12 rad/C at tt, N = 12, and within 6% at every corner and N).
+       The ring's share of the jitter fell from 1.2 to 1.5 ps to 0.56 to 0.94 ps.
+     - ``tests/test_phasenoise.py``: a source between two nodes takes the difference of their
+       sensitivities, and a partly correlated pair its cross term once.
+       ``tests/test_devnoise.py``: correlations from a sum. ``tests/test_isf.py``: vring's
+       sensitivity recovered from a synthetic ring.
+   * - N3
+     - major
+     - A frozen bias point at ff_cold, N = 12 found no operating point at a 2 ps kick step
+       (failure note 57), so the kicks stayed at 1 ps.
+     - Every frozen deck starts from the transient's own voltage at every node it does not
+       hold, and checks its bias lines against the transient. The kicks are at 2 ps, where the
+       ISF's rms reads within 0.7%, vring's within 0.8% and the jitter row within 0.02% of the 1 ps runs.
+     - Runs by hand at the three corners at 1 and 2 ps, every frozen point converged
+       (``doc/attempts/jitter.rst``). ``tests/test_devnoise.py``: a latch's operating point
+       found from a transient's nodes, and a frozen deck that sets every node but the held
+       ones.
+   * - N4
+     - major
+     - ``sweep_slope_gap`` read 7.11% at ss_hot after the cascode gate's change, against 1.58%
+       before it.
+     - See ``doc/attempts/sweep-slope-gap.rst``.
+     - loop bench row ``sweep_slope_gap`` at every corner.
+   * - N5
+     - watch
+     - The bias and integral DAC take 1.9 to 3.3 ps of the jitter where the plan gave them 0.5,
+       and the supply must stay under about 0.3 mV rms up to 125 MHz.
+     - The rows are met. The datasheet's supply section states the requirement, and a
+       filtered cascode gate or a regulated ring supply is beyond the specification.
+     - The datasheet (Noise estimate, Supply noise).

@@ -23,7 +23,9 @@ SAMPLES = 16
 HYSTERESIS = 0.05
 PROBES = ("n1", "n2", "n3", "vring")
 KICKED = ("n1", "vring")
-STEP = 1e-12
+# At 2 ps the ISF's rms and vring's mean read within 0.8% of the 1 ps runs at every corner and
+# lock point, and the jitter row within 0.02%, for half the CPU time.
+STEP = 2e-12
 
 # A kick on vring moves the ring's current until the ring has drawn the charge off its 2 pF, which
 # takes three to four periods at 6 GHz. So these kicks sit further apart, their edge shift is

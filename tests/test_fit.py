@@ -376,3 +376,37 @@ def test_run_model_fails_where_the_steps_break_the_trim(tmp_path):
     content["idac"]["worst_a"] = list(nominal[0] + np.concatenate([[0.0], np.cumsum(steps)]))
     with pytest.raises(model.TrimError, match="N = 12 with the worst DAC steps"):
         bench().run_model(fit.load(write(tmp_path, content)))
+
+
+# Ring noise weighting in the model bench
+
+def test_ring_weighting_by_device_with_the_vring_side():
+    # an NMOS pulls n1 in the first half of the cycle, a PMOS from vring in the second, where
+    # n1's sensitivity has the other sign; vring's sensitivity is flat
+    from hakea import devnoise, isf, phasenoise
+    points, h_edge, h_vring, k = 16, 2e12, 5e12, 4e-17
+    grid = np.arange(64) / 64
+    found_isf = isf.Isf(frequency_hz=6e9, charge=1e-15, phases=grid, h=np.where(grid < 0.5, h_edge, -h_edge),
+                        h_by_signal=None, advance=None, node_spread=0.0, linearity=[], doubled_phases=[], samples=(),
+                        node_lags=(2 / 3, 1 / 3), vring_phases=grid, vring_h=np.full(64, h_vring))
+    phases = (np.arange(points) + 0.5) / points
+    first = phases < 0.5
+    flicker = np.zeros((points, 2, 4))
+    flicker[first, 0, 0] = k
+    flicker[~first, 1, 0] = k
+    flicker[~first, 1, 3] = k
+    correlation = np.array([[1.0, 0, 0, 0], [1.0, 0, 0, -1.0]])
+    noise = devnoise.RingNoise(phases, ("xring.nn1", "xring.np1"), ("ring", "ring"), correlation, correlation,
+                               np.zeros_like(flicker), flicker, 0.0)
+
+    checks = bench().weighting_check(found_isf, noise)
+    scale = (2 * np.pi) ** 2
+    nmos = (h_edge * np.sqrt(k) / 2) ** 2
+    assert checks["device by device with vring"].flicker == pytest.approx(
+        (nmos + ((h_edge + h_vring) * np.sqrt(k) / 2) ** 2) / scale, rel=1e-9)
+    assert checks["device by device at n1 to n3"].flicker == pytest.approx(2 * nmos / scale, rel=1e-9)
+    assert checks["by block at n1 to n3"].flicker < 1e-9 * nmos / scale
+    sources = bench().ring_sources(found_isf, noise)
+    assert list(sources) == ["ring"]
+    assert sources["ring"] == checks["device by device with vring"]
+    assert isinstance(sources["ring"], phasenoise.Ring)

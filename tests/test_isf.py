@@ -94,7 +94,7 @@ def test_deck_kicks_n1_with_the_planned_charges():
     assert ".include /corner/header.spice" in text and ".include /corner/cells.spice" in text
     assert ".option method=trap rshunt=1e9" in text and "Vdd vdd 0 {vdd}" in text
     assert "Xring vring 0 n1 n2 n3 ring" in text
-    assert re.search(r"^\.tran 1e-12 \S+ 0 1e-12$", text, re.M)
+    assert re.search(r"^\.tran 2e-12 \S+ 0 2e-12$", text, re.M)
     assert "wrdata run.txt v(n1) v(n2) v(n3) v(vring)" in text
     assert text.index("run\n") < text.index("echo isf_done = 1")
     source = re.search(r"^Ikick 0 n1 pwl\((.*)\)$", text, re.M)

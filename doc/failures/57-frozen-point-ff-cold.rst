@@ -10,7 +10,12 @@ node nbias"), so the bench gave no bandwidth, peaking or jitter there.
 apart from the 1 ps run's. At one of them the frozen deck's gmin stepping from the bias's
 running levels did not reach the beta multiplier's running state, and source stepping failed too.
 
-**Fix.** Not made yet. The kick transients stay at 1 ps, where every frozen point of the three
-corners converged in the run of 424c26a and in the runs by hand. The frozen decks need a start
-that holds at any bias point (for example the transient's own node voltages as nodesets) before
-the step can move to 2 ps.
+**Fix.** The kick transient now writes every node of the oscillator up to its first kick, and
+each frozen deck (one a bias point for the ring, one for the integral DAC, one a stage for the
+edges) sets every node it does not hold to the transient's own voltage at that instant with
+``.nodeset`` (the DAC's deck to the cycle's average). The operating point then starts at the
+running state, bias core and filter included. Each deck also compares its operating point on
+nbias, pbias and the cascode gate with the transient's. In runs by hand of the model bench at the
+three corners from the committed fitted sets (2026-12-22, commit 8077aef, SPICE tree 15b39d5)
+every frozen point of N = 12, 18 and 24 converged at 1 ps and at 2 ps, within 2.0 mV of the
+transient on those lines, and the kicks moved to 2 ps.

@@ -226,5 +226,10 @@ These are the design failures met during bring-up, one note each.
        prescaler, and the TDC's take 1 Mohm shunts.
    * - 57
      - model bench
-     - At a 2 ps kick step one frozen bias point at ff_cold found no operating point. The kicks
-       stay at 1 ps until the frozen decks start from the transient's own voltages.
+     - At a 2 ps kick step one frozen bias point at ff_cold found no operating point. Every frozen
+       deck now starts from the transient's own node voltages, and the kicks are at 2 ps.
+   * - 62
+     - model bench
+     - The ring's flicker was summed by block before its sensitivity weighted it, and its
+       devices' noise into vring was left out. Each device is now weighted by its own nodes'
+       sensitivities, vring's read from kicks of its own.
