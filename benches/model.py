@@ -424,13 +424,17 @@ def noise_runs(found, header, netlist, folder, timer, kick_step):
     return points, sensitivity, nodes, dacs, edge_noise
 
 
+def sensitivities(found_isf, phases):
+    """h of n1, n2, n3 and vring at the given phases, n2's and n3's from n1's through their lags."""
+    return np.array([isf.at(found_isf, (phases - lag) % 1.0) for lag in (0.0, *found_isf.node_lags)]
+                    + [isf.at(found_isf, phases, "vring")])
+
+
 def ring_sources(found_isf, ring_noise):
     """{group: phasenoise.Ring} of the ring's devices, each weighted by its own nodes'
     sensitivities at the bias points: n2's and n3's read from n1's through their measured lags,
     vring's from its own kicks."""
-    phases = ring_noise.phases
-    h = np.array([isf.at(found_isf, (phases - lag) % 1.0) for lag in (0.0, *found_isf.node_lags)]
-                 + [isf.at(found_isf, phases, "vring")])
+    h = sensitivities(found_isf, ring_noise.phases)
     sources = {}
     for group in sorted(set(ring_noise.groups)):
         chosen = [d for d, own in enumerate(ring_noise.groups) if own == group]
@@ -445,8 +449,7 @@ def weighting_check(found_isf, ring_noise):
     estimate), without it, and with each block's power summed at n1 to n3 before weighting (how
     the first estimate took them)."""
     phases = ring_noise.phases
-    h = np.array([isf.at(found_isf, (phases - lag) % 1.0) for lag in (0.0, *found_isf.node_lags)]
-                 + [isf.at(found_isf, phases, "vring")])
+    h = sensitivities(found_isf, phases)
     estimate = phasenoise.device_source(h, ring_noise.white, ring_noise.flicker, ring_noise.white_correlation,
                                         ring_noise.flicker_correlation)
     nodes_only = phasenoise.device_source(h * np.array([[1.0], [1.0], [1.0], [0.0]]), ring_noise.white,
