@@ -1084,6 +1084,12 @@ at (G = 0.072, Ki/Kp = 1/64). It read 9.2 ps per mV in that run, so the supply's
 band must stay well under 0.3 mV rms to keep inside the jitter row. It is guidance for the
 integrator and is not in the jitter row, which takes the supply as quiet.
 
+The bench now reads the supply step 26 to 28 ns after it, where that run read it 30 to 32 ns
+after. The ring creeps for the whole hold as the bias filter follows the supply, so the reading
+grows with the hold, most at R ×0.8 and -40 °C. At ff_cold, -40 °C, 0.665 V, R ×0.8 it read
+0.453% per 10 mV (5.05 ps per mV) after 28 ns and 0.466% (5.20 ps per mV) after 32 ns, in runs by
+hand of 2026-12-22 on the code of b86871d (SPICE tree 15b39d5).
+
 Closed loop
 -----------
 

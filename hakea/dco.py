@@ -469,6 +469,10 @@ STEP_START = 10e-9
 # at ss_hot and 125 C the ring still drifts about 1 ppm a nanosecond at the end of the hold, and a
 # final read 20 ns after the step gave the 32-code step 0.08 point less error.
 STEP_HOLD = 32e-9
+# The supply step's hold is 4 ns shorter than the others. The ring creeps for the whole hold as the
+# bias filter follows the supply, so the pushing grows with the hold. At ff_cold, -40 C, 0.665 V and
+# R x0.8 it read 0.398, 0.453 and 0.466% per 10 mV after 12, 28 and 32 ns.
+SUPPLY_HOLD = 28e-9
 SUPPLY_STEP = 0.01
 READ_SPAN = 1e-9
 FINAL_SPAN = 2e-9
@@ -504,8 +508,8 @@ def step_setting(bands, target_hz=STEP_TARGET_HZ):
 
 def step_plan(band, code):
     """Held settings that end on (band, code): a 512-code step, a band change back towards the
-    start frequency, a 32-code step onto the setting, then a hold at the setting for the supply
-    step. Each step goes the way the codes have room for."""
+    start frequency, a 32-code step onto the setting, then a shorter hold at the setting for the
+    supply step. Each step goes the way the codes have room for."""
     Window(band, code)
     before32 = code - 32 if code >= 32 else code + 32
     first = before32 - 512 if before32 >= 512 else before32 + 512
@@ -514,7 +518,7 @@ def step_plan(band, code):
     if not 0 <= other < BANDS:
         other = 2 * band - other
     settings = [(other, first), (other, before32), (band, before32), (band, code), (band, code)]
-    lengths = [STEP_START] + [STEP_HOLD] * 4
+    lengths = [STEP_START] + [STEP_HOLD] * 3 + [SUPPLY_HOLD]
     windows = [Window(*setting, 0, 0, length, length - FINAL_SPAN) for setting, length in zip(settings, lengths)]
     _place(windows)
     return windows

@@ -117,6 +117,17 @@ def test_figures_of_known_tails():
     assert [row[0] for row in rows] == ["step512", "band_step", "step32", "supply"]
 
 
+def test_supply_step_is_read_at_the_end_of_its_shorter_hold():
+    windows = dco.step_plan(2, 665)
+    assert [window.length for window in windows[1:]] == [dco.STEP_HOLD] * 3 + [dco.SUPPLY_HOLD]
+    assert dco.SUPPLY_HOLD < dco.STEP_HOLD
+    # the supply network rings for the first 9 ns of the hold, then the ring sits 0.5% up
+    profile = held(LEVELS, [(0, 0), (0, 0), (0, 0), (9e-9, 6.2e9)], windows)
+    figures, rows = dco.step_figures(ring(profile, windows[-1].stop), windows)
+    assert figures["supply_pushing_pct_per_10mv"] == pytest.approx(0.5, rel=1e-3)
+    assert rows[-1][-1] == pytest.approx(6.03e9, rel=1e-5)
+
+
 def test_figures_pick_the_worst_in_both_orders():
     windows = dco.step_plan(2, 665)
     first = held(LEVELS, [(0, 0), (6e-9, 5.95e9), (6e-9, 6.01e9), (0, 0)], windows)
