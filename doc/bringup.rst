@@ -628,3 +628,15 @@ frozen bias point at ff_cold then found no operating point (failure note 57). Th
 82.1 minutes and 621.9 CPU-minutes, its loop corners using 3 to 14% more CPU than in the run
 before, so the machine's own spread is as large as the saving. The step stays at 1 ps and the CPU
 time over 600 (``ci_time`` in ``signoff/pending``).
+
+The second round of cuts looked for about 100 CPU-minutes outside the model bench, by runs of
+one bench at one condition by hand on the code of b86871d (``doc/attempts/ci-time.rst``, second
+round). One cut was kept: the osc bench reads its supply step after a 28 ns hold in place of
+32 ns, which takes 2.9% of the time points off each step deck, about 4 CPU-minutes over the 24
+conditions, and moves only the supply pushing and the supply jitter, by at most 2.9%. Reading it
+after 12 ns would save about 22 CPU-minutes, but the pushing then reads 3 to 15% lower, because
+the ring creeps for the whole hold as the bias filter follows the supply. The TDC's draws at a
+3 ps step halved that bench's CPU time but moved its three-sigma offset by 0.5 ps. The loop's
+pre-work (about 617 CPU-s a corner at tt, 381 of them in the prerun), the divider and the gain
+bench hold no cut that keeps their figures within their tolerances. No whole ``.ci/run`` was
+made after the cut, so the sign-off is still estimated near 604 CPU-minutes on this machine.

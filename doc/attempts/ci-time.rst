@@ -137,3 +137,133 @@ band that band search picks for 6 GHz, its proportional DAC and the TDC's thresh
 the model's trim and response at N = 24 (about 4 CPU-minutes a corner). The fault fails its row
 ``gain_bandwidth_low`` at every corner (1.63, 1.24 and 1.18 MHz at tt, ss_hot and ff_cold), and
 the model bench's own rows are unchanged.
+
+Second round, with the noise estimate
+-------------------------------------
+
+The clean-clone run of 424c26a took 608.9 CPU-minutes, over the 600 that the sign-off must keep,
+and a host 16% slower took 704.7 for the same work. The model bench is not cut in this round, so
+the other benches would have to come down by about 100 CPU-minutes, to 500 or less on this
+machine. Each run below is one bench at one corner or condition by hand through ``signoff sim``
+on 2026-12-22, on the code of b86871d with the cut under test applied or not, SPICE tree 15b39d5.
+Other runs shared the machine (load 1 to 9 on its 8 cores), so CPU seconds are compared only
+between a before and an after that ran side by side, the before from an export of b86871d. The
+time points of a deck do not depend on the load and are given where they count.
+
+Oscillator bench
+~~~~~~~~~~~~~~~~
+
+The supply step's hold feeds only ``supply_pushing_pct_per_10mv`` and
+``supply_jitter_ps_per_mv``, which no row reads. Both were to stay within ±5% of the 32 ns
+reading, and every other figure of the bench was to stay the same. Every run below gave the band,
+duty, prescaler, step and resolution figures of the 32 ns run to the last digit, because the
+waveform before the supply step does not change.
+
+.. list-table:: Supply pushing in % per 10 mV against the hold, read from the 32 ns runs' own waveforms
+   :header-rows: 1
+
+   * - Condition
+     - 12 ns
+     - 20 ns
+     - 24 ns
+     - 28 ns
+     - 32 ns
+   * - ss_hot, 125 °C, 0.735 V, R ×0.8
+     - 0.797 (-3.2%)
+     - 0.807 (-2.1%)
+     - 0.813 (-1.4%)
+     - 0.818 (-0.7%)
+     - 0.824
+   * - ff_cold, -40 °C, 0.665 V, R ×1.2
+     - 0.367 (-5.3%)
+     - 0.375 (-3.3%)
+     - 0.379 (-2.2%)
+     - 0.383 (-1.2%)
+     - 0.388
+   * - ff_cold, -40 °C, 0.735 V, R ×0.8
+     - 0.374 (-12.4%)
+     - 0.396 (-7.4%)
+     - 0.407 (-4.9%)
+     - 0.417 (-2.5%)
+     - 0.428
+   * - ff_cold, -40 °C, 0.665 V, R ×0.8
+     - 0.398 (-14.7%)
+     - 0.425 (-8.8%)
+     - 0.439 (-5.8%)
+     - 0.453 (-2.9%)
+     - 0.466
+   * - tt, -40 °C, 0.735 V, R ×0.8
+     - 0.421 (-10.3%)
+     - 0.440 (-6.2%)
+     - 0.450 (-4.1%)
+     - 0.460 (-2.1%)
+     - 0.470
+
+Before 8 ns the reading swings with the supply network's ringing. After it the ring creeps by
+0.001 to 0.0034% per 10 mV a nanosecond as the bias filter follows the supply, fastest at R ×0.8,
+so the 32 ns figure holds a large share of that creep at -40 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Supply step read after a 12 ns hold
+     - Not kept. Side by side at ss_hot, 125 °C, 0.735 V, R ×0.8 the step deck took 39,368
+       time points in place of 46,035 and 325 in place of 364 CPU-s (the bench 489.0 against
+       535.9), and at ff_cold, -40 °C, 0.665 V, R ×1.2 304 in place of 342 (467.1 against
+       511.4), about 22 CPU-minutes over the 24 conditions. The pushing and the supply jitter
+       read 3.2% lower at the first condition, 5.3% lower at the second (0.367 against 0.388,
+       and 4.09 against 4.32 ps per mV) and up to 14.7% lower at the others in the table.
+   * - Supply step read after a 24 ns hold
+     - Not kept. Read from the waveforms, the pushing falls by 5.8% at ff_cold, -40 °C, 0.665 V,
+       R ×0.8.
+   * - Supply step read after a 28 ns hold
+     - Kept, in 0c5fcbb. Side by side at ff_cold, -40 °C, 0.665 V, R ×0.8 the step deck took 44,702 time
+       points in place of 46,035 and 260 in place of 263 CPU-s (the bench 383.0 against 385.6,
+       load near 4). The pushing read 0.4526 against 0.4662 (-2.9%) and the supply jitter 5.046
+       against 5.197 ps per mV (-2.9%), and at most 2.9% lower at the other four conditions. At
+       2.9% of each step deck it saves about 4 CPU-minutes over the 24 conditions.
+   * - Band sweep read over a shorter part of each window
+     - Not tried. Read from the ss_hot, 125 °C, 0.735 V, R ×0.8 sweep's own waveform, 80% of
+       each read window moved band 7's code-0 reading by 0.10% and 60% by 0.22%, against the
+       ±0.1% of the band rows. At slow conditions the windows hold only the 1.7 periods they are
+       sized for.
+
+TDC bench
+~~~~~~~~~
+
+At tt the bench took 866.5 CPU-s in 68 ngspice runs: the transfer sweep, three rounds of the
+nominal offset search and exactly two rounds for each of the 32 draws. A probe run holds 713 time
+points over 1.21 ns, 77% of its steps at the 2 ps limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - The draws' probe runs at a 3 ps maximum step, the transfer and the nominal search kept at
+       2 ps so that every draw probes the same offsets
+     - Not kept. The bench took 420.6 CPU-s (a lighter load than the 2 ps run's, so not side by
+       side), but the draws' offsets moved by up to 1.38 ps (draw 5: -0.248 to -1.625 ps), and
+       ``static_error_3sigma_ps`` read 5.428 in place of 5.929 against a tolerance of 0.05 ps
+       (sigma 1.267 in place of 1.456). ``delta_ps`` stayed 6.904.
+
+Loop bench and the rest
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt with ``-D loop_cycles=4`` the loop bench spent about 617 CPU-s before its transistor run:
+the setting search 105 s in seven runs, the rest sweep 26 s, the gain sweep 58 s, the TDC's
+transfer 41 s and the prerun 381 s (20,322 time points at the 2 ps limit), with the integral DAC
+currents and the rest points about 5 s. The setting search's last two runs each moved the code by
+one. A looser tolerance would save one or two runs (13 s each), but the slope codes come from the
+searched code, so any change in it moves the codes of the rest sweep and the level that every
+later run starts from, and with it every loop figure, whose sweep gaps are held to 0.001 and 0.01
+points. A shorter prerun window would move the same gaps. Neither was tried.
+
+The divider bench at tt took 341.2 CPU-s: 260 s for the 6 GHz count at 1 ps, 52 s for the 3 GHz
+count, 20 s for five buffer runs and 8 s for the prescaler at 32 GHz, which it passed, so the
+bisection did not run. The 6 GHz count's step was tried before (above). The gain bench at tt took
+182.3 CPU-s: 33.6 s for the band reading, 85.7 s for the tuning run and 54.5 s for the TDC's
+transfer, the last two being the model bench's own code. Neither has a cut left that keeps its
+figures.
