@@ -46,6 +46,11 @@ PRERUN_CARRY_STOP = 59.5e-9
 PROPORTIONAL_SPAN = 32
 SWEEP_SETTLE = 4e-9
 SWEEP_READ = 2e-9
+# The sweep's first setting is held this much longer, because it starts from the rest state and
+# not from a code change. There the off band capacitors' lower plates sit at 0 V, and at ss_hot
+# they reach their running level with a time constant near 1.5 ns, so a reading 4 ns after the
+# start put the ring 374 ppm fast and the slope 7% low (failure note 58).
+SWEEP_START = 6e-9
 # Every run of the whole loop, and the sweep that is held against them. At tt the closed loop at
 # 2 ps read the same codes as at 1 ps to within a cycle, with half the points, and ran 160 ppm slow,
 # which the prerun and the sweep share.
@@ -299,6 +304,20 @@ def settling_loop(folder, word, division, vdd, fitted, logic, cycles=LOOP_CYCLES
     return loopdeck.read(folder / "settle.txt", probes), aligned, rusage(log), time.monotonic() - began
 
 
+def sweep_windows(band, word, proportional=True):
+    """The sweep's held settings: the slope codes, then the proportional span around `word`. Each
+    is read over SWEEP_READ, a reference cycle after its code change, and the first SWEEP_START
+    later still."""
+    settings = [(word, 0), (word + SLOPE_CODES, 0)]
+    if proportional:
+        settings += [(word, -PROPORTIONAL_SPAN), (word, PROPORTIONAL_SPAN)]
+    windows = []
+    for code, pcode in settings:
+        settle = SWEEP_SETTLE + (SWEEP_START if not windows else 0.0)
+        windows.append(dco.Window(band, code, pcode, 0, settle + SWEEP_READ, settle))
+    return windows
+
+
 def oscillator_sweep(band, word, folder, rest, name="gains", proportional=True):
     """The ring at the preset, and Hz per positive code of each DAC there (the proportional one is
     negative), from one sweep fed through the loop's supply network. The integral slope is read
@@ -310,10 +329,7 @@ def oscillator_sweep(band, word, folder, rest, name="gains", proportional=True):
     cycle, because at ss_hot the ring was still 7% short of a 16-code step after 0.7 ns. The step
     is the transistor run's own, because the ring read 370 ppm slower at 3 ps than at 1 ps at tt.
     """
-    settings = [(word, 0), (word + SLOPE_CODES, 0)]
-    if proportional:
-        settings += [(word, -PROPORTIONAL_SPAN), (word, PROPORTIONAL_SPAN)]
-    windows = [dco.Window(band, code, pcode, 0, SWEEP_SETTLE + SWEEP_READ, SWEEP_SETTLE) for code, pcode in settings]
+    windows = sweep_windows(band, word, proportional)
     results = dco.simulate(windows, folder, name, max_step=STEP_MAX, network=True, rest=rest)
     found = [result["hz"] for result in results]
     swept = {"hz": found[0], "integral": (found[1] - found[0]) / SLOPE_CODES, "level": results[0]["level"]}

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
-from hakea import loopfit  # noqa: E402
+from hakea import dco, loopfit  # noqa: E402
 from hakea.loopdeck import PERIOD  # noqa: E402
 
 VDD = 0.7
@@ -143,6 +143,25 @@ def test_loop_gains_follow_delta_and_the_slopes():
     assert found["integral"] == pytest.approx(0.19487, rel=1e-4)
     assert found["proportional"] == pytest.approx(0.018462, rel=1e-4)
     assert loop.loop_gains({"integral": 1.9e6, "proportional": -180e3}, 13e-12)["integral"] == pytest.approx(0.09744, rel=1e-3)
+
+
+def test_sweep_reads_each_code_a_cycle_after_its_change_and_the_first_later():
+    windows = loop.sweep_windows(3, 618)
+    assert [(w.band, w.code, w.pcode) for w in windows] == [(3, 618, 0), (3, 634, 0), (3, 618, -32), (3, 618, 32)]
+    assert [w.settle for w in windows] == pytest.approx([10e-9, 4e-9, 4e-9, 4e-9], abs=1e-15)
+    assert all(w.length - w.settle == pytest.approx(2e-9, abs=1e-15) for w in windows)
+    dco._place(windows)
+    # the second code changes 12 ns in and is read 16 to 18 ns in
+    assert windows[1].start == pytest.approx(12e-9, abs=1e-15)
+    assert windows[1].start + windows[1].settle == pytest.approx(16e-9, abs=1e-15)
+    assert windows[-1].stop == pytest.approx(30e-9, abs=1e-15)
+
+
+def test_sweep_without_the_proportional_span_holds_the_slope_codes():
+    windows = loop.sweep_windows(0, 0, proportional=False)
+    assert [(w.code, w.settle) for w in windows] == [(0, pytest.approx(10e-9)), (16, pytest.approx(4e-9))]
+    with pytest.raises(ValueError):
+        loop.sweep_windows(0, 1020)
 
 
 def test_slope_pair_stays_between_two_carries():
