@@ -125,6 +125,9 @@ and sets the preset's fraction. In the run by hand at tt (``signoff sim signoff/
 
 Before the sweep started from the loop's rest state and read each setting a reference cycle after
 its change, it read the ring 0.26% fast and its code slope 4.7% low at tt, and 7.4% low at ss_hot.
+The first setting follows the start and no code change, so it is read 10 ns after the start, once
+the off band capacitors' plates have left the rest state's 0 V. Read after 4 ns it put the slope
+7% low at ss_hot (failure note 58).
 
 Step 5: settling run, behavioural ring (``make settle``)
 --------------------------------------------------------

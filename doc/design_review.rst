@@ -342,7 +342,14 @@ watch item came of it.
      - major
      - ``sweep_slope_gap`` read 7.11% at ss_hot after the cascode gate's change, against 1.58%
        before it.
-     - See ``doc/attempts/sweep-slope-gap.rst``.
+     - Not the integral DAC. A code step settles to 0.13% of itself one reference cycle later at
+       ss_hot, and its nodes (vsum, pc, nd), pbias, vring and the on-chip supply reach their
+       running levels within 2 ns. The sweep's first setting, read 4 ns after the start from the
+       rest state, caught the off band capacitors' lower plates rising from 0 V with a time
+       constant near 1.5 ns, 374 ppm of the ring and 7% of the 16-code step. The old cascode
+       gate's own start-up tail had offset it by chance. The sweep now reads its first setting
+       6 ns later, no circuit changed, and the gap read 0.46% at ss_hot (failure note 58,
+       ``doc/attempts/sweep-slope-gap.rst``).
      - loop bench row ``sweep_slope_gap`` at every corner.
    * - N5
      - watch

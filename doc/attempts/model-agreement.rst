@@ -102,3 +102,12 @@ with a sensitivity of 10.3, 8.9 and 11.6%, and the row is met at every corner. T
 ring's drift off the prerun's reading came from the bias network relaxing after the operating
 point, and a stiffer cascode gate is the likely reason it moved; the sensitivity is still near
 10%, so the margin to the 20% row is about one step of that check.
+
+The oscillator sweep then read its first setting 6 ns later (failure note 58), which is not an
+attempt at this row. Its slope sets Ki, which fell by 6.9% at ss_hot, where the rest sweep also
+moved the slope codes from 618 to 614. In the loop bench run by hand at each corner at commit
+075b8bb (2026-12-22, SPICE tree 15b39d5, schematic) the figure was 25.1% at tt, 33.1% at ss_hot and 12.9% at ff_cold, with
+a sensitivity of 16.4, 22.5 and 9.0%. At tt and ss_hot the two loops read the same codes down to
+e = -1, and then the transistor run reached e = 0 six and seven cycles before the model. That is
+the tail where the earlier runs found the transistor ring slow of the prerun's reading, and it was
+not looked into further here. The row is open again at tt and ss_hot.

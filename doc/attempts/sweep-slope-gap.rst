@@ -79,3 +79,70 @@ and 634), a gap of 7.11%, where the run of ae107f1 had read 2.0926 against 2.060
 reads a reference cycle after each code step, and the row is listed in ``signoff/pending`` until
 its next attempt.
 
+
+Attempt 7 looked for the node that holds the late share, in a copy of the loop bench's sweep deck
+at ss_hot (band 1, codes 618 and 634) with vsum, pc, nd, pbias, vring, the on-chip supply and the
+band capacitors' lower plates probed, run by hand on 2026-12-22 at b86871d (SPICE tree 15b39d5).
+Held at code 618 for 24 ns and then at 634 for 16 ns, it showed that the late share is not in the
+code step but in the sweep's first reading, which follows the start from the rest state and no
+code change. The rest state's operating point stops the ring, so the keepers hold the off
+capacitors' plates at 0 V, and running they rise to 31 to 52 mV with a time constant near 1.5 ns
+while the ring slows. vsum, pc, nd, pbias, vring and the supply settle within 2 ns. The same deck
+with the cascode gate as it was before failure note 55 (a copy only, started from its own rest
+state) shows why the row was met before: pc started 69 mV above its running level and slowed the
+ring early, which by chance more than offset the plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the sweep deck at ss_hot
+     - Gate at eight times its current
+     - Gate as before failure note 55
+   * - First setting over 4 to 6 ns, against its level at 21 to 24 ns
+     - +374 ppm
+     - -111 ppm
+   * - First setting over 10 to 12 ns
+     - +5 ppm
+     - +6 ppm
+   * - Code step one reference cycle after the change, off its final frequency
+     - 0.13% of the step
+     - 0.21% of the step
+   * - Slope as the sweep reads it
+     - 1.9078 MHz a code
+     - 2.0900 MHz a code
+   * - Slope between the settled levels
+     - 2.0492 MHz a code
+     - 2.0501 MHz a code
+
+The sweep now holds its first setting 6 ns longer and reads it 10 to 12 ns after the start, and
+every code change is still read a reference cycle after it (failure note 58). No circuit changed.
+The loop bench then ran by hand at each corner (``signoff sim signoff/hakea.toml loop --corner
+C``, 40 cycles, schematic, 2026-12-22) at commit 075b8bb, SPICE tree 15b39d5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slope codes
+     - Sweep slope
+     - Prerun slope
+     - Gap
+   * - tt
+     - 559 and 575
+     - 2.2314 MHz a code
+     - 2.2355 MHz a code
+     - 0.185%
+   * - ss_hot
+     - 614 and 630
+     - 2.0496 MHz a code
+     - 2.0591 MHz a code
+     - 0.463%
+   * - ff_cold
+     - 591 and 607
+     - 2.0914 MHz a code
+     - 2.0970 MHz a code
+     - 0.264%
+
+The row is met at every corner. The sweep's slope now sets Ki about 7% lower at ss_hot (0.008224
+against 0.008835), and every other row of the loop bench is met at each corner in these runs
+except ``model_agreement`` at tt and ss_hot (``doc/attempts/model-agreement.rst``).

@@ -228,6 +228,11 @@ These are the design failures met during bring-up, one note each.
      - model bench
      - At a 2 ps kick step one frozen bias point at ff_cold found no operating point. Every frozen
        deck now starts from the transient's own node voltages, and the kicks are at 2 ps.
+   * - 58
+     - loop bench
+     - The oscillator sweep read its first setting 4 ns after the start from the rest state,
+       while the off band capacitors' plates still rose, and the slope came out 7% low at ss_hot.
+       The first setting is now read 6 ns later.
    * - 62
      - model bench
      - The ring's flicker was summed by block before its sensitivity weighted it, and its
