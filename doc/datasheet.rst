@@ -446,11 +446,6 @@ Blocks) in these points.
        by hand of 2026-12-21). One pair of ramps a DAC keeps the slowest cold start at 8.4 us
        (model, sign-off run of cf79b9e); how many pairs the ring's noise needs waits for the noise
        estimate.
-   * - dpll_logic
-     - ``band``, ``p`` and ``locked`` are chosen between registers by the registered state, not
-       registers of their own
-     - The sequencer hands the DACs from the searches, the trim and the loop with no added cycle.
-       A choice can glitch for a moment at a change of state.
 
 Block results
 -------------
@@ -729,7 +724,11 @@ no help from the host. After reset it holds the bias filter bypassed for the bia
 searches the band and the integral DAC's unary code by counting prescaler cycles over 64 REF
 cycles, closes the loop in gear, trims both loop gains and tracks. The prescaler's cycle count
 runs in the prescaler's own clock (``rtl/prescaler_counter.sv``), crosses into REF Gray coded and
-passes two flops. The register map is in ``doc/registers.rst``.
+passes two flops. Every output to the analog side (``band``, ``i_u``, ``i_b``, ``p``, ``m``,
+``s``, ``bias_en``) and ``locked`` comes straight from a flip-flop, with no gate between its Q and
+the port, so no choice between registers can glitch a DAC switch; ``band``, ``p`` and ``locked``
+are loaded from the next values of the registers they choose between, with no added cycle
+(failure note 63). The register map is in ``doc/registers.rst``.
 
 The cycle counts below are those of the logic's Icarus tests for the searches and the 432 cold
 starts a corner of the model (fitted sets of tests/cases, runs by hand of 2026-12-21) for the

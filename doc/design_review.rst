@@ -358,3 +358,35 @@ watch item came of it.
      - The rows are met. The datasheet's supply section states the requirement, and a
        filtered cascode gate or a regulated ring supply is beyond the specification.
      - The datasheet (Noise estimate, Supply noise).
+
+Review of the lock, the model and the logic
+-------------------------------------------
+
+The lock, the loop model and the logic were read again after the noise estimate landed, with a
+clean-clone run of the sign-off. Each row is added here as its fix lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - major
+     - ``band`` and ``p`` reached the bank and the proportional DAC through multiplexers chosen
+       by the registered state, and ``locked`` through a gate. At a change of state, or while
+       the search register moves, a multiplexer can glitch, and a glitch on a band bit switches
+       up to 320 fF onto a ring node: a phase kick that no zero-delay simulation shows.
+     - ``band``, ``p`` and ``locked`` are registers of their own, loaded at each edge from the
+       next values of the registers they were chosen between (failure note 63). ``i_u``,
+       ``i_b``, ``m``, ``s`` and ``bias_en`` already came from flip-flops. The outputs change
+       at the same edges as before, so sample n still sets both DACs at REF rise n+1, and the
+       Python reference is unchanged.
+     - ``tests/test_logic_outputs.py``: every output bit of the synthesised, flattened
+       ``dpll_logic`` is driven by a flip-flop's Q (it failed on the old RTL for ``band``,
+       ``p`` and ``locked``), and the check fails on a multiplexer after flops
+       (``tests/cases/mux_after_flop.sv``). The logic bench's ``latency_tt_n24`` case and its
+       cycle-by-cycle scoring against the Python reference, 0 failures.

@@ -3,7 +3,9 @@
 // waits for freq_count's done, so a trial takes 70 REF cycles and the search 280 from the edge that
 // samples start to done (350 when every trial is slow and band 0 is measured as well). We keep the
 // slowest band found at or above target (low) and the fastest found below it (upper), each with its
-// distance, and end on the nearer of the two. A start restarts the search at any time.
+// distance, and end on the nearer of the two. A start restarts the search at any time. next_band is
+// the band that this edge registers, its reset included, so that dpll_logic registers the DAC's band
+// from it at the same edge.
 module band_search (
   input  logic        clock,
   input  logic        rst_n,
@@ -15,6 +17,7 @@ module band_search (
   input  logic [11:0] measure_distance,
   output logic        measure_start,
   output logic [3:0]  band,
+  output logic [3:0]  next_band,
   output logic        busy,
   output logic        done
 );
@@ -62,10 +65,19 @@ module band_search (
   assign more      = step_next != 4'd0 || !low_measured_next;
   assign chosen    = (!upper_next[4] && upper_distance_next < low_distance_next) ? upper_next[3:0] : low_next;
 
+  always_comb begin
+    if (!rst_n || start)
+      next_band = 4'd8;
+    else if (result)
+      next_band = more ? low_next | step_next : chosen;
+    else
+      next_band = band;
+  end
+
   always_ff @(posedge clock) begin
+    band <= next_band;
     if (!rst_n) begin
       measure_start  <= 1'b0;
-      band           <= 4'd8;
       busy           <= 1'b0;
       done           <= 1'b0;
       low            <= '0;
@@ -76,7 +88,6 @@ module band_search (
       step           <= '0;
     end else if (start) begin
       measure_start  <= 1'b1;
-      band           <= 4'd8;
       busy           <= 1'b1;
       done           <= 1'b0;
       low            <= '0;
@@ -96,10 +107,8 @@ module band_search (
         upper_distance <= upper_distance_next;
         step           <= step_next;
         if (more) begin
-          band          <= low_next | step_next;
           measure_start <= 1'b1;
         end else begin
-          band <= chosen;
           busy <= 1'b0;
           done <= 1'b1;
         end

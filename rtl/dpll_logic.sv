@@ -2,7 +2,11 @@
 // count, band search, frequency lock, gain trim and lock detection, and the register port.
 // Whenever the loop is open, loop_core is held in reset with its integral preset set to the word
 // that the search, the frequency lock, the trim or the sequencer wants, so the integral DAC always
-// takes its code from the sigma-delta's registers.
+// takes its code from the sigma-delta's registers. Every output to the analog side, and locked,
+// comes straight from a flip-flop: the sigma-delta's, the register port's and the sequencer's own,
+// or the band, p and locked registers here, which make their choice on the next values of the
+// registers they choose between. A choice made after the flops could glitch at a change of state,
+// and a glitch on a band bit switches up to 320 fF onto a ring node (failure note 63).
 module dpll_logic (
   input  logic        clock,
   input  logic        rst_n,
@@ -45,13 +49,14 @@ module dpll_logic (
 
   // sequencer
   logic [2:0]  state;
+  logic [2:0]  next_state;
+  logic [3:0]  next_held_band;
   logic        loop_run;
   logic        gear;
   logic [7:0]  loop_kp;
   logic [15:0] loop_ki;
   logic [9:0]  preset_word;
   logic [15:0] preset_fraction;
-  logic [3:0]  held_band;
   logic        search_start;
   logic        lock_start;
   logic        lock_preset;
@@ -71,6 +76,7 @@ module dpll_logic (
   logic        search_rst_n;
   logic        search_measure;
   logic [3:0]  search_band;
+  logic [3:0]  next_search_band;
   logic        search_busy;
   logic        search_done;
   logic        lock_rst_n;
@@ -84,10 +90,11 @@ module dpll_logic (
   // trim
   logic        trim_rst_n;
   logic        trim_busy;
+  logic        next_trim_busy;
   logic        trim_done;
   logic        trim_fail;
   logic [9:0]  hold_word;
-  logic [6:0]  hold_p;
+  logic [6:0]  next_hold_p;
   logic [7:0]  kp_code;
   logic [15:0] ki_code;
   logic [15:0] g_p;
@@ -97,11 +104,12 @@ module dpll_logic (
   // loop
   logic              core_rst_n;
   logic [25:0]       integral_preset;
-  logic [6:0]        core_p;
+  logic [6:0]        next_core_p;
   logic [9:0]        word;
   logic [25:0]       integral;
   logic signed [4:0] error;
   logic              lock_found;
+  logic              next_lock_found;
   logic              lost;
 
   regs registers (
@@ -165,6 +173,7 @@ module dpll_logic (
     .locked               (lock_found),
     .lost                 (lost),
     .state                (state),
+    .next_state           (next_state),
     .bias_en              (bias_en),
     .loop_run             (loop_run),
     .gear                 (gear),
@@ -172,7 +181,8 @@ module dpll_logic (
     .loop_ki              (loop_ki),
     .preset_word          (preset_word),
     .preset_fraction      (preset_fraction),
-    .band                 (held_band),
+    .band                 (),
+    .next_band            (next_held_band),
     .search_start         (search_start),
     .lock_start           (lock_start),
     .lock_preset          (lock_preset),
@@ -221,6 +231,7 @@ module dpll_logic (
     .measure_distance (measure_distance),
     .measure_start    (search_measure),
     .band             (search_band),
+    .next_band        (next_search_band),
     .busy             (search_busy),
     .done             (search_done)
   );
@@ -246,22 +257,24 @@ module dpll_logic (
   assign trim_rst_n = rst_n && !(trim_busy && state != TRIM);
 
   gain_trim trim (
-    .clock      (clock),
-    .rst_n      (trim_rst_n),
-    .start      (trim_start),
-    .error      (error),
-    .word0      (preset_word),
-    .fraction0  (preset_fraction),
-    .busy       (trim_busy),
-    .done       (trim_done),
-    .fail       (trim_fail),
-    .hold_word  (hold_word),
-    .hold_p     (hold_p),
-    .kp_code    (kp_code),
-    .ki_code    (ki_code),
-    .g_p        (g_p),
-    .g_i        (g_i),
-    .fail_cause (trim_cause)
+    .clock       (clock),
+    .rst_n       (trim_rst_n),
+    .start       (trim_start),
+    .error       (error),
+    .word0       (preset_word),
+    .fraction0   (preset_fraction),
+    .busy        (trim_busy),
+    .next_busy   (next_trim_busy),
+    .done        (trim_done),
+    .fail        (trim_fail),
+    .hold_word   (hold_word),
+    .hold_p      (),
+    .next_hold_p (next_hold_p),
+    .kp_code     (kp_code),
+    .ki_code     (ki_code),
+    .g_p         (g_p),
+    .g_i         (g_i),
+    .fail_cause  (trim_cause)
   );
 
   // The loop is open outside ACQUIRE and TRACK, with the preset that the state calls for. It is
@@ -290,28 +303,32 @@ module dpll_logic (
     .gear            (gear),
     .i_u             (i_u),
     .i_b             (i_b),
-    .p               (core_p),
+    .p               (),
+    .next_p          (next_core_p),
     .word            (word),
     .integral        (integral),
     .error           (error)
   );
 
   lock_detect detector (
-    .clock  (clock),
-    .rst_n  (rst_n),
-    .enable (lock_enable),
-    .error  (error),
-    .word   (integral[25:16]),
-    .locked (lock_found),
-    .lost   (lost)
+    .clock       (clock),
+    .rst_n       (rst_n),
+    .enable      (lock_enable),
+    .error       (error),
+    .word        (integral[25:16]),
+    .locked      (lock_found),
+    .next_locked (next_lock_found),
+    .lost        (lost)
   );
 
-  // lock_detect sees its enable fall one clock after the sequencer leaves TRACK on a restart, so
-  // the lock it still holds then is not shown
-  assign locked = lock_found && state == TRACK;
-
-  // DAC codes, each selected between registers by the registered state
-  assign band = (state == BAND_SEARCH) ? search_band : held_band;
-  assign p    = (state == TRIM && trim_busy) ? hold_p : core_p;
+  // Outputs registered from the next values of the registers they are chosen between, reset
+  // included, so each changes at the same edge as those registers and sample n still sets p at
+  // REF rise n+1. lock_detect sees its enable fall one clock after the sequencer leaves TRACK on a
+  // restart, so the lock it still holds then is not shown.
+  always_ff @(posedge clock) begin
+    band   <= (next_state == BAND_SEARCH) ? next_search_band : next_held_band;
+    p      <= (next_state == TRIM && next_trim_busy) ? next_hold_p : next_core_p;
+    locked <= next_lock_found && next_state == TRACK;
+  end
 
 endmodule

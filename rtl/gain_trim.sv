@@ -4,7 +4,8 @@
 // divider, gives its slope, and the gain is the slope difference over the span of the two steps.
 // Each direction has its own step, doubled at once when plainly too flat and halved when it crosses
 // too fast, and the two are kept equal unless a drift leaves no equal pair that works. The drift
-// the integral ramps show is taken out of the lock word for the proportional ramps.
+// the integral ramps show is taken out of the lock word for the proportional ramps. next_busy and
+// next_hold_p are the values that this edge registers, reset included, for dpll_logic's p register.
 module gain_trim (
   input  logic              clock,
   input  logic              rst_n,
@@ -13,10 +14,12 @@ module gain_trim (
   input  logic [9:0]        word0,
   input  logic [15:0]       fraction0,
   output logic              busy,
+  output logic              next_busy,
   output logic              done,
   output logic              fail,
   output logic [9:0]        hold_word,
   output logic [6:0]        hold_p,
+  output logic [6:0]        next_hold_p,
   output logic [7:0]        kp_code,
   output logic [15:0]       ki_code,
   output logic [15:0]       g_p,
@@ -715,6 +718,9 @@ module gain_trim (
   assign dither_next    = (state_next == IDLE) ? dither : dither_total[15:0];
   assign hold_word_next = (state_next == IDLE) ? word0 : whole[10] ? 10'd1023 : whole[9:0];
   assign hold_p_next    = (moving && proportional_next) ? {faster_next, step_held[6:1]} : '0;
+
+  assign next_busy   = rst_n && busy_next;
+  assign next_hold_p = rst_n ? hold_p_next : '0;
 
   // registers
   always_ff @(posedge clock) begin

@@ -3,6 +3,7 @@
 // Once locked, 16 end codes in a row (|e| = 8) or a word within 2% of an end (<= 20 or >= 1003)
 // pulse `lost` for one cycle, clear `locked` and start the count to lock again. We report a loss
 // only from the locked state, so a word that stays at its end gives one pulse and not a train.
+// next_locked is the flag that this edge registers, reset included, for dpll_logic's locked.
 module lock_detect (
   input  logic              clock,
   input  logic              rst_n,
@@ -10,6 +11,7 @@ module lock_detect (
   input  logic signed [4:0] error,
   input  logic [9:0]        word,
   output logic              locked,
+  output logic              next_locked,
   output logic              lost
 );
 
@@ -24,6 +26,8 @@ module lock_detect (
   logic       quiet;
   logic       at_end;
   logic       excursion;
+  logic       losing;
+  logic       found;
   logic [5:0] quiet_run;
   logic [3:0] end_run;
 
@@ -33,16 +37,20 @@ module lock_detect (
   assign at_end    = magnitude >= 5'(END_CODE);
   assign excursion = word <= 10'(WORD_LOW) || word >= 10'(WORD_HIGH);
 
+  // loss and lock at this edge, and the lock flag that the edge registers
+  assign losing      = excursion || (at_end && end_run == 4'(LOSS_CYCLES - 1));
+  assign found       = quiet && !excursion && quiet_run == 6'(LOCK_CYCLES - 1);
+  assign next_locked = rst_n && enable && (locked ? !losing : found);
+
   always_ff @(posedge clock) begin
+    locked <= next_locked;
     if (!rst_n || !enable) begin
-      locked    <= 1'b0;
       lost      <= 1'b0;
       quiet_run <= '0;
       end_run   <= '0;
     end else if (locked) begin
       quiet_run <= '0;
-      if (excursion || (at_end && end_run == 4'(LOSS_CYCLES - 1))) begin
-        locked  <= 1'b0;
+      if (losing) begin
         lost    <= 1'b1;
         end_run <= '0;
       end else begin
@@ -52,12 +60,9 @@ module lock_detect (
     end else begin
       lost    <= 1'b0;
       end_run <= '0;
-      if (!quiet || excursion)
+      if (!quiet || excursion || quiet_run == 6'(LOCK_CYCLES - 1))
         quiet_run <= '0;
-      else if (quiet_run == 6'(LOCK_CYCLES - 1)) begin
-        locked    <= 1'b1;
-        quiet_run <= '0;
-      end else
+      else
         quiet_run <= quiet_run + 6'd1;
     end
   end

@@ -1,7 +1,8 @@
 // Loop filter datapath: TDC decode, PI filter and sigma-delta, clocked by REF's rising edge.
 // The TDC retimes its word on REF's falling edge, so q and lead reach these registers through
 // combinational logic only, and sample n sets both DAC codes at REF rise n+1 (Design review, R4).
-// Reset is synchronous and active low. It loads the integral preset and clears p.
+// Reset is synchronous and active low. It loads the integral preset and clears p. next_p is the p
+// that this edge registers, for dpll_logic's own p register.
 module loop_core (
   input  logic              clock,
   input  logic              rst_n,
@@ -14,6 +15,7 @@ module loop_core (
   output logic [30:0]       i_u,
   output logic [4:0]        i_b,
   output logic [6:0]        p,
+  output logic [6:0]        next_p,
   output logic [9:0]        word,
   output logic [25:0]       integral,
   output logic signed [4:0] error
@@ -36,6 +38,7 @@ module loop_core (
     .integral_preset (integral_preset),
     .gear            (gear),
     .p               (p),
+    .next_p          (next_p),
     .integral        (integral),
     .level           (level)
   );

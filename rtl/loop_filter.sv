@@ -3,7 +3,8 @@
 // where a positive e (DIV late) sets p6 to remove load. The integral word has 10 integer and 16
 // fraction bits, grows with a positive e and saturates at both ends. `level` is the part of the
 // word that the sigma-delta registers at this same clock edge: the next integral word plus, in gear, the
-// part of Kp*e that p could not hold, which is never accumulated.
+// part of Kp*e that p could not hold, which is never accumulated. next_p is the p that this edge
+// registers, reset included, from which dpll_logic registers its proportional DAC code.
 module loop_filter #(
   // One integral LSB (0.05% of f) is about 16 proportional LSBs (30 ppm) at 6 GHz
   parameter int PROPORTIONAL_SHIFT = 4
@@ -16,6 +17,7 @@ module loop_filter #(
   input  logic [25:0]       integral_preset,
   input  logic              gear,
   output logic [6:0]        p,
+  output logic [6:0]        next_p,
   output logic [25:0]       integral,
   output logic [25:8]       level
 );
@@ -64,15 +66,15 @@ module loop_filter #(
                : (level_sum > $signed({2'b00, FULL})) ? FULL[25:8]
                : level_sum[25:8];
 
+  assign next_p = rst_n ? {~error[4] && p_magnitude != 0, p_magnitude} : '0;
+
   // registers
   always_ff @(posedge clock) begin
-    if (!rst_n) begin
+    if (!rst_n)
       integral <= integral_preset;
-      p        <= '0;
-    end else begin
+    else
       integral <= integral_next;
-      p        <= {~error[4] && p_magnitude != 0, p_magnitude};
-    end
+    p <= next_p;
   end
 
 endmodule

@@ -4,7 +4,8 @@
 // target and lock again, once per attempt, and go back to the first band's end code if the
 // neighbour ends on its opposite end. Loss of lock, a change of N and RESTART begin a new attempt at
 // band search, and the third failed attempt in a row parks both DACs at mid code with cal_fail and
-// its cause until RESTART or a new N.
+// its cause until RESTART or a new N. next_state and next_band are the state and band that this
+// edge registers, reset included, from which dpll_logic registers its DAC band and lock flag.
 module sequencer (
   input  logic              clock,
   input  logic              rst_n,
@@ -43,6 +44,7 @@ module sequencer (
   input  logic              lost,
 
   output logic [2:0]        state,
+  output logic [2:0]        next_state,
   output logic              bias_en,
   output logic              loop_run,
   output logic              gear,
@@ -51,6 +53,7 @@ module sequencer (
   output logic [9:0]        preset_word,
   output logic [15:0]       preset_fraction,
   output logic [3:0]        band,
+  output logic [3:0]        next_band,
   output logic              search_start,
   output logic              lock_start,
   output logic              lock_preset,
@@ -309,6 +312,9 @@ module sequencer (
       quiet_run_next = '0;
     end
   end
+
+  assign next_state = rst_n ? state_next : BIAS_WAIT;
+  assign next_band  = rst_n ? band_next : MID_BAND;
 
   always_ff @(posedge clock) begin
     if (!rst_n) begin

@@ -95,7 +95,7 @@ FAULTS = {
          "  logic [25:8] level;\n  logic signed [4:0] error_raw;\n  always_ff @(posedge clock) error <= error_raw;\n"),
     ),
     "q15 trusted": ("rtl/tdc_decode.sv", ("q[0] & ~q[15]", "q[0]")),
-    "p not reset": ("rtl/loop_filter.sv", ("      p        <= '0;\n", "")),
+    "p not reset": ("rtl/loop_filter.sv", ("p_magnitude} : '0;", "p_magnitude} : p;")),
 }
 
 

@@ -516,9 +516,11 @@ def test_comparison_catches_a_slip_in_the_band_move(tmp_path, slip):
 SLIPS = {
     "bias wait one short": ("sequencer.sv", "17'(timer) + 17'd1 >= 17'(bias_wait)", "17'(timer) + 17'd2 >= 17'(bias_wait)"),
     "unary code off by one": ("dpll_logic.sv", "{lock_u, 5'd16, 16'd0}", "{lock_u, 5'd15, 16'd0}"),
-    "band held from the wrong state": ("dpll_logic.sv", "(state == BAND_SEARCH) ? search_band", "(state == FREQ_LOCK) ? search_band"),
+    "band held from the wrong state": ("dpll_logic.sv", "(next_state == BAND_SEARCH) ? next_search_band",
+                                       "(next_state == FREQ_LOCK) ? next_search_band"),
     "abandoned trim left running": ("dpll_logic.sv", "assign trim_rst_n = rst_n && !(trim_busy && state != TRIM);",
                                     "assign trim_rst_n = rst_n;"),
+    "band register a cycle late": ("sequencer.sv", "rst_n ? band_next : MID_BAND", "rst_n ? band : MID_BAND"),
 }
 
 
@@ -529,6 +531,17 @@ def test_comparison_catches(tmp_path, slip):
     vvp = compile_bench(tmp_path, VECTOR_BENCH, [copies[Path(source).name] for source in SOURCES], "slipped")
     with pytest.raises(AssertionError, match="RTL and Python differ"):
         compared(vvp, tmp_path, Ring(seed=2), 1600, abandoning_script(), seed=2)
+
+
+def test_comparison_catches_a_lock_flag_a_cycle_late(tmp_path):
+    # registered from the flags after the edge rather than their next values, as a fix of the
+    # gate after the flops that added a cycle would be
+    late = ("dpll_logic.sv", "locked <= next_lock_found && next_state == TRACK;",
+            "locked <= lock_found && state == TRACK;")
+    copies = {path.name: path for path in rtl_files(tmp_path, [late])}
+    vvp = compile_bench(tmp_path, VECTOR_BENCH, [copies[Path(source).name] for source in SOURCES], "late")
+    with pytest.raises(AssertionError, match="RTL and Python differ.*'locked'"):
+        compared(vvp, tmp_path, Ring(seed=2), 2600, abandoning_script(), seed=2)
 
 
 # the vector bench must refuse broken input

@@ -238,3 +238,8 @@ These are the design failures met during bring-up, one note each.
      - The ring's flicker was summed by block before its sensitivity weighted it, and its
        devices' noise into vring was left out. Each device is now weighted by its own nodes'
        sensitivities, vring's read from kicks of its own.
+   * - 63
+     - logic
+     - ``band``, ``p`` and ``locked`` were chosen between registers after the flops, where a
+       glitch could switch a band capacitor. They are now registers of their own, loaded from
+       the next values at the same edge, so the loop's latency is unchanged.
