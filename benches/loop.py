@@ -474,7 +474,13 @@ def model_agreement(traces, rows, aligned, vdd, ring, thresholds, gains, value):
                 model_spur_dbc=edges.spur_dbc(out, loopdeck.F_REF, SPUR_CYCLES, loopdeck.F_REF),
                 model_settle_cycles=loopfit.settle_cycles(result.error, TRANSISTOR_STEP_CYCLE),
                 tdc_shift_ps=shift * 1e12, tdc_misreads=misreads, p_mismatches=p_mismatches,
-                model_errors=result.error)
+                model_errors=result.error, model_rows=model_rows(result))
+
+
+def model_rows(result):
+    """The model run's e, signed p and DAC word a cycle, in the transistor rows' form."""
+    return [{"error": int(e), "p": float(p), "word": float(word)}
+            for e, p, word in zip(result.error, result.p, result.word)]
 
 
 def correction_sign_errors(rows, step_cycle=TRANSISTOR_STEP_CYCLE):
@@ -641,8 +647,9 @@ def main():
         compared = model_agreement(traces, rows, aligned, vdd, ring, thresholds, gains, value)
     except (ValueError, spice.SimulationError) as problem:
         print(f"loop: the model comparison failed: {problem}", file=sys.stderr)
-        compared = {"model_errors": []}
+        compared = {"model_errors": [], "model_rows": []}
     model_errors = compared.pop("model_errors")
+    model_series = compared.pop("model_rows")
     print("# cycle, then the transistor run's e, p and DAC word, and the model's e (same preset, gains and TDC)")
     for k, row in enumerate(rows):
         beside = f"{model_errors[k]:+3d}" if k < len(model_errors) else "  -"
@@ -659,7 +666,10 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"transistor_points = {usage['points']:.0f}")
     print(f"transistor_minutes = {seconds / 60:.2f}")
-    plot([(rows, TRANSISTOR_STEP_CYCLE, "transistor run")], Path(folder) / f"lock_{corner}.png", corner)
+    runs = [(rows, TRANSISTOR_STEP_CYCLE, "transistor run")]
+    if model_series:
+        runs.append((model_series, TRANSISTOR_STEP_CYCLE, "model, same preset, gains and TDC"))
+    plot(runs, Path(folder) / f"lock_{corner}.png", corner)
 
 
 if __name__ == "__main__":

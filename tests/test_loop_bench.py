@@ -243,3 +243,21 @@ def test_read_keeps_the_later_of_a_repeated_time(tmp_path):
     path.write_text("".join(f"{t:.6e} 0 {t:.6e} 0 {t:.6e} 0\n" for t in [0.0, 2e-12, 1e-12]))
     with pytest.raises(loopdeck.spice.SimulationError):
         loopdeck.read(path, probes)
+
+
+def test_model_rows_keep_the_model_runs_codes_a_cycle():
+    result = loop.model.Run(ref=np.zeros(3), div=np.zeros(3), tau=np.zeros(3), ones=np.array([9, 8, 7]),
+                            error=np.array([-1, 0, 1]), p=np.array([-5.0, 0.0, 7.0]), integral=np.zeros(3),
+                            level=np.zeros(3), word=np.array([511.5, 512.0, 512.25]))
+    rows = loop.model_rows(result)
+    assert [row["error"] for row in rows] == [-1, 0, 1]
+    assert [row["p"] for row in rows] == [-5.0, 0.0, 7.0]
+    assert [row["word"] for row in rows] == [511.5, 512.0, 512.25]
+
+
+def test_lock_plot_draws_the_model_beside_the_transistor_run(tmp_path):
+    transistor = [{"error": e, "p": -2.0 * e, "word": 512.0 + 0.1 * k} for k, e in enumerate([3, 1, 0, 0])]
+    beside = [{"error": e, "p": -2.0 * e, "word": 512.0 + 0.1 * k} for k, e in enumerate([3, 2, 0, 0])]
+    path = tmp_path / "lock.png"
+    loop.plot([(transistor, 0, "transistor run"), (beside, 0, "model")], path, "tt")
+    assert path.stat().st_size > 0
