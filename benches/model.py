@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import coldstart, dco, devnoise, fit, idac, isf, jitter, model, phasenoise, response, spice, tdc  # noqa: E402
+from hakea import dco, devnoise, fit, idac, isf, jitter, model, phasenoise, response, seeds, spice, tdc  # noqa: E402
 
 JOBS = 4
 FIT_NAME = "model_fit.json"
@@ -542,7 +542,8 @@ def report_point(estimate, found_isf, dac_noise, hz_per_amp):
 
 
 def noise_estimate(found, header, netlist, folder, timer, vdd, corner, kick_step):
-    """The noise estimate at every lock point: its figures, and a record of each point's spectra."""
+    """The noise estimate at every lock point: its figures and the model's noise inputs at each
+    ({N: model.Noise}), and a record of each point's spectra."""
     points, sensitivity, nodes, dacs, edge_noise = noise_runs(found, header, netlist, folder, timer, kick_step)
     print(f"# kick transients at a maximum step of {kick_step * 1e12:g} ps")
     print("# edge sources (white, a sample): " + ", ".join(
@@ -566,7 +567,7 @@ def noise_estimate(found, header, netlist, folder, timer, vdd, corner, kick_step
     print(f"# jitter (estimate) is the larger of the two figures at N = {worst.point.ratio}; budget by group there: "
           + ", ".join(f"{group} {value * 1e12:.3f} ps" for group, value in worst.budget().items()))
     figures["jitter_ps"] = max(worst.frequency_domain, worst.time_domain) * 1e12
-    return figures
+    return figures, {estimate.point.ratio: estimate.model_noise() for estimate in estimates}
 
 
 def run_name(corner):
@@ -665,29 +666,94 @@ def run_model(found):
     low, high, peak = response.worst([found_loop for _, found_loop in results])
     for name, chosen in (("least bandwidth", low), ("greatest bandwidth", high), ("greatest peaking", peak)):
         draw = next(draw for draw, found_loop in results if found_loop is chosen)
-        print(f"# {name}: N = {chosen.ratio}, {draw} DAC steps")
-    figures |= {"bandwidth_min_mhz": low.bandwidth_hz / 1e6, "bandwidth_max_mhz": high.bandwidth_hz / 1e6,
-                "peaking_db": peak.peaking_db}
+        print(f"# the model's own trim, {name}: N = {chosen.ratio}, {draw} DAC steps")
+    figures |= {"own_trim_bandwidth_min_mhz": low.bandwidth_hz / 1e6, "own_trim_bandwidth_max_mhz": high.bandwidth_hz / 1e6,
+                "own_trim_peaking_db": peak.peaking_db}
     return figures
 
 
-def cold_starts(found):
-    """Power-up to lock through the logic's own sequence at N = 12, 18 and 24, every residue
-    after band search and 16 start phases, with the integral DAC's steps as measured. A start
-    that never locks leaves the lock time unprinted, so its row fails."""
-    starts, worst = coldstart.worst_start(found)
-    for ratio in coldstart.RATIOS:
-        own = [start for start in starts if start.ratio == ratio]
-        locked = [start.cycles for start in own if start.cycles is not None]
-        print(f"# cold start, N {ratio:2d}: {len(locked)} of {len(own)} locked"
-              + (f", {min(locked) * 4e-3:.2f} to {max(locked) * 4e-3:.2f} us" if locked else "")
-              + f", {sum(start.attempts > 0 for start in own)} with a failed attempt")
-    residue = "none" if worst.residue is None else f"{worst.residue * 100:+.1f}%"
-    print(f"# slowest start: N {worst.ratio}, residue {residue}, phase {worst.phase}")
-    failed = sum(start.cycles is None for start in starts)
-    figures = {"cold_start_failures": failed}
-    if not failed:
-        figures["lock_time_us"] = worst.microseconds
+def describe(ratio, own):
+    """One N's seeds in a line."""
+    locked = [result for result in own if result.start.cycles is not None]
+    line = f"# N {ratio:2d}: {len(locked)} of {len(own)} seeds locked"
+    if locked:
+        def span(values, scale, digits):
+            return f"{min(values) * scale:.{digits}f} to {max(values) * scale:.{digits}f}"
+        line += (f" in {span([result.start.microseconds for result in locked], 1, 2)} us, "
+                 f"kp {span([result.start.kp for result in locked], 1, 0)}, ki {span([result.start.ki for result in locked], 1, 0)}")
+        measured = [result for result in locked if result.problem is None]
+        if measured:
+            line += (f"; {span([result.bandwidth_hz for result in measured], 1e-6, 3)} MHz and "
+                     f"{span([result.peaking_db for result in measured], 1, 2)} dB measured, "
+                     f"{span([result.linear_bandwidth_hz for result in measured], 1e-6, 3)} MHz and "
+                     f"{span([result.linear_peaking_db for result in measured], 1, 2)} dB linear at the true gains")
+    return line
+
+
+def seeded_rows(found, noises, count=seeds.SEEDS):
+    """Bandwidth, peaking and cold start from seeded cold starts through the logic's own
+    sequence under the noise estimate's noise, each followed by the locked loop's response with
+    the Kp and Ki it ended on, and the linear loop at the plant's true gains beside it.
+
+    A start that never locks, or a locked loop with no response, leaves its rows unprinted, so
+    they fail after everything else is printed.
+    """
+    thresholds = fit.thresholds(found)
+    at = {ratio: jitter.noise_at(noises, ratio) for ratio in model.RATIOS}
+    for ratio in model.RATIOS:
+        noise = at[ratio]
+        print(f"# noise at N {ratio}: ring {noise.ring_period_jitter * 1e15:.1f} fs a period and flicker "
+              f"{noise.ring_flicker:.4g} rad^2 Hz^2, REF {noise.ref_jitter * 1e15:.1f} fs, thresholds "
+              f"{noise.threshold_noise * 1e15:.1f} fs, integral DAC table of {len(noise.ring_shaped)} points")
+    results = [seeds.run_case(found, case, at[case.ratio], thresholds) for case in seeds.plan(count)]
+    for ratio in model.RATIOS:
+        print(describe(ratio, [result for result in results if result.case.ratio == ratio]))
+
+    unlocked = [result for result in results if result.start.cycles is None]
+    broken = [result for result in results if result.start.cycles is not None and result.problem is not None]
+    for result in unlocked + broken:
+        case = result.case
+        print(f"# seed {case.seed} (N {case.ratio}, residue {case.residue}, phase {case.phase}, {case.draw} DAC "
+              f"steps): {result.problem}")
+    locked = [result for result in results if result.start.cycles is not None]
+    figures = {"seeds": len(results), "cold_start_failures": len(unlocked), "response_failures": len(broken),
+               "cal_fail_starts": sum(result.start.cal_fail for result in results)}
+
+    # Bandwidth follows the trim's relative gain error, so each seed is taken relative to the
+    # mean of its N and draw, and the residuals of all of them give one sigma. Peaking is taken
+    # in dB against the same means. The lock time is one population over every N.
+    if locked:
+        times = [result.start.microseconds for result in locked]
+        picked = seeds.pick(times, [0] * len(times), "high", relative=False)
+        slowest = max(locked, key=lambda result: result.start.cycles)
+        print(f"# slowest start: seed {slowest.case.seed}, N {slowest.case.ratio}, residue {slowest.case.residue}, "
+              f"phase {slowest.case.phase}, {slowest.case.draw} DAC steps")
+        figures |= {"lock_time_3sigma_us": picked.three_sigma, "lock_time_worst_us": picked.worst,
+                    "lock_time_sigma_us": picked.sigma}
+        if not unlocked:
+            figures["lock_time_us"] = picked.row()
+
+    measured = [result for result in locked if result.problem is None]
+    if measured:
+        groups = [(result.case.ratio, result.case.draw) for result in measured]
+        rows = {}
+        for kind, bandwidth, peaking in (("", "bandwidth_hz", "peaking_db"),
+                                         ("linear_", "linear_bandwidth_hz", "linear_peaking_db")):
+            widths = [getattr(result, bandwidth) / 1e6 for result in measured]
+            peaks = [getattr(result, peaking) for result in measured]
+            low = seeds.pick(widths, groups, "low", relative=True)
+            high = seeds.pick(widths, groups, "high", relative=True)
+            peak = seeds.pick(peaks, groups, "high", relative=False)
+            for name, found_pick in (("bandwidth_min", low), ("bandwidth_max", high), ("peaking", peak)):
+                unit = "db" if name == "peaking" else "mhz"
+                figures[f"{name}_{kind}3sigma_{unit}"] = found_pick.three_sigma
+                figures[f"{name}_{kind}worst_{unit}"] = found_pick.worst
+                rows.setdefault(name, []).append(found_pick.row())
+            figures[f"bandwidth_{kind}sigma_pct"] = high.sigma * 100
+            figures[f"peaking_{kind}sigma_db"] = peak.sigma
+        if not unlocked and not broken:
+            figures |= {"bandwidth_min_mhz": min(rows["bandwidth_min"]), "bandwidth_max_mhz": max(rows["bandwidth_max"]),
+                        "peaking_db": max(rows["peaking"])}
     return figures
 
 
@@ -697,6 +763,9 @@ def main():
                         help="'measure' (the sign-off) or a fitted set of this corner to start from, by hand")
     parser.add_argument("--kick-step", type=float, default=isf.STEP,
                         help="maximum step in seconds of the ISF's kick transients")
+    parser.add_argument("--noise", help="by hand: a folder of an earlier run's noise_n*.json records, which "
+                                        "stand in for the noise estimate (no jitter figure then)")
+    parser.add_argument("--seeds", type=int, default=seeds.SEEDS, help="seeded cold starts, by hand")
     arguments = parser.parse_args()
     if not 0.1e-12 <= arguments.kick_step <= 5e-12:
         parser.error(f"a kick step of {arguments.kick_step:g} s is outside 0.1 to 5 ps")
@@ -748,12 +817,17 @@ def main():
     print(f"idac_worst_seed = {found.worst_seed}")
     print(f"idac_worst_carry_lsb = {found.worst_carry_lsb:.4f}")
 
-    failed = False
+    failed, noises = False, None
     noise_wall = time.monotonic()
     try:
-        for name, value in noise_estimate(found, header, netlist, folder, timer, vdd, corner,
-                                                 arguments.kick_step).items():
-            print(f"{name} = {value:.6g}")
+        if arguments.noise:
+            log(f"model: no noise estimate, the records in {arguments.noise} stand in")
+            noises = dict(jitter.read_noise(Path(arguments.noise) / f"noise_n{ratio}.json") for ratio in jitter.RATIOS)
+            failed = True
+        else:
+            estimated, noises = noise_estimate(found, header, netlist, folder, timer, vdd, corner, arguments.kick_step)
+            for name, value in estimated.items():
+                print(f"{name} = {value:.6g}")
     except (spice.SimulationError, ValueError) as problem:
         log(f"model: the noise estimate failed: {problem}")
         failed = True
@@ -762,6 +836,7 @@ def main():
             log(f"model: {name} {timer.seconds[name]:.0f} s of ngspice")
     log(f"model: noise estimate in {(time.monotonic() - noise_wall) / 60:.1f} minutes")
 
+    began = time.process_time()
     try:
         figures = run_model(found)
     except (ValueError, model.TrimError) as problem:
@@ -769,14 +844,21 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    log(f"model: the model's own trim in {time.process_time() - began:.1f} CPU-s")
 
+    # the rows need the noise, so without it they are not printed and fail
+    if noises is None:
+        log("model: no noise inputs, so no seeded cold starts")
+        return 1
+    began = time.process_time()
     try:
-        lock_time = cold_starts(found)
+        figures = seeded_rows(found, noises, arguments.seeds)
     except ValueError as problem:
         log(f"model: {problem}")
         return 1
-    for name, value in lock_time.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    log(f"model: {figures['seeds']} seeded cold starts and responses in {time.process_time() - began:.1f} CPU-s")
     return 1 if failed else 0
 
 

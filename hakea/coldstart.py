@@ -1,8 +1,9 @@
 """Cold start: the loop logic's own sequence closed around the plant, from power-up to lock."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Optional
 
+from hakea import model
 from hakea.logic.top import DpllLogic
 from hakea.plant import PERIOD, Plant
 
@@ -21,7 +22,9 @@ BAND_SEARCH = 1
 class Start:
     """One cold start. cycles counts REF rises from the release of reset to the one at which
     `locked` is first high, or is None when it never rose within the run. A start that locked
-    also keeps the band, the integral DAC's word and the loop's Kp and Ki registers there."""
+    also keeps the band, the integral DAC's word, the loop's Kp and Ki registers and the
+    integral register there, and the ring's true Hz per integral LSB and per proportional code
+    at that register."""
     ratio: int
     residue: Optional[float]
     phase: int
@@ -32,6 +35,10 @@ class Start:
     word: Optional[int] = None
     kp: Optional[int] = None
     ki: Optional[int] = None
+    integral: Optional[int] = None
+    hz_per_code: Optional[float] = None
+    hz_per_p: Optional[float] = None
+    ring: Optional[model.Oscillator] = field(default=None, compare=False, repr=False)
 
     @property
     def microseconds(self):
@@ -50,11 +57,11 @@ def dac_word(outputs):
     return bin(outputs["i_u"]).count("1") * 32 + outputs["i_b"]
 
 
-def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCLES):
+def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCLES, noise=None, seed=0):
     """Power-up to lock at ratio N. The ratio is written in the first cycle out of reset. With a
     residue, the band that band search chose is rescaled when the search ends, so that its mid
-    code runs that far from N * f_ref."""
-    plant = Plant(fit, ratio, start_phase(phase), draw=draw)
+    code runs that far from N * f_ref. With noise, the plant draws it from `seed`."""
+    plant = Plant(fit, ratio, start_phase(phase), draw=draw, noise=noise, seed=seed)
     logic = DpllLogic()
     sample = {"q": 0, "lead": 0, "count_gray": 0}
     searching, attempts, cal_fail = False, 0, False
@@ -66,8 +73,10 @@ def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCL
                               rst_n=int(released >= 0))
         attempts, cal_fail = outputs["attempts"], bool(outputs["cal_fail"])
         if released >= 0 and outputs["locked"]:
+            hz_per_code, hz_per_p = plant.gains(outputs["band"], outputs["integral"])
             return Start(ratio, residue, phase, released, cal_fail, attempts, outputs["band"], dac_word(outputs),
-                         outputs["loop_kp"], outputs["loop_ki"])
+                         outputs["loop_kp"], outputs["loop_ki"], outputs["integral"], hz_per_code, hz_per_p,
+                         plant.oscillator(outputs["band"]))
         if released > 0 and 4 * outputs["m"] + outputs["s"] != ratio:
             raise ValueError(f"the logic divides by {4 * outputs['m'] + outputs['s']}, not {ratio}")
 

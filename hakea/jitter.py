@@ -208,3 +208,75 @@ def gap_pct(first, second):
     if not (first > 0 and second > 0):
         raise EstimateError(f"jitter figures must be positive, got {first!r} and {second!r}")
     return 100 * abs(first - second) / min(first, second)
+
+
+# The model's noise at any N
+
+def _between(low, high, weight):
+    """Geometric between two positive values, straight between any others."""
+    if weight == 0 or low == high:
+        return low
+    if weight == 1:
+        return high
+    if low > 0 and high > 0:
+        return math.exp(math.log(low) + weight * (math.log(high) - math.log(low)))
+    return low + weight * (high - low)
+
+
+def noise_at(noises, ratio):
+    """The model's noise inputs at ratio N from those at the lock points ({N: model.Noise}, one
+    for each of RATIOS). Between two lock points every input is interpolated in log frequency,
+    geometrically where both are positive; the ring's white noise is carried as its phase-noise
+    coefficient, so that its period jitter follows the ring's own frequency."""
+    if not isinstance(noises, dict) or sorted(noises) != sorted(RATIOS):
+        raise EstimateError(f"the noise inputs must be those of the lock points N = {', '.join(map(str, RATIOS))}, "
+                            f"got {sorted(noises) if isinstance(noises, dict) else noises!r}")
+    for point, noise in noises.items():
+        if not isinstance(noise, model.Noise):
+            raise EstimateError(f"the noise input at N = {point} is not a model.Noise")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or not RATIOS[0] <= ratio <= RATIOS[-1]:
+        raise EstimateError(f"N must be a whole number from {RATIOS[0]} to {RATIOS[-1]}, got {ratio!r}")
+    points = sorted(noises)
+    low = max(point for point in points if point <= ratio)
+    high = min(point for point in points if point >= ratio)
+    weight = 0.0 if high == low else math.log(ratio / low) / math.log(high / low)
+    below, above = noises[low], noises[high]
+
+    def white(noise, point):
+        return 2 * (point * model.F_REF) ** 3 * noise.ring_period_jitter ** 2
+
+    a_w = _between(white(below, low), white(above, high), weight)
+    shaped = ()
+    if below.ring_shaped and above.ring_shaped:
+        grid = np.array(below.ring_shaped)[:, 0]
+        lower = np.array(below.ring_shaped)[:, 1]
+        upper = phasenoise.log_interpolate(*np.array(above.ring_shaped).T, grid)
+        shaped = tuple((float(f), _between(float(a), float(b), weight)) for f, a, b in zip(grid, lower, upper))
+    elif below.ring_shaped or above.ring_shaped:
+        raise EstimateError("one lock point has the integral DAC's shaped noise and its neighbour has none")
+    return model.Noise(
+        ring_period_jitter=phasenoise.white_period_jitter(a_w, ratio * model.F_REF),
+        ref_jitter=_between(below.ref_jitter, above.ref_jitter, weight),
+        threshold_noise=_between(below.threshold_noise, above.threshold_noise, weight),
+        ring_flicker=_between(below.ring_flicker, above.ring_flicker, weight),
+        supply_volts_rms=_between(below.supply_volts_rms, above.supply_volts_rms, weight),
+        supply_hz_per_volt=_between(below.supply_hz_per_volt, above.supply_hz_per_volt, weight),
+        supply_bandwidth_hz=_between(below.supply_bandwidth_hz, above.supply_bandwidth_hz, weight),
+        ring_shaped=shaped)
+
+
+def read_noise(path):
+    """The model's noise inputs from a lock point's record of spectra (the bench's noise_n*.json)."""
+    import json
+    from pathlib import Path
+
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        inputs = dict(record["model_noise"])
+        inputs["ring_shaped"] = tuple(tuple(pair) for pair in inputs.get("ring_shaped", ()))
+        return record["ratio"], model.Noise(**inputs)
+    except FileNotFoundError:
+        raise EstimateError(f"no noise record {path}") from None
+    except (ValueError, KeyError, TypeError) as problem:
+        raise EstimateError(f"{path} is not a noise record with the model's inputs: {problem}") from None

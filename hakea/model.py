@@ -11,7 +11,7 @@ from hakea import loopfit
 from hakea.loopmath import (INTEGRAL_FULL, KI_MAX, KP_MAX, bandwidth, linear_response, linear_step,
                             loop_core, peaking_db, tdc_decode)
 
-__all__ = ["Oscillator", "Converter", "Logic", "Noise", "NO_NOISE", "Run", "run", "band_search", "lock_word",
+__all__ = ["Oscillator", "Converter", "Logic", "Noise", "NO_NOISE", "Run", "draw", "run", "band_search", "lock_word",
            "Trim", "TrimError", "trim", "closed_loop_response", "linear_response", "linear_step", "bandwidth",
            "peaking_db"]
 
@@ -164,16 +164,17 @@ class Noise:
         the supply, drawn from their own generator so that a run's white draws stay as they were."""
         from hakea import phasenoise
 
+        words = list(seed) if isinstance(seed, (list, tuple)) else [seed]
         total = np.zeros(count)
         if self.supply_volts_rms > 0 and self.supply_hz_per_volt != 0:
             supply = phasenoise.supply_source(abs(self.supply_hz_per_volt), self.supply_volts_rms, self.supply_bandwidth_hz)
             sigma = phasenoise.white_period_jitter(supply.white, frequency_hz)
-            total += sigma * np.random.default_rng([seed, 2]).standard_normal(count)
+            total += sigma * np.random.default_rng([*words, 2]).standard_normal(count)
         if self.ring_flicker > 0:
-            total += phasenoise.flicker_period_jitter(self.ring_flicker, frequency_hz, count, [seed, 1])
+            total += phasenoise.flicker_period_jitter(self.ring_flicker, frequency_hz, count, [*words, 1])
         if self.ring_shaped:
             table = np.array(self.ring_shaped, dtype=float)
-            total += phasenoise.shaped_period_jitter(table[:, 0], table[:, 1], frequency_hz, count, [seed, 3])
+            total += phasenoise.shaped_period_jitter(table[:, 0], table[:, 1], frequency_hz, count, [*words, 3])
         return total
 
 
@@ -312,15 +313,31 @@ def _kernel(hz, proportional_hz, removal_hz, thresholds, ref, threshold_noise, r
     return div, tau, ones, error, p, integral, level, word, edges
 
 
+def draw(noise, ratio, cycles, periods, seed):
+    """(REF edge offsets, TDC threshold noise per sample and tap, ring period jitter) of one run,
+    all in seconds and drawn from one seed: `cycles` REF edges and `periods` ring periods near
+    ratio * f_ref."""
+    if not isinstance(noise, Noise):
+        raise ValueError("noise must be a Noise")
+    generator = np.random.default_rng(seed)
+    ref = noise.ref_jitter * generator.standard_normal(cycles)
+    thresholds = noise.threshold_noise * generator.standard_normal((cycles, TAPS))
+    ring = noise.ring_period_jitter * generator.standard_normal(periods)
+    if noise.ring_flicker > 0 or noise.supply_volts_rms > 0 or noise.ring_shaped:
+        ring = ring + noise.ring_sequence(ratio * F_REF, periods, seed)
+    return ref, thresholds, ring
+
+
 def run(oscillator, converter, logic, ratio, cycles, *, start_offset, ref_offset=None, hold=None,
-        noise=NO_NOISE, seed=0, out_edges=False, logic_delay=0.0, ideal=False):
+        noise=NO_NOISE, seed=0, out_edges=False, logic_delay=0.0, ideal=False, drawn=None):
     """The loop for `cycles` REF cycles, edge by edge.
 
     DIV edge 0 is start_offset after REF edge 0, and REF edge k is at k*T + ref_offset[k]. In
     closed loop the logic leaves reset at REF rise 0, so sample k sets both DACs at REF rise
     k+1 (plus logic_delay). hold=(w, p) keeps both DAC codes fixed instead. ideal=True replaces
     the TDC and the filter with their unquantised lines, for checking the timing against the
-    z-domain.
+    z-domain. drawn=(REF offsets, threshold noise, ring jitter), as draw() gives them for at least
+    this run's length, takes the place of noise and seed.
     """
     if not isinstance(oscillator, Oscillator) or not isinstance(converter, Converter) or not isinstance(logic, Logic):
         raise ValueError("run needs an Oscillator, a Converter and a Logic")
@@ -341,15 +358,18 @@ def run(oscillator, converter, logic, ratio, cycles, *, start_offset, ref_offset
         _integer(hold_word, "held integral word", 0, CODES - 1)
         _integer(hold_p, "held proportional code", -63, 63)
 
-    # noise, drawn outside the kernel from one seed
-    generator = np.random.default_rng(seed)
-    ref = np.arange(cycles) * PERIOD + offsets + noise.ref_jitter * generator.standard_normal(cycles)
+    if drawn is None:
+        ref_jitter, threshold_noise, ring_jitter = draw(noise, ratio, cycles, (cycles - 1) * ratio, seed)
+    else:
+        ref_jitter, threshold_noise, ring_jitter = (np.asarray(array, dtype=float) for array in drawn)
+        if ref_jitter.shape[0] < cycles or threshold_noise.shape[0] < cycles or threshold_noise.shape[1:] != (TAPS,) \
+                or ring_jitter.shape[0] < (cycles - 1) * ratio:
+            raise ValueError("the noise drawn is shorter than the run")
+        ref_jitter, threshold_noise = ref_jitter[:cycles], threshold_noise[:cycles]
+        ring_jitter = ring_jitter[:(cycles - 1) * ratio]
+    ref = np.arange(cycles) * PERIOD + offsets + ref_jitter
     if np.any(np.diff(ref) <= PERIOD / 2):
         raise ValueError("REF edges closer than half a period")
-    threshold_noise = noise.threshold_noise * generator.standard_normal((cycles, TAPS))
-    ring_jitter = noise.ring_period_jitter * generator.standard_normal((cycles - 1) * ratio)
-    if noise.ring_flicker > 0 or noise.supply_volts_rms > 0 or noise.ring_shaped:
-        ring_jitter = ring_jitter + noise.ring_sequence(ratio * F_REF, ring_jitter.size, seed)
 
     div, tau, ones, error, p, integral, level, word, edges = _kernel(
         oscillator.hz, oscillator.proportional_hz, oscillator.removal_hz, converter.thresholds, ref, threshold_noise, ring_jitter,
@@ -490,8 +510,10 @@ LEAST_FIT_CYCLES = 400
 LEAST_FIT_PERIODS = 6
 
 
-def closed_loop_response(oscillator, converter, logic, ratio, word, frequencies, amplitude, seed=0):
-    """|H| = DIV amplitude / REF amplitude at each modulation frequency, locked at `word`."""
+def closed_loop_response(oscillator, converter, logic, ratio, word, frequencies, amplitude, seed=0, noise=NO_NOISE):
+    """|H| = DIV amplitude / REF amplitude at each modulation frequency, locked at `word`. With
+    noise, one record is drawn from `seed` for the longest run and every frequency starts on it,
+    which keeps the draws' FFTs few and short."""
     frequencies = np.asarray(frequencies, dtype=float)
     amplitude = _number(amplitude, "amplitude")
     if amplitude <= 0 or frequencies.ndim != 1 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
@@ -499,14 +521,19 @@ def closed_loop_response(oscillator, converter, logic, ratio, word, frequencies,
     if np.any(frequencies >= F_REF / 2):
         raise ValueError("modulation frequencies must be below half the reference")
     locked = Logic(logic.kp, logic.ki, int(round(_number(word, "word") * 65536)), logic.gear)
+    lengths = [SETTLE_CYCLES + max(LEAST_FIT_CYCLES, int(math.ceil(LEAST_FIT_PERIODS / (frequency * PERIOD))))
+               for frequency in frequencies]
+    longest = max(lengths)
+    drawn = None
+    if noise != NO_NOISE:
+        drawn = draw(noise, ratio, longest, 1 << ((longest - 1) * ratio - 1).bit_length(), seed)
     magnitude = []
-    for frequency in frequencies:
-        fitted = max(LEAST_FIT_CYCLES, int(math.ceil(LEAST_FIT_PERIODS / (frequency * PERIOD))))
-        cycles = SETTLE_CYCLES + fitted
+    for frequency, cycles in zip(frequencies, lengths):
+        fitted = cycles - SETTLE_CYCLES
         index = np.arange(cycles)
         angle = 2 * np.pi * frequency * index * PERIOD
         result = run(oscillator, converter, locked, ratio, cycles, start_offset=converter.offset_for(0),
-                     ref_offset=amplitude * np.sin(angle), seed=seed)
+                     ref_offset=amplitude * np.sin(angle), seed=seed, drawn=drawn)
 
         # sine at the modulation and a line, fitted to the settled DIV edges
         keep = slice(SETTLE_CYCLES, None)

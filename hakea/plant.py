@@ -6,6 +6,7 @@ import numbers
 from pathlib import Path
 
 from hakea import fit as fitting
+from hakea import model
 from hakea.logic.count import COUNT_MASK, gray
 
 F_REF = 250e6
@@ -16,6 +17,7 @@ MID_CODE = 512
 P_CODES = 128
 COUNT_MODULUS = COUNT_MASK + 1
 DRAWS = ("nominal", "worst")
+NOISE_BLOCK = 1024
 
 
 def prescaler_edges(ratio):
@@ -47,13 +49,20 @@ class Plant:
     """The analog side of the loop as hakea.model runs it, stepped by the logic one REF period at
     a time.
 
-    REF rise k is at k*T. DIV edge 0 is start_phase after REF rise 0 (negative: before it) and
-    DIV edge j falls where the ring has run j*N cycles since. The ring runs through every period
-    at the frequency of the codes in force, which before REF rise 0 are those of the first cycle.
-    There is no noise yet, so every edge falls exactly where the tables put it.
+    REF rise k is at k*T plus its jitter, and DIV edge 0 is start_phase after REF rise 0
+    (negative: before it). DIV edge j falls where the ring has run j*N cycles since. The ring
+    runs through every period at the frequency of the codes in force, which before REF rise 0
+    are those of the first cycle.
+
+    Noise has the meaning it has in hakea.model.run and comes from the same draws: each REF edge
+    moves by its jitter, each TDC threshold by its own noise at each sample, and after each ring
+    period the ring's phase stands still for that period's jitter, which moves every later edge.
+    It is drawn from `seed` in blocks of NOISE_BLOCK REF cycles as the run goes on, so a shaped
+    source holds nothing below about 250 kHz, as in a model run of that length. With noise None
+    every edge falls exactly where the tables put it.
     """
 
-    def __init__(self, fit, ratio, start_phase, draw="nominal"):
+    def __init__(self, fit, ratio, start_phase, draw="nominal", noise=None, seed=0):
         if isinstance(fit, (str, Path)):
             fit = fitting.load(fit)
         if not isinstance(fit, fitting.Fit):
@@ -66,6 +75,10 @@ class Plant:
         if draw not in DRAWS:
             raise ValueError(f"draw must be one of {DRAWS}, got {draw!r}")
         self.draw = draw
+        if noise is not None and not isinstance(noise, model.Noise):
+            raise ValueError(f"noise must be a model.Noise or None, got {type(noise).__name__}")
+        self.noise = noise
+        self.seed = _whole(seed, "seed", 0, 2 ** 63 - 1)
 
         # tables
         self._fitted = [[float(hz) for hz in fitting.oscillator_table(fit, band, draw)] for band in range(fitting.BANDS)]
@@ -76,11 +89,27 @@ class Plant:
         self._prescaler = prescaler_edges(self.ratio)[:-1]
         self._pulses = len(self._prescaler) + 1
 
-        # state at REF rise k: the last DIV edge at or before it, and the ring's phase and the time since that edge
+        # noise drawn so far: REF edge offsets, threshold noise by sample, ring period jitter
+        self._ref, self._threshold_noise, self._ring, self._blocks = [], [], [], 0
+
+        # state at REF rise k: the last DIV edge at or before it, the ring's phase and the time
+        # since that edge, the stall still to run after it, and the next ring period's jitter
         self.cycles = 0
         self._edge = None
         self._phase = 0.0
         self._since = 0.0
+        self._stall = 0.0
+        self._period = 0
+
+    def _more_noise(self):
+        # a power of two keeps the shaped sources' FFTs short, and twice N a cycle is more than
+        # any band runs
+        periods = 1 << (2 * self.ratio * NOISE_BLOCK - 1).bit_length()
+        ref, threshold_noise, ring = model.draw(self.noise, self.ratio, NOISE_BLOCK, periods, (self.seed, self._blocks))
+        self._ref += ref.tolist()
+        self._threshold_noise += list(threshold_noise)
+        self._ring += ring.tolist()
+        self._blocks += 1
 
     def set_residue(self, band, residue):
         """Scales a band so that mid code runs at N * f_ref * (1 + residue). Its proportional
@@ -100,7 +129,12 @@ class Plant:
 
     def ref_time(self, k=None):
         """Time of REF rise k, by default of the rise whose sample the next cycle() returns."""
-        return (self.cycles if k is None else k) * PERIOD
+        k = self.cycles if k is None else k
+        if self.noise is None:
+            return k * PERIOD
+        while k >= len(self._ref):
+            self._more_noise()
+        return k * PERIOD + self._ref[k]
 
     def frequency(self, band, word, p):
         """The ring's frequency in Hz with these codes: the band's table at the integral word, plus
@@ -118,6 +152,30 @@ class Plant:
             raise ValueError(f"the ring stops at band {band}, word {word}, p {p}")
         return hz
 
+    def gains(self, band, integral):
+        """The ring's true gains where the loop rests: Hz per integral LSB between the two codes
+        that the integral register (10.16) dithers on, and the mean of the two proportional banks'
+        Hz per code, both positive and with any residue applied."""
+        band = _whole(band, "band", 0, fitting.BANDS - 1)
+        word = min(_whole(integral, "integral", 0, (CODES << 16) - 1) >> 16, CODES - 2)
+        table = self._tables[band]
+        add, remove = self._banks[band]
+        return table[word + 1] - table[word], (abs(add) + abs(remove)) / 2
+
+    def oscillator(self, band):
+        """The model's ring in a band as this plant has it, residue included."""
+        band = _whole(band, "band", 0, fitting.BANDS - 1)
+        add, remove = self._banks[band]
+        return model.Oscillator(self._tables[band], add, remove)
+
+    def _jitter(self, count):
+        """The next `count` ring periods' jitter, summed."""
+        if self.noise is None or count <= 0:
+            return 0.0
+        while self._period + count > len(self._ring):
+            self._more_noise()
+        return math.fsum(self._ring[self._period:self._period + count])
+
     def cycle(self, band, word, p):
         """TDC sample k and the prescaler count at REF rise k+1, with band, word and p in force
         from REF rise k to k+1.
@@ -128,6 +186,10 @@ class Plant:
         """
         frequency = self.frequency(band, word, p)
         ratio = self.ratio
+        k = self.cycles
+        noisy = self.noise is not None
+        while noisy and k + 1 >= len(self._ref):
+            self._more_noise()
         if self._edge is None:
             edge, self._phase = divmod(-frequency * self.start_phase, ratio)
             self._edge = int(edge)
@@ -135,27 +197,58 @@ class Plant:
 
         # sample k
         behind = self._since
-        ahead = (ratio - self._phase) / frequency
+        ahead = (ratio - self._phase) / frequency + self._stall + self._jitter(ratio - 1 - int(self._phase))
         if behind <= ahead:
             tau, edge = behind, self._edge
         else:
             tau, edge = -ahead, self._edge + 1
-        ones = bisect.bisect_right(self._thresholds, tau)
+        if not noisy:
+            ones = bisect.bisect_right(self._thresholds, tau)
+            q = (1 << ones) - 1
+        else:
+            bits = [threshold + noise <= tau for threshold, noise in zip(self._thresholds, self._threshold_noise[k])]
+            q = sum(1 << j for j, bit in enumerate(bits) if bit)
+            ones = sum(bits)
 
-        # ring and divider to REF rise k+1
+        # ring and divider to REF rise k+1, the phase standing still after each ring period
+        length = PERIOD
         end = self._phase + frequency / F_REF
+        if noisy:
+            moved = self._ref[k + 1] - self._ref[k]
+            length += moved
+            end += frequency * (moved - self._stall)
+            self._stall = 0.0
+            since_edge = 0.0
+            following = int(self._phase) + 1
+            while end >= following:
+                if self._period >= len(self._ring):
+                    self._more_noise()
+                stall = self._ring[self._period]
+                self._period += 1
+                end -= frequency * stall
+                if following % ratio == 0:
+                    since_edge = 0.0
+                since_edge += stall
+                if end < following:
+                    # this period's stall runs on past REF rise k+1
+                    self._stall = (following - end) / frequency
+                    end = following
+                    break
+                following += 1
         passed, phase = divmod(end, ratio)
         if passed:
             self._edge += int(passed)
             self._phase = phase
             self._since = self._phase / frequency
+            if noisy:
+                self._since += since_edge - self._stall
         else:
             self._phase = end
-            self._since += PERIOD
+            self._since += length
         self.cycles += 1
 
         # prescaler count at REF rise k+1
         count = self._edge * self._pulses + bisect.bisect_right(self._prescaler, self._phase)
         count %= COUNT_MODULUS
-        return {"q": (1 << ones) - 1, "lead": 1 if tau > 0 else 0, "count_gray": gray(count), "count": count,
+        return {"q": q, "lead": 1 if tau > 0 else 0, "count_gray": gray(count), "count": count,
                 "tau": tau, "ones": ones, "edge": edge, "frequency": frequency}

@@ -360,8 +360,9 @@ def realistic(content, hz_per_code=0.9e6):
 def test_run_model_on_a_clean_fit(tmp_path):
     from hakea import model
     figures = bench().run_model(fit.load(write(tmp_path, realistic(record()))))
-    assert 3.5 < figures["bandwidth_min_mhz"] <= figures["bandwidth_max_mhz"] < 4.5
-    assert figures["peaking_db"] < 2
+    assert 3.5 < figures["own_trim_bandwidth_min_mhz"] <= figures["own_trim_bandwidth_max_mhz"] < 4.5
+    assert figures["own_trim_peaking_db"] < 2
+    assert "bandwidth_min_mhz" not in figures and "peaking_db" not in figures
     assert figures["msb_change_peak_code"] == 8
     assert figures["carry_3sigma_lsb"] == pytest.approx(45.0)
     assert isinstance(model.RATIOS, range)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hakea import fit, model, plant
+from hakea import coldstart, fit, model, plant
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -263,3 +263,66 @@ def test_speed(tt):
     began = time.process_time()
     run(chosen, 20000, band, 556, 3)
     assert time.process_time() - began < 1.0
+
+
+# noise
+
+def test_zero_noise_reproduces_the_noiseless_plant(linear, tt):
+    # codes that change every cycle and a ring fast enough to slip, on the fitted set and the linear one
+    codes = [(0, 512 + (k * 37) % 60 - 10, (k * 11) % 128) for k in range(400)]
+    for chosen_fit, start in ((linear, 0.3e-9), (tt, -0.7e-9)):
+        quiet = plant.Plant(chosen_fit, 24, start)
+        zero = plant.Plant(chosen_fit, 24, start, noise=model.Noise(), seed=9)
+        for band, word, p in codes:
+            assert zero.cycle(band, word, p) == quiet.cycle(band, word, p)
+
+
+def test_a_cold_start_with_zero_noise_is_todays():
+    found = fit.load(FIT_TT)
+    assert coldstart.cold_start(found, 20, 0.03, 5, noise=model.Noise(), seed=3) == coldstart.cold_start(found, 20, 0.03, 5)
+
+
+def held_taus(chosen, cycles):
+    # band 0 of the linear set runs at exactly 24 * f_ref at mid code, so only the noise moves DIV
+    return np.array([sample["tau"] for sample in run(chosen, cycles, 0, 512, 0)])
+
+
+@pytest.mark.parametrize("sigma", [40e-15, 80e-15])
+def test_ring_period_jitter_spreads_div_by_root_n(linear, sigma):
+    taus = held_taus(plant.Plant(linear, 24, 0.0, noise=model.Noise(ring_period_jitter=sigma), seed=4), 3000)
+    assert np.std(np.diff(taus)) == pytest.approx(math.sqrt(24) * sigma, rel=0.06)
+
+
+@pytest.mark.parametrize("sigma", [150e-15, 300e-15])
+def test_ref_jitter_moves_each_sample(linear, sigma):
+    taus = held_taus(plant.Plant(linear, 24, 0.0, noise=model.Noise(ref_jitter=sigma), seed=5), 3000)
+    # DIV edge 0 is placed against REF rise 0 as it fell, so only later rises move
+    assert taus[0] == 0.0
+    assert np.std(taus) == pytest.approx(sigma, rel=0.06)
+
+
+@pytest.mark.parametrize("margin, share", [(1, 0.8413), (2, 0.9772)])
+def test_threshold_noise_flips_a_tap_as_its_sigma_says(linear, margin, share):
+    # DIV held margin sigmas past the eighth threshold, which then reads one of the time as often as
+    # the normal distribution says
+    sigma = 0.5e-12
+    start = -(fit.thresholds(linear)[7] + margin * sigma)
+    chosen = plant.Plant(linear, 24, start, noise=model.Noise(threshold_noise=sigma), seed=6)
+    ones = [sample["ones"] for sample in run(chosen, 4000, 0, 512, 0)]
+    assert set(ones) <= {7, 8, 9}
+    assert np.mean([count >= 8 for count in ones]) == pytest.approx(share, abs=0.02)
+
+
+def test_a_seed_gives_one_run(linear):
+    noise = model.Noise(ring_period_jitter=50e-15, ref_jitter=200e-15, threshold_noise=100e-15, ring_flicker=3e7)
+    first, again, other = (held_taus(plant.Plant(linear, 24, 0.0, noise=noise, seed=seed), 2500) for seed in (7, 7, 8))
+    assert np.array_equal(first, again)
+    assert np.max(np.abs(first - other)) > 100e-15
+
+
+def test_noise_that_is_not_a_model_noise_fails(tt):
+    for garbled in ("300e-15", {"ring_period_jitter": 1e-13}, 1e-13):
+        with pytest.raises(ValueError, match="noise"):
+            plant.Plant(tt, 24, 0.0, noise=garbled)
+    with pytest.raises(ValueError):
+        plant.Plant(tt, 24, 0.0, noise=model.Noise(), seed=-1)
