@@ -675,7 +675,8 @@ def run_model(found):
 def describe(ratio, own):
     """One N's seeds in a line."""
     locked = [result for result in own if result.start.cycles is not None]
-    line = f"# N {ratio:2d}: {len(locked)} of {len(own)} seeds locked"
+    retried = sum(result.start.attempts > 0 for result in own)
+    line = f"# N {ratio:2d}: {len(locked)} of {len(own)} seeds locked, {retried} after a failed attempt"
     if locked:
         def span(values, scale, digits):
             return f"{min(values) * scale:.{digits}f} to {max(values) * scale:.{digits}f}"
@@ -717,7 +718,8 @@ def seeded_rows(found, noises, count=seeds.SEEDS):
               f"steps): {result.problem}")
     locked = [result for result in results if result.start.cycles is not None]
     figures = {"seeds": len(results), "cold_start_failures": len(unlocked), "response_failures": len(broken),
-               "cal_fail_starts": sum(result.start.cal_fail for result in results)}
+               "cal_fail_starts": sum(result.start.cal_fail for result in results),
+               "retried_starts": sum(result.start.attempts > 0 for result in results)}
 
     # Bandwidth follows the trim's relative gain error, so each seed is taken relative to the
     # mean of its N and draw, and the residuals of all of them give one sigma. Peaking is taken

@@ -511,9 +511,14 @@ LEAST_FIT_PERIODS = 6
 
 
 def closed_loop_response(oscillator, converter, logic, ratio, word, frequencies, amplitude, seed=0, noise=NO_NOISE):
-    """|H| = DIV amplitude / REF amplitude at each modulation frequency, locked at `word`. With
-    noise, one record is drawn from `seed` for the longest run and every frequency starts on it,
-    which keeps the draws' FFTs few and short."""
+    """|H| = DIV amplitude / REF amplitude at each modulation frequency, locked at `word`.
+
+    With noise, one record is drawn from `seed` for the longest run and every frequency starts
+    on it, which keeps the draws' FFTs few and short. Each modulated run then has a twin on the
+    same record with REF unmodulated, and the sine is fitted to the difference of their DIV
+    edges: the noise still dithers the TDC in both, but its own wander, several times the
+    3-LSB response's fitting error on one run, drops out of the reading.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
     amplitude = _number(amplitude, "amplitude")
     if amplitude <= 0 or frequencies.ndim != 1 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
@@ -535,9 +540,15 @@ def closed_loop_response(oscillator, converter, logic, ratio, word, frequencies,
         result = run(oscillator, converter, locked, ratio, cycles, start_offset=converter.offset_for(0),
                      ref_offset=amplitude * np.sin(angle), seed=seed, drawn=drawn)
 
+        edges = result.div
+        if drawn is not None:
+            twin = run(oscillator, converter, locked, ratio, cycles, start_offset=converter.offset_for(0), seed=seed,
+                       drawn=drawn)
+            edges = edges - twin.div
+
         # sine at the modulation and a line, fitted to the settled DIV edges
         keep = slice(SETTLE_CYCLES, None)
         columns = np.column_stack([np.ones(fitted), index[keep] - index[keep].mean(), np.sin(angle[keep]), np.cos(angle[keep])])
-        solution, *_ = np.linalg.lstsq(columns, result.div[keep] - result.div[SETTLE_CYCLES], rcond=None)
+        solution, *_ = np.linalg.lstsq(columns, edges[keep] - edges[SETTLE_CYCLES], rcond=None)
         magnitude.append(math.hypot(solution[2], solution[3]) / amplitude)
     return np.array(magnitude)

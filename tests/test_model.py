@@ -302,3 +302,23 @@ def test_speed_bench_reads_the_settling_log():
             bench.settle_run(broken)
     with pytest.raises(ValueError):
         bench.figure(log, "g_i")
+
+
+def test_the_response_under_noise_reads_the_loop_not_the_noise(converter):
+    # the twin on the same noise record takes the noise's own wander out of the reading
+    g_p, g_i = 0.018, 0.25
+    gains = loopfit.gains(g_p, g_i)
+    oscillator = ring(g_p, g_i)
+    frequencies = np.geomspace(1e6, 2e7, 14)
+    logic = model.Logic(gains.kp_code, gains.ki_code, 0)
+    word = model.lock_word(oscillator, TARGET)
+    noise = model.Noise(ring_period_jitter=60e-15, ring_flicker=3e7, ref_jitter=300e-15, threshold_noise=150e-15)
+    linear = loopmath.bandwidth(frequencies, loopmath.linear_response(gains.kp_held * g_p, gains.ki_held * g_i,
+                                                                      frequencies))
+    readings = [loopmath.bandwidth(frequencies, model.closed_loop_response(
+        oscillator, converter, logic, RATIO, word, frequencies, 3 * DELTA, seed=seed, noise=noise)) for seed in (1, 2, 3)]
+    assert all(reading == pytest.approx(linear, rel=0.06) for reading in readings)
+    assert max(readings) != min(readings)
+    doubled = model.closed_loop_response(oscillator, converter, model.Logic(2 * gains.kp_code, 2 * gains.ki_code, 0),
+                                         RATIO, word, frequencies, 3 * DELTA, seed=1, noise=noise)
+    assert loopmath.bandwidth(frequencies, doubled) > 1.6 * linear

@@ -216,7 +216,7 @@ def test_the_bench_takes_each_row_at_the_worse_of_measured_and_linear(capsys):
         assert figures[f"{name}_{unit}" if name != "peaking" else "peaking_db"] == pick(candidates)
     assert figures["lock_time_us"] == max(figures["lock_time_3sigma_us"], figures["lock_time_worst_us"])
     assert figures["bandwidth_min_mhz"] < figures["bandwidth_max_mhz"]
-    assert "# N 24: 4 of 4 seeds locked" in printed
+    assert "# N 24: 4 of 4 seeds locked" in printed and "retried_starts" in figures
 
 
 def test_the_bench_prints_no_rows_when_a_start_never_locks(monkeypatch):
