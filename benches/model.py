@@ -676,7 +676,7 @@ def describe(ratio, own):
     """One N's seeds in a line."""
     locked = [result for result in own if result.start.cycles is not None]
     retried = sum(result.start.attempts > 0 for result in own)
-    line = f"# N {ratio:2d}: {len(locked)} of {len(own)} seeds locked, {retried} after a failed attempt"
+    line = f"# N {ratio:2d}: {len(locked)} of {len(own)} seeds locked ({retried} after a failed attempt)"
     if locked:
         def span(values, scale, digits):
             return f"{min(values) * scale:.{digits}f} to {max(values) * scale:.{digits}f}"

@@ -381,6 +381,36 @@ run and 25 to 31 s for the edges. The whole model bench took 1,955 to 2,189 CPU-
 the three corners and four check benches running at once, against 1,726 s on average in the
 sign-off run of ae107f1.
 
+Step 10: the trimmed rows under noise
+-------------------------------------
+
+The bandwidth, peaking and cold-start rows used to come from a noiseless model and the model's
+own trim. The model bench now takes them from 468 seeded cold starts a corner through the
+logic's own sequence, with the noise estimate's noise in the plant and the response read with
+the Kp and Ki that each start locked with (datasheet, Loop model). Run by hand at each corner
+(``signoff sim signoff/hakea.toml model --corner C -D model_fit=tests/cases/fit_C.json``, commit
+8c655b9, SPICE tree 15b39d5, 2026-12-22), tt meets all three rows. ss_hot misses
+``bandwidth_high`` with 5.53 MHz and ``cold_start`` with 13.89 us. ff_cold misses ``peaking``
+with 2.02 dB (its worst seed, 1.77 dB at three sigma) and ``cold_start`` with 15.74 us. The
+noiseless rows before read at most 4.08 MHz, 0.99 dB and 8.42 us over the three corners, with
+the model's own trim, which the bench still prints.
+
+The cold start misses where a start loses its first trim under noise and locks only at a later
+attempt (failure note 65). ss_hot's bandwidth comes from the trim's proportional gain leaning on
+the weaker bank when its two steps end unequal, with or without noise (failure note 66).
+ff_cold's peaking is the trim's own spread under noise: a second proportional ramp pair brings it
+to 1.71 dB but takes the cold start to 10.05 us at three sigma, so it was not kept
+(``doc/attempts/trim-under-noise.rst``).
+
+The seeds cost CPU time in Python, where the noiseless grid of 432 starts they replace cost
+about 67 CPU-s a corner. The bench's CPU time outside ngspice (``cpu_s`` less ``sim_cpu_s``)
+went from 80.0 and 116.8 s at tt and ss_hot on 48befed (ff_cold was not run there) to 149.5,
+182.5 and 206.9 s at tt, ss_hot and ff_cold, 126 to 179 s of it in the seeded starts. Each start
+takes about 0.19 s in the logic's Python reference and the plant, and its response about 0.06 s,
+most of it drawing the noise.
+These runs shared the machine with other benches, and the ngspice part of the same runs moved
+by up to 35%, so the Python figures carry about as much.
+
 CI time
 -------
 

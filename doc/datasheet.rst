@@ -776,11 +776,14 @@ within 1024 cycles of TRACK is a failed attempt, and three in a row park both DA
 with ``cal_fail`` set and the cause in STATUS. A lock clears the count.
 
 The model bench runs this sequence through the logic's Python reference, closed around the
-plant fitted at its corner (``hakea/coldstart.py``), from reset to the lock flag. It covers N = 12,
-18 and 24, the band that band search chose rescaled so that its mid code sits -13.6% to +13.6%
-from N × f_ref (and not rescaled), and 16 start phases of DIV against REF: 432 starts a corner.
+plant fitted at its corner (``hakea/coldstart.py``), from reset to the lock flag, with the noise
+estimate's noise in the plant (Loop model, below). It makes 468 starts a corner, one a seed: 36
+at each N from 12 to 24, with the band that band search chose rescaled so that its mid code sits
+-13.6% to +13.6% from N × f_ref (or not rescaled), 16 start phases of DIV against REF, and the
+integral DAC's nominal steps and the worst draw's in turn. The ``cold_start`` row is the larger
+of three sigma of the lock time and the slowest start, and a start that never locks fails it.
 
-.. list-table:: Slowest of 432 cold starts a corner (model, sign-off run of cf79b9e, 2026-12-21)
+.. list-table:: Seeded cold starts (model bench by hand at 8c655b9, fitted sets of tests/cases, SPICE tree 15b39d5, 2026-12-22)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -788,21 +791,23 @@ from N × f_ref (and not rescaled), and 16 start phases of DIV against REF: 432 
      - tt
      - ss_hot
      - ff_cold
-   * - Reset to lock
-     - 7.12 us
-     - 8.42 us
-     - 7.90 us
+   * - Reset to lock, three sigma
+     - 6.88 us
+     - 8.48 us
+     - 8.56 us
    * - Slowest start
-     - N = 12, residue -1%
-     - N = 12, residue -13.6%
-     - N = 12, residue -13.6%
-   * - Failed attempts, starts that never locked
+     - 7.11 us, N = 18, residue +3%
+     - 13.89 us, N = 12, no residue
+     - 15.74 us, N = 14, residue +3%
+   * - Starts after a failed attempt, starts that never locked
      - 0, 0
-     - 0, 0
-     - 0, 0
+     - 2, 0
+     - 6, 0
 
-Every start locked on its first attempt. The same code on the fitted sets in ``tests/cases``
-gives the same three figures.
+At ss_hot and ff_cold a few starts lose their first trim under noise and lock at the next
+attempt, which sets the slowest start (failure note 65). The noiseless grid that the bench ran
+before (N = 12, 18 and 24, every residue and phase, 432 starts) locked every start on its first
+attempt, in at most 7.12, 8.42 and 7.90 us.
 
 The logic bench (``benches/logic.py``) runs the RTL under cocotb and Icarus around the same
 plants, fitted at all three corners, and scores every output of the RTL against the Python
@@ -830,7 +835,12 @@ sequence, gear on and off, and another against the behavioural ngspice loop cycl
 The model's noise inputs come from the noise estimate below: the ring's white and flicker
 period jitter, the integral DAC's current noise with its own spectrum, white jitter on REF and on
 each TDC threshold, and white noise on the on-chip supply through the ring's pushing. The
-bandwidth, peaking and cold-start figures in this section are from the noiseless model.
+estimate has no supply source of its own, so that input stays at zero in the bench. Between the
+estimate's lock points (N = 12, 18 and 24) every input is interpolated in log frequency,
+geometrically, with the ring's white noise carried as its phase-noise coefficient. The
+coefficients follow the ring's frequency and current smoothly (its flicker rises 4.7 to 6.2
+times from N = 12 to 24), and the nearest lock point would give N = 15 at tt 1.7 times too
+little flicker.
 
 The model bench (``benches/model.py``) measures at its corner the tuning curves of all 16 bands
 (integral codes 0, 256, 512, 768 and 1023), both proportional banks at code 512 of each band, the
@@ -838,13 +848,71 @@ integral DAC's current at every code (nominal, and the mismatch draw with the lo
 the idac bench's 32), and the TDC's transfer. It writes ``model_fit.json``, which
 ``hakea/fit.py`` reads back with checks on every key, and builds each band's table by reading
 every code at its own DAC current, so the DAC's carries are in it. At each N it then runs band
-search on the bands' frequencies at code 512, finds the lock word, trims as the on-chip trim will
-(the integral word held, each DAC stepped up and down around the lock word, lines fitted to the
+search on the bands' frequencies at code 512, finds the lock word, trims with a simpler trim of
+the model's own (the integral word held, each DAC stepped up and down around the lock word, lines fitted to the
 TDC's ramps, Kp and Ki set for G = 0.072 and Ki/Kp = 1/64) and reads the closed loop's response
 to a REF phase modulation of three TDC steps from 0.5 to 20 MHz. The linear z-domain loop with
-the same gains is printed beside it.
+the same gains is printed beside it. This is the model's own trim, noiseless, and it is printed
+for comparison only (``own_trim_*``).
 
-.. list-table:: Model bench run by hand at each corner on 2026-12-21 (model, on the schematic's blocks)
+The rows come from the chip's trim instead. Each seeded cold start above ends with the Kp and Ki
+registers that ``gain_trim`` set, and the locked loop's response is read with those codes at the
+start's integral register, under the same seed's noise. Each modulated run has a twin on the same
+noise record with REF unmodulated, and the sine is fitted to the difference of their DIV edges,
+so the noise still dithers the TDC but its own wander drops out of the reading. Beside it the
+linear loop runs at the plant's true gains where the start locked: the ring's Hz per integral LSB
+between the two codes the integral register sits on, the mean of the two proportional banks, and
+the TDC's mean width of codes -1 to +1, with the same Kp and Ki. For example, G_P = G_I × 64 =
+0.072 gives 3.93 MHz and 1.20 dB in the linear loop.
+
+Bandwidth is taken relative to the mean of the seeds of its N and DAC draw, because the trim's
+error is a relative gain error, and peaking in dB against the same means. The residuals of all
+26 groups give one pooled sigma. Each of ``bandwidth_low``, ``bandwidth_high`` and ``peaking``
+takes the worst of four figures: three sigma beyond the furthest group mean and the worst seed,
+measured and linear. The bench prints all four.
+
+.. list-table:: Rows from 468 seeded cold starts a corner (model bench by hand at 8c655b9, as above)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Least bandwidth, measured: 3σ and worst
+     - 3.32 and 3.29 MHz
+     - 3.03 and 3.42 MHz
+     - 3.06 and 3.17 MHz
+   * - Least bandwidth, linear: 3σ and worst
+     - 3.19 and 3.21 MHz
+     - 3.06 and 3.68 MHz
+     - 3.26 and 3.34 MHz
+   * - Greatest bandwidth, measured: 3σ and worst
+     - 4.40 and 4.39 MHz
+     - 5.27 and 4.94 MHz
+     - 4.63 and 4.81 MHz
+   * - Greatest bandwidth, linear: 3σ and worst
+     - 4.08 and 4.07 MHz
+     - 5.53 and 5.08 MHz
+     - 4.90 and 4.95 MHz
+   * - Peaking, measured: 3σ and worst
+     - 1.53 and 1.62 dB
+     - 1.28 and 1.20 dB
+     - 1.77 and 2.02 dB
+   * - Peaking, linear: 3σ and worst
+     - 1.64 and 1.67 dB
+     - 1.64 and 1.42 dB
+     - 1.68 and 1.94 dB
+   * - Bandwidth's sigma, measured and linear
+     - 4.1 and 3.6%
+     - 7.3 and 7.3%
+     - 6.1 and 6.0%
+
+The TDC's mismatch is not in these rows. The model bench has no draw of the thresholds of its
+own, and one needs SPICE runs that its CPU budget does not have, so the TDC bench's offsets stay
+outside the model.
+
+.. list-table:: The model's own trim, noiseless, run by hand at each corner on 2026-12-21 (model, on the schematic's blocks)
    :header-rows: 1
    :widths: 34 22 22 22
 

@@ -190,11 +190,15 @@ that shows it.
    * - S4
      - major
      - Ring noise alone makes a 24-cycle ramp fit wrong by 8 to 15% at one sigma.
-     - The trim averages at least six alternating up and down ramps per DAC. As built it
-       averages one up and one down ramp per DAC, so that the cold start stays within 10 us;
-       how many more the noise needs is open until the noise estimate exists.
-     - Open (``signoff/pending``): the model now has noise inputs from the noise estimate; the
-       trim's ramps are sized under them with the trim's rows.
+     - The trim averages one up and one down ramp per DAC. Under the noise estimate's noise the
+       seeded cold starts spread the linear loop's bandwidth by 3.6% (tt) to 6.0% (ff_cold) at
+       one sigma. Two proportional pairs cut that to 4.4% at ff_cold but took the cold start to
+       10.05 us at three sigma, and two pairs on each DAC to 12.0 us, so the trim keeps one pair
+       (``doc/attempts/trim-under-noise.rst``). What misses at ss_hot and ff_cold is the trim's
+       algorithm, not its ramp count (failure notes 65 and 66).
+     - Model bench rows ``bandwidth_low``, ``bandwidth_high``, ``peaking`` and ``cold_start``
+       from 468 seeded cold starts a corner, runs by hand at 8c655b9. Open at ss_hot and
+       ff_cold (``signoff/pending``).
    * - S5
      - major
      - In acquire the proportional DAC clips at 63, so the x16 integral gear is badly underdamped
@@ -287,6 +291,63 @@ between its parts. The findings and what became of them follow.
      - L1's and L2's results were shown once, and a later idac change would void them silently.
      - As L1, rows rather than a log entry.
      - As L1.
+
+Review of the lock, the model and the logic
+-------------------------------------------
+
+The rows that the model sets were read against the chip they stand for. Three findings changed
+how the model bench takes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M2
+     - major
+     - The bandwidth and peaking rows read a 3-LSB sinusoid through the noiseless, quantised
+       TDC, which compresses the response, so they put peaking 0.2 to 0.5 dB low and bandwidth
+       3 to 8% high against the linear loop. The linear figure beside it took Kp times the gain
+       the trim had read, so it could never show a trim error.
+     - The response is measured with the noise on. Each modulated run has a twin on the same
+       noise record with REF unmodulated, and the sine is fitted to the difference of their DIV
+       edges, which keeps the noise's dither of the TDC and drops its own wander. In one case at
+       ff_cold (N = 18, twenty noise seeds on the same codes) single runs read peaking 0.5 dB
+       above the noiseless loop's and 0.20 dB apart at one sigma, twin runs 0.06 dB above and
+       0.07 dB apart.
+       Beside it the linear loop runs at the plant's true gains: the ring's Hz per integral LSB
+       at the lock register, the mean of the two proportional banks, and the TDC's mean width
+       of codes -1 to +1, with the trim's Kp and Ki. Each row takes the worse of the two.
+     - Model bench at every corner, which prints both (``*_3sigma_*``, ``*_worst_*`` and
+       their ``linear_`` twins). ``tests/test_seeds.py``: the true gains against the plant's own
+       drift, the design gains' 3.93 MHz. ``tests/test_model.py``: three seeds under noise
+       within 6% of the linear loop.
+   * - M4
+     - major
+     - The trim, bandwidth, peaking and cold-start rows came from a noiseless model, and the
+       worst of 16 seeds is only about 1.8 sigma.
+     - The cold start's plant carries the noise estimate's noise, drawn from fixed seeds with
+       the model's own generators. Each of 468 seeds a corner is a cold start at one N (36 each
+       of N = 12 to 24, today's nine residues and 16 start phases spread over them, the DAC
+       draws alternating), then the response with the codes it locked on. Bandwidth is taken
+       relative to the mean of its N and draw and peaking in dB against it, with one pooled
+       sigma. Each row is the worse of three sigma and the worst seed, and the cold start the
+       larger of three sigma of the lock time and the slowest start.
+     - Model bench, ``seeds = 468`` at every corner. ``tests/test_plant.py``: zero noise gives
+       today's plant exactly, ring, REF and threshold noise give their expected spread at two
+       levels a factor 2 apart. ``tests/test_seeds.py``: the picker in both orders.
+   * - M7
+     - major
+     - The bandwidth and peaking rows took Kp and Ki from the model's own trim, not from the
+       RTL's, so a change to ``gain_trim`` moved no row.
+     - The rows take the Kp and Ki registers that each seeded cold start through the logic's
+       own sequence locked with, under the same seed's noise. The model's own trim is still
+       printed (``own_trim_*``) for comparison.
+     - Model bench at every corner.
 
 Review of the noise estimate
 ----------------------------

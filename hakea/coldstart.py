@@ -88,12 +88,3 @@ def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCL
         sample = plant.cycle(outputs["band"], dac_word(outputs), outputs["p"])
     return Start(ratio, residue, phase, None, cal_fail, attempts)
 
-
-def worst_start(fit, ratios=RATIOS, residues=(None, *RESIDUES), phases=PHASES, draw="nominal"):
-    """Every cold start of the grid and the slowest of them; a start that never locks is the
-    slowest of all."""
-    starts = [cold_start(fit, ratio, residue, phase, draw) for ratio in ratios for residue in residues
-              for phase in range(phases)]
-    failed = [start for start in starts if start.cycles is None]
-    worst = failed[0] if failed else max(starts, key=lambda start: start.cycles)
-    return starts, worst

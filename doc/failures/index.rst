@@ -238,3 +238,12 @@ These are the design failures met during bring-up, one note each.
      - The ring's flicker was summed by block before its sensitivity weighted it, and its
        devices' noise into vring was left out. Each device is now weighted by its own nodes'
        sensitivities, vring's read from kicks of its own.
+   * - 65
+     - loop logic
+     - Under the noise estimate's noise the trim can fail on a weak proportional DAC or on
+       one-code integral steps, and the start locks only at a later attempt, 13.9 and 15.7 us at
+       ss_hot and ff_cold. Open.
+   * - 66
+     - loop logic
+     - With unequal proportional steps the trim's gain leans on the bank with the larger step,
+       and at ss_hot, N = 12, Kp came out 26% high. Open.

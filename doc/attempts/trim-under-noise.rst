@@ -1,0 +1,101 @@
+Trim under noise
+================
+
+The on-chip trim (``rtl/gain_trim.sv``, with its bit-exact reference ``hakea/logic/trim.py``)
+measures each DAC's gain from one up and one down ramp across the TDC's range. Ring noise alone
+makes one 24-cycle ramp fit 8 to 15% wrong at one sigma, so the question was whether more ramp
+pairs a DAC bring the bandwidth and peaking rows inside their limits without pushing the cold
+start past 10 us. The rows now come from 468 seeded cold starts a corner through the logic's own
+sequence under the noise estimate's noise (datasheet, Loop model), and each attempt below was
+judged on exactly those rows.
+
+Each attempt ran the model bench's seeded rows alone in Python (``seeded_rows`` of
+``benches/model.py``, the code of 8c655b9 with the change applied, by hand on 2026-12-22) on the
+fitted sets of ``tests/cases``, with the noise inputs read from the
+``noise_n*.json`` records of model bench runs by hand at 48befed (SPICE tree 15b39d5, 2026-12-22).
+The pairs were a power-of-two count a DAC in the reference; the slopes of every pair at the final
+steps were summed and shifted back to one pair's scale before the drift and the gain were taken,
+so the arithmetic downstream kept its widths. The same change was written into the RTL and
+passed the trim's Icarus vectors at one pair, but since neither attempt was kept, neither landed.
+
+The baseline is the model bench itself at 8c655b9 (one pair a DAC), run by hand at each corner
+through ``signoff sim`` with the same fitted sets, its noise estimate included. Figures are
+``bandwidth_min_mhz`` and ``bandwidth_max_mhz`` (the worse of measured and linear, at three sigma
+or the worst seed), ``peaking_db`` likewise, and the cold start at three sigma and at its slowest
+start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 18 12 20 10
+
+   * - Attempt
+     - Change
+     - Corner
+     - Bandwidth
+     - Peaking
+     - Cold start, 3σ and slowest
+     - Kept
+   * - 0
+     - One pair a DAC (as built)
+     - tt
+     - 3.19 to 4.40 MHz
+     - 1.67 dB
+     - 6.88 and 7.11 us
+     - yes
+   * - 0
+     - As above
+     - ss_hot
+     - 3.03 to 5.53 MHz
+     - 1.64 dB
+     - 8.48 and 13.89 us
+     - yes
+   * - 0
+     - As above
+     - ff_cold
+     - 3.06 to 4.95 MHz
+     - 2.02 dB
+     - 8.56 and 15.74 us
+     - yes
+   * - 1
+     - Two pairs on each DAC
+     - ss_hot
+     - 3.03 to 5.66 MHz
+     - 1.63 dB
+     - 10.75 and 16.46 us
+     - no
+   * - 1
+     - As above
+     - ff_cold
+     - 3.23 to 4.62 MHz
+     - 1.62 dB
+     - 12.01 and 17.24 us
+     - no
+   * - 2
+     - Two pairs on the proportional DAC, one on the integral DAC
+     - ss_hot
+     - 3.07 to 5.67 MHz
+     - 1.61 dB
+     - 9.83 and 17.32 us
+     - no
+   * - 2
+     - As above
+     - ff_cold
+     - 3.20 to 4.84 MHz
+     - 1.71 dB
+     - 10.05 and 18.04 us
+     - no
+
+At ff_cold the second proportional pair does what it should: the spread of the linear loop's
+bandwidth over the seeds falls from 6.0 to 4.4% and the peaking row comes inside 2 dB. It costs
+about 1.5 us on the typical start, which takes the cold start to 10.05 us at three sigma. At
+ss_hot it buys nothing, because the greatest bandwidth there is not the trim's noise. The same
+starts read 4.82 to 4.89 MHz with no noise at all (N = 12, residues of +7.6 and +13.6%), where
+the trim ends on unequal proportional steps and its gain leans on the weaker bank (failure note
+66). Neither attempt removes the starts that lose their first trim and lock only at a later
+attempt (failure note 65), and those set the slowest start at both corners.
+
+More pairs are therefore not the fix for either corner within the cold-start row. What is left
+is in the trim's algorithm: equal proportional steps (or each bank fitted on its own) for the
+lean at ss_hot, and a proportional ramp that still crosses the range when the corrected lock
+word leaves a drift, for the failed attempts. Those are changes to the RTL's state machine and
+were not tried here.

@@ -34,7 +34,11 @@ Every figure below is from the schematic, in the sign-off run of commit 424c26a 
 fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-22, SPICE tree
 15b39d5), 79.9 minutes and 608.9 CPU-minutes. That run ended with `SIGNOFF FAIL` only because `signoff/pending` did not yet list the sweep slope at ss_hot nor drop the model agreement, which the run met; the code of main is that of 424c26a, with those rows of the list mended. The bandwidth,
 peaking and cold-start rows come from the loop model, fitted at each corner to the model bench's
-own block simulations, with the cold start run through the logic's Python reference. The jitter
+own block simulations, with the cold start run through the logic's Python reference. Since
+8c655b9 the model bench takes those three rows from 468 seeded cold starts a corner under the
+noise estimate's noise, with the Kp and Ki that the chip's own trim sets (`doc/datasheet.rst`,
+Loop model). No sign-off run has read them that way yet, and the table keeps the noiseless
+figures of 424c26a. The jitter
 row is an estimate from the model bench's noise estimate (device noise from `.noise` at frozen
 bias points and the ring's impulse sensitivity from charge kicks), the larger of the linear loop's
 and the edge-by-edge model's figures; the noise estimate and its jitter budget by source are in
