@@ -13,10 +13,11 @@ Each attempt ran the model bench's seeded rows alone in Python (``seeded_rows`` 
 ``benches/model.py``, the code of 8c655b9 with the change applied, by hand on 2026-12-22) on the
 fitted sets of ``tests/cases``, with the noise inputs read from the
 ``noise_n*.json`` records of model bench runs by hand at 48befed (SPICE tree 15b39d5, 2026-12-22).
-The pairs were a power-of-two count a DAC in the reference; the slopes of every pair at the final
-steps were summed and shifted back to one pair's scale before the drift and the gain were taken,
-so the arithmetic downstream kept its widths. The same change was written into the RTL and
-passed the trim's Icarus vectors at one pair, but since neither attempt was kept, neither landed.
+In attempts 1 and 2 the pairs were a power-of-two count a DAC in the reference. The slopes of
+every pair at the final steps were summed and shifted back to one pair's scale before the drift
+and the gain were taken, so the arithmetic downstream kept its widths. The same change was
+written into the RTL and passed the trim's Icarus vectors at one pair, but since neither attempt
+was kept, neither landed.
 
 The baseline is the model bench itself at 8c655b9 (one pair a DAC), run by hand at each corner
 through ``signoff sim`` with the same fitted sets, its noise estimate included. Figures are
@@ -84,6 +85,21 @@ start.
      - 1.71 dB
      - 10.05 and 18.04 us
      - no
+   * - 3
+     - One pair a DAC, the two proportional steps kept equal: both halved when either crosses
+       too fast, both doubled when both are free and flat, and no doubling of one step alone
+     - ss_hot
+     - 3.24 to 4.48 MHz
+     - 1.46 dB
+     - 10.07 and 17.50 us
+     - no
+   * - 3
+     - As above
+     - ff_cold
+     - 2.99 to 6.01 MHz
+     - 2.02 dB
+     - 9.45 and 15.74 us
+     - no
 
 At ff_cold the second proportional pair does what it should: the spread of the linear loop's
 bandwidth over the seeds falls from 6.0 to 4.4% and the peaking row comes inside 2 dB. It costs
@@ -94,8 +110,17 @@ the trim ends on unequal proportional steps and its gain leans on the weaker ban
 66). Neither attempt removes the starts that lose their first trim and lock only at a later
 attempt (failure note 65), and those set the slowest start at both corners.
 
+Attempt 3 went at the lean itself. With the proportional steps held equal, the noiseless
+starts at ss_hot, N = 12, trim G_P to within 3% of its target at every residue (Kp 203 and 193
+at +7.6 and +13.6%), and under noise the bandwidth at ss_hot spreads by only 3.2% and stays
+inside 3.24 to 4.48 MHz. But a step that may no longer grow alone leaves its ramp crawling
+against the drift, and the trim fails more often: 10 starts at ss_hot and 14 at ff_cold locked
+only at a later attempt, against 2 and 6 as built, and at ff_cold the worst seed's trim read
+the proportional gain so low that its loop ran at 6.01 MHz. The lean is confirmed as the cause
+at ss_hot, but this trim trades it for failed attempts.
+
 More pairs are therefore not the fix for either corner within the cold-start row. What is left
-is in the trim's algorithm: equal proportional steps (or each bank fitted on its own) for the
-lean at ss_hot, and a proportional ramp that still crosses the range when the corrected lock
-word leaves a drift, for the failed attempts. Those are changes to the RTL's state machine and
-were not tried here.
+is in the trim's algorithm: a proportional ramp that still crosses the range when the corrected
+lock word leaves a drift, for the failed attempts, and then equal proportional steps (or each
+bank fitted on its own) for the lean at ss_hot. Attempts 1 to 3 ran in the Python reference only,
+and none of them went into the RTL.

@@ -17,6 +17,7 @@ model bench's reading of the proportional DAC exaggerates (``proportional_split_
 ``signoff/pending``), and the estimate came out 21% below the banks' mean that the loop sees in
 lock.
 
-**Fix.** None yet. A trim that holds both steps equal on the proportional DAC, or fits each
-bank against the drift of the integral ramps, would remove the lean, and the fitted banks need
-their own reading first.
+**Fix.** None yet. With the proportional steps held equal (tried in the Python reference only,
+``doc/attempts/trim-under-noise.rst``, attempt 3) the same starts trim G_P within 3% of its
+target and the greatest bandwidth at ss_hot fell to 4.48 MHz under noise, but more starts lost
+their first trim, so it was not kept. The fitted banks also need their own reading.
