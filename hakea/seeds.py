@@ -26,7 +26,7 @@ class Case:
 
 def plan(count=SEEDS, ratios=model.RATIOS):
     """One case a seed, from seed 1. N turns fastest so that every N gets count / 13 seeds; for
-    each N the residue walks today's nine, the start phase steps by 7 of 16 and the DAC draw
+    each N the residue walks the nine of RESIDUES, the start phase steps by 7 of 16 and the DAC draw
     alternates, so each residue meets both draws and several phases."""
     ratios = list(ratios)
     if isinstance(count, bool) or not isinstance(count, int) or count < len(ratios):
