@@ -243,3 +243,12 @@ These are the design failures met during bring-up, one note each.
      - ``band``, ``p`` and ``locked`` were chosen between registers after the flops, where a
        glitch could switch a band capacitor. They are now registers of their own, loaded from
        the next values at the same edge, so the loop's latency is unchanged.
+   * - 65
+     - loop logic
+     - Under the noise estimate's noise the trim can fail on a weak proportional DAC or on
+       one-code integral steps, and the start locks only at a later attempt, 13.9 and 15.7 us at
+       ss_hot and ff_cold. Open.
+   * - 66
+     - loop logic
+     - With unequal proportional steps the trim's gain leans on the bank with the larger step,
+       and at ss_hot, N = 12, Kp came out 26% high. Open.
