@@ -295,8 +295,10 @@ between its parts. The findings and what became of them follow.
 Review of the lock, the model and the logic
 -------------------------------------------
 
-The rows that the model sets were read against the chip they stand for. Three findings changed
-how the model bench takes them.
+The lock, the loop model and the logic were read again as a designer reads them, with a
+clean-clone run of the sign-off. The rows that the model sets were read against the chip they
+stand for, and three findings changed how the model bench takes them (M2, M4 and M7). Rows whose
+fix comes with a later part say which part they wait for.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +309,22 @@ how the model bench takes them.
      - Failing case
      - Fix
      - Covered by
+   * - M1
+     - major
+     - ``band`` and ``p`` reached the bank and the proportional DAC through multiplexers chosen
+       by the registered state, and ``locked`` through a gate. At a change of state, or while
+       the search register moves, a multiplexer can glitch, and a glitch on a band bit switches
+       up to 320 fF onto a ring node: a phase kick that no zero-delay simulation shows.
+     - ``band``, ``p`` and ``locked`` are registers of their own, loaded at each edge from the
+       next values of the registers they were chosen between (failure note 63). ``i_u``,
+       ``i_b``, ``m``, ``s`` and ``bias_en`` already came from flip-flops. The outputs change
+       at the same edges as before, so sample n still sets both DACs at REF rise n+1, and the
+       Python reference is unchanged.
+     - ``tests/test_logic_outputs.py``: every output bit of the synthesised, flattened
+       ``dpll_logic`` is driven by a flip-flop's Q (it failed on the old RTL for ``band``,
+       ``p`` and ``locked``), and the check fails on a multiplexer after flops
+       (``tests/cases/mux_after_flop.sv``). The logic bench's ``latency_tt_n24`` case and its
+       cycle-by-cycle scoring against the Python reference, 0 failures.
    * - M2
      - major
      - The bandwidth and peaking rows read a 3-LSB sinusoid through the noiseless, quantised
@@ -326,6 +344,16 @@ how the model bench takes them.
        their ``linear_`` twins). ``tests/test_seeds.py``: the true gains against the plant's own
        drift, the design gains' 3.93 MHz. ``tests/test_model.py``: three seeds under noise
        within 6% of the linear loop.
+   * - M3
+     - major
+     - The model agreement read 44.1% at ss_hot, because the prerun and the transistor run start
+       from an operating point whose supply current is not the running one, and pbias then
+       relaxes through the bias filter for the whole run.
+     - Waits for its next attempt, once every other row is built: both runs started from the
+       same running state, the model's ring from that prerun, its TDC from the bisected
+       thresholds (M12). The row met at every corner after the cascode gate's change and misses
+       again since the sweep reads its first setting later (``doc/attempts/model-agreement.rst``).
+     - Loop bench ``model_agreement`` with its sensitivity, listed in ``signoff/pending``.
    * - M4
      - major
      - The trim, bandwidth, peaking and cold-start rows came from a noiseless model, and the
@@ -340,6 +368,18 @@ how the model bench takes them.
      - Model bench, ``seeds = 468`` at every corner. ``tests/test_plant.py``: zero noise gives
        today's plant exactly, ring, REF and threshold noise give their expected spread at two
        levels a factor 2 apart. ``tests/test_seeds.py``: the picker in both orders.
+   * - M5
+     - watch
+     - The integral DAC's cells match because the specification's resistors are ideal.
+     - None in the circuit. The datasheet's integration note is to say what the cells assume of
+       their resistors.
+     - The datasheet's closing form, not written yet (``datasheet`` in ``signoff/pending``).
+   * - M6
+     - minor
+     - The power row counts the analog blocks on the loop's supply, and the co-simulated logic
+       draws nothing there.
+     - Power by block in the datasheet, with the logic's power from the flow's report.
+     - Waits for the logic's flow (``flow`` in ``signoff/pending``).
    * - M7
      - major
      - The bandwidth and peaking rows took Kp and Ki from the model's own trim, not from the
@@ -348,6 +388,35 @@ how the model bench takes them.
        own sequence locked with, under the same seed's noise. The model's own trim is still
        printed (``own_trim_*``) for comparison.
      - Model bench at every corner.
+   * - M8
+     - major
+     - The model's TDC has no mismatch, while the loop works in lock on codes -1 to +1, whose
+       widths sit 15 to 20% off the mean step at three sigma.
+     - Not built. A draw of the thresholds needs the TDC's own mismatch at each corner, and the
+       model bench has no SPICE run for it inside the sign-off's CPU time. For scale, codes 15%
+       narrow give about 15% more proportional gain, 3.93 to 4.51 MHz at the design point.
+     - Listed as ``tdc_mismatch_model`` in ``signoff/pending``.
+   * - M9
+     - blocking
+     - CI time: 97.7 minutes and 716 CPU-minutes at a3a16e9.
+     - Cuts with every figure kept, faults aimed at short benches, the model bench's runs
+       started first, and the kicks at 2 ps (N3).
+     - ``.ci/run`` prints its wall and CPU time; the table by bench in ``doc/bringup.rst`` (CI
+       time) and every cut tried in ``doc/attempts/ci-time.rst``.
+   * - M10
+     - major
+     - The wire report and the crossings run once, outside CI, and a later change would leave
+       records of a design that is gone.
+     - Each run outside CI records its commit and the SPICE tree's hash, and the release check
+       compares that hash with the final tree.
+     - Waits for the wire report and the crossings (``wire_report`` in ``signoff/pending``).
+   * - M11
+     - major
+     - Locked cold and then heated, the loop can run out of integral range: band 3 at tt spans
+       4.61 to 6.97 GHz at -40 °C and 5.46 to 8.25 GHz at 125 °C.
+     - Waits for the model run locked through a -40 to 125 °C ramp and back at every ratio,
+       with the ring's drift at fixed codes from the osc bench's temperature ends.
+     - Listed as ``temperature_ramp`` in ``signoff/pending``.
 
 Review of the noise estimate
 ----------------------------
@@ -419,35 +488,3 @@ watch item came of it.
      - The rows are met. The datasheet's supply section states the requirement, and a
        filtered cascode gate or a regulated ring supply is beyond the specification.
      - The datasheet (Noise estimate, Supply noise).
-
-Review of the lock, the model and the logic
--------------------------------------------
-
-The lock, the loop model and the logic were read again after the noise estimate landed, with a
-clean-clone run of the sign-off. Each row is added here as its fix lands.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 9 34 26 26
-
-   * - Id
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-   * - M1
-     - major
-     - ``band`` and ``p`` reached the bank and the proportional DAC through multiplexers chosen
-       by the registered state, and ``locked`` through a gate. At a change of state, or while
-       the search register moves, a multiplexer can glitch, and a glitch on a band bit switches
-       up to 320 fF onto a ring node: a phase kick that no zero-delay simulation shows.
-     - ``band``, ``p`` and ``locked`` are registers of their own, loaded at each edge from the
-       next values of the registers they were chosen between (failure note 63). ``i_u``,
-       ``i_b``, ``m``, ``s`` and ``bias_en`` already came from flip-flops. The outputs change
-       at the same edges as before, so sample n still sets both DACs at REF rise n+1, and the
-       Python reference is unchanged.
-     - ``tests/test_logic_outputs.py``: every output bit of the synthesised, flattened
-       ``dpll_logic`` is driven by a flip-flop's Q (it failed on the old RTL for ``band``,
-       ``p`` and ``locked``), and the check fails on a multiplexer after flops
-       (``tests/cases/mux_after_flop.sv``). The logic bench's ``latency_tt_n24`` case and its
-       cycle-by-cycle scoring against the Python reference, 0 failures.
