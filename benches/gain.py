@@ -179,7 +179,7 @@ def measure(folder):
         band = pick_band(mids)
         readings, drifts = timed("tuning", bench.tuning_run, [band], folder, "tuning")
         entry = band_table(readings, band, bench)
-        delta, thresholds, extrapolated = timed("tdc transfer", bench.tdc_transfer, folder)
+        delta, thresholds, extrapolated, resolution = timed("tdc transfer", bench.tdc_transfer, folder)
     finally:
         log("gain: ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in spent.items()))
 
@@ -188,7 +188,7 @@ def measure(folder):
         f"{entry['rest_hz'] / 1e9:.4f} GHz in the tuning run; "
         f"largest drift within a read window {max(read, default=float('nan')):.0f} ppm")
     return {"mid_hz": list(mids), "band": entry, "tdc": {"delta_s": delta, "thresholds_s": list(thresholds),
-                                                         "extrapolated": extrapolated}}
+                                                         "extrapolated": extrapolated, "resolution_s": resolution}}
 
 
 def main():
@@ -205,6 +205,7 @@ def main():
         entry = measured["band"]
         print(f"band = {entry['band']}")
         print(f"delta_ps = {measured['tdc']['delta_s'] * 1e12:.4f}")
+        print(f"tdc_threshold_resolution_ps = {measured['tdc']['resolution_s'] * 1e12:.4f}")
         print(f"proportional_khz = {entry['hz_per_code'] / 1e3:.4f}")
         print(f"proportional_add_khz = {entry['add_hz_per_code'] / 1e3:.4f}")
         print(f"proportional_remove_khz = {entry['remove_hz_per_code'] / 1e3:.4f}")

@@ -349,8 +349,9 @@ def model_bench():
 
 
 def tdc_transfer(folder):
-    """The TDC's step Delta and its 16 thresholds at this corner, from the TDC bench's transfer sweep."""
-    delta, thresholds, _ = model_bench().tdc_transfer(folder)
+    """The TDC's step Delta and its 16 thresholds at this corner, from the TDC bench's transfer sweep
+    with the levels of codes -4 to +4 bisected, as the model bench measures them."""
+    delta, thresholds, *_ = model_bench().tdc_transfer(folder)
     return delta, np.asarray(thresholds, dtype=float)
 
 

@@ -287,10 +287,24 @@ def full_table(parts):
 
 # TDC thresholds
 
-def tdc_thresholds(offsets, ones, delta):
+# The boundaries that the loop reads in lock and in its trim: both sides of codes -4 to +4
+# (e = 8 - ones), so the ones-count levels 4 to 13. The sweep's 2.5 ps steps give each to
+# +-1.25 ps; these are bisected further, every level in the same short run each round, to
+# REFINE_WIDTH. A sweep's 2.5 ps bracket needs four halvings (0.16 ps); a level outside the sweep
+# takes one run more to be bracketed, by REFINE_SPREAD probes a sweep step apart around its
+# extrapolated estimate; the runs after those leave room for a probe that lands on a threshold, and the
+# last runs cut a bracket in more parts where halving would not finish in time.
+REFINED_LEVELS = range(tdc.ZERO_ONES - 4, tdc.ZERO_ONES + 6)
+REFINE_WIDTH = 0.25e-12
+REFINE_ROUNDS = 7
+REFINE_SPREAD = 3
+
+
+def tdc_thresholds(offsets, ones, delta, refined=None):
     """The 16 thresholds (REF-minus-DIV offset where the ones count first reaches 1 to 16) from a
-    sweep's probes, and how many were extrapolated. A bracketed level is its bracket's midpoint;
-    a level that the sweep does not bracket is the nearest bracketed one moved by Delta a level."""
+    sweep's probes, and how many were extrapolated. A bracketed level is its bracket's midpoint,
+    and a level in `refined` ({level: offset}) takes that value in its place; any other level is
+    the nearest known one moved by Delta a level."""
     if not (np.isfinite(delta) and delta > 0):
         raise tdc.MeasurementError(f"Delta must be positive, got {delta!r}")
     found = {}
@@ -299,6 +313,10 @@ def tdc_thresholds(offsets, ones, delta):
             found[level] = sum(tdc.boundary(offsets, ones, level)) / 2
         except tdc.NoBracket:
             pass
+    for level, offset in (refined or {}).items():
+        if not 1 <= level <= tdc.BITS or not np.isfinite(offset):
+            raise tdc.MeasurementError(f"refined threshold {offset!r} for level {level!r}")
+        found[level] = offset
     if not found:
         raise tdc.MeasurementError("the sweep brackets no threshold")
     thresholds = []
@@ -310,8 +328,32 @@ def tdc_thresholds(offsets, ones, delta):
     return thresholds, tdc.BITS - len(found)
 
 
-def tdc_transfer(folder):
-    """Delta, the 16 thresholds and the count extrapolated, from the TDC bench's transfer sweep."""
+def refine_thresholds(probe, offsets, ones, delta, spacing, levels=REFINED_LEVELS, width=REFINE_WIDTH,
+                      rounds=REFINE_ROUNDS, spread=REFINE_SPREAD):
+    """The 16 thresholds with `levels` bisected to `width` by probe(round, wanted) runs, starting
+    from a sweep's readings; the count extrapolated, the resolution (the widest refined bracket)
+    and the search's counts. A level that the sweep does not bracket starts from `spacing`-apart
+    probes around its extrapolated estimate. A level not bracketed within `width` after `rounds`
+    runs fails."""
+    estimates, _ = tdc_thresholds(offsets, ones, delta)
+    brackets, used, read, unreadable = tdc.refine(
+        probe, offsets, ones, {level: estimates[level - 1] for level in levels}, width, rounds, spacing, spread)
+    refined = {level: (below + above) / 2 for level, (below, above) in brackets.items()}
+    thresholds, extrapolated = tdc_thresholds(offsets, ones, delta, refined)
+    resolution = max(above - below for below, above in brackets.values())
+    return thresholds, extrapolated, resolution, {"rounds": used, "probes": read, "unreadable": unreadable}
+
+
+def code_widths(thresholds, levels=REFINED_LEVELS):
+    """{code e: width in seconds} of the codes between consecutive levels (e = 8 - ones)."""
+    return {tdc.ZERO_ONES - level: thresholds[level] - thresholds[level - 1] for level in list(levels)[:-1]}
+
+
+def tdc_transfer(folder, timer=None):
+    """Delta, the 16 thresholds, the count extrapolated and the refined levels' resolution: the TDC
+    bench's transfer sweep, then the levels of codes -4 to +4 bisected to REFINE_WIDTH, one short
+    run a round, each starting from the sweep run's operating point with a warm-up cycle."""
+    timed = timer.run if timer else (lambda name, work, *arguments: work(*arguments))
     bench = load_bench("tdc")
     readings = []
 
@@ -324,11 +366,29 @@ def tdc_transfer(folder):
 
     bench.Run = Kept
     header, netlist, _ = spice.environment()
-    delta, *_ = bench.transfer(header, netlist, folder)
+    delta, _, shift, _, _ = timed("tdc_transfer", bench.transfer, header, netlist, folder)
     if len(readings) != 1:
         raise tdc.MeasurementError(f"the transfer sweep read {len(readings)} runs, not one")
-    thresholds, extrapolated = tdc_thresholds(*readings[0], delta)
-    return delta, thresholds, extrapolated
+    offsets, ones = readings[0]
+    guess = tdc.initial_solution((Path(folder) / "transfer.log").read_text())
+    state = {"shift": shift}
+
+    def probe(round_, wanted):
+        # the previous run's port offset stands for this one's, as in the TDC bench's offset search
+        program = [offset - state["shift"] for offset in wanted]
+        run = bench.Run(header, netlist, folder, f"thresholds_round{round_}", program[:1] + program, bench.PROBE,
+                        warmup=True, guess=guess)
+        state["shift"] = run.shift()
+        found = run.readings()
+        log(f"  thresholds round {round_}: " + ", ".join(
+            f"{offset * 1e12:.2f} ps {'-' if count is None else count}" for offset, count in found))
+        return found
+
+    thresholds, extrapolated, resolution, counts = timed("tdc_thresholds", refine_thresholds, probe, offsets, ones, delta,
+                                                                 bench.SWEEP_STEP)
+    log(f"model: TDC levels {REFINED_LEVELS[0]} to {REFINED_LEVELS[-1]} bisected to {resolution * 1e12:.3f} ps in "
+        f"{counts['rounds']} runs, {counts['probes']} probes, {counts['unreadable']} unreadable")
+    return delta, thresholds, extrapolated, resolution
 
 
 # Bench
@@ -349,7 +409,7 @@ def measure(folder, header, netlist, vdd, timer):
         draws = {seed: pool.submit(timer.run, f"idac_seed{seed}", idac_run, header, cells, folder, vdd,
                                    f"model_seed{seed}", draw_codes, sigma, seed)
                  for seed in range(1, seeds + 1)}
-        transfer = pool.submit(timer.run, "tdc_transfer", tdc_transfer, folder)
+        transfer = pool.submit(tdc_transfer, folder, timer)
         nominal = [pool.submit(timer.run, f"idac_nominal_{codes[0]}", idac_run, header, cells, folder, vdd,
                                f"model_nominal{codes[0]}", codes) for codes in parts]
         tuning = [pool.submit(timer.run, f"tuning_bands_{group[0]}_{group[-1]}", tuning_run, group, folder,
@@ -358,7 +418,7 @@ def measure(folder, header, netlist, vdd, timer):
         seed, _ = worst_draw(drawn, pairs)
         worst = [pool.submit(timer.run, f"idac_worst_{codes[0]}", idac_run, header, cells, folder, vdd,
                              f"model_worst{codes[0]}", codes, sigma, seed) for codes in parts]
-        delta, thresholds, extrapolated = transfer.result()
+        delta, thresholds, extrapolated, resolution = transfer.result()
         readings, drifts = [], []
         for job in tuning:
             found, drift = job.result()
@@ -382,7 +442,8 @@ def measure(folder, header, netlist, vdd, timer):
         "proportional": proportional,
         "idac": {"vring": VRING, "nominal_a": nominal_a, "worst_a": worst_a, "worst_seed": seed,
                  "worst_carry_lsb": min(worst_steps.values()), "carry_sigma_lsb": sigma_lsb},
-        "tdc": {"delta_s": delta, "thresholds_s": thresholds, "extrapolated": extrapolated},
+        "tdc": {"delta_s": delta, "thresholds_s": thresholds, "extrapolated": extrapolated,
+                "resolution_s": resolution},
     }
 
 
@@ -738,6 +799,16 @@ def main():
     middle = fit.mid_code_hz(found)
     print(f"delta_ps = {found.delta_s * 1e12:.4f}")
     print(f"tdc_extrapolated = {found.extrapolated}")
+    widths = code_widths(found.thresholds_s)
+    print("# TDC code widths, e = " + ", ".join(f"{code:+d} {width * 1e12:.2f}" for code, width in widths.items())
+          + f" ps; ones levels {REFINED_LEVELS[0]} to {REFINED_LEVELS[-1]} at "
+          + ", ".join(f"{found.thresholds_s[level - 1] * 1e12:.2f}" for level in REFINED_LEVELS) + " ps")
+    if found.resolution_s is None:
+        print(f"# TDC thresholds: {path.name} records no bisection, so the widths are the sweep's to 2.5 ps")
+    else:
+        print(f"tdc_threshold_resolution_ps = {found.resolution_s * 1e12:.4f}")
+    print(f"tdc_width_min_ps = {min(widths.values()) * 1e12:.4f}")
+    print(f"tdc_width_max_ps = {max(widths.values()) * 1e12:.4f}")
     print(f"band0_top_ghz = {high[-1] / 1e9:.5f}")
     print(f"band15_bottom_ghz = {low[0] / 1e9:.5f}")
     print(f"band0_mid_ghz = {middle[0] / 1e9:.5f}")

@@ -165,6 +165,21 @@ class Run:
             self.read_cycles.append(k)
         return offsets, ones
 
+    def readings(self):
+        """(port offset, ones) of every cycle after the warm-up cycle, if there is one, in order,
+        with ones None where an output is not at a logic level (counted as in probes())."""
+        found = []
+        for k in range(self.first, len(self.offsets)):
+            try:
+                count = self.code(k)[1]
+            except tdc.MeasurementError as problem:
+                with Run.counting:
+                    Run.unreadable += 1
+                log(f"  {self.name} cycle {k}: {problem}")
+                count = None
+            found.append((self.port_offset(k)[0], count))
+        return found
+
     def valid_after_fall(self, k):
         """Last output crossing after REF's falling edge at the port, before the read."""
         fall = tdc.crossing(self.time, self.wave["ref"], self.vdd / 2, self.rises[k] + 20e-12, rising=False)

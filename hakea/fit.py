@@ -38,6 +38,7 @@ class Fit:
     delta_s: float
     thresholds_s: np.ndarray
     extrapolated: int
+    resolution_s: float = None  # the widest bisected threshold bracket; None in a fit made before it
 
 
 # Checks
@@ -170,10 +171,13 @@ def load(path):
     thresholds = reader.increasing(reader.numbers(reader.get(tdc, "thresholds_s", "tdc"), "tdc.thresholds_s",
                                                   length=THRESHOLDS), "tdc.thresholds_s")
     extrapolated = reader.whole(reader.get(tdc, "extrapolated", "tdc"), "tdc.extrapolated", 0, THRESHOLDS)
+    resolution = None
+    if "resolution_s" in tdc:
+        resolution = reader.number(tdc["resolution_s"], "tdc.resolution_s", positive=True)
 
     return Fit(path, corner, vdd, temp, tuple(codes), tuple(hz), np.array(proportional), np.array(add),
                np.array(remove), vring, nominal, worst, worst_seed, worst_carry, carry_sigma, delta, thresholds,
-               extrapolated)
+               extrapolated, resolution)
 
 
 # Tables

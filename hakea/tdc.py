@@ -1,5 +1,6 @@
 """TDC measurements: mismatch draws on a netlist, code reading, threshold search and statistics."""
 
+import math
 import re
 
 import numpy as np
@@ -294,6 +295,110 @@ def next_probes(estimate, offsets, ones, level, half_step):
         return []
     third = (above - below) / 3
     return [below + third, below + 2 * third]
+
+
+def split_probes(estimate, offsets, ones, level, width, rounds_left=1, spacing=2.5e-12, spread=3):
+    """Probes for one boundary in the next run, or none once it is bracketed within `width`.
+
+    A wider bracket is cut into equal parts, as few as still reach `width` within `rounds_left`
+    runs, this one included: two (bisection) while the runs allow, more in the last ones. With no
+    bracket yet, `spread` probes `spacing` apart sit around the estimate, moved past the outermost
+    probe when every probe so far lies on one side."""
+    if rounds_left < 1 or spread < 1 or not width > 0 or not spacing > 0:
+        raise MeasurementError(f"a search needs rounds_left >= 1, spread >= 1, width > 0 and spacing > 0 "
+                               f"(got {rounds_left}, {spread}, {width}, {spacing})")
+    offsets = np.asarray(offsets, dtype=float)
+    ones = np.asarray(ones)
+    try:
+        below, above = boundary(offsets, ones, level)
+    except NoBracket:
+        reach = spacing * (spread + 1) / 2
+        centre = estimate
+        if offsets.size and np.all(ones < level):
+            centre = max(estimate, offsets.max() + reach)
+        elif offsets.size:
+            centre = min(estimate, offsets.min() - reach)
+        return [centre + (k - (spread - 1) / 2) * spacing for k in range(spread)]
+    if above - below <= width:
+        return []
+    parts = max(2, math.ceil(((above - below) / width) ** (1 / rounds_left) - 1e-9))
+    part = (above - below) / parts
+    return [below + k * part for k in range(1, parts)]
+
+
+def check_readings(wanted, readings, tolerance):
+    """The readings of one probe run as (offsets, ones) lists of the readable probes, and how many
+    were unreadable.
+
+    A run must give one (port offset, ones) pair for each wanted offset, in order, with ones None
+    where an output was not at a logic level (a probe within a fraction of a picosecond of a
+    threshold). A missing or extra reading, an offset that is not finite or lies more than
+    `tolerance` from the one wanted, or a ones count that is not a whole number 0 to 16 fails."""
+    try:
+        readings = list(readings)
+    except TypeError:
+        raise MeasurementError(f"the probe run gave {readings!r}, not a list of readings")
+    if len(readings) != len(wanted):
+        raise MeasurementError(f"{len(readings)} readings for {len(wanted)} probes")
+    offsets, ones, unreadable = [], [], 0
+    for asked, reading in zip(wanted, readings):
+        try:
+            offset, count = reading
+            offset = float(offset)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"garbled reading {reading!r} for the probe at {asked * 1e12:.3f} ps")
+        if not np.isfinite(offset) or abs(offset - asked) > tolerance:
+            raise MeasurementError(f"the probe at {asked * 1e12:.3f} ps read a port offset of {offset!r} s")
+        if count is None:
+            unreadable += 1
+            continue
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or not 0 <= count <= BITS:
+            raise MeasurementError(f"the probe at {asked * 1e12:.3f} ps read {count!r} ones")
+        offsets.append(offset)
+        ones.append(int(count))
+    return offsets, ones, unreadable
+
+
+def refine(probe, offsets, ones, estimates, width, rounds, spacing=2.5e-12, spread=3, tolerance=1e-12):
+    """Bracket each boundary of `estimates` ({ones level: estimated offset}) within `width`.
+
+    offsets and ones are the readings so far (a sweep's). Each round gathers the next probes of
+    every boundary not yet narrow enough (split_probes), sorted, and hands them to probe(round,
+    wanted), one run a round, which returns one (port offset, ones or None) a probe; at most
+    `rounds` rounds run. A
+    boundary that is not bracketed within `width` after them fails, so does a garbled reading.
+    Returns ({level: (below, above)}, the rounds run, the probes read and the unreadable ones)."""
+    if rounds < 1:
+        raise MeasurementError(f"a search needs at least one round, got {rounds}")
+    offsets, ones = list(offsets), list(ones)
+    read = unreadable = used = 0
+    for round_ in range(rounds):
+        wanted = []
+        for level, estimate in sorted(estimates.items()):
+            wanted += split_probes(estimate, offsets, ones, level, width, rounds - round_, spacing, spread)
+        wanted = sorted(float(point) for point in wanted)
+        wanted = [point for k, point in enumerate(wanted) if k == 0 or point - wanted[k - 1] > 1e-15]
+        if not wanted:
+            break
+        found, counts, missed = check_readings(wanted, probe(round_, wanted), tolerance)
+        offsets += found
+        ones += counts
+        read += len(wanted)
+        unreadable += missed
+        used = round_ + 1
+    brackets, open_ = {}, []
+    for level in sorted(estimates):
+        try:
+            brackets[level] = boundary(offsets, ones, level)
+        except NoBracket:
+            open_.append(f"{level} ones not bracketed")
+            continue
+        below, above = brackets[level]
+        if above - below > width:
+            open_.append(f"{level} ones bracketed to {(above - below) * 1e12:.3f} ps")
+    if open_:
+        raise MeasurementError(f"after {used} of {rounds} rounds, wanted within {width * 1e12:.3f} ps: " + "; ".join(open_))
+    return brackets, used, read, unreadable
 
 
 # statistics

@@ -148,12 +148,21 @@ def spoilt(change):
     (lambda c: c["idac"].update(carry_sigma_lsb=-1.0), "idac.carry_sigma_lsb"),
     (lambda c: c["idac"].update(worst_a=c["idac"]["worst_a"][::-1]), "idac.worst_a: does not rise"),
     (lambda c: c["tdc"].update(delta_s=-6.5e-12), "tdc.delta_s"),
+    (lambda c: c["tdc"].update(resolution_s=0.0), "tdc.resolution_s"),
+    (lambda c: c["tdc"].update(resolution_s="fine"), "tdc.resolution_s"),
     (lambda c: c.update(made_by="benches/loop.py"), "made_by"),
     (lambda c: c.update(vdd="0.7"), "vdd"),
 ])
 def test_inconsistent_files_fail(tmp_path, change, key):
     with pytest.raises(fit.FitError, match=key):
         fit.load(write(tmp_path, spoilt(change)))
+
+
+def test_threshold_resolution_is_kept_and_optional(tmp_path):
+    # a fit made before the thresholds were bisected has no resolution, and loads as before
+    assert fit.load(write(tmp_path, record())).resolution_s is None
+    found = fit.load(write(tmp_path, spoilt(lambda c: c["tdc"].update(resolution_s=0.19e-12))))
+    assert found.resolution_s == 0.19e-12
 
 
 def test_non_finite_values_fail(tmp_path):
