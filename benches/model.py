@@ -328,16 +328,20 @@ def tdc_thresholds(offsets, ones, delta, refined=None):
     return thresholds, tdc.BITS - len(found)
 
 
-def refine_thresholds(probe, offsets, ones, delta, spacing, levels=REFINED_LEVELS, width=REFINE_WIDTH,
-                      rounds=REFINE_ROUNDS, spread=REFINE_SPREAD):
-    """The 16 thresholds with `levels` bisected to `width` by probe(round, wanted) runs, starting
-    from a sweep's readings; the count extrapolated, the resolution (the widest refined bracket)
-    and the search's counts. A level that the sweep does not bracket starts from `spacing`-apart
-    probes around its extrapolated estimate. A level not bracketed within `width` after `rounds`
-    runs fails."""
+def refine_thresholds(probe, offsets, ones, delta, spacing, start=None, start_ones=None, levels=REFINED_LEVELS,
+                      width=REFINE_WIDTH, rounds=REFINE_ROUNDS, spread=REFINE_SPREAD):
+    """The 16 thresholds with `levels` bisected to `width` by probe(round, wanted) runs; the count
+    extrapolated, the resolution (the widest refined bracket) and the search's counts.
+
+    offsets and ones are a sweep's readings, which give the estimates and every level outside
+    `levels`; start and start_ones, the readings that the bisection starts from (the sweep's own if
+    not given). A level that they do not bracket starts from `spacing`-apart probes around its
+    estimate. A level not bracketed within `width` after `rounds` runs fails."""
     estimates, _ = tdc_thresholds(offsets, ones, delta)
+    if start is None:
+        start, start_ones = offsets, ones
     brackets, used, read, unreadable = tdc.refine(
-        probe, offsets, ones, {level: estimates[level - 1] for level in levels}, width, rounds, spacing, spread)
+        probe, start, start_ones, {level: estimates[level - 1] for level in levels}, width, rounds, spacing, spread)
     refined = {level: (below + above) / 2 for level, (below, above) in brackets.items()}
     thresholds, extrapolated = tdc_thresholds(offsets, ones, delta, refined)
     resolution = max(above - below for below, above in brackets.values())
@@ -352,40 +356,58 @@ def code_widths(thresholds, levels=REFINED_LEVELS):
 def tdc_transfer(folder, timer=None):
     """Delta, the 16 thresholds, the count extrapolated and the refined levels' resolution: the TDC
     bench's transfer sweep, then the levels of codes -4 to +4 bisected to REFINE_WIDTH, one short
-    run a round, each starting from the sweep run's operating point with a warm-up cycle."""
+    run a round, each starting from the sweep run's operating point with a warm-up cycle.
+
+    The bisection reads every probe once it has settled (the TDC bench's SETTLED_AFTER_FALL), and
+    starts from the sweep's cycles read again at that time, so that all its readings agree."""
     timed = timer.run if timer else (lambda name, work, *arguments: work(*arguments))
     bench = load_bench("tdc")
-    readings = []
+    runs = []
 
-    # transfer() keeps its probes to itself, so its run is wrapped here to keep them as well
+    # transfer() keeps its run to itself, so its run is wrapped here to keep it as well
     class Kept(bench.Run):
         def probes(self):
-            found = super().probes()
-            readings.append(found)
-            return found
+            runs.append(self)
+            return super().probes()
 
     bench.Run = Kept
     header, netlist, _ = spice.environment()
-    delta, _, shift, _, _ = timed("tdc_transfer", bench.transfer, header, netlist, folder)
-    if len(readings) != 1:
-        raise tdc.MeasurementError(f"the transfer sweep read {len(readings)} runs, not one")
-    offsets, ones = readings[0]
+    delta, *_ = timed("tdc_transfer", bench.transfer, header, netlist, folder)
+    if len(runs) != 1:
+        raise tdc.MeasurementError(f"the transfer sweep read {len(runs)} runs, not one")
+    sweep = runs[0]
+    # the sweep's own readings, as transfer() read them, give Delta's estimates and the levels outside
+    read = sweep.readings()
+    offsets = [offset for offset, count in read if count is not None]
+    ones = [count for _, count in read if count is not None]
+    settled = sweep.readings(bench.SETTLED_AFTER_FALL)
+    changed = sum(before != after for (_, before), (_, after) in zip(read, settled))
+    log(f"model: the sweep read again {bench.SETTLED_AFTER_FALL * 1e12:.0f} ps after REF's fall: {len(settled)} of "
+        f"{len(sweep.offsets) - sweep.first} cycles inside the run, {changed} of them read otherwise")
+    start = [(offset, count) for offset, count in settled if count is not None]
     guess = tdc.initial_solution((Path(folder) / "transfer.log").read_text())
-    state = {"shift": shift}
+    # (port offset, programmed offset) of every cycle so far. The port lags the programme by an
+    # amount that moves with the offset itself (0.96 to 1.32 ps at ss_hot, the most near 25 ps),
+    # so each probe is programmed by the cycle read nearest to it, not by a run's mean.
+    cycles = [(sweep.port_offset(k)[0], sweep.offsets[k]) for k in range(len(sweep.offsets))]
+
+    def programme(offset):
+        port, programmed = min(cycles, key=lambda cycle: abs(cycle[0] - offset))
+        return offset - (port - programmed)
 
     def probe(round_, wanted):
-        # the previous run's port offset stands for this one's, as in the TDC bench's offset search
-        program = [offset - state["shift"] for offset in wanted]
+        program = [programme(offset) for offset in wanted]
         run = bench.Run(header, netlist, folder, f"thresholds_round{round_}", program[:1] + program, bench.PROBE,
-                        warmup=True, guess=guess)
-        state["shift"] = run.shift()
+                        warmup=True, guess=guess, read_after=bench.SETTLED_AFTER_FALL)
+        cycles.extend((run.port_offset(k)[0], run.offsets[k]) for k in range(len(run.offsets)))
         found = run.readings()
         log(f"  thresholds round {round_}: " + ", ".join(
             f"{offset * 1e12:.2f} ps {'-' if count is None else count}" for offset, count in found))
         return found
 
-    thresholds, extrapolated, resolution, counts = timed("tdc_thresholds", refine_thresholds, probe, offsets, ones, delta,
-                                                                 bench.SWEEP_STEP)
+    thresholds, extrapolated, resolution, counts = timed(
+        "tdc_thresholds", refine_thresholds, probe, offsets, ones, delta, bench.SWEEP_STEP,
+        [offset for offset, _ in start], [count for _, count in start])
     log(f"model: TDC levels {REFINED_LEVELS[0]} to {REFINED_LEVELS[-1]} bisected to {resolution * 1e12:.3f} ps in "
         f"{counts['rounds']} runs, {counts['probes']} probes, {counts['unreadable']} unreadable")
     return delta, thresholds, extrapolated, resolution

@@ -24,6 +24,12 @@ START = 40e-12
 SWEEP = dict(period=230e-12, ref_high=120e-12, div_fall=120e-12)
 PROBE = dict(period=230e-12, ref_high=120e-12, div_fall=120e-12)
 READ_AFTER_FALL = 95e-12
+# A probe within a few tenths of a picosecond of a threshold leaves its amplifier deciding late,
+# and at ss_hot its output was still moving 95 ps after REF's fall, where the logic reads it a
+# whole REF phase later. The hold latches keep their state until the next cycle's REF fall (230 ps
+# on), so a settled reading 180 ps after the fall sees the decision and still leaves the next
+# write 50 ps or more away.
+SETTLED_AFTER_FALL = 180e-12
 SWEEP_SPAN = 30e-12
 SWEEP_STEP = 2.5e-12
 SLOPE_LEVELS = range(5, 13)
@@ -40,7 +46,7 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def stimulus(offsets, period, ref_high, div_fall, start=START):
+def stimulus(offsets, period, ref_high, div_fall, start=START, read_after=READ_AFTER_FALL):
     """PWL points for REF and DIV, the REF rise times and the read times, one cycle per offset.
 
     DIV falls div_fall after REF rises, so its falling edge never reaches a tap before the
@@ -53,7 +59,7 @@ def stimulus(offsets, period, ref_high, div_fall, start=START):
         ref += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + ref_high - EDGE / 2, 1), (rise + ref_high + EDGE / 2, 0)]
         div += [(early - EDGE / 2, 0), (early + EDGE / 2, 1), (rise + div_fall - EDGE / 2, 1), (rise + div_fall + EDGE / 2, 0)]
         rises.append(rise)
-        reads.append(rise + ref_high + READ_AFTER_FALL)
+        reads.append(rise + ref_high + read_after)
     return ref, div, rises, reads, max(first + len(offsets) * period, reads[-1] + 10e-12)
 
 
@@ -102,11 +108,13 @@ class Run:
     unreadable = 0
     counting = threading.Lock()
 
-    def __init__(self, header, netlist, folder, name, offsets, timing, warmup=False, guess=None):
+    def __init__(self, header, netlist, folder, name, offsets, timing, warmup=False, guess=None,
+                 read_after=READ_AFTER_FALL):
         self.offsets = list(offsets)
         self.name = name
         self.first = 1 if warmup else 0
-        ref, div, self.rises, self.reads, stop = stimulus(self.offsets, **timing)
+        self.ref_high = timing["ref_high"]
+        ref, div, self.rises, self.reads, stop = stimulus(self.offsets, **timing, read_after=read_after)
         nodes = ["ref", "div"] + OUTPUTS + ["lead"]
         self.log = spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes, guess), folder, name)
         if missing := tdc.missing_nodesets(self.log):
@@ -134,8 +142,8 @@ class Run:
         """Mean port offset minus programmed offset, from every cycle's edges."""
         return float(np.mean([self.port_offset(k)[0] - self.offsets[k] for k in range(len(self.offsets))]))
 
-    def code(self, k):
-        levels = [self.at(node, self.reads[k]) for node in OUTPUTS]
+    def code(self, k, moment=None):
+        levels = [self.at(node, self.reads[k] if moment is None else moment) for node in OUTPUTS]
         return tdc.read_code(levels, self.vdd)
 
     def lead(self, k):
@@ -165,13 +173,20 @@ class Run:
             self.read_cycles.append(k)
         return offsets, ones
 
-    def readings(self):
-        """(port offset, ones) of every cycle after the warm-up cycle, if there is one, in order,
-        with ones None where an output is not at a logic level (counted as in probes())."""
+    def readings(self, read_after=None):
+        """(port offset, ones) of the cycles after the warm-up cycle, if there is one, in order, with
+        ones None where an output is not at a logic level (counted as in probes()).
+
+        read_after, if given, reads each cycle that long after its REF fall in place of the run's
+        own read time; a cycle whose reading would fall past the run's end is left out, so the list
+        then holds the cycles from the warm-up on that the run covers."""
         found = []
         for k in range(self.first, len(self.offsets)):
+            moment = None if read_after is None else self.rises[k] + self.ref_high + read_after
+            if moment is not None and moment > self.time[-1]:
+                break
             try:
-                count = self.code(k)[1]
+                count = self.code(k, moment)[1]
             except tdc.MeasurementError as problem:
                 with Run.counting:
                     Run.unreadable += 1

@@ -297,13 +297,15 @@ def next_probes(estimate, offsets, ones, level, half_step):
     return [below + third, below + 2 * third]
 
 
-def split_probes(estimate, offsets, ones, level, width, rounds_left=1, spacing=2.5e-12, spread=3):
+def split_probes(estimate, offsets, ones, level, width, rounds_left=1, spacing=2.5e-12, spread=3, unread=()):
     """Probes for one boundary in the next run, or none once it is bracketed within `width`.
 
     A wider bracket is cut into equal parts, as few as still reach `width` within `rounds_left`
     runs, this one included: two (bisection) while the runs allow, more in the last ones. With no
     bracket yet, `spread` probes `spacing` apart sit around the estimate, moved past the outermost
-    probe when every probe so far lies on one side."""
+    probe when every probe so far lies on one side. A probe that read no code (`unread`) lies on
+    the threshold within a small fraction of `width`, so a bracket holding one is probed a quarter
+    of `width` either side of it, where the same probe again would read nothing again."""
     if rounds_left < 1 or spread < 1 or not width > 0 or not spacing > 0:
         raise MeasurementError(f"a search needs rounds_left >= 1, spread >= 1, width > 0 and spacing > 0 "
                                f"(got {rounds_left}, {spread}, {width}, {spacing})")
@@ -321,14 +323,18 @@ def split_probes(estimate, offsets, ones, level, width, rounds_left=1, spacing=2
         return [centre + (k - (spread - 1) / 2) * spacing for k in range(spread)]
     if above - below <= width:
         return []
+    inside = [point for point in unread if below < point < above]
+    if inside:
+        centre = min(inside, key=lambda point: abs(point - (below + above) / 2))
+        return [point for point in (centre - width / 4, centre + width / 4) if below < point < above]
     parts = max(2, math.ceil(((above - below) / width) ** (1 / rounds_left) - 1e-9))
     part = (above - below) / parts
     return [below + k * part for k in range(1, parts)]
 
 
 def check_readings(wanted, readings, tolerance):
-    """The readings of one probe run as (offsets, ones) lists of the readable probes, and how many
-    were unreadable.
+    """The readings of one probe run as (offsets, ones) lists of the readable probes, and the
+    offsets of the unreadable ones.
 
     A run must give one (port offset, ones) pair for each wanted offset, in order, with ones None
     where an output was not at a logic level (a probe within a fraction of a picosecond of a
@@ -340,7 +346,7 @@ def check_readings(wanted, readings, tolerance):
         raise MeasurementError(f"the probe run gave {readings!r}, not a list of readings")
     if len(readings) != len(wanted):
         raise MeasurementError(f"{len(readings)} readings for {len(wanted)} probes")
-    offsets, ones, unreadable = [], [], 0
+    offsets, ones, unread = [], [], []
     for asked, reading in zip(wanted, readings):
         try:
             offset, count = reading
@@ -350,13 +356,13 @@ def check_readings(wanted, readings, tolerance):
         if not np.isfinite(offset) or abs(offset - asked) > tolerance:
             raise MeasurementError(f"the probe at {asked * 1e12:.3f} ps read a port offset of {offset!r} s")
         if count is None:
-            unreadable += 1
+            unread.append(offset)
             continue
         if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or not 0 <= count <= BITS:
             raise MeasurementError(f"the probe at {asked * 1e12:.3f} ps read {count!r} ones")
         offsets.append(offset)
         ones.append(int(count))
-    return offsets, ones, unreadable
+    return offsets, ones, unread
 
 
 def refine(probe, offsets, ones, estimates, width, rounds, spacing=2.5e-12, spread=3, tolerance=1e-12):
@@ -370,12 +376,12 @@ def refine(probe, offsets, ones, estimates, width, rounds, spacing=2.5e-12, spre
     Returns ({level: (below, above)}, the rounds run, the probes read and the unreadable ones)."""
     if rounds < 1:
         raise MeasurementError(f"a search needs at least one round, got {rounds}")
-    offsets, ones = list(offsets), list(ones)
+    offsets, ones, unread = list(offsets), list(ones), []
     read = unreadable = used = 0
     for round_ in range(rounds):
         wanted = []
         for level, estimate in sorted(estimates.items()):
-            wanted += split_probes(estimate, offsets, ones, level, width, rounds - round_, spacing, spread)
+            wanted += split_probes(estimate, offsets, ones, level, width, rounds - round_, spacing, spread, unread)
         wanted = sorted(float(point) for point in wanted)
         wanted = [point for k, point in enumerate(wanted) if k == 0 or point - wanted[k - 1] > 1e-15]
         if not wanted:
@@ -383,8 +389,9 @@ def refine(probe, offsets, ones, estimates, width, rounds, spacing=2.5e-12, spre
         found, counts, missed = check_readings(wanted, probe(round_, wanted), tolerance)
         offsets += found
         ones += counts
+        unread += missed
         read += len(wanted)
-        unreadable += missed
+        unreadable += len(missed)
         used = round_ + 1
     brackets, open_ = {}, []
     for level in sorted(estimates):

@@ -170,6 +170,44 @@ def test_an_unreadable_probe_is_retried_within_the_rounds():
         assert abs(found[level - 1] - UNEVEN[level - 1]) <= 0.125 * PS + 0.02 * PS
 
 
+def test_a_probe_that_lands_on_a_threshold_is_not_asked_again():
+    # every probe within 0.03 ps of a threshold reads no code, in every round, as a simulation
+    # reads the same probe the same way; the thresholds sit where the first halving of the
+    # sweep's brackets lands, so the search must step beside those probes
+    model = bench()
+    true = UNEVEN.copy()
+    offsets, ones = sweep(true)
+    for level in LEVELS:
+        under = [o for o, n in zip(offsets, ones) if n < level]
+        over = [o for o, n in zip(offsets, ones) if n >= level]
+        if under and over:
+            true[level - 1] = (max(under) + min(over)) / 2 + 0.015 * PS
+    ones = [ones_at(true, offset) for offset in offsets]
+    near = lambda offset: np.min(np.abs(offset - true)) < 0.03 * PS
+    probe = Probe(true, garble=lambda round_, found: [(offset, None if near(offset) else count) for offset, count in found])
+    found, _, resolution, counts = model.refine_thresholds(probe, offsets, ones, delta_of(offsets, ones), 2.5 * PS)
+    assert counts["unreadable"] >= 8
+    assert resolution <= 0.25 * PS
+    for level in LEVELS:
+        assert abs(found[level - 1] - true[level - 1]) <= 0.125 * PS + 0.02 * PS
+    asked = np.round(np.array([offset for wanted in probe.rounds for offset in wanted]) / PS, 6)
+    assert len(asked) == len(set(asked))
+
+
+def test_the_search_starts_from_readings_of_its_own():
+    # the sweep gives the estimates and the levels outside the refined set; the start readings
+    # (the sweep read again once settled) are where the brackets begin
+    model = bench()
+    offsets, ones = sweep(UNEVEN)
+    start = offsets[:-1]
+    probe = Probe(UNEVEN)
+    found, _, resolution, _ = model.refine_thresholds(probe, offsets, ones, delta_of(offsets, ones), 2.5 * PS,
+                                                      start, [ones_at(UNEVEN, o) for o in start])
+    assert resolution <= 0.25 * PS
+    for level in LEVELS:
+        assert abs(found[level - 1] - UNEVEN[level - 1]) <= 0.125 * PS + 0.02 * PS
+
+
 # the search's own steps
 
 def test_split_probes_halve_while_the_runs_allow_and_stop_when_narrow():
