@@ -318,6 +318,12 @@ error, the sweep within 0.0066, 0.026 and 0.0093% of the prerun in frequency and
 points) with up to nine other ngspice jobs beside them. The model beside each run agreed within
 14.5, 46.7 and 3.8% (``doc/attempts/model-agreement.rst``).
 
+The model bench takes the TDC's 16 thresholds from the TDC bench's transfer sweep (2.5 ps steps
+over ±30 ps), and since 2026-12-22 bisects the ten that the loop reads in lock and in its trim
+(both sides of codes -4 to +4) to 0.25 ps in up to seven short runs, each probe read once settled;
+it prints ``tdc_threshold_resolution_ps`` (0.211, 0.176 and 0.227 ps at tt, ss_hot and ff_cold)
+and the codes' widths (failure note 64).
+
 ``make model-speed`` times the model against the behavioural ngspice settling run over the same
 40 reference cycles. On 2026-12-21 at tt the settling run took 1,464 s (165,185 points) and the
 model 87 µs once compiled, 3.2 s with numba's compile on the first call, so the model is

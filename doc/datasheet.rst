@@ -835,7 +835,8 @@ bandwidth, peaking and cold-start figures in this section are from the noiseless
 The model bench (``benches/model.py``) measures at its corner the tuning curves of all 16 bands
 (integral codes 0, 256, 512, 768 and 1023), both proportional banks at code 512 of each band, the
 integral DAC's current at every code (nominal, and the mismatch draw with the lowest carry of
-the idac bench's 32), and the TDC's transfer. It writes ``model_fit.json``, which
+the idac bench's 32), and the TDC's transfer, with the thresholds of codes -4 to +4 bisected to
+0.25 ps after the sweep (failure note 64). It writes ``model_fit.json``, which
 ``hakea/fit.py`` reads back with checks on every key, and builds each band's table by reading
 every code at its own DAC current, so the DAC's carries are in it. At each N it then runs band
 search on the bands' frequencies at code 512, finds the lock word, trims as the on-chip trim will

@@ -371,8 +371,8 @@ def refine(probe, offsets, ones, estimates, width, rounds, spacing=2.5e-12, spre
     offsets and ones are the readings so far (a sweep's). Each round gathers the next probes of
     every boundary not yet narrow enough (split_probes), sorted, and hands them to probe(round,
     wanted), one run a round, which returns one (port offset, ones or None) a probe; at most
-    `rounds` rounds run. A
-    boundary that is not bracketed within `width` after them fails, so does a garbled reading.
+    `rounds` rounds run. A boundary that is not bracketed within `width` after them fails, and so
+    does a garbled reading.
     Returns ({level: (below, above)}, the rounds run, the probes read and the unreadable ones)."""
     if rounds < 1:
         raise MeasurementError(f"a search needs at least one round, got {rounds}")

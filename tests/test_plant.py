@@ -137,7 +137,10 @@ def test_tdc_samples_match_the_model(tt, draw, p_signed):
     add, remove = fit.proportional_banks(tt, band)
     ring = model.Oscillator(fit.oscillator_table(tt, band, draw), add, remove)
     converter = model.Converter(fit.thresholds(tt))
-    word = int(round(model.lock_word(ring, 24 * model.F_REF)))
+    # two codes above the lock word, so that DIV drifts across the thresholds whatever the word's
+    # rounding: at the lock word itself five proportional codes can cancel its residue (the tt set
+    # of 2026-12-22 held tau within one code for 40 cycles at 5 with the worst steps, -5 nominal)
+    word = int(round(model.lock_word(ring, 24 * model.F_REF))) + 2
     start = converter.offset_for(3)
     expected = model.run(ring, converter, model.Logic(0, 0, 0), 24, 40, start_offset=start, hold=(word, p_signed))
 

@@ -238,3 +238,8 @@ These are the design failures met during bring-up, one note each.
      - The ring's flicker was summed by block before its sensitivity weighted it, and its
        devices' noise into vring was left out. Each device is now weighted by its own nodes'
        sensitivities, vring's read from kicks of its own.
+   * - 64
+     - model bench
+     - The model's TDC thresholds were the transfer sweep's 2.5 ps bracket midpoints, so the
+       widths of codes -4 to +4 were the sweep's step. Those ten boundaries are now bisected to
+       0.25 ps, each probe read once settled and programmed by the port lag nearest to it.

@@ -10,12 +10,16 @@ sys.path.insert(0, str(ROOT))
 
 from hakea import fit  # noqa: E402
 
-DATE = "2026-12-21"
+DATE = "2026-12-22"
+# the model bench run by hand at each corner, one after another, with the TDC's thresholds of
+# codes -4 to +4 bisected to 0.25 ps (failure note 64)
 RUNS = {
-    "tt": "build/s6-idac-model-tt2",
-    "ss_hot": "build/s6-idac-model-ss",
-    "ff_cold": "build/s6-idac-model-ff",
+    "tt": "/tmp/m12/model-tt",
+    "ss_hot": "/tmp/m12/model-ss_hot",
+    "ff_cold": "/tmp/m12/model-ff_cold",
 }
+COMMIT = "65204b3"
+SPICE_TREE = "15b39d5"
 
 
 def copy(corner, run):
@@ -27,6 +31,8 @@ def copy(corner, run):
         "run": run,
         "command": f"signoff sim signoff/hakea.toml model --corner {corner}",
         "date": DATE,
+        "commit": COMMIT,
+        "spice_tree": SPICE_TREE,
         "netlist": "schematic",
         "written_by": "tests/cases/copy_fits.py",
     }
