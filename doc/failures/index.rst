@@ -243,6 +243,11 @@ These are the design failures met during bring-up, one note each.
      - ``band``, ``p`` and ``locked`` were chosen between registers after the flops, where a
        glitch could switch a band capacitor. They are now registers of their own, loaded from
        the next values at the same edge, so the loop's latency is unchanged.
+   * - 64
+     - model bench
+     - The model's TDC thresholds were the transfer sweep's 2.5 ps bracket midpoints, so the
+       widths of codes -4 to +4 were the sweep's step. Those ten boundaries are now bisected to
+       0.25 ps, each probe read once settled and programmed by the port lag nearest to it.
    * - 65
      - loop logic
      - Under the noise estimate's noise the trim can fail on a weak proportional DAC or on
