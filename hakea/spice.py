@@ -1,6 +1,8 @@
 """ngspice runs for the command benches, on the corner that signoff hands over."""
 
 import atexit
+import contextlib
+import fcntl
 import math
 import os
 import re
@@ -8,6 +10,7 @@ import resource
 import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -41,10 +44,60 @@ def parameter(name, default=None):
     return float(text)
 
 
+_BACKGROUND = False
+
+
 def background():
     """Lower this bench's priority to the least. In CI the loop bench's transistor runs set the
     wall time, so every other bench runs on the cores that they leave idle."""
+    global _BACKGROUND
     os.nice(19)
+    _BACKGROUND = True
+
+
+# Shared run slots
+# CI starts every bench at once, so some thirty niced ngspice runs would share the cores that the
+# loop's transistor runs leave, and each would lose its caches at every switch: the same runs read
+# up to a third more CPU time on a loaded machine. With SLOTS set to "folder:count", a background
+# bench's run first takes one of `count` lock files in the folder and holds it while ngspice runs.
+# The lock goes with the process, so a bench that dies frees its slot.
+SLOTS = "HAKEA_SPICE_SLOTS"
+SLOT_POLL = 0.5
+
+
+def slot_setting(text):
+    """(folder, count) from a "folder:count" setting; anything else raises."""
+    folder, _, count = (text or "").rpartition(":")
+    if not folder or not count.isdigit() or int(count) < 1:
+        raise SimulationError(f"{SLOTS} must be folder:count with a count of at least 1, got {text!r}")
+    if not Path(folder).is_dir():
+        raise SimulationError(f"{SLOTS} names {folder}, which is not a folder")
+    return Path(folder), int(count)
+
+
+@contextlib.contextmanager
+def slot(setting=None):
+    """Hold one of the shared run slots, waiting for one to free; no slot where none is set."""
+    setting = os.environ.get(SLOTS) if setting is None else setting
+    if not setting:
+        yield None
+        return
+    folder, count = slot_setting(setting)
+    while True:
+        for number in range(count):
+            handle = open(folder / f"slot{number}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
 
 
 def cpu_seconds():
@@ -84,17 +137,18 @@ def run(deck, folder, name, minutes=30):
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
     log = folder / f"{name}.log"
     cpu = max(1, round(minutes * 60))
-    try:
-        done = subprocess.run(
-            ["prlimit", f"--cpu={cpu}:{cpu + 60}", "ngspice", "-b", path.name],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=WALL_FACTOR * minutes * 60,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} had not finished after {WALL_FACTOR * minutes} minutes of wall time")
+    with slot() if _BACKGROUND else contextlib.nullcontext():
+        try:
+            done = subprocess.run(
+                ["prlimit", f"--cpu={cpu}:{cpu + 60}", "ngspice", "-b", path.name],
+                cwd=folder,
+                stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT,
+                text=True,
+                timeout=WALL_FACTOR * minutes * 60,
+            )
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{path} had not finished after {WALL_FACTOR * minutes} minutes of wall time")
     log.write_text(done.stdout)
     problems = errors(done.stdout)
     if done.returncode == -signal.SIGXCPU:

@@ -66,3 +66,56 @@ def test_account_prints_both_figures_at_exit():
     assert 0.5 <= found["sim_cpu_s"] < 0.9
     assert 1.0 <= found["cpu_s"] < 1.8
     assert found["cpu_s"] > found["sim_cpu_s"] + 0.4
+
+
+def test_slot_setting_reads_folder_and_count(tmp_path):
+    assert spice.slot_setting(f"{tmp_path}:6") == (tmp_path, 6)
+
+
+@pytest.mark.parametrize("text", ["", "6", ":6", "{}:0", "{}:-1", "{}:six", "{}", "{}/missing:2"])
+def test_garbled_slot_setting_fails(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        spice.slot_setting(text.format(tmp_path))
+
+
+def test_no_setting_takes_no_slot():
+    with spice.slot("") as number:
+        assert number is None
+
+
+def test_one_slot_is_held_by_one_run_at_a_time(tmp_path, monkeypatch):
+    import threading
+
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    setting = f"{tmp_path}:1"
+    order = []
+
+    def second():
+        with spice.slot(setting):
+            order.append("second")
+
+    with spice.slot(setting) as first:
+        assert first == 0
+        waiter = threading.Thread(target=second)
+        waiter.start()
+        waiter.join(0.3)
+        assert waiter.is_alive(), "the second run took the only slot while the first held it"
+        order.append("first")
+    waiter.join(5)
+    assert not waiter.is_alive()
+    assert order == ["first", "second"]
+
+
+def test_two_slots_are_held_at_once(tmp_path):
+    setting = f"{tmp_path}:2"
+    with spice.slot(setting) as first, spice.slot(setting) as second:
+        assert {first, second} == {0, 1}
+
+
+def test_a_slot_frees_when_its_run_fails(tmp_path):
+    setting = f"{tmp_path}:1"
+    with pytest.raises(RuntimeError):
+        with spice.slot(setting):
+            raise RuntimeError("ngspice failed")
+    with spice.slot(setting) as number:
+        assert number == 0
