@@ -408,6 +408,16 @@ ff_cold's peaking is the trim's own spread under noise: a second proportional ra
 to 1.71 dB but takes the cold start to 10.05 us at three sigma, so it was not kept
 (``doc/attempts/trim-under-noise.rst``).
 
+The TDC's thresholds of codes -4 to +4 were then bisected to 0.25 ps (failure note 64), and the
+trim sees the widths that the circuit has. The model bench measuring its blocks at each corner
+(``signoff sim signoff/hakea.toml model --corner C``, commit 3039a6c, SPICE tree 15b39d5,
+2026-12-23) then meets every row at tt and ss_hot. ss_hot reads 3.59 to 4.44 MHz, 1.37 dB and
+7.30 us, with the widths of codes -1 to +1 bisected to 7.5 to 11.3 ps where the sweep's brackets
+gave 7.6 to 12.6. Which part of the change moved its bandwidth was not looked into. ff_cold misses ``bandwidth_high`` with 5.002 MHz, the linear loop at the true
+gains of its worst seed (4.81 MHz measured at three sigma), and ``cold_start`` with 11.65 us,
+one of three starts that lost their first trim (7.64 us at three sigma). Its peaking is met at
+1.85 dB.
+
 The seeds cost CPU time in Python, where the noiseless grid of 432 starts they replace cost
 about 67 CPU-s a corner. The bench's CPU time outside ngspice (``cpu_s`` less ``sim_cpu_s``)
 went from 80.0 and 116.8 s at tt and ss_hot on 48befed (ff_cold was not run there) to 149.5,

@@ -782,7 +782,7 @@ at each N from 12 to 24, with the band that band search chose rescaled so that i
 integral DAC's nominal steps and the worst draw's in turn. The ``cold_start`` row is the larger
 of three sigma of the lock time and the slowest start, and a start that never locks fails it.
 
-.. list-table:: Seeded cold starts (model bench by hand at 8c655b9, fitted sets of tests/cases, SPICE tree 15b39d5, 2026-12-22)
+.. list-table:: Seeded cold starts (model bench by hand at 3039a6c, blocks measured at the corner, SPICE tree 15b39d5, 2026-12-23)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -791,20 +791,22 @@ of three sigma of the lock time and the slowest start, and a start that never lo
      - ss_hot
      - ff_cold
    * - Reset to lock, three sigma
-     - 6.88 us
-     - 8.48 us
-     - 8.56 us
+     - 6.79 us
+     - 6.85 us
+     - 7.64 us
    * - Slowest start
-     - 7.11 us, N = 18, residue +3%
-     - 13.89 us, N = 12, no residue
-     - 15.74 us, N = 14, residue +3%
+     - 7.23 us, N = 12, no residue
+     - 7.30 us, N = 14, residue -13.6%
+     - 11.65 us, N = 16, residue +1%
    * - Starts after a failed attempt, starts that never locked
      - 0, 0
-     - 2, 0
-     - 6, 0
+     - 0, 0
+     - 3, 0
 
-At ss_hot and ff_cold a few starts lose their first trim under noise and lock at the next
-attempt, which sets the slowest start (failure note 65). The noiseless grid that the bench ran
+At ff_cold three starts lose their first trim under noise and lock at the next attempt, and one
+of them sets the slowest start (failure note 65). Before the TDC's thresholds were bisected
+(failure note 64), the same bench on the fitted sets of 8c655b9 had two such starts at ss_hot
+and six at ff_cold, the slowest 13.89 and 15.74 us. The noiseless grid that the bench ran
 before (N = 12, 18 and 24, every residue and phase, 432 starts) locked every start on its first
 attempt, in at most 7.12, 8.42 and 7.90 us.
 
@@ -871,7 +873,7 @@ error is a relative gain error, and peaking in dB against the same means. The re
 takes the worst of four figures: three sigma beyond the furthest group mean and the worst seed,
 measured and linear. The bench prints all four.
 
-.. list-table:: Rows from 468 seeded cold starts a corner (model bench by hand at 8c655b9, as above)
+.. list-table:: Rows from 468 seeded cold starts a corner (model bench by hand at 3039a6c, blocks measured at the corner, SPICE tree 15b39d5, 2026-12-23)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -880,33 +882,33 @@ measured and linear. The bench prints all four.
      - ss_hot
      - ff_cold
    * - Least bandwidth, measured: 3σ and worst
-     - 3.32 and 3.29 MHz
-     - 3.03 and 3.42 MHz
-     - 3.06 and 3.17 MHz
+     - 3.40 and 3.52 MHz
+     - 3.59 and 3.64 MHz
+     - 3.12 and 3.39 MHz
    * - Least bandwidth, linear: 3σ and worst
-     - 3.19 and 3.21 MHz
-     - 3.06 and 3.68 MHz
-     - 3.26 and 3.34 MHz
+     - 3.47 and 3.57 MHz
+     - 3.70 and 3.78 MHz
+     - 3.22 and 3.43 MHz
    * - Greatest bandwidth, measured: 3σ and worst
-     - 4.40 and 4.39 MHz
-     - 5.27 and 4.94 MHz
-     - 4.63 and 4.81 MHz
+     - 4.47 and 4.43 MHz
+     - 4.44 and 4.43 MHz
+     - 4.81 and 4.88 MHz
    * - Greatest bandwidth, linear: 3σ and worst
-     - 4.08 and 4.07 MHz
-     - 5.53 and 5.08 MHz
-     - 4.90 and 4.95 MHz
+     - 4.44 and 4.51 MHz
+     - 4.34 and 4.44 MHz
+     - 4.83 and 5.00 MHz
    * - Peaking, measured: 3σ and worst
-     - 1.53 and 1.62 dB
-     - 1.28 and 1.20 dB
-     - 1.77 and 2.02 dB
+     - 1.45 and 1.44 dB
+     - 1.24 and 1.23 dB
+     - 1.71 and 1.82 dB
    * - Peaking, linear: 3σ and worst
-     - 1.64 and 1.67 dB
-     - 1.64 and 1.42 dB
-     - 1.68 and 1.94 dB
+     - 1.50 and 1.53 dB
+     - 1.37 and 1.31 dB
+     - 1.67 and 1.85 dB
    * - Bandwidth's sigma, measured and linear
-     - 4.1 and 3.6%
-     - 7.3 and 7.3%
-     - 6.1 and 6.0%
+     - 4.0 and 3.5%
+     - 2.9 and 2.3%
+     - 6.2 and 5.8%
 
 The TDC's mismatch is not in these rows. The model bench has no draw of the thresholds of its
 own, and one needs SPICE runs that its CPU budget does not have, so the TDC bench's offsets stay

@@ -417,6 +417,19 @@ fix comes with a later part say which part they wait for.
      - Waits for the model run locked through a -40 to 125 °C ramp and back at every ratio,
        with the ring's drift at fixed codes from the osc bench's temperature ends.
      - Listed as ``temperature_ramp`` in ``signoff/pending``.
+   * - M12
+     - major
+     - The model's TDC thresholds were the midpoints of the transfer sweep's 2.5 ps brackets, so
+       the widths of the codes around zero read 4.9 to 10.0 ps at tt (mean 6.89): the sweep's
+       step, not the circuit.
+     - After the sweep, the boundaries of codes -4 to +4 (ones levels 4 to 13) are bisected to
+       0.25 ps, every open level in one short run a round, each probe read once settled and
+       aimed by the port lag nearest to it (failure note 64). The fitted sets in
+       ``tests/cases`` were refitted from those runs.
+     - Model bench at every corner, which prints ``tdc_threshold_resolution_ps`` (0.21, 0.18
+       and 0.23 ps at tt, ss_hot and ff_cold) and the code widths; the gain and loop benches
+       take the same thresholds. ``tests/test_thresholds.py``: a staircase of unequal widths
+       recovered to 0.25 ps, rounds stopped by count, garbled and unbracketed readings fail.
 
 Review of the noise estimate
 ----------------------------

@@ -111,3 +111,10 @@ a sensitivity of 16.4, 22.5 and 9.0%. At tt and ss_hot the two loops read the sa
 e = -1, and then the transistor run reached e = 0 six and seven cycles before the model. That is
 the tail where the earlier runs found the transistor ring slow of the prerun's reading, and it was
 not looked into further here. The row is open again at tt and ss_hot.
+
+The model's TDC then took the thresholds of codes -4 to +4 bisected to 0.25 ps (failure note 64),
+which is part of the attempt that M3 of the design review asks for, not the whole of it. In the
+loop bench run by hand at each corner at commit 3039a6c (2026-12-23, SPICE tree 15b39d5,
+schematic) the figure was 25.65% at tt, 27.81% at ss_hot and 12.54% at ff_cold, with a
+sensitivity of 15.9, 27.2 and 7.1%, and the transistor runs settled in 9, 7 and 12 cycles. The row stays open at tt and ss_hot until both runs start from
+the same running state.

@@ -124,3 +124,45 @@ is in the trim's algorithm: a proportional ramp that still crosses the range whe
 lock word leaves a drift, for the failed attempts, and then equal proportional steps (or each
 bank fitted on its own) for the lean at ss_hot. Attempts 1 to 3 ran in the Python reference only,
 and none of them went into the RTL.
+
+After the thresholds' bisection
+-------------------------------
+
+The three attempts above ran on the fitted sets whose TDC thresholds were the sweep's bracket
+midpoints. With the boundaries of codes -4 to +4 bisected to 0.25 ps (failure note 64) and the
+trim as built, the model bench measuring its blocks at each corner (commit 3039a6c, SPICE tree
+15b39d5, 2026-12-23, 468 seeds a corner) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``bandwidth_low``
+     - 3.40 MHz
+     - 3.59 MHz
+     - 3.12 MHz
+   * - ``bandwidth_high``
+     - 4.51 MHz
+     - 4.44 MHz
+     - 5.002 MHz, missed
+   * - ``peaking``
+     - 1.53 dB
+     - 1.37 dB
+     - 1.85 dB
+   * - ``cold_start``
+     - 7.23 us
+     - 7.30 us
+     - 11.65 us, missed
+   * - Starts after a failed attempt
+     - 0
+     - 0
+     - 3
+
+ss_hot now meets every row as built. ff_cold misses ``bandwidth_high`` by 2 kHz on its worst
+seed's linear loop at the true gains, and ``cold_start`` on one start that lost its first trim.
+Attempt 2's second proportional pair would narrow the first and lengthen every start, and the
+second waits for the change to the trim's algorithm named above. Neither was run again on the
+bisected thresholds.

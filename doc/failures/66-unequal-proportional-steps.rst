@@ -17,6 +17,10 @@ model bench's reading of the proportional DAC exaggerates (``proportional_split_
 ``signoff/pending``), and the estimate came out 21% below the banks' mean that the loop sees in
 lock.
 
+With the TDC's thresholds bisected (failure note 64) the greatest bandwidth at ss_hot fell to
+4.44 MHz (model bench at 3039a6c, blocks measured at the corner), inside the row. The lean on one
+bank is still there.
+
 **Fix.** None yet. With the proportional steps held equal (tried in the Python reference only,
 ``doc/attempts/trim-under-noise.rst``, attempt 3) the same starts trim G_P within 3% of its
 target and the greatest bandwidth at ss_hot fell to 4.48 MHz under noise, but more starts lost

@@ -251,8 +251,8 @@ These are the design failures met during bring-up, one note each.
    * - 65
      - loop logic
      - Under the noise estimate's noise the trim can fail on a weak proportional DAC or on
-       one-code integral steps, and the start locks only at a later attempt, 13.9 and 15.7 us at
-       ss_hot and ff_cold. Open.
+       one-code integral steps, and the start locks only at a later attempt, 11.65 us at ff_cold
+       with the bisected thresholds. Open.
    * - 66
      - loop logic
      - With unequal proportional steps the trim's gain leans on the bank with the larger step,
