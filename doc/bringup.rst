@@ -689,3 +689,106 @@ the ring creeps for the whole hold as the bias filter follows the supply. The TD
 pre-work (about 617 CPU-s a corner at tt, 381 of them in the prerun), the divider and the gain
 bench hold no cut that keeps their figures within their tolerances. No whole ``.ci/run`` was
 made after the cut, so the sign-off is still estimated near 604 CPU-minutes on this machine.
+
+The run after this work is the clean-clone run of 2d14c56 (``.ci/run`` in a fresh clone of main,
+empty HOME, this machine's 8 cores with nothing else running, 2026-12-23, SPICE tree 15b39d5):
+rc 0, SIGNOFF OPEN (spec 37 of 44 items, faults 3 of 3 caught), and ``.ci/run`` printed ``CI
+time: 78.5 minutes of wall time, 586.7 CPU-minutes``, within the 100 minutes and 600 CPU-minutes.
+Against the run of 424c26a it carries the kicks at 2 ps with every frozen deck started from the
+transient's nodes (failure note 57 closed), the 28 ns supply hold, the TDC's thresholds bisected
+in the model, gain and loop benches (about 1.5 CPU-minutes a run, 12 runs), the seeded cold
+starts under noise (about 70 CPU-s of Python a corner more), and the niced benches sharing one
+ngspice slot a core. The CPU time by bench below is the sum of each bench's ``cpu_s`` lines in
+that run.
+
+.. list-table:: CPU-minutes by bench in the run of 2d14c56
+   :header-rows: 1
+
+   * - Stage
+     - Bench
+     - Runs
+     - CPU-minutes
+     - 424c26a
+   * - spec
+     - osc
+     - 24
+     - 215.8
+     - 225.7
+   * - spec
+     - loop
+     - 3
+     - 174.1
+     - 159.8
+   * - spec
+     - model
+     - 3
+     - 95.7
+     - 116.2
+   * - spec
+     - tdc
+     - 3
+     - 32.0
+     - 37.3
+   * - spec
+     - divider
+     - 3
+     - 14.8
+     - 18.9
+   * - spec
+     - gain
+     - 3
+     - 13.5
+     - 10.8
+   * - spec
+     - bias
+     - 6
+     - 10.4
+     - 11.5
+   * - spec
+     - idac
+     - 3
+     - 3.7
+     - 4.7
+   * - spec
+     - tdc_ends
+     - 3
+     - 2.2
+     - 2.1
+   * - spec
+     - logic
+     - 1
+     - 1.7
+     - 1.5
+   * - faults
+     - gain (sign rail)
+     - 3
+     - 11.6
+     - 9.7
+   * - faults
+     - tdc_ends (lead/lag)
+     - 3
+     - 1.7
+     - 2.1
+   * - faults
+     - logic (quiet limit)
+     - 1
+     - 1.0
+     - 1.6
+   * -
+     - pytest, pip and signoff itself
+     -
+     - 8.4
+     -
+   * -
+     - whole ``.ci/run``
+     -
+     - 586.7
+     - 608.9
+
+The spec stage took 4,470 s and the faults 235 s. The loop bench rose by 14 CPU-minutes, about
+4.5 of them the bisection of the TDC's thresholds for its model comparison, and the rest was not
+looked into. The osc, tdc, divider, bias and idac benches, which share the slots and did not
+change otherwise, fell by 4 to 22%. With the slots, the model benches' SPICE runs
+waited behind the osc runs and ended last, about 74 minutes in, so the model bench again sets
+the spec stage's end. Which part of the fall comes from the slots and which from the machine's
+own spread was not measured apart.

@@ -399,8 +399,9 @@ fix comes with a later part say which part they wait for.
    * - M9
      - blocking
      - CI time: 97.7 minutes and 716 CPU-minutes at a3a16e9.
-     - Cuts with every figure kept, faults aimed at short benches, the model bench's runs
-       started first, and the kicks at 2 ps (N3).
+     - Cuts with every figure kept, faults aimed at short benches, the kicks at 2 ps (N3), and
+       the niced benches sharing one ngspice slot a core. The clean-clone run of 2d14c56 took
+       78.5 minutes and 586.7 CPU-minutes, within 100 and 600 and over the 450 aimed at.
      - ``.ci/run`` prints its wall and CPU time; the table by bench in ``doc/bringup.rst`` (CI
        time) and every cut tried in ``doc/attempts/ci-time.rst``.
    * - M10

@@ -267,3 +267,24 @@ bisection did not run. The 6 GHz count's step was tried before (above). The gain
 182.3 CPU-s: 33.6 s for the band reading, 85.7 s for the tuning run and 54.5 s for the TDC's
 transfer, the last two being the model bench's own code. Neither has a cut left that keeps its
 figures.
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - The kicks at 2 ps, every frozen deck started from the transient's own nodes
+     - Kept (failure note 57 closed). The ISF decks took 105 to 109 CPU-s in place of 213 at tt,
+       N = 24, with the jitter row within 0.02% of the 1 ps runs at the three corners.
+   * - The niced benches share one ngspice slot a core (``HAKEA_SPICE_SLOTS``, set by the
+       Makefile's signoff target), so that about eight background runs share the cores in
+       place of some thirty
+     - Kept. The decks and figures do not change: the idac bench at tt with one slot gave every
+       figure of the run without slots (2026-12-23, a3757e6 before its commit). In the
+       clean-clone run of 2d14c56 the osc, tdc, divider, bias and idac benches took 4 to 22%
+       less CPU than in the run of 424c26a, and the whole run 586.7 CPU-minutes and 78.5
+       minutes. How much of that the slots made, against the machine's own spread, was not
+       measured apart.

@@ -30,15 +30,16 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run of commit 424c26a (`.ci/run` in a
-fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-22, SPICE tree
-15b39d5), 79.9 minutes and 608.9 CPU-minutes. That run ended with `SIGNOFF FAIL` only because `signoff/pending` did not yet list the sweep slope at ss_hot nor drop the model agreement, which the run met; the code of main is that of 424c26a, with those rows of the list mended. The bandwidth,
+Every figure below is from the schematic, in the sign-off run of commit 2d14c56 (`.ci/run` in a
+fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-23, SPICE tree
+15b39d5), which took 78.5 minutes and 586.7 CPU-minutes and ended with `SIGNOFF OPEN`: 37 of 44
+rows met, every miss on `signoff/pending`, and all three planted faults caught. The bandwidth,
 peaking and cold-start rows come from the loop model, fitted at each corner to the model bench's
-own block simulations, with the cold start run through the logic's Python reference. Since
-8c655b9 the model bench takes those three rows from 468 seeded cold starts a corner under the
-noise estimate's noise, with the Kp and Ki that the chip's own trim sets (`doc/datasheet.rst`,
-Loop model). No sign-off run has read them that way yet, and the table keeps the noiseless
-figures of 424c26a. The jitter
+own block simulations, with the TDC's thresholds of codes -4 to +4 bisected to 0.25 ps. They are
+taken from 468 seeded cold starts a corner through the logic's Python reference under the noise
+estimate's noise, with the Kp and Ki that the chip's own trim sets, each row the worst of three
+sigma and the worst seed, measured and in the linear loop at the plant's true gains
+(`doc/datasheet.rst`, Loop model). The jitter
 row is an estimate from the model bench's noise estimate (device noise from `.noise` at frozen
 bias points and the ring's impulse sensitivity from charge kicks), the larger of the linear loop's
 and the edge-by-edge model's figures; the noise estimate and its jitter budget by source are in
@@ -50,19 +51,19 @@ and the edge-by-edge model's figures; the noise estimate and its jitter budget b
 | Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
-| Bandwidth after trim, N = 12 to 24 (model) | 3 to 5 MHz | 3.48 and 4.14 MHz | ff_cold and ss_hot | met |
-| Peaking after trim (model) | at most 2 dB | 0.99 dB | ff_cold | met |
-| Cold start, reset to lock, 432 starts a corner (model) | at most 10 µs | 7.34 µs | ff_cold, N = 12, residue -13.6% (tt 7.09, ss_hot 7.24) | met |
-| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.61 MHz | ff_cold | met |
-| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.96 dB | ff_cold | met |
-| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.66 ps | ff_cold, N = 12 (tt 3.25, ss_hot 2.98) | met, and the stretch |
+| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.12 and 5.002 MHz | ff_cold (tt 3.40 to 4.51, ss_hot 3.59 to 4.44) | 5.002 missed, pending |
+| Peaking after trim, same starts (model) | at most 2 dB | 1.85 dB | ff_cold | met |
+| Cold start, reset to lock, same starts (model) | at most 10 µs | 11.65 µs | ff_cold, N = 16, a start after a failed trim (tt 7.23, ss_hot 7.30) | missed, pending |
+| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.99 MHz | ff_cold | met |
+| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.81 dB | tt | met |
+| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.43 ps | ff_cold, N = 12 (tt 3.14, ss_hot 2.80) | met, and the stretch |
 | Settling after the 30 ps step, typical corner | at most 32 cycles | 9 cycles | tt | met |
 | Settling after the 30 ps step | at most 32 cycles | 12 cycles | ff_cold (ss_hot 7) | met |
-| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -70.3 dBc | ss_hot (tt -79.9) | met |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -66.2 dBc | ff_cold (tt -70.5, ss_hot -78.3) | met |
 | Power at 6 GHz, typical corner | at most 32 mW | 1.71 mW | tt | met |
-| Model against the transistor run | at most 20% | 13.0% | ss_hot (tt 8.7%, ff_cold 7.1%) | met |
-| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.021% | ss_hot | met |
-| Sweep against the loop's prerun, code slope (own) | at most 5% | 7.11% | ss_hot (tt 2.55%, ff_cold 0.73%) | missed, pending |
+| Model against the transistor run | at most 20% | 27.8% | ss_hot (tt 25.7%, ff_cold 12.5%) | missed, pending |
+| Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.016% | ss_hot | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 0.46% | ss_hot (tt 0.19%, ff_cold 0.26%) | met |
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -85,32 +86,33 @@ and the edge-by-edge model's figures; the noise estimate and its jitter budget b
 
 The transistor loop settles at every corner: every block on transistors, the logic
 co-simulated, 40 reference cycles with the 30 ps step on the first aligned edge
-(`doc/plots/lock_tt.png`, drawn by the loop bench at tt in the sign-off run above). The
-attempts that got there are in `doc/attempts/lock-corners.rst`. The loop bench also runs the
-model with its own readings beside the transistor run. The model's noiseless run puts the step's
-own share of the spur at -70.1, -92.9 and -74.3 dBc at tt, ss_hot and ff_cold. Its trajectory
-agrees within 8.7% at tt, 13.0% at ss_hot and 7.1% at ff_cold, inside the 20% row at every corner
-since the integral DAC's cascode gate changed, though moving its resting phase by half a TDC step
-or its thresholds by 2 ps still moves the figure by 8.9 to 11.6% (`doc/attempts/model-agreement.rst`).
-The supply pushing that the osc bench prints ranges from 0.28 to 1.27% per 10 mV over the 24
-conditions, and the loop's jitter for 1 mV rms of white noise on the on-chip supply up to 125 MHz
-(`supply_jitter_ps_per_mv`) from 3.2 to 14.2 ps, so that noise must stay well under 0.3 mV rms. All three planted faults were
-caught in the same run: the TDC's lead/lag inputs swapped (`tdc_early_end` on the short
-`tdc_ends` bench), the proportional DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.18
-to 1.63 MHz at the three corners) and lock declared on any in-range code (`logic_bench`, 1,218
-failed checks).
+(`doc/plots/lock_tt.png`, drawn by the loop bench at tt in the sign-off run above, with the
+model's run beside the transistor run). The attempts that got there are in
+`doc/attempts/lock-corners.rst`. The loop bench also runs the model with its own preset, gains and
+TDC beside the transistor run. The model's noiseless run puts the step's own share of the spur at
+-70.3, -67.5 and -83.5 dBc at tt, ss_hot and ff_cold. Its trajectory agrees within 25.7% at tt,
+27.8% at ss_hot and 12.5% at ff_cold, outside the 20% row at tt and ss_hot since the sweep reads
+its first setting after the start's plates settle (failure note 58), and moving its resting phase
+by half a TDC step or its thresholds by 2 ps moves the figure by 15.9, 27.2 and 7.1%
+(`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench prints ranges from
+0.28 to 1.27% per 10 mV over the 24 conditions, and the loop's jitter for 1 mV rms of white noise
+on the on-chip supply up to 125 MHz (`supply_jitter_ps_per_mv`) from 3.1 to 14.1 ps, so that
+noise must stay well under 0.3 mV rms. All three planted faults were caught in the same run: the
+TDC's lead/lag inputs swapped (`tdc_early_end` on the short `tdc_ends` bench), the proportional
+DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.21 to 1.90 MHz at the three corners)
+and lock declared on any in-range code (`logic_bench`, 1,289 failed checks).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
 the specification not built yet.
 
 CI (`.ci/run`) prints its wall time and CPU time at its end, and every bench prints the CPU
-seconds it used. The sign-off run of 424c26a took 79.9 minutes and 608.9 CPU-minutes on 8 cores,
-with the noise estimate in the model bench, against 71.8 minutes and 554.9 CPU-minutes at ae107f1
-without it. That is over the 600 CPU-minutes that the noise estimate must keep (`ci_time` in
-`signoff/pending`); the table by bench is in `doc/bringup.rst` (CI time), the figures before and
-after the earlier cuts side by side in `doc/ci-time-figures.rst`, and every cut tried in
-`doc/attempts/ci-time.rst`.
+seconds it used. The sign-off run of 2d14c56 took 78.5 minutes and 586.7 CPU-minutes on 8 cores,
+within the 100 minutes and 600 CPU-minutes that the noise estimate must keep, with the ISF's kicks
+at 2 ps and the niced benches sharing one ngspice slot a core. It is still over the 450
+CPU-minutes and 70 minutes aimed at before the noise estimate (`ci_time` in `signoff/pending`).
+The table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier
+cuts side by side in `doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
