@@ -194,11 +194,12 @@ that shows it.
        seeded cold starts spread the linear loop's bandwidth by 3.6% (tt) to 6.0% (ff_cold) at
        one sigma. Two proportional pairs cut that to 4.4% at ff_cold but took the cold start to
        10.05 us at three sigma, and two pairs on each DAC to 12.0 us, so the trim keeps one pair
-       (``doc/attempts/trim-under-noise.rst``). What misses at ss_hot and ff_cold is the trim's
-       algorithm, not its ramp count (failure notes 65 and 66).
+       (``doc/attempts/trim-under-noise.rst``, runs by hand at 8c655b9, SPICE tree 15b39d5). What
+       misses at ff_cold is the trim's algorithm, not its ramp count (failure notes 65 and 66).
      - Model bench rows ``bandwidth_low``, ``bandwidth_high``, ``peaking`` and ``cold_start``
-       from 468 seeded cold starts a corner, runs by hand at 8c655b9. Open at ss_hot and
-       ff_cold (``signoff/pending``).
+       from 468 seeded cold starts a corner. In the sign-off run of 2d14c56 (schematic blocks,
+       model rows) tt and ss_hot meet all four, and ff_cold misses ``bandwidth_high`` with
+       5.002 MHz and ``cold_start`` with 11.65 us (``signoff/pending``).
    * - S5
      - major
      - In acquire the proportional DAC clips at 63, so the x16 integral gear is badly underdamped
@@ -334,7 +335,9 @@ fix comes with a later part say which part they wait for.
      - The response is measured with the noise on. Each modulated run has a twin on the same
        noise record with REF unmodulated, and the sine is fitted to the difference of their DIV
        edges, which keeps the noise's dither of the TDC and drops its own wander. In one case at
-       ff_cold (N = 18, twenty noise seeds on the same codes) single runs read peaking 0.5 dB
+       ff_cold (N = 18, twenty noise seeds on the same codes, the model alone on the ff_cold
+       fitted set of 2026-12-22, a check made while the change was written whose commit was
+       not recorded) single runs read peaking 0.5 dB
        above the noiseless loop's and 0.20 dB apart at one sigma, twin runs 0.06 dB above and
        0.07 dB apart.
        Beside it the linear loop runs at the plant's true gains: the ring's Hz per integral LSB
@@ -428,7 +431,7 @@ fix comes with a later part say which part they wait for.
        aimed by the port lag nearest to it (failure note 64). The fitted sets in
        ``tests/cases`` were refitted from those runs.
      - Model bench at every corner, which prints ``tdc_threshold_resolution_ps`` (0.21, 0.18
-       and 0.23 ps at tt, ss_hot and ff_cold) and the code widths; the gain and loop benches
+       and 0.23 ps at tt, ss_hot and ff_cold in the sign-off run of 2d14c56) and the code widths; the gain and loop benches
        take the same thresholds. ``tests/test_thresholds.py``: a staircase of unequal widths
        recovered to 0.25 ps, rounds stopped by count, garbled and unbracketed readings fail.
 

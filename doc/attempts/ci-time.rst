@@ -283,7 +283,8 @@ Third round
        Makefile's signoff target), so that about eight background runs share the cores in
        place of some thirty
      - Kept. The decks and figures do not change: the idac bench at tt with one slot gave every
-       figure of the run without slots (2026-12-23, a3757e6 before its commit). In the
+       figure of the run without slots (runs by hand side by side on 2026-12-23, on the tree that
+       was then committed as a3757e6, SPICE tree 15b39d5). In the
        clean-clone run of 2d14c56 the osc, tdc, divider, bias and idac benches took 4 to 22%
        less CPU than in the run of 424c26a, and the whole run 586.7 CPU-minutes and 78.5
        minutes. How much of that the slots made, against the machine's own spread, was not

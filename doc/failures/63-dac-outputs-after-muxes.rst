@@ -20,7 +20,8 @@ which band search, the sequencer, the trim, the loop filter and lock detection n
 ``next_*`` outputs, their resets included. The outputs change at the same edges as before, so
 sample n still sets both DACs at REF rise n+1 and the Python reference needed no change: the
 logic bench (cocotb, 55 cases at tt, which scores every output against the reference each
-cycle) printed the same line for every case before and after, with 0 failures and 0 unknowns
+cycle, run by hand on 2026-12-22 at 48befed and on the change committed as 8039706, SPICE tree
+15b39d5) printed the same line for every case before and after, with 0 failures and 0 unknowns
 after reset. ``tests/test_logic_outputs.py`` walks every output bit of the synthesised, flattened
 netlist to its driver and requires a flip-flop's Q. It failed on the old RTL for ``band``, ``p``
 and ``locked`` and fails on the multiplexer-after-flops case in

@@ -16,7 +16,7 @@ logic reads it a whole REF phase later): such probes read no code, and the same 
 reads nothing again. The port lags the programmed offset by an amount that moves with the offset
 (0.96 to 1.32 ps at ss_hot, the most near +25 ps), so a probe programmed by a run's mean lag
 landed up to 0.3 ps from where it was asked and never entered the lower part of its bracket. A
-first model bench at ss_hot with the plain bisection (commit 8179d56) therefore failed, as it
+first model bench at ss_hot with the plain bisection (commit 8179d56, SPICE tree 15b39d5) therefore failed, as it
 must: six levels stayed bracketed to 0.27 to 0.50 ps after seven runs.
 
 **Fix.** After the transfer sweep the model bench (``tdc_transfer``, with ``hakea/tdc.py``

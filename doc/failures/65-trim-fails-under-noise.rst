@@ -22,7 +22,7 @@ crawled in the other, so the first trim failed on the integral DAC and the secon
 proportional one. Both seeds then locked at the next attempt.
 
 With the TDC's thresholds bisected (failure note 64) the model bench measuring its blocks at
-3039a6c (2026-12-23) had no such start at ss_hot and three at ff_cold, the slowest 11.65 us (seed
+3039a6c (2026-12-23, SPICE tree 15b39d5) had no such start at ss_hot and three at ff_cold, the slowest 11.65 us (seed
 421, N = 16, residue +1%, nominal DAC steps), with 7.64 us at three sigma.
 
 **Fix.** None yet. Averaging two ramp pairs a DAC did not remove the failed attempts and made

@@ -18,7 +18,7 @@ model bench's reading of the proportional DAC exaggerates (``proportional_split_
 lock.
 
 With the TDC's thresholds bisected (failure note 64) the greatest bandwidth at ss_hot fell to
-4.44 MHz (model bench at 3039a6c, blocks measured at the corner), inside the row. The lean on one
+4.44 MHz (model bench by hand at 3039a6c, SPICE tree 15b39d5, blocks measured at the corner), inside the row. The lean on one
 bank is still there.
 
 **Fix.** None yet. With the proportional steps held equal (tried in the Python reference only,
