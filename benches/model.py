@@ -348,6 +348,17 @@ def refine_thresholds(probe, offsets, ones, delta, spacing, start=None, start_on
     return thresholds, extrapolated, resolution, {"rounds": used, "probes": read, "unreadable": unreadable}
 
 
+# The TDC's mismatch: each draw puts delvtrand on every device of the TDC and REF buffer from
+# a fixed seed, as the TDC bench does, and bisects the boundaries of codes -1 to +1, where the
+# locked loop works. The cells are taken in the TDC bench's order, so seed k draws exactly the
+# devices of that bench's draw k. A draw's first run probes each level a spacing either side of
+# its nominal offset; a level that moved further is found by the next runs.
+TDC_CELLS = ("tdc_sense", "tdc_hold", "tdc", "refbuf")
+TDC_DRAWS = 8
+DRAWN_LEVELS = range(tdc.ZERO_ONES - 1, tdc.ZERO_ONES + 3)
+DRAW_SPACING = 1.5e-12
+
+
 def code_widths(thresholds, levels=REFINED_LEVELS):
     """{code e: width in seconds} of the codes between consecutive levels (e = 8 - ones)."""
     return {tdc.ZERO_ONES - level: thresholds[level] - thresholds[level - 1] for level in list(levels)[:-1]}
@@ -391,26 +402,54 @@ def tdc_transfer(folder, timer=None):
     # so each probe is programmed by the cycle read nearest to it, not by a run's mean.
     cycles = [(sweep.port_offset(k)[0], sweep.offsets[k]) for k in range(len(sweep.offsets))]
 
-    def programme(offset):
-        port, programmed = min(cycles, key=lambda cycle: abs(cycle[0] - offset))
+    def programme(offset, known):
+        port, programmed = min(known, key=lambda cycle: abs(cycle[0] - offset))
         return offset - (port - programmed)
 
-    def probe(round_, wanted):
-        program = [programme(offset) for offset in wanted]
-        run = bench.Run(header, netlist, folder, f"thresholds_round{round_}", program[:1] + program, bench.PROBE,
-                        warmup=True, guess=guess, read_after=bench.SETTLED_AFTER_FALL)
-        cycles.extend((run.port_offset(k)[0], run.offsets[k]) for k in range(len(run.offsets)))
-        found = run.readings()
-        log(f"  thresholds round {round_}: " + ", ".join(
-            f"{offset * 1e12:.2f} ps {'-' if count is None else count}" for offset, count in found))
-        return found
+    def prober(path, label, nodes, keep=False):
+        # A draw's port lag differs from the nominal TDC's, and it moves by about 0.25 ps with the
+        # probe before (a jump of 8 ps against the sweep's 2.5), so a draw programmes its probes
+        # from its own last run once it has one.
+        own = []
+
+        def probe(round_, wanted):
+            known = cycles if keep or not own else own
+            program = [programme(offset, known) for offset in wanted]
+            run = bench.Run(header, path, folder, f"{label}_round{round_}", program[:1] + program, bench.PROBE,
+                            warmup=True, guess=nodes, read_after=bench.SETTLED_AFTER_FALL)
+            read = [(run.port_offset(k)[0], run.offsets[k]) for k in range(len(run.offsets))]
+            if keep:
+                cycles.extend(read)
+            else:
+                own[:] = read
+            found = run.readings()
+            log(f"  {label} round {round_}: " + ", ".join(
+                f"{offset * 1e12:.2f} ps {'-' if count is None else count}" for offset, count in found))
+            return found
+        return probe
 
     thresholds, extrapolated, resolution, counts = timed(
-        "tdc_thresholds", refine_thresholds, probe, offsets, ones, delta, bench.SWEEP_STEP,
-        [offset for offset, _ in start], [count for _, count in start])
+        "tdc_thresholds", refine_thresholds, prober(netlist, "thresholds", guess, keep=True), offsets, ones, delta,
+        bench.SWEEP_STEP, [offset for offset, _ in start], [count for _, count in start])
     log(f"model: TDC levels {REFINED_LEVELS[0]} to {REFINED_LEVELS[-1]} bisected to {resolution * 1e12:.3f} ps in "
         f"{counts['rounds']} runs, {counts['probes']} probes, {counts['unreadable']} unreadable")
-    return delta, thresholds, extrapolated, resolution
+
+    # a draw's flattened netlist names the nodes of the operating point as the TDC bench does
+    flat_guess = {tdc.flat_node(node): volts for node, volts in guess.items()}
+    return delta, thresholds, extrapolated, resolution, lambda path, label: prober(path, label, flat_guess)
+
+
+def tdc_draw(cells, sigma, seed, folder, prober, nominal):
+    """({ones level: offset} of DRAWN_LEVELS, resolution) of the TDC with mismatch drawn from `seed`."""
+    text, _ = tdc.with_mismatch(cells, sigma, seed)
+    path = Path(folder) / f"tdc_draw{seed}.spice"
+    path.write_text(text)
+    estimates = {level: nominal[level - 1] for level in DRAWN_LEVELS}
+    brackets, used, read, unreadable = tdc.refine(prober(path, f"tdc_draw{seed}"), [], [], estimates, REFINE_WIDTH,
+                                                  REFINE_ROUNDS, DRAW_SPACING, REFINE_SPREAD)
+    log(f"model: TDC draw {seed}: {used} runs, {read} probes, {unreadable} unreadable")
+    levels = {level: (below + above) / 2 for level, (below, above) in brackets.items()}
+    return levels, max(above - below for below, above in brackets.values())
 
 
 # Bench
@@ -440,7 +479,10 @@ def measure(folder, header, netlist, vdd, timer):
         seed, _ = worst_draw(drawn, pairs)
         worst = [pool.submit(timer.run, f"idac_worst_{codes[0]}", idac_run, header, cells, folder, vdd,
                              f"model_worst{codes[0]}", codes, sigma, seed) for codes in parts]
-        delta, thresholds, extrapolated, resolution = transfer.result()
+        delta, thresholds, extrapolated, resolution, prober = transfer.result()
+        tdc_cells = subcircuits(netlist.read_text(), TDC_CELLS)
+        tdc_draws = {seed: pool.submit(timer.run, f"tdc_draw{seed}", tdc_draw, tdc_cells, sigma, seed, folder,
+                                       prober, thresholds) for seed in range(1, TDC_DRAWS + 1)}
         readings, drifts = [], []
         for job in tuning:
             found, drift = job.result()
@@ -448,6 +490,7 @@ def measure(folder, header, netlist, vdd, timer):
             drifts += drift
         nominal_a = full_table([job.result() for job in nominal])
         worst_a = full_table([job.result() for job in worst])
+        tdc_found = {seed: job.result() for seed, job in tdc_draws.items()}
     finally:
         # a failed job stops the jobs that have not started, so the bench fails without waiting for them
         pool.shutdown(wait=True, cancel_futures=True)
@@ -465,7 +508,11 @@ def measure(folder, header, netlist, vdd, timer):
         "idac": {"vring": VRING, "nominal_a": nominal_a, "worst_a": worst_a, "worst_seed": seed,
                  "worst_carry_lsb": min(worst_steps.values()), "carry_sigma_lsb": sigma_lsb},
         "tdc": {"delta_s": delta, "thresholds_s": thresholds, "extrapolated": extrapolated,
-                "resolution_s": resolution},
+                "resolution_s": resolution,
+                "draws": {"levels": list(DRAWN_LEVELS), "resolution_s": max(found for _, found in tdc_found.values()),
+                          "seeds": sorted(tdc_found),
+                          "offsets_s": [[levels[level] for level in DRAWN_LEVELS]
+                                        for _, (levels, _) in sorted(tdc_found.items())]}},
     }
 
 
@@ -782,14 +829,21 @@ def seeded_rows(found, noises, count=seeds.SEEDS):
     A start that never locks, or a locked loop with no response, leaves its rows unprinted, so
     they fail after everything else is printed.
     """
-    thresholds = fit.thresholds(found)
+    drawn = fit.tdc_draws(found)
+    nominal_step = seeds.local_step(fit.thresholds(found))
+    for seed, thresholds in drawn:
+        widths = code_widths(thresholds, DRAWN_LEVELS)
+        print(f"# TDC draw {seed}: e = " + ", ".join(f"{code:+d} {width * 1e12:.2f}" for code, width in widths.items())
+              + f" ps, local step {seeds.local_step(thresholds) / nominal_step:.3f} of nominal")
+    steps = [seeds.local_step(thresholds) / nominal_step for _, thresholds in drawn]
     at = {ratio: jitter.noise_at(noises, ratio) for ratio in model.RATIOS}
     for ratio in model.RATIOS:
         noise = at[ratio]
         print(f"# noise at N {ratio}: ring {noise.ring_period_jitter * 1e15:.1f} fs a period and flicker "
               f"{noise.ring_flicker:.4g} rad^2 Hz^2, REF {noise.ref_jitter * 1e15:.1f} fs, thresholds "
               f"{noise.threshold_noise * 1e15:.1f} fs, integral DAC table of {len(noise.ring_shaped)} points")
-    results = [seeds.run_case(found, case, at[case.ratio], thresholds) for case in seeds.plan(count)]
+    results = [seeds.run_case(found, case, at[case.ratio], drawn[case.tdc][1])
+               for case in seeds.plan(count, tdc_draws=len(drawn))]
     for ratio in model.RATIOS:
         print(describe(ratio, [result for result in results if result.case.ratio == ratio]))
 
@@ -798,9 +852,11 @@ def seeded_rows(found, noises, count=seeds.SEEDS):
     for result in unlocked + broken:
         case = result.case
         print(f"# seed {case.seed} (N {case.ratio}, residue {case.residue}, phase {case.phase}, {case.draw} DAC "
-              f"steps): {result.problem}")
+              f"steps, TDC draw {drawn[case.tdc][0]}): {result.problem}")
     locked = [result for result in results if result.start.cycles is not None]
-    figures = {"seeds": len(results), "cold_start_failures": len(unlocked), "response_failures": len(broken),
+    figures = {"seeds": len(results), "tdc_draws": len(drawn), "tdc_draw_resolution_ps": found.draw_resolution_s * 1e12,
+               "tdc_local_step_min": min(steps), "tdc_local_step_max": max(steps),
+               "cold_start_failures": len(unlocked), "response_failures": len(broken),
                "cal_fail_starts": sum(result.start.cal_fail for result in results),
                "retried_starts": sum(result.start.attempts > 0 for result in results)}
 
@@ -812,7 +868,7 @@ def seeded_rows(found, noises, count=seeds.SEEDS):
         picked = seeds.pick(times, [0] * len(times), "high", relative=False)
         slowest = max(locked, key=lambda result: result.start.cycles)
         print(f"# slowest start: seed {slowest.case.seed}, N {slowest.case.ratio}, residue {slowest.case.residue}, "
-              f"phase {slowest.case.phase}, {slowest.case.draw} DAC steps")
+              f"phase {slowest.case.phase}, {slowest.case.draw} DAC steps, TDC draw {drawn[slowest.case.tdc][0]}")
         figures |= {"lock_time_3sigma_us": picked.three_sigma, "lock_time_worst_us": picked.worst,
                     "lock_time_sigma_us": picked.sigma}
         if not unlocked:
@@ -879,12 +935,13 @@ def main():
         log(f"model: {problem}")
         return 1
     finally:
-        draws = [seconds for name, seconds in timer.seconds.items() if name.startswith("idac_seed")]
         for name, seconds in sorted(timer.seconds.items(), key=lambda item: -item[1]):
-            if not name.startswith("idac_seed"):
+            if not name.startswith(("idac_seed", "tdc_draw")):
                 log(f"model: {name} {seconds:.0f} s of ngspice")
-        if draws:
-            log(f"model: idac draws, {len(draws)} runs of {min(draws):.0f} to {max(draws):.0f} s, {sum(draws):.0f} s in all")
+        for kind, prefix in (("idac", "idac_seed"), ("TDC", "tdc_draw")):
+            draws = [seconds for name, seconds in timer.seconds.items() if name.startswith(prefix)]
+            if draws:
+                log(f"model: {kind} draws, {len(draws)} of {min(draws):.0f} to {max(draws):.0f} s, {sum(draws):.0f} s in all")
         log(f"model: blocks measured in {(time.monotonic() - wall) / 60:.1f} minutes")
 
     low = fit.oscillator_table(found, dco.BANDS - 1)

@@ -57,11 +57,13 @@ def dac_word(outputs):
     return bin(outputs["i_u"]).count("1") * 32 + outputs["i_b"]
 
 
-def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCLES, noise=None, seed=0):
+def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCLES, noise=None, seed=0,
+               thresholds=None):
     """Power-up to lock at ratio N. The ratio is written in the first cycle out of reset. With a
     residue, the band that band search chose is rescaled when the search ends, so that its mid
-    code runs that far from N * f_ref. With noise, the plant draws it from `seed`."""
-    plant = Plant(fit, ratio, start_phase(phase), draw=draw, noise=noise, seed=seed)
+    code runs that far from N * f_ref. With noise, the plant draws it from `seed`. thresholds, a
+    TDC mismatch draw's, stand in for the fit's own."""
+    plant = Plant(fit, ratio, start_phase(phase), draw=draw, noise=noise, seed=seed, thresholds=thresholds)
     logic = DpllLogic()
     sample = {"q": 0, "lead": 0, "count_gray": 0}
     searching, attempts, cal_fail = False, 0, False

@@ -39,6 +39,8 @@ class Fit:
     thresholds_s: np.ndarray
     extrapolated: int
     resolution_s: float = None  # the widest bisected threshold bracket; None in a fit made before it
+    draws: tuple = None         # the TDC's mismatch draws as (seed, {ones level: offset}); None in a fit made before them
+    draw_resolution_s: float = None
 
 
 # Checks
@@ -174,10 +176,37 @@ def load(path):
     resolution = None
     if "resolution_s" in tdc:
         resolution = reader.number(tdc["resolution_s"], "tdc.resolution_s", positive=True)
+    draws, draw_resolution = None, None
+    if "draws" in tdc:
+        draws, draw_resolution = _draws(reader, tdc["draws"])
 
     return Fit(path, corner, vdd, temp, tuple(codes), tuple(hz), np.array(proportional), np.array(add),
                np.array(remove), vring, nominal, worst, worst_seed, worst_carry, carry_sigma, delta, thresholds,
-               extrapolated, resolution)
+               extrapolated, resolution, draws, draw_resolution)
+
+
+def _draws(reader, record):
+    levels = [reader.whole(level, f"tdc.draws.levels[{k}]", 1, THRESHOLDS)
+              for k, level in enumerate(reader.get(record, "levels", "tdc.draws"))]
+    reader.increasing(np.array(levels), "tdc.draws.levels")
+    if not levels:
+        reader.fail("tdc.draws.levels", "is empty")
+    resolution = reader.number(reader.get(record, "resolution_s", "tdc.draws"), "tdc.draws.resolution_s", positive=True)
+    seeds = reader.get(record, "seeds", "tdc.draws")
+    offsets = reader.get(record, "offsets_s", "tdc.draws")
+    if not isinstance(seeds, list) or not seeds:
+        reader.fail("tdc.draws.seeds", "needs a list of at least one seed")
+    if not isinstance(offsets, list) or len(offsets) != len(seeds):
+        reader.fail("tdc.draws.offsets_s", f"needs one list of offsets a seed ({len(seeds)})")
+    found = []
+    for k, (seed, row) in enumerate(zip(seeds, offsets)):
+        seed = reader.whole(seed, f"tdc.draws.seeds[{k}]", 1, 1 << 31)
+        values = reader.increasing(reader.numbers(row, f"tdc.draws.offsets_s[{k}]", length=len(levels)),
+                                   f"tdc.draws.offsets_s[{k}]")
+        found.append((seed, dict(zip(levels, (float(value) for value in values)))))
+    if len({seed for seed, _ in found}) != len(found):
+        reader.fail("tdc.draws.seeds", "holds a seed twice")
+    return tuple(found), resolution
 
 
 # Tables
@@ -234,6 +263,37 @@ def proportional_banks(fit, band):
 def thresholds(fit):
     """REF-minus-DIV offsets in seconds at which the TDC's ones count first reaches 1 to 16."""
     return fit.thresholds_s.copy()
+
+
+def drawn_thresholds(nominal, measured):
+    """The 16 thresholds of a mismatch draw: the levels in `measured` ({ones level: offset}) as
+    measured, and every other level moved by the same amount as the nearest measured one, so the
+    codes outside keep their nominal widths."""
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.shape != (THRESHOLDS,) or not np.all(np.isfinite(nominal)):
+        raise ValueError(f"the nominal thresholds must be {THRESHOLDS} finite values")
+    if not measured:
+        raise ValueError("a draw needs at least one measured level")
+    for level, offset in measured.items():
+        if isinstance(level, bool) or not isinstance(level, (int, np.integer)) or not 1 <= level <= THRESHOLDS:
+            raise ValueError(f"level {level!r} is not from 1 to {THRESHOLDS}")
+        if not math.isfinite(offset):
+            raise ValueError(f"level {level} has no finite offset")
+    drawn = []
+    for level in range(1, THRESHOLDS + 1):
+        nearest = min(measured, key=lambda known: (abs(known - level), known))
+        drawn.append(nominal[level - 1] + measured[nearest] - nominal[nearest - 1])
+    drawn = np.array(drawn)
+    if np.any(np.diff(drawn) <= 0):
+        raise ValueError("the drawn thresholds do not rise with the ones count")
+    return drawn
+
+
+def tdc_draws(fit):
+    """[(seed, 16 thresholds)] of the fit's TDC mismatch draws."""
+    if not fit.draws:
+        raise FitError(f"{fit.path}: the fit holds no TDC mismatch draws")
+    return [(seed, drawn_thresholds(fit.thresholds_s, measured)) for seed, measured in fit.draws]
 
 
 def mid_code_hz(fit):

@@ -62,7 +62,7 @@ class Plant:
     every edge falls exactly where the tables put it.
     """
 
-    def __init__(self, fit, ratio, start_phase, draw="nominal", noise=None, seed=0):
+    def __init__(self, fit, ratio, start_phase, draw="nominal", noise=None, seed=0, thresholds=None):
         if isinstance(fit, (str, Path)):
             fit = fitting.load(fit)
         if not isinstance(fit, fitting.Fit):
@@ -85,7 +85,13 @@ class Plant:
         self._fitted_banks = [fitting.proportional_banks(fit, band) for band in range(fitting.BANDS)]
         self._tables = [list(table) for table in self._fitted]
         self._banks = list(self._fitted_banks)
-        self._thresholds = [float(threshold) for threshold in fitting.thresholds(fit)]
+        if thresholds is None:
+            thresholds = fitting.thresholds(fit)
+        thresholds = [float(threshold) for threshold in thresholds]
+        if (len(thresholds) != fitting.THRESHOLDS or not all(math.isfinite(value) for value in thresholds)
+                or any(after <= before for before, after in zip(thresholds, thresholds[1:]))):
+            raise ValueError(f"the TDC needs {fitting.THRESHOLDS} finite, rising thresholds")
+        self._thresholds = thresholds
         self._prescaler = prescaler_edges(self.ratio)[:-1]
         self._pulses = len(self._prescaler) + 1
 

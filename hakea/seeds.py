@@ -22,20 +22,24 @@ class Case:
     residue: Optional[float]
     phase: int
     draw: str
+    tdc: int = 0
 
 
-def plan(count=SEEDS, ratios=model.RATIOS):
+def plan(count=SEEDS, ratios=model.RATIOS, tdc_draws=1):
     """One case a seed, from seed 1. N turns fastest so that every N gets count / 13 seeds; for
     each N the residue walks the nine of RESIDUES, the start phase steps by 7 of 16 and the DAC draw
-    alternates, so each residue meets both draws and several phases."""
+    alternates, so each residue meets both draws and several phases. The TDC's mismatch draw
+    (an index) steps with the seed, so with a draw count prime to the ratios' every N meets them all."""
     ratios = list(ratios)
     if isinstance(count, bool) or not isinstance(count, int) or count < len(ratios):
         raise ValueError(f"the seed count must be a whole number of at least {len(ratios)}, got {count!r}")
+    if isinstance(tdc_draws, bool) or not isinstance(tdc_draws, int) or tdc_draws < 1:
+        raise ValueError(f"the TDC draw count must be a whole number of at least 1, got {tdc_draws!r}")
     cases = []
     for seed in range(1, count + 1):
         turn, place = divmod(seed - 1, len(ratios))
         cases.append(Case(seed, ratios[place], RESIDUES[turn % len(RESIDUES)],
-                          (7 * turn + place) % coldstart.PHASES, DRAWS[turn % len(DRAWS)]))
+                          (7 * turn + place) % coldstart.PHASES, DRAWS[turn % len(DRAWS)], (seed - 1) % tdc_draws))
     return cases
 
 
@@ -84,9 +88,11 @@ class Seeded:
 
 
 def run_case(found_fit, case, noise, thresholds, frequencies=response.FREQUENCIES):
-    """Cold start of the case under its seed's noise, then the response with the Kp and Ki it
-    locked with, at its integral register, under the same seed's noise."""
-    start = coldstart.cold_start(found_fit, case.ratio, case.residue, case.phase, case.draw, noise=noise, seed=case.seed)
+    """Cold start of the case under its seed's noise with the TDC's `thresholds` (its draw's),
+    then the response with the Kp and Ki it locked with, at its integral register, under the
+    same seed's noise."""
+    start = coldstart.cold_start(found_fit, case.ratio, case.residue, case.phase, case.draw, noise=noise, seed=case.seed,
+                                 thresholds=thresholds)
     if start.cycles is None:
         return Seeded(case, start, problem="never locked")
     g_p, g_i = true_gains(case.ratio, start.kp, start.ki, start.hz_per_code, start.hz_per_p, local_step(thresholds))

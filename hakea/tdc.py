@@ -312,6 +312,8 @@ def split_probes(estimate, offsets, ones, level, width, rounds_left=1, spacing=2
     offsets = np.asarray(offsets, dtype=float)
     ones = np.asarray(ones)
     try:
+        if offsets.size == 0:
+            raise NoBracket("no probe yet")
         below, above = boundary(offsets, ones, level)
     except NoBracket:
         reach = spacing * (spread + 1) / 2

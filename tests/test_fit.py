@@ -420,3 +420,72 @@ def test_ring_weighting_by_device_with_the_vring_side():
     assert list(sources) == ["ring"]
     assert sources["ring"] == checks["device by device with vring"]
     assert isinstance(sources["ring"], phasenoise.Ring)
+
+
+# TDC mismatch draws
+
+def draws_record(offsets=None):
+    content = record()
+    content["tdc"]["draws"] = {"levels": [7, 8, 9, 10], "resolution_s": 0.24e-12, "seeds": [1, 2],
+                               "offsets_s": offsets or [[-10.0e-12, -3.0e-12, 3.5e-12, 10.0e-12],
+                                                        [-9.0e-12, -3.5e-12, 2.5e-12, 9.5e-12]]}
+    return content
+
+
+def test_drawn_thresholds_move_with_the_nearest_measured_level():
+    nominal = np.array([6.5e-12 * (level - 8.5) for level in range(1, 17)])
+    drawn = fit.drawn_thresholds(nominal, {8: -2.0e-12, 9: 4.0e-12})
+    # levels 8 and 9 as measured; 1 to 7 move by level 8's +1.25 ps, 10 to 16 by level 9's +0.75 ps
+    assert drawn[7] == pytest.approx(-2.0e-12) and drawn[8] == pytest.approx(4.0e-12)
+    assert drawn[0] == pytest.approx(nominal[0] + 1.25e-12)
+    assert drawn[6] == pytest.approx(nominal[6] + 1.25e-12)
+    assert drawn[15] == pytest.approx(nominal[15] + 0.75e-12)
+    # code 0's width is 6 ps, not the nominal 6.5
+    assert drawn[8] - drawn[7] == pytest.approx(6.0e-12)
+
+
+def test_drawn_thresholds_fail_on_bad_input():
+    nominal = np.array([6.5e-12 * (level - 8.5) for level in range(1, 17)])
+    with pytest.raises(ValueError, match="at least one"):
+        fit.drawn_thresholds(nominal, {})
+    with pytest.raises(ValueError, match="level 17"):
+        fit.drawn_thresholds(nominal, {17: 0.0})
+    with pytest.raises(ValueError, match="finite"):
+        fit.drawn_thresholds(nominal, {8: float("nan")})
+    with pytest.raises(ValueError, match="16 finite"):
+        fit.drawn_thresholds(nominal[:15], {8: 0.0})
+    with pytest.raises(ValueError, match="do not rise"):
+        fit.drawn_thresholds(nominal, {8: 5.0e-12, 9: 4.0e-12})
+
+
+def test_draws_round_trip_and_a_fit_without_them_has_none(tmp_path):
+    found = fit.load(write(tmp_path, draws_record()))
+    assert found.draw_resolution_s == 0.24e-12
+    assert [seed for seed, _ in found.draws] == [1, 2]
+    assert found.draws[1][1] == {7: -9.0e-12, 8: -3.5e-12, 9: 2.5e-12, 10: 9.5e-12}
+    drawn = fit.tdc_draws(found)
+    assert [seed for seed, _ in drawn] == [1, 2]
+    assert drawn[0][1][8] - drawn[0][1][7] == pytest.approx(6.5e-12)
+    assert drawn[1][1][8] - drawn[1][1][7] == pytest.approx(6.0e-12)
+
+    bare = fit.load(write(tmp_path, record(), name="bare.json"))
+    assert bare.draws is None
+    with pytest.raises(fit.FitError, match="no TDC mismatch draws"):
+        fit.tdc_draws(bare)
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda d: d.pop("seeds"), "tdc.draws.seeds: missing"),
+    (lambda d: d.update(seeds=[1, 1]), "holds a seed twice"),
+    (lambda d: d.update(seeds=[]), "tdc.draws.seeds"),
+    (lambda d: d["offsets_s"].pop(), "one list of offsets a seed"),
+    (lambda d: d["offsets_s"][0].pop(), r"tdc.draws.offsets_s\[0\]: holds 3"),
+    (lambda d: d["offsets_s"][1].reverse(), r"tdc.draws.offsets_s\[1\]: does not increase"),
+    (lambda d: d.update(levels=[7, 8, 9, 17]), r"tdc.draws.levels\[3\]"),
+    (lambda d: d.update(resolution_s=-1e-13), "tdc.draws.resolution_s"),
+])
+def test_garbled_draws_fail(tmp_path, change, key):
+    content = draws_record()
+    change(content["tdc"]["draws"])
+    with pytest.raises(fit.FitError, match=key):
+        fit.load(write(tmp_path, content))

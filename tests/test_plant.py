@@ -244,6 +244,25 @@ def test_bad_settings_fail(tt, ratio, start, draw):
         plant.Plant(tt, ratio, start, draw)
 
 
+def test_a_draws_thresholds_replace_the_fits(tt):
+    band = band_for(tt, 24)
+    shifted = fit.thresholds(tt) + 3e-12
+    tau = float(fit.thresholds(tt)[8]) + 1e-12
+    own = plant.Plant(tt, 24, -tau)
+    own.set_residue(band, 0.0)
+    drawn = plant.Plant(tt, 24, -tau, thresholds=shifted)
+    drawn.set_residue(band, 0.0)
+    # 1 ps past nominal level 9 reads 9 ones; with every level 3 ps later it reads 8
+    assert own.cycle(band, 512, 0)["ones"] == 9
+    assert drawn.cycle(band, 512, 0)["ones"] == 8
+
+
+@pytest.mark.parametrize("change", [lambda t: t[:15], lambda t: t[::-1], lambda t: np.where(t == t[3], np.nan, t)])
+def test_bad_drawn_thresholds_fail(tt, change):
+    with pytest.raises(ValueError, match="rising thresholds"):
+        plant.Plant(tt, 24, 0.0, thresholds=change(fit.thresholds(tt)))
+
+
 @pytest.mark.parametrize("band, word, p", [(16, 512, 0), (0, 1024, 0), (0, -1, 0), (0, 512, 128), (0, 512, True),
                                            (0, 512.0, 0)])
 def test_bad_codes_fail(tt, band, word, p):

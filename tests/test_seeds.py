@@ -31,6 +31,18 @@ def test_the_plan_covers_every_n_residue_and_draw():
         seeds.plan(12)
 
 
+@pytest.mark.parametrize("tdc_draws", [8, 5])
+def test_every_n_meets_every_tdc_draw(tdc_draws):
+    cases = seeds.plan(tdc_draws=tdc_draws)
+    assert [case.tdc for case in cases[:tdc_draws + 1]] == list(range(tdc_draws)) + [0]
+    for ratio in model.RATIOS:
+        assert {case.tdc for case in cases if case.ratio == ratio} == set(range(tdc_draws))
+    assert {case.tdc for case in seeds.plan()} == {0}
+    for bad in (0, -1, 2.0, True):
+        with pytest.raises(ValueError, match="TDC draw count"):
+            seeds.plan(tdc_draws=bad)
+
+
 # linear loop at the true gains
 
 def test_the_tdc_step_around_zero_is_the_mean_of_three_codes():

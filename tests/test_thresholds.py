@@ -235,3 +235,24 @@ def test_split_probes_reach_past_one_sided_readings():
 def test_refine_rejects_no_rounds():
     with pytest.raises(tdc.MeasurementError):
         tdc.refine(lambda round_, wanted: [], [0.0], [8], {8: 0.0}, 0.25e-12, 0)
+
+
+# a mismatch draw: codes -1 to +1 bisected from no readings, around the nominal levels
+
+def test_split_probes_with_no_readings_sit_around_the_estimate():
+    assert tdc.split_probes(3e-12, [], [], 9, 0.25e-12, spacing=1.5e-12) == pytest.approx([1.5e-12, 3e-12, 4.5e-12])
+
+
+@pytest.mark.parametrize("shift", [0.0, 4.0 * PS, -4.0 * PS], ids=["on", "late", "early"])
+def test_a_draw_is_found_from_no_readings(shift):
+    module = bench()
+    drawn = UNEVEN + shift
+    probe = Probe(drawn)
+    estimates = {level: UNEVEN[level - 1] for level in module.DRAWN_LEVELS}
+    brackets, used, read, unreadable = tdc.refine(probe, [], [], estimates, module.REFINE_WIDTH, module.REFINE_ROUNDS,
+                                                  module.DRAW_SPACING, module.REFINE_SPREAD)
+    assert sorted(brackets) == list(module.DRAWN_LEVELS) == [7, 8, 9, 10]
+    for level, (below, above) in brackets.items():
+        assert above - below <= module.REFINE_WIDTH
+        assert below < drawn[level - 1] <= above
+    assert unreadable == 0 and used <= module.REFINE_ROUNDS
