@@ -357,6 +357,10 @@ TDC_CELLS = ("tdc_sense", "tdc_hold", "tdc", "refbuf")
 TDC_DRAWS = 8
 DRAWN_LEVELS = range(tdc.ZERO_ONES - 1, tdc.ZERO_ONES + 3)
 DRAW_SPACING = 1.5e-12
+# Near a threshold a draw's port lag still moves by up to 0.12 ps from one run to the next
+# (ss_hot), so a probe can land outside its bracket and a draw gets two more runs than the
+# nominal search.
+DRAW_ROUNDS = REFINE_ROUNDS + 2
 
 
 def code_widths(thresholds, levels=REFINED_LEVELS):
@@ -446,7 +450,7 @@ def tdc_draw(cells, sigma, seed, folder, prober, nominal):
     path.write_text(text)
     estimates = {level: nominal[level - 1] for level in DRAWN_LEVELS}
     brackets, used, read, unreadable = tdc.refine(prober(path, f"tdc_draw{seed}"), [], [], estimates, REFINE_WIDTH,
-                                                  REFINE_ROUNDS, DRAW_SPACING, REFINE_SPREAD)
+                                                  DRAW_ROUNDS, DRAW_SPACING, REFINE_SPREAD)
     log(f"model: TDC draw {seed}: {used} runs, {read} probes, {unreadable} unreadable")
     levels = {level: (below + above) / 2 for level, (below, above) in brackets.items()}
     return levels, max(above - below for below, above in brackets.values())

@@ -249,10 +249,10 @@ def test_a_draw_is_found_from_no_readings(shift):
     drawn = UNEVEN + shift
     probe = Probe(drawn)
     estimates = {level: UNEVEN[level - 1] for level in module.DRAWN_LEVELS}
-    brackets, used, read, unreadable = tdc.refine(probe, [], [], estimates, module.REFINE_WIDTH, module.REFINE_ROUNDS,
+    brackets, used, read, unreadable = tdc.refine(probe, [], [], estimates, module.REFINE_WIDTH, module.DRAW_ROUNDS,
                                                   module.DRAW_SPACING, module.REFINE_SPREAD)
     assert sorted(brackets) == list(module.DRAWN_LEVELS) == [7, 8, 9, 10]
     for level, (below, above) in brackets.items():
         assert above - below <= module.REFINE_WIDTH
         assert below < drawn[level - 1] <= above
-    assert unreadable == 0 and used <= module.REFINE_ROUNDS
+    assert unreadable == 0 and used <= module.DRAW_ROUNDS
