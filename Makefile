@@ -19,7 +19,8 @@ pytest:
 # signoff queues the runs row by row, so the loop bench's corners come after the 24 osc runs and
 # the TDC and model runs. With 34 jobs every one of them starts at once, and every bench but the
 # loop runs at the least priority, on the cores that the loop's three runs leave. Those benches
-# share one ngspice slot a core (HAKEA_SPICE_SLOTS), so they do not crowd the cores.
+# share one ngspice slot a core (HAKEA_SPICE_SLOTS), less one for each loop run in progress, so
+# the cores are never oversubscribed.
 signoff:
 	slots=$$(mktemp -d) && HAKEA_SPICE_SLOTS=$$slots:$$(nproc) signoff run -j 34 signoff/hakea.toml; \
 	status=$$?; rm -rf "$$slots"; exit $$status

@@ -10,6 +10,7 @@ import resource
 import signal
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -61,6 +62,10 @@ def background():
 # up to a third more CPU time on a loaded machine. With SLOTS set to "folder:count", a background
 # bench's run first takes one of `count` lock files in the folder and holds it while ngspice runs.
 # The lock goes with the process, so a bench that dies frees its slot.
+# The loop bench's runs never wait, but each marks itself in the same folder while it runs, and a
+# background run takes only a slot below count less the marked runs. Eight runs on eight cores
+# read about a fifth less CPU time than ten (a TDC probe deck, 2026-12-23), so the cores are
+# shared out, not oversubscribed.
 SLOTS = "HAKEA_SPICE_SLOTS"
 SLOT_POLL = 0.5
 
@@ -75,16 +80,47 @@ def slot_setting(text):
     return Path(folder), int(count)
 
 
+def foreground_runs(folder):
+    """How many foreground runs hold their marks in the slot folder now."""
+    held = 0
+    for path in Path(folder).glob("foreground-*"):
+        try:
+            handle = open(path)
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            held += 1
+        finally:
+            handle.close()
+    return held
+
+
+@contextlib.contextmanager
+def foreground(setting=None):
+    """Mark one foreground run in the slot folder while it runs; nothing where no slots are set."""
+    setting = os.environ.get(SLOTS) if setting is None else setting
+    if not setting:
+        yield None
+        return
+    folder, _ = slot_setting(setting)
+    with tempfile.NamedTemporaryFile("a", dir=folder, prefix="foreground-") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield Path(handle.name)
+
+
 @contextlib.contextmanager
 def slot(setting=None):
-    """Hold one of the shared run slots, waiting for one to free; no slot where none is set."""
+    """Hold one of the shared run slots, waiting for one to free; no slot where none is set.
+    Only the slots below count less the foreground runs now marked can be taken."""
     setting = os.environ.get(SLOTS) if setting is None else setting
     if not setting:
         yield None
         return
     folder, count = slot_setting(setting)
     while True:
-        for number in range(count):
+        for number in range(count - foreground_runs(folder)):
             handle = open(folder / f"slot{number}", "a")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
@@ -137,7 +173,7 @@ def run(deck, folder, name, minutes=30):
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
     log = folder / f"{name}.log"
     cpu = max(1, round(minutes * 60))
-    with slot() if _BACKGROUND else contextlib.nullcontext():
+    with slot() if _BACKGROUND else foreground():
         try:
             done = subprocess.run(
                 ["prlimit", f"--cpu={cpu}:{cpu + 60}", "ngspice", "-b", path.name],

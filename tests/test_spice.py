@@ -119,3 +119,57 @@ def test_a_slot_frees_when_its_run_fails(tmp_path):
             raise RuntimeError("ngspice failed")
     with spice.slot(setting) as number:
         assert number == 0
+
+
+def test_foreground_runs_take_slots_from_the_background(tmp_path, monkeypatch):
+    import threading
+
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    setting = f"{tmp_path}:2"
+    taken = []
+
+    def background():
+        with spice.slot(setting) as number:
+            taken.append(number)
+
+    with spice.foreground(setting) as mark:
+        assert mark.exists() and spice.foreground_runs(tmp_path) == 1
+        with spice.slot(setting) as first:
+            # one of two slots is left beside the foreground run, and it is held
+            assert first == 0
+            waiter = threading.Thread(target=background)
+            waiter.start()
+            waiter.join(0.3)
+            assert waiter.is_alive(), "a background run took a slot that the foreground run leaves it"
+        waiter.join(5)
+        assert taken == [0]
+    assert not mark.exists() and spice.foreground_runs(tmp_path) == 0
+    with spice.slot(setting) as first, spice.slot(setting) as second:
+        assert {first, second} == {0, 1}
+
+
+def test_a_dead_runs_mark_is_not_counted(tmp_path):
+    # a mark that no process locks, as a killed run leaves it
+    (tmp_path / "foreground-left").write_text("")
+    assert spice.foreground_runs(tmp_path) == 0
+    with spice.slot(f"{tmp_path}:1") as number:
+        assert number == 0
+
+
+def test_no_setting_marks_nothing():
+    with spice.foreground("") as mark:
+        assert mark is None
+
+
+def test_more_foreground_runs_than_slots_hold_every_background_run(tmp_path, monkeypatch):
+    import threading
+
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    setting = f"{tmp_path}:1"
+    with spice.foreground(setting), spice.foreground(setting):
+        assert spice.foreground_runs(tmp_path) == 2
+        waiter = threading.Thread(target=lambda: spice.slot(setting).__enter__())
+        waiter.daemon = True
+        waiter.start()
+        waiter.join(0.2)
+        assert waiter.is_alive()
