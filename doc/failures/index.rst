@@ -257,3 +257,7 @@ These are the design failures met during bring-up, one note each.
      - loop logic
      - With unequal proportional steps the trim's gain leans on the bank with the larger step,
        and at ss_hot, N = 12, Kp came out 26% high. Open.
+   * - 67
+     - model bench
+     - The TDC's mismatch draws were programmed by the nominal TDC's port lag and landed outside
+       their brackets. Each draw now programmes by its own last run, with two more runs.

@@ -10,19 +10,18 @@ sys.path.insert(0, str(ROOT))
 
 from hakea import fit  # noqa: E402
 
-DATE = "2026-12-22"
-# the model bench run by hand at each corner, one after another, with the TDC's thresholds of
-# codes -4 to +4 bisected to 0.25 ps (failure note 64)
+DATE = "2026-12-23"
+# the model bench run by hand at each corner, with the TDC's mismatch drawn from eight seeds
+# (failure note 67); ss_hot ran again after a draw there needed more runs
 RUNS = {
-    "tt": "/tmp/m12/model-tt",
-    "ss_hot": "/tmp/m12/model-ss_hot",
-    "ff_cold": "/tmp/m12/model-ff_cold",
+    "tt": ("/work/runs/model_tt", "8a5eb14"),
+    "ss_hot": ("/work/runs/model_ss_hot", "fd0716b"),
+    "ff_cold": ("/work/runs/model_ff_cold", "8a5eb14"),
 }
-COMMIT = "65204b3"
 SPICE_TREE = "15b39d5"
 
 
-def copy(corner, run):
+def copy(corner, run, commit):
     source = ROOT / run / "spec" / "model" / corner / "model_fit.json"
     record = json.loads(source.read_text())
     if record.get("corner") != corner:
@@ -31,7 +30,7 @@ def copy(corner, run):
         "run": run,
         "command": f"signoff sim signoff/hakea.toml model --corner {corner}",
         "date": DATE,
-        "commit": COMMIT,
+        "commit": commit,
         "spice_tree": SPICE_TREE,
         "netlist": "schematic",
         "written_by": "tests/cases/copy_fits.py",
@@ -45,8 +44,8 @@ def copy(corner, run):
 
 
 def main():
-    for corner, run in RUNS.items():
-        print(copy(corner, run).relative_to(ROOT))
+    for corner, (run, commit) in RUNS.items():
+        print(copy(corner, run, commit).relative_to(ROOT))
 
 
 if __name__ == "__main__":
