@@ -395,10 +395,19 @@ fix comes with a later part say which part they wait for.
      - major
      - The model's TDC has no mismatch, while the loop works in lock on codes -1 to +1, whose
        widths sit 15 to 20% off the mean step at three sigma.
-     - Not built. A draw of the thresholds needs the TDC's own mismatch at each corner, and the
-       model bench has no SPICE run for it inside the sign-off's CPU time. For scale, codes 15%
-       narrow give about 15% more proportional gain, 3.93 to 4.51 MHz at the design point.
-     - Listed as ``tdc_mismatch_model`` in ``signoff/pending``.
+     - The model bench draws the TDC's mismatch itself at each corner: eight draws from seeds 1
+       to 8, on the TDC bench's cells in its order, so seed k is that bench's draw k. Each draw
+       bisects the boundaries of codes -1 to +1 to 0.25 ps (failure note 67), the codes outside
+       move with their nearest measured boundary, and the seeded cold starts take the draws in
+       turn, so every N meets all eight. The bench prints each draw's widths and its local step
+       against the nominal one, and the rows take the worse of three sigma and the worst start,
+       measured and linear, over all draws.
+     - Model bench at every corner. By hand on 2026-12-23 (SPICE tree 15b39d5; tt and ff_cold
+       at 8a5eb14, ss_hot at fd0716b) the draws' local steps ran 0.90 to 1.06, 0.93 to 1.08 and
+       0.92 to 1.07 of the nominal step at tt, ss_hot and ff_cold, and ``bandwidth_high`` read
+       4.66, 4.57 and 5.10 MHz (5.002 at ff_cold without the draws), ``peaking`` 1.55, 1.41 and
+       1.94 dB and ``cold_start`` 6.90, 7.40 and 12.73 us. The draws took 274 to 311 CPU-s a
+       corner.
    * - M9
      - blocking
      - CI time: 97.7 minutes and 716 CPU-minutes at a3a16e9.
