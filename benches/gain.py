@@ -179,7 +179,7 @@ def measure(folder):
         band = pick_band(mids)
         readings, drifts = timed("tuning", bench.tuning_run, [band], folder, "tuning")
         entry = band_table(readings, band, bench)
-        delta, thresholds, extrapolated, resolution = timed("tdc transfer", bench.tdc_transfer, folder)
+        delta, thresholds, extrapolated, resolution, _ = timed("tdc transfer", bench.tdc_transfer, folder)
     finally:
         log("gain: ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in spent.items()))
 
