@@ -166,3 +166,45 @@ seed's linear loop at the true gains, and ``cold_start`` on one start that lost 
 Attempt 2's second proportional pair would narrow the first and lengthen every start, and the
 second waits for the change to the trim's algorithm named above. Neither was run again on the
 bisected thresholds.
+
+With the TDC's mismatch
+-----------------------
+
+The model bench then drew the TDC's mismatch itself (design review M8, failure note 67), which is
+not an attempt at these rows. Each seeded start runs on one of eight draws, whose local step
+around code zero runs 0.90 to 1.08 of the nominal one, so the trim's Kp lands that much off the
+TDC it meets. In the model bench run by hand at each corner on 2026-12-23 (SPICE tree 15b39d5,
+tt and ff_cold at 8a5eb14, ss_hot at fd0716b) the rows moved as below.
+
+.. list-table:: Rows over 468 seeded starts a corner, with the TDC's mismatch
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``bandwidth_low``
+     - 3.25 MHz
+     - 3.45 MHz
+     - 3.05 MHz
+   * - ``bandwidth_high``
+     - 4.66 MHz
+     - 4.57 MHz
+     - 5.10 MHz, missed
+   * - ``peaking``
+     - 1.55 dB
+     - 1.41 dB
+     - 1.94 dB
+   * - ``cold_start``
+     - 6.90 us
+     - 7.40 us
+     - 12.73 us, missed
+   * - Starts after a failed attempt
+     - 0
+     - 0
+     - 7
+
+The draws widen every spread. At ff_cold ``bandwidth_low`` and ``peaking`` still meet their rows,
+by 1.8% and 0.06 dB. The trim measures the TDC only through the loop's own response, so a trim
+that read the local step around code zero would take most of the draws' spread out of Kp, and that
+belongs with the change to the trim's algorithm that the misses already wait for.
