@@ -205,6 +205,7 @@ tt and ff_cold at 8a5eb14, ss_hot at fd0716b) the rows moved as below.
      - 7
 
 The draws widen every spread. At ff_cold ``bandwidth_low`` and ``peaking`` still meet their rows,
-by 1.8% and 0.06 dB. The trim measures the TDC only through the loop's own response, so a trim
-that read the local step around code zero would take most of the draws' spread out of Kp, and that
-belongs with the change to the trim's algorithm that the misses already wait for.
+by 1.8% and 0.06 dB. The trim's ramps sweep the phase across many codes, so its gains follow the
+TDC's mean step, while the locked loop works on codes -1 to +1 (design review M8). A trim that
+weighed the codes around zero would take much of the draws' spread out of Kp. That belongs with
+the change to the trim's algorithm that the misses already wait for, and was not tried here.
