@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ramps settle plots noise-plot osc tdc tdc_ends divider bias idac model gain logic model-speed clean
+.PHONY: setup test pytest signoff loop ramps settle plots noise-plot osc tdc tdc_ends divider bias idac model gain logic model-speed temperature-ramp clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -61,6 +61,11 @@ noise-plot:
 model-speed:
 	-$(SIM) loop --corner tt -D loop_run=settle --out build/model-speed
 	$(PYTHON) benches/model_speed.py --settle-log build/model-speed/spec/loop/tt/command.log
+
+# The locked loop through -40 to 125 C and back at every N, from the drift records in tests/cases
+temperature-ramp:
+	$(PYTHON) -m hakea.ramp run tests/cases/fit_tt.json tests/cases/drift_tt.json
+	$(PYTHON) -m hakea.ramp run tests/cases/fit_ff_cold.json tests/cases/drift_ff_cold.json
 
 osc tdc tdc_ends divider bias idac model gain:
 	$(SIM) $@ --corner $(CORNER) --out build/$@
