@@ -427,9 +427,11 @@ fix comes with a later part say which part they wait for.
      - major
      - Locked cold and then heated, the loop can run out of integral range: band 3 at tt spans
        4.61 to 6.97 GHz at -40 °C and 5.46 to 8.25 GHz at 125 °C.
-     - Waits for the model run locked through a -40 to 125 °C ramp and back at every ratio,
-       with the ring's drift at fixed codes from the osc bench's temperature ends.
-     - Listed as ``temperature_ramp`` in ``signoff/pending``.
+     - Not mended. The model run through a -40 to 125 °C ramp and back at every ratio, with the
+       ring's drift at fixed codes from the osc bench's temperature ends (22 to 28% at tt and
+       ff_cold), loses lock at most ratios and relocks on another band (failure note 68).
+     - ``python3 -m hakea.ramp run``, by hand (attempts record Lock through a temperature ramp).
+       Listed as ``temperature_ramp`` in ``signoff/pending``.
    * - M12
      - major
      - The model's TDC thresholds were the midpoints of the transfer sweep's 2.5 ps brackets, so

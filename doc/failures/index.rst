@@ -261,3 +261,8 @@ These are the design failures met during bring-up, one note each.
      - model bench
      - The TDC's mismatch draws were programmed by the nominal TDC's port lag and landed outside
        their brackets. Each draw now programmes by its own last run, with two more runs.
+   * - 68
+     - ring and loop logic
+     - The ring runs 22 to 28% faster at fixed codes at 125 °C than at -40 °C, so a loop locked
+       at one temperature end ran its integral word into lock detection's end zone before the
+       other at most ratios, and relocked on another band. Open.

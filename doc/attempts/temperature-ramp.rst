@@ -1,0 +1,372 @@
+Lock through a temperature ramp
+===============================
+
+The loop holds its frequency with the integral word, which spans about -22% to +18% of mid code
+in every band, and lock detection declares the loss once the word reaches its end zone (words 20
+and below or 1003 and above, about 2% of the span at each end). The ring's frequency at fixed
+codes rises with temperature, so a loop that locks at one end of the temperature range and is
+then taken to the other moves its word by that drift. This record covers the model run that the
+design review asks for in R8 and M11: every ratio N = 12 to 24 at f_ref = 250 MHz, locked at -40
+°C, heated to 125 °C and cooled back, and locked at 125 °C, cooled to -40 °C and heated back,
+with the ring's drift at fixed codes taken from the osc bench at both temperature ends.
+
+The result is that lock is lost. At tt and ff_cold the ring drifts by 22 to 28% from -40 to 125
+°C at fixed codes. Locked cold and heated, the loop held lock at N = 12, 15, 17, 19, 22 and 23
+at tt and at N = 18, 22 and 24 at ff_cold, and lost it at every other ratio. Locked hot and
+cooled, it lost lock at every ratio at both corners. Every loss was the integral word reaching
+its end zone, and the logic's own sequence locked again on another band 4.3 to 6.3 µs later,
+so the converter's clock is interrupted for that long at each loss.
+
+Method
+------
+
+**Drift data.** The osc bench measures the 16 bands at integral codes 0 and 1023. It was run by
+hand through ``signoff sim signoff/hakea.toml osc`` at one condition a run, at each corner's own
+supply and resistor scale, with ``--at temp=-40`` and ``--at temp=125``. Both runs of a corner
+are kept in ``tests/cases/drift_CORNER.json``, written by ``python3 -m hakea.ramp collect``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 16 16 14 14
+
+   * - Corner
+     - Condition
+     - Commit
+     - SPICE tree
+     - Date
+     - CPU
+   * - tt
+     - 0.700 V, R ×1.0, -40 °C
+     - e04218e
+     - 15b39d5
+     - 2026-12-23
+     - 248 s
+   * - tt
+     - 0.700 V, R ×1.0, 125 °C
+     - e04218e
+     - 15b39d5
+     - 2026-12-23
+     - 241 s
+   * - ff_cold
+     - 0.735 V, R ×0.8, -40 °C
+     - e04218e
+     - 15b39d5
+     - 2026-12-23
+     - 329 s
+   * - ff_cold
+     - 0.735 V, R ×0.8, 125 °C
+     - e04218e
+     - 15b39d5
+     - 2026-12-23
+     - 246 s
+
+From -40 to 125 °C the ring runs faster at fixed codes by 23.7 to 28.5% at tt and by 22.2 to
+27.2% at ff_cold, the least in band 0 at code 1023. Taken linearly in temperature, the tt figures
+are -8.5 to -10.1% at -40 °C and +13.1 to +15.5% at 125 °C against 25 °C. ss_hot was not run,
+so it has no drift data and no ramp result.
+
+**Plant.** The ramp starts from the model bench's fitted set of the same corner
+(``tests/cases/fit_tt.json`` at 25 °C, ``fit_ff_cold.json`` at -40 °C). ``hakea.ramp`` scales
+every band's table to the temperature of each reference cycle. At codes 0 and 1023 the scale is
+the osc bench's frequency at that temperature over its frequency at the fit's own temperature,
+each taken linearly in temperature between the two readings. Between those codes the scale is
+interpolated linearly in the integral DAC's nominal current, and the proportional banks take the
+scale of mid code. The two benches agree where they overlap. At tt the fitted tables lie 1.0 to
+1.5% below the osc readings interpolated to 25 °C at code 0, and within 0.3% at code 1023. At
+ff_cold, at -40 °C, they agree within 0.16% at both codes.
+
+**Sequence.** Each run starts from power-up at one temperature end and locks through the logic's
+own sequence (band search, frequency lock, acquire, trim, track), clocked in its bit-exact Python
+reference. It then holds 2,048 reference cycles, ramps to the other end and back at 10 °C per ms,
+and holds another 2,048 cycles. The specification gives no rate. We chose 10 °C per ms as a fast
+die. The ring then moves by one integral LSB (about 0.04%) in about 25 µs, while the loop settles
+in well under 1 µs, so the result does not depend on the rate. At N = 18 and 24 at tt the loss
+temperatures moved by at most 0.1 °C between 1, 10 and 100 °C per ms. The runs have no noise, the
+TDC has its nominal thresholds and the integral DAC its nominal steps.
+
+While the loop is locked, a numba kernel runs the tracking state of the logic (the TDC decode,
+the loop filter, the sigma-delta and lock detection) with the same arithmetic as the Python
+reference, and it hands back to the reference at the reference edge where lock detection would
+declare the loss. After a loss the reference runs the sequence again under the moving
+temperature until the loop locks, and then the kernel takes over once more. A run of 8.25
+million reference cycles takes about a second. ``tests/test_ramp.py`` compares the kernel with
+the reference run alone, through a loss and relock and through a loss that ends parked, and
+requires identical results.
+
+To reproduce a table, run ``python3 -m hakea.ramp run tests/cases/fit_tt.json
+tests/cases/drift_tt.json`` (``make temperature-ramp`` runs both corners).
+
+Results
+-------
+
+The tables give, for each N and direction, the band and integral word at the first lock, the
+integral word's extreme before the first loss (its lowest when heated and its highest when
+cooled), and the temperature of the first loss, which always fell on the way out. "Again on
+return" marks a run that lost lock a second time on the way back, on its new band. A run that
+held lock kept ``locked`` asserted from the first lock to its end. The model runs were made
+by hand at 434cfc5 (``make temperature-ramp``) on 2026-12-23.
+
+.. list-table:: tt (0.700 V, R ×1.0), fitted at 25 °C
+   :header-rows: 2
+   :widths: 6 12 10 22 12 10 22
+
+   * - N
+     - Locked at -40 °C, heated
+     -
+     -
+     - Locked at 125 °C, cooled
+     -
+     -
+   * -
+     - Band, word
+     - Lowest word
+     - First loss
+     - Band, word
+     - Highest word
+     - First loss
+   * - 12
+     - 7, 527
+     - 24
+     - held
+     - 10, 514
+     - 1003
+     - 11 °C
+   * - 13
+     - 6, 500
+     - 20
+     - 117 °C, and again on return
+     - 9, 528
+     - 1003
+     - 15 °C
+   * - 14
+     - 5, 427
+     - 20
+     - 95 °C, and again on return
+     - 8, 516
+     - 1003
+     - 12 °C
+   * - 15
+     - 5, 603
+     - 70
+     - held
+     - 7, 478
+     - 1003
+     - 1 °C
+   * - 16
+     - 4, 478
+     - 20
+     - 110 °C, and again on return
+     - 6, 409
+     - 1003
+     - -16 °C, and again on return
+   * - 17
+     - 4, 639
+     - 90
+     - held
+     - 6, 559
+     - 1003
+     - 22 °C
+   * - 18
+     - 3, 452
+     - 20
+     - 101 °C, and again on return
+     - 5, 444
+     - 1003
+     - -7 °C
+   * - 19
+     - 3, 592
+     - 59
+     - held
+     - 5, 581
+     - 1003
+     - 28 °C
+   * - 20
+     - 2, 358
+     - 20
+     - 74 °C, and again on return
+     - 4, 424
+     - 1003
+     - -12 °C
+   * - 21
+     - 2, 474
+     - 20
+     - 110 °C, and again on return
+     - 4, 544
+     - 1003
+     - 19 °C
+   * - 22
+     - 2, 597
+     - 66
+     - held
+     - 4, 672
+     - 1003
+     - 50 °C, and again on return
+   * - 23
+     - 2, 724
+     - 147
+     - held
+     - 3, 455
+     - 1003
+     - -4 °C
+   * - 24
+     - 1, 388
+     - 20
+     - 85 °C, and again on return
+     - 3, 565
+     - 1003
+     - 24 °C
+
+.. list-table:: ff_cold (0.735 V, R ×0.8), fitted at -40 °C
+   :header-rows: 2
+   :widths: 6 12 10 22 12 10 22
+
+   * - N
+     - Locked at -40 °C, heated
+     -
+     -
+     - Locked at 125 °C, cooled
+     -
+     -
+   * -
+     - Band, word
+     - Lowest word
+     - First loss
+     - Band, word
+     - Highest word
+     - First loss
+   * - 12
+     - 12, 496
+     - 20
+     - 107 °C, and again on return
+     - 15, 313
+     - 1003
+     - -40 °C, and again on return
+   * - 13
+     - 11, 529
+     - 20
+     - 116 °C, and again on return
+     - 15, 514
+     - 1003
+     - 12 °C
+   * - 14
+     - 10, 557
+     - 20
+     - 124 °C, and again on return
+     - 14, 577
+     - 1003
+     - 27 °C
+   * - 15
+     - 9, 543
+     - 20
+     - 121 °C, and again on return
+     - 12, 452
+     - 1003
+     - -3 °C
+   * - 16
+     - 8, 514
+     - 20
+     - 112 °C, and again on return
+     - 11, 452
+     - 1003
+     - -4 °C
+   * - 17
+     - 7, 450
+     - 20
+     - 94 °C, and again on return
+     - 10, 439
+     - 1003
+     - -7 °C
+   * - 18
+     - 7, 607
+     - 53
+     - held
+     - 10, 592
+     - 1003
+     - 31 °C
+   * - 19
+     - 6, 510
+     - 20
+     - 111 °C, and again on return
+     - 9, 540
+     - 1003
+     - 18 °C
+   * - 20
+     - 5, 383
+     - 20
+     - 74 °C
+     - 8, 472
+     - 1003
+     - 2 °C
+   * - 21
+     - 5, 509
+     - 20
+     - 111 °C, and again on return
+     - 8, 605
+     - 1003
+     - 34 °C
+   * - 22
+     - 5, 642
+     - 77
+     - held
+     - 7, 509
+     - 1003
+     - 10 °C
+   * - 23
+     - 4, 465
+     - 20
+     - 98 °C, and again on return
+     - 7, 634
+     - 1003
+     - 40 °C
+   * - 24
+     - 4, 581
+     - 35
+     - held
+     - 6, 500
+     - 1003
+     - 9 °C
+
+Heated from -40 °C, the first loss fell between 74 and 117 °C at tt and between 74 and 124 °C at
+ff_cold, always at word 20. Cooled from 125 °C, it fell between -16 and 50 °C at tt and between
+-40 and 40 °C at ff_cold, always at word 1003. No run parked. Each relock took 1,073 to 1,580
+reference cycles and landed 1 to 4 bands away.
+
+How much drift a lock can absorb depends on where band search left its word. From the scaled
+tables at the lock temperature, a loop locked at -40 °C can take a speed-up of at least 18.8% at
+tt and 18.2% at ff_cold before its word reaches the low end zone (both at N = 20), and one locked
+at 125 °C a slow-down of at least 9.9% at tt (N = 22) and 10.8% at ff_cold (N = 23). The measured
+drift exceeds both in every band, so the ratios with the least margin lose lock.
+
+Mend
+----
+
+The RTL was not changed. The design review names two mends.
+
+The first is a band change while tracking. When the integral word nears an end, but before lock
+detection's end zone, the logic steps the band one code towards the target and moves the integral
+word by the band step in the same reference edge, without leaving track or dropping ``locked``.
+The difficulty is the size of that step against the precision it needs. Adjacent bands are 5 to
+21% apart at mid code (from band 15 up to band 0), about 120 to 500 integral codes, while in
+track the integral path moves the word by at most 0.03 to 0.04 code a cycle at the largest error.
+We ran the model (``hakea.model.run`` by hand, with the Kp and Ki trimmed by a cold start at N =
+12 and 24 at tt and ff_cold) from a preset word a few codes off the lock word, with no phase
+error. A word 1 code off kept the TDC inside its range in every case, and 2 codes off in every
+case but ff_cold at N = 12 with the word low, where the TDC sat at its end code for 57 cycles. 3
+codes off held it there for 17 to 132 cycles in seven of the eight cases, where lock detection
+declares the loss after 16. So the band step must be known to within 1 or 2 codes (about 0.05%)
+at the word where the change happens, or the change must be followed by a short pull-in at
+acquire's gains with lock detection's end count held. The step could come from band search's
+counts of the two bands scaled by the trim's integral gain, but the DAC's curvature across
+several hundred codes makes 2 codes hard to reach that way. Measuring the new band in track would
+need a frequency count on it, which the loop cannot make without leaving lock. Either way it
+needs new states in the sequencer and loop filter, new cases in the logic bench (a band change in
+each direction at every corner), and this ramp rerun with the change in the logic's reference.
+
+The second is a bias whose drift at fixed codes stays inside the margin above. With band search
+as built, that means a drift under about 10% from -40 to 125 °C, where the ring drifts 22 to 28%
+now. R8's own target, within 8% either way of 25 °C, allows about 17% over the range, which is
+more than a loop locked hot can absorb at every ratio. That is a change to the bias and the ring,
+and it is not attempted here.
+
+ss_hot has no drift data yet. It needs the two osc runs at its own supply and resistors (0.665 V,
+R ×1.2) and then the same model run.

@@ -1,0 +1,21 @@
+Lock was lost through a temperature ramp
+========================================
+
+**What failed.** The model run through a temperature ramp (``python3 -m hakea.ramp run``, by hand
+at 434cfc5 on 2026-12-23, with the osc bench's readings at -40 and 125 °C) locks at one temperature end
+through the logic's own sequence and ramps to the other end and back at 10 °C per ms. Locked at
+-40 °C and heated, the loop lost lock at 7 of the 13 ratios at tt and 10 at ff_cold. Locked at
+125 °C and cooled, it lost lock at every ratio at both corners. Each time the logic relocked on
+another band after 4.3 to 6.3 µs, so the converter's clock was interrupted for that long.
+
+**Cause.** The ring runs 22 to 28% faster at fixed codes at 125 °C than at -40 °C, while the
+integral word spans about -22% to +18% of mid code and band search leaves it anywhere within
+about half a band step of mid code. A loop locked at 125 °C has as little as 9.9% of slow-down
+before its word reaches lock detection's top end zone, and one locked at -40 °C as little as
+18.2% of speed-up before the bottom one.
+
+**Fix.** None yet. The design review names a band change while tracking, with the integral word
+moved by the measured band step in the same edge, or a bias whose drift at fixed codes stays
+under about 10% over the range. The model shows that the first needs the step to within 1 or 2
+integral codes to keep the TDC off its end code. The figures and what each mend would take are
+in the attempts record Lock through a temperature ramp. Open.
