@@ -654,8 +654,9 @@ spread of the zero-code centre at three sigma, untrimmed, against a limit of 10 
      - 0
      - 37
 
-Δ at ss_hot is above the 9 ps of the tdc_delta_high row, which stands open. Transfer runs of the
-same bench give Δ = 7.95 ps slow and cold and 6.82 ps fast and hot.
+Δ at ss_hot is above the 9 ps of the tdc_delta_high row, which stands open. What it costs in
+jitter and range is worked out in the attempt "TDC step at ss_hot". Transfer runs of the same
+bench give Δ = 7.95 ps slow and cold and 6.82 ps fast and hot.
 
 The sign-off run of 2026-12-20 draws the same 32 seeds over the netlist that signoff writes,
 which orders the devices differently from a run by hand, so each device gets another draw. It

@@ -45,6 +45,17 @@ class Start:
         return None if self.cycles is None else self.cycles * PERIOD * 1e6
 
 
+@dataclass(frozen=True)
+class Sample:
+    """The TDC's sample in cycle `cycle` after reset: the sequencer's state while it was taken,
+    tau (REF minus the nearer DIV edge, in seconds), that edge's count and the ones read."""
+    cycle: int
+    state: int
+    tau: float
+    edge: int
+    ones: int
+
+
 def start_phase(index, phases=PHASES):
     """DIV's first edge against REF's for start phase `index`, spread evenly over the period."""
     if not 0 <= index < phases:
@@ -58,11 +69,12 @@ def dac_word(outputs):
 
 
 def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCLES, noise=None, seed=0,
-               thresholds=None):
+               thresholds=None, trace=None):
     """Power-up to lock at ratio N. The ratio is written in the first cycle out of reset. With a
     residue, the band that band search chose is rescaled when the search ends, so that its mid
     code runs that far from N * f_ref. With noise, the plant draws it from `seed`. thresholds, a
-    TDC mismatch draw's, stand in for the fit's own."""
+    TDC mismatch draw's, stand in for the fit's own. A list given as `trace` gets one Sample a
+    cycle from the release of reset to lock."""
     plant = Plant(fit, ratio, start_phase(phase), draw=draw, noise=noise, seed=seed, thresholds=thresholds)
     logic = DpllLogic()
     sample = {"q": 0, "lead": 0, "count_gray": 0}
@@ -88,5 +100,7 @@ def cold_start(fit, ratio, residue=None, phase=0, draw="nominal", most=MOST_CYCL
         searching = outputs["state"] == BAND_SEARCH
 
         sample = plant.cycle(outputs["band"], dac_word(outputs), outputs["p"])
+        if trace is not None and released >= 0:
+            trace.append(Sample(released, outputs["state"], sample["tau"], sample["edge"], sample["ones"]))
     return Start(ratio, residue, phase, None, cal_fail, attempts)
 

@@ -5,4 +5,4 @@ TDC step spread over corners
 
 **Cause.** A fixed capacitor does not track the taps' own drive, and the drain precharge above raised the spread again.
 
-**Fix.** 1-fin gate loads in ``spice/tdc.sp`` took the spread to 1.75:1 before the precharge. The 9 ps row stays open.
+**Fix.** 1-fin gate loads in ``spice/tdc.sp`` took the spread to 1.75:1 before the precharge. The 9 ps row stays open. What the 9.99 ps costs in jitter and range is worked out in the attempt "TDC step at ss_hot".
