@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ramps settle plots noise-plot osc tdc tdc_ends divider bias idac model gain logic model-speed clean
+.PHONY: setup test pytest signoff loop ramps settle plots noise-plot osc tdc tdc_ends divider bias idac model gain logic flow flow-plot model-speed clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -67,6 +67,14 @@ osc tdc tdc_ends divider bias idac model gain:
 # The logic bench under cocotb around the fitted plants, and the reset test
 logic:
 	$(SIM) logic --corner tt --out build/logic
+
+# The logic through the stock OpenROAD flow on ASAP7, and a picture of its routed layout
+flow:
+	$(SIM) flow --out build/flow
+
+flow-plot:
+	$${PYTHON_EXE:-python3} doc/plots/flow_routed.py build/flow/spec/flow/tt/results/asap7/dpll_logic/base/6_final.gds \
+		--output doc/plots/flow_routed.png
 
 clean:
 	rm -rf build spec
