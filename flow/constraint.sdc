@@ -8,7 +8,8 @@ set prescaler_period 333
 
 create_clock -name ref -period $ref_period [get_ports clock]
 
-# The prescaler's output at its highest: the ring's top at ff_cold (about 12 GHz) over 4
+# The prescaler's output at its highest: 12 GHz over 4, where 12 GHz is the prescaler's own limit,
+# 1.15 times the ring's top at ff_cold
 create_clock -name prescaler -period $prescaler_period [get_ports prescaler_clock]
 
 set_clock_uncertainty -setup 100 [get_clocks ref]

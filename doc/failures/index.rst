@@ -257,3 +257,8 @@ These are the design failures met during bring-up, one note each.
      - loop logic
      - With unequal proportional steps the trim's gain leans on the bank with the larger step,
        and at ss_hot, N = 12, Kp came out 26% high. Open.
+   * - 67
+     - loop logic
+     - Routed on ASAP7, the TDC word's half-cycle path through the whole filter misses setup by
+       2.01 ns at the slow corner, and the prescaler-cycle counter's ripple increment by 0.42 ns.
+       Open.

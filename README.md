@@ -67,7 +67,7 @@ and the edge-by-edge model's figures; the noise estimate and its jitter budget b
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
-| Logic slack and routing | | | | flow not built |
+| Logic slack and routing | | | | flow built after this run (Logic flow) |
 | Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | met |
 | Prescaler speed (own) | at least 12 GHz | 27.0 GHz | ss_hot | met |
 | Buffer duty at 3 and 6 GHz (own) | at most 3% | 0.87% | ss_hot | met |
@@ -152,12 +152,74 @@ and `phase_noise_tt.png` by `make noise-plot` (the model bench at tt, its noise 
 `signoff sim signoff/hakea.toml model --corner tt -D model_fit=tests/cases/fit_tt.json` starts the
 model bench from a committed fitted set in place of its own measurements.
 
+## Logic flow
+
+The loop logic is placed and routed by the stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`) on its ASAP7 platform. The flow's top is `dpll_logic_block`
+(`flow/dpll_logic_block.sv`), which holds `dpll_logic` on REF beside the prescaler-cycle counter
+on the prescaler's output. `flow/run.sh` runs the flow with `flow/config.mk` and
+`flow/constraint.sdc` in a run folder outside the repository (by default `build/flow`, which git
+ignores), and `flow/report.tcl` then reads the routed database. The flow bench runs both:
+
+```
+make flow          # signoff sim ... flow, into build/flow
+make flow-plot     # doc/plots/flow_routed.png from that run's GDS, with $PYTHON_EXE
+```
+
+Yosys reads the SystemVerilog with its built-in `read_slang`. Synthesis maps to the slow corner
+(`CORNER = WC`), and the flow repairs timing at the slow and fast corners (`CORNERS = slow fast`,
+the platform's WC and BC NLDM lists) with 20 ps of hold margin. The flow builds every view it
+needs in the run folder from the platform's Liberty, LEF and GDS, and none of them, nor any ODB
+or GDS of the run, is committed. The flow's `make lvs` fails as installed, so it is not run and
+the routed logic has no LVS here.
+
+The constraints are in ps and fF, as the platform's Liberty is. Every path carries a 5% derate,
+early and late, on cells and nets.
+
+| Clock or port | Constraint |
+|---|---|
+| `clock` (REF) | 4000 ps, uncertainty 100 ps for setup and 20 ps for hold |
+| `prescaler_clock` | 333 ps (12 GHz over 4, 1.15 times the ring's top at ff_cold), uncertainty 20 and 10 ps |
+| Gray count into REF's synchroniser | at most 333 ps (`set_max_delay`), no hold check |
+| `rst_n` to the counter's reset | at most 2000 ps, no hold check |
+| `q`, `lead` | 30 to 150 ps after REF's falling edge (the TDC's retiming flop) |
+| `rst_n`, `reg_address`, `reg_write_data`, `reg_write` | 50 to 800 ps after REF |
+| `reg_read_data`, `locked`, `cal_fail` | 800 ps before REF, 5 fF |
+| `band`, `i_u`, `i_b`, `p`, `m`, `s`, `bias_en` | 1000 ps before REF; 2 fF, and on `band` 16 to 117 fF for the bank's switch gates |
+
+The bench prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| `setup_slack_ns` | worst setup slack, slow and fast corners |
+| `hold_slack_ns` | worst hold slack, slow and fast corners |
+| `route_violations` | violations left by the detailed router |
+| `power_uw` | total power at the typical corner with REF at 250 MHz and the counter at 1.5 GHz, default activity |
+
+The flow bench run by hand at 2d7f73d (2026-12-23) gave these results for the 11,748 cells
+that synthesis maps (1,430 µm² of cells at 42% utilization).
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | -2.012 ns (slow; fast -0.030 ns) | missed, pending (failure note 67) |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.022 ns (fast) | met |
+| Routing violations | 0 | 0 | met |
+| Power at typical, 250 MHz (vectorless estimate) | | 1.56 mW | |
+
+The run took 38.2 CPU-minutes and 20.8 minutes of wall time on two threads, 27 CPU-minutes of
+them in the detailed router, far over the few minutes aimed at (`flow_cpu_time` in
+`signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the flow's
+repair after clock tree synthesis, so no hold buffer is inserted. The flow bench on a patched copy
+read a worst hold slack of -0.113 ns at the slow corner and missed `logic_hold_slack`, in 33.2
+CPU-minutes and 18.3 minutes.
+
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one analog block a file; `spice/levels/` holds the DCO, divider and whole-loop levels |
 | `rtl/` | loop logic in SystemVerilog, one module a file, under `dpll_logic` (register map in `doc/registers.rst`) |
+| `flow/` | the logic's OpenROAD flow: its top `dpll_logic_block`, script, design configuration, constraints and the report of slack and power |
 | `benches/` | ngspice benches and their scripts (`osc`, `tdc` and its `tdc_ends` mode, `loop`, `model`, `gain`, `divider`, `bias`, `idac`, the behavioural loop) and the logic bench (`logic`) |
 | `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), the plant and cold start (`plant.py`, `coldstart.py`), the noise estimate (`isf.py`, `devnoise.py`, `phasenoise.py`, `jitter.py`, `ringdeck.py`), the logic's Python reference (`logic/`), measurements and bench helpers in Python |
 | `tests/` | pytest tests, the Icarus benches of each logic module, the cocotb logic bench (`tests/cocotb/`), fitted sets and planted faults |
