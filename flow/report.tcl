@@ -31,9 +31,8 @@ foreach corner {slow fast} {
   report_checks -path_delay min -scenes $corner -group_path_count 3 -endpoint_path_count 1 -format end
 }
 
-# For power the counter runs at the prescaler's output at 6 GHz (1.5 GHz), not at the start-up
-# sequence's top of 3 GHz, which band search reaches only for a few counts. Activity is the tool's
-# default, with no vectors.
+# For power the counter runs at the prescaler's output at 6 GHz (1.5 GHz), not at the constraint's
+# 3 GHz, which is the prescaler's own limit. Activity is the tool's default, with no vectors.
 create_clock -name prescaler -period 667 [get_ports prescaler_clock]
 set_propagated_clock [get_clocks prescaler]
 

@@ -67,7 +67,7 @@ and the edge-by-edge model's figures; the noise estimate and its jitter budget b
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
-| Logic slack and routing | | | | flow built after this run (Logic flow) |
+| Logic slack and routing | | | | not in this run (Logic flow) |
 | Divide ratios 12 to 24 at 6 and 3 GHz (own) | 0 miscounts | 0 | every corner | met |
 | Prescaler speed (own) | at least 12 GHz | 27.0 GHz | ss_hot | met |
 | Buffer duty at 3 and 6 GHz (own) | at most 3% | 0.87% | ss_hot | met |
@@ -196,8 +196,8 @@ The bench prints these figures.
 | `route_violations` | violations left by the detailed router |
 | `power_uw` | total power at the typical corner with REF at 250 MHz and the counter at 1.5 GHz, default activity |
 
-The flow bench run by hand at 2d7f73d (2026-12-23) gave these results for the 11,748 cells
-that synthesis maps (1,430 µm² of cells at 42% utilization).
+The flow bench run by hand at 2d7f73d and again at ed16a18 (2026-12-23) gave the same results
+both times for the 11,748 cells that synthesis maps (1,430 µm² of cells at 42% utilization).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -206,8 +206,8 @@ that synthesis maps (1,430 µm² of cells at 42% utilization).
 | Routing violations | 0 | 0 | met |
 | Power at typical, 250 MHz (vectorless estimate) | | 1.56 mW | |
 
-The run took 38.2 CPU-minutes and 20.8 minutes of wall time on two threads, 27 CPU-minutes of
-them in the detailed router, far over the few minutes aimed at (`flow_cpu_time` in
+A run took 38.2 to 39.3 CPU-minutes and 20.8 to 21.4 minutes of wall time on two threads, 27
+CPU-minutes of them in the detailed router, far over the few minutes aimed at (`flow_cpu_time` in
 `signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the flow's
 repair after clock tree synthesis, so no hold buffer is inserted. The flow bench on a patched copy
 read a worst hold slack of -0.113 ns at the slow corner and missed `logic_hold_slack`, in 33.2
