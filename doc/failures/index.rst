@@ -266,3 +266,8 @@ These are the design failures met during bring-up, one note each.
      - The ring runs 22 to 28% faster at fixed codes at 125 °C than at -40 °C, so a loop locked
        at one temperature end ran its integral word into lock detection's end zone before the
        other at most ratios, and relocked on another band. Open.
+   * - 69
+     - loop logic
+     - Routed on ASAP7, the TDC word's half-cycle path through the whole filter misses setup by
+       2.01 ns at the slow corner, and the prescaler-cycle counter's ripple increment by 0.42 ns.
+       Open.
