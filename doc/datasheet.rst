@@ -865,7 +865,14 @@ noise record with REF unmodulated, and the sine is fitted to the difference of t
 so the noise still dithers the TDC but its own wander drops out of the reading. Beside it the
 linear loop runs at the plant's true gains where the start locked: the ring's Hz per integral LSB
 between the two codes the integral register sits on, the mean of the two proportional banks, and
-the TDC's mean width of codes -1 to +1, with the same Kp and Ki. For example, G_P = G_I × 64 =
+the mean width of codes -1 to +1 of the TDC that the start ran on, with the same Kp and Ki.
+
+The TDC's mismatch is drawn by the model bench itself. Eight draws from seeds 1 to 8 put the TDC
+bench's mismatch on every device of the TDC and the REF buffer (seed k is that bench's draw k),
+and each bisects the boundaries of codes -1 to +1 to 0.25 ps (failure note 67). The codes outside
+move with their nearest measured boundary. Seed s of the cold starts runs on draw (s - 1) mod 8,
+so every N meets all eight. At tt the draws' local step around code zero runs 0.90 to 1.06 of the
+nominal one, and code zero alone is 4.3 to 7.2 ps wide against 5.5 ps nominal. For example, G_P = G_I × 64 =
 0.072 gives 3.93 MHz and 1.20 dB in the linear loop.
 
 Bandwidth is taken relative to the mean of the seeds of its N and DAC draw, because the trim's
@@ -874,7 +881,7 @@ error is a relative gain error, and peaking in dB against the same means. The re
 takes the worst of four figures: three sigma beyond the furthest group mean and the worst seed,
 measured and linear. The bench prints all four.
 
-.. list-table:: Rows from 468 seeded cold starts a corner (model bench by hand at 3039a6c, blocks measured at the corner, SPICE tree 15b39d5, 2026-12-23)
+.. list-table:: Rows from 468 seeded cold starts a corner on eight TDC draws (model bench by hand, blocks measured at the corner, SPICE tree 15b39d5, 2026-12-23; tt and ff_cold at 8a5eb14, ss_hot at fd0716b)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -883,37 +890,37 @@ measured and linear. The bench prints all four.
      - ss_hot
      - ff_cold
    * - Least bandwidth, measured: 3σ and worst
-     - 3.40 and 3.52 MHz
-     - 3.59 and 3.64 MHz
-     - 3.12 and 3.39 MHz
+     - 3.34 and 3.45 MHz
+     - 3.53 and 3.57 MHz
+     - 3.05 and 3.27 MHz
    * - Least bandwidth, linear: 3σ and worst
-     - 3.47 and 3.57 MHz
-     - 3.70 and 3.78 MHz
-     - 3.22 and 3.43 MHz
+     - 3.25 and 3.42 MHz
+     - 3.45 and 3.52 MHz
+     - 3.10 and 3.37 MHz
    * - Greatest bandwidth, measured: 3σ and worst
-     - 4.47 and 4.43 MHz
-     - 4.44 and 4.43 MHz
-     - 4.81 and 4.88 MHz
+     - 4.47 and 4.46 MHz
+     - 4.45 and 4.42 MHz
+     - 4.82 and 5.07 MHz
    * - Greatest bandwidth, linear: 3σ and worst
-     - 4.44 and 4.51 MHz
-     - 4.34 and 4.44 MHz
-     - 4.83 and 5.00 MHz
+     - 4.64 and 4.66 MHz
+     - 4.57 and 4.52 MHz
+     - 4.87 and 5.10 MHz
    * - Peaking, measured: 3σ and worst
-     - 1.45 and 1.44 dB
-     - 1.24 and 1.23 dB
-     - 1.71 and 1.82 dB
+     - 1.55 and 1.48 dB
+     - 1.41 and 1.36 dB
+     - 1.75 and 1.94 dB
    * - Peaking, linear: 3σ and worst
-     - 1.50 and 1.53 dB
-     - 1.37 and 1.31 dB
-     - 1.67 and 1.85 dB
+     - 1.55 and 1.54 dB
+     - 1.41 and 1.41 dB
+     - 1.69 and 1.89 dB
    * - Bandwidth's sigma, measured and linear
-     - 4.0 and 3.5%
-     - 2.9 and 2.3%
-     - 6.2 and 5.8%
+     - 4.1 and 4.8%
+     - 3.1 and 3.8%
+     - 6.6 and 6.7%
 
-The TDC's mismatch is not in these rows. The model bench has no draw of the thresholds of its
-own, and one needs SPICE runs that its CPU budget does not have, so the TDC bench's offsets stay
-outside the model.
+Without the TDC's mismatch (model bench by hand at 3039a6c) the same rows read 3.12 to 5.00 MHz
+and 1.85 dB at ff_cold, with a bandwidth sigma of 6.2 and 5.8%. The draws add most at tt, where
+the sigma rose from 4.0 and 3.5%.
 
 .. list-table:: The model's own trim, noiseless, run by hand at each corner on 2026-12-21 (model, on the schematic's blocks)
    :header-rows: 1
