@@ -792,3 +792,104 @@ change otherwise, fell by 4 to 22%. With the slots, the model benches' SPICE run
 waited behind the osc runs and ended last, about 74 minutes in, so the model bench again sets
 the spec stage's end. Which part of the fall comes from the slots and which from the machine's
 own spread was not measured apart.
+
+The next clean-clone run, of aec53b5 (``.ci/run`` in a fresh clone of main, empty HOME, this
+machine's 8 cores with nothing else running, 2026-12-23, SPICE tree 15b39d5), added the model
+bench's eight TDC mismatch draws a corner (about 5 CPU-minutes a corner by hand) and counted the
+loop bench's runs against the slots, so that a background run takes only a slot that the loop's
+runs in progress leave. It ended rc 0, SIGNOFF OPEN (spec 37 of 44 items, faults 3 of 3 caught),
+and ``.ci/run`` printed ``CI time: 46.4 minutes of wall time, 346.8 CPU-minutes``, inside the 70
+minutes and 450 CPU-minutes aimed at before the noise estimate. The spec stage took 2,641 s and
+the faults 140 s. The loop's three corners ended 28 to 32 minutes in, the last osc run 35 and the
+model benches 44, so the model bench still sets the spec stage's end.
+
+.. list-table:: CPU-minutes by bench in the run of aec53b5
+   :header-rows: 1
+
+   * - Stage
+     - Bench
+     - Runs
+     - CPU-minutes
+     - 2d14c56
+   * - spec
+     - osc
+     - 24
+     - 109.4
+     - 215.8
+   * - spec
+     - loop
+     - 3
+     - 93.9
+     - 174.1
+   * - spec
+     - model
+     - 3
+     - 80.9
+     - 95.7
+   * - spec
+     - tdc
+     - 3
+     - 20.4
+     - 32.0
+   * - spec
+     - divider
+     - 3
+     - 10.1
+     - 14.8
+   * - spec
+     - gain
+     - 3
+     - 9.0
+     - 13.5
+   * - spec
+     - bias
+     - 6
+     - 6.0
+     - 10.4
+   * - spec
+     - idac
+     - 3
+     - 2.9
+     - 3.7
+   * - spec
+     - tdc_ends
+     - 3
+     - 1.2
+     - 2.2
+   * - spec
+     - logic
+     - 1
+     - 0.7
+     - 1.7
+   * - faults
+     - gain (sign rail)
+     - 3
+     - 6.8
+     - 11.6
+   * - faults
+     - tdc_ends (lead/lag)
+     - 3
+     - 0.9
+     - 1.7
+   * - faults
+     - logic (quiet limit)
+     - 1
+     - 0.6
+     - 1.0
+   * -
+     - pytest, pip and signoff itself
+     -
+     - 4.0
+     - 8.4
+   * -
+     - whole ``.ci/run``
+     -
+     - 346.8
+     - 586.7
+
+Every bench but the model, which gained the draws, took 20 to 59% less CPU time for the same
+decks, and the loop, whose runs were never niced, 46% less. On a TDC probe deck run by hand
+(2026-12-23) one run alone took 13.4 CPU-s, six at once 12.5 to 14.2 each and eight at once,
+with a flow run on two more threads, 15.7 to 17.7 each: a run that shares its core with another
+is charged for the time its caches take to refill. Before, the loop's runs and eight background
+slots put eleven runs and more on the eight cores for the whole first hour.

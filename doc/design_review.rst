@@ -197,9 +197,10 @@ that shows it.
        (``doc/attempts/trim-under-noise.rst``, runs by hand at 8c655b9, SPICE tree 15b39d5). What
        misses at ff_cold is the trim's algorithm, not its ramp count (failure notes 65 and 66).
      - Model bench rows ``bandwidth_low``, ``bandwidth_high``, ``peaking`` and ``cold_start``
-       from 468 seeded cold starts a corner. In the sign-off run of 2d14c56 (schematic blocks,
-       model rows) tt and ss_hot meet all four, and ff_cold misses ``bandwidth_high`` with
-       5.002 MHz and ``cold_start`` with 11.65 us (``signoff/pending``).
+       from 468 seeded cold starts a corner, on eight TDC mismatch draws (M8). In the sign-off
+       run of aec53b5 (schematic blocks, model rows) tt and ss_hot meet all four, and ff_cold
+       misses ``bandwidth_high`` with 5.10 MHz and ``cold_start`` with 12.73 us
+       (``signoff/pending``; 5.002 MHz and 11.65 us in the run of 2d14c56, before the draws).
    * - S5
      - major
      - In acquire the proportional DAC clips at 63, so the x16 integral gear is badly underdamped
@@ -411,9 +412,11 @@ fix comes with a later part say which part they wait for.
    * - M9
      - blocking
      - CI time: 97.7 minutes and 716 CPU-minutes at a3a16e9.
-     - Cuts with every figure kept, faults aimed at short benches, the kicks at 2 ps (N3), and
-       the niced benches sharing one ngspice slot a core. The clean-clone run of 2d14c56 took
-       78.5 minutes and 586.7 CPU-minutes, within 100 and 600 and over the 450 aimed at.
+     - Cuts with every figure kept, faults aimed at short benches, the kicks at 2 ps (N3), the
+       niced benches sharing one ngspice slot a core, and the loop's runs counted against those
+       slots so that the cores are never oversubscribed. The clean-clone run of aec53b5 took
+       46.4 minutes and 346.8 CPU-minutes, inside the 70 minutes and 450 CPU-minutes aimed at
+       (2d14c56: 78.5 and 586.7).
      - ``.ci/run`` prints its wall and CPU time; the table by bench in ``doc/bringup.rst`` (CI
        time) and every cut tried in ``doc/attempts/ci-time.rst``.
    * - M10

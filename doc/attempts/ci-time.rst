@@ -289,3 +289,45 @@ Third round
        less CPU than in the run of 424c26a, and the whole run 586.7 CPU-minutes and 78.5
        minutes. How much of that the slots made, against the machine's own spread, was not
        measured apart.
+
+Fourth round
+------------
+
+The model bench's TDC mismatch draws (design review M8) add about 5 CPU-minutes a corner by hand,
+which would have put the run of 2d14c56 near 605 CPU-minutes. Before cutting any figure, the
+charge for sharing a core was measured. One TDC probe deck of the model bench (the first round of
+draw 1 at tt, 2026-12-23) was run by hand from copies in separate folders, while a flow run used
+two more threads.
+
+.. list-table:: CPU seconds of one probe deck, by how many copies ran at once
+   :header-rows: 1
+
+   * - Copies at once
+     - CPU-s of each
+   * - 1
+     - 13.43 and 13.64
+   * - 4
+     - 12.55 to 13.08
+   * - 6
+     - 12.51 to 14.19
+   * - 8, with the flow's two threads
+     - 15.67 to 17.75
+
+Up to the core count the charge does not change, and past it each run pays for its caches
+refilling after every switch. In CI the loop's runs, at normal priority, came on top of the eight
+background slots, and in the loop's first minutes each corner runs three at once, so the cores
+held eleven to seventeen runs for most of the first hour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - The loop bench's runs count against the slots: each marks itself in the slot folder while
+       it runs, and a background run takes only a slot below the count less the marked runs
+       (``hakea/spice.py``, ``foreground`` and ``slot``)
+     - Kept, in 1b16972. The decks and figures do not change. The clean-clone run of aec53b5
+       (2026-12-23, SPICE tree 15b39d5) took 46.4 minutes and 346.8 CPU-minutes, against 78.5
+       and 586.7 for 2d14c56, with the TDC draws added, and every bench but the model took 20 to
+       59% less CPU time (the table by bench is in the bring-up log, CI time). The figures of the
+       model bench's rows equal those of the runs by hand at the same commits.

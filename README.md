@@ -30,14 +30,15 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run of commit 2d14c56 (`.ci/run` in a
+Every figure below is from the schematic, in the sign-off run of commit aec53b5 (`.ci/run` in a
 fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-23, SPICE tree
-15b39d5), which took 78.5 minutes and 586.7 CPU-minutes and ended with `SIGNOFF OPEN`: 37 of 44
+15b39d5), which took 46.4 minutes and 346.8 CPU-minutes and ended with `SIGNOFF OPEN`: 37 of 44
 rows met, every miss on `signoff/pending`, and all three planted faults caught. The bandwidth,
 peaking and cold-start rows come from the loop model, fitted at each corner to the model bench's
-own block simulations, with the TDC's thresholds of codes -4 to +4 bisected to 0.25 ps. They are
-taken from 468 seeded cold starts a corner through the logic's Python reference under the noise
-estimate's noise, with the Kp and Ki that the chip's own trim sets, each row the worst of three
+own block simulations, with the TDC's thresholds of codes -4 to +4 bisected to 0.25 ps and the
+TDC's mismatch drawn from eight seeds. They are taken from 468 seeded cold starts a corner, each
+on one of the draws, through the logic's Python reference under the noise estimate's noise, with
+the Kp and Ki that the chip's own trim sets, each row the worst of three
 sigma and the worst seed, measured and in the linear loop at the plant's true gains
 (`doc/datasheet.rst`, Loop model). The jitter
 row is an estimate from the model bench's noise estimate (device noise from `.noise` at frozen
@@ -51,9 +52,9 @@ and the edge-by-edge model's figures; the noise estimate and its jitter budget b
 | Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
-| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.12 and 5.002 MHz | ff_cold (tt 3.40 to 4.51, ss_hot 3.59 to 4.44) | 5.002 missed, pending |
-| Peaking after trim, same starts (model) | at most 2 dB | 1.85 dB | ff_cold | met |
-| Cold start, reset to lock, same starts (model) | at most 10 µs | 11.65 µs | ff_cold, N = 16, a start after a failed trim (tt 7.23, ss_hot 7.30) | missed, pending |
+| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.05 and 5.10 MHz | ff_cold (tt 3.25 to 4.66, ss_hot 3.45 to 4.57) | 5.10 missed, pending |
+| Peaking after trim, same starts (model) | at most 2 dB | 1.94 dB | ff_cold | met |
+| Cold start, reset to lock, same starts (model) | at most 10 µs | 12.73 µs | ff_cold, N = 14, a start after a failed trim (tt 6.90, ss_hot 7.40) | missed, pending |
 | Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.99 MHz | ff_cold | met |
 | Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.81 dB | tt | met |
 | Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.43 ps | ff_cold, N = 12 (tt 3.14, ss_hot 2.80) | met, and the stretch |
@@ -107,10 +108,11 @@ and `signoff/pending` lists every row not met, with its best figure and reason, 
 the specification not built yet.
 
 CI (`.ci/run`) prints its wall time and CPU time at its end, and every bench prints the CPU
-seconds it used. The sign-off run of 2d14c56 took 78.5 minutes and 586.7 CPU-minutes on 8 cores,
-within the 100 minutes and 600 CPU-minutes that the noise estimate must keep, with the ISF's kicks
-at 2 ps and the niced benches sharing one ngspice slot a core. It is still over the 450
-CPU-minutes and 70 minutes aimed at before the noise estimate (`ci_time` in `signoff/pending`).
+seconds it used. The sign-off run of aec53b5 took 46.4 minutes and 346.8 CPU-minutes on 8 cores,
+inside the 70 minutes and 450 CPU-minutes aimed at before the noise estimate, with the ISF's kicks
+at 2 ps and every ngspice run holding a slot a core, the loop's runs included, so the cores are
+never oversubscribed. The run before, of 2d14c56, took 78.5 minutes and 586.7 CPU-minutes with
+the loop's runs on top of eight background slots.
 The table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier
 cuts side by side in `doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
 
