@@ -125,7 +125,8 @@ ratio of 1.7 × 10^7 (465 with numba's compile on the first call).
 The project needs these tools on the PATH: `signoff` (the project's sign-off command, required),
 ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13,
 Verilator (lint only), Yosys, `prlimit`, GNU make and Python 3.11. Python packages, cocotb among
-them, come from `requirements.txt`.
+them, come from `requirements.txt`. The logic's flow (`make flow`, outside the sign-off) also
+needs OpenROAD and OpenROAD-flow-scripts with its ASAP7 platform, named by `$FLOW_HOME`.
 
 Run the typical-corner loop bench on transistors, as CI runs it, and copy its lock transient to
 `doc/plots/lock_tt.png` (about 75 minutes of one core):
