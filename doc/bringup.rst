@@ -889,7 +889,7 @@ model benches 44, so the model bench still sets the spec stage's end.
 
 Every bench but the model, which gained the draws, took 20 to 59% less CPU time for the same
 decks, and the loop, whose runs were never niced, 46% less. On a TDC probe deck run by hand
-(2026-12-23) one run alone took 13.4 CPU-s, six at once 12.5 to 14.2 each and eight at once,
+(the model bench's deck of 8a5eb14, SPICE tree 15b39d5, 2026-12-23) one run alone took 13.4 CPU-s, six at once 12.5 to 14.2 each and eight at once,
 with a flow run on two more threads, 15.7 to 17.7 each: a run that shares its core with another
 is charged for the time its caches take to refill. Before, the loop's runs and eight background
 slots put eleven runs and more on the eight cores for the whole first hour.

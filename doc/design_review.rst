@@ -433,7 +433,8 @@ fix comes with a later part say which part they wait for.
      - Not mended. The model run through a -40 to 125 °C ramp and back at every ratio, with the
        ring's drift at fixed codes from the osc bench's temperature ends (22 to 28% at tt and
        ff_cold), loses lock at most ratios and relocks on another band (failure note 68).
-     - ``python3 -m hakea.ramp run``, by hand (attempts record Lock through a temperature ramp).
+     - ``python3 -m hakea.ramp run``, by hand at 434cfc5 on the fitted sets of SPICE tree 15b39d5
+       (``doc/attempts/temperature-ramp.rst``).
        Listed as ``temperature_ramp`` in ``signoff/pending``.
    * - M12
      - major

@@ -296,7 +296,8 @@ Fourth round
 The model bench's TDC mismatch draws (design review M8) add about 5 CPU-minutes a corner by hand,
 which would have put the run of 2d14c56 near 605 CPU-minutes. Before cutting any figure, the
 charge for sharing a core was measured. One TDC probe deck of the model bench (the first round of
-draw 1 at tt, 2026-12-23) was run by hand from copies in separate folders, while a flow run used
+draw 1 at tt, written by the model bench at 8a5eb14, SPICE tree 15b39d5, 2026-12-23) was run by
+hand from copies in separate folders, while a flow run used
 two more threads.
 
 .. list-table:: CPU seconds of one probe deck, by how many copies ran at once

@@ -19,7 +19,7 @@ attempt is recorded yet, so the row stays open in the pending list with its 9.99
 How the figures were made
 -------------------------
 
-``doc/tdc_step_cost.py`` ran by hand on 2026-12-23 on the code of e04218e, with the cold start's
+``doc/tdc_step_cost.py`` ran by hand on 2026-12-23 on the code of e04218e (SPICE tree 15b39d5), with the cold start's
 trace added, in Python alone (no ngspice, one core, about 6 minutes). It starts from the fitted
 sets in ``tests/cases`` and from the noise estimate's model inputs at N = 12, 18 and 24 of the
 same model bench runs (tt and ff_cold at 8a5eb14, ss_hot at fd0716b, SPICE tree 15b39d5), which

@@ -104,7 +104,8 @@ integral word's extreme before the first loss (its lowest when heated and its hi
 cooled), and the temperature of the first loss, which always fell on the way out. "Again on
 return" marks a run that lost lock a second time on the way back, on its new band. A run that
 held lock kept ``locked`` asserted from the first lock to its end. The model runs were made
-by hand at 434cfc5 (``make temperature-ramp``) on 2026-12-23.
+by hand at 434cfc5 (``make temperature-ramp``) on 2026-12-23, on the fitted sets and drift
+readings of SPICE tree 15b39d5.
 
 .. list-table:: tt (0.700 V, R ×1.0), fitted at 25 °C
    :header-rows: 2
@@ -348,7 +349,8 @@ word by the band step in the same reference edge, without leaving track or dropp
 The difficulty is the size of that step against the precision it needs. Adjacent bands are 5 to
 21% apart at mid code (from band 15 up to band 0), about 120 to 500 integral codes, while in
 track the integral path moves the word by at most 0.03 to 0.04 code a cycle at the largest error.
-We ran the model (``hakea.model.run`` by hand, with the Kp and Ki trimmed by a cold start at N =
+We ran the model (``hakea.model.run`` by hand at 434cfc5 on the fitted sets of SPICE tree
+15b39d5, with the Kp and Ki trimmed by a cold start at N =
 12 and 24 at tt and ff_cold) from a preset word a few codes off the lock word, with no phase
 error. A word 1 code off kept the TDC inside its range in every case, and 2 codes off in every
 case but ff_cold at N = 12 with the word low, where the TDC sat at its end code for 57 cycles. 3

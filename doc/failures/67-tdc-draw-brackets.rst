@@ -6,7 +6,7 @@ eight draws puts the TDC bench's mismatch on every device of the TDC and the REF
 fixed seed and bisects the boundaries of codes -1 to +1 (ones levels 7 to 10) to 0.25 ps, with
 no sweep of its own. The first run at tt (working tree of 79a5615, SPICE tree 15b39d5) failed:
 after seven runs draw 1's levels 7 and 10 were still bracketed to 0.39 and 0.43 ps. Once its own
-probes were used the next run at ss_hot (8a5eb14) failed too, with draw 8's level 9 bracketed to
+probes were used the next run at ss_hot (8a5eb14, SPICE tree 15b39d5) failed too, with draw 8's level 9 bracketed to
 0.277 ps after seven runs.
 
 **Cause.** Each probe was programmed with the port lag of the nominal TDC's nearest cycle. A

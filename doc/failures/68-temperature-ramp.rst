@@ -2,7 +2,7 @@ Lock was lost through a temperature ramp
 ========================================
 
 **What failed.** The model run through a temperature ramp (``python3 -m hakea.ramp run``, by hand
-at 434cfc5 on 2026-12-23, with the osc bench's readings at -40 and 125 °C) locks at one temperature end
+at 434cfc5 on 2026-12-23, SPICE tree 15b39d5, with the osc bench's readings at -40 and 125 °C) locks at one temperature end
 through the logic's own sequence and ramps to the other end and back at 10 °C per ms. Locked at
 -40 °C and heated, the loop lost lock at 7 of the 13 ratios at tt and 10 at ff_cold. Locked at
 125 °C and cooled, it lost lock at every ratio at both corners. Each time the logic relocked on

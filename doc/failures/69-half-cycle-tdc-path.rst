@@ -2,7 +2,7 @@ The TDC word's half-cycle path and the counter's increment miss setup at the slo
 ========================================================================================
 
 **What failed.** The first run of the logic through the stock OpenROAD flow on ASAP7 (flow bench
-run by hand at 2d7f73d, 2026-12-23) routed with no violation and met hold, but its worst setup
+run by hand at 2d7f73d, 2026-12-23, SPICE tree 15b39d5 unread by the flow) routed with no violation and met hold, but its worst setup
 slack was -2.012 ns at the slow corner and -0.030 ns at the fast corner, both with the 5% derate.
 At the slow corner the integral DAC's unary registers come last: their data arrive 4.07 ns after
 REF's falling edge and are needed 2.06 ns after it. At the fast corner the same paths meet with

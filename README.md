@@ -202,8 +202,8 @@ The bench prints these figures.
 | `route_violations` | violations left by the detailed router |
 | `power_uw` | total power at the typical corner with REF at 250 MHz and the counter at 1.5 GHz, default activity |
 
-The flow bench run by hand at 2d7f73d and again at ed16a18 (2026-12-23) gave the same results
-both times for the 11,748 cells that synthesis maps (1,430 µm² of cells at 42% utilization).
+The flow bench run by hand at 2d7f73d and again at ed16a18 (2026-12-23, SPICE tree 15b39d5, which the flow does not read) gave the same results
+both times, on the routed netlist of the logic (neither model nor schematic), for the 11,748 cells that synthesis maps (1,430 µm² of cells at 42% utilization).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
