@@ -21,22 +21,27 @@ RUNS = {
 SPICE_TREE = "15b39d5"
 
 
-def copy(corner, run, commit):
-    source = ROOT / run / "spec" / "model" / corner / "model_fit.json"
-    record = json.loads(source.read_text())
-    if record.get("corner") != corner:
-        raise SystemExit(f"{source}: holds corner {record.get('corner')!r}, not {corner!r}")
-    provenance = {
+def provenance(corner, run, commit, written_by):
+    """The record of the model bench run that a copied file came from."""
+    return {
         "run": run,
         "command": f"signoff sim signoff/hakea.toml model --corner {corner}",
         "date": DATE,
         "commit": commit,
         "spice_tree": SPICE_TREE,
         "netlist": "schematic",
-        "written_by": "tests/cases/copy_fits.py",
+        "written_by": written_by,
     }
+
+
+def copy(corner, run, commit):
+    source = ROOT / run / "spec" / "model" / corner / "model_fit.json"
+    record = json.loads(source.read_text())
+    if record.get("corner") != corner:
+        raise SystemExit(f"{source}: holds corner {record.get('corner')!r}, not {corner!r}")
     target = ROOT / "tests" / "cases" / f"fit_{corner}.json"
-    target.write_text(json.dumps({"source": provenance} | record, indent=1) + "\n")
+    source_record = provenance(corner, run, commit, "tests/cases/copy_fits.py")
+    target.write_text(json.dumps({"source": source_record} | record, indent=1) + "\n")
 
     # the copy must still load as a fit
     fit.load(target)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hakea import jitter, phasenoise  # noqa: E402
-from copy_fits import DATE, RUNS, SPICE_TREE  # noqa: E402
+from copy_fits import RUNS, provenance  # noqa: E402
 
 
 def bench_figure(log, name):
@@ -50,16 +50,7 @@ def point(folder, log, corner, ratio):
 def copy(corner, run, commit):
     folder = ROOT / run / "spec" / "model" / corner
     log = (folder / "command.log").read_text()
-    provenance = {
-        "run": run,
-        "command": f"signoff sim signoff/hakea.toml model --corner {corner}",
-        "date": DATE,
-        "commit": commit,
-        "spice_tree": SPICE_TREE,
-        "netlist": "schematic",
-        "written_by": "tests/cases/copy_noise.py",
-    }
-    record = {"source": provenance, "corner": corner,
+    record = {"source": provenance(corner, run, commit, "tests/cases/copy_noise.py"), "corner": corner,
               "points": [point(folder, log, corner, ratio) for ratio in jitter.RATIOS]}
     target = ROOT / "tests" / "cases" / f"noise_{corner}.json"
     target.write_text(json.dumps(record, indent=1) + "\n")
