@@ -2,6 +2,7 @@
 """Flow bench: the loop logic through the stock OpenROAD flow on ASAP7, with its slack, routing and power."""
 
 import argparse
+import contextlib
 import os
 import re
 import subprocess
@@ -149,7 +150,11 @@ def main():
 
     began = time.perf_counter()
     try:
-        values = figures(*run_flow(folder, arguments.threads))
+        # one shared run slot for each of the flow's threads
+        with contextlib.ExitStack() as slots:
+            for _ in range(arguments.threads):
+                slots.enter_context(spice.slot())
+            values = figures(*run_flow(folder, arguments.threads))
     except BenchError as problem:
         print(f"flow bench: {problem}", file=sys.stderr)
         return 1
