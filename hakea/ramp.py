@@ -233,19 +233,10 @@ def _divmod(value, divisor):
 
 
 @numba.njit(cache=False)
-def _track(start, stop, marks, temps, ends, low, high, low_reference, high_reference, base_all, position, banks_all, band,
-           thresholds, ratio, kp, ki, integral, accumulator, end_run, ones, lead, edge, phase, since,
-           mend, offset, gear_cycles, gear_left, stats):
+def _track(start, stop, marks, temps, ends, low, high, low_reference, high_reference, base, position, banks, band,
+           thresholds, ratio, kp, ki, integral, accumulator, end_run, ones, lead, edge, phase, since):
     """The locked loop from REF rise `start`, the sample of cycle start-1 in hand, until REF rise
-    `stop` or the rise at which lock detection would declare lock lost, which is left unclocked.
-
-    With `mend`, a word in an end zone moves the band by one towards the word's return to mid
-    code instead, and the integral register takes the word that gives the same frequency on the
-    new band, read exactly from the scaled tables, plus `offset` codes. The logic has no such
-    reading, so this bounds what a measured band step must reach. The loop then runs
-    `gear_cycles` cycles at acquire's gear on the trimmed codes. stats holds the number of
-    changes, the largest |e| and end-code run after the first change, the largest step and the
-    cycle of the last change."""
+    `stop` or the rise at which lock detection would declare lock lost, which is left unclocked."""
     word_low, word_high = integral >> 16, integral >> 16
     cause = REACHED_END
     cycle = start
@@ -256,48 +247,15 @@ def _track(start, stop, marks, temps, ends, low, high, low_reference, high_refer
         error = tdc_decode(ones, q0, q15, lead)
         whole = integral >> 16
         if whole <= WORD_LOW or whole >= WORD_HIGH:
-            neighbour = band + 1 if whole <= WORD_LOW else band - 1
-            if not mend or neighbour < 0 or neighbour >= base_all.shape[0]:
-                cause = WORD_AT_END
-                break
-            # band change: the exact word of the same frequency on the neighbour, plus the offset
-            temp = _temperature(cycle, marks, temps)
-            low_ratio, high_ratio = _ratios(temp, ends, low, high, low_reference, high_reference, band)
-            place = integral / 65536.0
-            code = min(int(place), 1022)
-            first = base_all[band, code] * (low_ratio + position[code] * (high_ratio - low_ratio))
-            second = base_all[band, code + 1] * (low_ratio + position[code + 1] * (high_ratio - low_ratio))
-            hz_now = first + (place - code) * (second - first)
-            low_ratio, high_ratio = _ratios(temp, ends, low, high, low_reference, high_reference, neighbour)
-            found = -1.0
-            previous = base_all[neighbour, 0] * low_ratio
-            for code in range(1, base_all.shape[1]):
-                current = base_all[neighbour, code] * (low_ratio + position[code] * (high_ratio - low_ratio))
-                if previous <= hz_now <= current:
-                    found = code - 1 + (hz_now - previous) / (current - previous)
-                    break
-                previous = current
-            if found < 0:
-                cause = WORD_AT_END
-                break
-            stats[0] += 1
-            stats[3] = max(stats[3], abs(found - place))
-            integral = min(max(int(round((found + offset) * 65536.0)), 0), (1 << 26) - 1)
-            band = neighbour
-            gear_left = gear_cycles
-            stats[4] = cycle
+            cause = WORD_AT_END
+            break
         at_end = abs(error) >= END_CODE
-        if stats[0] > 0:
-            stats[1] = max(stats[1], abs(error))
-            stats[2] = max(stats[2], end_run + 1 if at_end else 0)
         if at_end and end_run == LOSS_CYCLES - 1:
             cause = ERROR_AT_END
             break
         end_run = end_run + 1 if at_end else 0
-        _, p_signed, integral, _, word, accumulator = loop_core(True, ones, q0, q15, lead, kp, ki, 0, gear_left > 0,
+        _, p_signed, integral, _, word, accumulator = loop_core(True, ones, q0, q15, lead, kp, ki, 0, False,
                                                                 integral, accumulator)
-        if gear_left > 0:
-            gear_left -= 1
         whole = integral >> 16
         word_low = min(word_low, whole)
         word_high = max(word_high, whole)
@@ -305,12 +263,12 @@ def _track(start, stop, marks, temps, ends, low, high, low_reference, high_refer
         # ring and divider to the next rise
         temp = _temperature(cycle, marks, temps)
         low_ratio, high_ratio = _ratios(temp, ends, low, high, low_reference, high_reference, band)
-        hz = base_all[band, word] * (low_ratio + position[word] * (high_ratio - low_ratio))
+        hz = base[word] * (low_ratio + position[word] * (high_ratio - low_ratio))
         middle = low_ratio + position[MID_CODE] * (high_ratio - low_ratio)
         if p_signed < 0:
-            frequency = hz - banks_all[band, 1] * middle * (-p_signed)
+            frequency = hz - banks[1] * middle * (-p_signed)
         else:
-            frequency = hz + banks_all[band, 0] * middle * p_signed
+            frequency = hz + banks[0] * middle * p_signed
         if not frequency > 0:
             raise ValueError("the ring stopped")
         ahead = (ratio - phase) / frequency
@@ -329,8 +287,7 @@ def _track(start, stop, marks, temps, ends, low, high, low_reference, high_refer
             phase = phase + frequency / F_REF
             since += PERIOD
         cycle += 1
-    return (cause, cycle, integral, accumulator, end_run, ones, lead, edge, phase, since, word_low, word_high, band,
-            gear_left)
+    return cause, cycle, integral, accumulator, end_run, ones, lead, edge, phase, since, word_low, word_high
 
 
 # Plant with the bands drifting
@@ -428,10 +385,6 @@ class Ramp:
     word_high: Optional[int]
     losses: tuple
     parked: bool
-    changes: int = 0
-    peak_error: int = 0
-    end_run: int = 0
-    largest_step: float = 0.0
 
     @property
     def held(self):
@@ -450,14 +403,9 @@ def profile(start, turn, rate, locked_at, dwell=DWELL):
     return marks, temps
 
 
-def ramp(found, drift, ratio, start, turn, rate=RATE, phase=0, fast=True, dwell=DWELL, mend=False, offset=0.0,
-         gear_cycles=0):
+def ramp(found, drift, ratio, start, turn, rate=RATE, phase=0, fast=True, dwell=DWELL):
     """Cold start at `start` C through the logic's own sequence, then the ramp of profile().
-    fast=False clocks the logic's Python reference through the whole run, for checking the kernel.
-    mend, offset and gear_cycles are the kernel's experimental band change in track (see _track),
-    which the logic's reference does not have."""
-    if mend and not fast:
-        raise ValueError("the band change in track exists in the kernel only")
+    fast=False clocks the logic's Python reference through the whole run, for checking the kernel."""
     if isinstance(found, (str, Path)):
         found = fitting.load(found)
     chosen = DriftingPlant(found, drift, ratio, coldstart.start_phase(phase), start)
@@ -468,7 +416,6 @@ def ramp(found, drift, ratio, start, turn, rate=RATE, phase=0, fast=True, dwell=
     marks, temps = np.array([0, 1], dtype=np.int64), np.array([start, start], dtype=float)
     stop = coldstart.RESET_CYCLES + coldstart.MOST_CYCLES
     losses, first, stretch = [], None, None
-    stats = np.zeros(5)
     was_locked = False
     cycle = 0
     while cycle < stop:
@@ -480,7 +427,7 @@ def ramp(found, drift, ratio, start, turn, rate=RATE, phase=0, fast=True, dwell=
                               reg_address=coldstart.CONTROL, reg_write_data=ratio if write else 0,
                               reg_write=int(write), rst_n=int(released >= 0))
         if outputs["state"] == steps.PARKED:
-            return _result(ratio, start, turn, rate, marks, first, stretch, losses, True, stats)
+            return _result(ratio, start, turn, rate, marks, first, stretch, losses, True)
         locked = released >= 0 and bool(outputs["locked"])
         whole = outputs["integral"] >> 16
 
@@ -512,28 +459,24 @@ def ramp(found, drift, ratio, start, turn, rate=RATE, phase=0, fast=True, dwell=
 
         # locked: the kernel runs until the rise that would lose lock, and hands its state back
         band = outputs["band"]
-        (cause, cycle, integral, accumulator, end_run, ones, lead, edge, phase_now, since, low, high, band,
-         gear_left) = _track(
+        cause, cycle, integral, accumulator, end_run, ones, lead, edge, phase_now, since, low, high = _track(
             cycle, stop, marks, temps, chosen.ends, chosen.drift.low, chosen.drift.high, chosen.low_reference,
-            chosen.high_reference, chosen.base, chosen.position, chosen.base_banks, band, thresholds,
+            chosen.high_reference, chosen.base[band], chosen.position, chosen.base_banks[band], band, thresholds,
             ratio, outputs["loop_kp"], outputs["loop_ki"], logic.integral, logic.accumulator,
-            logic.detector.end_run, sample["ones"], sample["tau"] > 0, chosen._edge, chosen._phase, chosen._since,
-            mend, float(offset), int(gear_cycles), 0, stats)
-        logic.control.band = int(band)
+            logic.detector.end_run, sample["ones"], sample["tau"] > 0, chosen._edge, chosen._phase, chosen._since)
         if not losses:
             stretch = [min(stretch[0], int(low)), max(stretch[1], int(high))]
         logic.integral, logic.accumulator, logic.detector.end_run = int(integral), int(accumulator), int(end_run)
         chosen._edge, chosen._phase, chosen._since, chosen.cycles = int(edge), float(phase_now), float(since), cycle
         sample = {"q": (1 << int(ones)) - 1, "lead": int(lead), "count_gray": chosen.count_gray(),
                   "ones": int(ones), "tau": 1.0 if lead else -1.0}
-    return _result(ratio, start, turn, rate, marks, first, stretch, losses, False, stats)
+    return _result(ratio, start, turn, rate, marks, first, stretch, losses, False)
 
 
-def _result(ratio, start, turn, rate, marks, first, stretch, losses, parked, stats):
+def _result(ratio, start, turn, rate, marks, first, stretch, losses, parked):
     lock_cycles, band, word = first if first is not None else (None, None, None)
     low, high = stretch if stretch is not None else (None, None)
-    return Ramp(ratio, start, turn, rate, int(marks[-1]), lock_cycles, band, word, low, high, tuple(losses), parked,
-                int(stats[0]), int(stats[1]), int(stats[2]), float(stats[3]))
+    return Ramp(ratio, start, turn, rate, int(marks[-1]), lock_cycles, band, word, low, high, tuple(losses), parked)
 
 
 # By hand
@@ -545,10 +488,6 @@ def describe(result):
         return line + ("parked before lock" if result.parked else "no lock at the start temperature")
     line += (f"locked in band {result.band} at word {result.word}, word {result.word_low} to {result.word_high} "
              "while first locked; ")
-    if result.changes:
-        line += (f"{result.changes} band change{'s' if result.changes > 1 else ''} of up to "
-                 f"{result.largest_step:.1f} codes, |e| up to {result.peak_error} after them, "
-                 f"end codes up to {result.end_run} in a row; ")
     if result.held:
         return line + "lock held"
     for number, loss in enumerate(result.losses):
@@ -577,10 +516,6 @@ def main(arguments=None):
     sweep.add_argument("drift")
     sweep.add_argument("--rate", type=float, default=RATE)
     sweep.add_argument("--ratios", type=int, nargs="+", default=list(range(12, 25)))
-    sweep.add_argument("--band-change", action="store_true",
-                       help="experimental: change band in track with the exact step plus --step-offset")
-    sweep.add_argument("--step-offset", type=float, default=0.0)
-    sweep.add_argument("--pull-in", type=int, default=0, help="cycles at acquire's gear after each change")
     options = parser.parse_args(arguments)
 
     if options.command == "collect":
@@ -595,13 +530,9 @@ def main(arguments=None):
     drift = load(options.drift)
     print(f"# fit {found.corner} at {found.temp:g} C, drift {drift.corner} at {drift.vdd:g} V and "
           f"R x{drift.res_scale:g}, {options.rate:g} C per ms")
-    if options.band_change:
-        print(f"# band change in track, step exact {options.step_offset:+g} codes, {options.pull_in} cycles in gear")
     for start, turn in ((COLD, HOT), (HOT, COLD)):
         for ratio in options.ratios:
-            result = ramp(found, drift, ratio, start, turn, rate=options.rate, mend=options.band_change,
-                          offset=options.step_offset, gear_cycles=options.pull_in)
-            print(describe(result), flush=True)
+            print(describe(ramp(found, drift, ratio, start, turn, rate=options.rate)), flush=True)
     return 0
 
 

@@ -142,18 +142,6 @@ def test_loss_at_the_end_zone_and_relock(linear, folder):
     assert first.temp == pytest.approx(expected, abs=1.0)
 
 
-def test_band_change_takes_the_exact_step(linear, folder):
-    # at word 20 of band 0 the same frequency is at 1.2 * (20 - 512) + 400 codes from mid code in band 1
-    result = ramp.ramp(linear, drift(folder, 1.4), 24, ramp.COLD, ramp.HOT, rate=100.0, mend=True)
-    assert result.held and result.changes == 1 and result.word_high < 1003
-    assert result.largest_step == pytest.approx(512 - 190.4 - 20, abs=1.5)
-    assert result.peak_error <= 1
-    early = ramp.ramp(linear, drift(folder, 1.4), 24, ramp.COLD, ramp.HOT, rate=100.0, mend=True, offset=-12.0)
-    assert not early.held and early.losses[0].cause == ramp.CAUSES[ramp.ERROR_AT_END]
-    with pytest.raises(ValueError):
-        ramp.ramp(linear, drift(folder, 1.4), 24, ramp.COLD, ramp.HOT, rate=100.0, mend=True, fast=False)
-
-
 def edge_fit(folder, linear):
     """The linear set with band 0 flattened so that 6 GHz rests at word 42, near the low end zone."""
     record = json.loads(Path(linear.path).read_text())
