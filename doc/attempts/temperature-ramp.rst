@@ -15,7 +15,9 @@ The result is that lock is lost. At tt and ff_cold the ring drifts by 22 to 28% 
 at tt and at N = 18, 22 and 24 at ff_cold, and lost it at every other ratio. Locked hot and
 cooled, it lost lock at every ratio at both corners. Every loss was the integral word reaching
 its end zone, and the logic's own sequence locked again on another band 4.3 to 6.3 µs later,
-so the converter's clock is interrupted for that long at each loss.
+so the converter's clock is interrupted for that long at each loss. A band change in track, tried
+in the ramp model, holds lock at every ratio when the integral word takes the exact band step,
+but no measurement in the logic gives the step closely enough, so it is not built.
 
 Method
 ------
@@ -369,6 +371,139 @@ as built, that means a drift under about 10% from -40 to 125 °C, where the ring
 now. R8's own target, within 8% either way of 25 °C, allows about 17% over the range, which is
 more than a loop locked hot can absorb at every ratio. That is a change to the bias and the ring,
 and it is not attempted here.
+
+Band change in track, in the ramp model
+---------------------------------------
+
+Before building the first mend in the logic we tried it in the ramp model, to learn how well the
+band step must be known in the ramp itself. In track, when the integral word enters an end zone
+(20 and below, or 1003 and above), the band moves by one towards the side that brings the word
+back to mid code, so a low word goes to the next slower band. In the same edge the integral
+register takes the word that runs the new band at the frequency of the old one. ``locked`` stays
+asserted and lock detection keeps counting end codes as before. The model read that word exactly
+from its own scaled tables at the temperature of the change, which the logic cannot do, and then
+added a fixed error of E codes to it. Optionally the loop then ran 256 cycles at acquire's gear
+(Kp ×4, Ki ×16 on the trimmed codes) before going back to its track gains. The change lived in
+the ramp model's kernel alone, at e8230a1 (``python3 -m hakea.ramp run FIT DRIFT --band-change
+--step-offset E --pull-in 256``), and was taken out again in the next commit. The logic's Python
+reference and the RTL were not changed.
+
+Every run below was made by hand at e8230a1 on 2026-12-23, on the fitted sets and drift readings
+of SPICE tree 15b39d5, at every ratio N = 12 to 24 in both directions, so 26 runs a corner. A run
+holds when ``locked`` stayed asserted from the first lock to its end. The largest \|e\| is the
+TDC's largest error after the first change over the runs that held, where 8 is its end code.
+
+.. list-table:: Runs that held lock, of 26 a corner, and the largest \|e\| after a change
+   :header-rows: 1
+   :widths: 22 14 12 12 12 12
+
+   * - Step
+     - Pull-in
+     - tt held
+     - tt \|e\|
+     - ff_cold held
+     - ff_cold \|e\|
+   * - no band change
+     - none
+     - 6
+     - no change
+     - 3
+     - no change
+   * - exact
+     - none
+     - 26
+     - 1
+     - 26
+     - 1
+   * - 1 code high or low
+     - none
+     - 26, 26
+     - 4
+     - 26, 26
+     - 4
+   * - 2 codes high, low
+     - none
+     - 26, 26
+     - 7
+     - 23, 20
+     - 8
+   * - 3 codes high, low
+     - none
+     - 17, 15
+     - 8
+     - 4, 3
+     - 8
+   * - 4 codes high or low
+     - 256 cycles
+     - 26, 26
+     - 4
+     - 26, 26
+     - 5
+   * - 8 codes high or low
+     - 256 cycles
+     - 26, 26
+     - 7
+     - 26, 26
+     - 8
+   * - 12 codes high or low
+     - 256 cycles
+     - 26, 26
+     - 8
+     - 26, 26
+     - 8
+   * - 16 codes high, low
+     - 256 cycles
+     - 22, 23
+     - 8
+     - 23, 22
+     - 8
+
+With the exact step, lock held at every ratio in both directions at both corners. The runs
+without a band change are the nine that held before, and their lines are the same as without
+the change. The others
+changed band once, and a run locked hot could change twice, down a band on the way out and back
+again on the way home. The largest step of a run was 166 to 445 codes at tt and 109 to 327 codes
+at ff_cold, and the TDC never read more than 1 after it. With the step 2 codes off, the TDC
+reached its end code at ff_cold and sat there for 16 cycles in a row in 3 runs (high) and 6 runs
+(low), which lock detection declares as a loss. A pull-in at acquire's gear widens the margin to 4 codes with the TDC well
+inside its range. At 8 codes it touched its end code for one cycle at ff_cold, and at 12 codes it
+stayed there for up to 11 cycles in a row, so the margin there is nearly used up. The pull-in
+widens the loop's bandwidth about four times for about 1 µs after each change.
+
+The ring's settling after the band change is not modelled. The osc bench gives at most 0.36% of
+a band change left one reference cycle after it (ring_step_settle, sign-off run of ae107f1 on
+SPICE tree 3a73f75), which for these steps is 0.4 to 1.6 codes for about one cycle, so it would
+use part of the margin once at each change.
+
+So the step must be known to 1 code at the loop's own gains, or to about 4 codes with the
+pull-in, at the word and temperature of the change. We found no measurement in the logic that
+reaches either, for these reasons.
+
+- **Band search's counts.** One count of the 64-cycle window is 0.26% of the frequency at N = 24
+  and 0.52% at N = 12. Near the low end zone the ring moves 0.052 to 0.060% a code, and near the
+  high end 0.028 to 0.029%, so one count is 9 to 18 codes near word 20 and 4.5 to 10 codes near
+  word 1003, more than the pull-in allows. Band search also counts only at mid code and only the
+  two bands that bracket the target.
+- **Curvature of the tuning curve.** At -40 °C the step from a band at word 20 is 50 to 156
+  codes smaller than at mid code, so a step known at mid code or at the lock word does not carry
+  to the end zone.
+- **Temperature.** At word 20 the step from one band to the next moves by up to 23 codes between
+  -40 and 125 °C (band 0 at ff_cold; 0.5 to 15 codes in the other bands, mostly alternating in
+  sign from band to band), because the osc bench reads a different drift in each band. Even a step
+  measured exactly at the lock temperature would miss by more than the pull-in allows at the
+  other end.
+- **The trim.** It sees only the lock band, near its lock word.
+- **At the change itself.** The new band can only be measured while the ring runs on it, and
+  then any part of the step not known beforehand is already a frequency error for the loop to
+  absorb, which is what the table above measures. A word 25 codes off moves the TDC by about
+  4.5 codes in one cycle, so even a one-cycle reading of the new band's slope needs a first
+  guess that none of the above gives.
+
+The mend is therefore not built. Holding lock this way needs a reading of the new band at the
+word and temperature of the change before the switch, which the ring cannot give while it clocks
+the converter on the old band. Measuring every neighbour during the cold start would need a
+frequency lock and an acquisition on each, about 2.7 µs apiece by the architecture's budget,
+against the specification's 10 µs for the whole cold start.
 
 ss_hot has no drift data yet. It needs the two osc runs at its own supply and resistors (0.665 V,
 R ×1.2) and then the same model run.

@@ -14,8 +14,14 @@ about half a band step of mid code. A loop locked at 125 °C has as little as 9.
 before its word reaches lock detection's top end zone, and one locked at -40 °C as little as
 18.2% of speed-up before the bottom one.
 
-**Fix.** None yet. The design review names a band change while tracking, with the integral word
-moved by the measured band step in the same edge, or a bias whose drift at fixed codes stays
-under about 10% over the range. The model shows that the first needs the step to within 1 or 2
-integral codes to keep the TDC off its end code. The figures and what each mend would take are
-in the attempts record Lock through a temperature ramp. Open.
+**Fix.** None yet. We tried the band change in track in the ramp model (by hand at e8230a1 on
+2026-12-23, on the fitted sets and drift readings of SPICE tree 15b39d5). With the integral word
+taken exactly to the new band's word for the same frequency, lock held at every ratio in both
+directions at tt and ff_cold, with the TDC at 1 or less. With the step 2 codes off, 9 of 52 runs
+at ff_cold lost lock, and with a pull-in of 256 cycles at acquire's gear after the change the
+step may be about 4 codes off. No measurement in the logic gives the step that closely at the
+word and temperature of the change. One count of band search is 4.5 to 18 codes, the step at the
+end zone is 50 to 156 codes smaller than at mid code, and at the same word it moves by up to 23
+codes between -40 and 125 °C. The other mend, a bias whose drift at fixed codes stays under about
+10% over the range, is not attempted. The figures are in the attempts record Lock through a
+temperature ramp. Open.
