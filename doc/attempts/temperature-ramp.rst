@@ -459,21 +459,22 @@ TDC's largest error after the first change over the runs that held, where 8 is i
      - 8
 
 With the exact step, lock held at every ratio in both directions at both corners. The runs
-without a band change are the nine that held before, and their lines are the same as without
-the change. The others
-changed band once, and a run locked hot could change twice, down a band on the way out and back
-again on the way home. The largest step of a run was 166 to 445 codes at tt and 109 to 327 codes
-at ff_cold, and the TDC never read more than 1 after it. With the step 2 codes off, the TDC
-reached its end code at ff_cold and sat there for 16 cycles in a row in 3 runs (high) and 6 runs
-(low), which lock detection declares as a loss. A pull-in at acquire's gear widens the margin to 4 codes with the TDC well
-inside its range. At 8 codes it touched its end code for one cycle at ff_cold, and at 12 codes it
-stayed there for up to 11 cycles in a row, so the margin there is nearly used up. The pull-in
-widens the loop's bandwidth about four times for about 1 µs after each change.
+without a band change are the nine that held before, and their lines are the same as without the
+change. The others changed band once, and a run locked hot could change twice, down a band on
+the way out and back again on the way home. The largest step of a run was 166 to 445 codes at tt
+and 109 to 327 codes at ff_cold, and the TDC never read more than 1 after it. With the step 2
+codes off, the TDC reached its end code at ff_cold and sat there for 16 cycles in a row in 3 runs
+(high) and 6 runs (low), which lock detection declares as a loss. A pull-in at acquire's gear
+widens the margin to 4 codes with the TDC well inside its range. At 8 codes it touched its end
+code for one cycle at ff_cold, and at 12 codes it stayed there for up to 11 cycles in a row, so
+the margin there is nearly used up. The pull-in widens the loop's bandwidth about four times for
+about 1 µs after each change.
 
-The ring's settling after the band change is not modelled. The osc bench gives at most 0.36% of
-a band change left one reference cycle after it (ring_step_settle, sign-off run of ae107f1 on
-SPICE tree 3a73f75), which for these steps is 0.4 to 1.6 codes for about one cycle, so it would
-use part of the margin once at each change.
+The ring's settling after the band change is not modelled. The osc bench's ring_step_settle
+figure, the largest distance left one reference cycle after a 32-code step, a 512-code step or a
+band change, is at most 0.36% of the step (sign-off runs of a3a16e9 and ae107f1 on SPICE tree
+3a73f75). For these band steps that is 0.4 to 1.6 codes for about one cycle, so it would use part
+of the margin once at each change.
 
 So the step must be known to 1 code at the loop's own gains, or to about 4 codes with the
 pull-in, at the word and temperature of the change. We found no measurement in the logic that
@@ -491,7 +492,7 @@ reaches either, for these reasons.
   -40 and 125 °C (band 0 at ff_cold; 0.5 to 15 codes in the other bands, mostly alternating in
   sign from band to band), because the osc bench reads a different drift in each band. Even a step
   measured exactly at the lock temperature would miss by more than the pull-in allows at the
-  other end.
+  other end in most bands.
 - **The trim.** It sees only the lock band, near its lock word.
 - **At the change itself.** The new band can only be measured while the ring runs on it, and
   then any part of the step not known beforehand is already a frequency error for the loop to
