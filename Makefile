@@ -66,6 +66,7 @@ model-speed:
 temperature-ramp:
 	$(PYTHON) -m hakea.ramp run tests/cases/fit_tt.json tests/cases/drift_tt.json
 	$(PYTHON) -m hakea.ramp run tests/cases/fit_ff_cold.json tests/cases/drift_ff_cold.json
+	$(PYTHON) -m hakea.ramp run tests/cases/fit_ss_hot.json tests/cases/drift_ss_hot.json
 
 osc tdc tdc_ends divider bias idac model gain:
 	$(SIM) $@ --corner $(CORNER) --out build/$@
