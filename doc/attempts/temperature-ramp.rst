@@ -10,14 +10,15 @@ design review asks for in R8 and M11: every ratio N = 12 to 24 at f_ref = 250 MH
 °C, heated to 125 °C and cooled back, and locked at 125 °C, cooled to -40 °C and heated back,
 with the ring's drift at fixed codes taken from the osc bench at both temperature ends.
 
-The result is that lock is lost. At tt and ff_cold the ring drifts by 22 to 28% from -40 to 125
+The result is that lock is lost. At every corner the ring drifts by 22 to 28% from -40 to 125
 °C at fixed codes. Locked cold and heated, the loop held lock at N = 12, 15, 17, 19, 22 and 23
-at tt and at N = 18, 22 and 24 at ff_cold, and lost it at every other ratio. Locked hot and
-cooled, it lost lock at every ratio at both corners. Every loss was the integral word reaching
-its end zone, and the logic's own sequence locked again on another band 4.3 to 6.3 µs later,
-so the converter's clock is interrupted for that long at each loss. A band change in track, tried
-in the ramp model, holds lock at every ratio when the integral word takes the exact band step,
-but no measurement in the logic gives the step closely enough, so it is not built.
+at tt, at N = 18, 22 and 24 at ff_cold and at N = 12, 14, 16, 19, 20, 23 and 24 at ss_hot, and
+lost it at every other ratio. Locked hot and cooled, it lost lock at every ratio at all three
+corners. Every loss was the integral word reaching its end zone, and the logic's own sequence
+locked again on another band 4.3 to 6.3 µs later, so the converter's clock is interrupted for
+that long at each loss. A band change in track, tried in the ramp model at tt and ff_cold, holds
+lock at every ratio when the integral word takes the exact band step, but no measurement in the
+logic gives the step closely enough, so it is not built.
 
 Method
 ------
@@ -61,21 +62,34 @@ are kept in ``tests/cases/drift_CORNER.json``, written by ``python3 -m hakea.ram
      - 15b39d5
      - 2026-12-23
      - 246 s
+   * - ss_hot
+     - 0.665 V, R ×1.2, -40 °C
+     - 9caa0d9
+     - 15b39d5
+     - 2026-12-23
+     - 217 s
+   * - ss_hot
+     - 0.665 V, R ×1.2, 125 °C
+     - 9caa0d9
+     - 15b39d5
+     - 2026-12-23
+     - 215 s
 
-From -40 to 125 °C the ring runs faster at fixed codes by 23.7 to 28.5% at tt and by 22.2 to
-27.2% at ff_cold, the least in band 0 at code 1023. Taken linearly in temperature, the tt figures
-are -8.5 to -10.1% at -40 °C and +13.1 to +15.5% at 125 °C against 25 °C. ss_hot was not run,
-so it has no drift data and no ramp result.
+From -40 to 125 °C the ring runs faster at fixed codes by 23.7 to 28.5% at tt, by 22.2 to
+27.2% at ff_cold and by 22.9 to 28.1% at ss_hot, the least in band 0 at code 1023 at every
+corner. Taken linearly in temperature, the tt figures against 25 °C are -8.5 to -10.1% at -40
+°C and +13.1 to +15.5% at 125 °C.
 
 **Plant.** The ramp starts from the model bench's fitted set of the same corner
-(``tests/cases/fit_tt.json`` at 25 °C, ``fit_ff_cold.json`` at -40 °C). ``hakea.ramp`` scales
-every band's table to the temperature of each reference cycle. At codes 0 and 1023 the scale is
-the osc bench's frequency at that temperature over its frequency at the fit's own temperature,
-each taken linearly in temperature between the two readings. Between those codes the scale is
-interpolated linearly in the integral DAC's nominal current, and the proportional banks take the
-scale of mid code. The two benches agree where they overlap. At tt the fitted tables lie 1.0 to
-1.5% below the osc readings interpolated to 25 °C at code 0, and within 0.3% at code 1023. At
-ff_cold, at -40 °C, they agree within 0.16% at both codes.
+(``tests/cases/fit_tt.json`` at 25 °C, ``fit_ff_cold.json`` at -40 °C, ``fit_ss_hot.json`` at 125
+°C). ``hakea.ramp`` scales every band's table to the temperature of each reference cycle. At codes
+0 and 1023 the scale is the osc bench's frequency at that temperature over its frequency at the
+fit's own temperature, each taken linearly in temperature between the two readings. Between those
+codes the scale is interpolated linearly in the integral DAC's nominal current, and the
+proportional banks take the scale of mid code. The two benches agree where they overlap. At tt the
+fitted tables lie 1.0 to 1.5% below the osc readings interpolated to 25 °C at code 0, and within
+0.3% at code 1023. At ff_cold, at -40 °C, they agree within 0.16% at both codes, and at ss_hot, at
+125 °C, within 0.54% at code 0 and 0.08% at code 1023.
 
 **Sequence.** Each run starts from power-up at one temperature end and locks through the logic's
 own sequence (band search, frequency lock, acquire, trim, track), clocked in its bit-exact Python
@@ -96,7 +110,7 @@ the reference run alone, through a loss and relock and through a loss that ends 
 requires identical results.
 
 To reproduce a table, run ``python3 -m hakea.ramp run tests/cases/fit_tt.json
-tests/cases/drift_tt.json`` (``make temperature-ramp`` runs both corners).
+tests/cases/drift_tt.json`` (``make temperature-ramp`` runs all three corners).
 
 Results
 -------
@@ -107,7 +121,8 @@ cooled), and the temperature of the first loss, which always fell on the way out
 return" marks a run that lost lock a second time on the way back, on its new band. A run that
 held lock kept ``locked`` asserted from the first lock to its end. The model runs were made
 by hand at 434cfc5 (``make temperature-ramp``) on 2026-12-23, on the fitted sets and drift
-readings of SPICE tree 15b39d5.
+readings of SPICE tree 15b39d5. The ss_hot runs were made the same way at abaed37 on 2026-12-23,
+on SPICE tree 15b39d5, where the tt and ff_cold lines came out unchanged.
 
 .. list-table:: tt (0.700 V, R ×1.0), fitted at 25 °C
    :header-rows: 2
@@ -329,16 +344,128 @@ readings of SPICE tree 15b39d5.
      - 1003
      - 9 °C
 
-Heated from -40 °C, the first loss fell between 74 and 117 °C at tt and between 74 and 124 °C at
-ff_cold, always at word 20. Cooled from 125 °C, it fell between -16 and 50 °C at tt and between
--40 and 40 °C at ff_cold, always at word 1003. No run parked. Each relock took 1,073 to 1,580
-reference cycles and landed 1 to 4 bands away.
+.. list-table:: ss_hot (0.665 V, R ×1.2), fitted at 125 °C
+   :header-rows: 2
+   :widths: 6 12 10 22 12 10 22
+
+   * - N
+     - Locked at -40 °C, heated
+     -
+     -
+     - Locked at 125 °C, cooled
+     -
+     -
+   * -
+     - Band, word
+     - Lowest word
+     - First loss
+     - Band, word
+     - Highest word
+     - First loss
+   * - 12
+     - 4, 601
+     - 93
+     - held
+     - 6, 562
+     - 1003
+     - 24 °C
+   * - 13
+     - 3, 456
+     - 20
+     - 119 °C, and again on return
+     - 5, 492
+     - 1003
+     - 6 °C
+   * - 14
+     - 3, 654
+     - 129
+     - held
+     - 4, 389
+     - 1003
+     - -23 °C
+   * - 15
+     - 2, 443
+     - 20
+     - 113 °C, and again on return
+     - 4, 558
+     - 1003
+     - 23 °C
+   * - 16
+     - 2, 608
+     - 100
+     - held
+     - 3, 394
+     - 1003
+     - -22 °C
+   * - 17
+     - 1, 320
+     - 20
+     - 74 °C
+     - 3, 542
+     - 1003
+     - 19 °C
+   * - 18
+     - 1, 451
+     - 20
+     - 118 °C, and again on return
+     - 3, 705
+     - 1003
+     - 59 °C
+   * - 19
+     - 1, 593
+     - 95
+     - held
+     - 2, 445
+     - 1003
+     - -8 °C
+   * - 20
+     - 1, 744
+     - 186
+     - held
+     - 2, 577
+     - 1003
+     - 27 °C
+   * - 21
+     - 0, 324
+     - 20
+     - 78 °C
+     - 2, 719
+     - 1003
+     - 62 °C
+   * - 22
+     - 0, 432
+     - 20
+     - 115 °C, and again on return
+     - 1, 386
+     - 1003
+     - -26 °C, and again on return
+   * - 23
+     - 0, 545
+     - 75
+     - held
+     - 1, 494
+     - 1003
+     - 4 °C
+   * - 24
+     - 0, 667
+     - 151
+     - held
+     - 1, 613
+     - 1003
+     - 35 °C
+
+Heated from -40 °C, the first loss fell between 74 and 117 °C at tt, between 74 and 124 °C at
+ff_cold and between 74 and 119 °C at ss_hot, always at word 20. Cooled from 125 °C, it fell
+between -16 and 50 °C at tt, between -40 and 40 °C at ff_cold and between -26 and 62 °C at
+ss_hot, always at word 1003. No run parked. Each relock took 1,073 to 1,580 reference cycles
+and landed 1 to 4 bands away.
 
 How much drift a lock can absorb depends on where band search left its word. From the scaled
 tables at the lock temperature, a loop locked at -40 °C can take a speed-up of at least 18.8% at
-tt and 18.2% at ff_cold before its word reaches the low end zone (both at N = 20), and one locked
-at 125 °C a slow-down of at least 9.9% at tt (N = 22) and 10.8% at ff_cold (N = 23). The measured
-drift exceeds both in every band, so the ratios with the least margin lose lock.
+tt and 18.2% at ff_cold (both at N = 20) and 18.0% at ss_hot (N = 17) before its word reaches the
+low end zone, and one locked at 125 °C a slow-down of at least 9.9% at tt (N = 22), 10.8% at
+ff_cold (N = 23) and 7.9% at ss_hot (N = 21). The measured drift exceeds both in every band, so
+the ratios with the least margin lose lock.
 
 Mend
 ----
@@ -366,11 +493,11 @@ need a frequency count on it, which the loop cannot make without leaving lock. E
 needs new states in the sequencer and loop filter, new cases in the logic bench (a band change in
 each direction at every corner), and this ramp rerun with the change in the logic's reference.
 
-The second is a bias whose drift at fixed codes stays inside the margin above. With band search
-as built, that means a drift under about 10% from -40 to 125 °C, where the ring drifts 22 to 28%
-now. R8's own target, within 8% either way of 25 °C, allows about 17% over the range, which is
-more than a loop locked hot can absorb at every ratio. That is a change to the bias and the ring,
-and it is not attempted here.
+The second is a bias whose drift at fixed codes stays inside the margin above. With band search as
+built, that means a drift under about 8% from -40 to 125 °C, the margin of a loop locked hot at
+ss_hot, where the ring drifts 22 to 28% now. R8's own target, within 8% either way of 25 °C, allows
+about 17% over the range, which is more than a loop locked hot can absorb at every ratio. That is a
+change to the bias and the ring, and it is not attempted here.
 
 Band change in track, in the ramp model
 ---------------------------------------
@@ -386,7 +513,8 @@ added a fixed error of E codes to it. Optionally the loop then ran 256 cycles at
 (Kp ×4, Ki ×16 on the trimmed codes) before going back to its track gains. The change lived in
 the ramp model's kernel alone, at e8230a1 (``python3 -m hakea.ramp run FIT DRIFT --band-change
 --step-offset E --pull-in 256``), and was taken out again in the next commit. The logic's Python
-reference and the RTL were not changed.
+reference and the RTL were not changed. ss_hot had no drift readings then, so the change was tried
+at tt and ff_cold alone.
 
 Every run below was made by hand at e8230a1 on 2026-12-23, on the fitted sets and drift readings
 of SPICE tree 15b39d5, at every ratio N = 12 to 24 in both directions, so 26 runs a corner. A run
@@ -505,6 +633,3 @@ word and temperature of the change before the switch, which the ring cannot give
 the converter on the old band. Measuring every neighbour during the cold start would need a
 frequency lock and an acquisition on each, about 2.7 µs apiece by the architecture's budget,
 against the specification's 10 µs for the whole cold start.
-
-ss_hot has no drift data yet. It needs the two osc runs at its own supply and resistors (0.665 V,
-R ×1.2) and then the same model run.
