@@ -431,9 +431,14 @@ fix comes with a later part say which part they wait for.
      - Locked cold and then heated, the loop can run out of integral range: band 3 at tt spans
        4.61 to 6.97 GHz at -40 °C and 5.46 to 8.25 GHz at 125 °C.
      - Not mended. The model run through a -40 to 125 °C ramp and back at every ratio, with the
-       ring's drift at fixed codes from the osc bench's temperature ends (22 to 28% at tt and
-       ff_cold), loses lock at most ratios and relocks on another band (failure note 68).
-     - ``python3 -m hakea.ramp run``, by hand at 434cfc5 on the fitted sets of SPICE tree 15b39d5
+       ring's drift at fixed codes from the osc bench's temperature ends (22 to 28% at every
+       corner), loses lock at most ratios and relocks on another band (failure note 68). A band
+       change in track that re-presets the integral word held lock at every ratio in the ramp
+       model with the exact band step, but needs the step to about 1 code (4 codes with a short
+       pull-in), and nothing the logic measures gives it that closely, so it was not built. A
+       bias whose drift at fixed codes stays under about 8% over the range was not tried.
+     - ``python3 -m hakea.ramp run``, by hand at 434cfc5 (tt, ff_cold) and abaed37 (ss_hot) on the
+       fitted sets of SPICE tree 15b39d5, and the band change at e8230a1
        (``doc/attempts/temperature-ramp.rst``).
        Listed as ``temperature_ramp`` in ``signoff/pending``.
    * - M12
