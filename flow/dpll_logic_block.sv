@@ -21,7 +21,7 @@ module dpll_logic_block (
   output logic        cal_fail
 );
 
-  logic [11:0] count_gray;
+  logic [3:0]  count_gray;
 
   prescaler_counter counter (
     .clock      (prescaler_clock),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from hakea import fit as fitting
 from hakea import model
-from hakea.logic.count import COUNT_MASK, gray
+from hakea.logic.count import COUNT_MASK, prescaler_gray
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -256,5 +256,5 @@ class Plant:
         # prescaler count at REF rise k+1
         count = self._edge * self._pulses + bisect.bisect_right(self._prescaler, self._phase)
         count %= COUNT_MODULUS
-        return {"q": q, "lead": 1 if tau > 0 else 0, "count_gray": gray(count), "count": count,
+        return {"q": q, "lead": 1 if tau > 0 else 0, "count_gray": prescaler_gray(count), "count": count,
                 "tau": tau, "ones": ones, "edge": edge, "frequency": frequency}

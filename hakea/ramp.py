@@ -17,7 +17,7 @@ import numpy as np
 from hakea import coldstart
 from hakea import fit as fitting
 from hakea.logic import sequencer as steps
-from hakea.logic.count import gray
+from hakea.logic.count import prescaler_gray
 from hakea.logic.lock_detect import END_CODE, LOSS_CYCLES, WORD_HIGH, WORD_LOW
 from hakea.logic.top import DpllLogic
 from hakea.loopmath import loop_core, tdc_decode
@@ -347,7 +347,8 @@ class DriftingPlant(Plant):
             self._stale = False
 
     def count_gray(self):
-        return gray((self._edge * self._pulses + bisect.bisect_right(self._prescaler, self._phase)) % COUNT_MODULUS)
+        count = self._edge * self._pulses + bisect.bisect_right(self._prescaler, self._phase)
+        return prescaler_gray(count % COUNT_MODULUS)
 
 
 # The ramp

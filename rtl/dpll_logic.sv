@@ -12,7 +12,7 @@ module dpll_logic (
   input  logic        rst_n,
   input  logic [15:0] q,
   input  logic        lead,
-  input  logic [11:0] count_gray,
+  input  logic [3:0]  count_gray,
   input  logic [4:0]  reg_address,
   input  logic [15:0] reg_write_data,
   input  logic        reg_write,
@@ -108,6 +108,7 @@ module dpll_logic (
   logic [9:0]        word;
   logic [25:0]       integral;
   logic signed [4:0] error;
+  logic [16:0]       error_select;
   logic              lock_found;
   logic              next_lock_found;
   logic              lost;
@@ -261,6 +262,7 @@ module dpll_logic (
     .rst_n       (trim_rst_n),
     .start       (trim_start),
     .error       (error),
+    .select      (error_select),
     .word0       (preset_word),
     .fraction0   (preset_fraction),
     .busy        (trim_busy),
@@ -307,7 +309,8 @@ module dpll_logic (
     .next_p          (next_core_p),
     .word            (word),
     .integral        (integral),
-    .error           (error)
+    .error           (error),
+    .select          (error_select)
   );
 
   lock_detect detector (

@@ -6,11 +6,14 @@
 // too fast, and the two are kept equal unless a drift leaves no equal pair that works. The drift
 // the integral ramps show is taken out of the lock word for the proportional ramps. next_busy and
 // next_hold_p are the values that this edge registers, reset included, for dpll_logic's p register.
+// The error arrives half a period before the edge, so what it decides is computed for each of its
+// 17 codes from the registers and picked by `select`, the same code one-hot (select[k] for k - 8).
 module gain_trim (
   input  logic              clock,
   input  logic              rst_n,
   input  logic              start,
   input  logic signed [4:0] error,
+  input  logic [16:0]       select,
   input  logic [9:0]        word0,
   input  logic [15:0]       fraction0,
   output logic              busy,
@@ -36,6 +39,13 @@ module gain_trim (
   localparam logic [1:0] NOWHERE = 2'd0;
   localparam logic [1:0] TOP     = 2'd1;
   localparam logic [1:0] BOTTOM  = 2'd2;
+
+  // what the next state does to a step
+  localparam logic [2:0] KEPT    = 3'd0;
+  localparam logic [2:0] FIRST   = 3'd1;
+  localparam logic [2:0] HALVED  = 3'd2;
+  localparam logic [2:0] DOUBLED = 3'd3;
+  localparam logic [2:0] BEGUN   = 3'd4;
 
   // how far a step may still grow: freely, only when the phase crawls, or not at all
   localparam logic [1:0] FREE      = 2'd0;
@@ -109,6 +119,7 @@ module gain_trim (
   logic [9:0]         word_next;
   logic [15:0]        fraction_next, dither_next;
   logic [10:0]        limit_next, step_faster_next, step_slower_next;
+  logic [2:0]         faster_change, slower_change;
   logic [1:0]         cap_faster_next, cap_slower_next;
   logic               valid_faster_next, valid_slower_next;
   logic [6:0]         count_faster_next, count_slower_next;
@@ -194,7 +205,6 @@ module gain_trim (
   logic signed [21:0] count_sum_six;
   logic [13:0]        count_square;
   logic [20:0]        count_cube;
-  logic signed [11:0] count_error;
 
   assign sum_ke_twelve = $signed({sum_ke, 3'b000}) + $signed({sum_ke[16], sum_ke, 2'b00});
   assign count_less    = $signed({1'b0, count}) - 8'sd1;
@@ -208,20 +218,13 @@ module gain_trim (
   assign numerator_magnitude = numerator_negative ? 22'(-numerator) : 22'(numerator);
   assign slope_dividend = {numerator_magnitude[20:0], denominator};
   assign slope_divisor  = {2'b00, denominator, 1'b0};
-  assign count_error    = $signed({1'b0, count}) * error;
 
-  // where the phase is, and how far it moved in the first FLAT_CYCLES of a move
-  logic [1:0]        side;
-  logic              error_negative;
-  logic signed [5:0] travel_signed;
-  logic [5:0]        travel;
-  logic [10:0]       pair_product;
-  logic              flat, grow, follow;
+  // where the phase is
+  logic [1:0] side;
+  logic       error_negative;
 
-  assign side           = (error >= 5'sd8) ? TOP : (error <= -5'sd8) ? BOTTOM : NOWHERE;
-  assign error_negative = error[4];
-  assign travel_signed  = $signed({error[4], error}) - $signed({start_code[4], start_code});
-  assign travel         = travel_signed[5] ? 6'(-travel_signed) : 6'(travel_signed);
+  assign side           = select[16] ? TOP : select[0] ? BOTTOM : NOWHERE;
+  assign error_negative = |select[7:0];
 
   // the move under way, and the other direction
   logic [10:0] step, other, step_least;
@@ -246,10 +249,47 @@ module gain_trim (
   assign faster_halved  = {1'b0, step_faster[10:1]} + {10'd0, proportional && step_faster[1]};
   assign slower_halved  = {1'b0, step_slower[10:1]} + {10'd0, proportional && step_slower[1]};
 
-  assign pair_product = other_count * (4'(PAIR_CODES) - travel[3:0]);
-  assign flat   = other_valid ? (travel < 6'(PAIR_CODES) && pair_product > 11'(PAIR_PRODUCT))
-                              : travel < 6'(FLAT_CODES);
-  assign grow   = (cap == FREE && flat) || (cap == HELD && travel < 6'(CRAWL_CODES));
+  // How far each code is from the start code, whether the step would grow from there, and the
+  // ramp's sums with that code added
+  logic [16:0]        grows;
+  logic signed [10:0] sum_e_codes [17];
+  logic signed [16:0] sum_ke_codes [17];
+  logic signed [10:0] sum_e_added;
+  logic signed [16:0] sum_ke_added;
+  logic               grow, follow;
+
+  for (genvar code = 0; code < 17; code++) begin : codes
+    localparam logic signed [4:0] CODE = 5'(code - 8);
+
+    logic signed [5:0]  travel_signed;
+    logic [5:0]         travel;
+    logic [10:0]        pair_product;
+    logic               flat;
+    logic signed [11:0] count_error;
+
+    assign travel_signed = $signed({CODE[4], CODE}) - $signed({start_code[4], start_code});
+    assign travel        = travel_signed[5] ? 6'(-travel_signed) : 6'(travel_signed);
+    assign pair_product  = other_count * (4'(PAIR_CODES) - travel[3:0]);
+    assign flat          = other_valid ? (travel < 6'(PAIR_CODES) && pair_product > 11'(PAIR_PRODUCT))
+                                       : travel < 6'(FLAT_CODES);
+    assign grows[code]   = (cap == FREE && flat) || (cap == HELD && travel < 6'(CRAWL_CODES));
+
+    assign count_error        = $signed({1'b0, count}) * CODE;
+    assign sum_e_codes[code]  = sum_e + 11'(CODE);
+    assign sum_ke_codes[code] = sum_ke + 17'(count_error);
+  end
+
+  assign grow = |(select & grows);
+
+  always_comb begin
+    sum_e_added  = '0;
+    sum_ke_added = '0;
+    for (int code = 0; code < 17; code++) begin
+      sum_e_added  |= {11{select[code]}} & sum_e_codes[code];
+      sum_ke_added |= {17{select[code]}} & sum_ke_codes[code];
+    end
+  end
+
   assign follow = cap == FREE && other_cap == FREE && other < limit;
 
   // decision, on the saved result when the doubled steps crossed too fast. Both steps double
@@ -337,6 +377,8 @@ module gain_trim (
     limit_next          = limit;
     step_faster_next    = step_faster;
     step_slower_next    = step_slower;
+    faster_change       = KEPT;
+    slower_change       = KEPT;
     cap_faster_next     = cap_faster;
     cap_slower_next     = cap_slower;
     valid_faster_next   = valid_faster;
@@ -429,7 +471,9 @@ module gain_trim (
           proportional_next = 1'b0;
           saved_next        = 1'b0;
           step_faster_next  = INTEGRAL_STEP;
+          faster_change     = FIRST;
           step_slower_next  = INTEGRAL_STEP;
+          slower_change     = FIRST;
           cap_faster_next   = FREE;
           cap_slower_next   = FREE;
           valid_faster_next = 1'b0;
@@ -485,20 +529,24 @@ module gain_trim (
               moves_next  = '0;
               if (faster) begin
                 step_faster_next  = faster_halved;
+                faster_change     = HALVED;
                 cap_faster_next   = STEEP_CAP;
                 valid_faster_next = 1'b0;
               end else begin
                 step_slower_next  = slower_halved;
+                slower_change     = HALVED;
                 cap_slower_next   = STEEP_CAP;
                 valid_slower_next = 1'b0;
               end
               if (other >= step && other > step_least) begin
                 if (faster) begin
                   step_slower_next  = slower_halved;
+                  slower_change     = HALVED;
                   cap_slower_next   = (cap_slower == STEEP_CAP) ? STEEP_CAP : HELD;
                   valid_slower_next = 1'b0;
                 end else begin
                   step_faster_next  = faster_halved;
+                  faster_change     = HALVED;
                   cap_faster_next   = (cap_faster == STEEP_CAP) ? STEEP_CAP : HELD;
                   valid_faster_next = 1'b0;
                 end
@@ -516,8 +564,8 @@ module gain_trim (
             sum_e_next  = '0;
             sum_ke_next = '0;
           end else begin
-            sum_e_next  = sum_e + 11'(error);
-            sum_ke_next = sum_ke + 17'(count_error);
+            sum_e_next  = sum_e_added;
+            sum_ke_next = sum_ke_added;
             count_next  = count + 7'd1;
           end
           if (counter == 7'(SETTLE_CYCLES))
@@ -535,11 +583,13 @@ module gain_trim (
               move_restart   = 1'b1;
               if (faster || follow) begin
                 step_faster_next  = faster_doubled;
+                faster_change     = DOUBLED;
                 cap_faster_next   = FREE;
                 valid_faster_next = 1'b0;
               end
               if (!faster || follow) begin
                 step_slower_next  = slower_doubled;
+                slower_change     = DOUBLED;
                 cap_slower_next   = FREE;
                 valid_slower_next = 1'b0;
               end
@@ -568,7 +618,9 @@ module gain_trim (
           turned_next       = 1'b0;
           moves_next        = '0;
           step_faster_next  = faster_doubled;
+          faster_change     = DOUBLED;
           step_slower_next  = slower_doubled;
+          slower_change     = DOUBLED;
           cap_faster_next   = FREE;
           cap_slower_next   = FREE;
           valid_faster_next = 1'b0;
@@ -658,7 +710,9 @@ module gain_trim (
       proportional_next = 1'b1;
       limit_next        = PROPORTIONAL_LIMIT;
       step_faster_next  = begin_step;
+      faster_change     = BEGUN;
       step_slower_next  = begin_step;
+      slower_change     = BEGUN;
       cap_faster_next   = FREE;
       cap_slower_next   = FREE;
       valid_faster_next = 1'b0;
@@ -698,25 +752,73 @@ module gain_trim (
     end
   end
 
-  // DAC settings, from the next state, with the lock word's fraction dithered onto the whole code
-  logic               moving;
-  logic signed [11:0] offset;
-  logic [26:0]        target;
-  logic [16:0]        dither_total;
-  logic [10:0]        whole;
-  logic [10:0]        step_held;
+  // DAC settings, from the next state, with the lock word's fraction dithered onto the whole code.
+  // The offset that the next state holds is one of nine known before the error, so the dithered
+  // code is computed for each, and the change the next state makes to the step picks one. A step
+  // begun for the proportional DAC gives no offset here.
+  localparam int LANDINGS = 9;
 
-  assign moving       = state_next == MOVE;
-  assign offset       = (moving && !proportional_next) ? (faster_next ? $signed({1'b0, step_faster_next})
-                                                                      : -$signed({1'b0, step_slower_next}))
-                      : 12'sd0;
-  assign target       = {1'b0, word_next, fraction_next} + {offset, 15'd0};
-  assign dither_total = ((state == IDLE) ? 17'h08000 : {1'b0, dither}) + {1'b0, target[15:0]};
-  assign whole        = {1'b0, target[25:16]} + {10'd0, dither_total[16]};
-  assign step_held    = faster_next ? step_faster_next : step_slower_next;
+  logic                moving;
+  logic                offset_faster, offset_slower;
+  logic signed [11:0]  offsets [LANDINGS];
+  logic [LANDINGS-1:0] landing;
+  logic [15:0]         landed_dither [LANDINGS];
+  logic [9:0]          landed_word [LANDINGS];
+  logic [15:0]         dither_landed;
+  logic [9:0]          word_landed;
+  logic [10:0]         step_held;
 
-  assign dither_next    = (state_next == IDLE) ? dither : dither_total[15:0];
-  assign hold_word_next = (state_next == IDLE) ? word0 : whole[10] ? 10'd1023 : whole[9:0];
+  assign moving        = state_next == MOVE;
+  assign offset_faster = moving && !proportional_next && faster_next;
+  assign offset_slower = moving && !proportional_next && !faster_next;
+
+  assign offsets[0] = 12'sd0;
+  assign offsets[1] = $signed({1'b0, step_faster});
+  assign offsets[2] = $signed({1'b0, faster_halved});
+  assign offsets[3] = $signed({1'b0, faster_doubled});
+  assign offsets[4] = $signed({1'b0, INTEGRAL_STEP});
+  assign offsets[5] = -$signed({1'b0, step_slower});
+  assign offsets[6] = -$signed({1'b0, slower_halved});
+  assign offsets[7] = -$signed({1'b0, slower_doubled});
+  assign offsets[8] = -$signed({1'b0, INTEGRAL_STEP});
+
+  assign landing[0] = !offset_faster && !offset_slower;
+  assign landing[1] = offset_faster && faster_change == KEPT;
+  assign landing[2] = offset_faster && faster_change == HALVED;
+  assign landing[3] = offset_faster && faster_change == DOUBLED;
+  assign landing[4] = offset_faster && faster_change == FIRST;
+  assign landing[5] = offset_slower && slower_change == KEPT;
+  assign landing[6] = offset_slower && slower_change == HALVED;
+  assign landing[7] = offset_slower && slower_change == DOUBLED;
+  assign landing[8] = offset_slower && slower_change == FIRST;
+
+  for (genvar index = 0; index < LANDINGS; index++) begin : landings
+    logic [26:0] target;
+    logic [16:0] dither_total;
+    logic [10:0] whole;
+
+    assign target       = {1'b0, word_next, fraction_next} + {offsets[index], 15'd0};
+    assign dither_total = ((state == IDLE) ? 17'h08000 : {1'b0, dither}) + {1'b0, target[15:0]};
+    assign whole        = {1'b0, target[25:16]} + {10'd0, dither_total[16]};
+
+    assign landed_dither[index] = dither_total[15:0];
+    assign landed_word[index]   = whole[10] ? 10'd1023 : whole[9:0];
+  end
+
+  // one landing, one-hot
+  always_comb begin
+    dither_landed = '0;
+    word_landed   = '0;
+    for (int index = 0; index < LANDINGS; index++) begin
+      dither_landed |= {16{landing[index]}} & landed_dither[index];
+      word_landed   |= {10{landing[index]}} & landed_word[index];
+    end
+  end
+
+  assign step_held = faster_next ? step_faster_next : step_slower_next;
+
+  assign dither_next    = (state_next == IDLE) ? dither : dither_landed;
+  assign hold_word_next = (state_next == IDLE) ? word0 : word_landed;
   assign hold_p_next    = (moving && proportional_next) ? {faster_next, step_held[6:1]} : '0;
 
   assign next_busy   = rst_n && busy_next;

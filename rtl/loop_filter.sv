@@ -1,25 +1,24 @@
-// Proportional-integral filter from the TDC error to the two DAC paths.
-// The proportional path rounds Kp*e to the nearest LSB and registers it as the sign-magnitude p,
-// where a positive e (DIV late) sets p6 to remove load. The integral word has 10 integer and 16
-// fraction bits, grows with a positive e and saturates at both ends. `level` is the part of the
-// word that the sigma-delta registers at this same clock edge: the next integral word plus, in gear, the
-// part of Kp*e that p could not hold, which is never accumulated. next_p is the p that this edge
-// registers, reset included, from which dpll_logic registers its proportional DAC code.
+// Proportional-integral filter from the TDC error to the two DAC paths, as next values only.
+// The proportional path rounds Kp*e to the nearest LSB as the sign-magnitude p, where a positive e
+// (DIV late) sets p6 to remove load. The integral word has 10 integer and 16 fraction bits, grows
+// with a positive e and saturates at both ends. The sigma-delta takes, at the same edge, the next
+// integral word plus, in gear, the part of Kp*e that p could not hold, which is never accumulated.
+// level_sum is that sum before its saturation, which loop_core applies. Reset loads the integral
+// preset and clears p.
 module loop_filter #(
   // One integral LSB (0.05% of f) is about 16 proportional LSBs (30 ppm) at 6 GHz
   parameter int PROPORTIONAL_SHIFT = 4
 ) (
-  input  logic              clock,
-  input  logic              rst_n,
-  input  logic signed [4:0] error,
-  input  logic [7:0]        kp,
-  input  logic [15:0]       ki,
-  input  logic [25:0]       integral_preset,
-  input  logic              gear,
-  output logic [6:0]        p,
-  output logic [6:0]        next_p,
-  output logic [25:0]       integral,
-  output logic [25:8]       level
+  input  logic               rst_n,
+  input  logic signed [4:0]  error,
+  input  logic [7:0]         kp,
+  input  logic [15:0]        ki,
+  input  logic [25:0]        integral_preset,
+  input  logic               gear,
+  input  logic [25:0]        integral,
+  output logic [6:0]         next_p,
+  output logic [25:0]        next_integral,
+  output logic signed [27:0] level_sum
 );
 
   localparam logic [25:0] FULL = '1;
@@ -36,7 +35,6 @@ module loop_filter #(
   logic signed [27:0] sum;
   logic [25:0]        integral_next;
   logic signed [27:0] excess_step;
-  logic signed [27:0] level_sum;
 
   // gear
   assign kp_gain = gear ? {kp, 2'b00} : {2'b00, kp};
@@ -59,22 +57,11 @@ module loop_filter #(
 
   assign integral_next = (sum < 0) ? '0 : (sum > $signed({2'b00, FULL})) ? FULL : sum[25:0];
 
-  assign level_sum = $signed({2'b00, integral_next}) + excess_step;
+  // The excess has the sign of the step, so one saturation after both gives the same level as
+  // saturating the integral first, and the three terms can go into one carry-save sum.
+  assign level_sum = $signed({2'b00, integral}) + step + excess_step;
 
-  assign level = !rst_n ? integral_preset[25:8]
-               : (level_sum < 0) ? '0
-               : (level_sum > $signed({2'b00, FULL})) ? FULL[25:8]
-               : level_sum[25:8];
-
-  assign next_p = rst_n ? {~error[4] && p_magnitude != 0, p_magnitude} : '0;
-
-  // registers
-  always_ff @(posedge clock) begin
-    if (!rst_n)
-      integral <= integral_preset;
-    else
-      integral <= integral_next;
-    p <= next_p;
-  end
+  assign next_p        = rst_n ? {~error[4] && p_magnitude != 0, p_magnitude} : '0;
+  assign next_integral = !rst_n ? integral_preset : integral_next;
 
 endmodule

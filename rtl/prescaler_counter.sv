@@ -1,24 +1,27 @@
-// Free-running count of prescaler output cycles, Gray coded for the REF-domain synchroniser.
+// Free-running count of prescaler output cycles modulo 16 in Gray code, for the REF-domain
+// synchroniser, which extends it to the full count.
 module prescaler_counter (
-  input  logic        clock,
-  input  logic        rst_n,
-  output logic [11:0] count_gray
+  input  logic       clock,
+  input  logic       rst_n,
+  output logic [3:0] count_gray
 );
 
-  logic [11:0] count;
-  logic [11:0] count_next;
-
-  assign count_next = count + 12'd1;
+  // The code counts in Gray directly, with a flop for the parity of the count, so that every
+  // next bit is its own flop XORed with an AND of at most three others within the 333 ps.
+  logic parity;
 
   // Reset is asynchronous because this clock stops whenever the ring does. Every Gray bit comes
   // straight from its own flop, so REF can catch at most one bit in flight.
   always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin
-      count      <= '0;
+      parity     <= 1'b0;
       count_gray <= '0;
     end else begin
-      count      <= count_next;
-      count_gray <= count_next ^ (count_next >> 1);
+      parity        <= ~parity;
+      count_gray[0] <= count_gray[0] ^ ~parity;
+      count_gray[1] <= count_gray[1] ^ (parity & count_gray[0]);
+      count_gray[2] <= count_gray[2] ^ (parity & count_gray[1] & ~count_gray[0]);
+      count_gray[3] <= count_gray[3] ^ (parity & ~count_gray[1] & ~count_gray[0]);
     end
   end
 

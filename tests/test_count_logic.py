@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hakea.logic.count import BandSearch, CountSync, FreqCount, FreqLock, PrescalerCounter, gray, ungray
+from hakea.logic.count import BandSearch, CountSync, FreqCount, FreqLock, PrescalerCounter, gray, prescaler_gray, ungray
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = "tests/logic/tb_count_vectors.sv"
@@ -40,7 +40,7 @@ OUTPUTS = {
                "lock_measure", "u", "lock_busy", "lock_done", "lock_distance", "out_of_range"),
 }
 # registers of each module that synthesis must keep (the Gray MSB is the binary MSB)
-FLOPS = {"prescaler_counter": 23, "count_sync": 36, "freq_count": 46, "band_search": 45, "freq_lock": 62}
+FLOPS = {"prescaler_counter": 5, "count_sync": 20, "freq_count": 46, "band_search": 45, "freq_lock": 62}
 
 TRIAL = 70
 TARGETS = (192, 256, 320, 384)
@@ -202,9 +202,9 @@ def prescaler_rows(seed, length=3000):
 
 def sync_rows(seed, length=1500):
     generator = np.random.default_rng(seed)
-    rows = [{"rst_n": 0, "count_gray": 0xABC}]
+    rows = [{"rst_n": 0, "count_gray": 0xA}]
     for _ in range(length - 1):
-        rows.append({"rst_n": int(generator.random() > 0.02), "count_gray": int(generator.integers(0, 4096))})
+        rows.append({"rst_n": int(generator.random() > 0.02), "count_gray": int(generator.integers(0, 16))})
     return rows
 
 
@@ -265,11 +265,11 @@ def test_prescaler_counter_matches_python(benches, tmp_path, seed):
     rtl = simulate(benches["prescaler_counter"], tmp_path, "prescaler_counter", rows)
     assert_same(rtl, prescaler_reference(rows))
 
-    # known answer: the Gray code of the pulses since the last reset, modulo 4096
+    # known answer: the Gray code of the pulses since the last reset, modulo 16
     total = 0
     for row, out in zip(rows, rtl):
-        total = 0 if not row["rst_n"] else (total + row["pulses"]) % 4096
-        assert out["count_gray"] == gray(total)
+        total = 0 if not row["rst_n"] else total + row["pulses"]
+        assert out["count_gray"] == gray(total % 16)
     assert sum(row["pulses"] for row in rows) > 3 * 4096
 
 
@@ -397,12 +397,30 @@ def test_gray_round_trip():
 
 
 def test_synchroniser_round_trip_and_latency(benches, tmp_path):
-    rows = [{"rst_n": 0, "count_gray": 0}] + [{"rst_n": 1, "count_gray": gray(value)} for value in range(4096)]
+    rows = [{"rst_n": 0, "count_gray": 0}] + [{"rst_n": 1, "count_gray": prescaler_gray(value)} for value in range(4096)]
     rows += [{"rst_n": 1, "count_gray": 0}] * 3
     rtl = simulate(benches["count_sync"], tmp_path, "count_sync", rows)
     # the value driven before edge k is on count after edge k + 2
     assert [out["count"] for out in rtl[3:4099]] == list(range(4096))
     assert_same(rtl, sync_reference(rows))
+
+
+@pytest.mark.parametrize("step", [0, 1, 12, 13, 15])
+def test_synchroniser_extends_the_count_across_its_wraps(benches, tmp_path, step):
+    # up to 4085 in steps of 15, then `step` a cycle across the 16-cycle and 4096-cycle wraps
+    counts = list(range(0, 4085, 15)) + [(4085 + step * k) % 4096 for k in range(40)]
+    rows = [{"rst_n": 0, "count_gray": 0}] + [{"rst_n": 1, "count_gray": prescaler_gray(count)} for count in counts]
+    rtl = simulate(benches["count_sync"], tmp_path, "count_sync", rows)
+    assert [out["count"] for out in rtl[3:]] == counts[:-2]
+    assert_same(rtl, sync_reference(rows))
+
+
+def test_synchroniser_loses_a_step_of_16(benches, tmp_path):
+    counts = [0, 5, 21, 30]
+    rows = [{"rst_n": 0, "count_gray": 0}] + [{"rst_n": 1, "count_gray": prescaler_gray(count)} for count in counts]
+    rows += [{"rst_n": 1, "count_gray": prescaler_gray(30)}] * 2
+    rtl = simulate(benches["count_sync"], tmp_path, "count_sync", rows)
+    assert [out["count"] for out in rtl[3:]] == [0, 5, 5, 14]
 
 
 def window_rows(start_row, length, counts, target):

@@ -87,15 +87,17 @@ FAULTS = {
     "integral sign swapped": ("rtl/loop_filter.sv", ("+ step;", "- step;")),
     "p truncated": ("rtl/loop_filter.sv", ("(product + 14'd8) >> 4", "product >> 4")),
     "no 1022 clamp": ("rtl/sigma_delta.sv", ("? 10'd1022 :", "? 10'd1023 :")),
-    "gear overflow accumulated": ("rtl/loop_filter.sv", ("integral <= integral_next;", "integral <= {level, integral_next[7:0]};")),
+    "gear overflow accumulated": ("rtl/loop_filter.sv", ("? integral_preset : integral_next;",
+                                                         "? integral_preset : {level_sum[25:8], integral_next[7:0]};")),
     "extra pipeline stage": (
         "rtl/loop_core.sv",
-        (".error (error)\n  );", ".error (error_raw)\n  );"),
-        ("  logic [25:8] level;\n",
-         "  logic [25:8] level;\n  logic signed [4:0] error_raw;\n  always_ff @(posedge clock) error <= error_raw;\n"),
+        (".select (select)\n  );", ".select (select_raw)\n  );"),
+        ("  localparam int CODES = 17;\n",
+         "  localparam int CODES = 17;\n  logic [CODES-1:0] select_raw;\n  always_ff @(posedge clock) select <= select_raw;\n"),
     ),
     "q15 trusted": ("rtl/tdc_decode.sv", ("q[0] & ~q[15]", "q[0]")),
-    "p not reset": ("rtl/loop_filter.sv", ("p_magnitude} : '0;", "p_magnitude} : p;")),
+    "p not reset": ("rtl/loop_core.sv", ("      next_p           = '0;\n      integral_next    = integral_preset;",
+                                         "      next_p           = p;\n      integral_next    = integral_preset;")),
 }
 
 

@@ -275,6 +275,49 @@ def test_logic_matches_icarus(tmp_path, gear, kp, ki):
     assert 1022 in words and 0 in words
 
 
+def code_word(error):
+    """(q, lead) of a clean TDC word that decodes to `error`."""
+    if error == 8:
+        return 0x0000, 0
+    if error == -8:
+        return 0xFFFF, 1
+    return thermometer(8 - error), error % 2
+
+
+def every_code_rows(settle):
+    """From each reset, `settle` cycles at error 0, then one code twice and its negative once."""
+    rows = []
+    for error in range(-8, 9):
+        rows.append((0, thermometer(8), 0))
+        rows += [(1, *code_word(0))] * settle
+        rows += [(1, *code_word(error))] * 2 + [(1, *code_word(-error))]
+    return rows
+
+
+@pytest.mark.parametrize("gear, kp, ki", [(0, 255, 65535), (1, 255, 65535), (1, 62, 240), (0, 200, 9000)])
+def test_every_code_matches_near_both_integral_ends(tmp_path, gear, kp, ki):
+    step = ki * (16 if gear else 1)
+    full = loopmath.INTEGRAL_FULL
+    presets = [0, 1, 5 * step - 1, 5 * step, full, full - 1, full - 5 * step + 1, full - 5 * step, 700 << 16 | 0xA5C3]
+    rows = every_code_rows(1) + every_code_rows(3)
+    coded = [loopmath.tdc_decode(bin(q).count("1"), bool(q & 1), bool(q >> 15 & 1), bool(lead)) for _, q, lead in rows]
+    assert sorted(set(coded)) == list(range(-8, 9))
+    ends = set()
+    for number, preset in enumerate(presets):
+        folder = tmp_path / str(number)
+        folder.mkdir()
+        done, results = icarus(folder, rows, kp, ki, preset, gear)
+        assert done.returncode == 0 and f"cycles = {len(rows)}" in done.stdout, done.stdout + done.stderr
+        rtl = [tuple(int(v) for v in line.split()) for line in results.read_text().splitlines()]
+        expected = python_logic(rows, kp, ki, preset, gear)
+        assert len(rtl) == len(expected) == len(rows)
+        mismatches = [k for k, (a, b) in enumerate(zip(rtl, expected)) if a != b]
+        assert not mismatches, (f"preset {preset}, cycle {mismatches[0]}: RTL {rtl[mismatches[0]]}, "
+                                f"Python {expected[mismatches[0]]}")
+        ends |= {integral for _, integral, _ in expected if integral in (0, full)}
+    assert ends == {0, full}
+
+
 def test_icarus_bench_refuses_a_garbled_vector(tmp_path):
     done, _ = icarus(tmp_path, None, 62, 240, 512 << 16, 0, text="0 00ff 0\n1 00gf 0\n")
     assert done.returncode != 0

@@ -123,7 +123,7 @@ def test_count_is_gray_coded_and_wraps(tt):
     chosen = plant.Plant(tt, 24, 0.0)
     samples = run(chosen, 700, band_for(tt, 24), 512, 0)
     counts = [sample["count"] for sample in samples]
-    assert all(sample["count_gray"] == sample["count"] ^ (sample["count"] >> 1) for sample in samples)
+    assert all(sample["count_gray"] == (sample["count"] % 16) ^ (sample["count"] % 16 >> 1) for sample in samples)
     assert all(0 <= count < plant.COUNT_MODULUS for count in counts)
     assert any(later < earlier for earlier, later in zip(counts, counts[1:]))
 

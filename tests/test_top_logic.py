@@ -14,7 +14,7 @@ import pytest
 
 from hakea.logic import SOURCES
 from hakea.logic import sequencer as steps
-from hakea.logic.count import gray
+from hakea.logic.count import prescaler_gray
 from hakea.logic.regs import BAND_OVERRIDE_ENABLE, RESTART, TRIM_BYPASS, WORD_OVERRIDE_ENABLE
 from hakea.logic.sequencer import Sequencer
 from hakea.logic.top import DpllLogic, OBSERVABLES, OUTPUTS
@@ -128,7 +128,7 @@ class Ring:
         self.since_div = position + remaining
 
     def count_gray(self):
-        return gray(self.count % 4096)
+        return prescaler_gray(self.count)
 
 
 @pytest.mark.parametrize("ratio", [12, 17, 24])

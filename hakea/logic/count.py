@@ -2,6 +2,8 @@
 
 COUNT_BITS = 12
 COUNT_MASK = (1 << COUNT_BITS) - 1
+PRESCALER_BITS = 4
+PRESCALER_MASK = (1 << PRESCALER_BITS) - 1
 SETTLE = 4
 WINDOW = 64
 
@@ -17,6 +19,13 @@ def gray(value):
     return value ^ (value >> 1)
 
 
+def prescaler_gray(count):
+    """The prescaler counter's Gray output after `count` prescaler cycles since its reset."""
+    if not isinstance(count, int) or count < 0:
+        raise ValueError(f"count = {count!r} is not a count of cycles")
+    return gray(count & PRESCALER_MASK)
+
+
 def ungray(code):
     value = _check("code", code, 0, COUNT_MASK)
     shifted = code >> 1
@@ -27,7 +36,7 @@ def ungray(code):
 
 
 class PrescalerCounter:
-    """Gray-coded count of prescaler cycles, one call of clock() per prescaler rising edge."""
+    """Gray-coded count of prescaler cycles modulo 16, one call of clock() per prescaler rising edge."""
 
     OUTPUTS = ("count_gray",)
 
@@ -43,13 +52,14 @@ class PrescalerCounter:
         return {"count_gray": self.count_gray}
 
     def clock(self):
-        self.count = (self.count + 1) & COUNT_MASK
+        self.count = (self.count + 1) & PRESCALER_MASK
         self.count_gray = gray(self.count)
         return self.outputs()
 
 
 class CountSync:
-    """Two synchronising flops on the Gray count and a registered conversion to binary."""
+    """Two synchronising flops on the Gray count modulo 16, then the registered 12-bit count, which
+    takes the new low bits and carries into the high ones when they fall below the old."""
 
     OUTPUTS = ("count",)
 
@@ -66,11 +76,13 @@ class CountSync:
         return {"count": self.count}
 
     def clock(self, count_gray, rst_n=1):
-        _check("count_gray", count_gray, 0, COUNT_MASK)
+        _check("count_gray", count_gray, 0, PRESCALER_MASK)
         _check("rst_n", rst_n, 0, 1)
         if not rst_n:
             return self.reset()
-        self.count = ungray(self.stable)
+        low = ungray(self.stable)
+        high = (self.count >> PRESCALER_BITS) + int(low < (self.count & PRESCALER_MASK))
+        self.count = (high << PRESCALER_BITS | low) & COUNT_MASK
         self.stable = self.capture
         self.capture = count_gray
         return self.outputs()

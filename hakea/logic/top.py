@@ -8,7 +8,7 @@ from hakea.logic.regs import Regs
 from hakea.logic.sequencer import Sequencer
 from hakea.logic.trim import GainTrim
 
-INPUTS = {"q": 16, "lead": 1, "count_gray": 12, "reg_address": 5, "reg_write_data": 16, "reg_write": 1, "rst_n": 1}
+INPUTS = {"q": 16, "lead": 1, "count_gray": 4, "reg_address": 5, "reg_write_data": 16, "reg_write": 1, "rst_n": 1}
 
 OUTPUTS = ("reg_read_data", "band", "i_u", "i_b", "p", "bias_en", "m", "s", "locked", "cal_fail")
 

@@ -12,9 +12,10 @@ from hakea import model
 from hakea.coldstart import dac_word, start_phase
 from hakea.logic import regs
 from hakea.logic import sequencer as steps
+from hakea.logic.count import prescaler_gray
 from hakea.logic.top import DpllLogic
 from hakea.loopmath import tdc_decode
-from hakea.plant import COUNT_MODULUS, F_REF, MID_CODE, PERIOD, Plant, gray, prescaler_edges
+from hakea.plant import COUNT_MODULUS, F_REF, MID_CODE, PERIOD, Plant, prescaler_edges
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 FITS = ROOT / "tests" / "cases"
@@ -105,7 +106,7 @@ class Ring:
             self.rejoin = False
         count = (sample["count"] + self.offset) % COUNT_MODULUS
         self.count = count
-        return {**sample, "count": count, "count_gray": gray(count)}
+        return {**sample, "count": count, "count_gray": prescaler_gray(count)}
 
 
 def shaped_fit(corner, ratio, g_integral, g_proportional=0.0075, updown=0.0, unequal=0.0):

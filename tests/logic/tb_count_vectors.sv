@@ -6,7 +6,7 @@ module tb_prescaler_counter_vectors;
 
   logic        clock = 1'b0;
   logic        rst_n = 1'b1;
-  logic [11:0] count_gray;
+  logic [3:0]  count_gray;
 
   prescaler_counter dut (
     .clock      (clock),
@@ -59,7 +59,7 @@ module tb_count_sync_vectors;
 
   logic        clock = 1'b0;
   logic        rst_n = 1'b0;
-  logic [11:0] count_gray = '0;
+  logic [3:0]  count_gray = '0;
   logic [11:0] count;
 
   count_sync dut (
@@ -74,7 +74,7 @@ module tb_count_sync_vectors;
   string       vectors, results, line, extra;
   int          source, sink, fields, cycles;
   logic        rst_value;
-  logic [11:0] gray_value;
+  logic [3:0]  gray_value;
 
   initial begin
     if (!$value$plusargs("vectors=%s", vectors) || !$value$plusargs("results=%s", results))
@@ -193,7 +193,7 @@ module tb_count_search_vectors;
   logic        lock_start = 1'b0;
   logic [8:0]  target = '0;
 
-  logic [11:0] count_gray;
+  logic [3:0]  count_gray;
   logic [11:0] count;
   logic        meter_busy;
   logic        meter_done;

@@ -9,7 +9,7 @@ module tb_top_vectors;
   logic        rst_n = 1'b0;
   logic [15:0] q = '0;
   logic        lead = 1'b0;
-  logic [11:0] count_gray = '0;
+  logic [3:0]  count_gray = '0;
   logic [4:0]  reg_address = '0;
   logic [15:0] reg_write_data = '0;
   logic        reg_write = 1'b0;
@@ -51,7 +51,7 @@ module tb_top_vectors;
   int          source, sink, count, cycles;
   logic        rst_value, lead_value, write_value;
   logic [15:0] q_value, data_value;
-  logic [11:0] gray_value;
+  logic [3:0]  gray_value;
   logic [4:0]  address_value;
 
   initial begin

@@ -23,6 +23,7 @@ module tb_trim_vectors;
     .rst_n      (rst_n),
     .start      (start),
     .error      (error),
+    .select     (17'd1 << (int'(error) + 8)),
     .word0      (word0),
     .fraction0  (fraction0),
     .busy       (busy),
