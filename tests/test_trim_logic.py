@@ -544,6 +544,44 @@ def test_divider_rounds_down_and_saturates():
     assert divide(7, 2) == 3
 
 
+def divider_cases():
+    """(dividend, divisor): random quotients and remainders, remainders at both ends, the largest
+    operands, and overflows."""
+    generator = random.Random(11)
+    pairs = []
+    for _ in range(200):
+        divisor = generator.randrange(1, 1 << 24)
+        quotient = generator.randrange(0, min(1 << 21, ((1 << 42) - divisor) // divisor))
+        pairs.append((quotient * divisor + generator.randrange(divisor), divisor))
+    for divisor in (1, 2, 3, 5, 7, 8, 9, (1 << 24) - 1, 1 << 23, 0xABCDEF):
+        for quotient in (0, 1, 6, 7, 8, (1 << 21) - 2, (1 << 21) - 1):
+            if quotient * divisor + divisor - 1 < 1 << 42:
+                pairs += [(quotient * divisor, divisor), (quotient * divisor + divisor - 1, divisor)]
+    pairs += [(5 << 21, 5), (123, 0), (1 << 45 >> 4, 3), ((1 << 42) - 1, (1 << 24) - 1)]
+    return pairs
+
+
+def test_divider_rtl_matches_the_floor_and_its_latency(tmp_path):
+    vvp = tmp_path / "tb_divider.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(vvp), str(ROOT / "tests/logic/tb_divider_vectors.sv"),
+                            str(ROOT / "rtl/divider_seq.sv")], capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr[-2000:]
+    pairs = divider_cases()
+    vectors, results = tmp_path / "vectors.txt", tmp_path / "results.txt"
+    vectors.write_text("".join(f"{dividend:011x} {divisor:06x}\n" for dividend, divisor in pairs))
+    done = subprocess.run([tool("vvp"), "-n", str(vvp), f"+vectors={vectors}", f"+results={results}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and f"divisions = {len(pairs)}" in done.stdout, done.stdout + done.stderr
+    lines = results.read_text().splitlines()
+    assert len(lines) == len(pairs)
+    for (dividend, divisor), line in zip(pairs, lines):
+        quotient, cycles = map(int, line.split())
+        fits = divisor and dividend >> 21 < divisor
+        assert quotient == (dividend // divisor if fits else (1 << 21) - 1), (dividend, divisor, quotient)
+        assert quotient == divide(dividend, divisor)
+        assert cycles == reference.QUOTIENT_BITS // reference.DIVIDER_STAGES
+
+
 def test_slope_operands_give_the_least_squares_slope():
     for codes in ([-7, -6, -6, -5, -4, -4, -3, -2] * 3 + [0], list(range(7, -8, -1)) * 2, [3] * 40):
         codes = np.array(codes)
