@@ -80,6 +80,17 @@ def test_bench_passes(tmp_path):
     assert code == 0
 
 
+def test_decode_of_every_tdc_word(tmp_path):
+    vvp = tmp_path / "tb_tdc_decode.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(vvp), str(ROOT / "tests/logic/tb_tdc_decode.sv"),
+                            str(ROOT / "rtl/tdc_decode.sv")], capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr[-2000:]
+    done = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert re.findall(r"^words = (\d+)$", done.stdout, re.M) == ["131072"]
+    assert re.findall(r"^wrong = (\d+)$", done.stdout, re.M) == ["0"], done.stdout[-2000:]
+
+
 # the bench must catch these slips
 
 FAULTS = {
