@@ -80,6 +80,17 @@ def test_bench_passes(tmp_path):
     assert code == 0
 
 
+def test_decode_of_every_tdc_word(tmp_path):
+    vvp = tmp_path / "tb_tdc_decode.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(vvp), str(ROOT / "tests/logic/tb_tdc_decode.sv"),
+                            str(ROOT / "rtl/tdc_decode.sv")], capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr[-2000:]
+    done = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert re.findall(r"^words = (\d+)$", done.stdout, re.M) == ["131072"]
+    assert re.findall(r"^wrong = (\d+)$", done.stdout, re.M) == ["0"], done.stdout[-2000:]
+
+
 # the bench must catch these slips
 
 FAULTS = {
@@ -87,15 +98,17 @@ FAULTS = {
     "integral sign swapped": ("rtl/loop_filter.sv", ("+ step;", "- step;")),
     "p truncated": ("rtl/loop_filter.sv", ("(product + 14'd8) >> 4", "product >> 4")),
     "no 1022 clamp": ("rtl/sigma_delta.sv", ("? 10'd1022 :", "? 10'd1023 :")),
-    "gear overflow accumulated": ("rtl/loop_filter.sv", ("integral <= integral_next;", "integral <= {level, integral_next[7:0]};")),
+    "gear overflow accumulated": ("rtl/loop_filter.sv", ("? integral_preset : integral_next;",
+                                                         "? integral_preset : {level_sum[25:8], integral_next[7:0]};")),
     "extra pipeline stage": (
         "rtl/loop_core.sv",
-        (".error (error)\n  );", ".error (error_raw)\n  );"),
-        ("  logic [25:8] level;\n",
-         "  logic [25:8] level;\n  logic signed [4:0] error_raw;\n  always_ff @(posedge clock) error <= error_raw;\n"),
+        (".select (select)\n  );", ".select (select_raw)\n  );"),
+        ("  localparam int CODES = 17;\n",
+         "  localparam int CODES = 17;\n  logic [CODES-1:0] select_raw;\n  always_ff @(posedge clock) select <= select_raw;\n"),
     ),
     "q15 trusted": ("rtl/tdc_decode.sv", ("q[0] & ~q[15]", "q[0]")),
-    "p not reset": ("rtl/loop_filter.sv", ("p_magnitude} : '0;", "p_magnitude} : p;")),
+    "p not reset": ("rtl/loop_core.sv", ("      next_p           = '0;\n      integral_next    = integral_preset;",
+                                         "      next_p           = p;\n      integral_next    = integral_preset;")),
 }
 
 
