@@ -209,3 +209,140 @@ by 1.8% and 0.06 dB. The trim's ramps sweep the phase across many codes, so its 
 TDC's mean step, while the locked loop works on codes -1 to +1 (design review M8). A trim that
 weighed the codes around zero would take much of the draws' spread out of Kp. That belongs with
 the change to the trim's algorithm that the misses already wait for, and was not tried here.
+
+Attempt 4, the gains at the codes around zero
+---------------------------------------------
+
+Attempt 4 went after the draws' share of the spread. Every ramp that crossed the whole range from
+one end to the other also counted its samples at codes -1 to +1. The counts of every such ramp of
+both DACs were pooled, and each gain was scaled by n_range / (5 n_centre), the range's mean step
+over the step around zero, before Kp and Ki were divided out. That takes two more divisions at the
+end of the trim, and Ki is then divided after Kp. The ramps, their steps and the drift correction
+were left as built.
+
+It ran in the logic's Python reference only, through ``seeded_rows`` of ``benches/model.py`` at
+d7fbf9e with the change applied (by hand on 2026-12-23). The fitted sets and noise inputs were
+those of ``tests/cases``, from the model bench runs by hand at 8a5eb14 for tt and ff_cold and at
+fd0716b for ss_hot (SPICE tree 15b39d5), and the starts were the model bench's own plan of 468
+seeds a corner on its eight TDC draws. ``doc/trim_local_step.py`` reruns it. The same run with the
+trim as built gave every row of the table above, digit for digit, and it is the baseline below.
+
+.. list-table:: Rows over 468 seeded starts a corner, trim as built and attempt 4
+   :header-rows: 1
+   :widths: 10 14 18 12 20 14
+
+   * - Corner
+     - Trim
+     - Bandwidth
+     - Peaking
+     - Cold start, 3σ and slowest
+     - Starts after a failed attempt
+   * - tt
+     - as built
+     - 3.250 to 4.663 MHz
+     - 1.555 dB
+     - 6.78 and 6.90 us
+     - 0
+   * - tt
+     - attempt 4
+     - 2.961 to 5.179 MHz
+     - 1.659 dB
+     - 6.91 and 7.02 us
+     - 0
+   * - ss_hot
+     - as built
+     - 3.453 to 4.567 MHz
+     - 1.412 dB
+     - 6.85 and 7.40 us
+     - 0
+   * - ss_hot
+     - attempt 4
+     - 3.170 to 4.742 MHz
+     - 1.495 dB
+     - 6.95 and 7.51 us
+     - 0
+   * - ff_cold
+     - as built
+     - 3.053 to 5.100 MHz
+     - 1.936 dB
+     - 8.23 and 12.73 us
+     - 7
+   * - ff_cold
+     - attempt 4
+     - 2.638 to 5.533 MHz
+     - 2.097 dB
+     - 8.33 and 12.84 us
+     - 7
+
+Attempt 4 breaks both bandwidth rows at tt and misses every lock row at ff_cold, so it was not kept
+and never went into the RTL. The pooled counts do follow the draws on average, each draw's mean
+within 2.5% of its exact ratio of steps, but one start's estimate scatters by 4 to 8% at one sigma,
+while the draws themselves spread by about 4%. A ramp spends only 5 to 15 samples on the three
+codes, and each crossing of a code boundary is known to one sample. The spread of the linear loop's
+bandwidth grew from 4.8, 3.8 and 6.7% to 6.8, 5.0 and 9.4% at tt, ss_hot and ff_cold. The failed
+trims stayed as they were, since the ramps run as built.
+
+An exact weighting would not have met ``bandwidth_high`` either. We rescaled the true gains of every
+baseline start by its draw's exact ratio of the step around zero to the range's mean step, as an
+exact weighting of the codes would rescale those trims. The linear loop then reads 3.46 to 4.48 MHz
+at tt, 3.62 to 4.26 MHz at ss_hot and 3.16 to 5.11 MHz at ff_cold. The greatest bandwidth at ff_cold
+is not a draw's. Its start (seed 370, N = 17, residue -13.6%, nominal DAC steps, TDC draw 2 with a
+local step of 0.989) trims Kp 201 and Ki 411, where the same start without noise trims Kp 154 and
+runs at 3.92 MHz.
+
+Both misses at ff_cold come from the ring's slow noise between the trim's ramps (failure note
+The integral DAC's noise moves the trim's ramp pairs). To find the source we reran the baseline
+with noise sources left out. The figures below are a diagnosis, not figures of the design.
+
+.. list-table:: Baseline starts with noise sources left out
+   :header-rows: 1
+   :widths: 10 28 18 12 20 12
+
+   * - Corner
+     - Noise
+     - Bandwidth
+     - Peaking
+     - Cold start, 3σ and slowest
+     - Starts after a failed attempt
+   * - ff_cold
+     - all (the baseline)
+     - 3.053 to 5.100 MHz
+     - 1.936 dB
+     - 8.23 and 12.73 us
+     - 7
+   * - ff_cold
+     - without the ring's flicker
+     - 3.031 to 4.992 MHz
+     - 1.764 dB
+     - 7.79 and 11.68 us
+     - 3
+   * - ff_cold
+     - without the integral DAC's noise
+     - 3.447 to 4.417 MHz
+     - 1.506 dB
+     - 6.97 and 7.41 us
+     - 0
+   * - ff_cold
+     - without either
+     - 3.452 to 4.410 MHz
+     - 1.570 dB
+     - 7.03 and 7.88 us
+     - 0
+   * - tt
+     - without either
+     - 3.451 to 4.430 MHz
+     - 1.470 dB
+     - 6.62 and 7.04 us
+     - 0
+   * - ss_hot
+     - without either
+     - 3.554 to 4.469 MHz
+     - 1.495 dB
+     - 6.78 and 7.34 us
+     - 0
+
+Without the integral DAC's noise (the noise estimate's shaped source) no start at ff_cold loses its
+first trim, and the spread of the linear loop's bandwidth falls from 6.7 to 3.6%. The ring's
+flicker matters far less. The next attempt therefore belongs with ramps that reject a slow drift,
+for example in an up, down, up order that cancels a drift linear in time, and not with the TDC's
+codes.
