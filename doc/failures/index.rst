@@ -271,3 +271,7 @@ These are the design failures met during bring-up, one note each.
      - Routed on ASAP7, the TDC word's half-cycle path through the whole filter misses setup by
        2.01 ns at the slow corner, and the prescaler-cycle counter's ripple increment by 0.42 ns.
        Open.
+   * - 71
+     - loop logic
+     - The integral DAC's slow noise moves the ring between the two ramps of a trim pair, which
+       sets ff_cold's greatest bandwidth and its starts that lose their first trim. Open.
