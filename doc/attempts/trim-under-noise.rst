@@ -346,3 +346,104 @@ first trim, and the spread of the linear loop's bandwidth falls from 6.7 to 3.6%
 flicker matters far less. The next attempt therefore belongs with ramps that reject a slow drift,
 for example in an up, down, up order that cancels a drift linear in time, and not with the TDC's
 codes.
+
+Attempt 5, a third ramp against slow drift
+------------------------------------------
+
+Attempt 5 went after the drift between the ramps. Once a pair is complete, the trim runs a third
+ramp in the first ramp's direction on the same step. Its slope replaces the first one, and the
+second ramp's slope is moved by half the change between the first and the third, which is where a
+drift linear in time would have taken it by the third ramp. The slope difference is then the
+second slope against the mean of the first and third, so a linear drift drops out of the gain, and
+the drift that moves the lock word for the proportional ramps is the one at the third ramp. A
+third ramp that crosses the range in fewer than 24 samples, or runs out of time with fewer, is
+dropped and the pair is used as built. Both DACs get the third ramp, and the steps and the rest of
+the sequence were left as built. In the RTL it would need one more divider job and a subtraction
+and an addition on the slope registers.
+
+It ran in the logic's Python reference only, through ``seeded_rows`` of ``benches/model.py`` at
+b50b262 with the change applied (by hand on 2026-12-23), on the same fitted sets, noise inputs and
+seeded starts as attempt 4 (SPICE tree 15b39d5, 468 seeds a corner on eight TDC draws).
+``doc/trim_third_ramp.py`` reruns it and lists each start that needed a second attempt with the
+stage and cause of its failed trim. With the trim as built it gives attempt 4's baseline digit for
+digit.
+
+.. list-table:: Rows over 468 seeded starts a corner, trim as built and attempt 5
+   :header-rows: 1
+   :widths: 10 18 18 12 20 14
+
+   * - Corner
+     - Trim
+     - Bandwidth
+     - Peaking
+     - Cold start, 3σ and slowest
+     - Starts after a failed attempt
+   * - tt
+     - as built
+     - 3.250 to 4.663 MHz
+     - 1.555 dB
+     - 6.78 and 6.90 us
+     - 0
+   * - tt
+     - attempt 5
+     - 3.319 to 4.615 MHz
+     - 1.514 dB
+     - 7.28 and 7.56 us
+     - 0
+   * - ss_hot
+     - as built
+     - 3.453 to 4.567 MHz
+     - 1.412 dB
+     - 6.85 and 7.40 us
+     - 0
+   * - ss_hot
+     - attempt 5
+     - 3.514 to 4.497 MHz
+     - 1.488 dB
+     - 7.36 and 7.74 us
+     - 0
+   * - ff_cold
+     - as built
+     - 3.053 to 5.100 MHz
+     - 1.936 dB
+     - 8.23 and 12.73 us
+     - 7
+   * - ff_cold
+     - attempt 5
+     - 3.239 to 4.892 MHz
+     - 1.625 dB
+     - 8.75 and 12.05 us
+     - 8
+   * - ff_cold
+     - attempt 5, proportional DAC only
+     - 3.217 to 4.852 MHz
+     - 1.688 dB
+     - 8.41 and 12.92 us
+     - 7
+
+Attempt 5 meets ``bandwidth_high`` at every corner, with 4.89 MHz at ff_cold, and the spread of
+the linear loop's bandwidth falls from 4.8, 3.8 and 6.7% to 4.5, 3.4 and 5.2% at tt, ss_hot and
+ff_cold. ``bandwidth_low`` rises at every corner and the peaking at ff_cold falls by 0.31 dB, while
+the peaking at ss_hot rises by 0.08 dB, well inside its row. The third ramps cost about 0.5 us at
+three sigma at each corner. At ff_cold the third ramp on the proportional DAC alone gives as much
+(4.85 MHz and 1.69 dB) for 0.18 us, with the seven failed trims of the trim as built, and it was
+not run at the other corners. But ``cold_start`` still misses at ff_cold with 12.05 us, so the
+attempt was not kept and never went into the RTL.
+
+Eight starts at ff_cold lost their first trim, against seven as built. Six of them (seeds 44, 237,
+405, 407, 422 and 442) fail in the integral stage as before, before any pair is complete, so no
+third ramp runs. In each, one direction crossed too fast and both integral steps were halved.
+Five then gave up as flat, because the direction that works against the drift could no longer
+cross, and seed 442 crossed too fast even at half a code (failure note The integral DAC's noise
+moves the trim's ramp pairs). Seed 16, the slowest start as built, whose proportional
+ramps failed on the drift left after the lock word's correction, now locks at its first trim in
+7.33 us. Seeds 365 and 433 are new, and both fail in the proportional stage. Their third integral
+ramp was dropped (it crossed in fewer than 24 samples in seed 365 and ran out of time in seed
+433). The lock word was then corrected by the pair's drift, although the third ramp had shown that
+the drift had moved, and the proportional ramps could not cross against what was left.
+
+A third ramp therefore takes the drift out of the gains, but not out of the failed trims. Six of
+the eight are set by how the integral stage chooses its steps under a drift, and the other two by a
+third ramp that could not be used. What is left is a choice of steps that holds up under the drift,
+for example halving only the step that crossed too fast, or moving the lock word by the drift the
+first ramps show before the gains are measured. Neither was tried.
