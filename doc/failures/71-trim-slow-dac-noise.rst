@@ -26,6 +26,8 @@ at ff_cold loses its first trim, the slowest locks in 7.41 us and the bandwidth 
 4.42 MHz. With the ring's flicker left out instead, three starts still lose their first trim.
 
 **Fix.** None yet. Weighting the TDC's codes around zero does not help, because the draws do not
-set these starts (the attempts record Trim under noise, attempt 4). What is left is a trim whose
-ramps reject a slow drift, for example ramps in an up, down, up order, or a drift taken again from
-the proportional pair. Open.
+set these starts (the attempts record Trim under noise, attempt 4). A third ramp after each pair,
+in the first ramp's direction, takes a linear drift out of the gains and brings the greatest
+bandwidth at ff_cold to 4.89 MHz, but it leaves the six failed trims of the integral stage as they
+were, because they end before a pair is complete (attempt 5). What is left for them is an integral
+stage whose choice of steps holds up under the drift. Open.
