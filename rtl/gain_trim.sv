@@ -3,9 +3,11 @@
 // integral one first. A least-squares line through each ramp, from running sums and one sequential
 // divider, gives its slope, and the gain is the slope difference over the span of the two steps.
 // Each direction has its own step, doubled at once when plainly too flat and halved when it crosses
-// too fast, and the two are kept equal unless a drift leaves no equal pair that works. The drift
-// the integral ramps show is taken out of the lock word for the proportional ramps. next_busy and
-// next_hold_p are the values that this edge registers, reset included, for dpll_logic's p register.
+// too fast, and the two are kept equal unless a drift leaves no equal pair that works. A third ramp
+// in the first direction follows each pair, so a drift linear in time drops out of the gain. The
+// drift the integral ramps show is taken out of the lock word for the proportional ramps.
+// next_busy and next_hold_p are the values that this edge registers, reset included, for
+// dpll_logic's p register.
 // The error arrives half a period before the edge, so what it decides is computed for each of its
 // 17 codes from the registers and picked by `select`, the same code one-hot (select[k] for k - 8).
 module gain_trim (
@@ -33,7 +35,7 @@ module gain_trim (
   typedef enum logic [2:0] {IDLE, MOVE, WAIT, DECIDE, CORRECT, FINISH} state_t;
 
   // divider jobs
-  typedef enum logic [2:0] {NONE, SLOPE, SHIFT, GAIN_INTEGRAL, KI, GAIN_PROPORTIONAL, KP} job_t;
+  typedef enum logic [2:0] {NONE, SLOPE, SHIFT, GAIN_INTEGRAL, KI, GAIN_PROPORTIONAL, KP, THIRD_SLOPE} job_t;
 
   // end of the TDC's range a move started from
   localparam logic [1:0] NOWHERE = 2'd0;
@@ -96,7 +98,7 @@ module gain_trim (
   logic [1:0]         cap_faster, cap_slower;
   logic               valid_faster, valid_slower;
   logic [6:0]         count_faster, count_slower;
-  logic               proportional, faster, recording;
+  logic               proportional, faster, recording, third;
   logic [1:0]         origin;
   logic [6:0]         counter;
   logic signed [4:0]  start_code;
@@ -123,7 +125,7 @@ module gain_trim (
   logic [1:0]         cap_faster_next, cap_slower_next;
   logic               valid_faster_next, valid_slower_next;
   logic [6:0]         count_faster_next, count_slower_next;
-  logic               proportional_next, faster_next, recording_next;
+  logic               proportional_next, faster_next, recording_next, third_next;
   logic [1:0]         origin_next;
   logic [6:0]         counter_next;
   logic signed [4:0]  start_code_next;
@@ -177,6 +179,17 @@ module gain_trim (
   assign gain            = (quotient > 21'd65535) ? 16'hFFFF : quotient[15:0];
   assign gain_125        = {gain, 7'd0} - {6'd0, gain, 1'b0} - {7'd0, gain};
   assign kp_quotient     = (quotient > 21'd255) ? 8'hFF : quotient[7:0];
+
+  // The third ramp's slope replaces the first, and the second slope moves by half the change, as a
+  // drift linear in time has moved it by the third ramp. These run from the divider's registers.
+  logic signed [21:0] third_slope, faster_moved, slower_moved;
+  logic signed [22:0] half_faster_move, half_slower_move;
+
+  assign third_slope      = negative ? -signed_quotient : signed_quotient;
+  assign half_faster_move = (23'(third_slope) - 23'(slope_faster)) >>> 1;
+  assign half_slower_move = (23'(third_slope) - 23'(slope_slower)) >>> 1;
+  assign slower_moved     = 22'(23'(slope_slower) + half_faster_move);
+  assign faster_moved     = 22'(23'(slope_faster) + half_slower_move);
 
   // lock word moved by the shift the divider found
   logic [17:0]        shift;
@@ -365,7 +378,7 @@ module gain_trim (
                     : word_room[1] ? 11'd2 : 11'd0;
 
   // next state
-  logic move_begin, move_turn, move_restart, record;
+  logic move_begin, move_turn, move_restart, record, third_begin, third_drop;
   logic proportional_begin;
   logic [10:0] begin_step;
 
@@ -388,6 +401,7 @@ module gain_trim (
     proportional_next   = proportional;
     faster_next         = faster;
     recording_next      = recording;
+    third_next          = third;
     origin_next         = origin;
     counter_next        = counter;
     start_code_next     = start_code;
@@ -418,6 +432,8 @@ module gain_trim (
     move_turn           = 1'b0;
     move_restart        = 1'b0;
     record              = 1'b0;
+    third_begin         = 1'b0;
+    third_drop          = 1'b0;
     proportional_begin  = 1'b0;
     begin_step          = '0;
 
@@ -451,6 +467,15 @@ module gain_trim (
           job_next      = KP;
         end
         KP: kp_code_next = kp_quotient;
+        THIRD_SLOPE: begin
+          if (pending_faster) begin
+            slope_faster_next = third_slope;
+            slope_slower_next = slower_moved;
+          end else begin
+            slope_slower_next = third_slope;
+            slope_faster_next = faster_moved;
+          end
+        end
         default: ;
       endcase
     end
@@ -505,6 +530,8 @@ module gain_trim (
               recording_next = 1'b0;
               move_restart   = 1'b1;
             end
+          end else if (third) begin
+            third_drop = 1'b1;
           end else if (!turned) begin
             turned_next = 1'b1;
             move_turn   = 1'b1;
@@ -515,7 +542,9 @@ module gain_trim (
           end
         end else if (side != NOWHERE && side != origin) begin
           // arrived at an end
-          if (!recording || (origin == NOWHERE && count < 7'(LEAST_CYCLES))) begin
+          if (third && count < 7'(LEAST_CYCLES)) begin
+            third_drop = 1'b1;
+          end else if (!recording || (origin == NOWHERE && count < 7'(LEAST_CYCLES))) begin
             move_turn = 1'b1;
           end else if (count < 7'(LEAST_CYCLES)) begin
             if (saved) begin
@@ -611,6 +640,7 @@ module gain_trim (
 
       DECIDE: begin
         saved_next = 1'b0;
+        third_next = 1'b0;
         if (difference_magnitude < ENOUGH && !saved && double_faster && double_slower) begin
           saved_next        = 1'b1;
           total_next        = chosen_total;
@@ -682,7 +712,8 @@ module gain_trim (
       default: state_next = IDLE;
     endcase
 
-    // slope of the ramp just made, waited for when the other direction has its own
+    // slope of the ramp just made, then the third ramp once a pair is complete, and the wait for
+    // the third slope
     if (record) begin
       dividend_next       = slope_dividend;
       divisor_next        = slope_divisor;
@@ -697,10 +728,22 @@ module gain_trim (
         valid_slower_next = 1'b1;
         count_slower_next = count;
       end
+      if (third)
+        job_next = THIRD_SLOPE;
       if (other_valid) begin
-        state_next = WAIT;
         saved_next = 1'b0;
+        if (third)
+          state_next = WAIT;
+        else
+          third_begin = 1'b1;
       end
+    end
+
+    // A third ramp that crosses or runs out of time in fewer than LEAST_CYCLES is dropped, and the
+    // pair is used as it is.
+    if (third_drop) begin
+      third_next = 1'b0;
+      state_next = WAIT;
     end
 
     // proportional DAC's turn
@@ -743,6 +786,14 @@ module gain_trim (
         faster_next    = !faster_next;
         move_restart   = 1'b1;
       end
+    end
+    if (third_begin) begin
+      third_next     = 1'b1;
+      state_next     = MOVE;
+      origin_next    = side;
+      recording_next = 1'b1;
+      faster_next    = !faster;
+      move_restart   = 1'b1;
     end
     if (move_restart) begin
       counter_next = '0;
@@ -844,6 +895,7 @@ module gain_trim (
       proportional   <= 1'b0;
       faster         <= 1'b0;
       recording      <= 1'b0;
+      third          <= 1'b0;
       origin         <= NOWHERE;
       counter        <= '0;
       start_code     <= '0;
@@ -890,6 +942,7 @@ module gain_trim (
       proportional   <= proportional_next;
       faster         <= faster_next;
       recording      <= recording_next;
+      third          <= third_next;
       origin         <= origin_next;
       counter        <= counter_next;
       start_code     <= start_code_next;

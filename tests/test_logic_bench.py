@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
 import logic_cases  # noqa: E402
 from hakea import fit as fitting  # noqa: E402
 from hakea.coldstart import cold_start  # noqa: E402
+from hakea.logic import top, trim  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench_script", ROOT / "benches" / "logic.py")
 bench = importlib.util.module_from_spec(spec)
@@ -101,6 +102,29 @@ def test_each_case_runs_on_the_python_top(name):
     print(bench.case_line(found))
     assert found.name == name and found.cycles > 0 and found.mismatches == 0
     assert not any("unknown" in failure or "still running" in failure for failure in found.failures)
+
+
+# how a third ramp of the trim ended: fitted or dropped, at the far end or out of time
+THIRD_RAMP_ENDS = {"cold_tt_n24_rm136_ph11": {("dropped", False)}, "trim_third_late_n15": {("fitted", True)},
+                   "trim_gi300_n18": {("fitted", False)}}
+
+
+@pytest.mark.parametrize("name", sorted(THIRD_RAMP_ENDS))
+def test_the_cases_reach_the_third_ramps_paths(name, monkeypatch):
+    ends = set()
+
+    class Watched(trim.GainTrim):
+        def clock(self, *arguments, **named):
+            third, state, counter = self.third, self.state, self.counter
+            outputs = super().clock(*arguments, **named)
+            if third and state == trim.MOVE and self.state == trim.WAIT:
+                ends.add(("fitted" if self.third else "dropped", counter == trim.SETTLE_CYCLES + trim.RAMP_CYCLES))
+            return outputs
+
+    monkeypatch.setattr(top, "GainTrim", Watched)
+    found = logic_cases.run_python(logic_cases.named(name))
+    assert found.failed == 0, found.failures
+    assert THIRD_RAMP_ENDS[name] <= ends
 
 
 def test_case_names_are_unique_and_cover_every_corner():

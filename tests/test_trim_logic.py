@@ -35,15 +35,16 @@ class Plant:
 
     The integral DAC's gain is `up` times g_i above the lock point and `down` times below it, and
     fraction0 is where a first-order dither between word0 and word0 + 1 holds the phase still, as
-    the loop's own sigma-delta finds it. `drift` is what is left over, in LSB a cycle. The
+    the loop's own sigma-delta finds it. `drift` is what is left over, in LSB a cycle, and it
+    grows by `drift_rate` every cycle that the trim moves the phase. The
     proportional DAC has its own gain for adding and removing load. The TDC's 16 thresholds sit
     at -7.5 .. 7.5 LSB plus a fixed random DNL, and each reading adds white noise. The held word
     reaches the ring one edge after the held p, as through the loop core's preset register.
     """
 
     def __init__(self, g_p, g_i, lock=512.3, drift=0.0, up=1.0, down=1.0, add=1.0, remove=1.0,
-                 dnl=0.0, noise=0.0, phase=0.0, seed=1):
-        self.g_p, self.g_i, self.lock, self.drift = g_p, g_i, lock, drift
+                 dnl=0.0, noise=0.0, phase=0.0, seed=1, drift_rate=0.0):
+        self.g_p, self.g_i, self.lock, self.drift, self.drift_rate = g_p, g_i, lock, drift, drift_rate
         self.up, self.down, self.add, self.remove = up, down, add, remove
         self.word = min(int(math.floor(lock)), reference.WORD_TOP)
         kink = lock - self.word
@@ -58,7 +59,9 @@ class Plant:
         offset = word - self.lock
         integral = -self.g_i * offset * (self.up if offset > 0 else self.down)
         signed = -(p & 63) if p & 64 else p
-        return integral + self.g_p * signed * (self.add if signed > 0 else self.remove) + self.drift
+        rate = integral + self.g_p * signed * (self.add if signed > 0 else self.remove) + self.drift
+        self.drift += self.drift_rate
+        return rate
 
     def code(self):
         reading = self.phase + (self.noise * self.generator.standard_normal() if self.noise else 0.0)
@@ -74,7 +77,7 @@ class Plant:
 
 
 WATCHED = ("state", "step_faster", "step_slower", "proportional", "recording", "faster", "turned", "saved", "word",
-           "fraction")
+           "fraction", "third", "counter")
 
 
 def trim_run(plant, trim=None, starts=(4,), resets=(), stray_starts=()):
@@ -142,6 +145,9 @@ def events(trim):
             found.add("unequal steps")
         if old["state"] == reference.CORRECT and (new["word"], new["fraction"]) != (old["word"], old["fraction"]):
             found.add("lock word moved")
+        if old["third"] and old["state"] == reference.MOVE and new["state"] == reference.WAIT:
+            late = old["counter"] == reference.SETTLE_CYCLES + reference.RAMP_CYCLES
+            found.add(f"third ramp {'fitted' if new['third'] else 'dropped'}{' out of time' if late else ''}")
     return found
 
 
@@ -212,16 +218,25 @@ CASES = {
     "low ends": dict(plant=dict(g_p=0.004, g_i=0.1, phase=1.3), paths={"doubled early"}),
     "high ends": dict(plant=dict(g_p=0.03, g_i=0.6, lock=640.9, phase=-0.7)),
     "every impairment": dict(plant=dict(g_p=0.0075, g_i=0.25, drift=0.05, up=1.15, down=0.85, add=0.85,
-                                        remove=1.15, dnl=0.3, noise=0.1, seed=11)),
+                                        remove=1.15, dnl=0.3, noise=0.1, seed=11), paths={"third ramp fitted"}),
     "half-code integral step": dict(plant=dict(g_p=0.01, g_i=0.9, lock=333.3), paths={"half code", "halved"}),
     "near the bottom code": dict(plant=dict(g_p=0.012, g_i=0.06, lock=6.4, up=1.15, down=0.85, add=0.9,
                                             remove=1.1, seed=5), paths={"halved"}),
     "slow ramp carries on to the end": dict(plant=dict(g_p=0.01, g_i=0.075, lock=3.5), paths={"carried on"}),
     "doubled steps too steep, saved result": dict(
         plant=dict(g_p=0.0156, g_i=0.555, add=0.85, remove=1.15, up=0.85, down=1.15, drift=-0.05, lock=189.86,
-                   phase=1.2), paths={"doubled after ramps", "saved result used"}),
+                   phase=-1.2), paths={"doubled after ramps", "saved result used"}),
     "drift of 0.25 taken out": dict(plant=dict(g_p=0.0075, g_i=0.25, drift=0.25, lock=700.2),
                                     paths={"unequal steps", "lock word moved"}),
+    "third ramp too short, dropped": dict(
+        plant=dict(g_p=0.0175, g_i=0.26, lock=663.2, drift=-0.04, drift_rate=0.0006, phase=0.9),
+        paths={"third ramp dropped", "third ramp fitted"}),
+    "third ramp out of time, dropped": dict(
+        plant=dict(g_p=0.0101, g_i=0.242, lock=526.8, drift=0.02, drift_rate=-0.0011, phase=-0.4),
+        paths={"third ramp dropped out of time"}),
+    "third ramp out of time, fitted": dict(
+        plant=dict(g_p=0.0115, g_i=0.584, lock=553.2, drift=0.07, drift_rate=-0.001, phase=-1.5),
+        paths={"third ramp fitted out of time"}),
     "proportional halved from 16 to 4": dict(plant=dict(g_p=0.1, g_i=0.4, lock=400.6), paths={"halved"}),
     "wrong-sign proportional, reset, restart": dict(
         plant=dict(g_p=-0.01, g_i=0.35, lock=700.2, drift=-0.05),
@@ -274,6 +289,13 @@ FAULTS = {
     "lock word moved the wrong way": ("shifted_lock = negative ?", "shifted_lock = !negative ?"),
     "drift steps swapped": ("(34'(slope_slower) <<< faster_power) + (34'(slope_faster) <<< slower_power)",
                             "(34'(slope_slower) <<< slower_power) + (34'(slope_faster) <<< faster_power)"),
+    "second slope moved by the whole change": ("(23'(third_slope) - 23'(slope_faster)) >>> 1",
+                                               "(23'(third_slope) - 23'(slope_faster))"),
+    "third ramp in the second direction": ("      faster_next    = !faster;\n      move_restart   = 1'b1;\n    end\n"
+                                           "    if (move_restart)",
+                                           "      faster_next    = faster;\n      move_restart   = 1'b1;\n    end\n"
+                                           "    if (move_restart)"),
+    "short third ramp kept": ("if (third && count < 7'(LEAST_CYCLES)) begin", "if (1'b0) begin"),
 }
 
 FAULT_PLANTS = [
@@ -282,6 +304,7 @@ FAULT_PLANTS = [
     dict(g_p=0.0166, g_i=0.117, up=0.85, down=1.15, add=1.15, remove=0.85, drift=-0.05, lock=225.63),
     dict(g_p=0.0075, g_i=0.25, drift=0.25, lock=700.2),
     dict(g_p=0.02, g_i=0.1),
+    dict(g_p=0.0175, g_i=0.26, lock=663.2, drift=-0.04, drift_rate=0.0006, phase=0.9),
 ]
 
 
@@ -375,6 +398,9 @@ IMPAIRMENTS = {
     # as the acquisition can leave it
     "drift of 0.25 up": dict(drift=0.25),
     "drift of 0.25 down": dict(drift=-0.25),
+    # the integral DAC's slow noise, as a drift linear in time, which the pair alone reads 6% off
+    "drift rising": dict(drift_rate=5e-4),
+    "drift falling": dict(drift_rate=-5e-4),
 }
 
 GAINS = [
@@ -620,6 +646,21 @@ def test_drift_and_shift_formats(drift):
     shift = divide(dividend, divisor) * (-1 if negative else 1) / 1024
     assert shift == pytest.approx(drift / 0.3, abs=2 ** -10)
     assert divide(*reference.gain_operands(difference, 6)) / 65536 == pytest.approx(0.3, abs=2 ** -16)
+
+
+@pytest.mark.parametrize("change", [0.04, -0.04])
+def test_third_slope_moves_the_second_by_half_the_change(change):
+    # A drift that rises by `change` from the first ramp to the third rises by half of it by the
+    # second, so the moved second slope is where the second ramp would read at the third's time
+    first, second = round(-0.3 * 2 ** 20), round((0.6 + change / 2) * 2 ** 20)
+    third = first + round(change * 2 ** 20)
+    moved = reference.moved_slope(second, first, third)
+    assert moved == pytest.approx((0.6 + change) * 2 ** 20, abs=1)
+    assert moved - third == pytest.approx(0.9 * 2 ** 20, abs=1)
+
+    # odd changes round down, and the sum wraps at 22 bits as the slope registers do
+    assert reference.moved_slope(0, 0, -3) == -2
+    assert reference.moved_slope(2 ** 21 - 1, 0, 2) == -2 ** 21
 
 
 def test_kp_and_ki_formats():

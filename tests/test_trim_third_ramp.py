@@ -1,4 +1,4 @@
-"""Attempt 5's third ramp, as doc/trim_third_ramp.py writes it into the trim's reference."""
+"""The trim's third ramp against the edits of doc/trim_third_ramp.py that take it out or keep it to one DAC."""
 
 import importlib.util
 import math
@@ -50,42 +50,42 @@ def gains(outputs):
 
 def test_steady_ring_trims_alike(attempt):
     built = gains(trimmed(trim.GainTrim, drift=0.05))
-    third = gains(trimmed(attempt.third_ramp_trim(), drift=0.05))
-    for found in built + third:
+    pair = gains(trimmed(attempt.edited_trim("pair"), drift=0.05))
+    for found in built + pair:
         assert found == pytest.approx(1, abs=0.01)
 
 
 @pytest.mark.parametrize("drift_rate", [7e-4, -7e-4])
 def test_linear_drift_drops_out(attempt, drift_rate):
-    # As built the drift's change between the two ramps enters both gains by 6 to 8%, with the
-    # drift's sign. With the slope moved by half the change, and not the whole or the opposite
-    # sign, both come within 2%.
+    # With the pair alone the drift's change between the two ramps enters both gains by 6 to 8%,
+    # with the drift's sign. With the second slope moved by half the change, and not the whole or
+    # the opposite sign, both come within 2%.
     built = gains(trimmed(trim.GainTrim, drift_rate=drift_rate))
-    third = gains(trimmed(attempt.third_ramp_trim(), drift_rate=drift_rate))
-    for found in built:
+    pair = gains(trimmed(attempt.edited_trim("pair"), drift_rate=drift_rate))
+    for found in pair:
         assert (found - 1) * math.copysign(1, drift_rate) > 0.04
-    for found in third:
+    for found in built:
         assert found == pytest.approx(1, abs=0.02)
 
 
 def test_proportional_only_leaves_integral_gain(attempt):
-    built = gains(trimmed(trim.GainTrim, drift_rate=7e-4))
-    third = gains(trimmed(attempt.third_ramp_trim((1,)), drift_rate=7e-4))
-    assert third[0] == built[0]
-    assert third[1] == pytest.approx(1, abs=0.02)
+    pair = gains(trimmed(attempt.edited_trim("pair"), drift_rate=7e-4))
+    proportional = gains(trimmed(attempt.edited_trim("proportional"), drift_rate=7e-4))
+    assert proportional[0] == pair[0]
+    assert proportional[1] == pytest.approx(1, abs=0.02)
 
 
 def test_changed_reference_fails(attempt, tmp_path, monkeypatch):
     logic = tmp_path / "hakea" / "logic"
     logic.mkdir(parents=True)
     source = (ROOT / "hakea" / "logic" / "trim.py").read_text()
-    (logic / "trim.py").write_text(source.replace("        self._divide(SLOPE, dividend, divisor)\n", ""))
+    (logic / "trim.py").write_text(source.replace("            self._begin_third(r, side)\n", ""))
     monkeypatch.setattr(attempt, "ROOT", tmp_path)
     with pytest.raises(attempt.AttemptError, match="0 copies"):
-        attempt.third_ramp_trim()
+        attempt.edited_trim("pair")
 
 
 def test_missing_reference_fails(attempt, tmp_path, monkeypatch):
     monkeypatch.setattr(attempt, "ROOT", tmp_path)
     with pytest.raises(FileNotFoundError):
-        attempt.third_ramp_trim()
+        attempt.edited_trim("pair")

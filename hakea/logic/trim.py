@@ -4,7 +4,7 @@
 IDLE, MOVE, WAIT, DECIDE, CORRECT, FINISH = range(6)
 
 # divider jobs
-NONE, SLOPE, SHIFT, GAIN_INTEGRAL, KI, GAIN_PROPORTIONAL, KP = range(7)
+NONE, SLOPE, SHIFT, GAIN_INTEGRAL, KI, GAIN_PROPORTIONAL, KP, THIRD_SLOPE = range(8)
 
 # end of the TDC's range a move started from
 NOWHERE, TOP, BOTTOM = range(3)
@@ -137,6 +137,12 @@ def drift_sum(slope_slower, slope_faster, step_faster, step_slower):
     return slope_slower * step_faster + slope_faster * step_slower
 
 
+def moved_slope(second, first, third):
+    """The second ramp's slope moved by half the change from the first to the third, where a drift
+    linear in time has taken it by the third ramp."""
+    return _wrap(second + ((third - first) >> 1), 22)
+
+
 def shift_operands(drift, difference):
     """(negative, dividend, divisor) that give round(|drift / g| * 2^10), the move of the lock word
     in codes that cancels the drift, from drift_sum and the slope difference."""
@@ -184,7 +190,7 @@ class GainTrim:
         self.kp_code = self.ki_code = self.g_p = self.g_i = 0
         self.word = self.fraction = self.dither = 0
         self.limit = self.step_faster = self.step_slower = 0
-        self.proportional = self.faster = self.recording = self.origin = 0
+        self.proportional = self.faster = self.recording = self.origin = self.third = 0
         self.counter = self.start_code = self.count = self.sum_e = self.sum_ke = 0
         self.cap_faster = self.cap_slower = self.valid_faster = self.valid_slower = 0
         self.count_faster = self.count_slower = 0
@@ -240,6 +246,14 @@ class GainTrim:
                     self.slope_faster = slope
                 else:
                     self.slope_slower = slope
+            elif job == THIRD_SLOPE:
+                slope = -quotient if r["negative"] else quotient
+                if r["pending_faster"]:
+                    self.slope_faster = slope
+                    self.slope_slower = moved_slope(r["slope_slower"], r["slope_faster"], slope)
+                else:
+                    self.slope_slower = slope
+                    self.slope_faster = moved_slope(r["slope_faster"], r["slope_slower"], slope)
             elif job == SHIFT:
                 shift = min(quotient, SHIFT_TOP) << 6
                 lock = (r["word"] << 16 | r["fraction"]) + (-shift if r["negative"] else shift)
@@ -289,12 +303,14 @@ class GainTrim:
                 if not r["recording"]:
                     self._turn(side)
                 elif r["count"] >= LEAST_CYCLES:
-                    self._record(r, other_valid)
+                    self._record(r, other_valid, side)
                     if not other_valid:
                         # The ramp ran out of time short of the far end, so it carries on there
                         # unrecorded and the next ramp starts from an end.
                         self.recording = 0
                         self._restart()
+                elif r["third"]:
+                    self._drop_third()
                 elif not r["turned"]:
                     self.turned = 1
                     self._turn(side)
@@ -302,7 +318,9 @@ class GainTrim:
                     self._fail(FLAT)
             elif side != NOWHERE and side != r["origin"]:
                 # arrived at an end
-                if not r["recording"] or (r["origin"] == NOWHERE and r["count"] < LEAST_CYCLES):
+                if r["third"] and r["count"] < LEAST_CYCLES:
+                    self._drop_third()
+                elif not r["recording"] or (r["origin"] == NOWHERE and r["count"] < LEAST_CYCLES):
                     self._turn(side)
                 elif r["count"] < LEAST_CYCLES:
                     if r["saved"]:
@@ -316,7 +334,7 @@ class GainTrim:
                                            STEEP_CAP if other_cap == STEEP_CAP else HELD)
                         self._turn(side)
                 else:
-                    self._record(r, other_valid)
+                    self._record(r, other_valid, side)
                     if not other_valid:
                         self._turn(side)
             else:
@@ -362,7 +380,7 @@ class GainTrim:
             total = r["step_faster"] + r["step_slower"]
             if r["saved"]:
                 difference, total = r["difference"], r["total"]
-            self.saved = 0
+            self.saved = self.third = 0
             double_faster = r["cap_faster"] != STEEP_CAP and r["step_faster"] < r["limit"]
             double_slower = r["cap_slower"] != STEEP_CAP and r["step_slower"] < r["limit"]
             if abs(difference) < ENOUGH and not r["saved"] and double_faster and double_slower:
@@ -460,15 +478,28 @@ class GainTrim:
         self.faster = 1 - self.faster
         self._restart()
 
-    def _record(self, r, complete):
-        """Divides out the slope of the ramp just made, and waits for it when the other direction
-        already has its own."""
+    def _record(self, r, complete, side):
+        """Divides out the slope of the ramp just made. A ramp that completes a pair is followed by
+        the third ramp, and the trim waits for the third ramp's slope."""
         self.negative, dividend, divisor = slope_operands(r["count"], r["sum_e"], r["sum_ke"])
-        self._divide(SLOPE, dividend, divisor)
+        self._divide(THIRD_SLOPE if r["third"] else SLOPE, dividend, divisor)
         self.pending_faster = r["faster"]
         if r["faster"]:
             self.valid_faster, self.count_faster = 1, r["count"]
         else:
             self.valid_slower, self.count_slower = 1, r["count"]
-        if complete:
+        if complete and not r["third"]:
+            self._begin_third(r, side)
+        elif complete:
             self.state, self.saved = WAIT, 0
+
+    def _begin_third(self, r, side):
+        """The third ramp, in the first ramp's direction on the same step."""
+        self.third, self.saved = 1, 0
+        self.state, self.origin, self.recording = MOVE, side, 1
+        self.faster = 1 - r["faster"]
+        self._restart()
+
+    def _drop_third(self):
+        """A third ramp too short to fit is dropped, and the pair is used as it is."""
+        self.third, self.state = 0, WAIT

@@ -785,6 +785,8 @@ def cases():
                       about="proportional DAC's up and down steps 15% apart"))
     found.append(Case("trim_steps_n18", trim_gains, lambda: shaped_fit("tt", 18, 0.3, unequal=0.15), 18,
                       about="integral DAC's odd steps 15% larger than its even ones"))
+    found.append(Case("trim_third_late_n15", trim_gains, lambda: shaped_fit("tt", 15, 0.3), 15, PHASES[1],
+                      about="g_P 0.0075, g_I 0.3, the third integral ramp out of time: realised gains within 5%"))
 
     # latency (R4) and signs (R12)
     found.append(Case("latency_tt_n24", latency, loaded("tt"), 24, error=5,
