@@ -439,13 +439,15 @@ Blocks) in these points.
    * - gain_trim
      - Uses a ramp from 0.25 LSB a cycle up to the steepest that still gives 24 cycles inside the
        TDC's range (about 0.67), and a ramp from 0.125 LSB a cycle when the DAC has no larger
-       step, where the plan fails the trim outside 0.25 to 0.5. It averages one up and one down
-       ramp a DAC
+       step, where the plan fails the trim outside 0.25 to 0.5. Each DAC gets one up and one down
+       ramp and then a third ramp in the first direction on the same step
      - With the floor at 0.25, a proportional DAC with g_P near 0.004 at its full range (0.25 LSB
        a cycle) failed about half its trims (the trim's Python reference on synthetic plants, runs
-       by hand of 2026-12-21). One pair of ramps a DAC keeps the slowest cold start at 8.4 us
-       (model, sign-off run of cf79b9e); how many pairs the ring's noise needs waits for the noise
-       estimate.
+       by hand of 2026-12-21). Under the noise estimate's noise, a second pair a DAC narrowed the
+       bandwidth's spread but took the cold start past 10 us at three sigma. The integral DAC's
+       slow noise moves the ring between the ramps of a pair, and the third ramp takes a drift
+       linear in time out of the gains, which brings ff_cold's greatest bandwidth inside 5 MHz for
+       about 0.5 us of cold start at three sigma (the attempts record Trim under noise).
 
 Block results
 -------------
@@ -731,9 +733,10 @@ the port, so no choice between registers can glitch a DAC switch; ``band``, ``p`
 are loaded from the next values of the registers they choose between, with no added cycle
 (failure note 63). The register map is in ``doc/registers.rst``.
 
-The cycle counts below are those of the logic's Icarus tests for the searches and the 432 cold
-starts a corner of the model (fitted sets of tests/cases, runs by hand of 2026-12-21) for the
-trim.
+The cycle counts below are those of the logic's Icarus tests for the searches. For the trim they
+are those of every trim in the 468 seeded cold starts a corner through the logic's Python
+reference under the noise estimate's noise (fitted sets of tests/cases, run by hand at 8aff303 on
+2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -760,10 +763,12 @@ trim.
        with ``|e|`` ≤ 2
      - at most 512
    * - TRIM
-     - Loop open, lock word held through the trim's own dither. Each DAC is stepped up and
-       down around it, a line is fitted to the TDC's ramp across its range, and Kp and Ki are
-       set for G = 0.072 and Ki/Kp = 1/64
-     - median 363, 524 and 428 at tt, ss_hot and ff_cold, at most 1,021, with a count limit on
+     - Loop open, lock word held through the trim's own dither. Each DAC is stepped up, down
+       and up again around it (or down, up and down), a line is fitted to each ramp of the TDC
+       across its range, and Kp and Ki are set for G = 0.072 and Ki/Kp = 1/64. The third ramp
+       runs up to 96 cycles like the others and is used only with at least 24 samples in range,
+       otherwise the first two are used alone
+     - median 449, 488 and 524.5 at tt, ss_hot and ff_cold, at most 974, with a count limit on
        every wait
    * - TRACK
      - Loop closed with the trimmed gains. Lock is declared after 64 cycles in a row with

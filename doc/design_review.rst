@@ -190,12 +190,15 @@ that shows it.
    * - S4
      - major
      - Ring noise alone makes a 24-cycle ramp fit wrong by 8 to 15% at one sigma.
-     - The trim averages one up and one down ramp per DAC. Under the noise estimate's noise the
+     - The trim fits one up and one down ramp per DAC. Under the noise estimate's noise the
        seeded cold starts spread the linear loop's bandwidth by 3.6% (tt) to 6.0% (ff_cold) at
        one sigma. Two proportional pairs cut that to 4.4% at ff_cold but took the cold start to
        10.05 us at three sigma, and two pairs on each DAC to 12.0 us, so the trim keeps one pair
-       (``doc/attempts/trim-under-noise.rst``, runs by hand at 8c655b9, SPICE tree 15b39d5). What
-       misses at ff_cold is the trim's algorithm, not its ramp count (failure notes 65 and 66).
+       (``doc/attempts/trim-under-noise.rst``, runs by hand at 8c655b9, SPICE tree 15b39d5). A
+       third ramp after the pair, in the first direction, takes a drift linear in time out of
+       the gains and is kept, with ff_cold at 3.239 to 4.892 MHz in the seeded rows through the
+       Python reference at 8aff303. What misses at ff_cold is the trim's algorithm, not its ramp
+       count (failure notes 65, 66 and 71).
      - Model bench rows ``bandwidth_low``, ``bandwidth_high``, ``peaking`` and ``cold_start``
        from 468 seeded cold starts a corner, on eight TDC mismatch draws (M8). In the sign-off
        run of aec53b5 (schematic blocks, model rows) tt and ss_hot meet all four, and ff_cold

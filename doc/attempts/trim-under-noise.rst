@@ -358,17 +358,19 @@ second slope against the mean of the first and third, so a linear drift drops ou
 the drift that moves the lock word for the proportional ramps is the one at the third ramp. A
 third ramp that crosses the range in fewer than 24 samples, or runs out of time with fewer, is
 dropped and the pair is used as built. Both DACs get the third ramp, and the steps and the rest of
-the sequence were left as built. In the RTL it would need one more divider job and a subtraction
-and an addition on the slope registers.
+the sequence were left as built. In the RTL it takes one more divider job and a subtraction and an
+addition on the slope registers.
 
 It ran in the logic's Python reference only, through ``seeded_rows`` of ``benches/model.py`` at
 b50b262 with the change applied (by hand on 2026-12-23), on the same fitted sets, noise inputs and
 seeded starts as attempt 4 (SPICE tree 15b39d5, 468 seeds a corner on eight TDC draws).
 ``doc/trim_third_ramp.py`` reruns it and lists each start that needed a second attempt with the
-stage and cause of its failed trim. With the trim as built it gives attempt 4's baseline digit for
-digit.
+stage and cause of its failed trim. Since the attempt was kept, the script runs the trim as built
+and takes the third ramp out again for the pair alone (``--trim pair``), which gives attempt 4's
+baseline digit for digit. In the table below, "pair alone" is the trim as it was built before
+attempt 5.
 
-.. list-table:: Rows over 468 seeded starts a corner, trim as built and attempt 5
+.. list-table:: Rows over 468 seeded starts a corner, the pair alone and attempt 5
    :header-rows: 1
    :widths: 10 18 18 12 20 14
 
@@ -379,7 +381,7 @@ digit.
      - Cold start, 3σ and slowest
      - Starts after a failed attempt
    * - tt
-     - as built
+     - pair alone
      - 3.250 to 4.663 MHz
      - 1.555 dB
      - 6.78 and 6.90 us
@@ -391,7 +393,7 @@ digit.
      - 7.28 and 7.56 us
      - 0
    * - ss_hot
-     - as built
+     - pair alone
      - 3.453 to 4.567 MHz
      - 1.412 dB
      - 6.85 and 7.40 us
@@ -403,7 +405,7 @@ digit.
      - 7.36 and 7.74 us
      - 0
    * - ff_cold
-     - as built
+     - pair alone
      - 3.053 to 5.100 MHz
      - 1.936 dB
      - 8.23 and 12.73 us
@@ -426,16 +428,17 @@ the linear loop's bandwidth falls from 4.8, 3.8 and 6.7% to 4.5, 3.4 and 5.2% at
 ff_cold. ``bandwidth_low`` rises at every corner and the peaking at ff_cold falls by 0.31 dB, while
 the peaking at ss_hot rises by 0.08 dB, well inside its row. The third ramps cost about 0.5 us at
 three sigma at each corner. At ff_cold the third ramp on the proportional DAC alone gives as much
-(4.85 MHz and 1.69 dB) for 0.18 us, with the seven failed trims of the trim as built, and it was
-not run at the other corners. But ``cold_start`` still misses at ff_cold with 12.05 us, so the
-attempt was not kept and never went into the RTL.
+(4.85 MHz and 1.69 dB) for 0.18 us, with the seven failed trims of the pair alone, and it was
+not run at the other corners. ``cold_start`` still misses at ff_cold with 12.05 us, but the attempt
+breaks no row that was met, meets ``bandwidth_high`` and brings ``cold_start`` closer, so it was
+kept (below).
 
-Eight starts at ff_cold lost their first trim, against seven as built. Six of them (seeds 44, 237,
+Eight starts at ff_cold lost their first trim, against seven with the pair alone. Six of them (seeds 44, 237,
 405, 407, 422 and 442) fail in the integral stage as before, before any pair is complete, so no
 third ramp runs. In each, one direction crossed too fast and both integral steps were halved.
 Five then gave up as flat, because the direction that works against the drift could no longer
 cross, and seed 442 crossed too fast even at half a code (failure note The integral DAC's noise
-moves the trim's ramp pairs). Seed 16, the slowest start as built, whose proportional
+moves the trim's ramp pairs). Seed 16, the slowest start with the pair alone, whose proportional
 ramps failed on the drift left after the lock word's correction, now locks at its first trim in
 7.33 us. Seeds 365 and 433 are new, and both fail in the proportional stage. Their third integral
 ramp was dropped (it crossed in fewer than 24 samples in seed 365 and ran out of time in seed
@@ -447,3 +450,46 @@ the eight are set by how the integral stage chooses its steps under a drift, and
 third ramp that could not be used. What is left is a choice of steps that holds up under the drift,
 for example halving only the step that crossed too fast, or moving the lock word by the drift the
 first ramps show before the gains are measured. Neither was tried.
+
+Attempt 5 in the product
+------------------------
+
+Attempt 5 went into the trim's reference and into ``gain_trim`` at 8aff303, cycle for cycle as the
+attempt's edits had it. The third slope is one more divider job. Its update of the two slopes (a
+subtraction, a halving and an addition on 22-bit values) runs from the divider's registers, and
+what the TDC's error decides about a third ramp goes through the precomputed one-hot ``select``
+like the rest of the trim, so no new arithmetic follows the error. The trim's Icarus vectors match
+the reference on every case, including a third ramp dropped because it crossed too fast, one
+dropped and one used after running out of time, and the logic bench (run by hand at 8aff303 through
+``signoff sim``, 56 cases) ends with no failures and no reset unknowns.
+
+We reran the seeded rows at all three corners with the trim as built (``doc/trim_third_ramp.py``
+at 8aff303, by hand on 2026-12-23, on the fitted sets and noise inputs of ``tests/cases``, SPICE
+tree 15b39d5). Every line of its output equals that of the attempt's edits on the trim before it
+(the same script at 94d3ac3), so the rows are attempt 5's above. With ``--trim pair`` it gives the
+pair alone's rows at all three corners, and with ``--trim proportional`` the third ramp on the
+proportional DAC alone at ff_cold, digit for digit.
+
+The third ramps make every trim longer. A third ramp is timed like any other ramp, up to 96 cycles
+after its 3 cycles of settling, and is used only with at least 24 samples inside the range.
+
+.. list-table:: REF cycles from start to done of every trim of the 468 seeded starts a corner
+   :header-rows: 1
+
+   * - Trim
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Pair alone, median and longest
+     - 363.5 and 713
+     - 395.5 and 746
+     - 417 and 783
+   * - As built (attempt 5), median and longest
+     - 449 and 974
+     - 488 and 832
+     - 524.5 and 852
+
+The median trim grows by 86 to 108 cycles (0.34 to 0.43 us), which is most of the 0.5 us that the
+cold start's three sigma grew by. On the trim's own synthetic plants (its Python tests) the
+longest trim at typical gains (g_P 0.0075 to 0.02, g_I 0.17 to 0.5) grew from 383 to 470 cycles,
+and the longest of all from 459 to 559.

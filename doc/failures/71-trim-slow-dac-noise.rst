@@ -25,9 +25,13 @@ SPICE tree 15b39d5, 2026-12-23) show the source. With the integral DAC's noise l
 at ff_cold loses its first trim, the slowest locks in 7.41 us and the bandwidth runs 3.45 to
 4.42 MHz. With the ring's flicker left out instead, three starts still lose their first trim.
 
-**Fix.** None yet. Weighting the TDC's codes around zero does not help, because the draws do not
-set these starts (the attempts record Trim under noise, attempt 4). A third ramp after each pair,
-in the first ramp's direction, takes a linear drift out of the gains and brings the greatest
-bandwidth at ff_cold to 4.89 MHz, but it leaves the six failed trims of the integral stage as they
-were, because they end before a pair is complete (attempt 5). What is left for them is an integral
-stage whose choice of steps holds up under the drift. Open.
+**Fix.** Weighting the TDC's codes around zero does not help, because the draws do not set these
+starts (the attempts record Trim under noise, attempt 4). The trim now runs a third ramp after each
+pair, in the first ramp's direction on the same step, which takes a linear drift out of the gains
+(attempt 5, kept at 8aff303 in the reference and the RTL). The seeded rows through the logic's
+Python reference at 8aff303 (fitted sets of ``tests/cases``, SPICE tree 15b39d5, 2026-12-23) then
+read 3.239 to 4.892 MHz and 1.625 dB at ff_cold, so ``bandwidth_high`` is met at every corner, and
+the slowest cold start is 12.05 us. The third ramp leaves the six failed trims of the integral
+stage as they were, because they end before a pair is complete, and two starts now fail in the
+proportional stage after their third integral ramp was dropped. What is left for the cold start is
+an integral stage whose choice of steps holds up under the drift. Open for ``cold_start``.

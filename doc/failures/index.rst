@@ -274,4 +274,5 @@ These are the design failures met during bring-up, one note each.
    * - 71
      - loop logic
      - The integral DAC's slow noise moves the ring between the two ramps of a trim pair, which
-       sets ff_cold's greatest bandwidth and its starts that lose their first trim. Open.
+       sets ff_cold's greatest bandwidth and its starts that lose their first trim. A third ramp
+       after each pair meets the bandwidth. Open for the failed trims.
