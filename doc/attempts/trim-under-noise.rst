@@ -224,8 +224,11 @@ It ran in the logic's Python reference only, through ``seeded_rows`` of ``benche
 d7fbf9e with the change applied (by hand on 2026-12-23). The fitted sets and noise inputs were
 those of ``tests/cases``, from the model bench runs by hand at 8a5eb14 for tt and ff_cold and at
 fd0716b for ss_hot (SPICE tree 15b39d5), and the starts were the model bench's own plan of 468
-seeds a corner on its eight TDC draws. ``doc/trim_local_step.py`` reruns it. The same run with the
-trim as built gave every row of the table above, digit for digit, and it is the baseline below.
+seeds a corner on its eight TDC draws. ``doc/trim_local_step.py`` reruns it at d7fbf9e. Its edits
+are to the trim without the third ramp, so since attempt 5 was kept it stops with an error for
+``--trim local``, and its ``--trim built`` runs the trim with the third ramp. The same run with the
+trim as built at d7fbf9e gave every row of the table above, digit for digit, and it is the
+baseline below.
 
 .. list-table:: Rows over 468 seeded starts a corner, trim as built and attempt 4
    :header-rows: 1
