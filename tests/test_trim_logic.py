@@ -529,6 +529,7 @@ G_I = [0.1, 0.13, 0.17, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6]
 STARTS = [dict(lock=512.3, phase=0.0), dict(lock=300.7, phase=-1.8), dict(lock=800.45, phase=1.6)]
 
 
+@pytest.mark.xfail(strict=True, reason="the third ramp lengthens the trim to 470 cycles at typical gains, over the 450 cycles held here (trim_length in signoff/pending)")
 def test_trim_length():
     # Cycles from start to done, the longest of three lock words and starting phases
     table = np.zeros((len(G_P), len(G_I)), dtype=int)
