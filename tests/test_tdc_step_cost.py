@@ -197,5 +197,6 @@ def test_measured_step_reproduces_the_bench(cost):
     point = jitter.lock_points(found, (24,))[0]
     figures = cost.point_jitter(found, point, noises[24], found.delta_s)
     cost.check_bench("ss_hot", [figures], noises)
-    # the bench's log at ss_hot, N = 24: TDC quantization 631.0 fs
-    assert figures["quantization"] == pytest.approx(631.0e-15, abs=0.1e-15)
+    # the model bench's log at ss_hot, N = 24, with the trim's third ramp (by hand at 19af949,
+    # 2026-12-23, SPICE tree 15b39d5): TDC quantization 632.9 fs
+    assert figures["quantization"] == pytest.approx(632.9e-15, abs=0.1e-15)
