@@ -21,24 +21,24 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - tt
      - 6.90
      - 12
-     - 444
+     - 442
      - 1448
-     - 3.144
-     - 2.510
-     - 3.144
-     - 1.86
-     - 0.86
+     - 3.155
+     - 2.508
+     - 3.155
+     - 1.84
+     - 0.84
    * - as measured
      - ss_hot
      - 9.99
      - 18
-     - 629
-     - 1697
-     - 2.804
-     - 2.464
-     - 2.804
-     - 2.20
-     - 1.20
+     - 634
+     - 1705
+     - 2.793
+     - 2.466
+     - 2.793
+     - 2.21
+     - 1.21
    * - as measured
      - ff_cold
      - 5.15
@@ -54,24 +54,24 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - tt
      - 6.22
      - 12
-     - 402
-     - 1259
-     - 3.033
-     - 2.483
-     - 3.033
-     - 1.97
-     - 0.97
+     - 399
+     - 1217
+     - 3.045
+     - 2.500
+     - 3.045
+     - 1.95
+     - 0.95
    * - same line, faster
      - ss_hot
      - 9.00
      - 18
-     - 570
+     - 571
      - 1519
-     - 2.675
+     - 2.670
      - 2.288
-     - 2.675
-     - 2.32
-     - 1.32
+     - 2.670
+     - 2.33
+     - 1.33
    * - same line, faster
      - ff_cold
      - 4.64
@@ -87,35 +87,35 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - tt
      - 6.48
      - 12
-     - 414
+     - 415
      - 1220
-     - 3.063
-     - 2.436
-     - 3.063
-     - 1.94
-     - 0.94
+     - 3.053
+     - 2.429
+     - 3.053
+     - 1.95
+     - 0.95
    * - spread 1.8
      - ss_hot
      - 9.00
      - 18
-     - 570
+     - 571
      - 1519
-     - 2.675
+     - 2.670
      - 2.288
-     - 2.675
-     - 2.32
-     - 1.32
+     - 2.670
+     - 2.33
+     - 1.33
    * - spread 1.8
      - ff_cold
      - 5.00
      - 12
-     - 320
+     - 321
      - 848
-     - 3.447
+     - 3.429
      - 3.297
-     - 3.447
-     - 1.55
-     - 0.55
+     - 3.429
+     - 1.57
+     - 0.57
 
 .. list-table:: Each lock point (estimate)
    :header-rows: 1
@@ -132,20 +132,20 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
    * - as measured
      - tt
      - 12
-     - 183 and 309
-     - 0.0726
-     - 444
+     - 181 and 310
+     - 0.0718
+     - 442
      - 1448
-     - 3.144
-     - 2.510
+     - 3.155
+     - 2.508
    * - as measured
      - tt
      - 18
-     - 126 and 324
-     - 0.0715
-     - 441
+     - 127 and 324
+     - 0.0721
+     - 442
      - 1146
-     - 2.930
+     - 2.921
      - 2.401
    * - as measured
      - tt
@@ -153,35 +153,35 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - 101 and 343
      - 0.0721
      - 443
-     - 1112
-     - 2.889
-     - 2.457
+     - 1117
+     - 2.892
+     - 2.437
    * - as measured
      - ss_hot
      - 12
-     - 215 and 495
-     - 0.0704
-     - 634
+     - 214 and 495
+     - 0.0701
+     - 633
      - 1672
-     - 2.762
+     - 2.766
      - 2.467
    * - as measured
      - ss_hot
      - 18
-     - 159 and 532
-     - 0.0693
-     - 629
-     - 1697
-     - 2.804
-     - 2.464
+     - 162 and 534
+     - 0.0706
+     - 634
+     - 1705
+     - 2.793
+     - 2.466
    * - as measured
      - ss_hot
      - 24
-     - 120 and 524
-     - 0.0696
-     - 631
+     - 121 and 524
+     - 0.0702
+     - 633
      - 1661
-     - 2.737
+     - 2.731
      - 2.391
    * - as measured
      - ff_cold
@@ -195,74 +195,74 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
    * - as measured
      - ff_cold
      - 18
-     - 140 and 278
-     - 0.0727
-     - 332
-     - 958
-     - 3.293
-     - 3.083
+     - 139 and 277
+     - 0.0721
+     - 331
+     - 936
+     - 3.298
+     - 3.092
    * - as measured
      - ff_cold
      - 24
-     - 103 and 274
-     - 0.0711
-     - 329
-     - 938
-     - 3.319
-     - 3.171
+     - 104 and 275
+     - 0.0718
+     - 330
+     - 955
+     - 3.305
+     - 2.959
    * - same line, faster
      - tt
      - 12
-     - 167 and 282
-     - 0.0735
-     - 402
-     - 1259
-     - 3.033
-     - 2.483
+     - 163 and 282
+     - 0.0718
+     - 399
+     - 1217
+     - 3.045
+     - 2.500
    * - same line, faster
      - tt
      - 18
-     - 114 and 293
-     - 0.0718
-     - 398
-     - 1016
-     - 2.868
-     - 2.388
+     - 116 and 295
+     - 0.0731
+     - 401
+     - 982
+     - 2.832
+     - 2.394
    * - same line, faster
      - tt
      - 24
-     - 92 and 318
-     - 0.0729
-     - 402
-     - 950
-     - 2.795
-     - 2.294
+     - 91 and 315
+     - 0.0721
+     - 400
+     - 963
+     - 2.819
+     - 2.290
    * - same line, faster
      - ss_hot
      - 12
-     - 192 and 447
-     - 0.0698
-     - 569
+     - 195 and 446
+     - 0.0709
+     - 572
      - 1472
-     - 2.638
-     - 2.283
+     - 2.626
+     - 2.275
    * - same line, faster
      - ss_hot
      - 18
-     - 145 and 482
-     - 0.0701
-     - 570
+     - 146 and 482
+     - 0.0706
+     - 571
      - 1519
-     - 2.675
+     - 2.670
      - 2.288
    * - same line, faster
      - ss_hot
      - 24
-     - 109 and 473
-     - 0.0702
-     - 570
+     - 108 and 473
+     - 0.0696
+     - 568
      - 1476
-     - 2.609
+     - 2.616
      - 2.235
    * - same line, faster
      - ff_cold
@@ -276,12 +276,12 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
    * - same line, faster
      - ff_cold
      - 18
-     - 124 and 250
-     - 0.0714
-     - 297
+     - 126 and 250
+     - 0.0726
+     - 299
      - 820
-     - 3.281
-     - 3.123
+     - 3.258
+     - 3.130
    * - same line, faster
      - ff_cold
      - 24
@@ -294,65 +294,65 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
    * - spread 1.8
      - tt
      - 12
-     - 169 and 290
-     - 0.0714
-     - 414
+     - 170 and 291
+     - 0.0718
+     - 415
      - 1220
-     - 3.063
-     - 2.436
+     - 3.053
+     - 2.429
    * - spread 1.8
      - tt
      - 18
-     - 120 and 308
+     - 120 and 307
      - 0.0725
      - 416
-     - 1071
-     - 2.873
-     - 2.324
+     - 1049
+     - 2.867
+     - 2.316
    * - spread 1.8
      - tt
      - 24
-     - 94 and 323
-     - 0.0714
-     - 414
-     - 1056
-     - 2.873
-     - 2.350
+     - 95 and 324
+     - 0.0722
+     - 416
+     - 1001
+     - 2.840
+     - 2.341
    * - spread 1.8
      - ss_hot
      - 12
-     - 192 and 447
-     - 0.0698
-     - 569
+     - 195 and 446
+     - 0.0709
+     - 572
      - 1472
-     - 2.638
-     - 2.283
+     - 2.626
+     - 2.275
    * - spread 1.8
      - ss_hot
      - 18
-     - 145 and 482
-     - 0.0701
-     - 570
+     - 146 and 482
+     - 0.0706
+     - 571
      - 1519
-     - 2.675
+     - 2.670
      - 2.288
    * - spread 1.8
      - ss_hot
      - 24
-     - 109 and 473
-     - 0.0702
-     - 570
+     - 108 and 473
+     - 0.0696
+     - 568
      - 1476
-     - 2.609
+     - 2.616
      - 2.235
    * - spread 1.8
      - ff_cold
      - 12
-     - 181 and 238
-     - 0.0718
-     - 320
+     - 183 and 238
+     - 0.0726
+     - 321
      - 848
-     - 3.447
+     - 3.429
      - 3.297
    * - spread 1.8
      - ff_cold
@@ -361,17 +361,17 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - 0.0727
      - 322
      - 902
-     - 3.278
-     - 3.046
+     - 3.280
+     - 3.047
    * - spread 1.8
      - ff_cold
      - 24
-     - 102 and 266
-     - 0.0726
-     - 322
-     - 904
-     - 3.278
-     - 3.140
+     - 101 and 267
+     - 0.0719
+     - 321
+     - 905
+     - 3.289
+     - 3.144
 
 .. list-table:: Range and lock detection, locked with the estimate's noise over 50,500 cycles at each N (ps)
    :header-rows: 1
@@ -393,7 +393,7 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - 55.2
      - +17.2
      - 13.8
-     - 2.55
+     - 2.56
      - 12.0
      - 2
      - 0.000
@@ -405,7 +405,7 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - +41.9
      - 20.0
      - 2.51
-     - 7.9
+     - 8.4
      - 1
      - 0.000
      - 0
@@ -416,9 +416,9 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - +3.2
      - 10.3
      - 3.22
-     - 14.5
+     - 15.1
      - 3
-     - 0.026
+     - 0.024
      - 0
    * - same line, faster
      - tt
@@ -426,8 +426,8 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - 49.8
      - +11.8
      - 12.4
-     - 2.53
-     - 11.5
+     - 2.55
+     - 11.6
      - 2
      - 0.000
      - 0
@@ -437,8 +437,8 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - 72.0
      - +34.0
      - 18.0
-     - 2.34
-     - 8.9
+     - 2.33
+     - 8.3
      - 1
      - 0.000
      - 0
@@ -460,7 +460,7 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - +13.9
      - 13.0
      - 2.49
-     - 12.1
+     - 11.8
      - 2
      - 0.000
      - 0
@@ -470,8 +470,8 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - 72.0
      - +34.0
      - 18.0
-     - 2.34
-     - 8.9
+     - 2.33
+     - 8.3
      - 1
      - 0.000
      - 0
@@ -482,9 +482,9 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - +2.0
      - 10.0
      - 3.32
-     - 14.4
+     - 14.6
      - 3
-     - 0.026
+     - 0.024
      - 0
 
 .. list-table:: Seeded cold starts with the estimate's noise: the worst start's figures and the slips of all starts (track's largest phase error in ps, in codes in parentheses)
@@ -505,98 +505,98 @@ Written by doc/tdc_step_cost.py from tests/cases/fit_C.json and tests/cases/nois
      - tt
      - 96
      - 0
-     - 7.32
+     - 7.68
      - 325
      - 273
      - 0
-     - 98.1 (14.2)
-     - 21
+     - 101.0 (14.6)
+     - 39
      - 0
    * - as measured
      - ss_hot
      - 96
-     - 1
-     - 9.98
+     - 0
+     - 7.45
      - 383
      - 319
-     - 2
-     - 104.6 (10.5)
-     - 14
+     - 1
+     - 110.3 (11.0)
+     - 17
      - 0
    * - as measured
      - ff_cold
      - 96
-     - 4
-     - 16.38
-     - 474
+     - 1
+     - 10.51
+     - 439
      - 396
-     - 7
-     - 69.5 (13.5)
-     - 32
+     - 3
+     - 78.2 (15.2)
+     - 44
      - 0
    * - same line, faster
      - tt
      - 96
      - 0
-     - 7.35
+     - 7.19
      - 323
      - 275
      - 0
-     - 81.5 (13.1)
-     - 20
+     - 96.2 (15.5)
+     - 39
      - 0
    * - same line, faster
      - ss_hot
      - 96
      - 0
-     - 6.74
+     - 7.40
      - 380
      - 318
      - 1
-     - 92.0 (10.2)
+     - 94.6 (10.5)
      - 16
      - 0
    * - same line, faster
      - ff_cold
      - 96
-     - 0
-     - 7.33
+     - 1
+     - 13.46
      - 444
      - 396
-     - 2
-     - 63.7 (13.7)
-     - 26
+     - 3
+     - 73.3 (15.8)
+     - 47
      - 0
    * - spread 1.8
      - tt
      - 96
      - 0
-     - 7.14
+     - 7.33
      - 322
      - 275
      - 0
-     - 79.0 (12.2)
-     - 22
+     - 92.1 (14.2)
+     - 33
      - 0
    * - spread 1.8
      - ss_hot
      - 96
      - 0
-     - 6.74
+     - 7.40
      - 380
      - 318
      - 1
-     - 92.0 (10.2)
+     - 94.6 (10.5)
      - 16
      - 0
    * - spread 1.8
      - ff_cold
      - 96
-     - 4
-     - 11.80
-     - 560
-     - 489
-     - 6
-     - 69.4 (13.9)
-     - 27
+     - 2
+     - 17.10
+     - 473
+     - 394
+     - 5
+     - 79.7 (15.9)
+     - 35
      - 0

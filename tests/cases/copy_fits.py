@@ -14,9 +14,9 @@ DATE = "2026-12-23"
 # the model bench run by hand at each corner, with the TDC's mismatch drawn from eight seeds
 # (failure note 67); ss_hot ran again after a draw there needed more runs
 RUNS = {
-    "tt": ("/work/runs/model_tt", "8a5eb14"),
-    "ss_hot": ("/work/runs/model_ss_hot", "fd0716b"),
-    "ff_cold": ("/work/runs/model_ff_cold", "8a5eb14"),
+    "tt": ("/work/runs/port-model-tt", "7a32c4d"),
+    "ss_hot": ("/work/runs/port-model-ss_hot", "19af949"),
+    "ff_cold": ("/work/runs/port-model-ff_cold", "7a32c4d"),
 }
 SPICE_TREE = "15b39d5"
 
