@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hakea import agreement, dco, edges, loopdeck, loopfit, model, spice  # noqa: E402
+from hakea.bias import window_mean  # noqa: E402
 from hakea.loopdeck import PERIOD  # noqa: E402
 
 TARGET_HZ = 6e9
@@ -44,6 +45,9 @@ PRERUN_CARRY_SWITCH = 40.5e-9
 PRERUN_THIRD = (44.6e-9, 59e-9)
 PRERUN_CARRY_STOP = 59.5e-9
 PROPORTIONAL_SPAN = 32
+# The running supply current is read over the third and fourth free REF periods, where the
+# supply network's ringing from the start has decayed (about 2 ns).
+SUPPLY_PERIODS = 2
 SWEEP_SETTLE = 4e-9
 SWEEP_READ = 2e-9
 # The sweep's first setting is held this much longer, because it starts from the rest state and
@@ -55,6 +59,7 @@ SWEEP_START = 6e-9
 # 2 ps read the same codes as at 1 ps to within a cycle, with half the points, and ran 160 ppm slow,
 # which the prerun and the sweep share.
 STEP_MAX = 2e-12
+PBIAS = "xdpll.xdco.pbias"
 
 # open-loop gain ramps and the settling run, outside CI
 RAMP_CYCLES = 27           # one to let the step land, 26 fitted
@@ -123,6 +128,57 @@ def gap_pct(measured, reference):
     return abs(measured / reference - 1) * 100
 
 
+def running_current(traces, start, stop):
+    """The loop's mean supply current between start and stop (A, drawn from the source)."""
+    drawn = -window_mean(*traces["isupply"], start, stop)
+    if not drawn > 0:
+        raise ValueError(f"the loop draws {drawn!r} A from its supply: wrong sign or no run")
+    return drawn
+
+
+def supply_reading(folder, band, word, vdd, initial):
+    """The loop's running supply current, open loop at `word` with the prerun's REF edges.
+
+    The operating point holds the ring still and draws less than the running loop, so the
+    on-chip supply and pbias start above their running levels. The difference is read here,
+    so that the next operating point can be solved at the running supply.
+    """
+    ref = free_edges(FREE_CYCLES + 2)
+    start = ref[FREE_CYCLES]
+    stop = start + SUPPLY_PERIODS * PERIOD
+    text = loopdeck.deck("dpll open loop at the slope codes, running supply current", vdd=vdd, band=band,
+                         ref_edges=ref, stop=stop + 0.5e-9, initial=initial, integral=[(0, word)],
+                         proportional=[(0, 0)], data="supply.txt", max_step=STEP_MAX)
+    log = spice.run(text, folder, "supply", minutes=20)
+    spice.need(spice.values(log), "loop_run_done")
+    return running_current(loopdeck.read(folder / "supply.txt"), start, stop), rusage(log)
+
+
+def bias_levels(traces, edges):
+    """vdd - pbias, the integral DAC's gate drive held on the bias filter, as its mean over each
+    period between consecutive edges (V)."""
+    for name in ("vdd", PBIAS):
+        if name not in traces:
+            raise ValueError(f"the run wrote no trace of {name}")
+    time_axis, supply = traces["vdd"]
+    bias_time, pbias = traces[PBIAS]
+    if not (np.all(np.isfinite(pbias)) and np.all(np.diff(bias_time) >= 0)):
+        raise ValueError("the trace of pbias is garbled")
+    gate = supply - np.interp(time_axis, bias_time, pbias)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise ValueError("the bias levels need at least two periods between increasing edges")
+    return np.array([window_mean(time_axis, gate, first, second) for first, second in zip(edges[:-1], edges[1:])])
+
+
+def pbias_drift(traces, edges):
+    """The largest departure of any period's gate drive (vdd - pbias) from the first period's,
+    signed (V)."""
+    departures = bias_levels(traces, edges)
+    departures = departures - departures[0]
+    return float(departures[np.argmax(np.abs(departures))])
+
+
 def prerun(folder, band, word, vdd, initial, carry=None):
     """Open loop at the preset code, then SLOPE_CODES higher, and with `carry` at that code across
     a unary carry: the ring's frequency at each from DIV's period, the first DIV edge to align on
@@ -163,6 +219,8 @@ def prerun(folder, band, word, vdd, initial, carry=None):
     if later.size == 0:
         raise spice.SimulationError("no DIV edge to align on before the prerun's code step")
     found = dict(edge=float(later[0]), refbuf=refbuf, hz=first, slope=(second - first) / SLOPE_CODES)
+    low, high = PRERUN_FIRST
+    found["gate"] = bias_levels(traces, np.arange(low, high, PERIOD))
     if carry is not None:
         found["carry"] = (carry, third[0])
     return found, rusage(log)
@@ -551,7 +609,16 @@ def main():
     # From here on every run starts with the ring's nodes held at their running level, so that the
     # off band capacitors start with their running charge.
     word = moved
-    initial = loopdeck.operating_point(folder, band, word, vdd, level=first["level"])
+    held = loopdeck.operating_point(folder, band, word, vdd, level=first["level"])
+    # Every later run starts from an operating point at the running supply, so that pbias on its
+    # 100 pF filter starts where the running loop holds it and does not relax through the runs.
+    running, supply_usage = supply_reading(folder, band, word, vdd, held)
+    excess = running - held["current"]
+    initial = loopdeck.operating_point(folder, band, word, vdd, level=first["level"], excess=excess)
+    moves = {name: (initial["nodes"][name] - held["nodes"][name]) * 1e6 for name in ("vdd", PBIAS)}
+    print(f"# running supply at code {word}: {running * 1e3:.4f} mA, {excess * 1e6:+.1f} uA over the operating point's "
+          f"({supply_usage['seconds']:.0f} s); at the running supply the operating point moves vdd "
+          f"{moves['vdd']:+.1f} uV and pbias {moves[PBIAS]:+.1f} uV")
     carry = carry_code(estimate, word)
     if carry is not None:
         print(f"# 6 GHz lies within {CARRY_MARGIN} codes of a unary carry: the prerun reads code {carry} across it too")
@@ -598,7 +665,7 @@ def main():
     if options.run == "ramps":
         # at the whole code nearest the preset, so that the ring drifts by 0.1 LSB a cycle at most
         code = int(round(value))
-        initial = loopdeck.operating_point(folder, band, code, vdd, level=first["level"])
+        initial = loopdeck.operating_point(folder, band, code, vdd, level=first["level"], excess=excess)
         ramps, fitted, own_drift = calibrate(folder, band, code, at_code(measured, word, code), vdd, initial,
                                              oscillator, delta)
         for dac, code, fit, errors, usage in fitted:
@@ -628,7 +695,7 @@ def main():
 
     # the transistor run starts from the rest state at the preset's whole code, as at_code() assumes
     if start != word:
-        initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"])
+        initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"], excess=excess)
     traces, aligned, usage, seconds = transistor_loop(folder, band, division, vdd, initial, logic, cycles=options.cycles)
     print(f"# run 'transistor' (every block on transistors at {corner}): {usage['points']:.0f} points, "
           f"{usage['iterations']:.0f} iterations, {seconds / 60:.1f} minutes")
@@ -640,6 +707,17 @@ def main():
         print(f"short_run_settle_cycles = {settle}")
         return
     rows, figures = transistor_figures(traces, aligned, vdd)
+    # A drift that cannot be read leaves its figure out, so its row fails.
+    try:
+        gate = bias_levels(traces, aligned)
+        drift = pbias_drift(traces, aligned)
+    except ValueError as problem:
+        print(f"loop: pbias's drift was not read: {problem}", file=sys.stderr)
+    else:
+        print(f"# vdd - pbias: prerun {measured['gate'][0] * 1e3:.4f} mV, moving {(measured['gate'][-1] - measured['gate'][0]) * 1e6:+.2f} uV "
+              f"over its first window; the transistor run starts {(gate[0] - measured['gate'][0]) * 1e6:+.2f} uV off it "
+              f"and ends {(gate[-1] - gate[0]) * 1e6:+.2f} uV from its start")
+        print(f"pbias_drift_uv = {abs(drift) * 1e6:.3f}")
     ring = {"oscillator": model.Oscillator(model_table(measured, word, currents), oscillator["add"], oscillator["remove"]),
             "integral": measured["slope"], "proportional": oscillator["proportional"]}
     # A comparison that fails leaves the model's figures out, so their rows fail, while the

@@ -215,6 +215,9 @@ def _pwl(series, starts, vdd):
 PROBES = ["v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)", "v(clk_div)", "v(pre_out)", "v(buf_out)"]
 
 
+SUPPLY_OHMS = 1.0
+
+
 def supply_network(source="{vdd}", current=None):
     """The loop's supply: one source through 1 nH and 1 ohm to 200 pF on chip, onto node vdd.
 
@@ -225,7 +228,7 @@ def supply_network(source="{vdd}", current=None):
         "* supply: one source through 1 nH and 1 ohm to 200 pF on chip",
         f"Vsupply supply 0 {source}",
         f"Lsupply supply supply_l 1n{start}",
-        "Rsupply supply_l vdd 1",
+        f"Rsupply supply_l vdd {SUPPLY_OHMS:g}",
         "Cdecap vdd 0 {200p*cap_scale}",
     ]
 

@@ -25,7 +25,7 @@ Q = [f"q{i}" for i in range(15, -1, -1)]
 INTEGRAL = [f"i_u{k}" for k in range(30, -1, -1)] + [f"i_b{k}" for k in range(4, -1, -1)]
 PROPORTIONAL = [f"p{k}" for k in range(6, -1, -1)]
 OUTPUTS = INTEGRAL + PROPORTIONAL
-PROBES = ["ref_in", "ref", "div", "out", "ones", "q0", "q15", "lead", "word", "signed_p"]
+PROBES = ["ref_in", "ref", "div", "out", "ones", "q0", "q15", "lead", "word", "signed_p", "vdd", "xdpll.xdco.pbias"]
 
 # The bias core has a low-current state and the ring a balanced one, so the operating point
 # starts from the running levels.
@@ -61,11 +61,11 @@ def code_pwl(changes, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def supply_and_reference(ref_edges, vdd, current=None):
+def supply_and_reference(ref_edges, vdd, current=None, source="{vdd}"):
     """The loop's supply network, and REF through 50 ohm."""
     return [
         "",
-        *dco.supply_network(current=current),
+        *dco.supply_network(source=source, current=current),
         "",
         "* REF through 50 ohm",
         f"Vref ref_source 0 pwl({reference_pwl(ref_edges, vdd)})",
@@ -103,13 +103,14 @@ def compile_logic(folder, kp_code, ki_code, preset, gear=0):
 
 
 def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportional=None, logic=None,
-         reset_release=None, probes=PROBES, max_step=1e-12, data="loop.txt", top=None):
+         reset_release=None, probes=PROBES, max_step=1e-12, data="loop.txt", top=None, supply="{vdd}"):
     """The dpll on transistors with its supply network, REF source and either fixed codes or the logic.
 
     integral and proportional are [(time, code), ...] for open-loop runs; with `logic` (a compiled
     .vvp beside the deck) the co-simulated loop logic drives both DACs from reset_release on.
     `initial` holds the node voltages and supply current that the run starts from (see
-    operating_point); with None the deck computes its own operating point instead.
+    operating_point); with None the deck computes its own operating point instead. `supply` is
+    the supply source's level.
     """
     header, netlist, _ = spice.environment()
     band_levels = dco.band_bits(band)
@@ -118,7 +119,7 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
         f".include {header}",
         f".include {netlist}",
         *(f".include {path}" for path in (top or LEVELS)),
-        *supply_and_reference(ref_edges, vdd, initial["current"] if initial else 0.0),
+        *supply_and_reference(ref_edges, vdd, initial["current"] if initial else 0.0, supply),
         "",
         "* static settings: band, N = 24, bias enabled",
         *(f"R{name} {'vdd' if level else '0'} {name} 1" for name, level in band_levels.items()),
@@ -185,11 +186,17 @@ def start_lines(initial, vdd):
     return lines
 
 
-def operating_point(folder, band, word, vdd, level=None):
+def operating_point(folder, band, word, vdd, level=None, excess=0.0):
     """Node voltages and supply current of the loop at rest, for transient runs that start from them.
 
     The ring's nodes are held at 0 V, or with `level` (their running mean) at level - SKEW,
     level and level + SKEW.
+
+    `excess` is the running supply current above this point's own (A). The point is then solved
+    with the supply source lowered by its drop across the supply network, so that the on-chip
+    supply, and pbias on its 100 pF filter, sit at their running levels. The returned current
+    includes the excess and the supply's own nodes are put back at the source's level, so a run
+    started from the point finds its supply network settled as well.
 
     ngspice finds no operating point with the divider in place, because its TSPC loops have no
     stable state with the clock at mid-rail. So the point is found without the divider, DIV held
@@ -198,6 +205,9 @@ def operating_point(folder, band, word, vdd, level=None):
     """
     if level is not None and not 2 * SKEW < level < vdd - 2 * SKEW:
         raise ValueError(f"the ring's running level {level!r} V is outside the supply")
+    drop = dco.SUPPLY_OHMS * float(excess)
+    if not abs(drop) < 0.05 * vdd:
+        raise ValueError(f"a running current {excess!r} A above the operating point's is not a loop's")
     folder = Path(folder)
     top_level = (ROOT / "spice" / "levels" / "dpll.sp").read_text()
     cut = top_level.replace("\nXdivider ", "\n* Xdivider ").replace("\n.ends dpll", "\nRdiv div vss 1meg\n.ends dpll")
@@ -206,7 +216,7 @@ def operating_point(folder, band, word, vdd, level=None):
     (folder / "dpll_at_rest.sp").write_text(cut)
     top = [LEVELS[0], LEVELS[1], folder / "dpll_at_rest.sp"]
     text = deck("dpll at rest, divider left out", vdd=vdd, band=band, ref_edges=[1e-9], stop=1e-12, initial=None,
-                integral=[(0, word)], proportional=[(0, 0)], top=top)
+                integral=[(0, word)], proportional=[(0, 0)], top=top, supply=f"{vdd - drop:.7g}" if drop else "{vdd}")
     # The transient's .save goes with everything else from .tran on. Under a .save, print all
     # prints the saved vectors alone, and the rest state needs every node.
     control = text.index(".tran")
@@ -218,7 +228,10 @@ def operating_point(folder, band, word, vdd, level=None):
     if "op_done" not in found or "lsupply#branch" not in found:
         raise spice.SimulationError(f"the operating point of the loop at rest was not printed (see {folder / 'at_rest.log'})")
     nodes = {name: value for name, value in found.items() if "#" not in name and name != "op_done"}
-    return {"nodes": nodes, "current": found["lsupply#branch"]}
+    for name in ("supply", "supply_l"):
+        if name in nodes:
+            nodes[name] = vdd
+    return {"nodes": nodes, "current": found["lsupply#branch"] + float(excess)}
 
 
 def read(path, probes=PROBES):
