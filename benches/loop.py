@@ -130,6 +130,8 @@ def gap_pct(measured, reference):
 
 def running_current(traces, start, stop):
     """The loop's mean supply current between start and stop (A, drawn from the source)."""
+    if "isupply" not in traces:
+        raise ValueError("the run wrote no supply current")
     drawn = -window_mean(*traces["isupply"], start, stop)
     if not drawn > 0:
         raise ValueError(f"the loop draws {drawn!r} A from its supply: wrong sign or no run")

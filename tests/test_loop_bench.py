@@ -261,3 +261,122 @@ def test_lock_plot_draws_the_model_beside_the_transistor_run(tmp_path):
     path = tmp_path / "lock.png"
     loop.plot([(transistor, 0, "transistor run"), (beside, 0, "model")], path, "tt")
     assert path.stat().st_size > 0
+
+
+# Running state: the supply current and pbias's drift
+
+TAU = 700e-9
+
+
+def gate_traces(gate, stop=180e-9, ripple=1e-3):
+    """vdd and pbias with a 6 GHz ripple that pbias follows through its filter to vdd, and
+    vdd - pbias given by `gate` (a function of time)."""
+    time = np.arange(0, stop, 5e-12)
+    supply = 0.6629 + ripple * np.sin(2 * np.pi * 6e9 * time)
+    return {"vdd": (time, supply), loop.PBIAS: (time, supply - gate(time))}
+
+
+def exponential_mean(first, second, tau=TAU):
+    """Mean of 1 - exp(-t / tau) over [first, second]."""
+    return 1 - tau * (np.exp(-first / tau) - np.exp(-second / tau)) / (second - first)
+
+
+def test_pbias_drift_reads_a_relaxing_filter():
+    edges = [10e-9 + k * PERIOD for k in range(41)]
+    traces = gate_traces(lambda t: 0.408 - 30e-6 * (1 - np.exp(-t / TAU)))
+    expected = -30e-6 * (exponential_mean(edges[-2], edges[-1]) - exponential_mean(edges[0], edges[1]))
+    assert expected == pytest.approx(-5.89e-6, rel=0.01)
+    assert loop.pbias_drift(traces, edges) == pytest.approx(expected, rel=2e-3)
+    levels = loop.bias_levels(traces, edges)
+    assert levels.size == 40
+    assert levels[0] == pytest.approx(0.408 - 30e-6 * exponential_mean(edges[0], edges[1]), abs=1e-8)
+    # rising the other way
+    traces = gate_traces(lambda t: 0.408 + 30e-6 * (1 - np.exp(-t / TAU)))
+    assert loop.pbias_drift(traces, edges) == pytest.approx(-expected, rel=2e-3)
+
+
+def bumps(first, second):
+    """vdd - pbias with a step of first[1] V over period first[0] and second[1] over period second[0]."""
+    def gate(time):
+        level = np.full_like(time, 0.408)
+        for period, size in (first, second):
+            level[(time >= 10e-9 + period * PERIOD) & (time < 10e-9 + (period + 1) * PERIOD)] += size
+        return level
+    return gate
+
+
+def test_pbias_drift_keeps_the_largest_departure_in_either_order():
+    edges = [10e-9 + k * PERIOD for k in range(41)]
+    for first, second, largest in (((10, 20e-6), (30, -30e-6), -30e-6), ((10, -30e-6), (30, 20e-6), -30e-6),
+                                   ((10, 30e-6), (30, -20e-6), 30e-6), ((10, -20e-6), (30, 30e-6), 30e-6)):
+        assert loop.pbias_drift(gate_traces(bumps(first, second)), edges) == pytest.approx(largest, rel=1e-3)
+
+
+def test_pbias_drift_refuses_a_missing_or_garbled_trace():
+    edges = [10e-9 + k * PERIOD for k in range(41)]
+    traces = gate_traces(lambda t: 0.408 + 0 * t)
+    with pytest.raises(ValueError):
+        loop.pbias_drift({"vdd": traces["vdd"]}, edges)
+    with pytest.raises(ValueError):
+        loop.pbias_drift({loop.PBIAS: traces[loop.PBIAS]}, edges)
+    time, pbias = traces[loop.PBIAS]
+    garbled = pbias.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError):
+        loop.pbias_drift(dict(traces, **{loop.PBIAS: (time, garbled)}), edges)
+    # one period only, edges out of order, and edges beyond the run's end
+    with pytest.raises(ValueError):
+        loop.pbias_drift(traces, edges[:2])
+    with pytest.raises(ValueError):
+        loop.pbias_drift(traces, edges[::-1])
+    with pytest.raises(ValueError):
+        loop.pbias_drift(traces, [10e-9 + k * PERIOD for k in range(60)])
+
+
+def test_running_current_is_the_mean_drawn_over_whole_periods():
+    time = np.arange(0, 20e-9, 1e-12)
+    ringing = 0.4e-3 * np.exp(-time / 2e-9) * np.sin(2 * np.pi * 0.36e9 * time)
+    current = -1.5e-3 - 0.5e-3 * np.sin(2 * np.pi * 250e6 * time) - ringing
+    drawn = loop.running_current({"isupply": (time, current)}, 9e-9, 17e-9)
+    assert drawn == pytest.approx(1.5e-3, rel=2e-3)
+    with pytest.raises(ValueError):
+        loop.running_current({"isupply": (time, -current)}, 9e-9, 17e-9)
+    with pytest.raises(ValueError):
+        loop.running_current({"vdd": (time, current)}, 9e-9, 17e-9)
+    with pytest.raises(ValueError):
+        loop.running_current({"isupply": (time, current)}, 9e-9, 25e-9)
+
+
+AT_REST = """lsupply#branch = 2.1000000000e-03
+supply = {supply:.10e}
+supply_l = {supply:.10e}
+vdd = {chip:.10e}
+xdpll.xdco.pbias = 2.5446652673e-01
+op_done = 1
+"""
+
+
+@pytest.mark.parametrize("excess, source", [(0.0, "{vdd}"), (200e-6, "0.6998"), (-50e-6, "0.70005")])
+def test_operating_point_at_the_running_supply(monkeypatch, tmp_path, excess, source):
+    from hakea import loopdeck
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+    lowered = VDD - excess
+
+    def run(deck, folder, name, minutes=30):
+        decks.append(deck)
+        return AT_REST.format(supply=lowered, chip=lowered - 2.1e-3)
+
+    monkeypatch.setattr(loopdeck.spice, "run", run)
+    found = loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=excess)
+    assert f"Vsupply supply 0 {source}\n" in decks[-1]
+    assert found["current"] == pytest.approx(2.1e-3 + excess, rel=1e-9)
+    assert found["nodes"]["supply_l"] == VDD and found["nodes"]["supply"] == VDD
+    assert found["nodes"]["vdd"] == pytest.approx(lowered - 2.1e-3)
+    # a drop of more than 5% of the supply is not a running loop's
+    with pytest.raises(ValueError):
+        loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=0.05)
