@@ -141,9 +141,10 @@ def running_current(traces, start, stop):
 def supply_reading(folder, band, word, vdd, initial):
     """The loop's running supply current, open loop at `word` with the prerun's REF edges.
 
-    The operating point holds the ring still and draws less than the running loop, so the
-    on-chip supply and pbias start above their running levels. The difference is read here,
-    so that the next operating point can be solved at the running supply.
+    The operating point holds the ring's nodes still and draws a different current from the running
+    loop (55 to 222 uA more at the corners), so the on-chip supply and pbias start off their
+    running levels. The difference is read here, so that the next operating point can be solved
+    at the running supply.
     """
     ref = free_edges(FREE_CYCLES + 2)
     start = ref[FREE_CYCLES]

@@ -93,9 +93,15 @@ Step 4: preset and gains
 
 The loop bench finds the band and integral code for 6 GHz with the oscillator sweep and takes the
 operating point of the whole loop at rest. One sweep from that rest state moves the code to the
-loop's own 6 GHz. Then a sweep through the loop's supply network from the rest state, the TDC's
-transfer sweep and one open-loop prerun of the whole loop run side by side, all at the whole
-loop's maximum step (1 ps until 2026-12-21, 2 ps since).
+loop's own 6 GHz. A short open-loop run of the whole loop at the slope codes then reads its
+running supply current over two reference periods. The rest state holds the ring's nodes still
+and draws more than the running loop (55 µA at ss_hot, 92 µA at tt, 222 µA at ff_cold), so every
+later run starts from an operating point solved with the supply source moved by the difference's
+drop across the supply network. The on-chip supply and pbias then start at their running levels,
+and pbias moves by a few microvolts over the transistor run instead of relaxing through its
+100 pF filter (row ``pbias_drift``). Then a sweep through the loop's supply network from the rest
+state, the TDC's transfer sweep and one open-loop prerun of the whole loop run side by side, all
+at the whole loop's maximum step (1 ps until 2026-12-21, 2 ps since).
 The sweep's code slopes and the TDC's Delta give g_I and g_P, and so Kp = 0.072/g_P and
 Ki = (0.072/64)/g_I. The prerun reads the ring from DIV's period at the code and 16 codes higher
 and sets the preset's fraction. In the run by hand at tt (``signoff sim signoff/hakea.toml loop

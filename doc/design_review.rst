@@ -353,10 +353,12 @@ fix comes with a later part say which part they wait for.
      - The model agreement read 44.1% at ss_hot, because the prerun and the transistor run start
        from an operating point whose supply current is not the running one, and pbias then
        relaxes through the bias filter for the whole run.
-     - Waits for its next attempt, once every other row is built: both runs started from the
-       same running state, the model's ring from that prerun, its TDC from the bisected
-       thresholds (M12). The row met at every corner after the cascode gate's change and misses
-       again since the sweep reads its first setting later (``doc/attempts/model-agreement.rst``).
+     - Attempt 6 starts both runs from an operating point at the loop's running supply, with
+       the model's ring from that prerun and its TDC from the bisected thresholds (M12). pbias
+       now moves at most 3.8 µV over the transistor run (row ``pbias_drift``), but the figure
+       rose to 35.0% at ss_hot and 27.9% at tt, because the model's add bank is read at the
+       proportional DAC's largest bit alone (failure note 70). Open
+       (``doc/attempts/model-agreement.rst``).
      - Loop bench ``model_agreement`` with its sensitivity, listed in ``signoff/pending``.
    * - M4
      - major

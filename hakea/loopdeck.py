@@ -193,7 +193,7 @@ def operating_point(folder, band, word, vdd, level=None, excess=0.0):
     level and level + SKEW.
 
     `excess` is the running supply current above this point's own (A). The point is then solved
-    with the supply source lowered by its drop across the supply network, so that the on-chip
+    with the supply source moved by that current's drop across the supply network, so that the on-chip
     supply, and pbias on its 100 pF filter, sit at their running levels. The returned current
     includes the excess and the supply's own nodes are put back at the source's level, so a run
     started from the point finds its supply network settled as well.

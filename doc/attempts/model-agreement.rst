@@ -18,7 +18,8 @@ Attempts 1 to 3 were run on the files of the sign-off run of a076050 (2026-12-20
 and ff_cold, with the loop bench's analysis run again and no transistor simulation rerun.
 Attempt 3 also ran the integral DAC's DC operating points at the 32 codes of the preset's unary
 block, as the bench does now. Attempts 4 and 5 ran the loop bench whole at each corner by hand
-on 2026-12-21 (``signoff sim signoff/hakea.toml loop --corner C``, schematic).
+on 2026-12-21 (``signoff sim signoff/hakea.toml loop --corner C``, schematic), and attempt 6 on
+2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +63,13 @@ on 2026-12-21 (``signoff sim signoff/hakea.toml loop --corner C``, schematic).
      - 46.7%
      - 3.8%
      - 11.1 to 32.0%
+   * - 6
+     - As 5, with every run after the rest sweep started from an operating point at the loop's
+       running supply (kept)
+     - 27.87%
+     - 35.03%
+     - 9.81%
+     - 10.4 to 26.0%
 
 The sensitivity check fails at every corner (at most 5% is needed), so the comparison itself is
 not yet robust. In these 40 cycles one TDC code carries a large share of the step, and the running
@@ -118,3 +126,80 @@ loop bench run by hand at each corner at commit 3039a6c (2026-12-23, SPICE tree 
 schematic) the figure was 25.65% at tt, 27.81% at ss_hot and 12.54% at ff_cold, with a
 sensitivity of 15.9, 27.2 and 7.1%, and the transistor runs settled in 9, 7 and 12 cycles. The row stays open at tt and ss_hot until both runs start from
 the same running state.
+
+Attempt 6 starts the prerun, the sweep and the transistor run from the same running state. After
+the rest sweep, a 17.5 ns open-loop run of the whole loop at the slope codes reads the running
+supply current over two reference periods. The operating point, with the ring's nodes held,
+draws more than that (55 µA at ss_hot, 92 µA at tt and 222 µA at ff_cold). Every later operating
+point is therefore solved with the supply source moved by that difference's drop across the supply
+network's 1 ohm, and each run starts with the supply inductor at the running current. No source
+is added to any run. At the running supply the operating point's vdd moved by 55, 91 and 219 µV,
+and pbias by 33, 62 and 160 µV. The bench now prints ``pbias_drift_uv``, the largest move of
+vdd - pbias (a reference period's mean) from the transistor run's first period, and the project's
+row ``pbias_drift`` holds it to 5 µV. That bound comes from the earlier runs at ss_hot, where
+30 µV moved the ring about 100 ppm. A drift of 5 µV over the 40 cycles then leaves DIV about
+1.3 ps off the prerun's ring, a fifth of a TDC step at tt.
+
+The runs by hand were ss_hot at fd89f29, then tt and ff_cold at fdce2fc, which adds tests and
+an input check (SPICE tree 15b39d5, schematic, one at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``trajectory_error_pct``
+     - 27.87
+     - 35.03
+     - 9.814
+   * - ``trajectory_sensitivity_pct``
+     - 15.43
+     - 25.99
+     - 10.44
+   * - ``pbias_drift_uv``
+     - 3.823
+     - 1.959
+     - 6.352
+   * - Transistor run's start off the prerun, in vdd - pbias
+     - -2.97 µV
+     - +0.99 µV
+     - -1.96 µV
+   * - ``sweep_frequency_gap_pct``, ``sweep_slope_gap_pct``
+     - 0.0159, 0.177
+     - 0.0162, 0.417
+     - 0.0099, 0.138
+   * - ``count_errors``, ``sign_errors``, ``settle_cycles``
+     - 0, 0, 9
+     - 0, 0, 7
+     - 0, 0, 13
+   * - Supply run, transistor run
+     - 99 s, 15.7 min
+     - 91 s, 17.3 min
+     - 109 s, 17.6 min
+   * - Bench CPU time, wall time
+     - 1476 s, 22.7 min
+     - 1562 s, 24.0 min
+     - 1632 s, 25.3 min
+
+Every other row of the loop bench was met at every corner. ``pbias_drift`` was met at tt and
+ss_hot and missed at ff_cold, where the operating point's correction was largest (160 µV of
+pbias). Through the filter's time constant of about 0.5 µs, 6.35 µV over the 160 ns run points to
+some 20 µV still left at the start, which was not looked into. There the transistor ring at
+code 599 ran 17 ppm fast of the prerun's line early in the settled tail and 77 ppm fast at its
+end. The prerun's own vdd - pbias moved by 0.13 to 0.40 µV over its first window. At tt the
+transistor ring at p = 0 ran within 5 ppm of the prerun's line at its code, and within 15 ppm at
+ss_hot, against 90 to 100 ppm before. The figure met the row at ff_cold (9.81%) and rose at tt
+and ss_hot all the same. Both loops read the same first code there, and the transistor run
+reached e = 0 five cycles before the model at ss_hot and four at tt.
+
+The cause is the model's proportional DAC (failure note 70). Its add bank is the sweep's step to
+p = +32, the DAC's largest bit alone, which moves the ring 1.3 to 1.5 times less a code than the
+codes from 6 to 25 that the loop uses in the step. With only the add bank changed, and the bench's
+analysis run again on each run's own files, the figure fell to 0.01% at ss_hot with 190 kHz a code
+and to 3.5% at tt with 160 kHz a code, against the sweep's 134.7 and 121.4. Those gains come from
+the transistor run itself, so they only locate the error. The change is kept, because it takes the
+drift out of the comparison, and the row stays open. The next attempt is the proportional DAC read
+at the codes that the loop uses, bit by bit, in the loop bench's sweep, with the model taking those
+steps.

@@ -271,3 +271,8 @@ These are the design failures met during bring-up, one note each.
      - Routed on ASAP7, the TDC word's half-cycle path through the whole filter misses setup by
        2.01 ns at the slow corner, and the prescaler-cycle counter's ripple increment by 0.42 ns.
        Open.
+   * - 70
+     - loop bench
+     - The model's add bank came from the proportional DAC's largest bit alone, 1.3 to 1.5
+       times weaker a code than the small codes that the loop uses near lock, so the model
+       settled four to five cycles after the transistor run. Open.
