@@ -59,7 +59,7 @@ SWEEP_START = 6e-9
 # 2 ps read the same codes as at 1 ps to within a cycle, with half the points, and ran 160 ppm slow,
 # which the prerun and the sweep share.
 STEP_MAX = 2e-12
-PBIAS = "xdpll.xdco.pbias"
+PBIAS = loopdeck.PBIAS
 
 # open-loop gain ramps and the settling run, outside CI
 RAMP_CYCLES = 27           # one to let the step land, 26 fitted
@@ -139,7 +139,8 @@ def running_current(traces, start, stop):
 
 
 def supply_reading(folder, band, word, vdd, initial):
-    """The loop's running supply current, open loop at `word` with the prerun's REF edges.
+    """The loop's running supply current and its mean vdd - pbias, open loop at `word` with the
+    prerun's REF edges.
 
     The operating point holds the ring's nodes still and draws a different current from the running
     loop (55 to 222 uA more at the corners), so the on-chip supply and pbias start off their
@@ -154,7 +155,9 @@ def supply_reading(folder, band, word, vdd, initial):
                          proportional=[(0, 0)], data="supply.txt", max_step=STEP_MAX)
     log = spice.run(text, folder, "supply", minutes=20)
     spice.need(spice.values(log), "loop_run_done")
-    return running_current(loopdeck.read(folder / "supply.txt"), start, stop), rusage(log)
+    traces = loopdeck.read(folder / "supply.txt")
+    gate = float(np.mean(bias_levels(traces, np.arange(SUPPLY_PERIODS + 1) * PERIOD + start)))
+    return running_current(traces, start, stop), gate, rusage(log)
 
 
 def bias_levels(traces, edges):
@@ -615,12 +618,17 @@ def main():
     held = loopdeck.operating_point(folder, band, word, vdd, level=first["level"])
     # Every later run starts from an operating point at the running supply, so that pbias on its
     # 100 pF filter starts where the running loop holds it and does not relax through the runs.
-    running, supply_usage = supply_reading(folder, band, word, vdd, held)
+    # pbias follows vdd through its filter capacitor as the run starts, so the supply's step
+    # leaves vdd - pbias where it was, and what moves it is the start's own charge on the filter.
+    running, gate, supply_usage = supply_reading(folder, band, word, vdd, held)
     excess = running - held["current"]
-    initial = loopdeck.operating_point(folder, band, word, vdd, level=first["level"], excess=excess)
+    injection = held["nodes"]["vdd"] - held["nodes"][PBIAS] - gate
+    initial = loopdeck.operating_point(folder, band, word, vdd, level=first["level"], excess=excess,
+                                       injection=injection)
     moves = {name: (initial["nodes"][name] - held["nodes"][name]) * 1e6 for name in ("vdd", PBIAS)}
     print(f"# running supply at code {word}: {running * 1e3:.4f} mA, {excess * 1e6:+.1f} uA over the operating point's "
-          f"({supply_usage['seconds']:.0f} s); at the running supply the operating point moves vdd "
+          f"({supply_usage['seconds']:.0f} s), and the start moves vdd - pbias by {-injection * 1e6:+.1f} uV; "
+          f"at the running supply, with pbias set for the start, the operating point moves vdd "
           f"{moves['vdd']:+.1f} uV and pbias {moves[PBIAS]:+.1f} uV")
     carry = carry_code(estimate, word)
     if carry is not None:
@@ -668,7 +676,8 @@ def main():
     if options.run == "ramps":
         # at the whole code nearest the preset, so that the ring drifts by 0.1 LSB a cycle at most
         code = int(round(value))
-        initial = loopdeck.operating_point(folder, band, code, vdd, level=first["level"], excess=excess)
+        initial = loopdeck.operating_point(folder, band, code, vdd, level=first["level"], excess=excess,
+                                           injection=injection)
         ramps, fitted, own_drift = calibrate(folder, band, code, at_code(measured, word, code), vdd, initial,
                                              oscillator, delta)
         for dac, code, fit, errors, usage in fitted:
@@ -698,7 +707,8 @@ def main():
 
     # the transistor run starts from the rest state at the preset's whole code, as at_code() assumes
     if start != word:
-        initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"], excess=excess)
+        initial = loopdeck.operating_point(folder, band, start, vdd, level=first["level"], excess=excess,
+                                           injection=injection)
     traces, aligned, usage, seconds = transistor_loop(folder, band, division, vdd, initial, logic, cycles=options.cycles)
     print(f"# run 'transistor' (every block on transistors at {corner}): {usage['points']:.0f} points, "
           f"{usage['iterations']:.0f} iterations, {seconds / 60:.1f} minutes")

@@ -186,7 +186,11 @@ def start_lines(initial, vdd):
     return lines
 
 
-def operating_point(folder, band, word, vdd, level=None, excess=0.0):
+PBIAS = "xdpll.xdco.pbias"
+FILTER = ["xdpll.xdco.pbias", "xdpll.xdco.xbias.pf"]
+
+
+def operating_point(folder, band, word, vdd, level=None, excess=0.0, injection=0.0):
     """Node voltages and supply current of the loop at rest, for transient runs that start from them.
 
     The ring's nodes are held at 0 V, or with `level` (their running mean) at level - SKEW,
@@ -198,6 +202,10 @@ def operating_point(folder, band, word, vdd, level=None, excess=0.0):
     includes the excess and the supply's own nodes are put back at the source's level, so a run
     started from the point finds its supply network settled as well.
 
+    `injection` is how far vdd - pbias falls as a run starts from the point (V). pbias and the
+    filter's other node then start that much lower, so that the start leaves the filter at its
+    settled level and not that far off it for the filter's 0.5 us.
+
     ngspice finds no operating point with the divider in place, because its TSPC loops have no
     stable state with the clock at mid-rail. So the point is found without the divider, DIV held
     low, and the divider's own nodes start at 0 V in the runs, where they settle within a few
@@ -208,6 +216,8 @@ def operating_point(folder, band, word, vdd, level=None, excess=0.0):
     drop = dco.SUPPLY_OHMS * float(excess)
     if not abs(drop) < 0.05 * vdd:
         raise ValueError(f"a running current {excess!r} A above the operating point's is not a loop's")
+    if not abs(float(injection)) < 1e-3:
+        raise ValueError(f"a start that moves pbias by {injection!r} V is not the loop's")
     folder = Path(folder)
     top_level = (ROOT / "spice" / "levels" / "dpll.sp").read_text()
     cut = top_level.replace("\nXdivider ", "\n* Xdivider ").replace("\n.ends dpll", "\nRdiv div vss 1meg\n.ends dpll")
@@ -231,6 +241,11 @@ def operating_point(folder, band, word, vdd, level=None, excess=0.0):
     for name in ("supply", "supply_l"):
         if name in nodes:
             nodes[name] = vdd
+    if injection:
+        for name in FILTER:
+            if name not in nodes:
+                raise spice.SimulationError(f"the operating point of the loop at rest printed no {name}")
+            nodes[name] -= float(injection)
     return {"nodes": nodes, "current": found["lsupply#branch"] + float(excess)}
 
 

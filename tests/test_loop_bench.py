@@ -352,6 +352,7 @@ supply = {supply:.10e}
 supply_l = {supply:.10e}
 vdd = {chip:.10e}
 xdpll.xdco.pbias = 2.5446652673e-01
+xdpll.xdco.xbias.pf = 2.5446652673e-01
 op_done = 1
 """
 
@@ -380,3 +381,12 @@ def test_operating_point_at_the_running_supply(monkeypatch, tmp_path, excess, so
     # a drop of more than 5% of the supply is not a running loop's
     with pytest.raises(ValueError):
         loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=0.05)
+    # the start's own charge on the filter: both of its nodes start that much lower
+    moved = loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=excess, injection=27e-6)
+    for name in loopdeck.FILTER:
+        assert moved["nodes"][name] == pytest.approx(found["nodes"][name] - 27e-6, abs=1e-12)
+    assert moved["nodes"]["vdd"] == found["nodes"]["vdd"]
+    raised = loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=excess, injection=-27e-6)
+    assert raised["nodes"][loopdeck.PBIAS] == pytest.approx(found["nodes"][loopdeck.PBIAS] + 27e-6, abs=1e-12)
+    with pytest.raises(ValueError):
+        loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=excess, injection=2e-3)
