@@ -390,3 +390,17 @@ def test_operating_point_at_the_running_supply(monkeypatch, tmp_path, excess, so
     assert raised["nodes"][loopdeck.PBIAS] == pytest.approx(found["nodes"][loopdeck.PBIAS] + 27e-6, abs=1e-12)
     with pytest.raises(ValueError):
         loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=excess, injection=2e-3)
+
+
+def test_operating_point_refuses_a_start_without_the_filter_node(monkeypatch, tmp_path):
+    from hakea import loopdeck
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log = AT_REST.format(supply=VDD, chip=VDD - 2.1e-3).replace("xdpll.xdco.xbias.pf", "xdpll.xdco.xbias.pg")
+    monkeypatch.setattr(loopdeck.spice, "run", lambda deck, folder, name, minutes=30: log)
+    with pytest.raises(loopdeck.spice.SimulationError):
+        loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, injection=27e-6)
+    assert loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2)["current"] == pytest.approx(2.1e-3)
