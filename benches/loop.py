@@ -747,15 +747,17 @@ def main():
         beside = f"{model_errors[k]:+3d}" if k < len(model_errors) else "  -"
         print(f"#   {k - TRANSISTOR_STEP_CYCLE:+3d} e {row['error']:+3d} p {row['p']:+6.1f} word {row['word']:8.2f}"
               f"   model e {beside}")
+    # Six digits, so that a figure just past its limit does not print as the limit itself: at four,
+    # a model agreement of 20.001% printed as 20 and its row read as met.
     print(f"settle_cycles = {figures.pop('settle_cycles')}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
     if compared:
         print(f"# model: the TDC's thresholds {compared.pop('tdc_shift_ps'):+.2f} ps from the transfer's centre, "
               f"{compared.pop('tdc_misreads')} of the run's readings misread there; {compared.pop('p_mismatches')} "
               "cycles where the rebuilt p differs from the run's")
     for name, value in compared.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
     print(f"transistor_points = {usage['points']:.0f}")
     print(f"transistor_minutes = {seconds / 60:.2f}")
     runs = [(rows, TRANSISTOR_STEP_CYCLE, "transistor run")]
