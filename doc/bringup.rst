@@ -97,9 +97,11 @@ loop's own 6 GHz. A short open-loop run of the whole loop at the slope codes the
 running supply current over two reference periods. The rest state holds the ring's nodes still
 and draws more than the running loop (55 µA at ss_hot, 92 µA at tt, 222 µA at ff_cold), so every
 later run starts from an operating point solved with the supply source moved by the difference's
-drop across the supply network. The on-chip supply and pbias then start at their running levels,
-and pbias moves by a few microvolts over the transistor run instead of relaxing through its
-100 pF filter (row ``pbias_drift``). Then a sweep through the loop's supply network from the rest
+drop across the supply network. The start of a run also moves vdd - pbias by 20 to 28 µV with
+its own charge on the filter, which the same short run reads, so pbias and the filter's other
+node start lower by that much. The on-chip supply and pbias then start at their running levels,
+and pbias moves by a fraction of a microvolt over the transistor run instead of relaxing through
+its 100 pF filter (row ``pbias_drift``). Then a sweep through the loop's supply network from the rest
 state, the TDC's transfer sweep and one open-loop prerun of the whole loop run side by side, all
 at the whole loop's maximum step (1 ps until 2026-12-21, 2 ps since).
 The sweep's code slopes and the TDC's Delta give g_I and g_P, and so Kp = 0.072/g_P and

@@ -354,9 +354,11 @@ fix comes with a later part say which part they wait for.
        from an operating point whose supply current is not the running one, and pbias then
        relaxes through the bias filter for the whole run.
      - Attempt 6 starts both runs from an operating point at the loop's running supply, with
-       the model's ring from that prerun and its TDC from the bisected thresholds (M12). pbias
-       now moves at most 3.8 µV over the transistor run (row ``pbias_drift``), but the figure
-       rose to 35.0% at ss_hot and 27.9% at tt, because the model's add bank is read at the
+       the model's ring from that prerun and its TDC from the bisected thresholds (M12), and
+       with pbias set for the start's own charge on the filter. pbias moved 3.8 µV at most over
+       the transistor run before that setting and 0.19 µV at ff_cold with it (row
+       ``pbias_drift``), but the figure rose to 35.0% at ss_hot and 27.9% at tt, and to 20.001%
+       at ff_cold with the setting, because the model's add bank is read at the
        proportional DAC's largest bit alone (failure note 70). Open
        (``doc/attempts/model-agreement.rst``).
      - Loop bench ``model_agreement`` with its sensitivity, listed in ``signoff/pending``.

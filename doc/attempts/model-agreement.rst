@@ -194,12 +194,50 @@ ss_hot, against 90 to 100 ppm before. The figure met the row at ff_cold (9.81%) 
 and ss_hot all the same. Both loops read the same first code there, and the transistor run
 reached e = 0 five cycles before the model at ss_hot and four at tt.
 
+The drift left at ff_cold came from the start itself. In each transistor run vdd - pbias fell
+from the operating point's level within the first reference period (by 20 µV at ss_hot, 23 µV at
+tt and 28 µV at ff_cold) and then relaxed back toward it through the filter. The supply run shows
+the same fall (27.1 µV at ff_cold), because pbias follows the supply's own step through its
+filter capacitor and only the start's own charge on the filter moves vdd - pbias. Where that
+charge comes from was not looked into. From f03a3c1 on, pbias and the filter's other node start
+lower by the supply run's fall, so that the start leaves them at their running level. The loop
+bench at ff_cold with that change (f03a3c1, SPICE tree 15b39d5, schematic, run by hand on
+2026-12-23) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+   * - ``trajectory_error_pct``, ``trajectory_sensitivity_pct``
+     - 20.001 (printed as 20), 13.97
+   * - ``pbias_drift_uv``
+     - 0.187
+   * - Transistor run's start off the prerun, in vdd - pbias
+     - -1.02 µV
+   * - ``sweep_frequency_gap_pct``, ``sweep_slope_gap_pct``
+     - 0.0103, 0.064
+   * - ``count_errors``, ``sign_errors``, ``settle_cycles``
+     - 0, 0, 12
+   * - Supply run, transistor run
+     - 100 s, 18.6 min
+   * - Bench CPU time, wall time
+     - 1692 s, 26.4 min
+
+pbias now holds within 0.2 µV over the run at ff_cold, and the prerun's vdd - pbias moved by
+0.05 µV over its first window. The agreement rose to 20.001%, which misses the row. The bench
+printed its figures with four digits, so it showed 20 and the row read as met, and the figure above
+is the bench's analysis run again on that run's own files. The bench now prints six digits
+(39ef7da). tt and ss_hot were not run with the start's correction.
+
 The cause is the model's proportional DAC (failure note 70). Its add bank is the sweep's step to
 p = +32, the DAC's largest bit alone, which moves the ring 1.3 to 1.5 times less a code than the
 codes from 6 to 25 that the loop uses in the step. With only the add bank changed, and the bench's
 analysis run again on each run's own files, the figure fell to 0.01% at ss_hot with 190 kHz a code
-and to 3.5% at tt with 160 kHz a code, against the sweep's 134.7 and 121.4. Those gains come from
-the transistor run itself, so they only locate the error. The change is kept, because it takes the
-drift out of the comparison, and the row stays open. The next attempt is the proportional DAC read
+and to 3.5% at tt with 160 kHz a code, against the sweep's 134.7 and 121.4. At ff_cold, in the
+run with the start's correction, it fell from 20.001% to 1.9% with 110 kHz a code, against the
+sweep's 90.8. Those gains come from
+the transistor run itself, so they only locate the error. Both changes are kept, because they take
+the drift out of the comparison, and the row stays open. The next attempt is the proportional DAC read
 at the codes that the loop uses, bit by bit, in the loop bench's sweep, with the model taking those
 steps.
