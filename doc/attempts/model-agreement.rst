@@ -68,7 +68,7 @@ on 2026-12-21 (``signoff sim signoff/hakea.toml loop --corner C``, schematic), a
        running supply (kept)
      - 27.87%
      - 35.03%
-     - 9.81%
+     - 9.81%, and 20.001% with pbias set for the start
      - 10.4 to 26.0%
 
 The sensitivity check fails at every corner (at most 5% is needed), so the comparison itself is
@@ -186,12 +186,12 @@ an input check (SPICE tree 15b39d5, schematic, one at a time):
 Every other row of the loop bench was met at every corner. ``pbias_drift`` was met at tt and
 ss_hot and missed at ff_cold, where the operating point's correction was largest (160 µV of
 pbias). Through the filter's time constant of about 0.5 µs, 6.35 µV over the 160 ns run points to
-some 20 µV still left at the start, which was not looked into. There the transistor ring at
+some 20 µV still left at the start, which the next paragraph explains. There the transistor ring at
 code 599 ran 17 ppm fast of the prerun's line early in the settled tail and 77 ppm fast at its
 end. The prerun's own vdd - pbias moved by 0.13 to 0.40 µV over its first window. At tt the
 transistor ring at p = 0 ran within 5 ppm of the prerun's line at its code, and within 15 ppm at
 ss_hot, against 90 to 100 ppm before. The figure met the row at ff_cold (9.81%) and rose at tt
-and ss_hot all the same. Both loops read the same first code there, and the transistor run
+and ss_hot all the same. Both loops read the same first code at tt and ss_hot, and the transistor run
 reached e = 0 five cycles before the model at ss_hot and four at tt.
 
 The drift left at ff_cold came from the start itself. In each transistor run vdd - pbias fell
@@ -226,7 +226,7 @@ bench at ff_cold with that change (f03a3c1, SPICE tree 15b39d5, schematic, run b
 
 pbias now holds within 0.2 µV over the run at ff_cold, and the prerun's vdd - pbias moved by
 0.05 µV over its first window. The agreement rose to 20.001%, which misses the row. The bench
-printed its figures with four digits, so it showed 20 and the row read as met, and the figure above
+printed its figures with four digits, so it showed 20 and the row read as met. The figure above
 is the bench's analysis run again on that run's own files. The bench now prints six digits
 (39ef7da). tt and ss_hot were not run with the start's correction.
 
@@ -236,8 +236,7 @@ codes from 6 to 25 that the loop uses in the step. With only the add bank change
 analysis run again on each run's own files, the figure fell to 0.01% at ss_hot with 190 kHz a code
 and to 3.5% at tt with 160 kHz a code, against the sweep's 134.7 and 121.4. At ff_cold, in the
 run with the start's correction, it fell from 20.001% to 1.9% with 110 kHz a code, against the
-sweep's 90.8. Those gains come from
-the transistor run itself, so they only locate the error. Both changes are kept, because they take
-the drift out of the comparison, and the row stays open. The next attempt is the proportional DAC read
-at the codes that the loop uses, bit by bit, in the loop bench's sweep, with the model taking those
-steps.
+sweep's 90.8. Those gains come from the transistor run itself, so they only locate the error.
+Both changes are kept, because they take the drift out of the comparison, and the row stays open.
+The next attempt is the proportional DAC read at the codes that the loop uses, bit by bit, in the
+loop bench's sweep, with the model taking those steps.
