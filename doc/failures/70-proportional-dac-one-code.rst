@@ -21,7 +21,8 @@ changed, and without running any simulation again. At ss_hot the figure was 13.0
 code, 4.5% at 177, 0.01% at 190 and 8.5% at 200. At tt it was 9.5% at 150, 3.5% at 160 and 6.5%
 at 170. At ff_cold, in the later run with pbias set for the start (f03a3c1), the figure fell from
 20.001% to 1.9% with 110 kHz a code against the sweep's 90.8. With the add bank near the
-transistor run's own steps the model reads the run's codes almost cycle for cycle. These gains come from the transistor run and are not a fix.
+transistor run's own steps the model reads the run's codes almost cycle for cycle. These gains
+come from the transistor run and are not a fix.
 
 The same sweep sets Kp from the mean of the ±32-code steps, so near lock the loop's proportional
 gain is likely above its target by a similar factor. The trim's ramps also read the DAC at 32 and
