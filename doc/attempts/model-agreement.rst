@@ -228,7 +228,8 @@ pbias now holds within 0.2 µV over the run at ff_cold, and the prerun's vdd - p
 0.05 µV over its first window. The agreement rose to 20.001%, which misses the row. The bench
 printed its figures with four digits, so it showed 20 and the row read as met. The figure above
 is the bench's analysis run again on that run's own files. The bench now prints six digits
-(39ef7da). tt and ss_hot were not run with the start's correction.
+(39ef7da). ss_hot was not run with the start's correction, and a run at tt with it (bccbf6c)
+had not ended when this was written.
 
 The cause is the model's proportional DAC (failure note 70). Its add bank is the sweep's step to
 p = +32, the DAC's largest bit alone, which moves the ring 1.3 to 1.5 times less a code than the
