@@ -18,10 +18,20 @@ took back about 0.3 ns of it (the synthesised netlist alone missed by 2.32 ns), 
 bounded to keep the run short. The counter's next value is a 12-bit increment,
 which synthesis builds as a ripple of half adders, about 0.6 ns at the slow corner.
 
-**Fix.** None yet. The latency from sample n to REF rise n+1 is part of the loop's design
-(design review R4), so the TDC word cannot simply be registered on the rising edge: one more
-cycle of delay would move the bandwidth and peaking rows. The half-cycle chain must become
-shorter, for example by computing the filter's next values for all 17 error codes in the cycle
-before and keeping only a selection by the decoded code after the falling edge. The counter
-needs a faster increment (a carry look-ahead, or a counter split in two with a registered
-carry). The row ``logic_setup_slack`` stays open with its figure in ``signoff/pending``.
+**Fix.** The latency from sample n to REF rise n+1 stays as it is (design review R4), and every
+register holds the value it held before at every edge. Since the error takes only 17 values and
+all else that the filter and the trim read is registered, ``loop_core`` computes p, the integral
+word, the sigma-delta's accumulator and its word for every code on full-cycle paths, and after the
+falling edge only decodes the code one-hot and picks one of the 17. The one-hot code comes from
+the taps sorted by a Batcher network of AND and OR pairs, ten gates deep, rather than from the
+adder tree that counts them. The trim picks its end test, step growth and ramp sums the same way
+and computes its dithered hold word for each of the nine offsets its next state can hold. With the
+candidates in parallel, three full-cycle paths had to be shortened too. The filter's level is one
+saturated three-term sum, the sigma-delta runs beside its two end values, and the trim's divider
+takes its three bits a clock in one radix-8 step. The prescaler counter counts 4 Gray bits with a
+parity flop, and ``count_sync`` extends them to the 12-bit count by each REF cycle's difference
+modulo 16, which holds because the prescaler gives at most 13 cycles between two readings.
+Synthesis maps 22,719 cells where it mapped 11,748. The flow bench run by hand at b9b182c
+(2026-12-23, SPICE tree 15b39d5, which the flow does not read) meets setup with 0.028 ns at the
+slow corner and 0.194 ns at the fast one, with hold at 0.020 ns and no routing violation. The
+attempts are on the attempts page "Logic timing on ASAP7".

@@ -270,4 +270,5 @@ These are the design failures met during bring-up, one note each.
      - loop logic
      - Routed on ASAP7, the TDC word's half-cycle path through the whole filter misses setup by
        2.01 ns at the slow corner, and the prescaler-cycle counter's ripple increment by 0.42 ns.
-       Open.
+       The loop and the trim now pick among next values computed for all 17 codes, and the
+       counter counts 4 Gray bits that the REF domain extends, so setup is met with 0.028 ns.

@@ -27,8 +27,9 @@ def main():
 
     layout = db.Layout()
     layout.read(str(arguments.gds))
+    # The router may leave the top metal unused, but M1 to M6 always carry the rails and the grid
     found = {(info.layer, info.datatype) for info in layout.layer_infos()}
-    missing = [name for name, number, _ in METALS if (number, 0) not in found]
+    missing = [name for name, number, _ in METALS[:-1] if (number, 0) not in found]
     if missing:
         parser.error(f"{arguments.gds} has no shapes on {', '.join(missing)}")
 

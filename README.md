@@ -202,21 +202,22 @@ The bench prints these figures.
 | `route_violations` | violations left by the detailed router |
 | `power_uw` | total power at the typical corner with REF at 250 MHz and the counter at 1.5 GHz, default activity |
 
-The flow bench run by hand at 2d7f73d and again at ed16a18 (2026-12-23, SPICE tree 15b39d5, which the flow does not read) gave the same results
-both times, on the routed netlist of the logic (neither model nor schematic), for the 11,748 cells that synthesis maps (1,430 µm² of cells at 42% utilization).
+The flow bench run by hand at b9b182c (2026-12-23, SPICE tree 15b39d5, which the flow does not read) gave these
+results on the routed netlist of the logic (neither model nor schematic), for the 22,719 cells that synthesis maps
+(2,571 µm² of cells at 42% utilization). The loop and the trim compute their next registers for all 17 TDC codes and
+pick one after REF's falling edge, which doubled the cells (attempts page "Logic timing on ASAP7").
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | -2.012 ns (slow; fast -0.030 ns) | missed, pending (failure note 69) |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.022 ns (fast) | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.028 ns (slow; fast 0.194 ns) | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.020 ns (fast) | met |
 | Routing violations | 0 | 0 | met |
-| Power at typical, 250 MHz (vectorless estimate) | | 1.56 mW | |
+| Power at typical, 250 MHz (vectorless estimate) | | 1.77 mW | |
 
-A run took 38.2 to 39.3 CPU-minutes and 20.8 to 21.4 minutes of wall time on two threads, 27
-CPU-minutes of them in the detailed router, far over the few minutes aimed at (`flow_cpu_time` in
-`signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the flow's
+A run took 59.9 CPU-minutes and 32.6 minutes of wall time on two threads, 47.6 CPU-minutes of them
+in the detailed router, far over the few minutes aimed at (`flow_cpu_time` in `signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the flow's
 repair after clock tree synthesis, so no hold buffer is inserted. The flow bench on a patched copy
-read a worst hold slack of -0.113 ns at the slow corner and missed `logic_hold_slack`, in 33.2
+of 2d7f73d read a worst hold slack of -0.113 ns at the slow corner and missed `logic_hold_slack`, in 33.2
 CPU-minutes and 18.3 minutes. The fault joins the sign-off's faults together with the flow bench
 (`fault_layout` in `signoff/pending`).
 
