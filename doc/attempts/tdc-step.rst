@@ -270,6 +270,12 @@ with 2.20 ps of margin at ss_hot and 1.57 ps at its worst corner. It gives more 
 and the needs in codes do not move. No row of the specification is nearer its limit with 9.99 ps
 than with 9 ps. The project's 9 ps row still misses, and it is not eased.
 
+The figures above were run with the trim of e04218e. Once the trim's third ramp was kept, the
+fitted sets and noise inputs were copied again from the model bench runs at 7a32c4d and 19af949
+(2026-12-23, SPICE tree 15b39d5), and ``doc/tdc-step-figures.rst`` was written again from them. At
+ss_hot the row then reads 2.793 ps with the measured step against 2.670 ps with a 9 ps line, a
+cost of 0.12 ps, and ff_cold stays the worst corner at 3.43 ps.
+
 Tap line with a smaller spread
 ------------------------------
 
