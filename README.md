@@ -125,8 +125,9 @@ ratio of 1.7 × 10^7 (465 with numba's compile on the first call).
 The project needs these tools on the PATH: `signoff` (the project's sign-off command, required),
 ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13,
 Verilator (lint only), Yosys, `prlimit`, GNU make and Python 3.11. Python packages, cocotb among
-them, come from `requirements.txt`. The logic's flow (`make flow`, outside the sign-off) also
-needs OpenROAD and OpenROAD-flow-scripts with its ASAP7 platform, named by `$FLOW_HOME`.
+them, come from `requirements.txt`. The logic's flow (the `flow` bench) also needs OpenROAD and
+OpenROAD-flow-scripts with its ASAP7 platform, named by `$FLOW_HOME` (CI takes `/opt/orfs/flow`
+where it is not set).
 
 Run the typical-corner loop bench on transistors, as CI runs it, and copy its lock transient to
 `doc/plots/lock_tt.png` (about 75 minutes of one core):
@@ -163,9 +164,7 @@ The loop logic is placed and routed by the stock OpenROAD flow (OpenROAD-flow-sc
 on the prescaler's output. `flow/run.sh` runs the flow with `flow/config.mk` and
 `flow/constraint.sdc` in a run folder outside the repository (by default `build/flow`, which git
 ignores), and `flow/report.tcl` then reads the routed database. The flow bench
-(`benches/flow.py`) runs both. It is not in the sign-off yet, because a run takes about 38
-CPU-minutes and its planted fault would run it again, so `make flow` runs it on its own and the
-three logic rows stay in `signoff/pending` with the figures below:
+(`benches/flow.py`) runs both, in the sign-off as the `flow` bench and by hand with `make flow`:
 
 ```
 make flow          # benches/flow.py, into build/flow
@@ -202,24 +201,24 @@ The bench prints these figures.
 | `route_violations` | violations left by the detailed router |
 | `power_uw` | total power at the typical corner with REF at 250 MHz and the counter at 1.5 GHz, default activity |
 
-The flow bench run by hand at b9b182c (2026-12-23, SPICE tree 15b39d5, which the flow does not read) gave these
-results on the routed netlist of the logic (neither model nor schematic), for the 22,719 cells that synthesis maps
-(2,571 µm² of cells at 42% utilization). The loop and the trim compute their next registers for all 17 TDC codes and
-pick one after REF's falling edge, which doubled the cells (attempts page "Logic timing on ASAP7").
+The flow bench run by hand at 078431f (2026-12-23, SPICE tree 15b39d5, which the flow does not read), the logic
+with the trim's third ramp, gave these results on the routed netlist of the logic (neither model nor schematic), for
+the 23,396 cells that synthesis maps (2,641 µm² at 42% utilization). The loop and the trim compute their next
+registers for all 17 TDC codes and pick one after REF's falling edge, which doubled the cells (attempts page "Logic
+timing on ASAP7"). The sign-off runs the same bench, and its figures are in the results table.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.028 ns (slow; fast 0.194 ns) | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.020 ns (fast) | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.048 ns (slow; fast 0.193 ns) | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.017 ns (fast) | met |
 | Routing violations | 0 | 0 | met |
-| Power at typical, 250 MHz (vectorless estimate) | | 1.77 mW | |
+| Power at typical, 250 MHz (vectorless estimate) | | 1.84 mW | |
 
-A run took 59.9 CPU-minutes and 32.6 minutes of wall time on two threads, 47.6 CPU-minutes of them
-in the detailed router, far over the few minutes aimed at (`flow_cpu_time` in `signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the flow's
-repair after clock tree synthesis, so no hold buffer is inserted. The flow bench on a patched copy
-of 2d7f73d read a worst hold slack of -0.113 ns at the slow corner and missed `logic_hold_slack`, in 33.2
-CPU-minutes and 18.3 minutes. The fault joins the sign-off's faults together with the flow bench
-(`fault_layout` in `signoff/pending`).
+That run took 70.1 CPU-minutes and 38.8 minutes of wall time on two threads, far over the few minutes aimed at
+(`flow_cpu_time` in `signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the
+flow's repair after clock tree synthesis, so no hold buffer is inserted. The flow bench on a patched copy of b9b182c
+read a worst hold slack of -0.157 ns and missed `logic_hold_slack` (-0.113 ns on a copy of 2d7f73d). The sign-off
+runs this fault with the other three.
 
 ## Layout
 
