@@ -8,6 +8,11 @@ run=$(realpath -m "${1:-$here/../build/flow}")
 threads=${FLOW_THREADS:-2}
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 
+# A make above this script (the Makefile's signoff target) passes its -j and jobserver down through
+# MAKEFLAGS, and ORFS run in parallel asks for 2_1_floorplan.sdc before the floorplan step has
+# written it. ORFS runs serially here, as it is written to.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 orfs() {
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run" NUM_CORES="$threads" "$@"
 }
