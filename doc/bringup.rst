@@ -901,3 +901,11 @@ decks, and the loop, whose runs were never niced, 46% less. On a TDC probe deck 
 with a flow run on two more threads, 15.7 to 17.7 each: a run that shares its core with another
 is charged for the time its caches take to refill. Before, the loop's runs and eight background
 slots put eleven runs and more on the eight cores for the whole first hour.
+
+The run of 504f95b (``.ci/run`` in a fresh clone of main, empty HOME, 2026-12-23, SPICE tree
+15b39d5) carried the trim's third ramp, the logic restructured for the flow's setup timing and
+the loop bench's start from the running supply. It ended rc 0, SIGNOFF OPEN (faults 3 of 3
+caught), and ``.ci/run`` printed ``CI time: 36.9 minutes of wall time, 274.0 CPU-minutes``. The
+flow bench is not in it. The run of f5c60b8 before it, with the flow, was stopped after the flow
+failed at its floorplan (failure note 72), so it has no time to report.
+

@@ -726,8 +726,9 @@ The loop logic (``rtl/dpll_logic.sv``) runs on REF and brings the loop from rese
 no help from the host. After reset it holds the bias filter bypassed for the bias wait, then
 searches the band and the integral DAC's unary code by counting prescaler cycles over 64 REF
 cycles, closes the loop in gear, trims both loop gains and tracks. The prescaler's cycle count
-runs in the prescaler's own clock (``rtl/prescaler_counter.sv``), crosses into REF Gray coded and
-passes two flops. Every output to the analog side (``band``, ``i_u``, ``i_b``, ``p``, ``m``,
+runs in the prescaler's own clock (``rtl/prescaler_counter.sv``) as a 4-bit Gray count, crosses
+into REF and passes two flops, and ``count_sync`` extends it to 12 bits by each REF cycle's step
+modulo 16 (at most 13 prescaler cycles fall between two readings). Every output to the analog side (``band``, ``i_u``, ``i_b``, ``p``, ``m``,
 ``s``, ``bias_en``) and ``locked`` comes straight from a flip-flop, with no gate between its Q and
 the port, so no choice between registers can glitch a DAC switch; ``band``, ``p`` and ``locked``
 are loaded from the next values of the registers they choose between, with no added cycle

@@ -282,3 +282,8 @@ These are the design failures met during bring-up, one note each.
      - The integral DAC's slow noise moves the ring between the two ramps of a trim pair, which
        sets ff_cold's greatest bandwidth and its starts that lose their first trim. A third ramp
        after each pair meets the bandwidth. Open for the failed trims.
+   * - 72
+     - flow
+     - ORFS inherited the sign-off make's ``-j`` and jobserver and asked for the floorplan's SDC
+       before writing it. ``flow/run.sh`` now clears the inherited make flags. Open until the
+       flow runs in a whole sign-off.

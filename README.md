@@ -30,10 +30,12 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run of commit aec53b5 (`.ci/run` in a
+Every figure below is from the schematic, in the sign-off run of commit 504f95b (`.ci/run` in a
 fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-23, SPICE tree
-15b39d5), which took 46.4 minutes and 346.8 CPU-minutes and ended with `SIGNOFF OPEN`: 37 of 44
-rows met, every miss on `signoff/pending`, and all three planted faults caught. The bandwidth,
+15b39d5), which took 36.9 minutes and 274.0 CPU-minutes and ended with `SIGNOFF OPEN`: every
+miss on `signoff/pending` (cold start, model agreement, TDC step and the three logic rows, which
+the sign-off does not run yet), and all three planted faults caught. Rows that did not change
+since the run of aec53b5 keep their figures, which that run and this one read alike. The bandwidth,
 peaking and cold-start rows come from the loop model, fitted at each corner to the model bench's
 own block simulations, with the TDC's thresholds of codes -4 to +4 bisected to 0.25 ps and the
 TDC's mismatch drawn from eight seeds. They are taken from 468 seeded cold starts a corner, each
@@ -52,17 +54,18 @@ and the edge-by-edge model's figures; the noise estimate and its jitter budget b
 | Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
-| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.05 and 5.10 MHz | ff_cold (tt 3.25 to 4.66, ss_hot 3.45 to 4.57) | 5.10 missed, pending |
-| Peaking after trim, same starts (model) | at most 2 dB | 1.94 dB | ff_cold | met |
-| Cold start, reset to lock, same starts (model) | at most 10 µs | 12.73 µs | ff_cold, N = 14, a start after a failed trim (tt 6.90, ss_hot 7.40) | missed, pending |
+| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.25 and 4.89 MHz | ff_cold (tt 3.31 to 4.62, ss_hot 3.51 to 4.50) | met |
+| Peaking after trim, same starts (model) | at most 2 dB | 1.64 dB | ff_cold | met |
+| Cold start, reset to lock, same starts (model) | at most 10 µs | 12.05 µs | ff_cold, a start after a failed trim (tt 7.56, ss_hot 7.74) | missed, pending |
 | Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.99 MHz | ff_cold | met |
 | Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.81 dB | tt | met |
-| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.43 ps | ff_cold, N = 12 (tt 3.14, ss_hot 2.80) | met, and the stretch |
+| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.43 ps | ff_cold, N = 12 (tt 3.15, ss_hot 2.79) | met, and the stretch |
 | Settling after the 30 ps step, typical corner | at most 32 cycles | 9 cycles | tt | met |
 | Settling after the 30 ps step | at most 32 cycles | 12 cycles | ff_cold (ss_hot 7) | met |
 | Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -66.2 dBc | ff_cold (tt -70.5, ss_hot -78.3) | met |
 | Power at 6 GHz, typical corner | at most 32 mW | 1.71 mW | tt | met |
-| Model against the transistor run | at most 20% | 27.8% | ss_hot (tt 25.7%, ff_cold 12.5%) | missed, pending |
+| Model against the transistor run | at most 20% | 37.7% | ss_hot (tt 32.3%, ff_cold 20.001%) | missed, pending |
+| pbias's drift over the transistor run (own) | at most 5 µV | 0.235 µV | tt (ss_hot 0.034, ff_cold 0.187) | met |
 | Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.016% | ss_hot | met |
 | Sweep against the loop's prerun, code slope (own) | at most 5% | 0.46% | ss_hot (tt 0.19%, ff_cold 0.26%) | met |
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
@@ -125,9 +128,8 @@ ratio of 1.7 × 10^7 (465 with numba's compile on the first call).
 The project needs these tools on the PATH: `signoff` (the project's sign-off command, required),
 ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13,
 Verilator (lint only), Yosys, `prlimit`, GNU make and Python 3.11. Python packages, cocotb among
-them, come from `requirements.txt`. The logic's flow (the `flow` bench) also needs OpenROAD and
-OpenROAD-flow-scripts with its ASAP7 platform, named by `$FLOW_HOME` (CI takes `/opt/orfs/flow`
-where it is not set).
+them, come from `requirements.txt`. The logic's flow (`make flow`, outside the sign-off) also needs
+OpenROAD and OpenROAD-flow-scripts with its ASAP7 platform, named by `$FLOW_HOME`.
 
 Run the typical-corner loop bench on transistors, as CI runs it, and copy its lock transient to
 `doc/plots/lock_tt.png` (about 75 minutes of one core):
@@ -164,7 +166,9 @@ The loop logic is placed and routed by the stock OpenROAD flow (OpenROAD-flow-sc
 on the prescaler's output. `flow/run.sh` runs the flow with `flow/config.mk` and
 `flow/constraint.sdc` in a run folder outside the repository (by default `build/flow`, which git
 ignores), and `flow/report.tcl` then reads the routed database. The flow bench
-(`benches/flow.py`) runs both, in the sign-off as the `flow` bench and by hand with `make flow`:
+(`benches/flow.py`) runs both. It is run by hand with `make flow` and is not in the sign-off yet:
+its first whole run there stopped at the floorplan (failure note 72), so the three logic rows
+stay in `signoff/pending` with the figures below until a whole run with the flow has been made.
 
 ```
 make flow          # benches/flow.py, into build/flow
@@ -205,7 +209,7 @@ The flow bench run by hand at 078431f (2026-12-23, SPICE tree 15b39d5, which the
 with the trim's third ramp, gave these results on the routed netlist of the logic (neither model nor schematic), for
 the 23,396 cells that synthesis maps (2,641 µm² at 42% utilization). The loop and the trim compute their next
 registers for all 17 TDC codes and pick one after REF's falling edge, which doubled the cells (attempts page "Logic
-timing on ASAP7"). The sign-off runs the same bench, and its figures are in the results table.
+timing on ASAP7").
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -218,7 +222,7 @@ That run took 70.1 CPU-minutes and 38.8 minutes of wall time on two threads, far
 (`flow_cpu_time` in `signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the
 flow's repair after clock tree synthesis, so no hold buffer is inserted. The flow bench on a patched copy of b9b182c
 read a worst hold slack of -0.157 ns and missed `logic_hold_slack` (-0.113 ns on a copy of 2d7f73d). The sign-off
-runs this fault with the other three.
+will run this fault with the other three once the flow bench is in it (`fault_layout` in `signoff/pending`).
 
 ## Layout
 
