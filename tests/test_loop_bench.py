@@ -357,14 +357,18 @@ op_done = 1
 """
 
 
-@pytest.mark.parametrize("excess, source", [(0.0, "{vdd}"), (200e-6, "0.6998"), (-50e-6, "0.70005")])
-def test_operating_point_at_the_running_supply(monkeypatch, tmp_path, excess, source):
-    from hakea import loopdeck
+@pytest.fixture
+def stand_in(monkeypatch, tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* stand-in\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("excess, source", [(0.0, "{vdd}"), (200e-6, "0.6998"), (-50e-6, "0.70005")])
+def test_operating_point_at_the_running_supply(monkeypatch, tmp_path, stand_in, excess, source):
+    from hakea import loopdeck
     decks = []
     lowered = VDD - excess
 
@@ -392,13 +396,8 @@ def test_operating_point_at_the_running_supply(monkeypatch, tmp_path, excess, so
         loopdeck.operating_point(tmp_path, 2, 600, VDD, level=0.2, excess=excess, injection=2e-3)
 
 
-def test_operating_point_refuses_a_start_without_the_filter_node(monkeypatch, tmp_path):
+def test_operating_point_refuses_a_start_without_the_filter_node(monkeypatch, tmp_path, stand_in):
     from hakea import loopdeck
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     log = AT_REST.format(supply=VDD, chip=VDD - 2.1e-3).replace("xdpll.xdco.xbias.pf", "xdpll.xdco.xbias.pg")
     monkeypatch.setattr(loopdeck.spice, "run", lambda deck, folder, name, minutes=30: log)
     with pytest.raises(loopdeck.spice.SimulationError):
