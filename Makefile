@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ramps settle plots noise-plot osc tdc tdc_ends divider bias idac model gain logic flow flow-plot model-speed temperature-ramp clean
+.PHONY: setup test pytest signoff loop ramps settle plots noise-plot osc tdc tdc_ends tdc_word divider bias idac model gain logic flow flow-plot model-speed temperature-ramp clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -68,7 +68,7 @@ temperature-ramp:
 	$(PYTHON) -m hakea.ramp run tests/cases/fit_ff_cold.json tests/cases/drift_ff_cold.json
 	$(PYTHON) -m hakea.ramp run tests/cases/fit_ss_hot.json tests/cases/drift_ss_hot.json
 
-osc tdc tdc_ends divider bias idac model gain:
+osc tdc tdc_ends tdc_word divider bias idac model gain:
 	$(SIM) $@ --corner $(CORNER) --out build/$@
 
 # The logic bench under cocotb around the fitted plants, and the reset test

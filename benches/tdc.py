@@ -12,24 +12,32 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hakea import spice, tdc  # noqa: E402
+from hakea import kitcell, spice, tdc  # noqa: E402
 
 # rshunt (1 Tohm on every node) lets the operating point converge with the gate-load devices,
-# whose internal nodes left the matrix singular in one ff_cold mismatch draw.
+# whose internal nodes left the matrix singular in one ff_cold mismatch draw. With the logic's
+# clock load on ref, ff_cold runs stopped with "timestep too small" on ref or q0 while nothing
+# switched, at maximum steps of 1 to 10 ps and with KLU or a larger rshunt alike; a charge
+# tolerance of 1e-17 C (chgtol) ran them through.
 # Steps reach 2 ps between edges and stay near 0.6 ps on them. Thresholds and port offsets
 # agreed with a 1 ps limit within 0.05 ps, at 0.65 times the run time.
 STEP = "2p"
 EDGE = 20e-12
 START = 40e-12
-SWEEP = dict(period=230e-12, ref_high=120e-12, div_fall=120e-12)
-PROBE = dict(period=230e-12, ref_high=120e-12, div_fall=120e-12)
-READ_AFTER_FALL = 95e-12
+# REF's low phase must hold the write pulse and the amplifiers' precharge, which starts once the
+# pulse has ended: at ss_hot clk began to fall about 115 ps after REF's fall and took some 50 ps,
+# with the word at the outputs about 90 ps after the fall. A 240 ps low phase leaves room for the
+# slow and cold crossing. With the 110 ps that served before the precharge waited for the pulse,
+# the ss_hot sweep read Delta = 11.26 ps (9.43 ps with 240 ps) and no output moved before its read.
+SWEEP = dict(period=360e-12, ref_high=120e-12, div_fall=120e-12)
+PROBE = dict(period=360e-12, ref_high=120e-12, div_fall=120e-12)
+READ_AFTER_FALL = 150e-12
 # A probe within a few tenths of a picosecond of a threshold leaves its amplifier deciding late,
-# and at ss_hot its output was still moving 95 ps after REF's fall, where the logic reads it a
-# whole REF phase later. The hold latches keep their state until the next cycle's REF fall (230 ps
-# on), so a settled reading 180 ps after the fall sees the decision and still leaves the next
-# write 50 ps or more away.
-SETTLED_AFTER_FALL = 180e-12
+# so its output can still move after READ_AFTER_FALL, where the logic reads it a whole REF phase
+# later. The hold latches keep their state until the next cycle's write (395 ps
+# on), so a settled reading 250 ps after the fall sees the decision and still leaves the next
+# write 140 ps or more away.
+SETTLED_AFTER_FALL = 250e-12
 SWEEP_SPAN = 30e-12
 SWEEP_STEP = 2.5e-12
 SLOPE_LEVELS = range(5, 13)
@@ -67,17 +75,26 @@ def pwl(points):
     return " ".join(f"{t:.5e} {{vdd*{level}}}" for t, level in points)
 
 
-def deck(header, netlist, folder, name, ref, div, stop, tmax, probes, guess=None):
-    """A bench deck: REF through refbuf, DIV through a 2-fin and a 4-fin inverter, both from 50 ohm.
+def deck(header, netlist, folder, name, ref, div, stop, tmax, probes, guess=None, measures=()):
+    """A bench deck: REF through refbuf, DIV through a 2-fin and a 4-fin inverter, both from 50 ohm,
+    and the logic on the outputs: its input port on q15..q0 and lead, its clock load on ref.
 
-    guess, the node voltages of a known operating point, starts this one's search as nodesets."""
+    guess, the node voltages of a known operating point, starts this one's search as nodesets.
+    The TDC has a supply source of its own, Vtdc, so that its current can be measured; `measures`
+    are .meas lines for the control block."""
     outputs = " ".join(f"q{k}" for k in range(tdc.BITS - 1, -1, -1))
     vectors = " ".join(f"v({node})" for node in probes)
     nodesets = tdc.nodeset_lines(guess) if guess else ""
+    cell = kitcell.write_cell(kitcell.LOAD_CELL, folder)
+    load = "\n".join(kitcell.logic_input_lines(OUTPUTS + ["lead"], cell))
     return f"""* tdc bench {name}
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
+* the logic's own rail, its input ports and its clock
+Vlogic vlogic 0 {{vdd}}
+{load}
+Cclock ref 0 {tdc.LOGIC_CLOCK_LOAD:.3g}
 Vref ref_source 0 pwl({pwl(ref)})
 Rref ref_source ref_in {{50*res_scale}}
 Cref ref_in 0 {{20f*cap_scale}}
@@ -91,12 +108,14 @@ Ndp2 div div_mid vdd vdd pmos_lvt l=20n nfin=4
 Ndn2 div div_mid 0 0 nmos_lvt l=20n nfin=4
 Cdiv1 div_mid 0 {{wire_cap}}
 Cdiv2 div 0 {{wire_cap}}
-Xtdc vdd 0 ref div {outputs} lead tdc
-{nodesets}.options method=trap rshunt=1e12
+Vtdc vtdc 0 {{vdd}}
+Xtdc vtdc 0 ref div {outputs} lead tdc
+{nodesets}.options method=trap rshunt=1e12 chgtol=1e-17
 .tran 1p {stop:.5e} 0 {tmax}
-.save {vectors}
+.save {vectors} vtdc#branch
 .control
 run
+{chr(10).join(measures)}
 wrdata {folder}/{name}.txt {vectors}
 .endc
 """
@@ -288,6 +307,145 @@ def lead_case(header, netlist, folder):
     return result
 
 
+# The word from cycle to cycle at 250 MHz under the logic's load. Each end code is written over
+# its opposite. Then a ladder of offsets: each late step (few ones, lead 0) follows a word of 16
+# ones with lead 1, and each early step follows a word of none with lead 0, so every tap and lead
+# is written 0 over 1 and 1 over 0, and a latch that keeps part of its old word reads more ones
+# than a step further on, or a bubble. The ladder's 4 ps steps are finer than the least TDC step
+# (5.15 ps at ff_cold), and it spans +-84 ps, so the codes just inside the range (1 and 15 ones)
+# are read at every corner from ff_cold (ends near +-40 ps from the zero code) to ss_hot (near
+# +-75 ps), wherever the zero code lies against the sources' offsets (about -6 ps at ff_cold).
+WORD_PERIOD = 4e-9
+WORD_HIGH = 2e-9
+WORD_DIV_HIGH = 0.67e-9
+WORD_STEP = "4p"
+END_CASES = [(1e-9, 0, 1), (-20e-12, None, None), (-1e-9, 0, 0), (200e-12, tdc.BITS, 1), (0.0, None, None),
+             (-200e-12, 0, 0), (20e-12, None, None)]
+FULL, EMPTY = (200e-12, tdc.BITS, 1), (-200e-12, 0, 0)
+LADDER = [k * 4e-12 for k in range(-21, 22)]
+# the logic's flops take the word on REF's next rising edge, 2 ns after the fall that launched it
+WORD_READ_BEFORE_RISE = 20e-12
+LEAD_CLEAR = 30e-12
+
+
+def word_program():
+    """[(offset, ones due or None, lead due or None, ladder index or None)], offsets positive for
+    DIV early: the end cases, then each ladder step after the opposite end word (16 ones before a
+    late step or zero, none before an early one)."""
+    program = [(offset, ones, lead, None) for offset, ones, lead in END_CASES]
+    for index, offset in enumerate(LADDER):
+        lead = None if abs(offset) < LEAD_CLEAR else int(offset > 0)
+        program += [(*(EMPTY if offset > 0 else FULL), None), (offset, None, lead, index)]
+    return program
+
+
+def word_stimulus(offsets, start=1.2e-9):
+    """REF and DIV PWL points, REF's rising edges and each cycle's read time, one cycle an offset."""
+    ref, div, rises = [(0.0, 0)], [(0.0, 0)], []
+    for k, offset in enumerate(offsets):
+        rise = start + k * WORD_PERIOD
+        early = rise - offset
+        ref += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + WORD_HIGH - EDGE / 2, 1), (rise + WORD_HIGH + EDGE / 2, 0)]
+        div += [(early - EDGE / 2, 0), (early + EDGE / 2, 1), (early + WORD_DIV_HIGH - EDGE / 2, 1),
+                (early + WORD_DIV_HIGH + EDGE / 2, 0)]
+        rises.append(rise)
+    reads = [rise + WORD_PERIOD - WORD_READ_BEFORE_RISE for rise in rises]
+    return ref, div, rises, reads, reads[-1] + 10e-12
+
+
+def judge_words(program, words):
+    """(errors, edge codes not read, lines) from each cycle's (word, ones, lead), word None where an
+    output was between levels. A cycle errs when it is not at logic levels, is not a thermometer
+    word, reads another end code or lead than it is due, or, on the ladder, reads more than one
+    code fewer ones than a step at a smaller offset (the code only grows as DIV comes earlier)."""
+    if len(words) != len(program):
+        raise tdc.MeasurementError(f"{len(words)} words for {len(program)} cycles")
+    errors, lines, inside, most = 0, [], set(), None
+    ladder = sorted((entry[0], k) for k, entry in enumerate(program) if entry[3] is not None)
+    rank = {k: position for position, (_, k) in enumerate(ladder)}
+    seen = {}
+    for k, ((offset, ones_due, lead_due, index), (word, ones, lead)) in enumerate(zip(program, words)):
+        wrong = []
+        if word is None:
+            wrong.append("not at logic levels")
+        else:
+            if not tdc.is_thermometer(word):
+                wrong.append("not a thermometer word")
+            if ones_due is not None and ones != ones_due:
+                wrong.append(f"{ones} ones, {ones_due} due")
+            if lead_due is not None and lead != lead_due:
+                wrong.append(f"lead {lead}, {lead_due} due")
+            if index is not None:
+                seen[rank[k]] = ones
+                if 0 < ones < tdc.BITS:
+                    inside.add(ones)
+        errors += bool(wrong)
+        lines.append(f"cycle {k:3d} offset {offset * 1e12:8.1f} ps: {word} lead {lead}" + (f"  ERROR {'; '.join(wrong)}" if wrong else ""))
+    for position in range(len(ladder)):
+        ones = seen.get(position)
+        if ones is None:
+            continue
+        if most is not None and ones < most - 1:
+            errors += 1
+            lines.append(f"ladder {ladder[position][0] * 1e12:.1f} ps: {ones} ones after {most} at a smaller offset  ERROR order")
+        most = ones if most is None else max(most, ones)
+    missing = int(1 not in inside) + int(tdc.BITS - 1 not in inside)
+    return errors, missing, lines
+
+
+def write_margin(time_, pulse, clk, vdd, falls):
+    """Least time from the write pulse falling through 10% of vdd to clk falling through 90%, after
+    each REF fall: how long the retiming latches are closed before the amplifiers precharge."""
+    least = None
+    for fall in falls:
+        ended = tdc.crossing(time_, pulse, 0.1 * vdd, fall, rising=False)
+        precharge = tdc.crossing(time_, clk, 0.9 * vdd, fall, rising=False)
+        margin = precharge - ended
+        least = margin if least is None else min(least, margin)
+    if least is None:
+        raise tdc.MeasurementError("no REF fall to measure the write margin at")
+    return least
+
+
+def word_case(header, netlist, folder):
+    """The word cycle by cycle at 250 MHz: errors, edge codes missing, the latest valid time, the
+    least write-to-precharge margin and the cycle count."""
+    program = word_program()
+    offsets = [entry[0] for entry in program]
+    ref, div, rises, reads, stop = word_stimulus(offsets)
+    nodes = ["ref", "div"] + OUTPUTS + ["lead", "xtdc.pulse", "xtdc.clk"]
+    # the TDC's supply current over every cycle after the first, at 250 MHz with its outputs loaded
+    measure = f"meas tran tdc_supply_a avg vtdc#branch from={rises[1]:.6e} to={rises[-1]:.6e}"
+    text = spice.run(deck(header, netlist, folder, "word", ref, div, stop, WORD_STEP, nodes, measures=[measure]),
+                     folder, "word", minutes=60)
+    (current,) = spice.need(spice.values(text), "tdc_supply_a")
+    columns = spice.wrdata(Path(folder) / "word.txt")
+    time_ = columns[0][0]
+    if len(columns) != len(nodes) or time_[-1] < stop * 0.999:
+        raise spice.SimulationError("word run incomplete")
+    wave = {node: column[1] for node, column in zip(nodes, columns)}
+    vdd = spice.parameter("vdd")
+    words, valid, falls = [], 0.0, []
+    for rise, moment in zip(rises, reads):
+        try:
+            word, ones = tdc.read_code([np.interp(moment, time_, wave[node]) for node in OUTPUTS], vdd)
+            level = np.interp(moment, time_, wave["lead"])
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise tdc.MeasurementError(f"lead at {level:.3f} V")
+            words.append((word, ones, int(level > vdd / 2)))
+        except tdc.MeasurementError as problem:
+            log(f"  read at {moment * 1e9:.3f} ns: {problem}")
+            words.append((None, None, None))
+        fall = tdc.crossing(time_, wave["ref"], vdd / 2, rise + 20e-12, rising=False)
+        falls.append(fall)
+        valid = max(valid, tdc.settled_after(time_, [wave[node] for node in OUTPUTS + ["lead"]], vdd, fall, moment) - fall)
+    margin = write_margin(time_, wave["xtdc.pulse"], wave["xtdc.clk"], vdd, falls)
+    errors, missing, lines = judge_words(program, words)
+    for line in lines:
+        log("  " + line)
+    return errors, missing, valid, margin, -current * spice.parameter("vdd"), len(program)
+
+
 def device_count(netlist_text):
     flat = tdc.flatten(netlist_text)
     inside, count = False, 0
@@ -309,10 +467,20 @@ def main():
     parser.add_argument("--draws", type=int, help="fewer mismatch draws, for a quick look")
     parser.add_argument("--transfer-only", action="store_true", help="nominal transfer and offset only")
     parser.add_argument("--ends", action="store_true", help="the end codes alone, DIV 1 ns early and 1 ns late")
+    parser.add_argument("--word", action="store_true", help="the word cycle by cycle at 250 MHz under the logic's load")
     options = parser.parse_args()
     wall = time.time()
 
     header, netlist, folder = spice.environment()
+    if options.word:
+        errors, missing, valid, margin, power, cycles = word_case(header, netlist, folder)
+        print(f"word_errors = {errors}")
+        print(f"edge_codes_missing = {missing}")
+        print(f"word_valid_after_ref_fall_ps = {valid * 1e12:.1f}")
+        print(f"write_to_precharge_ps = {margin * 1e12:.1f}")
+        print(f"tdc_power_uw = {power * 1e6:.2f}")
+        print(f"word_cycles = {cycles}")
+        return
     if options.ends:
         (early_lead, early_ones), (late_lead, late_ones) = lead_case(header, netlist, folder)
         print(f"early_lead = {int(early_lead == 1 and early_ones in (0, tdc.BITS))}")

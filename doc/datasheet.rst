@@ -246,7 +246,7 @@ refbuf
      - 250 MHz reference from a 50 Ω line
    * - ref
      - out
-     - REF to the TDC and the logic clock
+     - REF to the TDC and the logic clock; drives the TDC and 10 fF of the logic's clock tree and wire
 
 prescaler
 ~~~~~~~~~
@@ -321,10 +321,11 @@ tdc
      - DIV from the counters
    * - q15 ... q0
      - out
-     - Thermometer word, retimed on REF's falling edge and held for a REF cycle
+     - Thermometer word, retimed on REF's falling edge and held for a REF cycle; each drives 2 fF,
+       the logic's input buffer (0.53 fF) and 1.5 fF of wire, which the flow's constraints set
    * - lead
      - out
-     - Lead/lag bit, retimed with q
+     - Lead/lag bit, retimed with q; drives 2 fF, as q
 
 Levels
 ~~~~~~

@@ -532,3 +532,21 @@ watch item came of it.
      - The rows are met. The datasheet's supply section states the requirement, and a
        filtered cascode gate or a regulated ring supply is beyond the specification.
      - The datasheet (Noise estimate, Supply noise).
+
+Review of the blocks under their loads
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - blocking
+     - With the logic's input on q, the TDC's latches kept 16 ones at ff_cold.
+     - Precharge waits for the write pulse's end; q from an inverter.
+     - tdc_word bench rows, every corner (failure note 73).

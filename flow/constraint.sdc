@@ -30,6 +30,9 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set tdc_inputs [get_ports {q[*] lead}]
 set_input_delay -clock ref -clock_fall -max 150 $tdc_inputs
 set_input_delay -clock ref -clock_fall -min 30 $tdc_inputs
+# The datasheet's load for each TDC output is 2 fF: the input buffer that the flow puts on the
+# port (0.53 fF on BUFx2's pin A, which the Liberty adds) and 1.5 fF of wire, set here
+set_load 1.5 $tdc_inputs
 
 # reset and register port, from the host's flops on REF
 set host_inputs [get_ports {rst_n reg_address[*] reg_write_data[*] reg_write}]

@@ -677,6 +677,8 @@ def _edge_benches(ring_swing, ring_hz):
         "Rref ref_source ref_in {50*res_scale}",
         "Cref ref_in 0 {20f*cap_scale}",
         "Xrefbuf vdd 0 ref_in ref refbuf",
+        "* the logic's clock load on ref, which slows REF's edge at the TDC",
+        "Cclock ref 0 10f",
         f"Vdiv div_source 0 pwl({_ramp([(0, 0), (50e-12, 0), (70e-12, 1)])})",
         "Rdiv div_source div_in {50*res_scale}",
         "Cdiv div_in 0 {20f*cap_scale}",

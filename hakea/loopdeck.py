@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hakea import dco, spice
+from hakea import dco, kitcell, spice, tdc
 from hakea import edges as edge_tools
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,7 +112,7 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
     operating_point); with None the deck computes its own operating point instead. `supply` is
     the supply source's level.
     """
-    header, netlist, _ = spice.environment()
+    header, netlist, folder = spice.environment()
     band_levels = dco.band_bits(band)
     lines = [
         f"* {title}",
@@ -133,6 +133,8 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
         "Xdpll vdd 0 ref_in en band3 band2 band1 band0 m2 m1 m0 s1 s0 " + " ".join(OUTPUTS),
         "+ ref div " + " ".join(Q) + " lead out dpll",
         "Cswitch out 0 {20f*cap_scale}",
+        "",
+        *logic_load(folder),
         "",
     ]
     if logic is None:
@@ -165,10 +167,30 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
         f"Bsigned signed_p 0 v = (1 - 2*v(p6)/{{vdd}})*({magnitude})/{{vdd}}",
         "",
         *start_lines(initial, vdd),
+        CHARGE_TOLERANCE,
         f".tran 1p {stop:.7e} 0 {max_step:.3g}" + (" uic" if initial else ""),
         *control(data, probes),
     ]
     return "\n".join(lines) + "\n"
+
+
+# With the logic's clock load on ref and its input ports on the TDC, the tt prerun stopped with
+# "timestep too small" on a DAC code source while nothing switched, as the TDC bench's runs did;
+# a charge tolerance of 1e-17 C ran it through (518 s against 421 s for ss_hot's prerun without it).
+CHARGE_TOLERANCE = ".options chgtol=1e-17"
+
+
+def logic_load(folder):
+    """The logic's input ports on the TDC's word and lead, on the logic's own rail, and its clock
+    load on ref. The co-simulated logic reads through bridges that load nothing, so these stand
+    for the routed logic's input buffers and clock tree."""
+    cell = kitcell.write_cell(kitcell.LOAD_CELL, folder)
+    return [
+        "* the logic's input ports and clock load, on its own rail",
+        "Vlogic vlogic 0 {vdd}",
+        *kitcell.logic_input_lines(Q + ["lead"], cell),
+        f"Cclock ref 0 {tdc.LOGIC_CLOCK_LOAD:.3g}",
+    ]
 
 
 def start_lines(initial, vdd):
@@ -304,7 +326,7 @@ def settling_deck(title, *, vdd, ref_edges, stop, fitted, word, logic, reset_rel
     (fractional frequency per code, the proportional one positive for added load). The divider's
     phase starts with DIV's rising edges at (k + 1/4)/f_ref.
     """
-    header, netlist, _ = spice.environment()
+    header, netlist, folder = spice.environment()
     probes = ["ref_in", "ref", "div", "ones", "q0", "q15", "lead", "word", "signed_p"]
     lines = [
         f"* {title}",
@@ -315,6 +337,7 @@ def settling_deck(title, *, vdd, ref_edges, stop, fitted, word, logic, reset_rel
         *supply_and_reference(ref_edges, vdd),
         "Xrefbuf vdd 0 ref_in ref refbuf",
         "Xtdc vdd 0 ref div " + " ".join(Q) + " lead tdc",
+        *logic_load(folder),
         "",
         "* loop logic, co-simulated",
         f'.model loop_logic_cosim d_cosim simulation="ivlng" sim_args=["./{Path(logic).name}"] delay=20p',
@@ -332,6 +355,7 @@ def settling_deck(title, *, vdd, ref_edges, stop, fitted, word, logic, reset_rel
         "",
         "* the phase integrator has no DC path, so it is held at zero for the operating point",
         ".ic v(xdco.advance)=0",
+        CHARGE_TOLERANCE,
         f".tran 1p {stop:.7e} 0 {max_step:.3g}",
         *control(data, probes),
     ]

@@ -8,6 +8,10 @@ import numpy as np
 BITS = 16
 ZERO_ONES = 8
 
+# The logic's clock load on ref beside the TDC: its clock tree's root and the wire to it, the load
+# that the datasheet gives for ref (refbuf is sized for 12 fF of TDC and logic clock together)
+LOGIC_CLOCK_LOAD = 10e-15
+
 
 class MeasurementError(ValueError):
     """Input that a measurement cannot use: garbled, missing or inconsistent."""
@@ -438,3 +442,29 @@ def crossing(time, value, level, after, rising=True):
             step = value[k] - value[k - 1]
             return float(time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) / step)
     raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after:.4g}")
+
+
+def is_thermometer(word):
+    """True for a q15..q0 word of ones from q0 up and zeros above them."""
+    if len(word) != BITS or set(word) - {"0", "1"}:
+        raise MeasurementError(f"not a {BITS}-bit word: {word!r}")
+    ones = word.count("1")
+    return word == "0" * (BITS - ones) + "1" * ones
+
+
+def settled_after(time, waves, vdd, after, before):
+    """Time of the last mid-supply crossing of any wave between after and before, or `after` where
+    none crosses there."""
+    time = np.asarray(time, dtype=float)
+    window = (time > after) & (time < before)
+    if not window.any():
+        raise MeasurementError(f"no time points between {after:.4g} and {before:.4g}")
+    last = after
+    for wave in waves:
+        values = np.asarray(wave, dtype=float)
+        if values.shape != time.shape:
+            raise MeasurementError("a wave and the time are not of one length")
+        changes = np.nonzero(np.diff(np.sign(values[window] - vdd / 2)))[0]
+        if changes.size:
+            last = max(last, float(time[window][changes[-1] + 1]))
+    return last

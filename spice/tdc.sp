@@ -28,19 +28,24 @@ Cw5 or vss {wire_cap}
 * The load devices sit next to the latch and the data devices next to vss, so the amplifier's
 * outputs see the same gate load whatever the latch holds (with the order swapped, the old
 * state biased the next decision by about 1 ps). Each side has its own foot, because a shared
-* one would short q to qb while both inputs are precharged high.
+* one would short q to qb while both inputs are precharged high. The output q comes from an
+* inverter on qb, so the logic's input load hangs on that inverter, never on a node that the
+* write must pull over: on the latch's own node, a BUFx2 input stopped the write at ff_cold.
 .subckt tdc_hold vdd vss load set reset q
 Nwrite1 qb load sb vss nmos_lvt l=20n nfin=2       $ 2 fins: a two-high stack beats the 1-fin PMOS
 Nset sb set vss vss nmos_lvt l=20n nfin=2          $ 2 fins: matches Nwrite1
-Nwrite2 q load sq vss nmos_lvt l=20n nfin=2        $ 2 fins: matches Nwrite1
+Nwrite2 qi load sq vss nmos_lvt l=20n nfin=2       $ 2 fins: matches Nwrite1
 Nreset sq reset vss vss nmos_lvt l=20n nfin=2      $ 2 fins: matches Nwrite1
-Np1 q qb vdd vdd pmos_lvt l=20n nfin=1             $ 1 fin: weak, so a write wins
-Nn1 q qb vss vss nmos_lvt l=20n nfin=1             $ 1 fin: holds against leakage at 125 C
-Np2 qb q vdd vdd pmos_lvt l=20n nfin=1             $ 1 fin: weak, so a write wins
-Nn2 qb q vss vss nmos_lvt l=20n nfin=1             $ 1 fin: matches Nn1
+Np1 qi qb vdd vdd pmos_lvt l=20n nfin=1            $ 1 fin: weak, so a write wins
+Nn1 qi qb vss vss nmos_lvt l=20n nfin=1            $ 1 fin: holds against leakage at 125 C
+Np2 qb qi vdd vdd pmos_lvt l=20n nfin=1            $ 1 fin: weak, so a write wins
+Nn2 qb qi vss vss nmos_lvt l=20n nfin=1            $ 1 fin: matches Nn1
+Npo q qb vdd vdd pmos_lvt l=20n nfin=2             $ 2 fins: 2 fF of logic input and wire within the half period
+Nno q qb vss vss nmos_lvt l=20n nfin=2             $ 2 fins: matches Npo
 Cw1 sb vss {wire_cap}
 Cw2 sq vss {wire_cap}
 Cw3 qb vss {wire_cap}
+Cw4 qi vss {wire_cap}
 .ends tdc_hold
 
 .subckt tdc vdd vss ref div q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead
@@ -162,14 +167,38 @@ Npr5 r5 r4 vdd vdd pmos_lvt l=20n nfin=1           $ 1 fin: slow stage of the RE
 Nnr5 r5 r4 vss vss nmos_lvt l=20n nfin=1           $ 1 fin: slow stage of the REF delay
 Npr6 r6 r5 vdd vdd pmos_lvt l=20n nfin=2           $ taper towards the clock load
 Nnr6 r6 r5 vss vss nmos_lvt l=20n nfin=2           $ taper towards the clock load
-Npr7 r7 r6 vdd vdd pmos_lvt l=20n nfin=3           $ 3 fins: trims the REF delay to centre code zero
-Nnr7 r7 r6 vss vss nmos_lvt l=20n nfin=3           $ 3 fins: trims the REF delay to centre code zero
-Npr8 clk r7 vdd vdd pmos_lvt l=20n nfin=10         $ drives 16 tails and 32 precharge gates
-Nnr8 clk r7 vss vss nmos_lvt l=20n nfin=10         $ drives 16 tails and 32 precharge gates
+Npr7 r7 r6 vdd vdd pmos_lvt l=20n nfin=3           $ 3 fins: its rise leads only to the precharge, not timed closely
+Nnr7 r7 r6 vss vss nmos_lvt l=20n nfin=7           $ 7 fins: trims the sampling edge to centre code zero with 10 fF on ref
+* clk rises with REF through r7. It falls, and the amplifiers precharge, only once r7, its copy c4
+* four gates later and pe3 are all high. pe3 is the write pulse inverted through three gates, so
+* the precharge waits for the pulse's own end however slowly its 34 feet let it fall; c4 holds clk
+* high while pe3 falls at the pulse's start. With clk an inverter of r7, the pulse and the
+* precharge both began two gates after r6 fell, and a precharge that came first rewrote
+* half-written latches.
+Npr8 clk r7 vdd vdd pmos_lvt l=20n nfin=10         $ drives 16 tails and 64 precharge gates
+Npr9 clk c4 vdd vdd pmos_lvt l=20n nfin=1          $ 1 fin: only holds clk high after r7 rises
+Npr10 clk pe3 vdd vdd pmos_lvt l=20n nfin=1        $ 1 fin: only holds clk high after r7 rises
+Nnr8 clk r7 nclk vss nmos_lvt l=20n nfin=4         $ 4 fins: a light load on r7, whose fall times the sampling
+Nnr9 nclk c4 nclk2 vss nmos_lvt l=20n nfin=10      $ 10 fins: the stack of three pulls 112 gate fins down inside REF's low phase
+Nnr10 nclk2 pe3 vss vss nmos_lvt l=20n nfin=10     $ 10 fins: matches Nnr9
+Npc1 c1 r7 vdd vdd pmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Nnc1 c1 r7 vss vss nmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Npc2 c2 c1 vdd vdd pmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Nnc2 c2 c1 vss vss nmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Npc3 c3 c2 vdd vdd pmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Nnc3 c3 c2 vss vss nmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Npc4 c4 c3 vdd vdd pmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Nnc4 c4 c3 vss vss nmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages
+Npe1 pe1 pulse vdd vdd pmos_lvt l=20n nfin=1       $ 1 fin: a light load on the pulse
+Nne1 pe1 pulse vss vss nmos_lvt l=20n nfin=1       $ 1 fin: a light load on the pulse
+Npe2 pe2 pe1 vdd vdd pmos_lvt l=20n nfin=1         $ delay from the pulse's end to pe3
+Nne2 pe2 pe1 vss vss nmos_lvt l=20n nfin=1         $ delay from the pulse's end to pe3
+Npe3 pe3 pe2 vdd vdd pmos_lvt l=20n nfin=1         $ delay from the pulse's end to pe3
+Nne3 pe3 pe2 vss vss nmos_lvt l=20n nfin=1         $ delay from the pulse's end to pe3
 
-* retiming pulse, from REF's fall until the sense amplifiers start to precharge
-Npg1 pb r1 vdd vdd pmos_lvt l=20n nfin=1           $ NAND of REF low and clk still high
-Npg2 pb r6 vdd vdd pmos_lvt l=20n nfin=1           $ NAND of REF low and clk still high
+* retiming pulse, from REF's fall until two gates after r6 falls, before the amplifiers precharge
+Npg1 pb r1 vdd vdd pmos_lvt l=20n nfin=1           $ NAND of REF low and r6 still high
+Npg2 pb r6 vdd vdd pmos_lvt l=20n nfin=1           $ NAND of REF low and r6 still high
 Nng1 pb r1 pm vss nmos_lvt l=20n nfin=2            $ 2 fins for the stack
 Nng2 pm r6 vss vss nmos_lvt l=20n nfin=2           $ 2 fins for the stack
 Npk pulse pb vdd vdd pmos_lvt l=20n nfin=6         $ drives 34 write feet
@@ -265,6 +294,15 @@ Cw39 r5 vss {wire_cap}
 Cw40 r6 vss {wire_cap}
 Cw41 r7 vss {wire_cap}
 Cw42 clk vss {wire_cap}
+Cw100 nclk vss {wire_cap}
+Cw105 nclk2 vss {wire_cap}
+Cw106 pe1 vss {wire_cap}
+Cw107 pe2 vss {wire_cap}
+Cw108 pe3 vss {wire_cap}
+Cw101 c1 vss {wire_cap}
+Cw102 c2 vss {wire_cap}
+Cw103 c3 vss {wire_cap}
+Cw104 c4 vss {wire_cap}
 Cw43 pb vss {wire_cap}
 Cw44 pm vss {wire_cap}
 Cw45 pulse vss {wire_cap}

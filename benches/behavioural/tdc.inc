@@ -58,24 +58,27 @@ aclear [div_seen ref_seen] clear tdc_clear
 .model tdc_clear d_and rise_delay=100p fall_delay=1p
 aleadsample div_seen d_ref NULL NULL lead_sample NULL tdc_flop
 
-* retiming on REF's falling edge
-aretime0 sample0 d_fall NULL NULL d_q0 NULL tdc_flop
-aretime1 sample1 d_fall NULL NULL d_q1 NULL tdc_flop
-aretime2 sample2 d_fall NULL NULL d_q2 NULL tdc_flop
-aretime3 sample3 d_fall NULL NULL d_q3 NULL tdc_flop
-aretime4 sample4 d_fall NULL NULL d_q4 NULL tdc_flop
-aretime5 sample5 d_fall NULL NULL d_q5 NULL tdc_flop
-aretime6 sample6 d_fall NULL NULL d_q6 NULL tdc_flop
-aretime7 sample7 d_fall NULL NULL d_q7 NULL tdc_flop
-aretime8 sample8 d_fall NULL NULL d_q8 NULL tdc_flop
-aretime9 sample9 d_fall NULL NULL d_q9 NULL tdc_flop
-aretime10 sample10 d_fall NULL NULL d_q10 NULL tdc_flop
-aretime11 sample11 d_fall NULL NULL d_q11 NULL tdc_flop
-aretime12 sample12 d_fall NULL NULL d_q12 NULL tdc_flop
-aretime13 sample13 d_fall NULL NULL d_q13 NULL tdc_flop
-aretime14 sample14 d_fall NULL NULL d_q14 NULL tdc_flop
-aretime15 sample15 d_fall NULL NULL d_q15 NULL tdc_flop
-aretimelead lead_sample d_fall NULL NULL d_lead NULL tdc_flop
+* retiming on REF's falling edge; the transistor TDC's word is at its outputs about 70 ps after the
+* fall at tt under the logic's load (tdc_word bench), 52 at ff_cold and 89 at ss_hot
+aretime0 sample0 d_fall NULL NULL d_q0 NULL tdc_retime
+aretime1 sample1 d_fall NULL NULL d_q1 NULL tdc_retime
+aretime2 sample2 d_fall NULL NULL d_q2 NULL tdc_retime
+aretime3 sample3 d_fall NULL NULL d_q3 NULL tdc_retime
+aretime4 sample4 d_fall NULL NULL d_q4 NULL tdc_retime
+aretime5 sample5 d_fall NULL NULL d_q5 NULL tdc_retime
+aretime6 sample6 d_fall NULL NULL d_q6 NULL tdc_retime
+aretime7 sample7 d_fall NULL NULL d_q7 NULL tdc_retime
+aretime8 sample8 d_fall NULL NULL d_q8 NULL tdc_retime
+aretime9 sample9 d_fall NULL NULL d_q9 NULL tdc_retime
+aretime10 sample10 d_fall NULL NULL d_q10 NULL tdc_retime
+aretime11 sample11 d_fall NULL NULL d_q11 NULL tdc_retime
+aretime12 sample12 d_fall NULL NULL d_q12 NULL tdc_retime
+aretime13 sample13 d_fall NULL NULL d_q13 NULL tdc_retime
+aretime14 sample14 d_fall NULL NULL d_q14 NULL tdc_retime
+aretime15 sample15 d_fall NULL NULL d_q15 NULL tdc_retime
+aretimelead lead_sample d_fall NULL NULL d_lead NULL tdc_retime
+
+.model tdc_retime d_dff clk_delay=70p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 
 * outputs at logic levels, 20 ps edges
 aout [d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_lead] [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead] tdc_out

@@ -287,3 +287,8 @@ These are the design failures met during bring-up, one note each.
      - ORFS inherited the sign-off make's ``-j`` and jobserver and asked for the floorplan's SDC
        before writing it. ``flow/run.sh`` now clears the inherited make flags. Open until the
        flow runs in a whole sign-off.
+   * - 73
+     - tdc
+     - Under the logic's input load the retiming latch lost its word at ff_cold, because the
+       write pulse and the amplifiers' precharge both began two gates after r6 fell. The
+       precharge now waits for the pulse's end, and q comes from an inverter.

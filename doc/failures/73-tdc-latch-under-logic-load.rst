@@ -1,0 +1,30 @@
+The TDC's retiming latch lost its word under the logic's input load
+===================================================================
+
+**What failed.** With the logic's input on its outputs, the TDC stopped following the phase.
+On the tdc_word bench (DIV moved from cycle to cycle at 250 MHz, the flow's port buffer,
+BUFx2_ASAP7_75t_R from the kit's extracted netlist, and 1.5 fF of wire on each of q15..q0 and
+``lead``, 10 fF of the logic's clock on ``ref``), the circuit of 1158fcf (SPICE tree 15b39d5)
+read 30 wrong words of 65 at ff_cold: from the first word of 16 ones on, no tap could be written
+back to 0, so every later cycle read 16 ones with ``lead`` 1 whatever DIV did. The write pulse
+ended 14.6 ps after the amplifiers had begun to precharge (``write_to_precharge_ps`` = -14.6).
+With a 0.15 fF wire in place of the 1.5 fF the same circuit read 20 wrong words at ff_cold and
+none at tt. The tdc bench loaded the outputs with the 0.15 fF wire alone, and the transistor
+loop run read them through bridges that load nothing, so neither had seen it.
+
+**Cause.** The write pulse ended two gates after r6 fell (pb, pulse), and the amplifiers'
+precharge began two gates after r6 fell too (r7, clk), so nothing ordered the end of the write
+against the precharge. Once the precharge came first, set and reset were both high on a
+half-written latch, which then returned to its old state. The latch's own node was the output,
+so the logic's load slowed the write that the race left no time for.
+
+**Fix.** In ``spice/tdc.sp``, clk is a three-input NAND of r7, c4 (r7 four gates later) and pe3
+(the write pulse inverted through three gates): it still rises with REF through r7, but it falls,
+and the amplifiers precharge, only after the pulse itself has ended, however slowly its 34 feet
+let it fall. c4 keeps clk high while pe3 falls at the pulse's start. ``tdc_hold`` drives q from
+an inverter on its internal node, so the load hangs on that inverter, never on the node that the
+write pulls over. The tdc_word bench keeps the case as the rows ``tdc_word``,
+``tdc_word_edge_codes``, ``tdc_write_margin`` and ``tdc_word_valid``, and the tdc bench, the
+loop bench and the noise estimate's REF edge now carry the same loads. Because the precharge now
+starts after the pulse, the tdc bench's sweep and probes run at a 360 ps period in place of 230
+ps, so that REF's low phase holds both.

@@ -145,8 +145,8 @@ make setup test
 ```
 
 Every bench runs through `signoff sim`, which hands it the corner. `make osc`, `make tdc`,
-`make tdc_ends`, `make divider`, `make bias`, `make idac` and `make gain` run one bench at one
-corner (`CORNER=ss_hot`).
+`make tdc_ends`, `make tdc_word`, `make divider`, `make bias`, `make idac` and `make gain` run one
+bench at one corner (`CORNER=ss_hot`).
 `make model` runs the model bench at one corner, and `make logic` the logic bench. `make ramps` runs the open-loop gain ramps on
 transistors and `make settle` the settling run with the behavioural ring, both outside CI, with
 their results in `doc/bringup.rst`. The plots in
@@ -191,7 +191,7 @@ early and late, on cells and nets.
 | `prescaler_clock` | 333 ps (12 GHz over 4, 1.15 times the ring's top at ff_cold), uncertainty 20 and 10 ps |
 | Gray count into REF's synchroniser | at most 333 ps (`set_max_delay`), no hold check |
 | `rst_n` to the counter's reset | at most 2000 ps, no hold check |
-| `q`, `lead` | 30 to 150 ps after REF's falling edge (the TDC's retiming flop) |
+| `q`, `lead` | 30 to 150 ps after REF's falling edge (the TDC's retiming flop), 1.5 fF of wire beside the port buffer, 2 fF in all as the datasheet gives |
 | `rst_n`, `reg_address`, `reg_write_data`, `reg_write` | 50 to 800 ps after REF |
 | `reg_read_data`, `locked`, `cal_fail` | 800 ps before REF, 5 fF |
 | `band`, `i_u`, `i_b`, `p`, `m`, `s`, `bias_en` | 1000 ps before REF; 2 fF, and on `band` 16 to 117 fF for the bank's switch gates |
@@ -231,7 +231,7 @@ will run this fault with the other three once the flow bench is in it (`fault_la
 | `spice/` | one analog block a file; `spice/levels/` holds the DCO, divider and whole-loop levels |
 | `rtl/` | loop logic in SystemVerilog, one module a file, under `dpll_logic` (register map in `doc/registers.rst`) |
 | `flow/` | the logic's OpenROAD flow: its top `dpll_logic_block`, script, design configuration, constraints and the report of slack and power |
-| `benches/` | ngspice benches and their scripts (`osc`, `tdc` and its `tdc_ends` mode, `loop`, `model`, `gain`, `divider`, `bias`, `idac`, the behavioural loop) and the logic bench (`logic`) |
+| `benches/` | ngspice benches and their scripts (`osc`, `tdc` and its `tdc_ends` and `tdc_word` modes, `loop`, `model`, `gain`, `divider`, `bias`, `idac`, the behavioural loop) and the logic bench (`logic`) |
 | `hakea/` | the loop model (`model.py`, `loopmath.py`), its fit and response (`fit.py`, `response.py`, `agreement.py`), the plant and cold start (`plant.py`, `coldstart.py`), the noise estimate (`isf.py`, `devnoise.py`, `phasenoise.py`, `jitter.py`, `ringdeck.py`), the logic's Python reference (`logic/`), measurements and bench helpers in Python |
 | `tests/` | pytest tests, the Icarus benches of each logic module, the cocotb logic bench (`tests/cocotb/`), fitted sets and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
