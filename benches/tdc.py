@@ -276,6 +276,16 @@ def transfer(header, netlist, folder):
     return delta, boundaries, shift, valid, ends
 
 
+def read_waves(folder, name, nodes, stop):
+    """(time, {node: wave}) of a run's wrdata file; a run with other vectors or one that stopped
+    short raises."""
+    columns = spice.wrdata(Path(folder) / f"{name}.txt")
+    time_ = columns[0][0]
+    if len(columns) != len(nodes) or time_[-1] < stop * 0.999:
+        raise spice.SimulationError(f"{name} run incomplete")
+    return time_, {node: column[1] for node, column in zip(nodes, columns)}
+
+
 def lead_case(header, netlist, folder):
     """DIV 1 ns early on one REF edge and 1 ns late on the next, at the real 4 ns period."""
     period, high = 4e-9, 2e-9
@@ -291,11 +301,7 @@ def lead_case(header, netlist, folder):
     stop = reads[-1] + 50e-12
     nodes = ["ref", "div"] + OUTPUTS + ["lead"]
     spice.run(deck(header, netlist, folder, "lead", ref, div, stop, STEP, nodes), folder, "lead")
-    columns = spice.wrdata(Path(folder) / "lead.txt")
-    time_ = columns[0][0]
-    if len(columns) != len(nodes) or time_[-1] < stop * 0.999:
-        raise spice.SimulationError("lead run incomplete")
-    wave = {node: column[1] for node, column in zip(nodes, columns)}
+    time_, wave = read_waves(folder, "lead", nodes, stop)
     vdd = spice.parameter("vdd")
     result = []
     for moment in reads:
@@ -419,11 +425,7 @@ def word_case(header, netlist, folder):
     text = spice.run(deck(header, netlist, folder, "word", ref, div, stop, WORD_STEP, nodes, measures=[measure]),
                      folder, "word", minutes=60)
     (current,) = spice.need(spice.values(text), "tdc_supply_a")
-    columns = spice.wrdata(Path(folder) / "word.txt")
-    time_ = columns[0][0]
-    if len(columns) != len(nodes) or time_[-1] < stop * 0.999:
-        raise spice.SimulationError("word run incomplete")
-    wave = {node: column[1] for node, column in zip(nodes, columns)}
+    time_, wave = read_waves(folder, "word", nodes, stop)
     vdd = spice.parameter("vdd")
     words, valid, falls = [], 0.0, []
     for rise, moment in zip(rises, reads):

@@ -197,3 +197,17 @@ def test_write_margin_known_edges(bench):
         bench.write_margin(time, pulse, clk, 0.7, [])
     with pytest.raises(tdc.MeasurementError):
         bench.write_margin(time, pulse, clk, 0.7, [150e-12])
+
+
+def test_read_waves_checks_the_run(bench, tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    np.savetxt(tmp_path / "run.txt", np.column_stack([time, time * 2, time, time * 3]))
+    found_time, wave = bench.read_waves(tmp_path, "run", ["a", "b"], 1e-9)
+    assert found_time[-1] == pytest.approx(1e-9)
+    assert wave["b"][-1] == pytest.approx(3e-9) and wave["a"][-1] == pytest.approx(2e-9)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_waves(tmp_path, "run", ["a", "b", "c"], 1e-9)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_waves(tmp_path, "run", ["a", "b"], 2e-9)
+    with pytest.raises((bench.spice.SimulationError, OSError)):
+        bench.read_waves(tmp_path, "none", ["a"], 1e-9)
