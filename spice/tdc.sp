@@ -120,7 +120,10 @@ Nnb15 b15 b14 vss vss nmos_lvt l=20n nfin=1        $ same stage throughout the l
 
 * gate load on every tap node, for Delta >= 5 ps at ff_cold
 * A gate load tracks the inverters over corners. A fixed capacitor doing the same job spread
-* Delta 2.1:1 from ff_cold to ss_hot, against 1.75:1 with gates.
+* Delta 2.1:1 from ff_cold to ss_hot, against 1.75:1 with gates. Each node has one gate that turns
+* on (S/D at vss, +15% on the tap delay) and one that stays off (S/D at vdd, its overlap and
+* fringe alone, +7%). With the first alone, the transfer sweep at a 360 ps period read Delta =
+* 4.998 ps at ff_cold, where the 230 ps period used before had read 5.15 ps.
 Nla0 vss a0 vss vss nmos_lvt l=20n nfin=1          $ 1 fin: +15% on the tap delay
 Nlb0 vss b0 vss vss nmos_lvt l=20n nfin=1          $ 1 fin: +15% on the tap delay
 Nla1 vss a1 vss vss nmos_lvt l=20n nfin=1          $ 1 fin: +15% on the tap delay
@@ -154,6 +157,39 @@ Nlb14 vss b14 vss vss nmos_lvt l=20n nfin=1        $ 1 fin: +15% on the tap dela
 Nla15 vss a15 vss vss nmos_lvt l=20n nfin=1        $ 1 fin: +15% on the tap delay
 Nlb15 vss b15 vss vss nmos_lvt l=20n nfin=1        $ 1 fin: +15% on the tap delay
 
+Nlax0  vdd a0 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx0  vdd b0 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax1  vdd a1 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx1  vdd b1 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax2  vdd a2 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx2  vdd b2 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax3  vdd a3 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx3  vdd b3 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax4  vdd a4 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx4  vdd b4 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax5  vdd a5 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx5  vdd b5 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax6  vdd a6 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx6  vdd b6 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax7  vdd a7 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx7  vdd b7 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax8  vdd a8 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx8  vdd b8 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax9  vdd a9 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlbx9  vdd b9 vdd vss nmos_lvt l=20n nfin=1        $ 1 fin, off: +7% on the tap delay
+Nlax10 vdd a10 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlbx10 vdd b10 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlax11 vdd a11 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlbx11 vdd b11 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlax12 vdd a12 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlbx12 vdd b12 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlax13 vdd a13 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlbx13 vdd b13 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlax14 vdd a14 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlbx14 vdd b14 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlax15 vdd a15 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+Nlbx15 vdd b15 vdd vss nmos_lvt l=20n nfin=1       $ 1 fin, off: +7% on the tap delay
+
 * REF path, delayed to centre code zero
 Npr1 r1 ref vdd vdd pmos_lvt l=20n nfin=1          $ 1 fin: light load on refbuf
 Nnr1 r1 ref vss vss nmos_lvt l=20n nfin=1          $ 1 fin: light load on refbuf
@@ -178,7 +214,7 @@ Nnr7 r7 r6 vss vss nmos_lvt l=20n nfin=7           $ 7 fins: trims the sampling 
 Npr8 clk r7 vdd vdd pmos_lvt l=20n nfin=10         $ drives 16 tails and 64 precharge gates
 Npr9 clk c4 vdd vdd pmos_lvt l=20n nfin=1          $ 1 fin: only holds clk high after r7 rises
 Npr10 clk pe3 vdd vdd pmos_lvt l=20n nfin=1        $ 1 fin: only holds clk high after r7 rises
-Nnr8 clk r7 nclk vss nmos_lvt l=20n nfin=4         $ 4 fins: a light load on r7, whose fall times the sampling
+Nnr8 clk r7 nclk vss nmos_lvt l=20n nfin=10        $ 10 fins: with Nnr7, sets the sampling edge to centre code zero
 Nnr9 nclk c4 nclk2 vss nmos_lvt l=20n nfin=10      $ 10 fins: the stack of three pulls 112 gate fins down inside REF's low phase
 Nnr10 nclk2 pe3 vss vss nmos_lvt l=20n nfin=10     $ 10 fins: matches Nnr9
 Npc1 c1 r7 vdd vdd pmos_lvt l=20n nfin=1           $ delay from r7 to c4, four small stages

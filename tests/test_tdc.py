@@ -236,10 +236,10 @@ def test_tdc_cell_flattens_with_its_ports():
     assert ports == ["vdd", "vss", "ref", "div"] + [f"q{k}" for k in range(15, -1, -1)] + ["lead"]
     flat = tdc.flatten(text)
     devices = [line for line in flat.splitlines() if line.startswith("N")]
-    # 17 sense amplifiers of 11, 17 hold latches of 10, the two lines (64) and their gate loads
-    # (32), the REF path (14), the clock's NAND (6) and its two delays (14), the pulse (6), and the
-    # lead flop's clock and latch (8)
-    assert len(devices) == 17 * 11 + 17 * 10 + 64 + 32 + 14 + 6 + 14 + 6 + 8
+    # 17 sense amplifiers of 11, 17 hold latches of 10, the two lines (64) and their gate loads, one
+    # on and one off on each node (64), the REF path (14), the clock's NAND (6) and its two delays
+    # (14), the pulse (6), and the lead flop's clock and latch (8)
+    assert len(devices) == 17 * 11 + 17 * 10 + 64 + 64 + 14 + 6 + 14 + 6 + 8
     assert all("l=20n" in line and "nfin=" in line for line in devices)
 
 
