@@ -68,8 +68,8 @@ the whole 40-cycle deck and reports its own cost.
      - 0.0192
      - 56.1
 
-An OSDI BSIM-CMG device costs about 8 us for each Newton iteration, and the 449-device TDC is
-more than half of the deck.
+An OSDI BSIM-CMG device costs about 8 us for each Newton iteration, and the TDC, 449 devices
+then (533 now), was more than half of the deck.
 
 Step 3: start-up tails
 ----------------------

@@ -695,9 +695,9 @@ Device counts
    * - counters
      - 81
    * - tdc
-     - 449
+     - 533
 
-The loop holds 772 FinFETs in all, and the prescaler and counters together make the divider's 118.
+The loop holds 856 FinFETs in all, and the prescaler and counters together make the divider's 118.
 
 Review items
 ------------

@@ -177,7 +177,10 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
 # With the logic's clock load on ref and its input ports on the TDC, the tt prerun stopped with
 # "timestep too small" on a DAC code source while nothing switched, as the TDC bench's runs did;
 # a charge tolerance of 1e-17 C ran it through (518 s against 421 s for ss_hot's prerun without it).
-CHARGE_TOLERANCE = ".options chgtol=1e-17"
+# With the TDC's off gate loads added, the tt operating point at rest failed ("timestep too
+# small" on the supply network's node) until 1 Tohm from every node to ground (rshunt) was added,
+# as the TDC bench has always had.
+CHARGE_TOLERANCE = ".options chgtol=1e-17 rshunt=1e12"
 
 
 def logic_load(folder):

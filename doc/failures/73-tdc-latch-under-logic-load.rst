@@ -2,15 +2,17 @@ The TDC's retiming latch lost its word under the logic's input load
 ===================================================================
 
 **What failed.** With the logic's input on its outputs, the TDC stopped following the phase.
-On the tdc_word bench (DIV moved from cycle to cycle at 250 MHz, the flow's port buffer,
-BUFx2_ASAP7_75t_R from the kit's extracted netlist, and 1.5 fF of wire on each of q15..q0 and
-``lead``, 10 fF of the logic's clock on ``ref``), the circuit of 1158fcf (SPICE tree 15b39d5)
-read 30 wrong words of 65 at ff_cold: from the first word of 16 ones on, no tap could be written
-back to 0, so every later cycle read 16 ones with ``lead`` 1 whatever DIV did. The write pulse
-ended 14.6 ps after the amplifiers had begun to precharge (``write_to_precharge_ps`` = -14.6).
-With a 0.15 fF wire in place of the 1.5 fF the same circuit read 20 wrong words at ff_cold and
-none at tt. The tdc bench loaded the outputs with the 0.15 fF wire alone, and the transistor
-loop run read them through bridges that load nothing, so neither had seen it.
+The tdc_word bench moves DIV from cycle to cycle at 250 MHz under the flow's port buffer
+(BUFx2_ASAP7_75t_R from the kit's extracted netlist) and 1.5 fF of wire on each of q15..q0 and
+``lead``, with 10 fF of the logic's clock on ``ref``. Run by hand on the circuit of 1158fcf
+(SPICE tree 15b39d5), in its first form (65 cycles, its ladder of offsets without the steps
+inside +-32 ps), it read 30 wrong words at ff_cold: from the first word of 16 ones on, no tap
+could be written back to 0, so every later cycle read 16 ones with ``lead`` 1 whatever DIV did.
+The write pulse ended 14.6 ps after the amplifiers had begun to precharge
+(``write_to_precharge_ps`` = -14.6). With a 0.15 fF wire in place of the 1.5 fF, the same
+circuit read 20 wrong words at ff_cold and none at tt. The tdc bench loaded the outputs with the
+0.15 fF wire alone, and the transistor loop run read them through bridges that load nothing, so
+neither had seen it.
 
 **Cause.** The write pulse ended two gates after r6 fell (pb, pulse), and the amplifiers'
 precharge began two gates after r6 fell too (r7, clk), so nothing ordered the end of the write
@@ -27,4 +29,9 @@ write pulls over. The tdc_word bench keeps the case as the rows ``tdc_word``,
 ``tdc_word_edge_codes``, ``tdc_write_margin`` and ``tdc_word_valid``, and the tdc bench, the
 loop bench and the noise estimate's REF edge now carry the same loads. Because the precharge now
 starts after the pulse, the tdc bench's sweep and probes run at a 360 ps period in place of 230
-ps, so that REF's low phase holds both.
+ps, so that REF's low phase holds both. The 10 fF on ``ref`` and the new clock gate had moved the zero code by 2.9 ps
+at tt (nominal offset -4.37 ps against -1.50 ps), so the sampling edge was centred again (Nnr7 7 fins), and the step was lifted for
+ff_cold (failure note 74). The loaded decks stalled in ngspice ("timestep too small" on ``ref``,
+``q0`` or a DAC code source while nothing switched), and a charge tolerance of 1e-17 C (chgtol)
+runs them through; the loop's operating point at rest at tt also needed 1 Tohm from every node to
+ground (rshunt), as the tdc bench has always had.

@@ -292,3 +292,7 @@ These are the design failures met during bring-up, one note each.
      - Under the logic's input load the retiming latch lost its word at ff_cold, because the
        write pulse and the amplifiers' precharge both began two gates after r6 fell. The
        precharge now waits for the pulse's end, and q comes from an inverter.
+   * - 74
+     - tdc
+     - At the sweep's longer period the TDC step read 4.998 ps at ff_cold. An off gate on every
+       tap node adds about 7%, and the sampling edge was centred again.

@@ -205,8 +205,9 @@ The bench prints these figures.
 | `route_violations` | violations left by the detailed router |
 | `power_uw` | total power at the typical corner with REF at 250 MHz and the counter at 1.5 GHz, default activity |
 
-The flow bench run by hand at 078431f (2026-12-23, SPICE tree 15b39d5, which the flow does not read), the logic
-with the trim's third ramp, gave these results on the routed netlist of the logic (neither model nor schematic), for
+The flow bench run by hand at 88d9332 (2026-12-24; the flow reads no SPICE), whose constraints give each TDC input
+the 1.5 fF of wire of the datasheet's load, gave the same slack as the run of 078431f without that load, and these
+results on the routed netlist of the logic (neither model nor schematic), for
 the 23,396 cells that synthesis maps (2,641 µm² at 42% utilization). The loop and the trim compute their next
 registers for all 17 TDC codes and pick one after REF's falling edge, which doubled the cells (attempts page "Logic
 timing on ASAP7").
@@ -218,7 +219,7 @@ timing on ASAP7").
 | Routing violations | 0 | 0 | met |
 | Power at typical, 250 MHz (vectorless estimate) | | 1.84 mW | |
 
-That run took 70.1 CPU-minutes and 38.8 minutes of wall time on two threads, far over the few minutes aimed at
+That run took 76.2 CPU-minutes and 48.5 minutes of wall time on two threads beside other runs, far over the few minutes aimed at
 (`flow_cpu_time` in `signoff/pending`). The planted fault `tests/faults/flow_cts_repair_skipped.patch` skips the
 flow's repair after clock tree synthesis, so no hold buffer is inserted. The flow bench on a patched copy of b9b182c
 read a worst hold slack of -0.157 ns and missed `logic_hold_slack` (-0.113 ns on a copy of 2d7f73d). The sign-off
