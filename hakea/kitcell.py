@@ -9,6 +9,7 @@ folder.
 
 import os
 import re
+import tempfile
 from pathlib import Path
 
 # regular-threshold cells, the ones that the ASAP7 platform of the flow places
@@ -147,10 +148,20 @@ def cell(name, text):
 
 
 def write_cell(name, folder, pdk_root=None):
-    """Write the cell's subcircuit to folder/NAME.spice and return that path."""
+    """Write the cell's subcircuit to folder/NAME.spice and return that path.
+
+    Benches run several decks at once in one folder, and each writes the cell before its run. A
+    file rewritten in place was read half-written by another run's ngspice ("unknown subckt"), so
+    the text goes to a file of its own first and replaces the old one in one step, and a file that
+    already holds the same text is left alone."""
     path = Path(folder) / f"{name}.spice"
-    path.write_text(f"* {name} from the kit's extracted netlist {KIT_NETLIST}, written at run time\n"
-                    + cell(name, kit_netlist(pdk_root).read_text()))
+    text = (f"* {name} from the kit's extracted netlist {KIT_NETLIST}, written at run time\n"
+            + cell(name, kit_netlist(pdk_root).read_text()))
+    if path.is_file() and path.read_text() == text:
+        return path
+    with tempfile.NamedTemporaryFile("w", dir=folder, prefix=f".{name}-", suffix=".spice", delete=False) as handle:
+        handle.write(text)
+    os.replace(handle.name, path)
     return path
 
 

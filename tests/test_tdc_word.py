@@ -211,3 +211,17 @@ def test_read_waves_checks_the_run(bench, tmp_path):
         bench.read_waves(tmp_path, "run", ["a", "b"], 2e-9)
     with pytest.raises((bench.spice.SimulationError, OSError)):
         bench.read_waves(tmp_path, "none", ["a"], 1e-9)
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+def test_write_cell_replaces_whole_and_keeps_same(tmp_path):
+    path = kitcell.write_cell(kitcell.LOAD_CELL, tmp_path)
+    text = path.read_text()
+    assert text.startswith("* BUFx2_ASAP7_75t_R") and text.rstrip().endswith(".ends")
+    before = path.stat().st_mtime_ns
+    assert kitcell.write_cell(kitcell.LOAD_CELL, tmp_path) == path
+    assert path.stat().st_mtime_ns == before
+    path.write_text("* garbled\n")
+    kitcell.write_cell(kitcell.LOAD_CELL, tmp_path)
+    assert path.read_text() == text
+    assert [p.name for p in tmp_path.iterdir()] == [path.name]
