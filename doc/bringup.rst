@@ -909,3 +909,14 @@ caught), and ``.ci/run`` printed ``CI time: 36.9 minutes of wall time, 274.0 CPU
 flow bench is not in it. The run of f5c60b8 before it, with the flow, was stopped after the flow
 failed at its floorplan (failure note 72), so it has no time to report.
 
+The TDC's mend for the logic's load (failure notes 73 and 74) was not followed by a whole run that
+ended. The run of cead76f (fresh clone, empty HOME, 2026-12-24, SPICE tree 42dd21c) was stopped
+after 57 minutes: the loop bench's operating point at rest had failed at tt, with the other
+benches still running, among them the tdc_word bench, which read its rows at all three corners.
+The run of 21901bf, with rshunt in the loop decks, passed that point, but its loop transistor runs
+had used 55 to 64 CPU-minutes each after an hour, against 24 to 32 minutes before the charge
+tolerance. Its tdc bench was stopped when a tdc run by hand of the same tree failed on a draw
+whose deck had read the kit cell's file half-written while another run side by side rewrote it
+(fixed in 6e19a13). No CI time is recorded for these runs, and the next whole run's wall time may come
+near the 100 minutes aimed at (``ci_time`` in ``signoff/pending``).
+

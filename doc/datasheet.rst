@@ -621,9 +621,16 @@ One restorer loads its ring node with 0.29 fF.
 TDC
 ~~~
 
-From the tdc bench (``make tdc CORNER=X``) with 32 mismatch draws, and the end codes from the
-tdc_ends bench (``make tdc_ends CORNER=X``). The static error is the
-spread of the zero-code centre at three sigma, untrimmed, against a limit of 10 ps.
+Δ and the nominal offset are from transfer runs of the tdc bench by hand at cead76f (SPICE tree
+42dd21c, 2026-12-24); the static error over 32 mismatch draws, untrimmed, is the spread of the
+zero-code centre at three sigma, against a limit of 10 ps, from the tdc bench by hand at 6e19a13 (SPICE tree 42dd21c, 2026-12-24) at ss_hot,
+the corner nearest the limit before (mean 0.43 ps, sigma 1.65 ps); tt and ff_cold have not read
+their draws on this circuit yet. The end codes
+(tdc_ends bench) and the word cycle by cycle at 250 MHz (tdc_word bench) are from the sign-off
+run of cead76f (``.ci/run`` in a fresh clone, 2026-12-24, stopped after these benches for a
+fault in another bench; SPICE tree 42dd21c). Every bench loads q15..q0 and ``lead`` with the
+logic's input port (the kit's BUFx2 and 1.5 fF of wire) and ``ref`` with 10 fF of the logic's
+clock.
 
 .. list-table::
    :header-rows: 1
@@ -632,39 +639,49 @@ spread of the zero-code centre at three sigma, untrimmed, against a limit of 10 
      - Δ (ps)
      - Nominal offset (ps)
      - Static error, 3σ (ps)
-     - early_lead
-     - late_lead
+     - early_lead, late_lead
+     - Wrong words
      - Valid after REF falls (ps)
+     - Write to precharge (ps)
+     - Power (µW)
    * - tt
-     - 6.90
-     - -1.50
-     - 4.58
-     - 1
-     - 0
-     - 65
+     - 7.14
+     - +0.17
+     - not read
+     - 1, 0
+     - 0 of 93
+     - 67.9
+     - 18.0
+     - 12.2
    * - ss_hot
-     - 9.99
-     - -1.24
-     - 5.10
-     - 1
-     - 0
-     - 69
+     - 9.72
+     - +0.47
+     - 5.39
+     - 1, 0
+     - 0 of 93
+     - 88.8
+     - 23.8
+     - 10.7
    * - ff_cold
-     - 5.15
-     - -1.92
-     - 3.47
-     - 1
-     - 0
-     - 37
+     - 5.45
+     - +0.06
+     - not read
+     - 1, 0
+     - 0 of 93
+     - 52.0
+     - 13.8
+     - 15.1
+
+The word bench reads the codes just inside both ends (1 and 15 ones) at every corner. Its valid
+time is the latest output change after REF's fall, which the logic's constraints allow up to
+150 ps, and the write-to-precharge time runs from the retiming pulse at 10% of vdd to clk at
+90%, when the amplifiers begin to precharge. The power is the TDC's own supply at 250 MHz with its
+outputs loaded, the word cycles included. At the crossings, by hand at 21901bf (SPICE tree
+42dd21c, 2026-12-24), the word bench read no wrong word at ss, -40 °C and 0.665 V (valid 79.3 ps,
+write to precharge 21.9 ps, 10.0 µW) nor at ff, 125 °C and 0.665 V (64.5 ps, 17.0 ps, 13.4 µW).
 
 Δ at ss_hot is above the 9 ps of the tdc_delta_high row, which stands open. What it costs in
-jitter and range is worked out in the attempt "TDC step at ss_hot". Transfer runs of the same
-bench give Δ = 7.95 ps slow and cold and 6.82 ps fast and hot.
-
-The sign-off run of 2026-12-20 draws the same 32 seeds over the netlist that signoff writes,
-which orders the devices differently from a run by hand, so each device gets another draw. It
-read a static error of 5.93 ps at tt, 6.74 ps at ss_hot and 4.06 ps at
-ff_cold, with the same Δ and end codes.
+jitter and range is worked out in the attempt "TDC step at ss_hot".
 
 Device counts
 ~~~~~~~~~~~~~

@@ -48,12 +48,24 @@ bias points and the ring's impulse sensitivity from charge kicks), the larger of
 and the edge-by-edge model's figures; the noise estimate and its jitter budget by source are in
 `doc/datasheet.rst` (noise estimate). The worst value over every corner and condition is shown.
 
+The TDC changed after that run: its retiming latch lost its word under the logic's input load, and
+its precharge now waits for the write pulse, q comes from an inverter, and every bench loads it
+as the logic does (failure notes 73 and 74). The TDC rows below name their own runs on the new
+circuit (SPICE tree 42dd21c). The other rows still carry the run of 504f95b on the earlier TDC.
+No whole run has ended since (`ci_time` in `signoff/pending`). In the unfinished sign-off run of
+21901bf (2026-12-24, SPICE tree 42dd21c) the loop bench at ss_hot on the final TDC met every lock
+row (settling 7 cycles, spur -70.9 dBc, power 1.37 mW, pbias drift 0.040 µV, no count or sign
+error, sweep gaps 0.018% and 0.30%) and read model agreement 25.6%. The loop bench run by hand at ss_hot
+and ff_cold on the mended TDC before its off gate loads and second centring (SPICE tree 16670ae,
+2026-12-24) met every lock row there (settling 5 and 11 cycles, spur -72.0 and -65.9 dBc, power
+1.37 and 2.29 mW, pbias drift 0.04 and 0.70 µV) and missed model agreement with 38.2 and 32.0%.
+
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Lowest frequency of the band bank | at most 3 GHz | 2.579 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
 | Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
-| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 6.74 ps | ss_hot (32 draws) | met |
+| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 5.39 ps | ss_hot (32 draws, the new TDC by hand at 6e19a13; tt and ff_cold not read on it yet) | met |
 | Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.25 and 4.89 MHz | ff_cold (tt 3.31 to 4.62, ss_hot 3.51 to 4.50) | met |
 | Peaking after trim, same starts (model) | at most 2 dB | 1.64 dB | ff_cold | met |
 | Cold start, reset to lock, same starts (model) | at most 10 µs | 12.05 µs | ff_cold, a start after a failed trim (tt 7.56, ss_hot 7.74) | missed, pending |
@@ -82,7 +94,11 @@ and the edge-by-edge model's figures; the noise estimate and its jitter budget b
 | Ring one cycle after code and band steps (own) | at most 2% of the step | 0.36% | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
 | Resolution of that reading (own) | at most 1% | 0.079% | tt, -40 °C, 0.735 V, R ×0.8 | met |
 | TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
-| TDC step (own) | 5 to 9 ps | 5.15 to 9.99 ps | ss_hot misses 9 ps | missed, pending |
+| TDC step (own) | 5 to 9 ps | 5.45 to 9.72 ps | ss_hot misses 9 ps (transfer by hand at cead76f) | missed, pending |
+| TDC word cycle by cycle at 250 MHz under the logic's load (own) | 0 wrong words | 0 of 93 | every corner, and by hand at both crossings | met |
+| TDC codes just inside both ends read by the word bench (own) | none missing | none | every corner | met |
+| TDC retiming pulse's end to the amplifiers' precharge (own) | at least 10 ps | 13.8 ps | ff_cold (tt 18.0, ss_hot 23.8) | met |
+| TDC word valid after REF's fall, against the flow's input delay (own) | at most 150 ps | 88.8 ps | ss_hot (tt 67.9, ff_cold 52.0) | met |
 | Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 129 ns | ss_hot | met |
 | The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 124 ns | ss_hot | met |
 | Integral DAC carries, mean less 3σ (own) | at least 0 LSB | 0.27 LSB | ff_cold (32 draws) | met |
