@@ -59,7 +59,8 @@ aclear [div_seen ref_seen] clear tdc_clear
 aleadsample div_seen d_ref NULL NULL lead_sample NULL tdc_flop
 
 * retiming on REF's falling edge; the transistor TDC's word is at its outputs about 70 ps after the
-* fall at tt under the logic's load (tdc_word bench), 52 at ff_cold and 89 at ss_hot
+* fall at tt under the logic's load, 52 at ff_cold and 89 at ss_hot (tdc_word bench in the sign-off run of
+* cead76f, SPICE tree 42dd21c)
 aretime0 sample0 d_fall NULL NULL d_q0 NULL tdc_retime
 aretime1 sample1 d_fall NULL NULL d_q1 NULL tdc_retime
 aretime2 sample2 d_fall NULL NULL d_q2 NULL tdc_retime

@@ -296,3 +296,7 @@ These are the design failures met during bring-up, one note each.
      - tdc
      - At the sweep's longer period the TDC step read 4.998 ps at ff_cold. An off gate on every
        tap node adds about 7%, and the sampling edge was centred again.
+   * - 75
+     - benches
+     - Runs side by side in one folder read the kit cell's file while another rewrote it. The
+       file is now replaced whole, in one step.

@@ -65,7 +65,7 @@ and ff_cold on the mended TDC before its off gate loads and second centring (SPI
 | Lowest frequency of the band bank | at most 3 GHz | 2.579 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
 | Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
-| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 5.39 ps | ss_hot (32 draws, the new TDC by hand at 6e19a13; tt and ff_cold not read on it yet) | met |
+| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 5.39 ps | ss_hot (32 draws, schematic, the new TDC by hand at 6e19a13, SPICE tree 42dd21c; tt and ff_cold not read on it yet) | met |
 | Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.25 and 4.89 MHz | ff_cold (tt 3.31 to 4.62, ss_hot 3.51 to 4.50) | met |
 | Peaking after trim, same starts (model) | at most 2 dB | 1.64 dB | ff_cold | met |
 | Cold start, reset to lock, same starts (model) | at most 10 µs | 12.05 µs | ff_cold, a start after a failed trim (tt 7.56, ss_hot 7.74) | missed, pending |
@@ -94,11 +94,11 @@ and ff_cold on the mended TDC before its off gate loads and second centring (SPI
 | Ring one cycle after code and band steps (own) | at most 2% of the step | 0.36% | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
 | Resolution of that reading (own) | at most 1% | 0.079% | tt, -40 °C, 0.735 V, R ×0.8 | met |
 | TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
-| TDC step (own) | 5 to 9 ps | 5.45 to 9.72 ps | ss_hot misses 9 ps (transfer by hand at cead76f) | missed, pending |
-| TDC word cycle by cycle at 250 MHz under the logic's load (own) | 0 wrong words | 0 of 93 | every corner, and by hand at both crossings | met |
-| TDC codes just inside both ends read by the word bench (own) | none missing | none | every corner | met |
-| TDC retiming pulse's end to the amplifiers' precharge (own) | at least 10 ps | 13.8 ps | ff_cold (tt 18.0, ss_hot 23.8) | met |
-| TDC word valid after REF's fall, against the flow's input delay (own) | at most 150 ps | 88.8 ps | ss_hot (tt 67.9, ff_cold 52.0) | met |
+| TDC step (own) | 5 to 9 ps | 5.45 to 9.72 ps | ss_hot misses 9 ps (schematic, transfer by hand at cead76f, SPICE tree 42dd21c) | missed, pending |
+| TDC word cycle by cycle at 250 MHz under the logic's load (own) | 0 wrong words | 0 of 93 | every corner (schematic, sign-off run of cead76f, stopped later; SPICE tree 42dd21c), and by hand at both crossings at 21901bf | met |
+| TDC codes just inside both ends read by the word bench (own) | none missing | none | every corner (same run) | met |
+| TDC retiming pulse's end to the amplifiers' precharge (own) | at least 10 ps | 13.8 ps | ff_cold (tt 18.0, ss_hot 23.8; same run) | met |
+| TDC word valid after REF's fall, against the flow's input delay (own) | at most 150 ps | 88.8 ps | ss_hot (tt 67.9, ff_cold 52.0; same run) | met |
 | Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 129 ns | ss_hot | met |
 | The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 124 ns | ss_hot | met |
 | Integral DAC carries, mean less 3σ (own) | at least 0 LSB | 0.27 LSB | ff_cold (32 draws) | met |
