@@ -361,6 +361,11 @@ DRAW_SPACING = 1.5e-12
 # (ss_hot), so a probe can land outside its bracket and a draw gets two more runs than the
 # nominal search.
 DRAW_ROUNDS = REFINE_ROUNDS + 2
+# A draw's first run is programmed from the nominal TDC's port lag, and the REF buffer's mismatch
+# moves the draw's own lag away from it (draw 8 at ss_hot: 1.08 ps with the logic's clock on ref),
+# so its probes may land up to 2 ps from the offset asked. Each probe still counts at the offset
+# read at the ports.
+DRAW_TOLERANCE = 2e-12
 
 
 def code_widths(thresholds, levels=REFINED_LEVELS):
@@ -450,7 +455,7 @@ def tdc_draw(cells, sigma, seed, folder, prober, nominal):
     path.write_text(text)
     estimates = {level: nominal[level - 1] for level in DRAWN_LEVELS}
     brackets, used, read, unreadable = tdc.refine(prober(path, f"tdc_draw{seed}"), [], [], estimates, REFINE_WIDTH,
-                                                  DRAW_ROUNDS, DRAW_SPACING, REFINE_SPREAD)
+                                                  DRAW_ROUNDS, DRAW_SPACING, REFINE_SPREAD, DRAW_TOLERANCE)
     log(f"model: TDC draw {seed}: {used} runs, {read} probes, {unreadable} unreadable")
     levels = {level: (below + above) / 2 for level, (below, above) in brackets.items()}
     return levels, max(above - below for below, above in brackets.values())

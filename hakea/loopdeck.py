@@ -167,20 +167,16 @@ def deck(title, *, vdd, band, ref_edges, stop, initial, integral=None, proportio
         f"Bsigned signed_p 0 v = (1 - 2*v(p6)/{{vdd}})*({magnitude})/{{vdd}}",
         "",
         *start_lines(initial, vdd),
-        CHARGE_TOLERANCE,
+        SHUNT,
         f".tran 1p {stop:.7e} 0 {max_step:.3g}" + (" uic" if initial else ""),
         *control(data, probes),
     ]
     return "\n".join(lines) + "\n"
 
 
-# With the logic's clock load on ref and its input ports on the TDC, the tt prerun stopped with
-# "timestep too small" on a DAC code source while nothing switched, as the TDC bench's runs did;
-# a charge tolerance of 1e-17 C ran it through (518 s against 421 s for ss_hot's prerun without it).
-# With the TDC's off gate loads added, the tt operating point at rest failed ("timestep too
-# small" on the supply network's node) until 1 Tohm from every node to ground (rshunt) was added,
-# as the TDC bench has always had.
-CHARGE_TOLERANCE = ".options chgtol=1e-17 rshunt=1e12"
+# With the TDC's off gate loads, the tt operating point at rest stopped on "timestep too small"
+# at the supply network's node until 1 Tohm was put from every node to ground, as in the TDC bench.
+SHUNT = ".options rshunt=1e12"
 
 
 def logic_load(folder):
@@ -358,7 +354,7 @@ def settling_deck(title, *, vdd, ref_edges, stop, fitted, word, logic, reset_rel
         "",
         "* the phase integrator has no DC path, so it is held at zero for the operating point",
         ".ic v(xdco.advance)=0",
-        CHARGE_TOLERANCE,
+        SHUNT,
         f".tran 1p {stop:.7e} 0 {max_step:.3g}",
         *control(data, probes),
     ]

@@ -256,3 +256,28 @@ def test_a_draw_is_found_from_no_readings(shift):
         assert above - below <= module.REFINE_WIDTH
         assert below < drawn[level - 1] <= above
     assert unreadable == 0 and used <= module.DRAW_ROUNDS
+
+
+# the first round is programmed from the nominal TDC's lag, and the later ones from the draw's own
+@pytest.mark.parametrize("lag, found", [(1.5 * PS, True), (-1.5 * PS, True), (2.5 * PS, False)])
+def test_a_draw_whose_ports_lag_its_first_programme(lag, found):
+    module = bench()
+
+    def garble(round_, readings):
+        moved = lag if round_ == 0 else 0.0
+        return [(offset + moved, ones_at(UNEVEN, offset + moved)) for offset, _ in readings]
+
+    probe = Probe(UNEVEN, garble=garble)
+    estimates = {level: UNEVEN[level - 1] for level in module.DRAWN_LEVELS}
+
+    def search():
+        return tdc.refine(probe, [], [], estimates, module.REFINE_WIDTH, module.DRAW_ROUNDS, module.DRAW_SPACING,
+                          module.REFINE_SPREAD, module.DRAW_TOLERANCE)
+
+    if not found:
+        with pytest.raises(tdc.MeasurementError, match="port offset"):
+            search()
+        return
+    brackets, *_ = search()
+    for level, (below, above) in brackets.items():
+        assert below < UNEVEN[level - 1] <= above

@@ -33,5 +33,10 @@ ps, so that REF's low phase holds both. The 10 fF on ``ref`` and the new clock g
 at tt (nominal offset -4.37 ps against -1.50 ps), so the sampling edge was centred again (Nnr7 7 fins), and the step was lifted for
 ff_cold (failure note 74). The loaded decks stalled in ngspice ("timestep too small" on ``ref``,
 ``q0`` or a DAC code source while nothing switched), and a charge tolerance of 1e-17 C (chgtol)
-runs them through; the loop's operating point at rest at tt also needed 1 Tohm from every node to
-ground (rshunt), as the tdc bench has always had.
+runs the tdc bench's decks through. In the loop decks it first ran the tt prerun through, and the
+loop's operating point at rest at tt then also needed 1 Tohm from every node to ground (rshunt),
+as the tdc bench has always had. The charge tolerance nearly tripled the loop's transistor run
+(232,374 points and 66.7 minutes at ss_hot against 86,856 and 23.6), which took the sign-off past
+its time, so the loop decks now carry the shunt alone. With it the loop bench ran through at tt,
+ss_hot and ff_cold by hand at ba8e61d with the shunt in place of both (SPICE tree 42dd21c,
+2026-12-24), its transistor runs taking 30.9, 25.5 and 32.5 minutes.
