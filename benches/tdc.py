@@ -14,8 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hakea import kitcell, spice, tdc  # noqa: E402
 
-# rshunt (1 Tohm on every node) lets the operating point converge with the gate-load devices,
-# whose internal nodes left the matrix singular in one ff_cold mismatch draw. With the logic's
+# rshunt lets the operating point converge with the gate-load devices, whose internal nodes
+# leave the matrix singular in some mismatch draws. 1 Tohm on every node did it for one ff_cold
+# draw, but draw 26 at ff_cold with the off gate loads needed 10 Gohm (7 pA at vdd). With the logic's
 # clock load on ref, ff_cold runs stopped with "timestep too small" on ref or q0 while nothing
 # switched, at maximum steps of 1 to 10 ps and with KLU or a larger rshunt alike; a charge
 # tolerance of 1e-17 C (chgtol) ran them through.
@@ -110,7 +111,7 @@ Cdiv1 div_mid 0 {{wire_cap}}
 Cdiv2 div 0 {{wire_cap}}
 Vtdc vtdc 0 {{vdd}}
 Xtdc vtdc 0 ref div {outputs} lead tdc
-{nodesets}.options method=trap rshunt=1e12 chgtol=1e-17
+{nodesets}.options method=trap rshunt=1e10 chgtol=1e-17
 .tran 1p {stop:.5e} 0 {tmax}
 .save {vectors} vtdc#branch
 .control

@@ -304,3 +304,7 @@ These are the design failures met during bring-up, one note each.
      - benches
      - A TDC draw's first bisection round in the model bench landed 1.08 ps from its programme
        at ss_hot, past the 1 ps check. The draws now allow 2 ps.
+   * - 77
+     - benches
+     - A TDC mismatch draw's operating point at ff_cold failed on the off gate loads' internal
+       nodes. The tdc bench's decks now carry 10 Gohm on every node.
