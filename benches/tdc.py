@@ -14,9 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hakea import kitcell, spice, tdc  # noqa: E402
 
-# rshunt lets the operating point converge with the gate-load devices, whose internal nodes
-# leave the matrix singular in some mismatch draws. 1 Tohm on every node did it for one ff_cold
-# draw, but draw 26 at ff_cold with the off gate loads needed 10 Gohm (7 pA at vdd). With the logic's
+# rshunt (1 Tohm on every node) lets the operating point converge with the gate-load devices,
+# whose internal nodes leave the matrix singular in some mismatch draws. Draw 26 at ff_cold still
+# failed from the nominal operating point's nodesets and converged without them, while 10 Gohm
+# made draw 7 fail instead, so a run whose operating point fails goes once more with no nodesets.
+# With the logic's
 # clock load on ref, ff_cold runs stopped with "timestep too small" on ref or q0 while nothing
 # switched, at maximum steps of 1 to 10 ps and with KLU or a larger rshunt alike; a charge
 # tolerance of 1e-17 C (chgtol) ran them through.
@@ -111,7 +113,7 @@ Cdiv1 div_mid 0 {{wire_cap}}
 Cdiv2 div 0 {{wire_cap}}
 Vtdc vtdc 0 {{vdd}}
 Xtdc vtdc 0 ref div {outputs} lead tdc
-{nodesets}.options method=trap rshunt=1e10 chgtol=1e-17
+{nodesets}.options method=trap rshunt=1e12 chgtol=1e-17
 .tran 1p {stop:.5e} 0 {tmax}
 .save {vectors} vtdc#branch
 .control
@@ -120,6 +122,9 @@ run
 wrdata {folder}/{name}.txt {vectors}
 .endc
 """
+
+
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
 class Run:
@@ -136,8 +141,16 @@ class Run:
         self.ref_high = timing["ref_high"]
         ref, div, self.rises, self.reads, stop = stimulus(self.offsets, **timing, read_after=read_after)
         nodes = ["ref", "div"] + OUTPUTS + ["lead"]
-        self.log = spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes, guess), folder, name)
-        if missing := tdc.missing_nodesets(self.log):
+        try:
+            self.log = spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes, guess), folder, name)
+        except spice.SimulationError as problem:
+            if guess is None or OPERATING_POINT_FAILED not in str(problem):
+                raise
+            print(f"  {name}: the operating point failed from the nodesets, so the run goes again without them",
+                  file=sys.stderr, flush=True)
+            guess = None
+            self.log = spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes), folder, name)
+        if guess and (missing := tdc.missing_nodesets(self.log)):
             raise spice.SimulationError(f"{name}: no node for the nodesets on {', '.join(missing[:3])}")
         columns = spice.wrdata(Path(folder) / f"{name}.txt")
         if len(columns) != len(nodes):

@@ -10,6 +10,9 @@ devices), and the bench gave no static phase error or TDC step at that corner.
 devices' internal nodes are held only weakly. The 1 Tohm from every node to ground (rshunt) had
 been enough for every draw before those loads.
 
-**Fix.** The tdc bench's decks carry 10 Gohm on every node (7 pA at vdd, against the taps'
-microamperes). By hand on that deck, 10 Gohm ran it through, and so did the same deck with no
-nodesets. The charge tolerance stays, because the transient stalls it cures are another fault.
+**Fix, not yet found.** 10 Gohm on every node ran draw 26 through by hand, but in the sign-off
+run of 6946cf5 it made draw 7 fail instead. The tdc bench now keeps 1 Tohm and runs a probe once
+more without the nominal's nodesets when its operating point fails. By hand at ff_cold (2026-12-24,
+SPICE tree 42dd21c) that recovered three runs, and draw 28 still failed without nodesets. The
+off gate loads hold their devices' internal nodes only weakly, so the cause is in the circuit's
+loads and stays open (``tdc_draw_operating_point`` in ``signoff/pending``).
