@@ -18,8 +18,7 @@ from hakea import kitcell, spice, tdc  # noqa: E402
 # whose internal nodes leave the matrix singular in some mismatch draws. Draw 26 at ff_cold still
 # failed from the nominal operating point's nodesets and converged without them, while 10 Gohm
 # made draw 7 fail instead, so a run whose operating point fails goes once more with no nodesets.
-# With the logic's
-# clock load on ref, ff_cold runs stopped with "timestep too small" on ref or q0 while nothing
+# With the logic's clock load on ref, ff_cold runs stopped with "timestep too small" on ref or q0 while nothing
 # switched, at maximum steps of 1 to 10 ps and with KLU or a larger rshunt alike; a charge
 # tolerance of 1e-17 C (chgtol) ran them through.
 # Steps reach 2 ps between edges and stay near 0.6 ps on them. Thresholds and port offsets
