@@ -917,6 +917,11 @@ The run of 21901bf, with rshunt in the loop decks, passed that point, but its lo
 had used 55 to 64 CPU-minutes each after an hour, against 24 to 32 minutes before the charge
 tolerance. Its tdc bench was stopped when a tdc run by hand of the same tree failed on a draw
 whose deck had read the kit cell's file half-written while another run side by side rewrote it
-(fixed in 6e19a13). No CI time is recorded for these runs, and the next whole run's wall time may come
-near the 100 minutes aimed at (``ci_time`` in ``signoff/pending``).
+(fixed in 6e19a13). No CI time is recorded for these runs. The run of ba8e61d took 118.9 minutes
+and 669.5 CPU-minutes and failed, because the model bench at tt passed its 100 minutes behind the
+loop's long runs, so the loop decks now carry the shunt alone (abf77c6). The run of a306d9e (fresh
+clone, empty HOME, 2026-12-24, SPICE tree 42dd21c) printed ``CI time: 84.8 minutes of wall time,
+556.1 CPU-minutes``, two model bench runs by hand sharing the machine for its first 12 minutes,
+and ended red on a TDC mismatch draw at ff_cold whose operating point did not converge (failure
+note 77). No green run has ended since the TDC's mend (``ci_time`` in ``signoff/pending``).
 

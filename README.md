@@ -52,7 +52,8 @@ The TDC changed after that run: its retiming latch lost its word under the logic
 its precharge now waits for the write pulse, q comes from an inverter, and every bench loads it
 as the logic does (failure notes 73 and 74). The TDC rows below name their own runs on the new
 circuit (SPICE tree 42dd21c). The other rows still carry the run of 504f95b on the earlier TDC.
-No whole run has ended since (`ci_time` in `signoff/pending`). In the unfinished sign-off run of
+No green run has ended since: the run of a306d9e (2026-12-24, SPICE tree 42dd21c) stopped red on a
+TDC mismatch draw at ff_cold (failure note 77, `tdc_draw_operating_point` in `signoff/pending`). In the unfinished sign-off run of
 21901bf (2026-12-24, SPICE tree 42dd21c) the loop bench at ss_hot on the final TDC met every lock
 row (settling 7 cycles, spur -70.9 dBc, power 1.37 mW, pbias drift 0.040 µV, no count or sign
 error, sweep gaps 0.018% and 0.30%) and read model agreement 25.6%. The loop bench run by hand at ss_hot
