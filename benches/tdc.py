@@ -14,10 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hakea import kitcell, spice, tdc  # noqa: E402
 
-# rshunt (1 Tohm on every node) lets the operating point converge with the gate-load devices,
-# whose internal nodes leave the matrix singular in some mismatch draws. Draw 26 at ff_cold still
-# failed from the nominal operating point's nodesets and converged without them, while 10 Gohm
-# made draw 7 fail instead, so a run whose operating point fails goes once more with no nodesets.
+# The latches' operating point at REF low is their metastable one (q0 at 0.35 V in the nominal at
+# ff_cold), so in some mismatch draws the search ended in NaN on every node, from the nominal's
+# nodesets and without them alike (draw 28 at ff_cold). That happened as well with metal stubs in
+# place of the gates held off on the taps (draw 4), and with no gate loads at all. Such a run goes
+# once more with the nominal's operating point held as initial conditions: the devices' internal
+# nodes are found with every net held, and the transient lets the nets go. rshunt (1 Tohm on every
+# node) helps the operating point of the gates held off, whose internal nodes are held weakly.
 # With the logic's clock load on ref, ff_cold runs stopped with "timestep too small" on ref or q0 while nothing
 # switched, at maximum steps of 1 to 10 ps and with KLU or a larger rshunt alike; a charge
 # tolerance of 1e-17 C (chgtol) ran them through.
@@ -77,16 +80,17 @@ def pwl(points):
     return " ".join(f"{t:.5e} {{vdd*{level}}}" for t, level in points)
 
 
-def deck(header, netlist, folder, name, ref, div, stop, tmax, probes, guess=None, measures=()):
+def deck(header, netlist, folder, name, ref, div, stop, tmax, probes, guess=None, measures=(), card=".nodeset"):
     """A bench deck: REF through refbuf, DIV through a 2-fin and a 4-fin inverter, both from 50 ohm,
     and the logic on the outputs: its input port on q15..q0 and lead, its clock load on ref.
 
-    guess, the node voltages of a known operating point, starts this one's search as nodesets.
+    guess, the node voltages of a known operating point, starts this one's search as nodesets, or
+    with card=".ic" holds every node there while the operating point is found.
     The TDC has a supply source of its own, Vtdc, so that its current can be measured; `measures`
     are .meas lines for the control block."""
     outputs = " ".join(f"q{k}" for k in range(tdc.BITS - 1, -1, -1))
     vectors = " ".join(f"v({node})" for node in probes)
-    nodesets = tdc.nodeset_lines(guess) if guess else ""
+    nodesets = tdc.nodeset_lines(guess, card) if guess else ""
     cell = kitcell.write_cell(kitcell.LOAD_CELL, folder)
     load = "\n".join(kitcell.logic_input_lines(OUTPUTS + ["lead"], cell))
     return f"""* tdc bench {name}
@@ -145,10 +149,10 @@ class Run:
         except spice.SimulationError as problem:
             if guess is None or OPERATING_POINT_FAILED not in str(problem):
                 raise
-            print(f"  {name}: the operating point failed from the nodesets, so the run goes again without them",
-                  file=sys.stderr, flush=True)
-            guess = None
-            self.log = spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes), folder, name)
+            print(f"  {name}: the operating point failed from the nodesets, so the run goes again from the "
+                  "known operating point held", file=sys.stderr, flush=True)
+            self.log = spice.run(deck(header, netlist, folder, name, ref, div, stop, STEP, nodes, guess, card=".ic"),
+                                 folder, name)
         if guess and (missing := tdc.missing_nodesets(self.log)):
             raise spice.SimulationError(f"{name}: no node for the nodesets on {', '.join(missing[:3])}")
         columns = spice.wrdata(Path(folder) / f"{name}.txt")

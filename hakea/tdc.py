@@ -192,19 +192,23 @@ def initial_solution(log):
     return found
 
 
-def nodeset_lines(solution):
-    """.nodeset lines that start an operating point from a known one."""
+def nodeset_lines(solution, card=".nodeset"):
+    """.nodeset lines that start an operating point's search from a known one, or with
+    card=".ic", lines that hold each node there while the operating point is found and let it go
+    when the transient starts."""
+    if card not in (".nodeset", ".ic"):
+        raise ValueError(f"unknown card {card}")
     lines = []
     for node, volts in solution.items():
         if not np.isfinite(volts):
             raise MeasurementError(f"nodeset of {node} is {volts}")
-        lines.append(f".nodeset v({node})={volts:.6e}\n")
+        lines.append(f"{card} v({node})={volts:.6e}\n")
     return "".join(lines)
 
 
 def missing_nodesets(log):
-    """Nodes that ngspice found no net for when it read the .nodeset lines."""
-    return re.findall(r"Nodeset on non-existent node - (\S+?),? ignored", log)
+    """Nodes that ngspice found no net for when it read the .nodeset or .ic lines."""
+    return re.findall(r"(?:Nodeset|IC) on non-existent node - (\S+?),? ignored", log)
 
 
 # codes

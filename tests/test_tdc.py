@@ -304,8 +304,17 @@ def test_nodeset_lines_known_text():
         tdc.nodeset_lines({"q0": float("inf")})
 
 
+def test_initial_condition_lines_known_text():
+    assert tdc.nodeset_lines({"q0": 0.35, "ref": 0.0}, ".ic") == ".ic v(q0)=3.500000e-01\n.ic v(ref)=0.000000e+00\n"
+    with pytest.raises(ValueError):
+        tdc.nodeset_lines({"q0": 0.35}, ".options")
+
+
 def test_missing_nodesets_named():
     log = ("Warning : Nodeset on non-existent node - xtdc.s0_tial, ignored\n"
            "   Please check line .nodeset v(xtdc.s0_tial)=0.68\n")
     assert tdc.missing_nodesets(log) == ["xtdc.s0_tial"]
+    held = ("Warning : IC on non-existent node - xtdc.a17, ignored\n"
+            "   Please check line .ic v(xtdc.a17)=0.7\n")
+    assert tdc.missing_nodesets(held) == ["xtdc.a17"]
     assert tdc.missing_nodesets(SOLUTION_LOG) == []

@@ -1,4 +1,5 @@
-"""A TDC probe run whose operating point fails from the nodesets goes once more without them."""
+"""A TDC probe run whose operating point fails from the nodesets goes once more with them held
+as initial conditions."""
 
 import importlib.util
 from pathlib import Path
@@ -37,12 +38,23 @@ def make(module, folder, guess):
     return module.Run("header.spice", "cells.spice", folder, "probe", [0.0, 5e-12], module.PROBE, guess=guess)
 
 
-def test_a_failed_operating_point_runs_again_without_nodesets(bench):
+def test_a_failed_operating_point_runs_again_held(bench):
     module, decks, fail, _, folder = bench
     fail += [True, False]
     make(module, folder, {"ref": 0.0})
     assert len(decks) == 2
-    assert ".nodeset" in decks[0] and ".nodeset" not in decks[1]
+    assert ".nodeset v(ref)=" in decks[0] and ".ic" not in decks[0]
+    assert ".ic v(ref)=" in decks[1] and ".nodeset" not in decks[1]
+
+
+def test_a_held_node_missing_from_the_netlist_fails(bench, monkeypatch):
+    module, decks, fail, _, folder = bench
+    fail += [True, False]
+    monkeypatch.setattr(spice, "run", lambda text, *a, **k: decks.append(text) or (
+        (_ for _ in ()).throw(spice.SimulationError(FAILED)) if len(decks) == 1 else
+        "Warning : IC on non-existent node - ref, ignored\n"))
+    with pytest.raises(spice.SimulationError, match="no node"):
+        make(module, folder, {"ref": 0.0})
 
 
 def test_a_run_that_goes_through_runs_once(bench):
@@ -53,7 +65,7 @@ def test_a_run_that_goes_through_runs_once(bench):
 
 
 @pytest.mark.parametrize("guess, text", [(None, FAILED), ({"ref": 0.0}, "deck.sp: stopped after 20 minutes of CPU time")])
-def test_other_failures_and_runs_without_nodesets_still_fail(bench, guess, text):
+def test_other_failures_and_runs_without_a_guess_still_fail(bench, guess, text):
     module, decks, fail, fail_text, folder = bench
     fail += [True, False]
     fail_text[0] = text
