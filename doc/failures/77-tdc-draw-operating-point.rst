@@ -3,16 +3,25 @@ A TDC mismatch draw's operating point did not converge
 
 **What failed.** In the sign-off run of a306d9e (fresh clone, 2026-12-24, SPICE tree 42dd21c), the
 tdc bench at ff_cold stopped on mismatch draw 26: its first probe run's operating point failed
-through gmin and source stepping ("singular matrix" at the internal nodes of the off gate loads'
-devices), and the bench gave no static phase error or TDC step at that corner.
+through gmin and source stepping ("singular matrix" at the internal nodes of the gates held off
+on the tap nodes), and the bench gave no static phase error or TDC step at that corner.
 
-**Cause.** The off gate loads on the tap nodes have source and drain both at vdd, so their
-devices' internal nodes are held only weakly. The 1 Tohm from every node to ground (rshunt) had
-been enough for every draw before those loads.
+**Cause.** At REF low the hold latches have no single operating point, and the nominal's sits at
+the metastable one (q0 at 0.35 V at ff_cold). From there, in some draws, the search ended in NaN
+on every node. It was first blamed on the gates held off on the taps (source and drain at vdd),
+whose internal nodes are held weakly, but by hand at ff_cold (2026-12-24, draw decks of SPICE
+tree 42dd21c and variants of it) the same failure came with those gates as PMOS held off (S/D at
+vss; draw 11, recovered without nodesets), with metal stubs of 0.0226 fF in their place (draw 4,
+at 94f8bce, a commit since dropped), and with no gate loads on the taps at all (draw 4's deck).
+Without mismatch the same deck converged.
 
-**Fix, not yet found.** 10 Gohm on every node ran draw 26 through by hand, but in the sign-off
-run of 6946cf5 it made draw 7 fail instead. The tdc bench now keeps 1 Tohm and runs a probe once
-more without the nominal's nodesets when its operating point fails. By hand at ff_cold (2026-12-24,
-SPICE tree 42dd21c) that recovered three runs, and draw 28 still failed without nodesets. The
-off gate loads hold their devices' internal nodes only weakly, so the cause is in the circuit's
-loads and stays open (``tdc_draw_operating_point`` in ``signoff/pending``).
+**Attempts.** 10 Gohm on every node (6946cf5) ran draw 26 through by hand and made draw 7 fail in
+the sign-off run. A run again without nodesets (938169f) recovered three runs by hand and not
+draw 28. The stubs moved the nominal offset at ss_hot from +0.47 to +1.12 ps and the static
+phase error there from 5.39 to 6.96 ps (by hand at 94f8bce), so they were not kept.
+
+**Fix.** A probe whose operating point fails from the nominal's nodesets runs once more with the
+nominal's operating point held as initial conditions (.ic): ngspice finds the devices' internal
+nodes with every net held, and lets the nets go when the transient starts. On draw 28's deck,
+which failed both ways, and on draws 26 and 7, the held start converged (by hand, 2026-12-24,
+SPICE tree 42dd21c). The gate loads stay as they were.

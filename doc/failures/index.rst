@@ -306,5 +306,5 @@ These are the design failures met during bring-up, one note each.
        at ss_hot, past the 1 ps check. The draws now allow 2 ps.
    * - 77
      - benches
-     - A TDC mismatch draw's operating point at ff_cold failed on the off gate loads' internal
-       nodes. The tdc bench's decks now carry 10 Gohm on every node.
+     - A TDC mismatch draw's operating point at ff_cold ended in NaN from the latches'
+       metastable start. Such a probe now runs again with the nominal's operating point held.
