@@ -97,37 +97,33 @@ def read_bands(folder, max_step):
 
 def band_table(readings, band, bench):
     """The band's tuning curve and its proportional DAC's steps from its tuning run's readings
-    [(band, code, pcode, hz)], reduced as the model bench reduces each of its 16 bands."""
+    [(band, code, pcode, hz)] in time order, reduced as the model bench reduces each of its 16 bands."""
     codes = tuple(bench.TUNING_CODES)
-    middle, span = bench.PROPORTIONAL_CODE, bench.PROPORTIONAL_SPAN
-    table = {}
+    middle = bench.PROPORTIONAL_CODE
+    table, sequence = {}, []
     for found_band, code, pcode, hz in readings:
         if found_band != band:
             raise ValueError(f"a reading in band {found_band} among band {band}'s")
         if not (isinstance(hz, (int, float, np.floating)) and math.isfinite(hz) and hz > 0):
             raise ValueError(f"band {band}, code {code}, p {pcode} read {hz!r} Hz")
-        table.setdefault((code, pcode), []).append(float(hz))
-
-    wanted = {(code, 0): 1 for code in codes} | {(middle, 0): 1, (middle, -span): 2, (middle, span): 1}
-    for (code, pcode), count in wanted.items():
-        if len(table.get((code, pcode), [])) != count:
-            raise ValueError(f"band {band} has {len(table.get((code, pcode), []))} readings at code {code}, "
-                             f"p {pcode}, not {count}")
-    extra = sorted(set(table) - set(wanted))
-    if extra:
-        raise ValueError(f"a reading at code and p {extra[0]} that the plan does not hold")
-    hz = [table[code, 0][0] for code in codes]
+        if code == middle:
+            sequence.append((pcode, float(hz)))
+        elif pcode != 0 or code not in codes:
+            raise ValueError(f"a reading at code {code}, p {pcode} that the plan does not hold")
+        else:
+            table.setdefault(code, []).append(float(hz))
+    for code in codes:
+        if code != middle and len(table.get(code, [])) != 1:
+            raise ValueError(f"band {band} has {len(table.get(code, []))} readings at code {code}, p 0, not 1")
+    if not sequence:
+        raise ValueError(f"band {band} has no readings at code {middle}")
+    entry = bench.proportional_entry(band, sequence)
+    hz = [sequence[0][1] if code == middle else table[code][0] for code in codes]
     if codes[0] != 0 or codes[-1] != dco.CODES - 1:
         raise ValueError(f"the tuning codes {codes} do not span the integral DAC")
     if np.any(np.diff(hz) <= 0):
         raise ValueError(f"band {band} does not speed up with the integral code")
-
-    # the -32 reading before and after the +32 one cancel the ring's remaining drift
-    before, after = table[middle, -span]
-    removed, rest, added = (before + after) / 2, table[middle, 0][0], table[middle, span][0]
-    return {"band": band, "codes": list(codes), "hz": hz, "code": middle, "rest_hz": rest,
-            "hz_per_code": (added - removed) / (2 * span),
-            "add_hz_per_code": (added - rest) / span, "remove_hz_per_code": (rest - removed) / span}
+    return entry | {"codes": list(codes), "hz": hz, "rest_hz": sequence[0][1]}
 
 
 def ring_table(entry):
@@ -139,8 +135,17 @@ def ring_table(entry):
 # Loop
 
 def trimmed(entry, thresholds, ratio=RATIO):
-    ring = model.Oscillator(ring_table(entry), entry["add_hz_per_code"], entry["remove_hz_per_code"])
+    bits = entry.get("bits")
+    table = None if bits is None else model.proportional_table(bits["add_hz"], bits["remove_hz"])
+    ring = model.Oscillator(ring_table(entry), entry["add_hz_per_code"], entry["remove_hz_per_code"], table)
     return response.trimmed_loop(ring, model.Converter(thresholds), ratio, entry["band"])
+
+
+def found_ring_small(entry):
+    """Hz per code through p = +-8 of the band's proportional DAC as read."""
+    bits = entry["bits"]
+    table = model.proportional_table(bits["add_hz"], bits["remove_hz"])
+    return float(table[model.P_MAGNITUDE + 8] - table[model.P_MAGNITUDE - 8]) / 16
 
 
 def figures(found):
@@ -210,7 +215,9 @@ def main():
         print(f"proportional_add_khz = {entry['add_hz_per_code'] / 1e3:.4f}")
         print(f"proportional_remove_khz = {entry['remove_hz_per_code'] / 1e3:.4f}")
         found = trimmed(entry, measured["tdc"]["thresholds_s"])
+        print(f"proportional_small_khz = {-found_ring_small(entry) / 1e3:.4f}")
         print(describe(found))
+        print(f"gain_ratio = {found.gain_ratio:.4f}")
         values = figures(found)
     except (spice.SimulationError, ValueError, model.TrimError) as problem:
         log(f"gain: {problem}")

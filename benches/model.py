@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import dco, devnoise, fit, idac, isf, jitter, model, phasenoise, response, seeds, spice, tdc  # noqa: E402
+from hakea import dco, devnoise, fit, idac, isf, jitter, model, pdac, phasenoise, response, seeds, spice, tdc  # noqa: E402
 
 JOBS = 4
 FIT_NAME = "model_fit.json"
@@ -81,13 +81,13 @@ def read_span(band, code):
 def tuning_plan(bands):
     """Windows over the given bands, codes rising in one band and falling in the next, so that
     every code step is 256 codes or less and each band change keeps its code. At the middle code
-    the proportional DAC is read at -32, +32 and -32 again after p = 0, so that the tail of the
-    last code step, still a few ppm a nanosecond, drops out of the proportional step."""
+    the proportional DAC is read bit by bit in both banks and at +-32, each coded window between
+    two at p = 0, so that the tail of the last code step drops out of its step."""
     windows = []
     for number, band in enumerate(bands):
         order = TUNING_CODES if number % 2 == 0 else TUNING_CODES[::-1]
         for code in order:
-            pcodes = (0, -PROPORTIONAL_SPAN, PROPORTIONAL_SPAN, -PROPORTIONAL_SPAN) if code == PROPORTIONAL_CODE else (0,)
+            pcodes = pdac.SEQUENCE if code == PROPORTIONAL_CODE else (0,)
             for pcode in pcodes:
                 if not windows:
                     settle = FIRST_SETTLE
@@ -130,31 +130,47 @@ def tuning_run(bands, folder, name):
     return [(found["window"].band, found["window"].code, found["window"].pcode, found["hz"]) for found in results], drifts
 
 
+def proportional_entry(band, sequence):
+    """A band's "proportional" entry from its readings at the middle code [(pcode, hz)] in time order."""
+    found = pdac.steps([pcode for pcode, _ in sequence], [hz for _, hz in sequence])
+    add, remove = pdac.bits(found)
+    span = PROPORTIONAL_SPAN
+    return {"band": band, "code": PROPORTIONAL_CODE, "hz_per_code": (found[span] - found[-span]) / (2 * span),
+            "add_hz_per_code": found[span] / span, "remove_hz_per_code": -found[-span] / span,
+            "bits": {"add_hz": add, "remove_hz": remove}}
+
+
 def tuning_tables(readings):
-    """The fit file's "bands" and "proportional" lists from every run's readings."""
-    table = {}
+    """The fit file's "bands" and "proportional" lists from every run's readings, each band's in
+    time order."""
+    table, sequences = {}, {}
     for band, code, pcode, hz in readings:
         if not (np.isfinite(hz) and hz > 0):
             raise ValueError(f"band {band}, code {code}, p {pcode} read {hz!r} Hz")
-        table.setdefault((band, code, pcode), []).append(float(hz))
-    low, high = -PROPORTIONAL_SPAN, PROPORTIONAL_SPAN
+        if code == PROPORTIONAL_CODE:
+            sequences.setdefault(band, []).append((pcode, float(hz)))
+        elif pcode != 0:
+            raise ValueError(f"a reading at band {band}, code {code}, p {pcode} that the plan does not hold")
+        else:
+            table.setdefault((band, code), []).append(float(hz))
     bands, proportional = [], []
     for band in range(dco.BANDS):
-        wanted = {(band, code, 0): 1 for code in TUNING_CODES}
-        wanted |= {(band, PROPORTIONAL_CODE, low): 2, (band, PROPORTIONAL_CODE, high): 1}
-        for key, count in wanted.items():
-            if len(table.get(key, [])) != count:
-                raise ValueError(f"band {band} has {len(table.get(key, []))} readings at code {key[1]}, "
-                                 f"p {key[2]}, not {count}")
-        bands.append({"band": band, "codes": list(TUNING_CODES), "hz": [table[band, code, 0][0] for code in TUNING_CODES]})
-        before, after = table[band, PROPORTIONAL_CODE, low]
-        removed, rest, added = (before + after) / 2, table[band, PROPORTIONAL_CODE, 0][0], table[band, PROPORTIONAL_CODE, high][0]
-        proportional.append({"band": band, "code": PROPORTIONAL_CODE, "hz_per_code": (added - removed) / (high - low),
-                             "add_hz_per_code": (added - rest) / high, "remove_hz_per_code": (rest - removed) / high})
-    extra = set(table) - {(band, code, 0) for band in range(dco.BANDS) for code in TUNING_CODES} \
-        - {(band, PROPORTIONAL_CODE, pcode) for band in range(dco.BANDS) for pcode in (low, high)}
+        for code in TUNING_CODES:
+            if code != PROPORTIONAL_CODE and len(table.get((band, code), [])) != 1:
+                raise ValueError(f"band {band} has {len(table.get((band, code), []))} readings at code {code}, not 1")
+        sequence = sequences.get(band, [])
+        try:
+            entry = proportional_entry(band, sequence)
+        except pdac.ReadingError as problem:
+            raise ValueError(f"band {band}: {problem}") from None
+        rest = sequence[0][1]
+        bands.append({"band": band, "codes": list(TUNING_CODES),
+                      "hz": [rest if code == PROPORTIONAL_CODE else table[band, code][0] for code in TUNING_CODES]})
+        proportional.append(entry)
+    extra = {band for band, _ in table} | set(sequences)
+    extra -= set(range(dco.BANDS))
     if extra:
-        raise ValueError(f"a reading at band, code and p {sorted(extra)[0]} that the plan does not hold")
+        raise ValueError(f"a reading in band {sorted(extra)[0]} that the plan does not hold")
     return bands, proportional
 
 
@@ -771,7 +787,8 @@ def run_model(found):
             print(f"# {draw:7s} N {ratio:2d} band {band:2d} word {found_loop.word:7.2f}: "
                   f"g_p {trim.g_p:.5f} g_i {trim.g_i:.4f} (steps {trim.steps[0]}, {trim.steps[1]}), kp {trim.kp_code} "
                   f"ki {trim.ki_code}; {found_loop.bandwidth_hz / 1e6:.3f} MHz, {found_loop.peaking_db:.2f} dB; "
-                  f"linear {found_loop.linear_bandwidth_hz / 1e6:.3f} MHz, {found_loop.linear_peaking_db:.2f} dB"
+                  f"linear {found_loop.linear_bandwidth_hz / 1e6:.3f} MHz, {found_loop.linear_peaking_db:.2f} dB; "
+                  f"Kp g_p(+-8) {found_loop.gain_ratio:.3f} of target"
                   + ("; a DAC moves DIV the wrong way" if trim.wrong_way else ""))
             results.append((draw, found_loop))
 
@@ -885,6 +902,15 @@ def seeded_rows(found, noises, count=seeds.SEEDS):
 
     measured = [result for result in locked if result.problem is None]
     if measured:
+        # Kp times the plant's gain through p = +-8, over the trim's target, mean of each N
+        ratios = {}
+        for result in measured:
+            ratios.setdefault(result.case.ratio, []).append(result.g_p / model.G)
+        means = {ratio: float(np.mean(found_ratios)) for ratio, found_ratios in sorted(ratios.items())}
+        print("# Kp g_p(+-8) over the target, mean by N: "
+              + ", ".join(f"{ratio} {mean:.3f}" for ratio, mean in means.items()))
+        figures |= {"proportional_gain_ratio_max": max(means.values()),
+                    "proportional_gain_ratio_min": min(means.values())}
         groups = [(result.case.ratio, result.case.draw) for result in measured]
         rows = {}
         for kind, bandwidth, peaking in (("", "bandwidth_hz", "peaking_db"),
@@ -974,6 +1000,22 @@ def main():
     print(f"band15_mid_ghz = {middle[-1] / 1e9:.5f}")
     print(f"proportional_band0_khz = {fit.proportional_hz(found, 0) / 1e3:.4f}")
     print(f"proportional_band15_khz = {fit.proportional_hz(found, dco.BANDS - 1) / 1e3:.4f}")
+    if found.bits is not None:
+        # each band's gain on the steps to +-32 and +-63 against its gain through +-8
+        spans = []
+        for band in range(dco.BANDS):
+            ring = fit.ring(found, band)
+            small = ring.small_signal_hz()
+            wide = [ring.small_signal_hz(span) / small for span in (32, 63)]
+            spans.append(wide)
+            add, remove = fit.proportional_bits(found, band)
+            weights = pdac.weights(add, remove)
+            print(f"# band {band:2d}: {-small / 1e3:.2f} kHz a code through +-8, steps to +-32 and +-63 at "
+                  f"{wide[0]:.3f} and {wide[1]:.3f} of it; bit weights add "
+                  + " ".join(f"{weight:.3f}" for weight in weights[0]) + ", remove "
+                  + " ".join(f"{weight:.3f}" for weight in weights[1]))
+        print(f"proportional_span_ratio_min = {min(min(wide) for wide in spans):.4f}")
+        print(f"proportional_span_ratio_max = {max(max(wide) for wide in spans):.4f}")
     print(f"idac_lsb_ua = {(found.nominal_a[-1] - found.nominal_a[0]) / (dco.CODES - 1) * 1e6:.5f}")
     print(f"idac_worst_seed = {found.worst_seed}")
     print(f"idac_worst_carry_lsb = {found.worst_carry_lsb:.4f}")

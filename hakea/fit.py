@@ -7,11 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
+from hakea import model
+
 BANDS = 16
 CODES = 1024
 THRESHOLDS = 16
 MADE_BY = "benches/model.py"
 MID_CODE = 512
+PROPORTIONAL_BITS = 6
 
 
 class FitError(ValueError):
@@ -41,6 +44,7 @@ class Fit:
     resolution_s: float = None  # the widest bisected threshold bracket; None in a fit made before it
     draws: tuple = None         # the TDC's mismatch draws as (seed, {ones level: offset}); None in a fit made before them
     draw_resolution_s: float = None
+    bits: tuple = None          # per band, (add bank, remove bank) Hz of p = +-2**k, k = 0..5; None where read at +-32 alone
 
 
 # Checks
@@ -143,7 +147,7 @@ def load(path):
         codes.append(band_codes)
         hz.append(band_hz)
 
-    proportional, add, remove = [], [], []
+    proportional, add, remove, bits = [], [], [], []
     for number, entry in enumerate(reader.table(reader.get(record, "proportional", ""), "proportional")):
         where = f"proportional[{number}]"
         reader.whole(reader.get(entry, "code", where), f"{where}.code", 0, CODES - 1)
@@ -152,6 +156,12 @@ def load(path):
         proportional.append(reader.number(reader.get(entry, "hz_per_code", where), f"{where}.hz_per_code"))
         add.append(reader.number(reader.get(entry, "add_hz_per_code", where), f"{where}.add_hz_per_code"))
         remove.append(reader.number(reader.get(entry, "remove_hz_per_code", where), f"{where}.remove_hz_per_code"))
+        if "bits" in entry:
+            found = reader.get(entry, "bits", where)
+            bits.append(tuple(reader.numbers(reader.get(found, bank, f"{where}.bits"), f"{where}.bits.{bank}",
+                                             length=PROPORTIONAL_BITS) for bank in ("add_hz", "remove_hz")))
+    if bits and len(bits) != len(proportional):
+        reader.fail("proportional", f"{len(bits)} of {len(proportional)} bands hold their bits")
 
     # integral DAC
     idac = reader.get(record, "idac", "")
@@ -182,7 +192,7 @@ def load(path):
 
     return Fit(path, corner, vdd, temp, tuple(codes), tuple(hz), np.array(proportional), np.array(add),
                np.array(remove), vring, nominal, worst, worst_seed, worst_carry, carry_sigma, delta, thresholds,
-               extrapolated, resolution, draws, draw_resolution)
+               extrapolated, resolution, draws, draw_resolution, tuple(bits) if bits else None)
 
 
 def _draws(reader, record):
@@ -258,6 +268,24 @@ def proportional_banks(fit, band):
     """(add bank, remove bank) in Hz per signed proportional code at mid integral code."""
     band = _band(fit, band)
     return float(fit.add[band]), float(fit.remove[band])
+
+
+def proportional_bits(fit, band):
+    """(add bank, remove bank): the Hz step of p = +2**k and of p = -2**k for k = 0..5, or None
+    in a fit whose proportional DAC was read at +-32 alone."""
+    band = _band(fit, band)
+    if fit.bits is None:
+        return None
+    add, remove = fit.bits[band]
+    return add.copy(), remove.copy()
+
+
+def ring(fit, band, draw="nominal"):
+    """The model's ring in a band: the tuning table of `draw`, the proportional banks, and the
+    proportional DAC code by code where its bits were read."""
+    bits = proportional_bits(fit, band)
+    table = None if bits is None else model.proportional_table(*bits)
+    return model.Oscillator(oscillator_table(fit, band, draw), *proportional_banks(fit, band), table)
 
 
 def thresholds(fit):

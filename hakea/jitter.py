@@ -67,18 +67,17 @@ def lock_points(found, ratios=RATIOS):
 
 def oscillator(found, band, draw="nominal"):
     """The model's ring in a band, with the integral DAC's steps of `draw`."""
-    add, remove = fits.proportional_banks(found, band)
-    return model.Oscillator(fits.oscillator_table(found, band, draw), add, remove)
+    return fits.ring(found, band, draw)
 
 
 def plant_gains(found, point, delta=None):
     """(G_P, G_I), the loop gains in TDC steps a cycle per step of error, from the ring's local
-    slope at the lock word, the mean of its proportional banks, the TDC's mean step and the
+    slope at the lock word, its proportional DAC's gain through p = +-8, the TDC's mean step and the
     trim's registers."""
     ring = oscillator(found, point.band)
     word = min(point.word, model.CODES - 2)
     hz_per_code = ring.hz[word + 1] - ring.hz[word]
-    hz_per_p = (abs(ring.proportional_hz) + abs(ring.removal_hz)) / 2
+    hz_per_p = abs(ring.small_signal_hz())
     delta = found.delta_s if delta is None else delta
     scale = point.ratio / (point.frequency_hz ** 2 * delta)
     return point.kp / 16 * hz_per_p * scale, point.ki / 65536 * hz_per_code * scale

@@ -56,15 +56,38 @@ def _integer(value, name, low, high):
 
 # Blocks
 
+P_MAGNITUDE = 63
+P_BITS = 6
+
+
+def proportional_table(add_bits, remove_bits):
+    """Hz offset of the ring at every signed proportional code -63..63 (index p + 63), each
+    magnitude the sum of its bits' steps in the bank that the sign selects. add_bits[k] is the
+    step of p = +2**k and remove_bits[k] that of p = -2**k, both in Hz from p = 0."""
+    add_bits = _array(add_bits, "add bank's bit steps", P_BITS)
+    remove_bits = _array(remove_bits, "remove bank's bit steps", P_BITS)
+    table = np.zeros(2 * P_MAGNITUDE + 1)
+    for magnitude in range(1, P_MAGNITUDE + 1):
+        bits = [k for k in range(P_BITS) if magnitude >> k & 1]
+        table[P_MAGNITUDE + magnitude] = sum(add_bits[k] for k in bits)
+        table[P_MAGNITUDE - magnitude] = sum(remove_bits[k] for k in bits)
+    return table
+
+
 @dataclass(frozen=True)
 class Oscillator:
     """The ring in one band: Hz at each integral word (DAC steps included), and Hz per signed
     proportional code (negative, since p > 0 adds load). The proportional DAC's two banks differ:
     proportional_hz is the add bank's (p > 0) and removal_hz the remove bank's (p < 0), the same
-    when it is not given."""
+    when it is not given.
+
+    `table`, when given, holds the ring's Hz offset at each signed code -63..63 (index p + 63) as
+    read code by code or bit by bit, and takes the place of the two banks' straight lines. The
+    banks' gains then stand only for the codes beyond the table's ends."""
     hz: np.ndarray
     proportional_hz: float
     removal_hz: Optional[float] = None
+    table: Optional[np.ndarray] = None
 
     def __post_init__(self):
         hz = _array(self.hz, "oscillator table", CODES)
@@ -74,10 +97,30 @@ class Oscillator:
         object.__setattr__(self, "proportional_hz", _number(self.proportional_hz, "proportional_hz"))
         removal = self.proportional_hz if self.removal_hz is None else self.removal_hz
         object.__setattr__(self, "removal_hz", _number(removal, "removal_hz"))
+        if self.table is None:
+            codes = np.arange(-P_MAGNITUDE, P_MAGNITUDE + 1)
+            table = np.where(codes >= 0, self.proportional_hz, self.removal_hz) * codes
+        else:
+            table = _array(self.table, "proportional table", 2 * P_MAGNITUDE + 1)
+            if table[P_MAGNITUDE] != 0:
+                raise ValueError(f"proportional table reads {table[P_MAGNITUDE]!r} Hz at p = 0, not 0")
+        table = np.array(table, dtype=float)
+        table.setflags(write=False)
+        object.__setattr__(self, "table", table)
 
     @classmethod
     def linear(cls, centre_hz, hz_per_code, proportional_hz, centre_code=MID_CODE):
         return cls(centre_hz + hz_per_code * (np.arange(CODES) - centre_code), proportional_hz)
+
+    def proportional_offset(self, p):
+        """Hz offset at a signed code, straight between whole codes and beyond +-63 on the
+        end codes' mean gain."""
+        return _offset(self.table, float(p))
+
+    def small_signal_hz(self, span=8):
+        """Hz per code through p = +-span, the gain the locked loop works at (negative, as the banks)."""
+        span = _integer(span, "span", 1, P_MAGNITUDE)
+        return float(self.table[P_MAGNITUDE + span] - self.table[P_MAGNITUDE - span]) / (2 * span)
 
 
 @dataclass(frozen=True)
@@ -212,7 +255,21 @@ def _sample(ref, div, thresholds, noise):
 
 
 @numba.njit(cache=False)
-def _kernel(hz, proportional_hz, removal_hz, thresholds, ref, threshold_noise, ring_jitter, start_offset, ratio,
+def _offset(table, p):
+    top = table.size // 2
+    if p >= top:
+        return table[-1] / top * p
+    if p <= -top:
+        return -table[0] / top * p
+    low = math.floor(p)
+    index = int(low) + top
+    if p == low:
+        return table[index]
+    return table[index] + (p - low) * (table[index + 1] - table[index])
+
+
+@numba.njit(cache=False)
+def _kernel(hz, table, thresholds, ref, threshold_noise, ring_jitter, start_offset, ratio,
             kp, ki, preset, gear, held, hold_word, hold_p, logic_delay, ideal, out_edges):
     cycles = ref.size
     div = np.full(cycles, np.nan)
@@ -260,7 +317,7 @@ def _kernel(hz, proportional_hz, removal_hz, thresholds, ref, threshold_noise, r
                 base = hz[low] + (current_word - low) * (hz[low + 1] - hz[low])
             else:
                 base = hz[int(current_word)]
-            frequency = base + (proportional_hz if current_p >= 0 else removal_hz) * current_p
+            frequency = base + _offset(table, current_p)
             if frequency <= 0:
                 raise ValueError("the ring's frequency fell to zero")
             needed = (target - phase) / frequency
@@ -372,7 +429,7 @@ def run(oscillator, converter, logic, ratio, cycles, *, start_offset, ref_offset
         raise ValueError("REF edges closer than half a period")
 
     div, tau, ones, error, p, integral, level, word, edges = _kernel(
-        oscillator.hz, oscillator.proportional_hz, oscillator.removal_hz, converter.thresholds, ref, threshold_noise, ring_jitter,
+        oscillator.hz, oscillator.table, converter.thresholds, ref, threshold_noise, ring_jitter,
         start_offset, ratio, logic.kp, logic.ki, logic.integral_preset, logic.gear, held, int(hold_word),
         int(hold_p), logic_delay, ideal, out_edges)
     if not ideal:

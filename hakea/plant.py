@@ -82,9 +82,10 @@ class Plant:
 
         # tables
         self._fitted = [[float(hz) for hz in fitting.oscillator_table(fit, band, draw)] for band in range(fitting.BANDS)]
-        self._fitted_banks = [fitting.proportional_banks(fit, band) for band in range(fitting.BANDS)]
+        self._fitted_rings = [fitting.ring(fit, band, draw) for band in range(fitting.BANDS)]
+        self._fitted_banks = [(ring.proportional_hz, ring.removal_hz) for ring in self._fitted_rings]
         self._tables = [list(table) for table in self._fitted]
-        self._banks = list(self._fitted_banks)
+        self._rings = list(self._fitted_rings)
         if thresholds is None:
             thresholds = fitting.thresholds(fit)
         thresholds = [float(threshold) for threshold in thresholds]
@@ -130,8 +131,9 @@ class Plant:
         table = [hz * scale for hz in self._fitted[band]]
         table[MID_CODE] = target
         self._tables[band] = table
-        add, remove = self._fitted_banks[band]
-        self._banks[band] = (add * scale, remove * scale)
+        ring = self._fitted_rings[band]
+        self._rings[band] = model.Oscillator(table, ring.proportional_hz * scale, ring.removal_hz * scale,
+                                             ring.table * scale)
 
     def ref_time(self, k=None):
         """Time of REF rise k, by default of the rise whose sample the next cycle() returns."""
@@ -144,35 +146,30 @@ class Plant:
 
     def frequency(self, band, word, p):
         """The ring's frequency in Hz with these codes: the band's table at the integral word, plus
-        the gain of the proportional bank that the sign of p selects (p[6] set removes load)."""
+        the proportional DAC's offset at p in the bank that its sign selects (p[6] set removes load)."""
         band = _whole(band, "band", 0, fitting.BANDS - 1)
         word = _whole(word, "word", 0, CODES - 1)
         p = _whole(p, "p", 0, P_CODES - 1)
-        add, remove = self._banks[band]
         magnitude = p & 63
-        if p & 64:
-            hz = self._tables[band][word] - remove * magnitude
-        else:
-            hz = self._tables[band][word] + add * magnitude
+        signed = -magnitude if p & 64 else magnitude
+        hz = self._tables[band][word] + float(self._rings[band].table[model.P_MAGNITUDE + signed])
         if not hz > 0:
             raise ValueError(f"the ring stops at band {band}, word {word}, p {p}")
         return hz
 
     def gains(self, band, integral):
         """The ring's true gains where the loop rests: Hz per integral LSB between the two codes
-        that the integral register (10.16) dithers on, and the mean of the two proportional banks'
-        Hz per code, both positive and with any residue applied."""
+        that the integral register (10.16) dithers on, and the proportional DAC's Hz per code
+        through p = +-8, both positive and with any residue applied."""
         band = _whole(band, "band", 0, fitting.BANDS - 1)
         word = min(_whole(integral, "integral", 0, (CODES << 16) - 1) >> 16, CODES - 2)
         table = self._tables[band]
-        add, remove = self._banks[band]
-        return table[word + 1] - table[word], (abs(add) + abs(remove)) / 2
+        return table[word + 1] - table[word], abs(self._rings[band].small_signal_hz())
 
     def oscillator(self, band):
         """The model's ring in a band as this plant has it, residue included."""
         band = _whole(band, "band", 0, fitting.BANDS - 1)
-        add, remove = self._banks[band]
-        return model.Oscillator(self._tables[band], add, remove)
+        return self._rings[band]
 
     def _jitter(self, count):
         """The next `count` ring periods' jitter, summed."""

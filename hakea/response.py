@@ -22,6 +22,14 @@ class Trimmed:
     peaking_db: float
     linear_bandwidth_hz: float
     linear_peaking_db: float
+    gain_ratio: float  # Kp times the proportional DAC's gain through p = +-8, over the trim's target
+
+
+def small_signal_gain(ring, converter, ratio):
+    """The proportional DAC's gain through p = +-8 in TDC steps a cycle per code, positive when
+    added load slows the ring."""
+    f0 = ratio * model.F_REF
+    return -ring.small_signal_hz() * ratio / (f0 ** 2 * converter.step)
 
 
 def trimmed_loop(ring, converter, ratio, band, frequencies=FREQUENCIES):
@@ -34,7 +42,8 @@ def trimmed_loop(ring, converter, ratio, band, frequencies=FREQUENCIES):
                                            AMPLITUDE_STEPS * converter.step)
     linear = np.abs(loopmath.linear_response(trim.gains.kp_held * trim.g_p, trim.gains.ki_held * trim.g_i, frequencies))
     return Trimmed(ratio, band, word, trim, loopmath.bandwidth(frequencies, magnitude), loopmath.peaking_db(magnitude),
-                   loopmath.bandwidth(frequencies, linear), loopmath.peaking_db(linear))
+                   loopmath.bandwidth(frequencies, linear), loopmath.peaking_db(linear),
+                   trim.kp_code / 16 * small_signal_gain(ring, converter, ratio) / model.G)
 
 
 def over_ratios(mid_hz, ring_for_band, converter, ratios=model.RATIOS, frequencies=FREQUENCIES):
@@ -84,7 +93,7 @@ def with_carry_error(ring, boundary, error_lsb):
     lsb = (ring.hz[boundary + 15] - ring.hz[boundary - 16]) / 31
     hz = ring.hz.copy()
     hz[boundary:] += error_lsb * lsb
-    return model.Oscillator(hz, ring.proportional_hz, ring.removal_hz)
+    return model.Oscillator(hz, ring.proportional_hz, ring.removal_hz, ring.table)
 
 
 def msb_crossing(ring, converter, ratio, trim, boundary, error_lsb, cycles=CROSSING_CYCLES):

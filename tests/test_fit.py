@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hakea import dco, fit, idac, tdc
+from hakea import dco, fit, idac, pdac, tdc
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = np.arange(fit.CODES)
@@ -279,30 +279,39 @@ def test_idac_deck_sets_each_code_and_skips_plain_newton():
         model.idac_deck("header.spice", "cells.spice", 0.7, "run", [0, 1024])
 
 
+def proportional_rows(band, middle, offsets, drift=2e3):
+    """The bit-by-bit readings at code 512 in the plan's order, the ring drifting by `drift` Hz a window."""
+    return [(band, 512, code, middle + offsets(code) + drift * window) for window, code in enumerate(pdac.SEQUENCE)]
+
+
 def test_tuning_tables_and_the_proportional_sign():
     model = bench()
     readings = []
     for band in range(dco.BANDS):
         for code in model.TUNING_CODES:
-            readings.append((band, code, 0, 5e9 + 1e6 * code - 1e8 * band))
+            if code != 512:
+                readings.append((band, code, 0, 5e9 + 1e6 * code - 1e8 * band))
         middle = 5e9 + 512e6 - 1e8 * band
-        # the ring drifts up by 2 kHz a window while the proportional DAC is read
-        readings.append((band, 512, -32, middle + 32 * 150e3 + 2e3))
-        readings.append((band, 512, 32, middle - 32 * 150e3 + 4e3))
-        readings.append((band, 512, -32, middle + 32 * 150e3 + 6e3))
-    bands, proportional = model.tuning_tables(readings[::-1])
+        # bit 5 of the add bank at 0.65 of its weight
+        readings += proportional_rows(band, middle, lambda p: -150e3 * (0.65 * p if p == 32 else p))
+    bands, proportional = model.tuning_tables(readings)
     assert bands[7]["codes"] == list(model.TUNING_CODES)
     assert bands[7]["hz"][2] == pytest.approx(5e9 + 512e6 - 7e8)
-    assert proportional[3]["hz_per_code"] == pytest.approx(-150e3, rel=1e-9)
-    # the rest reading is 4 kHz below the +32 reading's drift line, so each bank moves by 4 kHz / 32
-    assert proportional[3]["add_hz_per_code"] == pytest.approx(-150e3 + 4e3 / 32, rel=1e-9)
-    assert proportional[3]["remove_hz_per_code"] == pytest.approx(-150e3 - 4e3 / 32, rel=1e-9)
+    # the drift drops out of every step
+    assert proportional[3]["remove_hz_per_code"] == pytest.approx(-150e3, rel=1e-9)
+    assert proportional[3]["add_hz_per_code"] == pytest.approx(-0.65 * 150e3, rel=1e-9)
+    assert proportional[3]["hz_per_code"] == pytest.approx(-1.65 / 2 * 150e3, rel=1e-9)
+    bits = proportional[3]["bits"]
+    assert bits["add_hz"] == pytest.approx([-150e3 * (1 << k) * (0.65 if k == 5 else 1) for k in range(6)], rel=1e-9)
+    assert bits["remove_hz"] == pytest.approx([150e3 * (1 << k) for k in range(6)], rel=1e-9)
     with pytest.raises(ValueError, match="band 4 has 0 readings at code 768"):
         model.tuning_tables([row for row in readings if row[:3] != (4, 768, 0)])
     with pytest.raises(ValueError, match="band 0 has 2 readings at code 0"):
         model.tuning_tables(readings + readings[:1])
     with pytest.raises(ValueError, match="does not hold"):
-        model.tuning_tables(readings + [(2, 300, 0, 5e9)])
+        model.tuning_tables(readings + [(2, 300, 4, 5e9)])
+    with pytest.raises(ValueError, match="band 15: the proportional readings"):
+        model.tuning_tables(readings[:-1])
     with pytest.raises(ValueError, match="read"):
         model.tuning_tables(readings[:-1] + [readings[-1][:3] + (float("nan"),)])
 
@@ -311,8 +320,8 @@ def test_tuning_plan_keeps_steps_small():
     model = bench()
     windows = model.tuning_plan([4, 5])
     settings = [(window.band, window.code, window.pcode) for window in windows]
-    assert len(settings) == 2 * (len(model.TUNING_CODES) + 3)
-    assert len(set(settings)) == 2 * (len(model.TUNING_CODES) + 2)
+    assert len(settings) == 2 * (len(model.TUNING_CODES) - 1 + len(pdac.SEQUENCE))
+    assert [pcode for band, code, pcode in settings if (band, code) == (5, 512)] == list(pdac.SEQUENCE)
     for before, after in zip(windows[:-1], windows[1:]):
         assert abs(after.code - before.code) <= 256
         assert after.band == before.band or after.code == before.code

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hakea import dco, model
+from hakea import dco, model, pdac
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -102,24 +102,24 @@ SLOPE = -150e3
 
 
 def tuning_readings(bench, band=2, slope=SLOPE):
-    rows = [(band, code, 0, 4.6e9 + 2.4e6 * code) for code in bench.TUNING_CODES]
+    rows = [(band, code, 0, 4.6e9 + 2.4e6 * code) for code in bench.TUNING_CODES if code != bench.PROPORTIONAL_CODE]
     middle = 4.6e9 + 2.4e6 * bench.PROPORTIONAL_CODE
-    span = bench.PROPORTIONAL_SPAN
     # the ring drifts up by 2 kHz a window while the proportional DAC is read
-    rows += [(band, bench.PROPORTIONAL_CODE, -span, middle - span * slope + 2e3),
-             (band, bench.PROPORTIONAL_CODE, span, middle + span * slope + 4e3),
-             (band, bench.PROPORTIONAL_CODE, -span, middle - span * slope + 6e3)]
+    rows += [(band, bench.PROPORTIONAL_CODE, code, middle + code * slope + 2e3 * window)
+             for window, code in enumerate(pdac.SEQUENCE)]
     return rows
 
 
 def test_band_table_known_answer(gain, bench):
-    entry = gain.band_table(tuning_readings(bench)[::-1], 2, bench)
+    entry = gain.band_table(tuning_readings(bench), 2, bench)
     assert entry["band"] == 2 and entry["codes"] == list(bench.TUNING_CODES)
     assert entry["hz"][0] == pytest.approx(4.6e9) and entry["hz"][-1] == pytest.approx(4.6e9 + 2.4e6 * 1023)
+    assert entry["hz"][2] == pytest.approx(4.6e9 + 2.4e6 * 512)
     assert entry["hz_per_code"] == pytest.approx(SLOPE, rel=1e-9)
-    # the rest reading is 4 kHz below the +32 reading's drift line, so each bank moves by 4 kHz / 32
-    assert entry["add_hz_per_code"] == pytest.approx(SLOPE + 4e3 / 32, rel=1e-9)
-    assert entry["remove_hz_per_code"] == pytest.approx(SLOPE - 4e3 / 32, rel=1e-9)
+    assert entry["add_hz_per_code"] == pytest.approx(SLOPE, rel=1e-9)
+    assert entry["remove_hz_per_code"] == pytest.approx(SLOPE, rel=1e-9)
+    assert entry["bits"]["add_hz"] == pytest.approx([SLOPE * (1 << k) for k in range(6)], rel=1e-9)
+    assert gain.found_ring_small(entry) == pytest.approx(SLOPE, rel=1e-9)
 
 
 def test_band_table_keeps_a_swapped_sign_and_a_doubled_step(gain, bench):
@@ -132,7 +132,7 @@ def test_band_table_keeps_a_swapped_sign_and_a_doubled_step(gain, bench):
 @pytest.mark.parametrize("change, message", [
     (lambda rows: rows[1:], "0 readings at code 0, p 0"),
     (lambda rows: rows + rows[:1], "2 readings at code 0, p 0"),
-    (lambda rows: rows[:-1], "1 readings at code 512, p -32, not 2"),
+    (lambda rows: rows[:-1], "the proportional readings run"),
     (lambda rows: rows + [(2, 300, 0, 5e9)], "does not hold"),
     (lambda rows: rows + [(3, 0, 0, 5e9)], "band 3"),
     (lambda rows: rows[:-1] + [rows[-1][:3] + (float("nan"),)], "read nan"),

@@ -13,7 +13,7 @@ def ring(per_code=1.88e6, proportional=-119e3):
 
 
 def loop(ratio, bandwidth, peaking, linear=4e6):
-    return response.Trimmed(ratio, 2, 512.0, None, bandwidth, peaking, linear, 1.2)
+    return response.Trimmed(ratio, 2, 512.0, None, bandwidth, peaking, linear, 1.2, 1.0)
 
 
 def test_trimmed_loop_matches_the_linear_loop():

@@ -522,7 +522,7 @@ def overridden(run):
     fit = run.ring.fit
     target = case.ratio * F_REF
     band = model.band_search(fitting.mid_code_hz(fit), target)
-    ring = model.Oscillator(fitting.oscillator_table(fit, band), *fitting.proportional_banks(fit, band))
+    ring = fitting.ring(fit, band)
     word = int(round(model.lock_word(ring, target)))
     yield from run.write(regs.BAND_OVERRIDE, band)
     yield from run.write(regs.WORD_OVERRIDE, word)

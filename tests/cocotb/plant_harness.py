@@ -168,7 +168,7 @@ def loop_core_case(fit_path=FITS / "fit_tt.json", ratio=24, start_error=4, name=
     found = fitting.load(fit_path)
     target = ratio * model.F_REF
     band = model.band_search(fitting.mid_code_hz(found), target)
-    ring = model.Oscillator(fitting.oscillator_table(found, band), *fitting.proportional_banks(found, band))
+    ring = fitting.ring(found, band)
     converter = model.Converter(fitting.thresholds(found))
     trim = model.trim(ring, converter, ratio)
     if trim.wrong_way:
