@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Gain bench: the trimmed loop's bandwidth and peaking at 6 GHz through the model, from the band
-that band search picks, its proportional DAC's steps and the TDC's thresholds at this corner."""
+that band search picks, its proportional DAC's steps and the TDC's thresholds at this corner.
+With --codes it reads the proportional DAC bit by bit in that band instead."""
 
+import argparse
 import importlib.util
 import json
 import math
@@ -14,10 +16,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import dco, model, response, spice  # noqa: E402
+from hakea import dco, model, proportional, response, spice  # noqa: E402
 
 RATIO = 24
 RECORD_NAME = "gain_inputs.json"
+CODES_RECORD_NAME = "gain_codes.json"
 # 6 GHz lies in bands 1 to 4 over the three corners, so the eight fastest bands bracket it with
 # room to spare. The bench fails if it lies below them.
 READ_BANDS = 8
@@ -136,6 +139,80 @@ def ring_table(entry):
     return np.interp(np.arange(dco.CODES), entry["codes"], entry["hz"])
 
 
+# Proportional DAC at single codes
+
+# Every bit of both banks, and the codes on either side of bit 5's carry and at full scale
+CODES_ORDER = (1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 31, -31, 32, -32, 63, -63)
+# A code is 25 ppm at 6 GHz. Each reading is a least-squares slope over every edge of a 6 ns
+# window, about 36 periods, and the p = 0 readings on both sides of it cancel the ring's drift.
+CODES_READ = 6e-9
+# At tt the first rest after the model bench's 10 ns still read 10 ppm slow of the later ones,
+# which agreed within 0.5 ppm from 25 ns on, so the first window waits 30 ns.
+CODES_FIRST_SETTLE = 30e-9
+
+
+def codes_plan(band, bench):
+    """Windows at the middle integral code of `band`: p = 0, then each of CODES_ORDER with a
+    p = 0 reading after it."""
+    middle = bench.PROPORTIONAL_CODE
+    settle = bench.PROPORTIONAL_SETTLE
+    windows = [dco.Window(band, middle, 0, 0, CODES_FIRST_SETTLE + CODES_READ, CODES_FIRST_SETTLE)]
+    for pcode in CODES_ORDER:
+        for held in (pcode, 0):
+            windows.append(dco.Window(band, middle, held, 0, settle + CODES_READ, settle))
+    return windows
+
+
+def codes_run(band, folder, bench, name="codes"):
+    """The readings [(p, Hz)] in the order they were taken and each read window's drift in ppm
+    (None where a half window holds too few edges)."""
+    windows = codes_plan(band, bench)
+    results = dco.simulate(windows, folder, name, max_step=bench.MAX_STEP)
+    _, phases = dco.ring_phases(spice.wrdata(Path(folder) / f"{name}.txt"))
+    drifts = []
+    for window in windows:
+        try:
+            drifts.append(bench.drift_ppm(phases, window))
+        except ValueError:
+            drifts.append(None)
+    return [(found["window"].pcode, found["hz"]) for found in results], drifts
+
+
+def rest_spread_ppm(readings):
+    """Standard deviation in ppm of the p = 0 readings about a straight line through them in
+    reading order: what drift and reading noise leave after the rest is taken on both sides."""
+    rest = [(number, hz) for number, (pcode, hz) in enumerate(readings) if pcode == 0]
+    if len(rest) < 3:
+        raise ValueError("fewer than three p = 0 readings")
+    order, hz = np.array(rest, dtype=float).T
+    line = np.polyval(np.polyfit(order, hz, 1), order)
+    return float(np.std(hz - line, ddof=2) / np.mean(hz) * 1e6)
+
+
+def measure_codes(folder):
+    bench = model_bench()
+    spent = {}
+
+    def timed(name, work, *arguments):
+        began = spice.cpu_seconds()[1]
+        try:
+            return work(*arguments)
+        finally:
+            spent[name] = spice.cpu_seconds()[1] - began
+
+    try:
+        mids = timed("band reading", read_bands, folder, bench.MAX_STEP)
+        band = pick_band(mids)
+        readings, drifts = timed("codes", codes_run, band, folder, bench)
+    finally:
+        log("gain: ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in spent.items()))
+    read = [abs(drift) for drift in drifts if drift is not None]
+    log(f"gain: band {band}, mid code read at {mids[band] / 1e9:.4f} GHz in the band reading; "
+        f"largest drift within a read window {max(read, default=float('nan')):.1f} ppm")
+    return {"mid_hz": list(mids), "band": band, "code": bench.PROPORTIONAL_CODE, "readings": readings,
+            "drift_ppm": max(read, default=float("nan")), "rest_spread_ppm": rest_spread_ppm(readings)}
+
+
 # Loop
 
 def trimmed(entry, thresholds, ratio=RATIO):
@@ -191,7 +268,24 @@ def measure(folder):
                                                          "extrapolated": extrapolated, "resolution_s": resolution}}
 
 
+def main_codes(folder, corner):
+    measured = measure_codes(folder)
+    record = {"corner": corner, "vdd": spice.parameter("vdd"), "temp": spice.parameter("temp")} | measured
+    (Path(folder) / CODES_RECORD_NAME).write_text(json.dumps(record, indent=1) + "\n")
+    rest = [hz for pcode, hz in measured["readings"] if pcode == 0]
+    rows = [("band", measured["band"]), ("rest_ghz", float(np.mean(rest)) / 1e9),
+            ("drift_ppm", measured["drift_ppm"]), ("rest_spread_ppm", measured["rest_spread_ppm"])]
+    rows += proportional.lines(proportional.figures(proportional.steps(measured["readings"])))
+    for name, value in rows:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", action="store_true",
+                        help="read the proportional DAC at single codes in the chosen band, and no loop")
+    options = parser.parse_args()
     spice.background()
     spice.account()
     try:
@@ -199,6 +293,8 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise spice.SimulationError("SIGNOFF_CORNER is not set")
+        if options.codes:
+            return main_codes(folder, corner)
         measured = measure(folder)
         record = {"corner": corner, "vdd": spice.parameter("vdd"), "temp": spice.parameter("temp")} | measured
         (Path(folder) / RECORD_NAME).write_text(json.dumps(record, indent=1) + "\n")

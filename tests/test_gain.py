@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hakea import dco, model
+from hakea import dco, model, proportional
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -189,3 +189,26 @@ def test_figures_refuse_a_response_without_a_bandwidth(gain):
     broken = type(found)(**{**found.__dict__, "bandwidth_hz": float("nan")})
     with pytest.raises(ValueError, match="bandwidth_mhz"):
         gain.figures(broken)
+
+
+# Proportional DAC at single codes
+
+def test_codes_plan_reads_every_code_between_rests(gain, bench):
+    plan = gain.codes_plan(2, bench)
+    pcodes = [window.pcode for window in plan]
+    assert pcodes[0::2] == [0] * (len(gain.CODES_ORDER) + 1)
+    assert pcodes[1::2] == list(gain.CODES_ORDER)
+    assert sorted(abs(code) for code in gain.CODES_ORDER[::2]) == list(proportional.CODES)
+    assert all(window.band == 2 and window.code == bench.PROPORTIONAL_CODE for window in plan)
+    # every read window the same length, so a straight drift cancels between the rests
+    assert {round(window.length - window.settle, 15) for window in plan} == {gain.CODES_READ}
+    assert plan[0].settle == gain.CODES_FIRST_SETTLE > bench.FIRST_SETTLE
+
+
+def test_rest_spread_ignores_a_straight_drift(gain):
+    rows = [(0, 6e9 + 3e3 * number) if number % 2 == 0 else (1, 5.9e9) for number in range(9)]
+    assert gain.rest_spread_ppm(rows) == pytest.approx(0, abs=1e-6)
+    rows[4] = (0, rows[4][1] + 600)
+    assert gain.rest_spread_ppm(rows) > 0.01
+    with pytest.raises(ValueError, match="three"):
+        gain.rest_spread_ppm(rows[:3])
