@@ -143,9 +143,11 @@ def ring_table(entry):
 
 # Every bit of both banks, and the codes on either side of bit 5's carry and at full scale
 CODES_ORDER = (1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 31, -31, 32, -32, 63, -63)
-# A code is 25 ppm at 6 GHz. Each reading is a least-squares slope over every edge of a 6 ns
-# window, about 36 periods, and the p = 0 readings on both sides of it cancel the ring's drift.
-CODES_READ = 6e-9
+# A code is 25 ppm at 6 GHz. Each reading is a tapered mean of every period in a 9 ns window,
+# about 50 periods, and the p = 0 readings on both sides of it cancel the ring's drift. At
+# ff_cold the period wanders by a few fs at about 300 MHz, and the plain mean of 6 ns windows
+# left the rest readings 1.2 ppm apart (one sigma) where the tapered mean left 0.5.
+CODES_READ = 9e-9
 # At tt the first rest after the model bench's 10 ns still read 10 ppm slow of the later ones,
 # which agreed within 0.5 ppm from 25 ns on, so the first window waits 30 ns.
 CODES_FIRST_SETTLE = 30e-9
@@ -167,15 +169,16 @@ def codes_run(band, folder, bench, name="codes"):
     """The readings [(p, Hz)] in the order they were taken and each read window's drift in ppm
     (None where a half window holds too few edges)."""
     windows = codes_plan(band, bench)
-    results = dco.simulate(windows, folder, name, max_step=bench.MAX_STEP)
+    dco.simulate(windows, folder, name, max_step=bench.MAX_STEP)
     _, phases = dco.ring_phases(spice.wrdata(Path(folder) / f"{name}.txt"))
-    drifts = []
+    readings, drifts = [], []
     for window in windows:
+        readings.append((window.pcode, dco.tapered_frequency(phases, window.start + window.settle, window.stop)))
         try:
             drifts.append(bench.drift_ppm(phases, window))
         except ValueError:
             drifts.append(None)
-    return [(found["window"].pcode, found["hz"]) for found in results], drifts
+    return readings, drifts
 
 
 def rest_spread_ppm(readings):

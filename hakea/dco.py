@@ -70,6 +70,28 @@ def ring_frequency(phases, start, stop):
     return squares / products
 
 
+def tapered_frequency(phases, start, stop):
+    """Frequency of a ring from each phase's periods in a window, weighted by a raised cosine
+    across it. A slow periodic wander of the period (a few fs at 300 MHz at ff_cold) leaves a
+    plain mean off by up to a part of the wander's last cycle, and the taper lets it fade at
+    both ends instead."""
+    if len(phases) < 2:
+        raise ValueError("a ring frequency needs the edges of at least two phases")
+    merged = np.sort(np.concatenate([np.asarray(edges, dtype=float) for edges in phases]))
+    window_edges(merged, start, stop, least=2 * len(phases) + 1)
+    weights = spans = 0.0
+    for edges in phases:
+        edges = np.asarray(edges, dtype=float)
+        inside = edges[(edges >= start) & (edges <= stop)]
+        middles = (inside[1:] + inside[:-1]) / 2
+        taper = np.sin(np.pi * (middles - start) / (stop - start)) ** 2
+        weights += float(taper.sum())
+        spans += float(taper @ np.diff(inside))
+    if spans == 0:
+        raise ValueError(f"no phase has two edges between {start:.4g} s and {stop:.4g} s")
+    return weights / spans
+
+
 def duty(rising, falling, start, stop, period=None):
     """Mean high time over period of a clock inside a window, from its rising and falling edges.
 

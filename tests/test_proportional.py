@@ -2,9 +2,10 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from hakea import proportional
+from hakea import dco, proportional
 
 REST = 6.0e9
 ORDER = (1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 31, -31, 32, -32, 63, -63)
@@ -110,3 +111,41 @@ def test_missing_or_garbled_readings_fail(change, message):
 def test_small_codes_that_do_not_move_fail():
     with pytest.raises(proportional.MeasurementError, match="add bank"):
         proportional.figures(proportional.steps(readings(dac(add=0.0))))
+
+
+# Tapered ring reading
+
+def ring(period, start=0.0, stop=20e-9, wander=0.0, wander_hz=300e6):
+    """Three phases of a ring whose period wanders sinusoidally by `wander` seconds."""
+    phases = []
+    for phase in range(3):
+        time, edges = start + phase * period / 3, []
+        while time < stop:
+            edges.append(time)
+            time += period + wander * np.sin(2 * np.pi * wander_hz * time)
+        phases.append(np.array(edges))
+    return phases
+
+
+def test_tapered_frequency_of_a_steady_ring():
+    assert dco.tapered_frequency(ring(1 / 5.9e9), 1e-9, 10e-9) == pytest.approx(5.9e9, rel=1e-12)
+
+
+def test_tapered_frequency_fades_a_wandering_period():
+    period = 1 / 5.9e9
+    phases = ring(period, wander=4e-15)
+    tapered = [dco.tapered_frequency(phases, start, start + 9e-9) * period - 1 for start in np.arange(1e-9, 8e-9, 0.7e-9)]
+    plain = [dco.ring_frequency(phases, start, start + 9e-9) * period - 1 for start in np.arange(1e-9, 8e-9, 0.7e-9)]
+    # 4 fs is 24 ppm of the period
+    assert max(map(abs, tapered)) < 0.4e-6
+    assert max(map(abs, plain)) > 1.5 * max(map(abs, tapered))
+
+
+def test_tapered_frequency_refuses_a_missing_edge_or_a_short_window():
+    phases = ring(1 / 5.9e9)
+    with pytest.raises(ValueError, match="missing or extra edge"):
+        dco.tapered_frequency([np.delete(phases[0], 20)] + phases[1:], 1e-9, 10e-9)
+    with pytest.raises(ValueError, match="edges between"):
+        dco.tapered_frequency(phases, 1e-9, 1.2e-9)
+    with pytest.raises(ValueError, match="two phases"):
+        dco.tapered_frequency(phases[:1], 1e-9, 10e-9)
