@@ -700,7 +700,7 @@ Device counts
    * - bank
      - 24
    * - pdac
-     - 22
+     - 40
    * - restore
      - 4 each, three used
    * - buffer
@@ -714,7 +714,7 @@ Device counts
    * - tdc
      - 533
 
-The loop holds 856 FinFETs in all, and the prescaler and counters together make the divider's 118.
+The loop holds 874 FinFETs in all, and the prescaler and counters together make the divider's 118.
 
 Review items
 ------------

@@ -300,3 +300,10 @@ These are the design failures met during bring-up, one note each.
      - benches
      - Runs side by side in one folder read the kit cell's file while another rewrote it. The
        file is now replaced whole, in one step.
+   * - 76
+     - pdac
+     - The large bits weighed 0.50 to 0.80 of binary and the carry to 32 went backwards, since the
+       series capacitors were ratioed for more switch-node capacitance than there is. Every node
+       now carries the same share of fixed capacitance, and the remove cells have one decoded
+       switch each. Open for the small bits at ff_cold and a slow drift after negative codes at
+       ss_hot.
