@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hakea import dco, model, proportional, response, spice  # noqa: E402
+from hakea import dco, model, pdac, proportional, response, spice  # noqa: E402
 
 RATIO = 24
 RECORD_NAME = "gain_inputs.json"
@@ -120,7 +120,11 @@ def band_table(readings, band, bench):
             raise ValueError(f"band {band} has {len(table.get(code, []))} readings at code {code}, p 0, not 1")
     if not sequence:
         raise ValueError(f"band {band} has no readings at code {middle}")
-    entry = bench.proportional_entry(band, sequence)
+    try:
+        found = pdac.steps([pcode for pcode, _ in sequence], [hz for _, hz in sequence])
+        entry = bench.proportional_entry(band, found, None)
+    except pdac.ReadingError as problem:
+        raise ValueError(f"band {band}: {problem}") from None
     hz = [sequence[0][1] if code == middle else table[code][0] for code in codes]
     if codes[0] != 0 or codes[-1] != dco.CODES - 1:
         raise ValueError(f"the tuning codes {codes} do not span the integral DAC")
@@ -262,7 +266,7 @@ def measure(folder):
     try:
         mids = timed("band reading", read_bands, folder, bench.MAX_STEP)
         band = pick_band(mids)
-        readings, drifts = timed("tuning", bench.tuning_run, [band], folder, "tuning")
+        readings, drifts = timed("tuning", bench.tuning_run, [band], folder, "tuning", [band])
         entry = band_table(readings, band, bench)
         delta, thresholds, extrapolated, resolution, _ = timed("tdc transfer", bench.tdc_transfer, folder)
     finally:

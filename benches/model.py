@@ -28,6 +28,11 @@ FIT_NAME = "model_fit.json"
 TUNING_CODES = (0, 256, 512, 768, 1023)
 PROPORTIONAL_CODE = 512
 PROPORTIONAL_SPAN = 32
+# Bands whose proportional DAC is read bit by bit; every other band is read at +-32 alone and
+# takes its bits' shape straight between these two by band number. They span the bands that the
+# loop uses from 3 to 6 GHz at the three corners (1 to 12), and reading every band bit by bit
+# doubled the tuning runs' time.
+BIT_BANDS = (2, 10)
 BANDS_PER_RUN = 2
 MAX_STEP = 3e-12
 # From the operating point the ring in the fast bands was still 0.06% slow of its reading after
@@ -78,16 +83,16 @@ def read_span(band, code):
     return max(READ_LEAST, READ_PERIODS / dco.nominal(band, code))
 
 
-def tuning_plan(bands):
+def tuning_plan(bands, bit_bands=BIT_BANDS):
     """Windows over the given bands, codes rising in one band and falling in the next, so that
     every code step is 256 codes or less and each band change keeps its code. At the middle code
-    the proportional DAC is read bit by bit in both banks and at +-32, each coded window between
-    two at p = 0, so that the tail of the last code step drops out of its step."""
+    the proportional DAC is read at +-32 and, in bit_bands, bit by bit in both banks, so that the
+    tail of the last code step drops out of its steps."""
     windows = []
     for number, band in enumerate(bands):
         order = TUNING_CODES if number % 2 == 0 else TUNING_CODES[::-1]
         for code in order:
-            pcodes = pdac.SEQUENCE if code == PROPORTIONAL_CODE else (0,)
+            pcodes = proportional_sequence(band, bit_bands) if code == PROPORTIONAL_CODE else (0,)
             for pcode in pcodes:
                 if not windows:
                     settle = FIRST_SETTLE
@@ -115,10 +120,10 @@ def drift_ppm(phases, window):
     return (second / first - 1) * 1e6
 
 
-def tuning_run(bands, folder, name):
+def tuning_run(bands, folder, name, bit_bands=BIT_BANDS):
     """Run one group of bands and return its readings [(band, code, pcode, hz)] and each read
     window's drift in ppm (None where a half window holds too few edges)."""
-    windows = tuning_plan(bands)
+    windows = tuning_plan(bands, bit_bands)
     results = dco.simulate(windows, folder, name, max_step=MAX_STEP)
     _, phases = dco.ring_phases(spice.wrdata(Path(folder) / f"{name}.txt"))
     drifts = []
@@ -130,14 +135,18 @@ def tuning_run(bands, folder, name):
     return [(found["window"].band, found["window"].code, found["window"].pcode, found["hz"]) for found in results], drifts
 
 
-def proportional_entry(band, sequence):
-    """A band's "proportional" entry from its readings at the middle code [(pcode, hz)] in time order."""
-    found = pdac.steps([pcode for pcode, _ in sequence], [hz for _, hz in sequence])
-    add, remove = pdac.bits(found)
+def proportional_sequence(band, bit_bands=BIT_BANDS):
+    return pdac.SEQUENCE if band in bit_bands else pdac.SHORT
+
+
+def proportional_entry(band, found, bit_shape):
+    """A band's "proportional" entry from its steps at the middle code, with its bits as read
+    or, where bit_shape is given, from its steps to +-32 and that shape."""
+    add, remove = pdac.scaled(bit_shape, found) if bit_shape is not None else pdac.bits(found)
     span = PROPORTIONAL_SPAN
     return {"band": band, "code": PROPORTIONAL_CODE, "hz_per_code": (found[span] - found[-span]) / (2 * span),
             "add_hz_per_code": found[span] / span, "remove_hz_per_code": -found[-span] / span,
-            "bits": {"add_hz": add, "remove_hz": remove}}
+            "bits": {"add_hz": add, "remove_hz": remove, "read": bit_shape is None}}
 
 
 def tuning_tables(readings):
@@ -153,24 +162,35 @@ def tuning_tables(readings):
             raise ValueError(f"a reading at band {band}, code {code}, p {pcode} that the plan does not hold")
         else:
             table.setdefault((band, code), []).append(float(hz))
-    bands, proportional = [], []
+    extra = {band for band, _ in table} | set(sequences)
+    extra -= set(range(dco.BANDS))
+    if extra:
+        raise ValueError(f"a reading in band {sorted(extra)[0]} that the plan does not hold")
+    steps = {}
     for band in range(dco.BANDS):
         for code in TUNING_CODES:
             if code != PROPORTIONAL_CODE and len(table.get((band, code), [])) != 1:
                 raise ValueError(f"band {band} has {len(table.get((band, code), []))} readings at code {code}, not 1")
         sequence = sequences.get(band, [])
+        codes = tuple(pcode for pcode, _ in sequence)
+        if codes != proportional_sequence(band):
+            raise ValueError(f"band {band}: the proportional readings run {list(codes)}, "
+                             f"not {list(proportional_sequence(band))}")
         try:
-            entry = proportional_entry(band, sequence)
+            steps[band] = pdac.steps(codes, [hz for _, hz in sequence])
         except pdac.ReadingError as problem:
             raise ValueError(f"band {band}: {problem}") from None
-        rest = sequence[0][1]
-        bands.append({"band": band, "codes": list(TUNING_CODES),
-                      "hz": [rest if code == PROPORTIONAL_CODE else table[band, code][0] for code in TUNING_CODES]})
-        proportional.append(entry)
-    extra = {band for band, _ in table} | set(sequences)
-    extra -= set(range(dco.BANDS))
-    if extra:
-        raise ValueError(f"a reading in band {sorted(extra)[0]} that the plan does not hold")
+    try:
+        shapes = {band: pdac.shape(*pdac.bits(steps[band])) for band in BIT_BANDS}
+        bands, proportional = [], []
+        for band in range(dco.BANDS):
+            rest = sequences[band][0][1]
+            bands.append({"band": band, "codes": list(TUNING_CODES),
+                          "hz": [rest if code == PROPORTIONAL_CODE else table[band, code][0] for code in TUNING_CODES]})
+            proportional.append(proportional_entry(band, steps[band],
+                                                   None if band in BIT_BANDS else pdac.between(band, shapes)))
+    except pdac.ReadingError as problem:
+        raise ValueError(f"proportional bits: {problem}") from None
     return bands, proportional
 
 
@@ -1010,7 +1030,8 @@ def main():
             spans.append(wide)
             add, remove = fit.proportional_bits(found, band)
             weights = pdac.weights(add, remove)
-            print(f"# band {band:2d}: {-small / 1e3:.2f} kHz a code through +-8, steps to +-32 and +-63 at "
+            how = "read" if band in BIT_BANDS else f"shaped between bands {BIT_BANDS[0]} and {BIT_BANDS[1]}"
+            print(f"# band {band:2d} ({how}): {-small / 1e3:.2f} kHz a code through +-8, steps to +-32 and +-63 at "
                   f"{wide[0]:.3f} and {wide[1]:.3f} of it; bit weights add "
                   + " ".join(f"{weight:.3f}" for weight in weights[0]) + ", remove "
                   + " ".join(f"{weight:.3f}" for weight in weights[1]))

@@ -279,31 +279,55 @@ def test_idac_deck_sets_each_code_and_skips_plain_newton():
         model.idac_deck("header.spice", "cells.spice", 0.7, "run", [0, 1024])
 
 
-def proportional_rows(band, middle, offsets, drift=2e3):
-    """The bit-by-bit readings at code 512 in the plan's order, the ring drifting by `drift` Hz a window."""
-    return [(band, 512, code, middle + offsets(code) + drift * window) for window, code in enumerate(pdac.SEQUENCE)]
+def proportional_rows(model, band, middle, offsets, drift=2e3):
+    """The readings at code 512 in the plan's order for the band, the ring drifting by `drift` Hz
+    a window."""
+    return [(band, 512, code, middle + offsets(code) + drift * window)
+            for window, code in enumerate(model.proportional_sequence(band))]
 
 
-def test_tuning_tables_and_the_proportional_sign():
-    model = bench()
+def weak_top(band):
+    """Bit 5 of the add bank at 0.65 of its weight in band 2 and 0.85 in band 10."""
+    weak = {2: 0.65, 10: 0.85}.get(band, 0.75)
+    return lambda p: -150e3 * (weak * p if p == 32 else p)
+
+
+def tuning_readings(model, offsets=weak_top):
     readings = []
     for band in range(dco.BANDS):
         for code in model.TUNING_CODES:
             if code != 512:
                 readings.append((band, code, 0, 5e9 + 1e6 * code - 1e8 * band))
-        middle = 5e9 + 512e6 - 1e8 * band
-        # bit 5 of the add bank at 0.65 of its weight
-        readings += proportional_rows(band, middle, lambda p: -150e3 * (0.65 * p if p == 32 else p))
+        readings += proportional_rows(model, band, 5e9 + 512e6 - 1e8 * band, offsets(band))
+    return readings
+
+
+def test_tuning_tables_and_the_proportional_sign():
+    model = bench()
+    assert model.BIT_BANDS == (2, 10)
+    readings = tuning_readings(model)
     bands, proportional = model.tuning_tables(readings)
     assert bands[7]["codes"] == list(model.TUNING_CODES)
     assert bands[7]["hz"][2] == pytest.approx(5e9 + 512e6 - 7e8)
-    # the drift drops out of every step
-    assert proportional[3]["remove_hz_per_code"] == pytest.approx(-150e3, rel=1e-9)
-    assert proportional[3]["add_hz_per_code"] == pytest.approx(-0.65 * 150e3, rel=1e-9)
-    assert proportional[3]["hz_per_code"] == pytest.approx(-1.65 / 2 * 150e3, rel=1e-9)
-    bits = proportional[3]["bits"]
+    # the drift drops out of every step read bit by bit
+    assert proportional[2]["remove_hz_per_code"] == pytest.approx(-150e3, rel=1e-9)
+    assert proportional[2]["add_hz_per_code"] == pytest.approx(-0.65 * 150e3, rel=1e-9)
+    assert proportional[2]["hz_per_code"] == pytest.approx(-1.65 / 2 * 150e3, rel=1e-9)
+    bits = proportional[2]["bits"]
+    assert bits["read"] is True
     assert bits["add_hz"] == pytest.approx([-150e3 * (1 << k) * (0.65 if k == 5 else 1) for k in range(6)], rel=1e-9)
     assert bits["remove_hz"] == pytest.approx([150e3 * (1 << k) for k in range(6)], rel=1e-9)
+    # and out of the step from -32 to +32 in a band read there alone; its bits take their shape
+    # from bands 2 and 10, here halfway between them
+    assert proportional[6]["hz_per_code"] == pytest.approx(-1.75 / 2 * 150e3, rel=1e-9)
+    shaped = proportional[6]["bits"]
+    assert shaped["read"] is False
+    # (at +-32 alone the add step carries two windows of the drift, which the sum takes out)
+    top = -0.75 * 32 * 150e3 + 2 * 2e3
+    halfway = [(1 << k) / 2 * (1 / 0.65 + 1 / 0.85) / 32 if k < 5 else 1 for k in range(6)]
+    assert shaped["add_hz"] == pytest.approx([top * share for share in halfway], rel=1e-6)
+    # outside the two bands the shape is the nearer one's
+    assert proportional[14]["bits"]["add_hz"][0] == pytest.approx(top / (0.85 * 32), rel=1e-6)
     with pytest.raises(ValueError, match="band 4 has 0 readings at code 768"):
         model.tuning_tables([row for row in readings if row[:3] != (4, 768, 0)])
     with pytest.raises(ValueError, match="band 0 has 2 readings at code 0"):
@@ -314,14 +338,21 @@ def test_tuning_tables_and_the_proportional_sign():
         model.tuning_tables(readings[:-1])
     with pytest.raises(ValueError, match="read"):
         model.tuning_tables(readings[:-1] + [readings[-1][:3] + (float("nan"),)])
+    # a bit band read at +-32 alone, or another band read bit by bit, is not the plan
+    short_two = [row for row in readings if not (row[0] == 2 and row[1] == 512)]
+    short_two += [(2, 512, code, 5e9) for code in pdac.SHORT]
+    with pytest.raises(ValueError, match="band 2: the proportional readings"):
+        model.tuning_tables(short_two)
 
 
 def test_tuning_plan_keeps_steps_small():
     model = bench()
     windows = model.tuning_plan([4, 5])
     settings = [(window.band, window.code, window.pcode) for window in windows]
-    assert len(settings) == 2 * (len(model.TUNING_CODES) - 1 + len(pdac.SEQUENCE))
-    assert [pcode for band, code, pcode in settings if (band, code) == (5, 512)] == list(pdac.SEQUENCE)
+    assert len(settings) == 2 * (len(model.TUNING_CODES) - 1 + len(pdac.SHORT))
+    assert [pcode for band, code, pcode in settings if (band, code) == (5, 512)] == list(pdac.SHORT)
+    bits = model.tuning_plan([2])
+    assert [window.pcode for window in bits if window.code == 512] == list(pdac.SEQUENCE)
     for before, after in zip(windows[:-1], windows[1:]):
         assert abs(after.code - before.code) <= 256
         assert after.band == before.band or after.code == before.code

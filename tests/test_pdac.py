@@ -126,3 +126,51 @@ def test_trim_reads_a_weak_top_bit_and_the_loop_runs_hot():
     assert ring.small_signal_hz(63) / ring.small_signal_hz() == pytest.approx(51.8 / 63)
     assert weak.gain_ratio == pytest.approx(63 / 51.8, rel=0.06)
     assert weak.bandwidth_hz > 1.1 * binary.bandwidth_hz
+
+
+# Bands read at +-32 alone, and their bits' shape from the bands read bit by bit
+
+def test_short_steps_known_answer():
+    drift = 2e3
+    hz = [6e9 + SLOPE * code + drift * window for window, code in enumerate(pdac.SHORT)]
+    found = pdac.steps(pdac.SHORT, hz)
+    assert set(found) == {32, -32}
+    # the step from -32 to +32 is free of the drift; each step alone carries two windows of it
+    assert (found[32] - found[-32]) / 64 == pytest.approx(SLOPE, rel=1e-12)
+    assert found[32] == pytest.approx(32 * SLOPE + 2 * drift, rel=1e-12)
+    with pytest.raises(pdac.ReadingError, match="not"):
+        pdac.steps(pdac.SHORT[:-1], hz[:-1])
+    with pytest.raises(pdac.ReadingError, match="positive"):
+        pdac.steps(pdac.SHORT, hz[:2] + [float("nan"), hz[3]])
+
+
+def test_shape_is_each_bit_over_bit_five():
+    add, remove = pdac.bits(pdac.steps(*readings(weak_five)))
+    add_shape, remove_shape = pdac.shape(add, remove)
+    assert add_shape == pytest.approx([(1 << bit) / (0.65 * 32) for bit in range(5)] + [1], rel=1e-9)
+    assert remove_shape == pytest.approx([(1 << bit) / (0.65 * 32) for bit in range(5)] + [1], rel=1e-9)
+    with pytest.raises(pdac.ReadingError, match="bit 5"):
+        pdac.shape(add[:5] + [0.0], remove)
+    with pytest.raises(pdac.ReadingError, match="finite"):
+        pdac.shape(add[:5], remove)
+
+
+def test_between_straight_and_held_in_both_orders():
+    low = ([0.1] * 6, [0.2] * 6)
+    high = ([0.3] * 6, [0.6] * 6)
+    for shapes in ({2: low, 10: high}, {10: high, 2: low}):
+        assert pdac.between(6, shapes) == [pytest.approx([0.2] * 6), pytest.approx([0.4] * 6)]
+        assert pdac.between(3, shapes)[1] == pytest.approx([0.25] * 6)
+        assert pdac.between(0, shapes) == [pytest.approx(low[0]), pytest.approx(low[1])]
+        assert pdac.between(15, shapes) == [pytest.approx(high[0]), pytest.approx(high[1])]
+    with pytest.raises(pdac.ReadingError, match="two bands"):
+        pdac.between(6, {2: low})
+
+
+def test_scaled_takes_each_bank_from_its_own_step():
+    bit_shape = ([(1 << bit) / 32 for bit in range(6)], [(1 << bit) / 16 for bit in range(6)])
+    add, remove = pdac.scaled(bit_shape, {32: -3.2e6, -32: 1.6e6})
+    assert add == pytest.approx([-1e5 * (1 << bit) for bit in range(6)])
+    assert remove == pytest.approx([1e5 * (1 << bit) for bit in range(6)])
+    with pytest.raises(pdac.ReadingError, match="no step"):
+        pdac.scaled(bit_shape, {32: -3.2e6})
