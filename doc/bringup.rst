@@ -923,5 +923,15 @@ loop's long runs, so the loop decks now carry the shunt alone (abf77c6). The run
 clone, empty HOME, 2026-12-24, SPICE tree 42dd21c) printed ``CI time: 84.8 minutes of wall time,
 556.1 CPU-minutes``, two model bench runs by hand sharing the machine for its first 12 minutes,
 and ended red on a TDC mismatch draw at ff_cold whose operating point did not converge (failure
-note 77). No green run has ended since the TDC's mend (``ci_time`` in ``signoff/pending``).
+note 77). The run of 29905aa (fresh clone, empty HOME, 2026-12-24, SPICE tree 42dd21c), with a
+probe whose operating point fails run again from the nominal's operating point held, exited 0
+with SIGNOFF OPEN (faults 3 of 3 caught) and printed ``CI time: 98.1 minutes of wall time, 689.4
+CPU-minutes``. A tdc bench by hand (three threads) shared the machine for its first 2 minutes
+and a run of the tests (one thread) from its 2nd to its 9th minute.
+Its benches' CPU time by kind, in CPU-minutes, against the run of a306d9e: loop 166.0 (129.8),
+model 150.4 (127.0), osc 126.7 (103.2), tdc 97.4 (75.4, stopped early), tdc_word 66.6 (52.7),
+gain 23.4 (18.8), divider 11.6 (9.3), bias 6.2 (5.1), idac 3.1 (2.4), tdc_ends 2.3 (1.8) and
+logic 1.8 (1.6), 655.5 in all. The same benches took 12 to 29% more CPU time for the same work,
+so each core did less work a second than in that run. The wall time is inside CI's 100 minutes and
+the CPU time over its 600 CPU-minutes (``ci_time`` in ``signoff/pending``).
 

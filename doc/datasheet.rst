@@ -621,16 +621,13 @@ One restorer loads its ring node with 0.29 fF.
 TDC
 ~~~
 
-Δ and the nominal offset are from transfer runs of the tdc bench by hand at cead76f (SPICE tree
-42dd21c, 2026-12-24); the static error over 32 mismatch draws, untrimmed, is the spread of the
-zero-code centre at three sigma, against a limit of 10 ps, from the tdc bench by hand at 6e19a13 (SPICE tree 42dd21c, 2026-12-24) at ss_hot,
-the corner nearest the limit before (mean 0.43 ps, sigma 1.65 ps); tt and ff_cold have not read
-their draws on this circuit yet. The end codes
-(tdc_ends bench) and the word cycle by cycle at 250 MHz (tdc_word bench) are from the sign-off
-run of cead76f (``.ci/run`` in a fresh clone, 2026-12-24, stopped after these benches for a
-fault in another bench; SPICE tree 42dd21c). Every bench loads q15..q0 and ``lead`` with the
-logic's input port (the kit's BUFx2 and 1.5 fF of wire) and ``ref`` with 10 fF of the logic's
-clock.
+Every TDC figure below is from the sign-off run of 29905aa (``.ci/run`` in a fresh clone,
+2026-12-24, SPICE tree 42dd21c): Δ and the nominal offset from the tdc bench's transfer, the
+static error over 32 mismatch draws, untrimmed, as the spread of the zero-code centre at three
+sigma against a limit of 10 ps (mean 0.30, 0.43 and 0.00 ps, sigma 1.00, 1.65 and 0.83 ps at tt,
+ss_hot and ff_cold), the end codes from the tdc_ends bench and the word cycle by cycle at 250 MHz
+from the tdc_word bench. Every bench loads q15..q0 and ``lead`` with the logic's input port (the
+kit's BUFx2 and 1.5 fF of wire) and ``ref`` with 10 fF of the logic's clock.
 
 .. list-table::
    :header-rows: 1
@@ -647,7 +644,7 @@ clock.
    * - tt
      - 7.14
      - +0.17
-     - not read
+     - 3.31
      - 1, 0
      - 0 of 93
      - 67.9
@@ -665,7 +662,7 @@ clock.
    * - ff_cold
      - 5.45
      - +0.06
-     - not read
+     - 2.48
      - 1, 0
      - 0 of 93
      - 52.0

@@ -30,57 +30,45 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run of commit 504f95b (`.ci/run` in a
-fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-23, SPICE tree
-15b39d5), which took 36.9 minutes and 274.0 CPU-minutes and ended with `SIGNOFF OPEN`: every
-miss on `signoff/pending` (cold start, model agreement, TDC step and the three logic rows, which
-the sign-off does not run yet), and all three planted faults caught. Rows that did not change
-since the run of aec53b5 keep their figures, which that run and this one read alike. The bandwidth,
-peaking and cold-start rows come from the loop model, fitted at each corner to the model bench's
-own block simulations, with the TDC's thresholds of codes -4 to +4 bisected to 0.25 ps and the
-TDC's mismatch drawn from eight seeds. They are taken from 468 seeded cold starts a corner, each
-on one of the draws, through the logic's Python reference under the noise estimate's noise, with
-the Kp and Ki that the chip's own trim sets, each row the worst of three
+Every figure below is from the schematic, in the sign-off run of commit 29905aa (`.ci/run` in a
+fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-24, SPICE tree
+42dd21c), which took 98.1 minutes and 689.4 CPU-minutes, exited 0 and ended with `SIGNOFF OPEN`:
+every miss is on `signoff/pending` (cold start, model agreement, TDC step and the three logic
+rows, which the sign-off does not run yet), and all three planted faults were caught. The
+bandwidth, peaking and cold-start rows come from the loop model, fitted at each corner to the
+model bench's own block simulations, with the TDC's thresholds of codes -4 to +4 bisected to
+0.25 ps and the TDC's mismatch drawn from eight seeds. They are taken from 468 seeded cold starts
+a corner, each on one of the draws, through the logic's Python reference under the noise
+estimate's noise, with the Kp and Ki that the chip's own trim sets, each row the worst of three
 sigma and the worst seed, measured and in the linear loop at the plant's true gains
-(`doc/datasheet.rst`, Loop model). The jitter
-row is an estimate from the model bench's noise estimate (device noise from `.noise` at frozen
-bias points and the ring's impulse sensitivity from charge kicks), the larger of the linear loop's
-and the edge-by-edge model's figures; the noise estimate and its jitter budget by source are in
+(`doc/datasheet.rst`, Loop model). The model reads the proportional DAC's gain on the step to
+p = ±32, which is not the gain a code near p = 0 that the locked loop uses (`proportional_small_codes`
+in `signoff/pending`), so the bandwidth rows stand on that reading. The jitter row is an estimate
+from the model bench's noise estimate (device noise from `.noise` at frozen bias points and the
+ring's impulse sensitivity from charge kicks), the larger of the linear loop's and the
+edge-by-edge model's figures; the noise estimate and its jitter budget by source are in
 `doc/datasheet.rst` (noise estimate). The worst value over every corner and condition is shown.
-
-The TDC changed after that run: its retiming latch lost its word under the logic's input load, and
-its precharge now waits for the write pulse, q comes from an inverter, and every bench loads it
-as the logic does (failure notes 73 and 74). The TDC rows below name their own runs on the new
-circuit (SPICE tree 42dd21c). The other rows still carry the run of 504f95b on the earlier TDC.
-No green run has ended since: the run of a306d9e (2026-12-24, SPICE tree 42dd21c) stopped red on a
-TDC mismatch draw at ff_cold (failure note 77, `tdc_draw_operating_point` in `signoff/pending`). In the unfinished sign-off run of
-21901bf (2026-12-24, SPICE tree 42dd21c) the loop bench at ss_hot on the final TDC met every lock
-row (settling 7 cycles, spur -70.9 dBc, power 1.37 mW, pbias drift 0.040 µV, no count or sign
-error, sweep gaps 0.018% and 0.30%) and read model agreement 25.6%. The loop bench run by hand at ss_hot
-and ff_cold on the mended TDC before its off gate loads and second centring (SPICE tree 16670ae,
-2026-12-24) met every lock row there (settling 5 and 11 cycles, spur -72.0 and -65.9 dBc, power
-1.37 and 2.29 mW, pbias drift 0.04 and 0.70 µV) and missed model agreement with 38.2 and 32.0%.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Lowest frequency of the band bank | at most 3 GHz | 2.579 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
 | Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
-| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 5.39 ps | ss_hot (32 draws, schematic, the new TDC by hand at 6e19a13, SPICE tree 42dd21c; tt and ff_cold not read on it yet) | met |
-| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.25 and 4.89 MHz | ff_cold (tt 3.31 to 4.62, ss_hot 3.51 to 4.50) | met |
-| Peaking after trim, same starts (model) | at most 2 dB | 1.64 dB | ff_cold | met |
-| Cold start, reset to lock, same starts (model) | at most 10 µs | 12.05 µs | ff_cold, a start after a failed trim (tt 7.56, ss_hot 7.74) | missed, pending |
-| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.99 MHz | ff_cold | met |
-| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.81 dB | tt | met |
-| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.43 ps | ff_cold, N = 12 (tt 3.15, ss_hot 2.79) | met, and the stretch |
-| Settling after the 30 ps step, typical corner | at most 32 cycles | 9 cycles | tt | met |
-| Settling after the 30 ps step | at most 32 cycles | 12 cycles | ff_cold (ss_hot 7) | met |
-| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -66.2 dBc | ff_cold (tt -70.5, ss_hot -78.3) | met |
+| Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 5.39 ps | ss_hot, 32 draws (tt 3.31, ff_cold 2.48) | met |
+| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.19 and 4.55 MHz | ff_cold (tt 3.21 to 4.50, ss_hot 3.23 to 4.45) | met |
+| Peaking after trim, same starts (model) | at most 2 dB | 1.63 dB | tt (ss_hot 1.61, ff_cold 1.63) | met |
+| Cold start, reset to lock, same starts (model) | at most 10 µs | 12.66 µs | ff_cold, a start after a failed trim (tt 7.42, ss_hot 7.75) | missed, pending |
+| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.94 MHz | ss_hot (tt 4.03, ff_cold 3.97) | met |
+| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.72 dB | ss_hot | met |
+| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.43 ps | ff_cold, N = 12 (tt 3.08, ss_hot 3.04) | met, and the stretch |
+| Settling after the 30 ps step, typical corner | at most 32 cycles | 8 cycles | tt | met |
+| Settling after the 30 ps step | at most 32 cycles | 11 cycles | ff_cold (ss_hot 4) | met |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -77.6 dBc | ss_hot (tt -81.9, ff_cold -79.2) | met |
 | Power at 6 GHz, typical corner | at most 32 mW | 1.71 mW | tt | met |
-| Model against the transistor run | at most 20% | 37.7% | ss_hot (tt 32.3%, ff_cold 20.001%) | missed, pending |
-| pbias's drift over the transistor run (own) | at most 5 µV | 0.235 µV | tt (ss_hot 0.034, ff_cold 0.187) | met |
+| Model against the transistor run | at most 20% | 44.6% | ss_hot (tt 24.2%, ff_cold 27.0%) | missed, pending |
+| pbias's drift over the transistor run (own) | at most 5 µV | 0.692 µV | ff_cold (tt 0.433, ss_hot 0.035) | met |
 | Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.016% | ss_hot | met |
-| Sweep against the loop's prerun, code slope (own) | at most 5% | 0.46% | ss_hot (tt 0.19%, ff_cold 0.26%) | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 0.41% | ss_hot (tt 0.10%, ff_cold 0.04%) | met |
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -95,11 +83,11 @@ and ff_cold on the mended TDC before its off gate loads and second centring (SPI
 | Ring one cycle after code and band steps (own) | at most 2% of the step | 0.36% | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
 | Resolution of that reading (own) | at most 1% | 0.079% | tt, -40 °C, 0.735 V, R ×0.8 | met |
 | TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
-| TDC step (own) | 5 to 9 ps | 5.45 to 9.72 ps | ss_hot misses 9 ps (schematic, transfer by hand at cead76f, SPICE tree 42dd21c) | missed, pending |
-| TDC word cycle by cycle at 250 MHz under the logic's load (own) | 0 wrong words | 0 of 93 | every corner (schematic, sign-off run of cead76f, stopped later; SPICE tree 42dd21c), and by hand at both crossings at 21901bf | met |
-| TDC codes just inside both ends read by the word bench (own) | none missing | none | every corner (same run) | met |
-| TDC retiming pulse's end to the amplifiers' precharge (own) | at least 10 ps | 13.8 ps | ff_cold (tt 18.0, ss_hot 23.8; same run) | met |
-| TDC word valid after REF's fall, against the flow's input delay (own) | at most 150 ps | 88.8 ps | ss_hot (tt 67.9, ff_cold 52.0; same run) | met |
+| TDC step (own) | 5 to 9 ps | 5.45 to 9.72 ps | ss_hot misses 9 ps (tt 7.14) | missed, pending |
+| TDC word cycle by cycle at 250 MHz under the logic's load (own) | 0 wrong words | 0 of 93 | every corner | met |
+| TDC codes just inside both ends read by the word bench (own) | none missing | none | every corner | met |
+| TDC retiming pulse's end to the amplifiers' precharge (own) | at least 10 ps | 13.8 ps | ff_cold (tt 18.0, ss_hot 23.8) | met |
+| TDC word valid after REF's fall, against the flow's input delay (own) | at most 150 ps | 88.8 ps | ss_hot (tt 67.9, ff_cold 52.0) | met |
 | Bias settled inside the 0.25 µs wait (own) | at most 240 ns | 129 ns | ss_hot | met |
 | The same at -40 °C, 0.665 V, R ×1.2 (own) | at most 240 ns | 124 ns | ss_hot | met |
 | Integral DAC carries, mean less 3σ (own) | at least 0 LSB | 0.27 LSB | ff_cold (32 draws) | met |
@@ -111,30 +99,30 @@ co-simulated, 40 reference cycles with the 30 ps step on the first aligned edge
 model's run beside the transistor run). The attempts that got there are in
 `doc/attempts/lock-corners.rst`. The loop bench also runs the model with its own preset, gains and
 TDC beside the transistor run. The model's noiseless run puts the step's own share of the spur at
--70.3, -67.5 and -83.5 dBc at tt, ss_hot and ff_cold. Its trajectory agrees within 25.7% at tt,
-27.8% at ss_hot and 12.5% at ff_cold, outside the 20% row at tt and ss_hot since the sweep reads
-its first setting after the start's plates settle (failure note 58), and moving its resting phase
-by half a TDC step or its thresholds by 2 ps moves the figure by 15.9, 27.2 and 7.1%
-(`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench prints ranges from
+-83.8, -66.6 and -76.9 dBc at tt, ss_hot and ff_cold. Its trajectory agrees within 24.2% at tt,
+44.6% at ss_hot and 27.0% at ff_cold, outside the 20% row at every corner (failure notes 58 and
+70), and moving its resting phase by half a TDC step or its thresholds by 2 ps moves the figure by
+20.9% at tt and 16.4% at ff_cold, while at ss_hot one of the four moved runs differs by 6780
+points (`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench prints ranges from
 0.28 to 1.27% per 10 mV over the 24 conditions, and the loop's jitter for 1 mV rms of white noise
 on the on-chip supply up to 125 MHz (`supply_jitter_ps_per_mv`) from 3.1 to 14.1 ps, so that
 noise must stay well under 0.3 mV rms. All three planted faults were caught in the same run: the
 TDC's lead/lag inputs swapped (`tdc_early_end` on the short `tdc_ends` bench), the proportional
-DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.21 to 1.90 MHz at the three corners)
-and lock declared on any in-range code (`logic_bench`, 1,289 failed checks).
+DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.28 to 1.89 MHz at the three corners)
+and lock declared on any in-range code (`logic_bench`, 1,329 failed checks).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
 and `signoff/pending` lists every row not met, with its best figure and reason, and every part of
 the specification not built yet.
 
 CI (`.ci/run`) prints its wall time and CPU time at its end, and every bench prints the CPU
-seconds it used. The sign-off run of aec53b5 took 46.4 minutes and 346.8 CPU-minutes on 8 cores,
-inside the 70 minutes and 450 CPU-minutes aimed at before the noise estimate, with the ISF's kicks
-at 2 ps and every ngspice run holding a slot a core, the loop's runs included, so the cores are
-never oversubscribed. The run before, of 2d14c56, took 78.5 minutes and 586.7 CPU-minutes with
-the loop's runs on top of eight background slots.
-The table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier
-cuts side by side in `doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
+seconds it used. The sign-off run of 29905aa took 98.1 minutes and 689.4 CPU-minutes on 8 cores:
+inside the 100 minutes of wall time that CI allows, but over its 600 CPU-minutes (`ci_time` in
+`signoff/pending`). Every bench there used 12 to 29% more CPU time than the same bench in the run
+of a306d9e (the tdc bench aside, which stopped early there on a TDC draw), with ngspice holding a
+slot a core in both. The
+table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier cuts
+side by side in `doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
 on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
