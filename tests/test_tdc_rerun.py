@@ -48,11 +48,15 @@ def test_a_failed_operating_point_runs_again_held(bench):
 
 
 def test_a_held_node_missing_from_the_netlist_fails(bench, monkeypatch):
-    module, decks, fail, _, folder = bench
-    fail += [True, False]
-    monkeypatch.setattr(spice, "run", lambda text, *a, **k: decks.append(text) or (
-        (_ for _ in ()).throw(spice.SimulationError(FAILED)) if len(decks) == 1 else
-        "Warning : IC on non-existent node - ref, ignored\n"))
+    module, decks, _, _, folder = bench
+
+    def run(text, *_, **__):
+        decks.append(text)
+        if len(decks) == 1:
+            raise spice.SimulationError(FAILED)
+        return "Warning : IC on non-existent node - ref, ignored\n"
+
+    monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError, match="no node"):
         make(module, folder, {"ref": 0.0})
 
