@@ -550,3 +550,9 @@ Review of the blocks under their loads
      - With the logic's input on q, the TDC's latches kept 16 ones at ff_cold.
      - Precharge waits for the write pulse's end; q from an inverter.
      - tdc_word bench rows, every corner (failure note 73).
+   * - L2
+     - blocking
+     - The trim read the proportional DAC at ±32, past a light bit 5; Kp came out 1.2 to 1.4
+       times target, bandwidth 6.4 MHz.
+     - Binary DAC; the model reads bits.
+     - Three proportional gain rows (failure note 78).

@@ -10,6 +10,14 @@ codes, which gave 0.50 to 0.85 of the gain a code of codes ±1 to ±8 over the t
 while the locked loop works within about ±6 codes, so the loop's proportional gain came out
 above the trim's target.
 
+The model bench read each band's DAC as two straight banks on the step to ±32, so its plant had
+the gain that the trim measures and its bandwidth rows landed on target. Read bit by bit in
+every band, with the ring run code by code (model bench by hand at d1c0975, SPICE tree 42dd21c,
+2026-12-24), the trimmed Kp times the gain through ±8 came out 1.31 times the trim's target at
+tt and 1.20 at ff_cold, and bandwidth after trim reached 6.40 and 5.74 MHz there; the gain bench
+at tt read 5.38 MHz and 1.37. The rows ``proportional_gain_high``, ``proportional_gain_low`` and
+``gain_proportional_ratio`` now hold that product within 0.8 to 1.2 of the target.
+
 **Cause.** There were three causes, and the first was the largest.
 
 - A bit's load step is C²/(C + Coff), where Coff is the capacitance of its switch node when the
