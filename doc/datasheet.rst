@@ -404,7 +404,7 @@ Blocks) in these points.
      - Reason
    * - pdac
      - Has a vdd port
-     - Its sign inverter, sign rail and remove-bank switches need the supply.
+     - Its sign inverter, sign rail and the remove cells' NAND gates need the supply.
    * - bank
      - Has a vdd port
      - Its keepers' gates need the supply. Left floating, an off capacitor's lower plate drifted
@@ -553,7 +553,8 @@ DACs and bias
 ~~~~~~~~~~~~~
 
 From DAC sweeps at tt, and at ss_hot where named, which have no command bench in the
-repository, and from the bias bench run through ``signoff sim signoff/hakea.toml bias`` at each
+repository, the proportional DAC's rows from the model bench's reading of each bit between two
+readings at p = 0 (Loop model), and from the bias bench run through ``signoff sim signoff/hakea.toml bias`` at each
 corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic).
 
 .. list-table::
@@ -562,12 +563,15 @@ corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic).
 
    * - Quantity
      - Result
-   * - pdac LSB at 6.09 GHz, codes ±1 to ±8
-     - 23 to 25 ppm
-   * - pdac LSB at 3.05 GHz
-     - 10 to 13 ppm
-   * - pdac step from -1 to +1
-     - about 2 LSB
+   * - pdac gain through p = ±8 at word 512, band 2 and band 10 (model bench, sign-off run of
+       d080ee9)
+     - 153.0 and 30.4 kHz a code at tt, 138.9 and 26.7 at ss_hot, 181.2 and 38.4 at ff_cold
+   * - pdac steps to ±32 and ±63 over the gain through ±8, every band (same run)
+     - 0.979 to 1.002 at tt, 0.954 to 0.992 at ss_hot, 0.972 to 0.990 at ff_cold
+   * - pdac bits 2 to 5 of both banks over their binary share of bit 3, bands 2 and 10 (same run)
+     - 0.943 to 1.060 at tt, 0.917 to 1.163 at ss_hot, 0.943 to 1.020 at ff_cold
+   * - pdac bits 0 and 1, the same
+     - 0.858 to 1.151 at tt, 0.925 to 1.299 at ss_hot, 0.889 to 1.123 at ff_cold
    * - idac frequency ratio, code 1023 over code 0
      - 1.46 at tt (±18.8%), 1.41 at ss_hot
    * - idac LSB
@@ -751,8 +755,8 @@ are loaded from the next values of the registers they choose between, with no ad
 
 The cycle counts below are those of the logic's Icarus tests for the searches. For the trim they
 are those of every trim in the 468 seeded cold starts a corner through the logic's Python
-reference under the noise estimate's noise (fitted sets of tests/cases, run by hand at 8aff303 on
-2026-12-23).
+reference under the noise estimate's noise (run by hand at eb58d53 on 2026-12-24 on the fitted
+sets and noise records of the sign-off run of d080ee9, SPICE tree 0373f54).
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +788,7 @@ reference under the noise estimate's noise (fitted sets of tests/cases, run by h
        across its range, and Kp and Ki are set for G = 0.072 and Ki/Kp = 1/64. The third ramp
        runs up to 96 cycles like the others and is used only with at least 24 samples in range,
        otherwise the first two are used alone
-     - median 449, 488 and 524.5 at tt, ss_hot and ff_cold, at most 974, with a count limit on
+     - median 405.5, 480 and 467 at tt, ss_hot and ff_cold, at most 1,163, with a count limit on
        every wait
    * - TRACK
      - Loop closed with the trimmed gains. Lock is declared after 64 cycles in a row with
@@ -804,7 +808,7 @@ at each N from 12 to 24, with the band that band search chose rescaled so that i
 integral DAC's nominal steps and the worst draw's in turn. The ``cold_start`` row is the larger
 of three sigma of the lock time and the slowest start, and a start that never locks fails it.
 
-.. list-table:: Seeded cold starts (model bench by hand at 3039a6c, blocks measured at the corner, SPICE tree 15b39d5, 2026-12-23)
+.. list-table:: Seeded cold starts (model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -813,20 +817,22 @@ of three sigma of the lock time and the slowest start, and a start that never lo
      - ss_hot
      - ff_cold
    * - Reset to lock, three sigma
-     - 6.79 us
-     - 6.85 us
-     - 7.64 us
+     - 6.97 us
+     - 7.39 us
+     - 7.84 us
    * - Slowest start
-     - 7.23 us, N = 12, no residue
-     - 7.30 us, N = 14, residue -13.6%
-     - 11.65 us, N = 16, residue +1%
+     - 7.06 us, N = 14, no residue
+     - 11.24 us, N = 22, residue -1%
+     - 11.61 us, N = 13, residue -1%
    * - Starts after a failed attempt, starts that never locked
      - 0, 0
-     - 0, 0
-     - 3, 0
+     - 1, 0
+     - 2, 0
 
-At ff_cold three starts lose their first trim under noise and lock at the next attempt, and one
-of them sets the slowest start (failure note 65). Before the TDC's thresholds were bisected
+At ss_hot one start and at ff_cold two lose their first trim under noise and lock at the next
+attempt, and they set the slowest start and miss the ``cold_start`` row (failure note 65). With
+the proportional DAC before it was resized, the same bench at 3039a6c (by hand, SPICE tree
+15b39d5) had three such starts at ff_cold and none at ss_hot. Before the TDC's thresholds were bisected
 (failure note 64), the same bench on the fitted sets of 8c655b9 had two such starts at ss_hot
 and six at ff_cold, the slowest 13.89 and 15.74 us. The noiseless grid that the bench ran
 before (N = 12, 18 and 24, every residue and phase, 432 starts) locked every start on its first
@@ -866,12 +872,18 @@ times from N = 12 to 24), and the nearest lock point would give N = 15 at tt 1.7
 little flicker.
 
 The model bench (``benches/model.py``) measures at its corner the tuning curves of all 16 bands
-(integral codes 0, 256, 512, 768 and 1023), both proportional banks at code 512 of each band, the
-integral DAC's current at every code (nominal, and the mismatch draw with the lowest carry of
+(integral codes 0, 256, 512, 768 and 1023), the proportional DAC at integral code 512 of each band,
+the integral DAC's current at every code (nominal, and the mismatch draw with the lowest carry of
 the idac bench's 32), and the TDC's transfer, with the thresholds of codes -4 to +4 bisected to
 0.25 ps after the sweep (failure note 64). It writes ``model_fit.json``, which
 ``hakea/fit.py`` reads back with checks on every key, and builds each band's table by reading
-every code at its own DAC current, so the DAC's carries are in it. At each N it then runs band
+every code at its own DAC current, so the DAC's carries are in it. The proportional DAC is read
+bit by bit in bands 2 and 10, which span the bands that the loop uses from 3 to 6 GHz at the three
+corners: every bit of each bank alone, each reading between two at p = 0 so that a linear drift
+drops out. Every other band is read at p = ±32 alone, and its bits take the shape of the two read
+bands (each bit's step over bit 5's), straight between them by band number. The model's ring
+takes any code as the sum of its bits' steps, so the locked loop works at the DAC's gain through
+p = ±8, where the trim's ramps read it at steps of 32 and 63. At each N it then runs band
 search on the bands' frequencies at code 512, finds the lock word, trims with a simpler trim of
 the model's own (the integral word held, each DAC stepped up and down around the lock word, lines fitted to the
 TDC's ramps, Kp and Ki set for G = 0.072 and Ki/Kp = 1/64) and reads the closed loop's response
@@ -885,8 +897,8 @@ start's integral register, under the same seed's noise. Each modulated run has a
 noise record with REF unmodulated, and the sine is fitted to the difference of their DIV edges,
 so the noise still dithers the TDC but its own wander drops out of the reading. Beside it the
 linear loop runs at the plant's true gains where the start locked: the ring's Hz per integral LSB
-between the two codes the integral register sits on, the mean of the two proportional banks, and
-the mean width of codes -1 to +1 of the TDC that the start ran on, with the same Kp and Ki.
+between the two codes the integral register sits on, the proportional DAC's Hz a code through
+p = ±8, and the mean width of codes -1 to +1 of the TDC that the start ran on, with the same Kp and Ki.
 
 The TDC's mismatch is drawn by the model bench itself. Eight draws from seeds 1 to 8 put the TDC
 bench's mismatch on every device of the TDC and the REF buffer (seed k is that bench's draw k),
@@ -902,7 +914,7 @@ error is a relative gain error, and peaking in dB against the same means. The re
 takes the worst of four figures: three sigma beyond the furthest group mean and the worst seed,
 measured and linear. The bench prints all four.
 
-.. list-table:: Rows from 468 seeded cold starts a corner on eight TDC draws (model bench by hand, blocks measured at the corner, SPICE tree 15b39d5, 2026-12-23; tt and ff_cold at 8a5eb14, ss_hot at fd0716b)
+.. list-table:: Rows from 468 seeded cold starts a corner on eight TDC draws (model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -911,39 +923,42 @@ measured and linear. The bench prints all four.
      - ss_hot
      - ff_cold
    * - Least bandwidth, measured: 3σ and worst
-     - 3.34 and 3.45 MHz
-     - 3.53 and 3.57 MHz
-     - 3.05 and 3.27 MHz
+     - 3.42 and 3.52 MHz
+     - 3.48 and 3.53 MHz
+     - 3.34 and 3.40 MHz
    * - Least bandwidth, linear: 3σ and worst
-     - 3.25 and 3.42 MHz
-     - 3.45 and 3.52 MHz
-     - 3.10 and 3.37 MHz
+     - 3.23 and 3.46 MHz
+     - 3.27 and 3.45 MHz
+     - 3.21 and 3.26 MHz
    * - Greatest bandwidth, measured: 3σ and worst
-     - 4.47 and 4.46 MHz
-     - 4.45 and 4.42 MHz
-     - 4.82 and 5.07 MHz
+     - 4.48 and 4.41 MHz
+     - 4.52 and 4.42 MHz
+     - 4.65 and 4.72 MHz
    * - Greatest bandwidth, linear: 3σ and worst
-     - 4.64 and 4.66 MHz
-     - 4.57 and 4.52 MHz
-     - 4.87 and 5.10 MHz
+     - 4.49 and 4.41 MHz
+     - 4.51 and 4.40 MHz
+     - 4.65 and 4.55 MHz
    * - Peaking, measured: 3σ and worst
-     - 1.55 and 1.48 dB
-     - 1.41 and 1.36 dB
-     - 1.75 and 1.94 dB
+     - 1.61 and 1.56 dB
+     - 1.60 and 1.62 dB
+     - 1.60 and 1.72 dB
    * - Peaking, linear: 3σ and worst
-     - 1.55 and 1.54 dB
-     - 1.41 and 1.41 dB
-     - 1.69 and 1.89 dB
+     - 1.48 and 1.47 dB
+     - 1.41 and 1.39 dB
+     - 1.54 and 1.65 dB
    * - Bandwidth's sigma, measured and linear
-     - 4.1 and 4.8%
-     - 3.1 and 3.8%
-     - 6.6 and 6.7%
+     - 3.8 and 4.5%
+     - 3.8 and 4.6%
+     - 4.8 and 5.4%
+   * - Kp times the DAC's gain through p = ±8 over the trim's target, lowest and highest mean of an N
+     - 0.962 and 0.990
+     - 0.976 and 1.005
+     - 0.983 and 1.022
 
-Without the TDC's mismatch (model bench by hand at 3039a6c) the same rows read 3.12 to 5.00 MHz
-and 1.85 dB at ff_cold, with a bandwidth sigma of 6.2 and 5.8%. The draws add most at tt, where
-the sigma rose from 4.0 and 3.5%.
+The last line is the rows ``proportional_gain_low`` and ``proportional_gain_high`` (0.8 to 1.2),
+which hold the gain that the trim sets against the gain that the locked loop works at.
 
-.. list-table:: The model's own trim, noiseless, run by hand at each corner on 2026-12-21 (model, on the schematic's blocks)
+.. list-table:: The model's own trim, noiseless (model bench at each corner in the sign-off run of d080ee9, on the schematic's blocks)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -952,17 +967,17 @@ the sigma rose from 4.0 and 3.5%.
      - ss_hot
      - ff_cold
    * - Bandwidth after trim, N = 12 to 24, both draws
-     - 3.82 to 3.97 MHz
-     - 3.69 to 4.08 MHz
-     - 3.53 to 3.72 MHz
+     - 3.94 to 4.17 MHz
+     - 3.97 to 4.17 MHz
+     - 3.97 to 4.19 MHz
    * - Peaking after trim, both draws
-     - 0.72 dB
+     - 0.76 dB
      - 0.82 dB
-     - 0.99 dB
+     - 1.01 dB
    * - Linear loop with the same gains
-     - 3.92 to 3.94 MHz, 1.2 dB
-     - 3.92 to 3.94 MHz, 1.2 dB
-     - 3.92 to 3.94 MHz, 1.2 dB
+     - 3.91 to 3.95 MHz, 1.2 dB
+     - 3.91 to 3.95 MHz, 1.2 dB
+     - 3.91 to 3.94 MHz, 1.2 dB
    * - Unary carry, 3σ of its error
      - 0.64 LSB
      - 0.42 LSB
@@ -973,8 +988,9 @@ the sigma rose from 4.0 and 3.5%.
      - 2
 
 Both draws means the integral DAC's nominal steps and the steps of the idac bench's draw with
-the lowest carry. The model reads a bandwidth up to 10% below the linear loop's, because its TDC
-is quantised at three steps of modulation, and less peaking for the same reason. With the
+the lowest carry. The model reads a bandwidth up to 6.4% above the linear loop's
+(``bandwidth_linear_gap_pct``) and less peaking; its TDC is quantised at three steps of
+modulation, which the linear loop does not have. With the
 earlier DAC of current cells (carries 27 to 38 LSB off in the worst draw, and 4 LSB off even in
 the nominal DAC at ff_cold) the trim failed wherever the lock word sat beside a carry, at 8 of 13
 ratios at tt and all 13 at ff_cold, and an MSB change drove the TDC to its end code.
@@ -1033,10 +1049,10 @@ that its trim sets.
 
 The row takes the larger of the two loop figures at the worst N. The linear figure adds the
 quantization and the noiseless limit cycles as if both were there in full, where in the edge
-model the noise dithers the quantizer and the limit cycles partly break up, so it reads 2 to 27%
-above the edge model.
+model the noise dithers the quantizer and the limit cycles partly break up, so it reads from 0.5%
+below to 16% above the edge model.
 
-.. list-table:: Ring phase noise at 1 MHz, free running (estimate; model bench by hand at each corner from the committed fitted sets, 2026-12-22, commit 8077aef, SPICE tree 15b39d5, 2 ps kicks)
+.. list-table:: Ring phase noise at 1 MHz, free running (estimate; model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54, 2 ps kicks)
    :header-rows: 1
 
    * - Lock point
@@ -1046,11 +1062,11 @@ above the edge model.
    * - N = 12, 3.0 GHz: ring alone, dBc/Hz
      - -98.1
      - -95.9
-     - -100.4
+     - -100.3
    * - N = 12: figure of merit with the ring's own power
      - -167.0 dB (1.17 mW)
-     - -165.6 dB (0.94 mW)
-     - -168.1 dB (1.55 mW)
+     - -165.7 dB (0.95 mW)
+     - -168.0 dB (1.55 mW)
    * - N = 12: with the bias and integral DAC
      - -84.6
      - -87.6
@@ -1065,16 +1081,16 @@ above the edge model.
      - -168.4 dB
    * - N = 18: with the bias and integral DAC
      - -81.5
-     - -84.0
+     - -84.1
      - -79.5
    * - N = 24, 6.0 GHz: ring alone
-     - -92.0
-     - -89.6
-     - -94.2
+     - -92.2
+     - -89.7
+     - -94.4
    * - N = 24: figure of merit
-     - -166.8 dB
-     - -165.3 dB
-     - -167.7 dB
+     - -166.9 dB
+     - -165.4 dB
+     - -167.9 dB
    * - N = 24: with the bias and integral DAC
      - -79.1
      - -81.8
@@ -1088,7 +1104,7 @@ The bias and integral DAC dominate the free-running ring at 1 MHz, most of it fl
 core behind the bias filter, whose 0.2 to 0.3 MHz pole and the loop's 3.5 to 4.1 MHz bandwidth
 hold it off.
 
-.. list-table:: Jitter budget by source, 10 kHz to 125 MHz, at the worst N (N = 12 at tt and ff_cold, N = 18 at ss_hot; estimate, same runs)
+.. list-table:: Jitter budget by source, 10 kHz to 125 MHz, at the worst N (N = 18 at tt and ss_hot, N = 12 at ff_cold; estimate, same runs)
    :header-rows: 1
 
    * - Source
@@ -1098,55 +1114,55 @@ hold it off.
      - ff_cold
    * - Ring (its inverters, band bank, proportional DAC, restorers' loads)
      - 3.0 ps
-     - 0.73 ps
-     - 0.94 ps
+     - 0.71 ps
+     - 0.92 ps
      - 0.56 ps
    * - Bias and integral DAC
      - 0.5 ps
-     - 2.66 ps
-     - 1.87 ps
-     - 3.31 ps
+     - 2.51 ps
+     - 1.83 ps
+     - 3.25 ps
    * - TDC quantization, Delta^2/12
      - 0.5 ps
-     - 0.44 ps
-     - 0.64 ps
-     - 0.33 ps
+     - 0.46 ps
+     - 0.63 ps
+     - 0.35 ps
    * - Sigma-delta and proportional limit cycles (noiseless model)
      - 0.6 and 0.6 ps
-     - 1.06 ps
-     - 1.77 ps
-     - 1.02 ps
+     - 1.56 ps
+     - 2.15 ps
+     - 0.99 ps
    * - REF buffer, TDC first tap, restorer and prescaler on DIV
      - 0.5 ps
-     - 0.07 ps
+     - 0.08 ps
      - 0.11 ps
      - 0.06 ps
    * - Output restorer
      - 
-     - 0.08 ps
+     - 0.07 ps
      - 0.09 ps
      - 0.06 ps
    * - Total through the linear loop
      - 3.3 ps
-     - 2.99 ps
-     - 2.81 ps
-     - 3.52 ps
+     - 3.07 ps
+     - 3.04 ps
+     - 3.47 ps
    * - Edge-by-edge model with the same noise
      - 
-     - 2.38 ps
-     - 2.51 ps
-     - 3.29 ps
+     - 2.65 ps
+     - 2.98 ps
+     - 3.15 ps
    * - Row ``jitter`` (the larger), limit 5 ps, stretch 4 ps
      - 
-     - 2.99 ps
-     - 2.81 ps
-     - 3.52 ps
+     - 3.07 ps
+     - 3.04 ps
+     - 3.47 ps
 
-Against the plan, the bias and integral DAC take 1.9 to 3.3 ps where the plan gave them 0.5,
-and the ring's own devices 0.56 to 0.94 ps of the 3.0 given. The plan's split assumed the bias
+Against the plan, the bias and integral DAC take 1.8 to 3.3 ps where the plan gave them 0.5,
+and the ring's own devices 0.56 to 0.92 ps of the 3.0 given. The plan's split assumed the bias
 filter and the DAC quiet. The cascode gate's noise was cut eightfold to get here (failure note 55,
 ``doc/attempts/jitter.rst``), and the rest is the bias core's flicker near the filter's pole and
-the cascode gate's remainder. The limit cycles read 1.0 to 1.8 ps against the plan's 0.85 ps
+the cascode gate's remainder. The limit cycles read 1.0 to 2.1 ps against the plan's 0.85 ps
 summed, from the noiseless model, which counts the quantizer's error once more beside Delta^2/12.
 
 Each lock point's two figures (ps):
@@ -1159,17 +1175,17 @@ Each lock point's two figures (ps):
      - ss_hot
      - ff_cold
    * - 12
-     - 2.99 and 2.38
-     - 2.73 and 2.49
-     - 3.52 and 3.29
+     - 2.81 and 2.82
+     - 3.03 and 3.02
+     - 3.47 and 3.15
    * - 18
-     - 2.86 and 2.25
-     - 2.81 and 2.51
-     - 3.39 and 3.33
+     - 3.07 and 2.65
+     - 3.04 and 2.98
+     - 3.28 and 3.09
    * - 24
-     - 2.84 and 2.29
-     - 2.71 and 2.44
-     - 3.39 and 3.27
+     - 3.00 and 2.72
+     - 3.04 and 2.98
+     - 3.31 and 3.17
 
 .. image:: plots/phase_noise_tt.png
    :alt: Output phase noise by source at tt, N = 24
@@ -1179,14 +1195,15 @@ the delay line's first stage only), the output buffer's own stages (the output r
 the reference clock's own jitter, which the integrator supplies, and flicker in the edge sources,
 which per-edge jitter does not carry. The restorer's edge is read with a sine drive of the ring's
 swing through 50 ohm in place of the ring. The impulse sensitivity is read on a ring 5 ns after
-its start: its three phase signals agree within 0.6 to 11% of its rms, and for the kicks into
-vring within 1.1%. The shift at twice the charge read 1.93 to 2.10 times the single shift at 27 of
-the 36 doubled kicks into n1 of these runs, and 1.07 to 5.72 at the other nine, which the bench
-prints beside the sensitivity at their phase, so that a kick near a zero of the sensitivity shows
-as such. Into vring it read 1.97 to 2.05 at all 18. vring's sensitivity is flat over the cycle
-(its rms within 0.1% of its mean) and within 6% of 2 pi K_I from the fitted tuning curves.
-Against 1 ps kicks at every corner and lock point, the 2 ps runs read the ISF's rms within 0.7%,
-vring's mean within 0.8% and the jitter row within 0.02%.
+its start: in the sign-off run above its three phase signals agree within 0.6 to 16% of its rms,
+and for the kicks into vring within 1.0%. The shift at twice the charge read 1.89 to 2.15 times
+the single shift at 33 of the 36 doubled kicks into n1, and 2.69 to 3.57 at the other three,
+which the bench prints beside the sensitivity at their phase, so that a kick near a zero of the
+sensitivity shows as such. Into vring it read 1.96 to 2.05 at all 18. vring's sensitivity is
+flat over the cycle (its rms within 0.1% of its mean) and within 6% of 2 pi K_I from the fitted
+tuning curves. Against 1 ps kicks at every corner and lock point, 2 ps kicks read the ISF's rms
+within 0.7%, vring's mean within 0.8% and the jitter row within 0.02% (model bench by hand at
+8077aef, 2026-12-22, SPICE tree 15b39d5, before the proportional DAC was resized).
 
 Supply noise
 ~~~~~~~~~~~~

@@ -362,9 +362,10 @@ fix comes with a later part say which part they wait for.
        the transistor run before that setting and 0.19 µV at ff_cold with it (row
        ``pbias_drift``), but the figure rose to 35.0% at ss_hot and 27.9% at tt, and to 20.001%
        at ff_cold with the setting, because the model's add bank is read at the
-       proportional DAC's largest bit alone (failure note 70). Open
-       (``doc/attempts/model-agreement.rst``).
-     - Loop bench ``model_agreement`` with its sensitivity, listed in ``signoff/pending``.
+       proportional DAC's largest bit alone (failure note 70). Met at every corner since the
+       DAC was made binary (failure note 78, ``doc/attempts/model-agreement.rst``).
+     - Loop bench ``model_agreement`` with its sensitivity; the row is met, the sensitivity
+       still is not.
    * - M4
      - major
      - The trim, bandwidth, peaking and cold-start rows came from a noiseless model, and the

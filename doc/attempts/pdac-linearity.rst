@@ -372,3 +372,7 @@ The first attempt is the best and is the DAC we kept. It meets every figure at t
 and the large-step ratios and carries at ff_cold. The weights of bits 0 and 1 at ff_cold stay
 open, since the ring's wander there is a tenth of an LSB and hides them. The wander also showed,
 at 300 MHz and about 20 ppm, in attempt 0, so it does not come from the DAC's new parts alone.
+
+Attempt 1 then ran in the sign-off run of d080ee9 (2026-12-24, fresh clone, SPICE tree 0373f54),
+where every osc, gain and loop row held at every corner; its figures there are in failure note
+78.

@@ -28,6 +28,9 @@ The same sweep sets Kp from the mean of the ±32-code steps, so near lock the lo
 gain is likely above its target by a similar factor. The trim's ramps also read the DAC at 32 and
 63 codes (failure note 66). We have not looked into this further.
 
-**Fix.** None yet, so the note is open. The model needs the proportional DAC read at the codes
-the loop uses, bit by bit or code by code, from the oscillator sweep. Today the model takes a
-single gain for each bank.
+**Fix.** The proportional DAC was made binary (failure note 78), so its step to ±32 now gives the
+gain a code of the small codes. In the sign-off run of d080ee9 (2026-12-24, SPICE tree 0373f54)
+the loop bench's sweep read 154.5 kHz a code at tt, 198.4 at ss_hot and 109.8 at ff_cold, and the
+figure was 9.70% at tt, 0.056% at ss_hot and 16.62% at ff_cold, inside the 20% row. The loop
+bench's model still takes one gain for each bank from that step. The model bench reads the DAC
+bit by bit in two bands, so the trim and the locked loop in the model see the gain through ±8.

@@ -276,7 +276,8 @@ These are the design failures met during bring-up, one note each.
      - loop bench
      - The model's add bank came from the proportional DAC's largest bit alone, 1.3 to 1.5
        times weaker a code than the small codes that the loop uses near lock, so the model
-       settled four to five cycles after the transistor run. Open.
+       settled four to five cycles after the transistor run. The binary DAC of failure note 78
+       gives the same gain on that step, and the row is met.
    * - 71
      - loop logic
      - The integral DAC's slow noise moves the ring between the two ramps of a trim pair, which
