@@ -192,23 +192,29 @@ def rest_spread_ppm(readings):
     return float(np.std(hz - line, ddof=2) / np.mean(hz) * 1e6)
 
 
-def measure_codes(folder):
-    bench = model_bench()
-    spent = {}
+class Spent(dict):
+    """ngspice CPU seconds of each run made through run(), by name."""
 
-    def timed(name, work, *arguments):
+    def run(self, name, work, *arguments):
         began = spice.cpu_seconds()[1]
         try:
             return work(*arguments)
         finally:
-            spent[name] = spice.cpu_seconds()[1] - began
+            self[name] = spice.cpu_seconds()[1] - began
 
+    def line(self):
+        return "gain: ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in self.items())
+
+
+def measure_codes(folder):
+    bench = model_bench()
+    spent = Spent()
     try:
-        mids = timed("band reading", read_bands, folder, bench.MAX_STEP)
+        mids = spent.run("band reading", read_bands, folder, bench.MAX_STEP)
         band = pick_band(mids)
-        readings, drifts = timed("codes", codes_run, band, folder, bench)
+        readings, drifts = spent.run("codes", codes_run, band, folder, bench)
     finally:
-        log("gain: ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in spent.items()))
+        log(spent.line())
     read = [abs(drift) for drift in drifts if drift is not None]
     log(f"gain: band {band}, mid code read at {mids[band] / 1e9:.4f} GHz in the band reading; "
         f"largest drift within a read window {max(read, default=float('nan')):.1f} ppm")
@@ -254,23 +260,15 @@ def measure(folder):
     """Mid-code readings, the chosen band's table and the TDC's thresholds, one ngspice run at a
     time so that each run's CPU time can be logged."""
     bench = model_bench()
-    spent = {}
-
-    def timed(name, work, *arguments):
-        began = spice.cpu_seconds()[1]
-        try:
-            return work(*arguments)
-        finally:
-            spent[name] = spice.cpu_seconds()[1] - began
-
+    spent = Spent()
     try:
-        mids = timed("band reading", read_bands, folder, bench.MAX_STEP)
+        mids = spent.run("band reading", read_bands, folder, bench.MAX_STEP)
         band = pick_band(mids)
-        readings, drifts = timed("tuning", bench.tuning_run, [band], folder, "tuning", [band])
+        readings, drifts = spent.run("tuning", bench.tuning_run, [band], folder, "tuning", [band])
         entry = band_table(readings, band, bench)
-        delta, thresholds, extrapolated, resolution, _ = timed("tdc transfer", bench.tdc_transfer, folder)
+        delta, thresholds, extrapolated, resolution, _ = spent.run("tdc transfer", bench.tdc_transfer, folder)
     finally:
-        log("gain: ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in spent.items()))
+        log(spent.line())
 
     read = [abs(drift) for drift in drifts if drift is not None]
     log(f"gain: band {band}, mid code read at {mids[band] / 1e9:.4f} GHz in the band reading and "

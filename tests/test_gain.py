@@ -212,3 +212,28 @@ def test_rest_spread_ignores_a_straight_drift(gain):
     assert gain.rest_spread_ppm(rows) > 0.01
     with pytest.raises(ValueError, match="three"):
         gain.rest_spread_ppm(rows[:3])
+
+
+# ngspice CPU time by run
+
+def test_spent_records_each_run_and_returns_its_value(gain, monkeypatch):
+    clock = iter([(0.0, 10.0), (0.0, 12.5), (0.0, 12.5), (0.0, 20.0)])
+    monkeypatch.setattr(gain.spice, "cpu_seconds", lambda: next(clock))
+    spent = gain.Spent()
+    assert spent.run("band reading", lambda value: value * 2, 21) == 42
+    assert spent.run("tuning", lambda: "done") == "done"
+    assert spent == {"band reading": 2.5, "tuning": 7.5}
+    assert spent.line() == "gain: ngspice CPU band reading 2.5 s, tuning 7.5 s"
+
+
+def test_spent_records_a_run_that_raises(gain, monkeypatch):
+    clock = iter([(0.0, 1.0), (0.0, 4.0)])
+    monkeypatch.setattr(gain.spice, "cpu_seconds", lambda: next(clock))
+    spent = gain.Spent()
+
+    def failing():
+        raise gain.spice.SimulationError("no convergence")
+
+    with pytest.raises(gain.spice.SimulationError):
+        spent.run("codes", failing)
+    assert spent == {"codes": 3.0}
