@@ -935,3 +935,18 @@ logic 1.8 (1.6), 655.5 in all. The same benches took 12 to 29% more CPU time for
 so each core did less work a second than in that run. The wall time is inside CI's 100 minutes and
 the CPU time over its 600 CPU-minutes (``ci_time`` in ``signoff/pending``).
 
+The binary proportional DAC (failure note 78, SPICE tree 0373f54) with the model bench reading it
+bit by bit in two bands ran twice in fresh clones with an empty HOME on 2026-12-24. The run of
+d080ee9 printed ``CI time: 94.8 minutes of wall time, 692.6 CPU-minutes`` and exited 2 (SIGNOFF
+FAIL) only because ``model_agreement``, which it met, was still listed in ``signoff/pending``.
+The run of eb58d53, with that row gone, printed ``CI time: 93.2 minutes of wall time, 688.7
+CPU-minutes`` and exited 0 with SIGNOFF OPEN (faults 3 of 3 caught); nothing else ran on the
+machine beside it, and its 289 row values are those of the run of d080ee9, every one. Its
+benches' CPU time by kind in the spec stage, in CPU-minutes, against the run of 29905aa: loop
+181.3 (166.0), model 140.0 (150.4), osc 135.6 (126.7), tdc 79.0 (97.4), tdc_word 70.4 (66.6),
+gain 24.6 (23.4), divider 10.5 (11.6), bias 6.4 (6.2), idac 3.0 (3.1), tdc_ends 2.2 (2.3) and
+logic 1.7 (1.8), 654.6 in all, and gain 22.4, tdc_ends 1.7 and logic 1.4 in the faults (530 s).
+The model bench reads the proportional DAC bit by bit in two bands only, since every band bit by
+bit doubled its tuning runs. The wall time is inside CI's 100 minutes and the CPU time over its
+600 CPU-minutes (``ci_time`` in ``signoff/pending``).
+

@@ -30,45 +30,46 @@ the design is pre-layout.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run of commit 29905aa (`.ci/run` in a
-fresh clone of main with an empty HOME, on this machine's 8 cores, 2026-12-24, SPICE tree
-42dd21c), which took 98.1 minutes and 689.4 CPU-minutes, exited 0 and ended with `SIGNOFF OPEN`:
-every miss is on `signoff/pending` (cold start, model agreement, TDC step and the three logic
-rows, which the sign-off does not run yet), and all three planted faults were caught. The
-bandwidth, peaking and cold-start rows come from the loop model, fitted at each corner to the
-model bench's own block simulations, with the TDC's thresholds of codes -4 to +4 bisected to
-0.25 ps and the TDC's mismatch drawn from eight seeds. They are taken from 468 seeded cold starts
-a corner, each on one of the draws, through the logic's Python reference under the noise
+Every figure below is from the schematic, in the sign-off run of commit eb58d53 (`.ci/run` in a
+fresh clone with an empty HOME, on this machine's 8 cores, 2026-12-24, SPICE tree 0373f54), which
+took 93.2 minutes and 688.7 CPU-minutes, exited 0 and ended with `SIGNOFF OPEN`: every miss is on
+`signoff/pending` (cold start, TDC step and the three logic rows, which the sign-off does not run
+yet), and all three planted faults were caught. The bandwidth, peaking and cold-start rows come
+from the loop model, fitted at each corner to the model bench's own block simulations, with the
+TDC's thresholds of codes -4 to +4 bisected to 0.25 ps and the TDC's mismatch drawn from eight
+seeds, and with the proportional DAC read bit by bit in two bands and at p = ±32 in the others, so
+that the locked loop works at the DAC's gain through p = ±8. They are taken from 468 seeded cold
+starts a corner, each on one of the draws, through the logic's Python reference under the noise
 estimate's noise, with the Kp and Ki that the chip's own trim sets, each row the worst of three
 sigma and the worst seed, measured and in the linear loop at the plant's true gains
-(`doc/datasheet.rst`, Loop model). The model reads the proportional DAC's gain on the step to
-p = ±32, which is not the gain a code near p = 0 that the locked loop uses (`proportional_small_codes`
-in `signoff/pending`), so the bandwidth rows stand on that reading. The jitter row is an estimate
-from the model bench's noise estimate (device noise from `.noise` at frozen bias points and the
-ring's impulse sensitivity from charge kicks), the larger of the linear loop's and the
-edge-by-edge model's figures; the noise estimate and its jitter budget by source are in
-`doc/datasheet.rst` (noise estimate). The worst value over every corner and condition is shown.
+(`doc/datasheet.rst`, Loop model). The jitter row is an estimate from the model bench's noise
+estimate (device noise from `.noise` at frozen bias points and the ring's impulse sensitivity
+from charge kicks), the larger of the linear loop's and the edge-by-edge model's figures; the
+noise estimate and its jitter budget by source are in `doc/datasheet.rst` (noise estimate). The
+worst value over every corner and condition is shown.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lowest frequency of the band bank | at most 3 GHz | 2.579 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
-| Highest frequency of the band bank | at least 6 GHz | 6.651 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
+| Lowest frequency of the band bank | at most 3 GHz | 2.578 GHz | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
+| Highest frequency of the band bank | at least 6 GHz | 6.636 GHz | ss_hot, -40 °C, 0.665 V, R ×1.2 | met |
 | Least overlap of adjacent bands | at least 25% | 42.7% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
 | Static phase error, 3σ of mismatch, untrimmed | at most 10 ps | 5.39 ps | ss_hot, 32 draws (tt 3.31, ff_cold 2.48) | met |
-| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.19 and 4.55 MHz | ff_cold (tt 3.21 to 4.50, ss_hot 3.23 to 4.45) | met |
-| Peaking after trim, same starts (model) | at most 2 dB | 1.63 dB | tt (ss_hot 1.61, ff_cold 1.63) | met |
-| Cold start, reset to lock, same starts (model) | at most 10 µs | 12.66 µs | ff_cold, a start after a failed trim (tt 7.42, ss_hot 7.75) | missed, pending |
-| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.94 MHz | ss_hot (tt 4.03, ff_cold 3.97) | met |
-| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.72 dB | ss_hot | met |
-| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.43 ps | ff_cold, N = 12 (tt 3.08, ss_hot 3.04) | met, and the stretch |
+| Bandwidth after trim, N = 12 to 24, 468 seeded starts under noise (model) | 3 to 5 MHz | 3.21 and 4.72 MHz | ff_cold (tt 3.23 to 4.49, ss_hot 3.27 to 4.52) | met |
+| Peaking after trim, same starts (model) | at most 2 dB | 1.72 dB | ff_cold (tt 1.61, ss_hot 1.62) | met |
+| Trimmed Kp times the proportional DAC's gain through p = ±8, over the target, mean of each N, same starts (model, own) | 0.8 to 1.2 | 0.962 and 1.022 | tt and ff_cold (ss_hot 0.976 to 1.005) | met |
+| Cold start, reset to lock, same starts (model) | at most 10 µs | 11.61 µs | ff_cold, a start after a failed trim (tt 7.06; ss_hot 11.24, also after a failed trim) | missed, pending |
+| Bandwidth at N = 24, one band's fit through the model (own) | at least 3 MHz | 3.95 MHz | tt (ss_hot 4.09, ff_cold 4.14) | met |
+| Peaking at N = 24, one band's fit through the model (own) | at most 2 dB | 0.73 dB | tt | met |
+| Trimmed Kp times the DAC's gain through p = ±8 on that band's fit, over the target (own) | at most 1.2 | 1.014 | tt (ss_hot 1.007, ff_cold 1.008) | met |
+| Jitter, 10 kHz to 125 MHz (model estimate with device noise) | at most 5 ps (stretch 4 ps) | 3.47 ps | ff_cold, N = 12 (tt 3.07, ss_hot 3.04) | met, and the stretch |
 | Settling after the 30 ps step, typical corner | at most 32 cycles | 8 cycles | tt | met |
-| Settling after the 30 ps step | at most 32 cycles | 11 cycles | ff_cold (ss_hot 4) | met |
-| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -77.6 dBc | ss_hot (tt -81.9, ff_cold -79.2) | met |
+| Settling after the 30 ps step | at most 32 cycles | 12 cycles | ff_cold (ss_hot 6) | met |
+| Reference spur at 6 GHz, last 24 cycles | at most -35 dBc | -70.8 dBc | ss_hot (tt -76.3, ff_cold -79.8) | met |
 | Power at 6 GHz, typical corner | at most 32 mW | 1.71 mW | tt | met |
-| Model against the transistor run | at most 20% | 44.6% | ss_hot (tt 24.2%, ff_cold 27.0%) | missed, pending |
-| pbias's drift over the transistor run (own) | at most 5 µV | 0.692 µV | ff_cold (tt 0.433, ss_hot 0.035) | met |
+| Model against the transistor run | at most 20% | 16.6% | ff_cold (tt 9.7%, ss_hot 0.06%) | met |
+| pbias's drift over the transistor run (own) | at most 5 µV | 0.527 µV | ff_cold (tt 0.264, ss_hot 0.216) | met |
 | Sweep against the loop's prerun, frequency (own) | at most 0.1% | 0.016% | ss_hot | met |
-| Sweep against the loop's prerun, code slope (own) | at most 5% | 0.41% | ss_hot (tt 0.10%, ff_cold 0.04%) | met |
+| Sweep against the loop's prerun, code slope (own) | at most 5% | 0.44% | ss_hot (tt 0.19%, ff_cold 0.29%) | met |
 | Transistor run's count and correction sign (own) | 0 | 0 and 0 | every corner | met |
 | Logic bench against the model, 55 cases | 0 failed checks | 0 | the three corners' fits | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -79,9 +80,9 @@ edge-by-edge model's figures; the noise estimate and its jitter budget by source
 | Buffer edge into 20 fF (own) | at most 15 ps | 12.9 ps | ss_hot | met |
 | Restorer load on a ring node (own) | at most 3 fF | 0.31 fF | ff_cold | met |
 | Prescaler at the ring's top frequency (own) | 0 miscounts | 0 | every condition | met |
-| Buffer duty driven by the ring (own) | at most 3% | 2.52% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
-| Ring one cycle after code and band steps (own) | at most 2% of the step | 0.36% | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
-| Resolution of that reading (own) | at most 1% | 0.079% | tt, -40 °C, 0.735 V, R ×0.8 | met |
+| Buffer duty driven by the ring (own) | at most 3% | 2.57% | ss_hot, -40 °C, 0.735 V, R ×1.2 | met |
+| Ring one cycle after code and band steps (own) | at most 2% of the step | 0.37% | ff_cold, 125 °C, 0.735 V, R ×0.8 | met |
+| Resolution of that reading (own) | at most 1% | 0.19% | ss_hot, -40 °C, 0.665 V, R ×0.8 | met |
 | TDC end codes, DIV 1 ns early and late (own) | lead 1 and 0 | 1 and 0 | every corner | met |
 | TDC step (own) | 5 to 9 ps | 5.45 to 9.72 ps | ss_hot misses 9 ps (tt 7.14) | missed, pending |
 | TDC word cycle by cycle at 250 MHz under the logic's load (own) | 0 wrong words | 0 of 93 | every corner | met |
@@ -99,16 +100,18 @@ co-simulated, 40 reference cycles with the 30 ps step on the first aligned edge
 model's run beside the transistor run). The attempts that got there are in
 `doc/attempts/lock-corners.rst`. The loop bench also runs the model with its own preset, gains and
 TDC beside the transistor run. The model's noiseless run puts the step's own share of the spur at
--83.8, -66.6 and -76.9 dBc at tt, ss_hot and ff_cold. Its trajectory agrees within 24.2% at tt,
-44.6% at ss_hot and 27.0% at ff_cold, outside the 20% row at every corner (failure notes 58 and
-70), and moving its resting phase by half a TDC step or its thresholds by 2 ps moves the figure by
-20.9% at tt and 16.4% at ff_cold, while at ss_hot one of the four moved runs differs by 6780
-points (`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench prints ranges from
+-74.4, -69.1 and -84.3 dBc at tt, ss_hot and ff_cold. Its trajectory agrees within 9.7% at tt,
+0.06% at ss_hot and 16.6% at ff_cold, inside the 20% row at every corner: the resized proportional
+DAC moves the ring as much a code on the sweep's step to p = ±32, where the bench reads it, as at
+the small codes that the loop uses (failure notes 70 and 78). Moving its resting
+phase by half a TDC step or its thresholds by 2 ps moves the figure by 12.9% at tt and 21.3% at
+ss_hot, while at ff_cold one of the four moved runs differs by 4682 points
+(`doc/attempts/model-agreement.rst`). The supply pushing that the osc bench prints ranges from
 0.28 to 1.27% per 10 mV over the 24 conditions, and the loop's jitter for 1 mV rms of white noise
 on the on-chip supply up to 125 MHz (`supply_jitter_ps_per_mv`) from 3.1 to 14.1 ps, so that
 noise must stay well under 0.3 mV rms. All three planted faults were caught in the same run: the
 TDC's lead/lag inputs swapped (`tdc_early_end` on the short `tdc_ends` bench), the proportional
-DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.28 to 1.89 MHz at the three corners)
+DAC's sign rail (`gain_bandwidth_low` on the gain bench, 1.66 to 1.86 MHz at the three corners)
 and lock declared on any in-range code (`logic_bench`, 1,329 failed checks).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the verdict is `SIGNOFF OPEN`,
@@ -116,12 +119,9 @@ and `signoff/pending` lists every row not met, with its best figure and reason, 
 the specification not built yet.
 
 CI (`.ci/run`) prints its wall time and CPU time at its end, and every bench prints the CPU
-seconds it used. The sign-off run of 29905aa took 98.1 minutes and 689.4 CPU-minutes on 8 cores:
+seconds it used. The sign-off run of eb58d53 took 93.2 minutes and 688.7 CPU-minutes on 8 cores:
 inside the 100 minutes of wall time that CI allows, but over its 600 CPU-minutes (`ci_time` in
-`signoff/pending`). Every bench there used 12 to 29% more CPU time than the same bench in the run
-of a306d9e (the tdc bench aside, which stopped early there on a TDC draw), with ngspice holding a
-slot a core in both. The
-table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier cuts
+`signoff/pending`). The table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier cuts
 side by side in `doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
 
 The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
