@@ -224,18 +224,15 @@ def measure_codes(folder):
 
 # Loop
 
-def trimmed(entry, thresholds, ratio=RATIO):
+def band_ring(entry):
+    """The model's ring in the chosen band, its proportional DAC code by code where its bits were read."""
     bits = entry.get("bits")
     table = None if bits is None else model.proportional_table(bits["add_hz"], bits["remove_hz"])
-    ring = model.Oscillator(ring_table(entry), entry["add_hz_per_code"], entry["remove_hz_per_code"], table)
-    return response.trimmed_loop(ring, model.Converter(thresholds), ratio, entry["band"])
+    return model.Oscillator(ring_table(entry), entry["add_hz_per_code"], entry["remove_hz_per_code"], table)
 
 
-def found_ring_small(entry):
-    """Hz per code through p = +-8 of the band's proportional DAC as read."""
-    bits = entry["bits"]
-    table = model.proportional_table(bits["add_hz"], bits["remove_hz"])
-    return float(table[model.P_MAGNITUDE + 8] - table[model.P_MAGNITUDE - 8]) / 16
+def trimmed(entry, thresholds, ratio=RATIO):
+    return response.trimmed_loop(band_ring(entry), model.Converter(thresholds), ratio, entry["band"])
 
 
 def figures(found):
@@ -316,7 +313,7 @@ def main():
         print(f"proportional_add_khz = {entry['add_hz_per_code'] / 1e3:.4f}")
         print(f"proportional_remove_khz = {entry['remove_hz_per_code'] / 1e3:.4f}")
         found = trimmed(entry, measured["tdc"]["thresholds_s"])
-        print(f"proportional_small_khz = {-found_ring_small(entry) / 1e3:.4f}")
+        print(f"proportional_small_khz = {-band_ring(entry).small_signal_hz() / 1e3:.4f}")
         print(describe(found))
         print(f"gain_ratio = {found.gain_ratio:.4f}")
         values = figures(found)

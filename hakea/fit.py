@@ -14,7 +14,6 @@ CODES = 1024
 THRESHOLDS = 16
 MADE_BY = "benches/model.py"
 MID_CODE = 512
-PROPORTIONAL_BITS = 6
 
 
 class FitError(ValueError):
@@ -159,7 +158,7 @@ def load(path):
         if "bits" in entry:
             found = reader.get(entry, "bits", where)
             bits.append(tuple(reader.numbers(reader.get(found, bank, f"{where}.bits"), f"{where}.bits.{bank}",
-                                             length=PROPORTIONAL_BITS) for bank in ("add_hz", "remove_hz")))
+                                             length=model.P_BITS) for bank in ("add_hz", "remove_hz")))
     if bits and len(bits) != len(proportional):
         reader.fail("proportional", f"{len(bits)} of {len(proportional)} bands hold their bits")
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-BITS = 6
+from hakea.model import P_BITS as BITS
 # every coded reading sits between two readings at p = 0, which take out the ring's drift
 MAGNITUDES = (32, 1, 2, 4, 8, 16)
 SEQUENCE = (0,) + tuple(code for magnitude in MAGNITUDES for code in (magnitude, -magnitude, 0))

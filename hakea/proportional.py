@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-BITS = 6
+from hakea.model import P_BITS as BITS
 SMALL = (1, 2, 4, 8)
 LARGE = (32, 63)
 CARRY = (31, 32)

@@ -119,7 +119,7 @@ def test_band_table_known_answer(gain, bench):
     assert entry["add_hz_per_code"] == pytest.approx(SLOPE, rel=1e-9)
     assert entry["remove_hz_per_code"] == pytest.approx(SLOPE, rel=1e-9)
     assert entry["bits"]["add_hz"] == pytest.approx([SLOPE * (1 << k) for k in range(6)], rel=1e-9)
-    assert gain.found_ring_small(entry) == pytest.approx(SLOPE, rel=1e-9)
+    assert gain.band_ring(entry).small_signal_hz() == pytest.approx(SLOPE, rel=1e-9)
 
 
 def test_band_table_keeps_a_swapped_sign_and_a_doubled_step(gain, bench):
