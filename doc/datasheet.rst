@@ -563,8 +563,8 @@ corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic).
 
    * - Quantity
      - Result
-   * - pdac gain through p = ±8 at word 512, band 2 and band 10 (model bench, sign-off run of
-       d080ee9)
+   * - pdac gain through p = ±8 at word 512, band 2 and band 10 (schematic, read by the model
+       bench in the sign-off run of d080ee9)
      - 153.0 and 30.4 kHz a code at tt, 138.9 and 26.7 at ss_hot, 181.2 and 38.4 at ff_cold
    * - pdac steps to ±32 and ±63 over the gain through ±8, every band (same run)
      - 0.979 to 1.002 at tt, 0.954 to 0.992 at ss_hot, 0.972 to 0.990 at ff_cold
@@ -808,7 +808,7 @@ at each N from 12 to 24, with the band that band search chose rescaled so that i
 integral DAC's nominal steps and the worst draw's in turn. The ``cold_start`` row is the larger
 of three sigma of the lock time and the slowest start, and a start that never locks fails it.
 
-.. list-table:: Seeded cold starts (model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54)
+.. list-table:: Seeded cold starts (model, on the schematic's blocks: model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -914,7 +914,7 @@ error is a relative gain error, and peaking in dB against the same means. The re
 takes the worst of four figures: three sigma beyond the furthest group mean and the worst seed,
 measured and linear. The bench prints all four.
 
-.. list-table:: Rows from 468 seeded cold starts a corner on eight TDC draws (model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54)
+.. list-table:: Rows from 468 seeded cold starts a corner on eight TDC draws (model, on the schematic's blocks: model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -1052,7 +1052,7 @@ quantization and the noiseless limit cycles as if both were there in full, where
 model the noise dithers the quantizer and the limit cycles partly break up, so it reads from 0.5%
 below to 16% above the edge model.
 
-.. list-table:: Ring phase noise at 1 MHz, free running (estimate; model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54, 2 ps kicks)
+.. list-table:: Ring phase noise at 1 MHz, free running (estimate on the schematic; model bench at each corner in the sign-off run of d080ee9, fresh clone, 2026-12-24, SPICE tree 0373f54, 2 ps kicks)
    :header-rows: 1
 
    * - Lock point

@@ -244,7 +244,7 @@ loop bench's sweep, with the model taking those steps.
 
 The row was met by the circuit rather than by the bench. With the proportional DAC made binary
 (failure note 78, SPICE tree 0373f54), its step to ±32 gives the gain a code of the small codes,
-and the loop bench's sweep read 154.5 kHz a code at tt, 198.4 at ss_hot and 109.8 at ff_cold. In
+and the loop bench's sweep (schematic) read 154.5 kHz a code at tt, 198.4 at ss_hot and 109.8 at ff_cold. In
 the sign-off run of d080ee9 (2026-12-24, fresh clone) the figure was 9.70% at tt, 0.056% at
 ss_hot and 16.62% at ff_cold, inside the 20% row at every corner, and the transistor runs settled
 in 8, 6 and 12 cycles. The sensitivity check still fails at every corner: 12.9% at tt, 21.3% at

@@ -30,7 +30,7 @@ gain is likely above its target by a similar factor. The trim's ramps also read 
 
 **Fix.** The proportional DAC was made binary (failure note 78), so its step to ±32 now gives the
 gain a code of the small codes. In the sign-off run of d080ee9 (2026-12-24, SPICE tree 0373f54)
-the loop bench's sweep read 154.5 kHz a code at tt, 198.4 at ss_hot and 109.8 at ff_cold, and the
+the loop bench's sweep (schematic) read 154.5 kHz a code at tt, 198.4 at ss_hot and 109.8 at ff_cold, and the
 figure was 9.70% at tt, 0.056% at ss_hot and 16.62% at ff_cold, inside the 20% row. The loop
 bench's model still takes one gain for each bank from that step. The model bench reads the DAC
 bit by bit in two bands, so the trim and the locked loop in the model see the gain through ±8.

@@ -53,7 +53,7 @@ keepers on the switch nodes, are in the attempts record for the DAC's linearity.
 
 In the sign-off run of d080ee9 (2026-12-24, fresh clone, SPICE tree 0373f54) the trimmed Kp
 times the gain through ±8 read 0.96 to 1.02 of the target in the model's seeded starts and 1.007
-to 1.014 on the gain bench, bandwidth after trim 3.21 to 4.72 MHz and peaking 1.72 dB at worst.
+to 1.014 on the gain bench (both the model on the schematic's readings), bandwidth after trim 3.21 to 4.72 MHz and peaking 1.72 dB at worst.
 The model bench's own reading of bands 2 and 10 there put bits 2 to 5 at 0.92 to 1.16 of binary
 and bits 0 and 1 at 0.86 to 1.30. The highest are in band 10 at ss_hot, whose bit 0 moves the
 ring by about 27 kHz.
