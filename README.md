@@ -124,8 +124,9 @@ inside the 100 minutes of wall time that CI allows, but over its 600 CPU-minutes
 `signoff/pending`). The table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier cuts
 side by side in `doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
 
-The model runs the loop edge by edge in numba. `make model-speed` timed 40 reference cycles at tt
-on 2026-12-21: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
+The model runs the loop edge by edge in numba. `make model-speed`, run by hand on 2026-12-21 and
+written down with 9ac92a1 (SPICE tree 3a73f75; the commit it ran on was not recorded), timed 40
+reference cycles at tt: 87 µs in the model against 1,464 s for the behavioural ngspice settling run, a
 ratio of 1.7 × 10^7 (465 with numba's compile on the first call).
 
 ## Getting started
