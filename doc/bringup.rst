@@ -107,7 +107,7 @@ at the whole loop's maximum step (1 ps until 2026-12-21, 2 ps since).
 The sweep's code slopes and the TDC's Delta give g_I and g_P, and so Kp = 0.072/g_P and
 Ki = (0.072/64)/g_I. The prerun reads the ring from DIV's period at the code and 16 codes higher
 and sets the preset's fraction. In the run by hand at tt (``signoff sim signoff/hakea.toml loop
---corner tt -D loop_cycles=2``, 2026-12-20, schematic):
+--corner tt -D loop_cycles=2``, 2026-12-20 (commit and SPICE tree not recorded; written down with 1c6adfa), schematic):
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ Open-loop gain ramps (``make ramps``)
 ``make ramps`` runs the loop bench with ``-D loop_run=ramps``. After the same preset and gains as
 above it holds the whole loop open at the whole code nearest the preset (649 at tt), steps the
 integral DAC by +2 and -2 codes and the proportional DAC by +30 codes just after the aligned edge,
-and fits a line to 26 TDC codes of each ramp. At tt (2026-12-20, three ramps side by side, 2 ps
+and fits a line to 26 TDC codes of each ramp. At tt (2026-12-20 (commit and SPICE tree not recorded; written down with 5d00665), three ramps side by side, 2 ps
 steps, 1,140 to 1,175 s each):
 
 .. list-table::
@@ -187,7 +187,7 @@ and puts the 30 ps step on the first aligned REF edge. The co-simulation wrapper
 preset's codes from time 0. Before it did, the integral DAC sat at code 0 until REF's first edge
 and DIV came 240 ps late, so the first full run at tt read the late end code in all 40 cycles.
 
-The sign-off run of 2026-12-20 (``.ci/run`` in a fresh clone, every bench at every corner) gave:
+The sign-off run of 2026-12-20 (commit and SPICE tree not recorded; written down with d37cf3f) (``.ci/run`` in a fresh clone, every bench at every corner) gave:
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ had brought it back only to +6 by the end of the run.
 Both faults were mended (failure notes 46 and 47): the band capacitors' lower plates have
 keepers to ground, every run of the loop starts with the ring's nodes held at their running
 mean, and the code slopes are read between two unary carries. The loop bench run by hand at each
-corner on 2026-12-20 (``signoff sim signoff/hakea.toml loop --corner C``, 40 cycles, schematic)
+corner on 2026-12-20 (commit and SPICE tree not recorded; written down with a076050) (``signoff sim signoff/hakea.toml loop --corner C``, 40 cycles, schematic)
 then gave:
 
 .. list-table::
@@ -303,7 +303,7 @@ Step 7: the loop model
 ----------------------
 
 The model bench (``signoff sim signoff/hakea.toml model --corner C``) first ran by hand at tt and
-ff_cold on 2026-12-21 with the integral DAC of current cells. It measured its blocks in 5.9 and
+ff_cold on 2026-12-21 (commit and SPICE tree not recorded; written down with 9ac92a1) with the integral DAC of current cells. It measured its blocks in 5.9 and
 9.4 minutes with four ngspice jobs at a time (the tuning runs take most of it), and the model
 itself then took 4 to 5 s. With the DAC's nominal steps the trimmed loop gave 3.82 to 3.98 MHz at
 tt and 3.52 to 3.70 MHz at ff_cold. But the trim failed wherever the lock word sat beside a carry
@@ -347,7 +347,7 @@ sequencer, under ``dpll_logic``. ``hakea/plant.py`` steps the fitted analog side
 a time, and ``hakea/coldstart.py`` closes the Python logic around it from reset to lock.
 
 The first cold starts through the whole sequence (model, ``hakea/coldstart.py`` on the tt fitted
-set of tests/cases, runs by hand of 2026-12-21) took 2,850 to 3,230 cycles (11.4 to 12.9 us),
+set of tests/cases, runs by hand of 2026-12-21 (commit and SPICE tree not recorded; written down with a3a16e9)) took 2,850 to 3,230 cycles (11.4 to 12.9 us),
 2,070 to 2,220 of them in the trim. It doubled each DAC's step from 1 with full up and
 down ramps at every step, and the proportional DAC needs a step of about 32, so most of the time
 went on ramps too flat to use. The held whole word also left up to half a code of drift, which
@@ -355,7 +355,7 @@ failed the integral ramps as too steep at high g_I. The trim now holds the lock 
 fraction through a dither of its own, starts the proportional step at 16 times the integral one,
 abandons a step as soon as its ramp is plainly too flat or too steep, and moves the held word by
 the measured drift before the proportional ramps (failure note 52). Over 432 starts a corner on
-the fitted sets of tests/cases (model, runs by hand of 2026-12-21) the slowest start then took 1,780 cycles at tt, 2,105 at
+the fitted sets of tests/cases (model, runs by hand of 2026-12-21 (commit and SPICE tree not recorded; written down with a3a16e9)) the slowest start then took 1,780 cycles at tt, 2,105 at
 ss_hot and 1,976 at ff_cold (7.1, 8.4 and 7.9 us).
 
 The logic bench's case that drifts the band until the integral word reaches its top end then
@@ -446,7 +446,7 @@ three TDC runs go ahead of the loop bench, which started 16 minutes in. Each cor
 about 15 minutes on the setting search, the rest sweep, the sweep, the TDC's transfer and the
 prerun (40,570 to 40,573 points, 688 to 721 s), and 48 to 51 minutes on the transistor run
 (173,120 to 173,132 points, 524,849 to 549,435 iterations; 48.9, 48.0 and 51.1 minutes at tt,
-ss_hot and ff_cold). The same runs by hand took 43.6 to 45.1 minutes with fewer runs beside them.
+ss_hot and ff_cold). The same runs by hand (commit and SPICE tree not recorded; written down with 65b39b1) took 43.6 to 45.1 minutes with fewer runs beside them.
 The earlier sign-off run of the same day took 5,599 s, and the landing run of that stop 5,287 s.
 
 With the model bench the queue grew: its three runs sit between the TDC's and the loop's, each

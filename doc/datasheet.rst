@@ -409,7 +409,7 @@ Blocks) in these points.
      - Has a vdd port
      - Its keepers' gates need the supply. Left floating, an off capacitor's lower plate drifted
        with the switch's leakage at 125 °C and moved the ring by 870 ppm over 150 ns (failure note 46,
-       a run by hand at ss_hot, schematic).
+       a run by hand at ss_hot, schematic; commit and SPICE tree not recorded; written down with a076050).
    * - logic wrapper
      - The co-simulated wrapper has one 19-bit input vector and two output vectors, 31 bits
        (i_u) and 12 bits (i_b and p)
@@ -444,7 +444,8 @@ Blocks) in these points.
        ramp and then a third ramp in the first direction on the same step
      - With the floor at 0.25, a proportional DAC with g_P near 0.004 at its full range (0.25 LSB
        a cycle) failed about half its trims (the trim's Python reference on synthetic plants, runs
-       by hand of 2026-12-21). Under the noise estimate's noise, a second pair a DAC narrowed the
+       by hand of 2026-12-21, which read no SPICE; commit not recorded; written down
+       with ba927a1). Under the noise estimate's noise, a second pair a DAC narrowed the
        bandwidth's spread but took the cold start past 10 us at three sigma. The integral DAC's
        slow noise moves the ring between the ramps of a pair, and the third ramp takes a drift
        linear in time out of the gains, which brings ff_cold's greatest bandwidth inside 5 MHz for
@@ -526,14 +527,15 @@ and by up to 7.7 points at 125 °C.
 
 The band capacitors' keepers (failure note 46) came after the runs in the tables above. The osc
 bench run through ``signoff sim signoff/hakea.toml osc`` at all 24 conditions of the osc rows
-with the keepers in place (2026-12-20, schematic) gave a lowest frequency of at most 2.563 GHz
+with the keepers in place (2026-12-20, schematic; commit and SPICE tree not recorded; written down with
+a076050) gave a lowest frequency of at most 2.563 GHz
 (ff_cold, 125 °C, 0.735 V, R ×0.8), a highest of at least 6.495 GHz (ss_hot, -40 °C, 0.665 V,
 R ×1.2), a band overlap of at least 34.6% (ss_hot, 125 °C, 0.665 V, R ×0.8), no prescaler error
 at the top band and a duty error of at most 2.39%.
 
 The osc bench also steps the ring near 6 GHz through the loop's supply network (1 nH and 1 ohm
 to 200 pF): a 512-code integral step, a band change, a 32-code step and a +10 mV supply step. In
-the sign-off run of 2026-12-20, over the 23 conditions that ran, the ring was within 1.90% of each
+the sign-off run of 2026-12-20 (commit and SPICE tree not recorded; written down with b9c3caf), over the 23 conditions that ran, the ring was within 1.90% of each
 step from its final frequency one reference cycle after it (at most 2% allowed, worst at ff_cold,
 125 °C, 0.665 V, R ×1.2), and its supply pushing, read 30 ns after the supply step, was 0.40 to
 0.98% per 10 mV. With the keepers, in the runs by hand at all 24 conditions named above, the
@@ -542,7 +544,8 @@ supply pushing was again 0.40 to 0.98% per 10 mV. That reading is taken well ins
 leaves out the bias core's own, slower response to the supply.
 
 The integral DAC of resistor cells came after all of the above. The osc bench run by hand through
-``signoff sim signoff/hakea.toml osc`` at all 24 conditions with it (2026-12-21, schematic) gave
+``signoff sim signoff/hakea.toml osc`` at all 24 conditions with it (2026-12-21, schematic; commit and SPICE tree not recorded; written down with
+9ac92a1) gave
 a lowest frequency of at most 2.579 GHz (ff_cold, 125 °C, 0.735 V, R ×0.8), a highest of at
 least 6.638 GHz (ss_hot, -40 °C, 0.665 V, R ×1.2), a band overlap of at least 42.8%, no
 prescaler error at the top band (up to 15.1 GHz at ff_cold, 125 °C, 0.735 V, R ×0.8), a duty
@@ -555,7 +558,8 @@ DACs and bias
 From DAC sweeps at tt, and at ss_hot where named, which have no command bench in the
 repository, the proportional DAC's rows from the model bench's reading of each bit between two
 readings at p = 0 (Loop model), and from the bias bench run through ``signoff sim signoff/hakea.toml bias`` at each
-corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic).
+corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic; commit and SPICE tree not recorded; written down with
+2e52c84).
 
 .. list-table::
    :header-rows: 1
@@ -585,7 +589,8 @@ corner and at -40 °C, 0.665 V and R ×1.2 (2026-12-20, schematic).
        (tt), 123 ns (ss_hot), 85 ns (ff_cold)
 
 The idac figures in this table are of the earlier DAC of current cells. The DAC of resistor
-cells, in the idac bench run by hand at each corner on 2026-12-21 (32 draws), has an LSB of
+cells, in the idac bench run by hand at each corner on 2026-12-21 (32 draws; commit and SPICE tree not recorded; written down with
+9ac92a1), has an LSB of
 0.85 µA at tt, 0.73 µA at ss_hot and 0.97 µA at ff_cold, code 1023 over code 0 of 1.71, 1.81 and
 1.62 in current, a least carry of 0.36, 0.49 and 0.27 LSB at three sigma, and every measured step
 within 0.77 to 1.29 LSB at three sigma in each draw's own LSB. The draws' LSB spreads by 14 to 23%

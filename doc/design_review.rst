@@ -168,7 +168,7 @@ that shows it.
        weight, so a switch's offset moves its cell by about 0.1%.
      - idac bench, rows ``idac_carry_monotonic`` (least carry 0.27 to 0.49 LSB at three sigma),
        ``idac_unit_step_low`` and ``idac_unit_step_high`` (every step 0.77 to 1.29 LSB in the
-       draw's own LSB), runs by hand on 2026-12-21. The model bench repeats the trimmed loop at
+       draw's own LSB), runs by hand on 2026-12-21 (commit and SPICE tree not recorded; written down with 9ac92a1). The model bench repeats the trimmed loop at
        every N with the worst of the 32 draws.
    * - S2
      - major
@@ -237,7 +237,7 @@ between its parts. The findings and what became of them follow.
        slope 15% low, so the preruns and the gain ramps missed.
      - ``pc`` is now a 3-fin diode at three times the current, with 0.1 pF. A second start-up
        tail came from the off band capacitors' floating lower plates, 0.2% at tt and 870 ppm
-       over 150 ns at ss_hot in runs by hand (schematic): each plate now has a keeper to ground, and the loop's runs start
+       over 150 ns at ss_hot in runs by hand (commit and SPICE tree not recorded; written down with ef55e29; schematic): each plate now has a keeper to ground, and the loop's runs start
        with the ring's nodes held at their running mean (failure notes 39 and 46).
      - osc bench rows ``ring_step_settle`` and ``ring_step_resolution`` (a 32-code step, a
        512-code step and a band change). loop bench rows ``sweep_frequency_gap`` and
@@ -262,7 +262,7 @@ between its parts. The findings and what became of them follow.
        need no hysteresis: their error at three sigma is under 0.7 LSB.
      - idac bench rows ``idac_unit_step_low`` and ``idac_unit_step_high``. The model bench runs an
        MSB change at 6 GHz with the unary carry three sigma off either way and prints the largest
-       ``|e|`` (``msb_change_peak_code``, 1 at tt and ss_hot by hand on 2026-12-21, against 8 with
+       ``|e|`` (``msb_change_peak_code``, 1 at tt and ss_hot by hand on 2026-12-21 (commit and SPICE tree not recorded; written down with 9ac92a1), against 8 with
        the old cells), and its bandwidth and peaking rows repeat every N with the worst draw.
        The loop bench still reads its code slopes between two carries and, when the preset lies
        within four codes of a carry, reads the code across it too (failure note 47).
@@ -509,7 +509,7 @@ watch item came of it.
      - Every frozen deck starts from the transient's own voltage at every node it does not
        hold, and checks its bias lines against the transient. The kicks are at 2 ps, where the
        ISF's rms reads within 0.7%, vring's within 0.8% and the jitter row within 0.02% of the 1 ps runs.
-     - Runs by hand at the three corners at 1 and 2 ps, every frozen point converged
+     - Runs by hand (commit and SPICE tree not recorded; written down with d87707d) at the three corners at 1 and 2 ps, every frozen point converged
        (``doc/attempts/jitter.rst``). ``tests/test_devnoise.py``: a latch's operating point
        found from a transient's nodes, and a frozen deck that sets every node but the held
        ones.

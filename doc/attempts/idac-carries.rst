@@ -17,7 +17,7 @@ the gain spread is that sigma. During these attempts the bench printed the nomin
 under the row names.
 
 Every run below is the idac bench by hand (``signoff sim signoff/hakea.toml idac --corner C``,
-schematic, 32 draws) on 2026-12-21. Each figure is the worse of the two vring levels (0.35 and
+schematic, 32 draws) on 2026-12-21 (commit and SPICE tree not recorded; written down with 5d7d39a). Each figure is the worse of the two vring levels (0.35 and
 0.42 V), and the span is code 1023 over code 0 in the nominal run.
 
 .. list-table:: Attempts
@@ -265,4 +265,4 @@ Open items
 
 Attempt 3 was taken into the design. With it the osc bench met every row at all 8 conditions of
 ff_cold and of tt, the bias bench met both rows, and the loop and model benches were run at each
-corner (runs by hand on 2026-12-21, named in the bring-up log and the datasheet).
+corner (runs by hand on 2026-12-21 (commit and SPICE tree not recorded; written down with 9ac92a1), named in the bring-up log and the datasheet).

@@ -93,6 +93,6 @@ ring's share fell from 1.2 to 1.5 ps to 0.56 to 0.94 ps, and the row reads 2.99,
 met at every corner and inside the stretch row's 4 ps.
 
 The kick transient of tt, N = 24 from the 2 ps run, run again by hand beside the same deck at
-1 ps (ngspice alone, one thread each, 2026-12-22), took 105.0 and 108.6 s of CPU at 2 ps against
+1 ps (ngspice alone, one thread each, 2026-12-22 (commit and SPICE tree not recorded; written down with d87707d)), took 105.0 and 108.6 s of CPU at 2 ps against
 212.6 s at 1 ps. The same deck at 2 ps, saving only the four probes and with no stop to write
 every node, took 94.4 s, so the start of the frozen decks costs about a tenth of the transient.

@@ -18,7 +18,7 @@ Attempts 1 to 3 were run on the files of the sign-off run of a076050 (2026-12-20
 and ff_cold, with the loop bench's analysis run again and no transistor simulation rerun.
 Attempt 3 also ran the integral DAC's DC operating points at the 32 codes of the preset's unary
 block, as the bench does now. Attempts 4 and 5 ran the loop bench whole at each corner by hand
-on 2026-12-21 (``signoff sim signoff/hakea.toml loop --corner C``, schematic), and attempt 6 on
+on 2026-12-21 (commit and SPICE tree not recorded; written down with 9ac92a1) (``signoff sim signoff/hakea.toml loop --corner C``, schematic), and attempt 6 on
 2026-12-23.
 
 .. list-table::
@@ -82,7 +82,7 @@ about 90 to 100 ppm slower than the prerun's reading at the preset. The DAC's ow
 the cause (attempt 3: the nominal DAC is linear to 0.003 LSB across codes 623 to 639). The tail
 matches the slow relaxation of pbias after the run starts from the operating point, whose supply
 current differs from the running one: about 30 uV of pbias over 130 ns at ss_hot, which moves the
-ring about 0.75 ppm a nanosecond (loop runs by hand on 2026-12-20).
+ring about 0.75 ppm a nanosecond (loop runs by hand on 2026-12-20 (commit and SPICE tree not recorded; written down with 6a29714)).
 
 Attempt 4 started the transistor run from an operating point that draws the prerun's running
 current (a source of 0.10 to 0.21 mA on vdd in the operating point alone), which moved pbias by

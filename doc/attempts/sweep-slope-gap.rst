@@ -7,7 +7,7 @@ reads from DIV's period over the same 16 codes. It is met at tt and ff_cold and 
 where in attempts 1, 2, 3 and 5 the sweep read a smaller step than the prerun. The prerun reads 4 to 18 ns after its code
 step and the sweep a reference cycle after each change, so part of the step at 125 °C settles
 more slowly than a reference cycle. Each attempt below is a run of the loop bench by hand at
-ss_hot on 2026-12-20 (``signoff sim signoff/hakea.toml loop --corner ss_hot -D loop_cycles=N``,
+ss_hot on 2026-12-20 (commit and SPICE tree not recorded; written down with ad95eb0) (``signoff sim signoff/hakea.toml loop --corner ss_hot -D loop_cycles=N``,
 schematic).
 
 .. list-table::
@@ -63,12 +63,12 @@ next candidate is a PMOS pull-up sized in proportion to each capacitor (one fin 
 for 320 fF), which keeps the switch reverse biased and settles a band change within a reference
 cycle, at four times the loss of the keepers on the largest capacitor.
 
-Attempts 4 and 5 are runs of the whole loop bench by hand at ss_hot on 2026-12-20
+Attempts 4 and 5 are runs of the whole loop bench by hand at ss_hot on 2026-12-20 (commit and SPICE tree not recorded; written down with a076050)
 (``signoff sim signoff/hakea.toml loop --corner ss_hot``, 40 cycles, schematic).
 
 A sixth run met the row at every corner. With the integral DAC of resistor cells and its
 2048-fin cascode (``doc/attempts/idac-carries.rst``, attempt 3), the loop bench run by hand at
-each corner on 2026-12-21 read gaps of 1.80% at tt, 1.52% at ss_hot (codes 616 and 632) and
+each corner on 2026-12-21 (commit and SPICE tree not recorded; written down with 9ac92a1) read gaps of 1.80% at tt, 1.52% at ss_hot (codes 616 and 632) and
 0.57% at ff_cold, with the band capacitors' NMOS keepers of attempt 5 unchanged.
 
 The row was missed again after the integral DAC's cascode gate was run at eight times its current

@@ -12,6 +12,6 @@ at ff_cold, -40 C, 0.735 V and R x1.2, which converged without it.
 **Fix.** ``hakea/dco.py`` tries three starts in turn while the operating point fails: the usual
 one, the same with the bias copy's nodes at vdd, and n1 alone held low. Operating points of
 all 47 sweep and step decks of the sign-off run converged from the first start but for the
-failing sweep, which converged from the second. The osc bench run by hand on that condition's
+failing sweep, which converged from the second. The osc bench run by hand (commit and SPICE tree not recorded; written down with 1eb91c7) on that condition's
 netlist then gave every figure (lowest 2.05 GHz, highest 12.57 GHz, overlap 50.4%, step error
 0.17%).

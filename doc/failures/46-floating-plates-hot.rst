@@ -1,11 +1,11 @@
 Off band capacitors' plates drifting at 125 °C
 ==============================================
 
-**What failed.** In the sign-off run of 2026-12-20 (schematic) the transistor loop did not settle
+**What failed.** In the sign-off run of 2026-12-20 (commit and SPICE tree not recorded; written down with a076050; schematic) the transistor loop did not settle
 at ss_hot: the TDC code held -2 for 22 cycles and then -3, so the ring ran fast of the preset by
 a growing amount, and the oscillator sweep read 5.1% less of a 16-code step than the prerun. A
 copy of the loop bench's sweep deck at ss_hot (band 0, code 257, every band capacitor off), held
-at one setting for 150 ns and run by hand on 2026-12-20 with signoff's ss_hot header (schematic),
+at one setting for 150 ns and run by hand on 2026-12-20 (commit and SPICE tree not recorded; written down with ef55e29) with signoff's ss_hot header (schematic),
 read the ring at 5.9971 GHz over 10 to 20 ns and 6.0023 GHz over 140 to 150 ns, 870 ppm faster
 and still rising, while the lower plate of the 320 fF capacitor fell from 160 mV to 121 mV mean
 (its dip from -14 mV to -49 mV).
@@ -28,4 +28,4 @@ moved 96 ppm from 10 to 150 ns, with pbias drifting 30 uV in the same time; that
 and removed the drift too, but each band change then swung a plate by the whole supply: the osc
 bench read the buffer's duty 4.4% off (limit 3%) and the band overlap down to 26.4% at ss_hot,
 -40 °C and 125 °C, against 2.4% and 34.6% with the keeper (``signoff sim signoff/hakea.toml osc
---corner ss_hot`` by hand on 2026-12-20, schematic).
+--corner ss_hot`` by hand on 2026-12-20 (commit and SPICE tree not recorded; written down with a076050), schematic).

@@ -1,7 +1,7 @@
 Preset across a unary carry
 ===========================
 
-**What failed.** In the sign-off run of 2026-12-20 (schematic) the transistor loop did not settle
+**What failed.** In the sign-off run of 2026-12-20 (commit and SPICE tree not recorded; written down with a076050; schematic) the transistor loop did not settle
 at ff_cold: the TDC code rose to +7 and the integral path had brought it back only to +6 by the
 end of the 40 cycles.
 

@@ -1,7 +1,7 @@
 Loop analysis stopped on a repeated time point
 ==============================================
 
-**What failed.** The loop bench runs by hand on 2026-12-20 (schematic) at tt, ss_hot and ff_cold
+**What failed.** The loop bench runs by hand on 2026-12-20 (commit and SPICE tree not recorded; written down with ef55e29; schematic) at tt, ss_hot and ff_cold
 finished their 40-cycle transistor runs, but each bench stopped before printing a figure:
 "time must increase strictly", at a time point near 15 ns that the trace held twice.
 

@@ -1,7 +1,7 @@
 Transistor run started at the running current, preset read at the held one
 ==========================================================================
 
-**What failed.** The loop bench runs by hand on 2026-12-21 (schematic) started the transistor
+**What failed.** The loop bench runs by hand on 2026-12-21 (commit and SPICE tree not recorded; written down with 9ac92a1; schematic) started the transistor
 run from an operating point that drew the prerun's running supply current, to stop pbias
 relaxing after the start. At ff_cold the loop then held e = -2 with p = 13 for 15 cycles and
 settled in 42 cycles, against 9 before and the specification's 32. At tt and ss_hot it settled

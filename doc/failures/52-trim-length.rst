@@ -2,7 +2,7 @@ Gain trim took most of the cold start
 =====================================
 
 **What failed.** The first cold starts through the logic's whole sequence (model, the tt fitted
-set of tests/cases, runs by hand of 2026-12-21) locked in 2,850 to 3,230 REF cycles, 11.4 to
+set of tests/cases, runs by hand of 2026-12-21 (commit and SPICE tree not recorded; written down with a3a16e9)) locked in 2,850 to 3,230 REF cycles, 11.4 to
 12.9 us against the specification's 10 us, and 2,070 to 2,220 of those cycles were the trim. At
 N = 18 with a -13.6% residue the trim failed in the first two attempts, within about 60 cycles
 each, and the third locked.

@@ -2,7 +2,7 @@ Relock after a loss at the word's end chose the same band
 =========================================================
 
 **What failed.** The logic bench's case ``word_top_tt_n24`` (RTL under cocotb around the tt
-fitted set, run by hand on 2026-12-21) drifts the ring slow while it tracks until lock is lost at
+fitted set, run by hand on 2026-12-21 (commit and SPICE tree not recorded; written down with a3a16e9)) drifts the ring slow while it tracks until lock is lost at
 integral word 1003. The loop then never locked again and parked with ``cal_fail`` after three
 attempts.
 
