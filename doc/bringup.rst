@@ -950,3 +950,13 @@ The model bench reads the proportional DAC bit by bit in two bands only, since e
 bit doubled its tuning runs. The wall time is inside CI's 100 minutes and the CPU time over its
 600 CPU-minutes (``ci_time`` in ``signoff/pending``).
 
+The run of bd1d6c0 (fresh clone of main in a new temporary folder, empty HOME, 2026-12-24,
+SPICE tree 0373f54), which adds to eb58d53 only documents, pending text and a gain bench that
+builds its ring once, printed ``CI time: 90.5 minutes of wall time, 656.3 CPU-minutes`` and
+exited 0 with SIGNOFF OPEN (faults 3 of 3 caught), alone on the machine. Its row values are
+those of the run of eb58d53, every one. Its benches' CPU time in the spec stage, in
+CPU-minutes: loop 158.6, model 145.7, osc 125.1, tdc 82.9, tdc_word 62.1, gain 23.9, divider
+10.4, bias 6.1, idac 2.8, tdc_ends 2.0 and logic 1.3, 621.0 in all, and gain 23.6, tdc_ends 2.4
+and logic 1.6 in the faults (544 s). The wall time is inside CI's 100 minutes and the CPU time
+over its 600 CPU-minutes (``ci_time`` in ``signoff/pending``).
+

@@ -119,7 +119,8 @@ and `signoff/pending` lists every row not met, with its best figure and reason, 
 the specification not built yet.
 
 CI (`.ci/run`) prints its wall time and CPU time at its end, and every bench prints the CPU
-seconds it used. The sign-off run of eb58d53 took 93.2 minutes and 688.7 CPU-minutes on 8 cores:
+seconds it used. The sign-off run of bd1d6c0, which read every row value of the run of eb58d53
+above, took 90.5 minutes and 656.3 CPU-minutes on 8 cores (eb58d53 93.2 and 688.7):
 inside the 100 minutes of wall time that CI allows, but over its 600 CPU-minutes (`ci_time` in
 `signoff/pending`). The table by bench is in `doc/bringup.rst` (CI time), the figures before and after the earlier cuts
 side by side in `doc/ci-time-figures.rst`, and every cut tried in `doc/attempts/ci-time.rst`.
